@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop test pytest rtl signoff plots clean
+.PHONY: all setup loop loop-full test pytest rtl signoff plots clean
 
 all: test
 
@@ -18,6 +18,10 @@ rtl:
 # main job: the closed transistor loop at the typical corner
 loop: setup
 	signoff sim signoff/oro_spread.toml loop --corner tt
+
+# the whole transistor loop from a phase error at tt, outside CI (about two hours of processor time)
+loop-full: setup
+	signoff sim benches/full/loop_full.toml loop_full --corner tt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

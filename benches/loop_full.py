@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at the signoff corner: lock, count, correction sign and power."""
+"""Whole transistor loop at tt from preset codes and control with a 0.25 ns phase error, until settled (make loop-full, outside CI)."""
 
 import os
 import re
