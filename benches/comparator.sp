@@ -42,9 +42,19 @@ vvctrl_src vctrl_src 0 pwl(0 {vm + 20m} 30n {vm + 20m} 30.1n {vm - 20m} 70n {vm 
 + 230n {vl + 2m} 230.1n {vl - 2m} 270n {vl - 2m} 270.1n {vh + 2m} 310n {vh + 2m} 310.1n {vh - 2m})
 rtcap tcap_src tcap 200
 rvctrl vctrl_src vctrl 200
-* estimated loads: the trim capacitor (0.5 pF) and the filter's C2 with its parasitics (2.4 pF)
+* tcap load: the trim capacitor (0.5 pF), estimated
 xc_tcap tcap 0 cparasitic c=0.5p
-xc_vctrl vctrl 0 cparasitic c=2.4p
+
+* vctrl loads: the oscillator's own control input, idle on its coil, so that its varactors bring
+* their capacitance and leakage at each corner and control voltage
+* The rest of the filter is left out because the source would then charge C1 through R1 and sit
+* millivolts off its setting for the whole case. The filter's drawn C2 and the pump output and
+* route stay as estimates.
+vidle idle_in 0 0
+xbuf_idle idle idle_in vdd 0 sg13g2_buf_1
+xvco tankp tankn vctrl idle idle idle idle vmid idle ibias_vco vdd 0 vco
+xcoil tankp tankn vdd coil
+xc_vctrl vctrl 0 cparasitic c=2.03p
 vkick vctrl vctrl_pin 0
 vkick_tcap tcap tcap_pin 0
 
@@ -53,13 +63,16 @@ iref ref_gate 0 10u
 xmp_ref ref_gate ref_gate vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 xmp_out ibias ref_gate vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 xw_ibias ibias 0 cparasitic c=10f
+xmp_vco ibias_vco ref_gate vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 
 xdut vctrl_pin tcap_pin vmid vlow vhigh tap0 tap1 clk ibias out vdd_cmp 0 comparator
 * estimated load: a controller flip-flop input and its route
 xw_out out 0 cparasitic c=10f
 
-.options method=trap
-.tran 5p 360n 0 20p
+* Gear and a 10 ps step limit, because with the oscillator's varactors on vctrl the run stopped on a
+* falling clock edge with a time step too small (trapezoidal at tt, Gear with 20 ps at slow)
+.options method=gear
+.tran 5p 360n 0 10p
 
 .control
 set num_threads=1

@@ -8,30 +8,36 @@ xbuf_preset preset preset_in vdd 0 sg13g2_buf_1
 ren vdd en_in 1k
 xbuf_en en en_in vdd 0 sg13g2_buf_1
 
+* vctrl loads: the oscillator's own control input, idle on its coil, so that its varactors bring
+* their capacitance and leakage at each corner and control voltage; pump output, comparator input
+* and route estimated
+vidle idle_in 0 0
+xbuf_idle idle idle_in vdd 0 sg13g2_buf_1
+
 * settling from the low window edge, each filter with a bias of its own for vmid
-* vctrl carries 0.4 pF of varactor, pump and route capacitance, estimated
 xbias_low en pfd_l pump_l vco_l div_l cmp_l buf_l vmid_l vlow_l vhigh_l vdd 0 bias
 xfilter_low vctrl_l preset vmid_l vdd 0 filter
-xw_vctrl_l vctrl_l 0 cparasitic c=400f
+xvco_l tankp_l tankn_l vctrl_l idle idle idle idle vmid_l idle vco_l vdd 0 vco
+xcoil_l tankp_l tankn_l vdd coil
+xw_vctrl_l vctrl_l 0 cparasitic c=30f
 xw_vmid_l vmid_l 0 cparasitic c=40f
 
 * settling from the high window edge
 xbias_high en pfd_h pump_h vco_h div_h cmp_h buf_h vmid_h vlow_h vhigh_h vdd 0 bias
 xfilter_high vctrl_h preset vmid_h vdd 0 filter
-xw_vctrl_h vctrl_h 0 cparasitic c=400f
+xvco_h tankp_h tankn_h vctrl_h idle idle idle idle vmid_h idle vco_h vdd 0 vco
+xcoil_h tankp_h tankn_h vdd coil
+xw_vctrl_h vctrl_h 0 cparasitic c=30f
 xw_vmid_h vmid_h 0 cparasitic c=40f
 
-* bias outputs into consumer diodes
+* bias outputs into consumer diodes; the oscillators take ib_vco, and the third one ib_div of the high side
 xmn_pfd_l pfd_l pfd_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_pump_l pump_l pump_l 0 0 sg13_lv_nmos w=2u l=1u
-xmn_vco_l vco_l vco_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_div_l div_l div_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_cmp_l cmp_l cmp_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_buf_l buf_l buf_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_pfd_h pfd_h pfd_h 0 0 sg13_lv_nmos w=2u l=1u
 xmn_pump_h pump_h pump_h 0 0 sg13_lv_nmos w=2u l=1u
-xmn_vco_h vco_h vco_h 0 0 sg13_lv_nmos w=2u l=1u
-xmn_div_h div_h div_h 0 0 sg13_lv_nmos w=2u l=1u
 xmn_cmp_h cmp_h cmp_h 0 0 sg13_lv_nmos w=2u l=1u
 xmn_buf_h buf_h buf_h 0 0 sg13_lv_nmos w=2u l=1u
 
@@ -44,12 +50,13 @@ vedge_high edge_high 0 {vdd-0.35}
 xfilter_leak_low edge_low preset_off vmid_ref vdd 0 filter
 xfilter_leak_high edge_high preset_off vmid_ref vdd 0 filter
 
-* impedance: ac current into a free filter with the same vctrl load, and a 100 GOhm return to
-* vmid for the operating point
-iac 0 vctrl_ac dc 0 ac 1
-rreturn vctrl_ac vmid_ref 100g
+* impedance: ac drive into a free filter with the same vctrl load
+* The drive holds vctrl at vmid, because the varactors' leakage would pull a current-fed node away.
+vdrive vctrl_ac 0 dc {vdd/2} ac 1
 xfilter_ac vctrl_ac preset_off vmid_ref vdd 0 filter
-xw_vctrl_ac vctrl_ac 0 cparasitic c=400f
+xvco_ac tankp_ac tankn_ac vctrl_ac idle idle idle idle vmid_ref idle div_h vdd 0 vco
+xcoil_ac tankp_ac tankn_ac vdd coil
+xw_vctrl_ac vctrl_ac 0 cparasitic c=30f
 
 .ic v(vctrl_l)=0.35 v(xfilter_low.c1top)=0.35
 .ic v(vctrl_h)={vdd-0.35} v(xfilter_high.c1top)={vdd-0.35}
@@ -123,8 +130,9 @@ set leak_na = "$&leak_na"
 
 * C2 with its load from the impedance at 1 GHz, C1 and R1 from the impedance at 10 kHz
 ac dec 10 1k 1g
-let z_re = real(v(vctrl_ac))
-let z_im = imag(v(vctrl_ac))
+let z_in = -1 / i(vdrive)
+let z_re = real(z_in)
+let z_im = imag(z_in)
 let re_10k = 0
 let im_10k = 0
 let im_1g = 0
