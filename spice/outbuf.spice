@@ -61,21 +61,30 @@ xwamp amp_p vss cparasitic c=3f
 xwamn amp_n vss cparasitic c=3f
 
 * slicer coupling
+* The slicers are split-gate stages too. A self-biased inverter had a gain near 1 at 3.03 GHz at
+* ss and -40 C, and with 0.2 V a side the chain behind it lost pulses.
 xcslp amp_p slice_p cap_cmim w=7u l=7u
 xcsln amp_n slice_n cap_cmim w=7u l=7u
-* each slicer is self-biased at its threshold, through 21 kOhm that carry no signal current to speak of
+xcsgp amp_p slice_gn_p cap_cmim w=7u l=7u
+xcsgn amp_n slice_gn_n cap_cmim w=7u l=7u
+* PMOS gates self-biased from the slicer outputs through 21 kOhm, which carry the steering current
 xrslp stage1_p slice_p vss rppd w=0.5u l=40u
 xrsln stage1_n slice_n vss rppd w=0.5u l=40u
+* NMOS gates from the replica, as in the amplifiers
+xrsgp gate_bias slice_gn_p vss rppd w=0.5u l=40u
+xrsgn gate_bias slice_gn_n vss rppd w=0.5u l=40u
 xwslp slice_p vss cparasitic c=3f
 xwsln slice_n vss cparasitic c=3f
+xwsgp slice_gn_p vss cparasitic c=3f
+xwsgn slice_gn_n vss cparasitic c=3f
 
 * inverters
 * every inverter is 3:1, so that rise and fall stay matched at ss and -40 C where the PMOS is weakest
 * the n half only balances the CML and the steering pair, so it stops after its slicer
 xm1p stage1_p slice_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xm1n stage1_p slice_p foot_p vss sg13_lv_nmos w=1.5u l=0.13u
+xm1n stage1_p slice_gn_p foot_p vss sg13_lv_nmos w=1.5u l=0.13u
 xm2p stage1_n slice_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xm2n stage1_n slice_n foot_n vss sg13_lv_nmos w=1.5u l=0.13u
+xm2n stage1_n slice_gn_n foot_n vss sg13_lv_nmos w=1.5u l=0.13u
 * footers stop the slicer current when disabled, and out then parks low
 xmfootp foot_p en vss vss sg13_lv_nmos w=4u l=0.13u
 xmfootn foot_n en vss vss sg13_lv_nmos w=4u l=0.13u
