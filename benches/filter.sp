@@ -129,6 +129,10 @@ end
 set leak_na = "$&leak_na"
 
 * C2 with its load from the impedance at 1 GHz, C1 and R1 from the impedance at 10 kHz
+* The settling filters' vctrl has no DC path of its own, and with the varactors' leakage on it the
+* operating point of the ac run was not found at ss, 1.14 V, -40 C. Both are held in preset for it.
+alter @vpreset[pulse] = [ $&supply_v $&supply_v 0 1n 1n 1 2 ]
+op
 ac dec 10 1k 1g
 let z_in = -1 / i(vdrive)
 let z_re = real(z_in)

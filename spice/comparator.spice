@@ -103,7 +103,9 @@ xmp_b m b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 
 * sized to charge the first pair's gates within a fraction of a clock
+* At ss, 1.14 V and -40 C both devices are barely on at vmid. With 1/2 um a 4 mV step took two
+* more clocks to reach the first pair's gates, and 4/8 um settles it before the second clock.
 .subckt comparator_tg a y on onb vdd vss
-xmn a on y vss sg13_lv_nmos w=1u l=0.13u
-xmp a onb y vdd sg13_lv_pmos w=2u l=0.13u
+xmn a on y vss sg13_lv_nmos w=4u l=0.13u
+xmp a onb y vdd sg13_lv_pmos w=8u l=0.13u
 .ends comparator_tg

@@ -27,7 +27,7 @@ xmn_presetb presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u
 * Switching C1 directly avoids its 1.16 us time constant through R1. vctrl follows
 * through R1 and C2 with 50 ns. The PMOS is kept small because its n-well junction
 * leaks about 75 pA per um of width into C1 at 125 C.
-xmn_preset c1top preset vmid vss sg13_lv_nmos w=60u l=0.13u ng=12  $ 0.2 kOhm at vmid, slow corner
+xmn_preset c1top preset vmid vss sg13_lv_nmos w=180u l=0.13u ng=36 $ barely on at vmid at ss, 1.14 V, -40 C, so wide
 xmp_preset c1top presetb vmid vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ shared drain halves its junction
 
 * estimated wire loads
