@@ -45,8 +45,9 @@ rvctrl vctrl_src vctrl 200
 * tcap load: the trim capacitor (0.5 pF), estimated
 xc_tcap tcap 0 cparasitic c=0.5p
 
-* vctrl loads: the oscillator's own control input, idle on its coil, so that its varactors bring
-* their capacitance and leakage at each corner and control voltage
+* vctrl loads
+* The oscillator's own control input is used, idle on its coil, so that its varactors bring their
+* capacitance and leakage at each corner and control voltage.
 * The rest of the filter is left out because the source would then charge C1 through R1 and sit
 * millivolts off its setting for the whole case. The filter's drawn C2 and the pump output and
 * route stay as estimates.
@@ -132,9 +133,10 @@ while case < 8
   let cycle = 0
   while cycle < 4
     let at = start + 14.5e-9 + 10e-9 * cycle
-    let level = -1
+    * out may ring a little below ground, so the unmeasured mark sits far below it
+    let level = -10
     meas tran level find v(out) at=$&at
-    if level < 0
+    if level < -1
       echo "error: out level not measured"
       quit 1
     end

@@ -8,9 +8,10 @@ xbuf_preset preset preset_in vdd 0 sg13g2_buf_1
 ren vdd en_in 1k
 xbuf_en en en_in vdd 0 sg13g2_buf_1
 
-* vctrl loads: the oscillator's own control input, idle on its coil, so that its varactors bring
-* their capacitance and leakage at each corner and control voltage; pump output, comparator input
-* and route estimated
+* vctrl loads
+* The oscillator's own control input is used, idle on its coil, so that its varactors bring their
+* capacitance and leakage at each corner and control voltage. Pump output, comparator input and
+* route are estimated.
 vidle idle_in 0 0
 xbuf_idle idle idle_in vdd 0 sg13g2_buf_1
 
@@ -30,7 +31,8 @@ xcoil_h tankp_h tankn_h vdd coil
 xw_vctrl_h vctrl_h 0 cparasitic c=30f
 xw_vmid_h vmid_h 0 cparasitic c=40f
 
-* bias outputs into consumer diodes; the oscillators take ib_vco, and the third one ib_div of the high side
+* bias outputs into consumer diodes
+* The oscillators take ib_vco, and the third oscillator takes ib_div of the high side.
 xmn_pfd_l pfd_l pfd_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_pump_l pump_l pump_l 0 0 sg13_lv_nmos w=2u l=1u
 xmn_div_l div_l div_l 0 0 sg13_lv_nmos w=2u l=1u
