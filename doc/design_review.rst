@@ -163,6 +163,143 @@ Second review
      - The registers, sequencer and triangle generator are not built yet. The
        rule is written in their pending rows.
 
+Review of the first loop
+------------------------
+
+The blocks, benches and loop deck of the first loop were read again, with a
+few cases run at one corner outside the sign-off to confirm them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The whole transistor loop costs 2.9 s of processor time a nanosecond
+       (about 680 MOS and 100 rppd), so 2.4 us at tt needs about 115 minutes
+       against the bench's 80, and the lock figure never arrives in CI.
+     - serious
+     - The specification's two runs at every corner, a hold of four 16-cycle
+       windows on the whole transistor deck at tt for the typical lock row,
+       and the whole loop from a phase error as ``make loop-full`` outside CI.
+     - LOOP_L1
+   * - L2
+     - The ten transistor cycles neither start in lock nor read the pump's
+       sign: the tank starts from a 1 mV kick and the modulator from reset,
+       and the charge was read at single points on a 32 mV 2f ripple (the same
+       deck with no pump read -2.0 fC or +42.3 fC depending on the window).
+     - serious
+     - Pre-roll with the pump disabled, sync restart on a reference edge, the
+       modulator at the same point of its pattern, a 0.25 ns step of the
+       reference edge at the start of the counted cycles, and the charge from
+       C1 and from vctrl averaged over whole tank periods.
+     - LOOP_L2
+   * - L3
+     - The model would be compared with its own oscillator table, and a
+       behavioural oscillator without the control input's 1.36 pF moves the
+       step response by about 8 %.
+     - serious
+     - The behavioural oscillator carries the control input's measured
+       capacitance and leakage, and the model is also compared with the ten
+       transistor cycles after the 0.25 ns step.
+     - LOOP_L3
+   * - L4
+     - The oscillator and divider benches ran on ideal 10 uA bias currents,
+       while the bias block gives 12.0 uA at slow and 9.0 uA at fast.
+     - serious
+     - Both benches instantiate the bias block.
+     - BENCH_L4
+   * - L5
+     - The divider's CML tails sit in triode at 1.14 V, the chain has no DC
+       operating point at ss, 1.14 V, -40 C, and it was tested at only 1.067
+       times fast's top frequency.
+     - serious
+     - DIV_L5_FIX
+     - DIV_L5_COVER
+   * - L6
+     - The loop's preset was read inside the varactor bias's 32 ns time
+       constant (350 ppm of drift by 100 to 125 ns, mean vctrl 3.4 mV above
+       its set point).
+     - serious
+     - The loop bench reads each point after 150 ns or more, checks the drift
+       between two windows, and fits against the measured mean vctrl.
+     - LOOP_L6
+   * - L7
+     - A tap change of the window watch draws 19 to 38 fC from vctrl, about
+       50 ps of output phase each time, and the taps are a fixed share of vdd.
+     - serious
+     - Nothing on the vctrl side switches in lock, and the taps sit a fixed
+       voltage inside the window edges.
+     - Not built yet. It is built with the controller's lock detector; the
+       open items comparator_tap_charge and lock_detect say so.
+   * - L8
+     - A frozen band drifts 31.5 ppm/K, 14.6 MHz over -40 to 125 C, and at
+       slow the worst band-search point leaves 6.6 MHz of it unreached.
+     - serious
+     - Compensate the tank's drift in the oscillator, shown by a frozen-band
+       drift figure and the temperature walk run.
+     - Not built yet. It is built with the controller logic; the open items
+       frozen_band_drift and temperature_walk say so.
+   * - L9
+     - The detector inverts its gain at slow (two steps over -2 pi to +2 pi)
+       and its zero-gain ratio there is 1.215 against 1.25.
+     - serious
+     - PFD_L9_FIX
+     - Row pfd_no_inversion and pfd_zero_gain at tt, slow and fast on the
+       ``pfdcp`` bench.
+   * - L10
+     - The varactors put 1.0 to 1.8 pF on vctrl, not 0.4 pF, and benches
+       loaded vctrl with 0.35 pF, 0.4 pF or a fixed 2.4 pF.
+     - minor
+     - Every bench that touches vctrl loads it with the oscillator's control
+       input or its measured capacitance and leakage.
+     - BENCH_L10
+   * - L11
+     - The reference spur row is met on the untrimmed schematic pair with a
+       fixed 200 MHz/V and 0.35 pF.
+     - minor
+     - The row's figure comes from the trimmed pair with the measured Kvco and
+       C2.
+     - The trim and the drawn pair are not built yet. The row stays met on
+       the schematic and the open item ref_spur_extracted holds it for the
+       trimmed, extracted pair.
+   * - L12
+     - Varactor leakage into vctrl (0.5 to 14 nA) is not trimmed, about 5 ps
+       of static error at 125 C.
+     - minor
+     - The trim and static error benches load vctrl with the oscillator's
+       control input.
+     - The ``pfdcp`` bench loads vctrl so; the trim bench is not built yet
+       (open items static_error and varactor_leakage).
+   * - L13
+     - The bias compliance sweep stopped at 0.8 V while the output buffer's
+       bias node sits at 0.846 V at slow.
+     - minor
+     - Sweep to 0.9 V.
+     - Row bias_compliance on the ``bias`` bench, now over 0.3 to 0.9 V.
+   * - L14
+     - The duty arithmetic of the buffer deck and the start-up and compliance
+       measures of the bias deck had no tests, and the bias deck accepted any
+       positive current.
+     - minor
+     - Bound each current, and test the arithmetic on inputs with a known
+       answer.
+     - Rows bias_ib_pfd, bias_ib_pump, bias_ib_vco, bias_ib_div, bias_ib_cmp,
+       bias_ib_buf and bias_power bound each current from both sides. The
+       arithmetic moved into ``benches/bias_measure.py`` and
+       ``benches/buffer_measure.py``, whose tests use known start times,
+       duties and currents.
+   * - L15
+     - Open-item reasons blamed a loaded machine and a 3600 s limit, while the
+       run needs 115 minutes at any load.
+     - minor
+     - Every reason in ``signoff/pending`` states what was measured.
+     - ``signoff/pending``, read line by line against the runs it cites.
+
 Departures from the plan
 ------------------------
 

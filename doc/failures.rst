@@ -40,6 +40,17 @@ Supply parameter in a control section
   the expression divided by the supply vector at t = 0. The bench uses the
   measured supply.
 
+Preset too slow at slow and cold
+  At ss, 1.14 V, -40 C the preset took 2.19 us, because the preset NMOS is
+  barely on at vmid there. A 180 um NMOS takes 1.93 us; the rest is set by
+  vmid's 4 kOhm ladder source into 58 pF. Leakage at slow went from 0.29 to
+  0.27 nA.
+
+Filter ac point with no DC path
+  With the oscillator's control input on vctrl, the settling filters' vctrl
+  has no DC path and the ac run's operating point failed at ss, -40 C. The
+  bench puts them in preset before the ac run.
+
 Modulator and co-simulation
 ---------------------------
 
@@ -137,6 +148,22 @@ Too slow with a larger pair
   A 96 um2 first pair with 35 kOhm loads settled in about 6.5 ns at slow, so
   the second decision after a tap change was wrong, and it loaded tcap with
   0.38 pF. The pair is back to 72 um2 with 40 uA and 17.5 kOhm.
+
+Input switches too slow at slow and cold
+  At ss, 1.14 V, -40 C the comparator needed two extra clocks with the vmid
+  reference (4 wrong decisions), because both switch devices are barely on
+  at vmid and the gate node settled with about 20 ns. The input switches are
+  4/8 um now, which raises the kickback into vctrl from 0.41 to 0.53 fC at tt
+  and to 0.83 fC at ff, 1.14 V, 125 C.
+
+Ringing read as a missing level
+  Out ringing slightly below ground hit the bench's "not measured" marker at
+  ss, -40 C. The bench tells the two apart now.
+
+Time step on a falling clock edge
+  With the oscillator's own control input on vctrl the bench stopped with
+  "timestep too small" (trapezoidal at tt, Gear with a 20 ps step at slow).
+  It runs with Gear and a 10 ps step.
 
 Oscillator
 ----------
@@ -248,6 +275,15 @@ Steering pair common mode
   The pair's common-mode current shifted the slicers, which left a toggling
   window of about 3 mV at ss, -40 C and a relaxation oscillation. PMOS copies
   cancel it, built from the same 2 um long devices as the tail.
+
+Slicer gain at slow and cold
+  At ss, 1.14 V, -40 C, 3.03 GHz and 0.2 V a side the buffer gave 25 output
+  edges in 50 ns, in bursts. The self-biased slicer inverter had a gain near
+  1 there, so the chain lost swing stage by stage and the duty loop's trim
+  flipped between stuck high and stuck low. Wider inverter chains still
+  failed. The slicers are split-gate stages now (NMOS gate from the replica
+  bias, PMOS gate self-biased), and every pulse is whole at every corner and
+  at both crossings. Power at ss, -40 C, 2.87 GHz rose from 1.54 to 1.63 mW.
 
 Measure window named last
   ngspice's ``meas`` reads ``to=last`` as its keyword, so a window collapsed.
