@@ -11,9 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
-                         cycle_mean, gain, gain_flatness, overlaps, startup_time, swing, tank_frequency, tuning_curves)
+                         cycle_mean, gain, gain_flatness, overlaps, ripple, startup_time, swing, tank_frequency,
+                         tuning_curves)
 
-CELLS = ("vco", "divider", "outbuf")
+CELLS = ("vco", "divider", "outbuf", "bias")
 BANDS = 16
 WINDOW_EDGE = 0.35      # control window is 0.35 V to vdd - 0.35 V
 GAIN_REACH = 0.15       # gain flatness is judged over vmid +- 0.15 V
@@ -30,6 +31,7 @@ SETTLED = 0.05          # largest amplitude change over the measuring window
 CONTROL_ERROR = 2e-3    # largest distance of the mean vctrl from its set point
 STARTUP_STOP = 30e-9
 STARTUP_KICK = 20e-6    # about 1 mV of differential kick, to break the symmetry
+SOURCE = 300           # Ohm, control source
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -49,21 +51,39 @@ def testbench(header, netlist, vdd, band, kick, control):
         "vct vdd ct 0",
         "xcoil tankp tankn ct coil",
         "",
-        "* control from a 100 Ohm source against the filter's C2",
-        "* The varactors move charge on vctrl as the swing builds up. R1 and C1 are left out because",
-        "* they would hold that disturbance for microseconds, and the curve must be read at the set point.",
+        "* control through a source resistance against C2 and the pump and comparator inputs",
+        "* In the loop R1 isolates C1 at the 2f ripple, so the ripple that the varactors put on vctrl",
+        "* meets C2 alone. R1 and C1 are left out because they would hold the charge that the varactors",
+        f"* move while the swing builds up for microseconds. {SOURCE:g} Ohm is ten times the reactance of C2 at 2f,",
+        "* so the source barely shunts the ripple, and it still settles vctrl within the first 2 ns.",
         f"vcontrol vsource 0 {control:.4f}",
-        "rsource vsource vctrl 100",
-        "c2 vctrl 0 2p",
+        f"rsource vsource vctrl {SOURCE:g}",
+        "xc2 vctrl 0 cap_cmim w=25.8u l=25.8u",
+        "* the pump's output pass gate and the comparator's three input gates, with their routes",
+        "xw_pump_out vctrl 0 cparasitic c=25f",
+        "xw_cmp_in vctrl 0 cparasitic c=15f",
         "",
-        "* vmid from the bias ladder, estimated as a 4 kOhm source",
-        "rtop vdd vbvar 8k",
-        "rbottom vbvar 0 8k",
+        "* bias block, enabled through a kit buffer",
+        "vbiasen biasen_source 0 {vdd}",
+        "rbiasen biasen_source biasen_in 1k",
+        "xbiasen biasen biasen_in vdd 0 sg13g2_buf_1",
+        "xbias biasen ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vbvar vlow vhigh vdd 0 bias",
+        "vm_vco ib_vco ibias 0",
+        "vm_div ib_div ibdivider 0",
+        "vm_buf ib_buf iboutbuf 0",
         "",
-        "* bias currents from the mirrors of the bias block",
-        "ibias vdd ibias 10u",
-        "idivider vdd ibdivider 10u",
-        "ioutbuf vdd iboutbuf 10u",
+        "* other bias outputs into diodes like their consumers' inputs",
+        "xload_pfd ib_pfd ib_pfd 0 0 sg13_lv_nmos w=4u l=0.5u",
+        "xload_pump ib_pump ib_pump 0 0 sg13_lv_nmos w=8u l=2u ng=2",
+        "xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=8u l=1u",
+        "",
+        "* bias routes, and vmid to the pump, the filter's preset switch and the comparator",
+        "xw_vco ibias 0 cparasitic c=10f",
+        "xw_div ibdivider 0 cparasitic c=10f",
+        "xw_buf iboutbuf 0 cparasitic c=10f",
+        "xw_vmid vbvar 0 cparasitic c=40f",
+        "xw_vlow vlow 0 cparasitic c=15f",
+        "xw_vhigh vhigh 0 cparasitic c=15f",
         "",
         "* static logic levels, each from a kit buffer",
         "vhigh highsource 0 {vdd}",
@@ -117,7 +137,7 @@ def startup_deck(header, netlist, vdd, band, vctrl):
     lines += testbench(header, netlist, vdd, band, STARTUP_KICK, vctrl)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {FIRST:g} {STARTUP_STOP:g} 0 {STEP:g}",
-              "wrdata startup.txt v(tankp) v(tankn)",
+              "wrdata startup.txt v(tankp) v(tankn) v(vbvar) i(vm_vco) i(vm_div) i(vm_buf)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -135,11 +155,12 @@ def measure_run(path, vctrl):
         "frequency": tank_frequency(time, tankp, tankn, MEASURE_FROM),
         "swing": max(swing(time, tankp, MEASURE_FROM), swing(time, tankn, MEASURE_FROM)),
         "tail": cycle_mean(time, table["i(vct)"], tankp, tankn, MEASURE_FROM),
+        "ripple": ripple(time, table["v(vctrl)"], tankp, tankn, MEASURE_FROM),
     }
 
 
 def check_cells(netlist):
-    """The tank's loads are the real blocks, so the netlist must hold all three."""
+    """The tank's loads and the bias are the real blocks, so the netlist must hold each of them."""
     text = Path(netlist).read_text()
     missing = [cell for cell in CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M)]
     if missing:
@@ -163,10 +184,11 @@ def main():
             rows.append((band, vctrl, measure_run(Path(folder) / name, vctrl)))
     with open(Path(folder) / "vco_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl_v", "frequency_ghz", "swing_v", "tail_ma"])
+        writer.writerow(["band", "vctrl_v", "frequency_ghz", "swing_v", "tail_ma", "ripple_mv"])
         for band, vctrl, result in rows:
             writer.writerow([band, f"{vctrl:.4f}", f"{result['frequency'] / 1e9:.6f}",
-                             f"{result['swing']:.4f}", f"{1e3 * result['tail']:.4f}"])
+                             f"{result['swing']:.4f}", f"{1e3 * result['tail']:.4f}",
+                             f"{1e3 * result['ripple']:.2f}"])
 
     # range and overlap
     curves = tuning_curves([(band, vctrl, result["frequency"]) for band, vctrl, result in rows])
@@ -191,6 +213,7 @@ def main():
     figure("tail_ma", 1e3 * sum(tails) / len(tails))
     figure("swing_min_v", min(swings))
     figure("swing_max_v", max(swings))
+    figure("ripple_max_mv", 1e3 * max(result["ripple"] for _, _, result in rows))
 
     # start-up from a 1 mV kick, lowest band at the low window edge
     run_ngspice(startup_deck(header, netlist, vdd, BANDS - 1, WINDOW_EDGE), folder, "startup")
@@ -202,6 +225,11 @@ def main():
     if swing(time, tankp, late) < 0.05:
         raise MeasureError("the oscillator did not start")
     figure("startup_ns", 1e9 * startup_time(time, tankp, tankn, settled_from=late))
+
+    # what the bias block gives, once the tank has settled
+    figure("vmid_v", cycle_mean(time, table["v(vbvar)"], tankp, tankn, late))
+    for name in ("vco", "div", "buf"):
+        figure(f"ib_{name}_ua", 1e6 * cycle_mean(time, table[f"i(vm_{name})"], tankp, tankn, late))
 
 
 if __name__ == "__main__":

@@ -73,6 +73,22 @@ def cycle_mean(time, value, tankp, tankn, t_from):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (rises[-1] - rises[0]))
 
 
+def ripple(time, value, tankp, tankn, t_from):
+    """Peak-to-peak of the value over the whole oscillation periods after t_from."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape:
+        raise MeasureError("value and time of unequal length")
+    rises = crossings(time, np.asarray(tankp, float) - np.asarray(tankn, float), 0.0, "rise")
+    rises = rises[rises >= t_from]
+    if len(rises) < 2:
+        raise MeasureError(f"fewer than two periods after {t_from}")
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    window = np.concatenate((np.interp(rises[[0, -1]], time, value), value[inside]))
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("unusable samples in the window")
+    return float(window.max() - window.min())
+
+
 def tuning_curves(rows):
     """Group (band, vctrl, frequency) rows into {band: (vctrl array, frequency array)}, sorted by vctrl.
 

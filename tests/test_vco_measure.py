@@ -95,6 +95,31 @@ def test_cycle_mean_whole_periods():
         vm.cycle_mean(time, current, tankp, tankn, 4.9e-9)
 
 
+def test_ripple_known_answer():
+    time, tankp, tankn = tank(2.8e9)
+    # 2f ripple of 40 mV peak to peak, and a 15 mV step before the window that must not count
+    control = 0.6 + 0.02 * np.sin(2 * np.pi * 5.6e9 * time) + np.where(time < 0.9e-9, 0.015, 0)
+    assert vm.ripple(time, control, tankp, tankn, 1e-9) == pytest.approx(0.04, rel=1e-2)
+    assert vm.ripple(time, 0.6 + 0.5 * (control - 0.6), tankp, tankn, 1e-9) == pytest.approx(0.02, rel=1e-2)
+    assert vm.ripple(time, 2 * 0.6 - control, tankn, tankp, 1e-9) == pytest.approx(0.04, rel=1e-2)
+
+
+def test_ripple_rejects_bad_input():
+    time, tankp, tankn = tank(2.8e9)
+    control = 0.6 + 0.02 * np.sin(2 * np.pi * 5.6e9 * time)
+    with pytest.raises(MeasureError):
+        vm.ripple(time, control[:-1], tankp, tankn, 1e-9)
+    with pytest.raises(MeasureError):
+        vm.ripple(time, control, tankp, tankn, 4.9e-9)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(MeasureError):
+        vm.ripple(time, control, flat, flat, 1e-9)
+    bad = control.copy()
+    bad[3000] = np.nan
+    with pytest.raises(MeasureError):
+        vm.ripple(time, bad, tankp, tankn, 1e-9)
+
+
 # tuning table
 
 def test_overlap_known_answer():
