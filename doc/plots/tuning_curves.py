@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,15 +33,29 @@ def read_table(path):
         sys.exit(f"{path}: unreadable row ({error})")
 
 
+def checked_out():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        sys.exit("git is not on PATH; name the run with --run")
+    if done.returncode != 0:
+        sys.exit("no commit to name; name the run with --run")
+    return done.stdout.strip()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="the vco bench's vco_tuning.csv (default: the last tt run)")
     parser.add_argument("--output", default=str(ROOT / "doc/tuning_curves.png"))
-    parser.add_argument("--title", default="Oscillator tuning at tt, schematic, divider and output buffer on the tank")
+    parser.add_argument("--title", default="Oscillator tuning on the bias block, divider and output buffer "
+                                           "on the tank")
+    parser.add_argument("--run", help="the run that wrote the table (default: vco bench, tt, the checked-out commit)")
     args = parser.parse_args()
     found = [Path(args.table)] if args.table else [path for path in RUNS if path.is_file()]
     if not found:
         sys.exit("no tuning table found; run: signoff sim signoff/oro_spread.toml vco --corner tt")
+
+    run = args.run or f"vco bench, tt, commit {checked_out()}, schematic"
 
     curves = tuning_curves(read_table(found[0]))
     figure, axis = plt.subplots(figsize=(6.4, 4.6))
@@ -52,7 +67,7 @@ def main():
         axis.axhline(edge, color="grey", linewidth=0.6, linestyle="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(args.title, fontsize=9)
+    axis.set_title(f"{args.title}\n{run}", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
