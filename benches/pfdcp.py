@@ -14,7 +14,7 @@ import pfdcp_measure as pm  # noqa: E402
 from measure import MeasureError, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CELLS = ("pfd", "pump", "bias", "filter")
+CELLS = ("pfd", "pump", "bias", "filter", "vco")
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -30,7 +30,6 @@ FREQUENCY_OFFSET = 0.10
 FREQUENCY_SETTLE, FREQUENCY_CYCLES = 5, 20    # 20 reference cycles hold two whole beat periods
 SPUR_CYCLES, SPUR_MEASURED = 30, 10           # R1 C2 is 50 ns, so the ripple is periodic after 20
 KVCO = 200e6
-VARACTOR = 0.35e-12     # the oscillator's control input on vctrl, estimated
 
 
 def sweep_branches():
@@ -59,8 +58,10 @@ def fb_wave(rises, vdd):
     return pwl(points)
 
 
-def testbench(header, netlist, vdd, fb_source, load, stop, probes, trim=TRIM_NOMINAL, force=0, trim_mode=0):
-    """Detector, pump and bias with their sources. A control is 0, 1 or a source of its own."""
+def testbench(header, netlist, vdd, fb_source, load, stop, probes, trim=TRIM_NOMINAL, force=0, trim_mode=0,
+              idle=("vco", "div", "cmp", "buf")):
+    """Detector, pump and bias with their sources. A control is 0, 1 or a source of its own.
+    The bias outputs named in idle go into their consumers' diodes, estimated."""
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     logic = {f"trim{bit}": trim >> bit & 1 for bit in range(5)}
     logic.update(force=force, trim_mode=trim_mode, pump_en=1, bias_en=1)
@@ -85,7 +86,7 @@ def testbench(header, netlist, vdd, fb_source, load, stop, probes, trim=TRIM_NOM
         "* bias block, its other outputs into their consumers' diodes (estimated)",
         "xbias bias_en ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd 0 bias",
     ]
-    for name in ("vco", "div", "cmp", "buf"):
+    for name in idle:
         lines.append(f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u")
     lines += [
         "",
@@ -132,12 +133,21 @@ HOLD = ["* output held at vdd/2 by a stiff source, which takes the pump's charge
 
 def filter_load(vdd):
     release = FIRST_EDGE / 2
-    return ["* loop filter, preset to vmid until half way to the first edge, and the oscillator's control input",
+    return ["* loop filter, preset to vmid until half way to the first edge",
             f"vpreset preset_src 0 {pwl([(0, '{vdd}'), (release, '{vdd}'), (release + EDGE, 0)])}",
             "rpreset preset_src preset_in 1k",
             "xbuf_preset preset preset_in vdd 0 sg13g2_buf_1",
             "xfilter out preset vmid vdd 0 filter",
-            f"cvaractor out 0 {VARACTOR:.3e}"]
+            "",
+            "* the oscillator's control input: the vco block on its bias current with its varactor bias",
+            "* from vmid, as in the core. It is held off, so its tank sits at vdd through the coil. Running",
+            "* it would cost a 2.8 GHz time step over the whole run.",
+            "vlogic0 logic0_src 0 0",
+            "rlogic0 logic0_src logic0_in 1k",
+            "xbuf_logic0 logic0 logic0_in vdd 0 sg13g2_buf_1",
+            "xvco tankp tankn out logic0 logic0 logic0 logic0 vmid logic0 ib_vco vdd 0 vco",
+            "xcoil tankp tankn vdd coil",
+            "xw_vctrl out 0 cparasitic c=10f"]
 
 
 def check_netlist(netlist):
@@ -205,7 +215,7 @@ def main():
     rises = FIRST_EDGE + PERIOD * np.arange(SPUR_CYCLES + 1)
     stop = FIRST_EDGE + (SPUR_CYCLES + 0.5) * PERIOD
     table = run("spur", testbench(header, netlist, vdd, fb_wave(rises, vdd), filter_load(vdd), stop,
-                                  ["v(out)"]), folder)
+                                  ["v(out)"], idle=("div", "cmp", "buf")), folder)
     begin = FIRST_EDGE + (SPUR_CYCLES - SPUR_MEASURED) * PERIOD - PERIOD / 2
     ripple = pm.tone_amplitude(table["time"], table["v(out)"], FREF, begin, SPUR_MEASURED)
 
