@@ -38,11 +38,17 @@ xcore_l rd fd srl sfl rstl vdd vss pfd_core
 * output latches
 * Set while the direct memory holds an edge, cleared by the delayed memory's reset, so the edge
 * memory and the overlap delay are separate parts and a late edge is never lost (paper on
-* detectors for fast frequency acquisition, section III). sr and sf stay low until two
-* inverters after rsta falls, long enough to set a latch and short of rstl.
-xnand_uq sr uqb uq vdd vss pfd_nand2
+* detectors for fast frequency acquisition, section III). sr and sf stay low until one gate
+* after rsta falls, long enough to set a latch and well short of rstl. The two inverters match
+* the set path to the clearing path, whose memory takes two more gates (rs and rst) to reset, so
+* the overlap keeps its spread over corners.
+xinv_sr1 sr srb vdd vss pfd_inv
+xinv_sr2 srb srd vdd vss pfd_inv wn=1u wp=2u               $ sets a latch against its own feedback
+xinv_sf1 sf sfb vdd vss pfd_inv
+xinv_sf2 sfb sfd vdd vss pfd_inv wn=1u wp=2u
+xnand_uq srd uqb uq vdd vss pfd_nand2
 xnand_uqb rstl uq uqb vdd vss pfd_nand2
-xnand_dq sf dqb dq vdd vss pfd_nand2
+xnand_dq sfd dqb dq vdd vss pfd_nand2
 xnand_dqb rstl dq dqb vdd vss pfd_nand2
 
 * complementary drivers, the pass gate matching one inverter
@@ -89,33 +95,6 @@ xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
 xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends pfd_nand2
 
-.subckt pfd_nand3 a b c y vdd vss wn=1.5u wp=1u
-xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
-xmnb n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u
-xmnc n2 c vss vss sg13_lv_nmos w={wn} l=0.13u
-.ends pfd_nand3
-
-* four-input NAND whose pull-down is two stacks in opposite orders, so the reset comes as fast
-* whichever input arrives last; the devices are kept small because the input that closes the stack
-* carries its Miller charge, which would otherwise slow only the lagging edge
-.subckt pfd_nand4 a b c d y vdd vss
-xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpd y d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmna y a n1 vss sg13_lv_nmos w=1.2u l=0.13u
-xmnb n1 b n2 vss sg13_lv_nmos w=1.2u l=0.13u
-xmnc n2 c n3 vss sg13_lv_nmos w=1.2u l=0.13u
-xmnd n3 d vss vss sg13_lv_nmos w=1.2u l=0.13u
-xmnc2 y c m1 vss sg13_lv_nmos w=1.2u l=0.13u
-xmnd2 m1 d m2 vss sg13_lv_nmos w=1.2u l=0.13u
-xmna2 m2 a m3 vss sg13_lv_nmos w=1.2u l=0.13u
-xmnb2 m3 b vss vss sg13_lv_nmos w=1.2u l=0.13u
-.ends pfd_nand4
-
 .subckt pfd_pass a y on onb vdd vss
 xmn a on y vss sg13_lv_nmos w=1u l=0.13u
 xmp a onb y vdd sg13_lv_pmos w=2u l=0.13u
@@ -128,23 +107,26 @@ xnand_b b s nb vdd vss pfd_nand2
 xnand_y na nb y vdd vss pfd_nand2
 .ends pfd_mux
 
-* nine-gate edge memory with no added reset delay; rst is low for the few gate delays of a
-* reset, and sr and sf are low from an edge until two inverters after its partner starts the reset,
-* long enough to set an output latch and short of the delayed reset
+* edge memory, one side per input, rst low while both sides hold an edge
+* A side takes an edge (sr low) only if its input has been low since it took the last one (arm
+* high), so an input still high after a reset is not taken twice. An edge that comes during a
+* reset is held by its request (ry) and taken when the reset ends, not lost, which keeps the
+* characteristic monotonic out to a phase error of 0.95 of a period. arm is cleared while the side
+* holds an edge and its input is high.
 .subckt pfd_core r f sr sf rst vdd vss
-xinv_r r ra vdd vss pfd_inv
-xnand_r2 ra sr r2 vdd vss pfd_nand2
-xnand_r6 r2 r7 r6 vdd vss pfd_nand2
-xnand_r7 r6 rst r7 vdd vss pfd_nand2
-xinv_k1 rst k1 vdd vss pfd_inv
-xinv_k2 k1 k2 vdd vss pfd_inv wn=1u wp=2u
-xnand_sr r2 r6 k2 sr vdd vss pfd_nand3
-xinv_f f fa vdd vss pfd_inv
-xnand_f2 fa sf f2 vdd vss pfd_nand2
-xnand_f6 f2 f7 f6 vdd vss pfd_nand2
-xnand_f7 f6 rst f7 vdd vss pfd_nand2
-xnand_sf f2 f6 k2 sf vdd vss pfd_nand3
-xnand_rst r2 r6 f2 f6 rst vdd vss pfd_nand4
+xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
+xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
+xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=2u         $ four gate loads and the output latch
+xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate, on the recovery path
+xnand_rx rarm sr rx vdd vss pfd_nand2
+xnand_rarm r rx rarm vdd vss pfd_nand2
+xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
+xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
+xnand_fs rst fy sf vdd vss pfd_nand2 wn=2u wp=2u
+xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
+xnand_fx farm sf fx vdd vss pfd_nand2
+xnand_farm f fx farm vdd vss pfd_nand2
+xnand_rst rs fs rst vdd vss pfd_nand2 wn=2u wp=3u        $ both sides and, in the delayed memory, both output latches
 .ends pfd_core
 
 * current-starved rising-edge delay
