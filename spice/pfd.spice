@@ -116,13 +116,13 @@ xnand_y na nb y vdd vss pfd_nand2
 .subckt pfd_core r f sr sf rst vdd vss
 xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
 xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
-xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=2u         $ four gate loads and the output latch
+xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=6u         $ strong pull-up, so the DC solution is idle and not the latch midpoint
 xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate, on the recovery path
 xnand_rx rarm sr rx vdd vss pfd_nand2
 xnand_rarm r rx rarm vdd vss pfd_nand2
 xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
 xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
-xnand_fs rst fy sf vdd vss pfd_nand2 wn=2u wp=2u
+xnand_fs rst fy sf vdd vss pfd_nand2 wn=2u wp=6u
 xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
 xnand_fx farm sf fx vdd vss pfd_nand2
 xnand_farm f fx farm vdd vss pfd_nand2
