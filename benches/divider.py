@@ -8,21 +8,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from divider_measure import fb_edges, input_edges, period_counts, ratio_errors, word_at  # noqa: E402
+from divider_measure import fb_edges, input_edges, period_counts, ratio_errors, tail_margin, word_at  # noqa: E402
 from measure import MeasureError, crossings, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
-# 1.1 times the oscillator's highest frequency at tt (3.03 GHz)
-FIN = 3.35e9
+# 1.1 times the oscillator's highest frequency at each corner (3.038, 2.932 and 3.137 GHz)
+FIN = {"tt": 3.34e9, "slow": 3.23e9, "fast": 3.45e9}
+
+# CML tails: the four latches of the first cell and the converter
+TAILS = ["xma", "xsa", "xmb", "xsb", "xtc"]
 
 # a new word every period over 26 to 30 (27-28-27, 28-27-28 and both 26-30 jumps
 # included), then the ends of the range, 16 and 31, held for a few periods
 SEQUENCE = [28, 27, 28, 27, 26, 30, 26, 29, 27, 30, 28, 26, 29, 28, 30, 27, 29, 26, 28, 29, 30, 29, 27, 26,
             16, 16, 16, 16, 31, 31, 31, 31]
-
-# shorter pattern for the frequency search, with the hardest steps of the one above
-SEARCH = [31, 16, 31, 26, 30, 27, 28, 27, 29, 16, 31, 28]
-SEARCH_UP = [1.05, 1.10, 1.20, 1.30, 1.40]
-SEARCH_DOWN = [0.90, 0.80, 0.70]
 
 SYNC_RELEASE = 2e-9
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -56,6 +54,10 @@ def ring(words, vdd):
     return "\n".join(lines)
 
 
+VECTORS = ["v(inp)", "v(inn)", "v(fb)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(sync)", "i(vdiv)", "i(vib)"]
+TAIL_VECTORS = [f"@n.xdut.{tail}.xt.nsg13_lv_nmos[{value}]" for tail in TAILS for value in ("vds", "vdss")]
+
+
 def deck(header, netlist, words, fin, stop, vdd, table):
     return f"""divider chain at {fin / 1e9:.3f} GHz
 .include {header}
@@ -71,10 +73,16 @@ vsn sn 0 dc {{vdd}} sin({{vdd}} 0.25 {fin} 0 0 180)
 rsp sp inp 100
 rsn sn inn 100
 
-* 10 uA from a PMOS mirror, as the bias block delivers it
-ibs pg 0 10u
-xpd pg pg vdd vdd sg13_lv_pmos w=2u l=1u
-xpm ib pg vdd vdd sg13_lv_pmos w=2u l=1u
+* bias block on the bench rail, enabled through a kit buffer, its unused outputs into
+* NMOS diodes like their consumers
+vbe bea 0 {{vdd}}
+xbe biasen bea vdd 0 sg13g2_buf_1
+xbias biasen ibp ibpump ibvco ib ibcmp ibbuf vmid vlow vhigh vdd 0 bias
+xlpump ibpump ibpump 0 0 sg13_lv_nmos w=1u l=1u
+xlvco ibvco ibvco 0 0 sg13_lv_nmos w=1u l=1u
+xlcmp ibcmp ibcmp 0 0 sg13_lv_nmos w=1u l=1u
+xlbuf ibbuf ibbuf 0 0 sg13_lv_nmos w=1u l=1u
+vib ib ibd 0
 
 * sync held until {SYNC_RELEASE * 1e9:g} ns, then released
 vsy sya 0 pulse({{vdd}} 0 {SYNC_RELEASE} 80p 80p 1 2)
@@ -83,18 +91,18 @@ xbs sync syr vdd 0 sg13g2_buf_1
 
 {ring(words, vdd)}
 
-xdut inp inn p0 p1 p2 p3 sync ib fb vdiv 0 divider
+xdut inp inn p0 p1 p2 p3 sync ibd fb vdiv 0 divider
 
 * fb load: the detector, with its reference held low, the controller's kit buffer and
 * 10 fF of wire
 vref refa 0 0
 xbr ref refa vdd 0 sg13g2_buf_1
 xbf force refa vdd 0 sg13g2_buf_1
-xpp ibp pg vdd vdd sg13_lv_pmos w=2u l=1u
 xpfd ref fb force ibp up upb dn dnb vdd 0 pfd
 xlc fbc fb vdd 0 sg13g2_buf_1
 xwf fb 0 cparasitic c=10f
 
+.save {' '.join(VECTORS + TAIL_VECTORS)}
 .options method=trap
 .tran {1 / fin / 50:.4g} {stop:.4g}
 .control
@@ -102,7 +110,7 @@ set num_threads=1
 run
 set wr_vecnames
 set wr_singlescale
-wrdata {table} v(inp) v(inn) v(fb) v(p0) v(p1) v(p2) v(p3) v(sync) i(vdiv)
+wrdata {table} {' '.join(VECTORS + TAIL_VECTORS)}
 .endc
 .end
 """
@@ -126,25 +134,17 @@ def judge(data, vdd):
     return counts, commands, highs, rises
 
 
-def search_point(fin, folder, vdd):
-    """True when every period of the search pattern counts right at this input frequency."""
-    data = simulate(f"divider_{fin / 1e9:.3f}", SEARCH, fin, len(SEARCH) + 1, folder, vdd)
-    try:
-        counts, commands, _, _ = judge(data, vdd)
-    except MeasureError as error:
-        # a chain that stops or loses its edges at this frequency has failed here
-        print(f"at {fin / 1e9:.3f} GHz: {error}")
-        return False
-    return ratio_errors(counts, commands)[0] == 0
-
-
 def main():
     _, _, folder = signoff_inputs()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD unset")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in FIN:
+        raise MeasureError(f"no input frequency for corner {corner!r}")
+    fin = FIN[corner]
 
-    data = simulate("divider", SEQUENCE, FIN, len(SEQUENCE) + 1, folder, vdd)
+    data = simulate("divider", SEQUENCE, fin, len(SEQUENCE) + 1, folder, vdd)
     counts, commands, highs, rises = judge(data, vdd)
     errors, wrong = ratio_errors(counts, commands)
     for index, count, command in wrong:
@@ -159,6 +159,7 @@ def main():
     window = (data["time"] >= rises[0]) & (data["time"] <= rises[-1])
     time, current = data["time"][window], data["i(vdiv)"][window]
     power = -np.trapezoid(current, time) / (time[-1] - time[0]) * vdd
+    bias = np.trapezoid(data["i(vib)"][window], time) / (time[-1] - time[0])
 
     # input cycles from the release of sync to the first fb rising edge
     release = crossings(data["time"], data["v(sync)"], 0.5 * vdd, "fall")
@@ -167,28 +168,22 @@ def main():
     inputs = input_edges(data["time"], data["v(inp)"], data["v(inn)"])
     restart = period_counts(inputs, [release[0], rises[0]])[0]
 
+    # tail headroom over the counted periods, one input cycle at a time
+    cycles = inputs[(inputs >= rises[0]) & (inputs <= rises[-1])]
+    margins = {tail: (data[f"@n.xdut.{tail}.xt.nsg13_lv_nmos[vds]"],
+                      data[f"@n.xdut.{tail}.xt.nsg13_lv_nmos[vdss]"]) for tail in TAILS}
+    margin, worst = tail_margin(data["time"], margins, cycles)
+
+    figure("input_ghz", fin / 1e9)
     figure("ratio_errors", errors)
     figure("periods", len(counts))
     if np.any(operating):
         figure("fb_high_min_ns", np.min(highs[operating]) * 1e9)
     figure("power_mw", power * 1e3)
+    figure("bias_ua", bias * 1e6)
     figure("restart_cycles", restart)
-
-    # highest input frequency that still divides right on the shorter pattern: upwards from
-    # the test frequency when it passed, downwards when it did not
-    if errors == 0:
-        fmax = FIN
-        for step in SEARCH_UP:
-            if not search_point(FIN * step, folder, vdd):
-                break
-            fmax = FIN * step
-    else:
-        fmax = 0.0
-        for step in SEARCH_DOWN:
-            if search_point(FIN * step, folder, vdd):
-                fmax = FIN * step
-                break
-    figure("fmax_ghz", fmax / 1e9)
+    print(f"smallest tail margin in {worst}")
+    figure("tail_margin_mv", margin * 1e3)
 
 
 if __name__ == "__main__":

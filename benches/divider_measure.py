@@ -63,3 +63,29 @@ def ratio_errors(counts, commands):
         raise MeasureError("counts and commands must be equal, non-empty lists")
     wrong = np.nonzero(counts != commands)[0]
     return len(wrong), [(int(k), int(counts[k]), int(commands[k])) for k in wrong]
+
+
+def tail_margin(time, tails, edges):
+    """Smallest mean of Vds less Vdsat over one input cycle, over every tail and cycle.
+
+    tails maps a tail's name to its (vds, vdsat) waveforms, and edges holds the input rising
+    edges that bound the cycles. Returns the margin and the name of the tail that sets it."""
+    time = np.asarray(time, float)
+    edges = np.asarray(edges, float)
+    if len(tails) == 0:
+        raise MeasureError("no tail waveforms")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("fewer than two increasing cycle edges")
+    if edges[0] < time[0] or edges[-1] > time[-1] or np.any(np.diff(time) <= 0):
+        raise MeasureError("the cycle edges lie outside the waveforms")
+    worst, name = np.inf, None
+    for tail, (vds, vdsat) in tails.items():
+        margin = np.asarray(vds, float) - np.asarray(vdsat, float)
+        if margin.shape != time.shape or not np.all(np.isfinite(margin)):
+            raise MeasureError(f"tail {tail}: waveforms missing or not finite")
+        # running integral, read at the edges
+        integral = np.concatenate(([0.0], np.cumsum(0.5 * (margin[1:] + margin[:-1]) * np.diff(time))))
+        means = np.diff(np.interp(edges, time, integral)) / np.diff(edges)
+        if means.min() < worst:
+            worst, name = float(means.min()), tail
+    return worst, name

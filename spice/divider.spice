@@ -14,8 +14,9 @@ xh2 qp qn h vss sg13_lv_nmos w=2u l=0.13u
 * clock pair wide for a low gate-source drop, so the clock common mode sits near 0.7 V
 xc1 s ck t vss sg13_lv_nmos w=6u l=0.13u
 xc2 h ckb t vss sg13_lv_nmos w=6u l=0.13u
-* tail: 20 times the 10 uA diode, long for a low saturation voltage and good matching
-xt t nb vss vss sg13_lv_nmos w=21.33u l=0.5u
+* tail: 40 fingers of the diode's 2 um, 20 times its current at a low density, so its
+* saturation voltage stays near the weak-inversion floor (0.13 V at tt, 0.16 V at slow)
+xt t nb vss vss sg13_lv_nmos w=80u l=0.25u ng=40
 xwp qp vss cparasitic c=5f
 xwn qn vss cparasitic c=5f
 .ends
@@ -37,20 +38,20 @@ xh1 qn qp h vss sg13_lv_nmos w=2u l=0.13u
 xh2 qp qn h vss sg13_lv_nmos w=2u l=0.13u
 xc1 s ck t vss sg13_lv_nmos w=6u l=0.13u
 xc2 h ckb t vss sg13_lv_nmos w=6u l=0.13u
-xt t nb vss vss sg13_lv_nmos w=21.33u l=0.5u
+xt t nb vss vss sg13_lv_nmos w=80u l=0.25u ng=40
 xwp qp vss cparasitic c=5f
 xwn qn vss cparasitic c=5f
 .ends
 
 * CML-to-CMOS converter, out = not (ap - an)
 .subckt divider_tocmos ap an out nb vdd vss
-* 150 uA tail: slews the mirror output over 0.6 V in about 40 ps
-xt t nb vss vss sg13_lv_nmos w=16u l=0.5u
+* 100 uA tail, 20 diode fingers, so the tail keeps its headroom under the pair at slow
+xt t nb vss vss sg13_lv_nmos w=40u l=0.25u ng=20
 * Wide pair, so the first cell's swing steers nearly all of the tail at every corner. The an side is 30 % wider: a balanced input, as at the
 * operating point, then reads as ap low and out high, so the chain's operating point
 * starts with its clocks low and solves.
-xm1 d1 ap t vss sg13_lv_nmos w=4u l=0.13u
-xm2 d2 an t vss sg13_lv_nmos w=5.2u l=0.13u
+xm1 d1 ap t vss sg13_lv_nmos w=6u l=0.13u
+xm2 d2 an t vss sg13_lv_nmos w=7.8u l=0.13u
 xp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xp2 d2 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 * drives the sync gate of the second cell's clock
@@ -181,17 +182,18 @@ xwb b vss cparasitic c=2f
 
 .subckt divider inp inn p0 p1 p2 p3 sync ibias fb vdd vss
 
-* bias: 10 uA into the diode, tails at 20 times
-xnb ibias ibias vss vss sg13_lv_nmos w=1.067u l=0.5u
-xnm pb ibias vss vss sg13_lv_nmos w=1.067u l=0.5u
+* bias: about 10 uA from the bias block into two 2 um fingers, the unit of every tail
+xnb ibias ibias vss vss sg13_lv_nmos w=4u l=0.25u ng=2
+xnm pb ibias vss vss sg13_lv_nmos w=4u l=0.25u ng=2
 xpd pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpm vcm pb vdd vdd sg13_lv_pmos w=2u l=0.5u
 
 * Clock common mode from a replica of a clock transistor near its current density
-* (10 uA in 0.8 um against 100 uA in 6 um), over 10.7 kOhm for the tail's headroom.
+* (10 uA in 0.8 um against 100 uA in 6 um), over 14.4 kOhm for the tail's headroom.
+* A larger drop starves the clock pair at slow and the latches stop toggling.
 * It tracks the threshold over the corners.
 xnc vcm vcm r vss sg13_lv_nmos w=0.8u l=0.13u
-xrc r vss vss rppd w=0.5u l=20u
+xrc r vss vss rppd w=0.5u l=27u
 xcc vcm vss cap_cmim w=10u l=10u
 
 * first cell: CML, clocked straight from the coupled tank

@@ -120,3 +120,45 @@ def test_garbled_inputs_raise():
         dm.input_edges(time[::-1], inp, inn)
     with pytest.raises(MeasureError):
         dm.fb_edges(time, np.zeros_like(time), 1.2, 0.0)
+
+
+def test_tail_margin_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    edges = np.arange(11) * 1e-9
+    # the sine averages out over each whole cycle, leaving 100 mV
+    vds = 0.3 + 0.1 * np.sin(2 * np.pi * 1e9 * time)
+    margin, worst = dm.tail_margin(time, {"xsa": (vds, np.full_like(time, 0.2))}, edges)
+    assert margin == pytest.approx(0.1, abs=1e-4)
+    assert worst == "xsa"
+    # Vdsat above Vds reads negative
+    margin, _ = dm.tail_margin(time, {"xsa": (np.full_like(time, 0.2), vds)}, edges)
+    assert margin == pytest.approx(-0.1, abs=1e-4)
+
+
+def test_tail_margin_worst_cycle_and_tail_either_order():
+    time = np.linspace(0, 10e-9, 10001)
+    edges = np.arange(11) * 1e-9
+    vdsat = np.full_like(time, 0.2)
+    # one cycle of ten 60 mV lower in the second tail
+    dip = 0.3 - 0.06 * ((time >= 4e-9) & (time < 5e-9))
+    flat = np.full_like(time, 0.28)
+    for tails in ({"xma": (flat, vdsat), "xtc": (dip, vdsat)}, {"xtc": (dip, vdsat), "xma": (flat, vdsat)}):
+        margin, worst = dm.tail_margin(time, tails, edges)
+        assert margin == pytest.approx(0.04, abs=1e-3)
+        assert worst == "xtc"
+
+
+def test_tail_margin_garbled_inputs_raise():
+    time = np.linspace(0, 10e-9, 1001)
+    edges = np.arange(11) * 1e-9
+    good = (np.full_like(time, 0.3), np.full_like(time, 0.2))
+    with pytest.raises(MeasureError):
+        dm.tail_margin(time, {}, edges)
+    with pytest.raises(MeasureError):
+        dm.tail_margin(time, {"xma": good}, edges[:1])
+    with pytest.raises(MeasureError):
+        dm.tail_margin(time, {"xma": good}, edges + 1e-9)
+    with pytest.raises(MeasureError):
+        dm.tail_margin(time, {"xma": (good[0][:-1], good[1][:-1])}, edges)
+    with pytest.raises(MeasureError):
+        dm.tail_margin(time, {"xma": (good[0] * np.nan, good[1])}, edges)
