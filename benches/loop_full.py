@@ -201,22 +201,22 @@ rp1 p1_source p1 100
 rp2 p2_source p2 100
 rp3 p3_source p3 100
 
-xcore ref en force preset trim0 trim1 trim2 trim3 trim4 trim_mode band0 band1 band2 band3 p0 p1 p2 p3
+xcore ref en pump_en force preset trim0 trim1 trim2 trim3 trim4 trim_mode band0 band1 band2 band3 p0 p1 p2 p3
 + sync tap0 tap1 cmp_clk out_en clk_out fb cmp_out vctrl vdd 0 oro_spread_core
 * estimated loads: the clock tree input on the output, logic inputs on fb and cmp_out
 cclk_out clk_out 0 100f
 xload_fb fb 0 cparasitic c=5f
 xload_cmp cmp_out 0 cparasitic c=5f
 
-.ic v(vctrl)={vctrl} v(xcore.xfilter.c1top)={vctrl} v(xcore.xtank.tankp)={kick_p} v(xcore.xtank.tankn)={kick_n}
+.ic v(vctrl)={vctrl} v(xcore.xloop.xfilter.c1top)={vctrl} v(xcore.xtank.tankp)={kick_p} v(xcore.xtank.tankn)={kick_n}
 .options method=trap
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ref) v(fb) v(vctrl) v(xcore.xfilter.c1top) i(vcore)
+save v(ref) v(fb) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore)
 tran {first} {stop} 0 {step}
-let c1top = v(xcore.xfilter.c1top)
+let c1top = v(xcore.xloop.xfilter.c1top)
 let supply = i(vcore)
 wrdata {data} v(ref) v(fb) v(vctrl) c1top supply
 .endc
@@ -234,7 +234,7 @@ def compile_modulator(folder):
 
 def loop_deck(header, netlist, vdd, band, vctrl, ref_delay, stop, data):
     statics = bits(16, ["trim0", "trim1", "trim2", "trim3", "trim4"]) | bits(band, ["band0", "band1", "band2", "band3"])
-    statics |= {"en": 1, "force": 0, "preset": 0, "trim_mode": 0, "sync": 0, "tap0": 1, "tap1": 1, "out_en": 1}
+    statics |= {"en": 1, "pump_en": 1, "force": 0, "preset": 0, "trim_mode": 0, "sync": 0, "tap0": 1, "tap1": 1, "out_en": 1}
     lines = [f"r{name} {'logic_high' if level else '0'} {name} 100" for name, level in statics.items()]
     integer = int(WORD)
     fraction = round((WORD - integer) * 2 ** 24)

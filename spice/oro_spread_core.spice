@@ -1,10 +1,25 @@
 * oro_spread_core: every analog block of the loop joined, for the loop decks
-.subckt oro_spread_core ref en force preset trim0 trim1 trim2 trim3 trim4 trim_mode
+.subckt oro_spread_core ref en pump_en force preset trim0 trim1 trim2 trim3 trim4 trim_mode
 + band0 band1 band2 band3 p0 p1 p2 p3 sync tap0 tap1 cmp_clk out_en
 + clk_out fb cmp_out vctrl vdd vss
+xloop ref en pump_en force preset trim0 trim1 trim2 trim3 trim4 trim_mode band0 band1 band2 band3
++ p0 p1 p2 p3 sync tap0 tap1 cmp_clk out_en fb_div fb cmp_out vctrl
++ band0_b band1_b band2_b band3_b vmid en_b p0_b p1_b p2_b p3_b sync_b out_en_b ib_vco ib_div ib_buf
++ vdd vss oro_spread_core_loop
+xtank vctrl band0_b band1_b band2_b band3_b vmid en_b p0_b p1_b p2_b p3_b sync_b out_en_b
++ ib_vco ib_div ib_buf clk_out fb_div vdd vss oro_spread_core_tank
+.ends oro_spread_core
+
+* Everything but the oscillator, coil, divider and output buffer. The settling run of the loop
+* bench puts its behavioural oscillator and divider in place of the tank part.
+.subckt oro_spread_core_loop ref en pump_en force preset trim0 trim1 trim2 trim3 trim4 trim_mode
++ band0 band1 band2 band3 p0 p1 p2 p3 sync tap0 tap1 cmp_clk out_en fb_div fb cmp_out vctrl
++ band0_b band1_b band2_b band3_b vmid en_b p0_b p1_b p2_b p3_b sync_b out_en_b ib_vco ib_div ib_buf
++ vdd vss
 
 * control inputs, one kit buffer each
 xbuf_en en_b en vdd vss sg13g2_buf_1
+xbuf_pump_en pump_en_b pump_en vdd vss sg13g2_buf_1
 xbuf_force force_b force vdd vss sg13g2_buf_1
 xbuf_preset preset_b preset vdd vss sg13g2_buf_1
 xbuf_trim0 trim0_b trim0 vdd vss sg13g2_buf_1
@@ -36,16 +51,12 @@ xbias en_b ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd vss bi
 
 * detector and pump
 xpfd ref fb_div force_b ib_pfd up upb dn dnb vdd vss pfd
-xpump up upb dn dnb trim0_b trim1_b trim2_b trim3_b trim4_b trim_mode_b en_b ib_pump vmid vctrl tcap
+xpump up upb dn dnb trim0_b trim1_b trim2_b trim3_b trim4_b trim_mode_b pump_en_b ib_pump vmid vctrl tcap
 + vdd vss pump
 
 * loop filter and window comparator
 xfilter vctrl preset_b vmid vdd vss filter
 xcomparator vctrl tcap vmid vlow vhigh tap0_b tap1_b cmp_clk_b ib_cmp cmp_raw vdd vss comparator
-
-* oscillator, coil, divider and output buffer
-xtank vctrl band0_b band1_b band2_b band3_b vmid en_b p0_b p1_b p2_b p3_b sync_b out_en_b
-+ ib_vco ib_div ib_buf clk_out fb_div vdd vss oro_spread_core_tank
 
 * estimated wire loads between blocks
 xw_up up vss cparasitic c=3f
@@ -65,7 +76,8 @@ xw_ib_div ib_div vss cparasitic c=10f
 xw_ib_cmp ib_cmp vss cparasitic c=8f
 xw_ib_buf ib_buf vss cparasitic c=10f
 xw_cmp cmp_raw vss cparasitic c=3f
-.ends oro_spread_core
+.ends oro_spread_core_loop
+
 
 * Oscillator with its coil and the two blocks on the tank. It is a subcircuit of its own so that the
 * loop bench can run exactly this part, with the same tank wiring, to find its starting band and control.
