@@ -146,3 +146,210 @@ def mean_power(time, supply_current, vdd, t_from, t_to):
     grid = np.concatenate([[t_from], time[inside], [t_to]])
     drawn = -np.interp(grid, time, current)
     return float(vdd * np.trapezoid(drawn, grid) / (t_to - t_from))
+
+
+def falling_edges(time, value, level):
+    return crossings(time, value, level, "fall")
+
+
+def whole_periods(rises, t_from, t_to):
+    """First and last rising crossing within a window, so that the span holds whole periods."""
+    rises = np.asarray(rises, float)
+    inside = rises[(rises >= t_from) & (rises <= t_to)]
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} rising crossings from {t_from:.4g} to {t_to:.4g} s, no whole period")
+    return float(inside[0]), float(inside[-1])
+
+
+def window_frequency(time, value, t_from, t_to, least=10):
+    """Mean frequency of the whole periods of a signal around zero within a window."""
+    rises = rising_edges(time, value, 0.0)
+    inside = rises[(rises >= t_from) & (rises <= t_to)]
+    if len(inside) < least:
+        raise MeasureError(f"{len(inside)} rising crossings from {t_from:.4g} to {t_to:.4g} s, {least} needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def period_mean(time, value, start, stop):
+    """Time average of a waveform from start to stop, which should span whole ripple periods."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time > start) & (time < stop)
+    if not time[0] <= start < stop <= time[-1] or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the run or empty")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def period_charge(time, current, start, stop, baseline=0.0):
+    """Integral of a current less a steady baseline from start to stop."""
+    return (period_mean(time, current, start, stop) - baseline) * (stop - start)
+
+
+def swing(time, value, start, stop):
+    """Half the peak-to-peak excursion of a waveform within a window."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = value[(time >= start) & (time <= stop)]
+    if len(inside) < 2:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds no point")
+    return float(inside.max() - inside.min()) / 2
+
+
+def chain_delay(stages, t_from, t_to, spread=20e-12):
+    """Delay from the first stage's edge to the last stage's, traced back one stage at a time.
+
+    stages lists the edge times of each stage in signal order. Each edge of a stage is caused by the
+    latest edge of the stage before it, so every stage's delay must be shorter than the spacing of its
+    input's edges. Returns the median over the last stage's edges within the window; a spread of more
+    than `spread` between them raises."""
+    if len(stages) < 2:
+        raise MeasureError("a chain needs two stages")
+    stages = [np.asarray(edges, float) for edges in stages]
+    ends = stages[-1][(stages[-1] >= t_from) & (stages[-1] <= t_to)]
+    if len(ends) == 0:
+        raise MeasureError(f"no edge of the last stage from {t_from:.4g} to {t_to:.4g} s")
+    delays = []
+    for end in ends:
+        edge = end
+        for edges in reversed(stages[:-1]):
+            before = edges[edges < edge]
+            if len(before) == 0:
+                raise MeasureError(f"no earlier edge in a stage before {edge:.4g} s")
+            edge = before[-1]
+        delays.append(end - edge)
+    delays = np.array(delays)
+    if delays.max() - delays.min() > spread:
+        raise MeasureError(f"chain delays spread from {delays.min():.4g} to {delays.max():.4g} s")
+    return float(np.median(delays))
+
+
+def period_cycles(fb_edges, vco_hz):
+    """Length of each fb period in oscillator cycles, which must lie within 0.25 of a whole number."""
+    cycles = np.diff(np.asarray(fb_edges, float)) * vco_hz
+    if len(cycles) == 0:
+        raise MeasureError("no whole fb period")
+    whole = np.round(cycles)
+    if np.any(np.abs(cycles - whole) > 0.25):
+        raise MeasureError(f"fb periods of {cycles} oscillator cycles are not whole")
+    return whole.astype(int)
+
+
+def count_in_window(fb_edges, t_from, t_to, cycles):
+    """fb edges from t_from to t_to, less the count expected."""
+    fb_edges = np.asarray(fb_edges, float)
+    if len(fb_edges) == 0 or fb_edges[-1] < t_to - 0.6 * (t_to - t_from) / cycles:
+        raise MeasureError("the fb edges stop before the count window ends")
+    return int(np.count_nonzero((fb_edges > t_from) & (fb_edges <= t_to))) - cycles
+
+
+def ends_mean(time, value, rises, at, span):
+    """Mean of a waveform over the whole ripple periods within span around a time."""
+    start, stop = whole_periods(rises, at - span / 2, at + span / 2)
+    return period_mean(time, value, start, stop)
+
+
+def pump_charge(time, vctrl, vc1, rises, t_from, t_to, c1, c2, leakage=0.0, span=2e-9):
+    """Charge the pump put into the filter and the oscillator's control input between two times.
+
+    vctrl and the C1 plate are averaged over the whole tank periods (given by their rising crossings)
+    within span around each time, which takes out the tank's 2f ripple. The charge that left through the
+    control input's leakage over the window is added back."""
+    if not time[0] <= t_from - span / 2 and t_to + span / 2 <= time[-1]:
+        raise MeasureError(f"charge window {t_from:.4g} to {t_to:.4g} s is outside the run")
+    change_c1 = ends_mean(time, vc1, rises, t_to, span) - ends_mean(time, vc1, rises, t_from, span)
+    change_vctrl = ends_mean(time, vctrl, rises, t_to, span) - ends_mean(time, vctrl, rises, t_from, span)
+    return float(c1 * change_c1 + c2 * change_vctrl + leakage * (t_to - t_from))
+
+
+def settle_time(fb_edges, period, limit_ppm=50.0, cycles=16):
+    """End of the last sliding window of whole fb cycles whose mean frequency error exceeds the limit."""
+    fb_edges = np.asarray(fb_edges, float)
+    if len(fb_edges) <= cycles:
+        raise MeasureError(f"{len(fb_edges)} fb edges, too few for a window of {cycles}")
+    spans = fb_edges[cycles:] - fb_edges[:-cycles]
+    errors = (cycles * period / spans - 1.0) * 1e6
+    late = np.nonzero(np.abs(errors) > limit_ppm)[0]
+    if len(late) and late[-1] == len(errors) - 1:
+        raise MeasureError("the loop has not settled by the end of the run")
+    return float(fb_edges[late[-1] + cycles]) if len(late) else float(fb_edges[cycles])
+
+
+def modulator_states(word, clocks, bits=24):
+    """States (first sum, second sum, last second carry) of the MASH 1-1 without dither after each clock."""
+    integer = int(np.floor(word))
+    fraction = round((word - integer) * 2 ** bits)
+    top = 2 ** bits
+    sum1 = sum2 = last = 0
+    states = [(0, 0, 0)]
+    for _ in range(clocks):
+        next1 = sum1 + fraction
+        next2 = sum2 + sum1 + fraction
+        carry1 = next1 >> bits
+        carry2 = (next2 >> bits) - carry1
+        sum1, sum2, last = next1 % top, next2 % top, carry2
+        states.append((sum1, sum2, last))
+    return states
+
+
+def pattern_position(clocks, word, longest=16):
+    """The fewest clocks (one or more) after a reset that leave the modulator as `clocks` clocks do."""
+    if clocks < 1:
+        raise MeasureError("the modulator needs a clock after its reset")
+    states = modulator_states(word, clocks + longest)
+    for count in range(1, clocks + 1):
+        if states[count] == states[clocks]:
+            return count
+    raise MeasureError("no state match")
+
+
+class TuningCurve:
+    """Cubic fit of oscillator frequency against the measured mean control voltage."""
+
+    def __init__(self, controls, freqs):
+        controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
+        if len(controls) < 5 or not np.all(np.diff(controls) > 0):
+            raise MeasureError("five or more rising control values are needed")
+        if not np.all(np.diff(freqs) > 0):
+            raise MeasureError(f"the frequency does not rise with the control: {freqs}")
+        self.controls, self.freqs = controls, freqs
+        self.centre = float(np.mean(controls))
+        self.fit = np.polyfit(controls - self.centre, freqs, 3)
+
+    def frequency(self, control):
+        return np.polyval(self.fit, np.asarray(control, float) - self.centre)
+
+    def gain(self, control):
+        return float(np.polyval(np.polyder(self.fit), control - self.centre))
+
+    def expression(self, control):
+        """The fit as an ngspice expression of the named control."""
+        terms = [f"({coefficient:.12e})*pow({control}-{self.centre:.9f},{len(self.fit) - 1 - power})"
+                 for power, coefficient in enumerate(self.fit)]
+        return "+".join(terms)
+
+    def residual_ppm(self):
+        return float(np.max(np.abs(self.frequency(self.controls) / self.freqs - 1)) * 1e6)
+
+    def control_for(self, target, near):
+        """The control nearest `near` within the measured span at which the fit meets the target."""
+        shifted = self.fit.copy()
+        shifted[-1] -= target
+        roots = [root.real + self.centre for root in np.roots(shifted) if abs(root.imag) < 1e-9]
+        roots = [root for root in roots if self.controls[0] <= root <= self.controls[-1]]
+        if not roots:
+            raise MeasureError(f"the tuning curve does not reach {target:.6g} Hz within "
+                               f"{self.controls[0]:.3f} to {self.controls[-1]:.3f} V")
+        return float(min(roots, key=lambda root: abs(root - near)))
+
+
+def settled_value(values, least_ratio=0.05, most_ratio=0.95):
+    """Final value of a quantity read over three equal, successive windows, as a decaying exponential.
+
+    The change from the second window to the third is taken as a share of the change before it, and the
+    remaining changes as a geometric series. A quantity that does not decay steadily (a share outside
+    least_ratio to most_ratio) is taken as its last reading, which a drift check must then cover."""
+    first, second, third = (float(value) for value in values)
+    before, after = second - first, third - second
+    if before == 0 or not least_ratio <= after / before <= most_ratio:
+        return third
+    ratio = after / before
+    return third + after * ratio / (1 - ratio)

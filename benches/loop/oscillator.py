@@ -1,0 +1,264 @@
+"""Oscillator of the loop on its own corner: band, tuning curve, divider delay and control input."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import loop_measure
+from loop_full import bits, check_log, deck_start
+from measure import MeasureError, run_ngspice
+
+# the divider's ratio 28 while the oscillator runs open
+OPEN_RATIO_BITS = {"p0": 0, "p1": 0, "p2": 1, "p3": 1}
+# first time step, as in the whole loop deck
+FIRST = 1e-12
+STEP = 7e-12
+PARALLEL = 3
+
+# band search: a short run from a swing near the steady one, read once the slowest start is over
+SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
+# Tuning points: three read windows once the varactors' gate coupling (about 32 ns) has settled,
+# then a 10 mV step of the control for its capacitance. The tail gate's filter and the swing settle
+# together with about 100 ns, so the readings are carried to their final values from the three
+# windows, and the last two windows are the drift check.
+READ = (125e-9, 150e-9, 175e-9, 200e-9)
+CONTROL_STEP_AT, CONTROL_STEP = 201e-9, 10e-3
+CHARGE_TO = 231e-9
+TUNING_STOP = 232e-9
+# largest frequency change between the two read windows
+DRIFT_LIMIT_PPM = 30.0
+# Starting swing a side. The steady swing (about 0.24 V at tt) as a start stalls the first time steps.
+SWING = 0.1
+SLICES = [f"xslice{index}" for index in range(1, 7)]
+GATES = [f"{slice_}.{side}" for slice_ in SLICES for side in ("gatep", "gaten")]
+
+OSCILLATOR = """
+vsupply vdd 0 {vdd}
+vhigh logic_high 0 {vdd}
+
+* Control through 1 kOhm into the loop filter, preset off. At the 2f ripple of the tank 1 kOhm is
+* some 80 times C2's impedance, so the ripple sees the filter as in the loop.
+vcontrol control_source 0 pwl(0 {vctrl} {step_at} {vctrl} {step_end} {vctrl_stepped})
+rcontrol control_source vctrl 1k
+xfilter vctrl preset_b vmid vdd 0 filter
+* estimated load of the pump output and the comparator input on vctrl
+xload_vctrl vctrl 0 cparasitic c=30f
+
+* The same control path with no oscillator. Its current is taken from the main one, which leaves
+* the oscillator's control input alone.
+vbare bare_source 0 pwl(0 {vctrl} {step_at} {vctrl} {step_end} {vctrl_stepped})
+rbare bare_source vctrl_bare 1k
+xfilter_bare vctrl_bare preset_b vmid vdd 0 filter
+xload_bare vctrl_bare 0 cparasitic c=30f
+
+* controls through kit buffers, as in the core
+{buffers}
+
+xbias en_b ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd 0 bias
+* estimated loads for the bias outputs of the detector, pump and comparator: their input diodes
+xload_pfd ib_pfd ib_pfd 0 0 sg13_lv_nmos w=2u l=1u
+xload_pump ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u
+xload_cmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=1u
+
+xtank vctrl band0_b band1_b band2_b band3_b vmid en_b p0_b p1_b p2_b p3_b sync_b out_en_b
++ ib_vco ib_div ib_buf clk_out fb_div vdd 0 oro_spread_core_tank
+* as in the core: the detector input and the kit buffer to the logic on fb_div
+xbuf_fb fb fb_div vdd 0 sg13g2_buf_1
+xw_fb fb_div 0 cparasitic c=8f
+xload_fb_pfd fb_div 0 cparasitic c=5f
+* estimated loads: the clock tree input on the output, a logic input on fb
+cclk_out clk_out 0 100f
+xload_fb fb 0 cparasitic c=5f
+
+.ic v(xtank.tankp)={tank_p} v(xtank.tankn)={tank_n} v(vctrl)={vctrl} v(xfilter.c1top)={vctrl}
++ v(vctrl_bare)={vctrl} v(xfilter_bare.c1top)={vctrl}
+* KLU: 1.25 to 1.5 times faster here, and the tuning point at tt, vmid read within 0.5 ppm of the default solver's
+.options method=trap klu
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save {saves}
+tran {first} {stop} 0 {step}
+{lets}
+wrdata {data} {columns}
+.endc
+.end
+"""
+
+DIVIDER_NODES = ["ap", "an", "c1", "a1", "a2", "a3"]
+
+
+def oscillator_deck(header, netlist, vdd, band, vctrl, stop, data, tuning):
+    levels = bits(band, ["band0", "band1", "band2", "band3"]) | OPEN_RATIO_BITS
+    levels |= {"en": 1, "sync": 0, "out_en": 1, "preset": 0}
+    buffers = "\n".join(f"xbuf_{name} {name}_b {'logic_high' if level else '0'} vdd 0 sg13g2_buf_1"
+                        for name, level in levels.items())
+    lets = ["let tank = v(xtank.tankp) - v(xtank.tankn)", "let common = (v(xtank.tankp) + v(xtank.tankn)) / 2"]
+    columns = ["tank", "common", "v(vctrl)"]
+    saves = ["v(xtank.tankp)", "v(xtank.tankn)", "v(vctrl)"]
+    if tuning:
+        for node in ("tankp", "tankn"):
+            lets.append(f"let {node} = v(xtank.{node})")
+            columns.append(node)
+        for node in ("a", "b"):
+            lets.append(f"let coil_{node} = v(xtank.xcoil.{node})")
+            saves.append(f"v(xtank.xcoil.{node})")
+            columns.append(f"coil_{node}")
+        for index, gate in enumerate(GATES):
+            lets.append(f"let gate{index} = v(xtank.xvco.{gate})")
+            saves.append(f"v(xtank.xvco.{gate})")
+            columns.append(f"gate{index}")
+        lets.append("let tailgate = v(xtank.xvco.tailgate)")
+        lets.append("let control_current = i(vcontrol) - i(vbare)")
+        saves += ["v(xtank.xvco.tailgate)", "i(vcontrol)", "i(vbare)", "v(fb_div)"]
+        columns += ["tailgate", "control_current", "v(fb_div)"]
+        for node in DIVIDER_NODES:
+            saves.append(f"v(xtank.xdivider.{node})")
+        lets.append("let divider_cml = v(xtank.xdivider.ap) - v(xtank.xdivider.an)")
+        columns.append("divider_cml")
+        for node in DIVIDER_NODES[2:]:
+            lets.append(f"let divider_{node} = v(xtank.xdivider.{node})")
+            columns.append(f"divider_{node}")
+    step_at = CONTROL_STEP_AT if tuning else 2 * stop
+    return deck_start(f"loop oscillator, band {band}, vctrl {vctrl:.4f} V", header, netlist) + OSCILLATOR.format(
+        vdd=vdd, vctrl=f"{vctrl:.6f}", vctrl_stepped=f"{vctrl + CONTROL_STEP:.6f}", step_at=step_at,
+        step_end=step_at + 0.5e-9, buffers=buffers, tank_p=vdd + SWING, tank_n=vdd - SWING, first=FIRST,
+        step=STEP, stop=stop, data=data, saves=" ".join(saves), lets="\n".join(lets), columns=" ".join(columns))
+
+
+def run_point(folder, header, netlist, vdd, band, vctrl, tuning):
+    kind = "tuning" if tuning else "band"
+    name = f"oscillator_{kind}_b{band}_v{round(vctrl * 1000)}"
+    data = Path(folder) / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    stop = TUNING_STOP if tuning else SEARCH_STOP
+    log = run_ngspice(oscillator_deck(header, netlist, vdd, band, vctrl, stop, data.name, tuning), folder, name,
+                      timeout_s=4 * 3600)
+    check_log(log, name)
+    return data
+
+
+def band_frequency(data):
+    table = loop_measure.read_run(data, ["time", "tank"])
+    return loop_measure.window_frequency(table["time"], table["tank"], SEARCH_FROM, SEARCH_STOP)
+
+
+def tuning_point(data, vdd):
+    """Frequency, mean control, drift, control input, divider delay and node states of one tuning run."""
+    names = ["time", "tank", "common", "v(vctrl)", "tailgate", "control_current", "v(fb_div)", "divider_cml"]
+    names += [f"gate{index}" for index in range(len(GATES))] + [f"divider_{node}" for node in DIVIDER_NODES[2:]]
+    names += ["tankp", "tankn", "coil_a", "coil_b"]
+    table = loop_measure.read_run(data, names)
+    time, tank = table["time"], table["tank"]
+    rises = loop_measure.rising_edges(time, tank, 0.0)
+    windows = [loop_measure.whole_periods(rises, start, stop) for start, stop in zip(READ[:-1], READ[1:])]
+    freqs = [loop_measure.window_frequency(time, tank, start, stop) for start, stop in zip(READ[:-1], READ[1:])]
+    drift_ppm = (freqs[2] / freqs[1] - 1) * 1e6
+    if abs(drift_ppm) > DRIFT_LIMIT_PPM:
+        raise MeasureError(f"{data.name}: the frequency moves {drift_ppm:.1f} ppm between its last read windows, "
+                           f"over {DRIFT_LIMIT_PPM} ppm")
+
+    def settled(values):
+        return loop_measure.settled_value([values(start, stop) for start, stop in windows])
+
+    def mean(column):
+        return settled(lambda start, stop: loop_measure.period_mean(time, table[column], start, stop))
+
+    frequency = loop_measure.settled_value(freqs)
+    point = {
+        "frequency": frequency,
+        "drift_ppm": drift_ppm,
+        "extrapolation_ppm": (frequency / freqs[2] - 1) * 1e6,
+        "vctrl": mean("v(vctrl)"),
+        "leakage": loop_measure.period_mean(time, table["control_current"], windows[1][0], windows[2][1]),
+        "swing": settled(lambda start, stop: loop_measure.swing(time, tank, start, stop) / 2),
+        "common": mean("common"),
+        "tailgate": mean("tailgate"),
+        "gates": [mean(f"gate{index}") for index in range(len(GATES))],
+    }
+    # A consistent start for the transistor run: the oscillator's nodes at an instant when the coil's
+    # current peaks, so the voltage across its inductors is zero and a DC operating point with these
+    # nodes held carries that current. The varactor gates follow the tank by about 0.2 V, so they are
+    # taken at that instant too, each moved by the change still to come in its mean.
+    last = windows[-1]
+    instants = loop_measure.rising_edges(time, table["tankp"] - table["coil_a"], 0.0)
+    instants = instants[(instants > last[0]) & (instants < last[1])]
+    if len(instants) == 0:
+        raise MeasureError(f"{data.name}: no instant of zero inductor voltage in the last read window")
+    instant = instants[-1]
+
+    def at_instant(column, settled_mean=None):
+        value = float(np.interp(instant, time, table[column]))
+        if settled_mean is None:
+            return value
+        return value + settled_mean - loop_measure.period_mean(time, table[column], *last)
+
+    point["snapshot"] = {
+        "tankp": at_instant("tankp"),
+        "tankn": at_instant("tankn"),
+        "tailgate": at_instant("tailgate", point["tailgate"]),
+        "gates": [at_instant(f"gate{index}", point["gates"][index]) for index in range(len(GATES))],
+    }
+
+    # charge into the control input after the step, less its leakage, over whole tank periods
+    charge_from, charge_to = loop_measure.whole_periods(rises, READ[-1], CHARGE_TO)
+    charge = loop_measure.period_charge(time, table["control_current"], charge_from, charge_to, point["leakage"])
+    # ngspice gives a source's current into its + terminal, so the charge delivered is its negative
+    point["capacitance"] = -charge / CONTROL_STEP
+    point["leakage"] = -point["leakage"]
+    edges = {
+        "tank": rises,
+        "cml": loop_measure.rising_edges(time, table["divider_cml"], 0.0),
+        "c1": loop_measure.rising_edges(time, table["divider_c1"], vdd / 2),
+        "a1": loop_measure.rising_edges(time, table["divider_a1"], vdd / 2),
+        "a2": loop_measure.rising_edges(time, table["divider_a2"], vdd / 2),
+        "a3": loop_measure.falling_edges(time, table["divider_a3"], vdd / 2),
+        "fb": loop_measure.rising_edges(time, table["v(fb_div)"], vdd / 2),
+    }
+    point["divider_delay"] = loop_measure.chain_delay([edges[name] for name in
+                                                       ("tank", "cml", "c1", "a1", "a2", "a3", "fb")], READ[1], READ[-1])
+    return point
+
+
+def run_all(jobs):
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def find_band(folder, header, netlist, vdd, target, log_line):
+    """The band nearest the target at vmid: codes 4, 8 and 12 first, then those inside their bracket."""
+    vmid = vdd / 2
+    measured = {}
+
+    def measure(codes):
+        codes = [code for code in codes if code not in measured and 0 <= code <= 15]
+        datas = run_all([(run_point, folder, header, netlist, vdd, code, vmid, False) for code in codes])
+        for code, data in zip(codes, datas):
+            measured[code] = band_frequency(data)
+            log_line(f"oscillator band {code} at vmid: {measured[code] / 1e9:.5f} GHz")
+
+    measure([4, 8, 12])
+    # a set bit adds bank capacitance, so the frequency falls as the code rises
+    low = max([code for code in measured if measured[code] >= target], default=0)
+    high = min([code for code in measured if measured[code] < target], default=15)
+    measure(range(low, high + 1))
+    codes = sorted(measured)
+    freqs = [measured[code] for code in codes]
+    if not all(later < earlier for earlier, later in zip(freqs, freqs[1:])):
+        raise MeasureError(f"the frequency does not fall as the band rises: {measured}")
+    return min(measured, key=lambda code: abs(measured[code] - target)), measured
+
+
+def tuning_curve(folder, header, netlist, vdd, band, controls, log_line):
+    datas = run_all([(run_point, folder, header, netlist, vdd, band, vctrl, True) for vctrl in controls])
+    points = [tuning_point(data, vdd) for data in datas]
+    for vctrl, point in zip(controls, points):
+        log_line(f"oscillator band {band} vctrl {vctrl:.4f} V (mean {point['vctrl']:.5f} V): "
+                 f"{point['frequency'] / 1e9:.6f} GHz ({point['extrapolation_ppm']:.1f} ppm beyond the last window), "
+                 f"drift {point['drift_ppm']:.1f} ppm, "
+                 f"control input {point['capacitance'] * 1e12:.3f} pF and {point['leakage'] * 1e9:.2f} nA, "
+                 f"divider delay {point['divider_delay'] * 1e12:.1f} ps")
+    return points
