@@ -22,7 +22,7 @@ PERIOD = decks.PERIOD
 PHASE_ERROR = 0.25e-9
 # tuning points about vmid, within the control window of 0.35 V to vdd - 0.35 V
 CONTROL_OFFSETS = [-0.25, -0.15, -0.05, 0.05, 0.15, 0.25]
-SETTLING_RUN = 3.0e-6
+SETTLING_RUN = 2.0e-6
 SETTLING_PROBE = 30e-9
 # transistor run: pump off until PUMP_ON, sync released at SYNC_OFF, first fb edge near PRE_ROLL
 PRE_ROLL = 60e-9
@@ -81,6 +81,7 @@ def measure_oscillator(folder, header, netlist, vdd):
         "divider_delay": at_preset([point["divider_delay"] for point in points]),
         "gate_names": oscillator.GATES,
         "snapshot": {
+            "vctrl_ripple": at_preset([point["snapshot"]["vctrl_ripple"] for point in points]),
             "tankp": at_preset([point["snapshot"]["tankp"] for point in points]),
             "tankn": at_preset([point["snapshot"]["tankn"] for point in points]),
             "tailgate": at_preset([point["snapshot"]["tailgate"] for point in points]),
@@ -156,6 +157,8 @@ def settling_run(folder, header, netlist, vdd, tank):
 
     log_line(f"settling run: first edge {errors[0] * 1e9:.4f} ns, settled by {settle_time * 1e9:.0f} ns, "
              f"mean vctrl {settled_vctrl:.5f} V")
+    log_line("settling run: freq_error_ppm over the last four 16-cycle windows of fb, start error at the first fb "
+             "edge and of the settled mean vctrl against the preset")
     for index, error in enumerate(windows):
         figure(f"settling_window{index}_error_ppm", error)
     figure("freq_error_ppm", abs(loop_measure.worst(windows)))
@@ -296,7 +299,7 @@ def main():
         figure(f"cpu_{name}_s", marks[-1][0] - marks[-2][0], 4)
         figure(f"wall_{name}_s", marks[-1][1] - marks[-2][1], 4)
 
-    log_line(f"corner {corner}, oscillator measurement")
+    log_line(f"corner {corner}, oscillator measurement: band, tuning curve, control input and divider delay")
     tank = measure_oscillator(folder, header, netlist, vdd)
     mark("oscillator")
     log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank")

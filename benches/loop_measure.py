@@ -321,10 +321,14 @@ class TuningCurve:
         return float(np.polyval(np.polyder(self.fit), control - self.centre))
 
     def expression(self, control):
-        """The fit as an ngspice expression of the named control."""
-        terms = [f"({coefficient:.12e})*pow({control}-{self.centre:.9f},{len(self.fit) - 1 - power})"
-                 for power, coefficient in enumerate(self.fit)]
-        return "+".join(terms)
+        """The fit as an ngspice expression of the named control, in Horner form.
+
+        ngspice's pow() takes the magnitude of a negative base, so the powers are written out."""
+        offset = f"({control}-{self.centre:.9f})"
+        text = f"({self.fit[0]:.12e})"
+        for coefficient in self.fit[1:]:
+            text = f"({text}*{offset}+({coefficient:.12e}))"
+        return text
 
     def residual_ppm(self):
         return float(np.max(np.abs(self.frequency(self.controls) / self.freqs - 1)) * 1e6)

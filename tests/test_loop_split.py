@@ -147,9 +147,9 @@ def test_tuning_curve_fit_and_root():
     assert curve.residual_ppm() < 1e-6
     assert curve.gain(0.6) == pytest.approx(200e6, rel=1e-6)
     assert curve.control_for(truth(0.62), 0.6) == pytest.approx(0.62, abs=1e-9)
-    value = eval(curve.expression("v").replace("pow", "math_pow").replace("v-", "control-"),
-                 {"math_pow": pow, "control": 0.7})
-    assert value == pytest.approx(truth(0.7), rel=1e-9)
+    for control in (0.4, 0.7):
+        value = eval(curve.expression("control"), {"control": control})
+        assert value == pytest.approx(truth(control), rel=1e-9)
     with pytest.raises(MeasureError):
         curve.control_for(3.5e9, 0.6)
     with pytest.raises(MeasureError):

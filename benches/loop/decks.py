@@ -11,6 +11,8 @@ REF_HZ = 100e6
 PERIOD = 1 / REF_HZ
 WORD = 28.25
 EDGE = 60e-12
+# Largest time step of the settling run. No tank runs there, and the detector's edges set their own steps.
+SETTLING_STEP = 250e-12
 # filter capacitors as drawn
 C1, C2_DRAWN = 56e-12, 2.0e-12
 # estimated wires on vctrl outside the oscillator: the pump output and the comparator input
@@ -229,7 +231,7 @@ def settling_deck(header, netlist, vdd, band, rises, stop, data, tank, primes=1,
     columns = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "v(fb_div)": "v(fb_div)", "v(vctrl)": "v(vctrl)",
                "c1top": "v(xloop.xfilter.c1top)", "v(cal_out)": "v(cal_out)"}
     body += CONTROL.format(
-        saves=" ".join(columns.values()), first=1e-12, stop=stop, step=100e-12,
+        saves=" ".join(columns.values()), first=1e-12, stop=stop, step=SETTLING_STEP,
         lets="\n".join(f"let {name} = {value}" for name, value in columns.items() if not name.startswith("v(")),
         data=data, columns=" ".join(columns))
     return deck_start(f"loop settling run, divide word {WORD}, band {band}", header, netlist) + body
@@ -246,8 +248,8 @@ def transistor_deck(header, netlist, vdd, band, rises, stop, data, start, timing
     body += modulator(vdd, primes, timing["release"]) + WHOLE_CORE
     # the oscillator's nodes as at a peak of the coil's current in the oscillator measurement
     snapshot = start["snapshot"]
-    states = [f"v(vctrl)={start['vctrl']:.6f}", f"v(xcore.xloop.xfilter.c1top)={start['c1top']:.6f}",
-              f"v(xcore.xtank.tankp)={snapshot['tankp']:.6f}", f"v(xcore.xtank.tankn)={snapshot['tankn']:.6f}",
+    states = [f"v(vctrl)={start['vctrl'] + snapshot['vctrl_ripple']:.6f}",
+              f"v(xcore.xloop.xfilter.c1top)={start['c1top']:.6f}", f"v(xcore.xtank.tankp)={snapshot['tankp']:.6f}", f"v(xcore.xtank.tankn)={snapshot['tankn']:.6f}",
               f"v(xcore.xtank.xvco.tailgate)={snapshot['tailgate']:.6f}"]
     states += [f"v(xcore.xtank.xvco.{gate})={value:.6f}"
                for gate, value in zip(start["gate_names"], snapshot["gates"])]

@@ -1,5 +1,6 @@
 """Oscillator of the loop on its own corner: band, tuning curve, divider delay and control input."""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,7 +15,8 @@ OPEN_RATIO_BITS = {"p0": 0, "p1": 0, "p2": 1, "p3": 1}
 # first time step, as in the whole loop deck
 FIRST = 1e-12
 STEP = 7e-12
-PARALLEL = 3
+# ngspice runs at once, one thread each (LOOP_PARALLEL sets another number)
+PARALLEL = max(1, int(os.environ.get("LOOP_PARALLEL", "3")))
 
 # band search: a short run from a swing near the steady one, read once the slowest start is over
 SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
@@ -28,8 +30,11 @@ CHARGE_TO = 231e-9
 TUNING_STOP = 232e-9
 # largest frequency change between the two read windows
 DRIFT_LIMIT_PPM = 30.0
-# Starting swing a side. The steady swing (about 0.24 V at tt) as a start stalls the first time steps.
-SWING = 0.1
+# Start near a zero crossing of the tank with a current in the coil. The operating point that holds the
+# tank nodes apart by 16 mV drives about 6 mA through the coil's series resistance (about 1.2 Ohm),
+# which starts the tank at about a third of its swing with its other nodes in step. A start at a
+# peak of the swing drives the full swing's current instead, some 0.2 A, and the first time steps stall.
+COIL_START = 8e-3
 SLICES = [f"xslice{index}" for index in range(1, 7)]
 GATES = [f"{slice_}.{side}" for slice_ in SLICES for side in ("gatep", "gaten")]
 
@@ -124,7 +129,7 @@ def oscillator_deck(header, netlist, vdd, band, vctrl, stop, data, tuning):
     step_at = CONTROL_STEP_AT if tuning else 2 * stop
     return deck_start(f"loop oscillator, band {band}, vctrl {vctrl:.4f} V", header, netlist) + OSCILLATOR.format(
         vdd=vdd, vctrl=f"{vctrl:.6f}", vctrl_stepped=f"{vctrl + CONTROL_STEP:.6f}", step_at=step_at,
-        step_end=step_at + 0.5e-9, buffers=buffers, tank_p=vdd + SWING, tank_n=vdd - SWING, first=FIRST,
+        step_end=step_at + 0.5e-9, buffers=buffers, tank_p=vdd + COIL_START, tank_n=vdd - COIL_START, first=FIRST,
         step=STEP, stop=stop, data=data, saves=" ".join(saves), lets="\n".join(lets), columns=" ".join(columns))
 
 
@@ -180,8 +185,9 @@ def tuning_point(data, vdd):
     }
     # A consistent start for the transistor run: the oscillator's nodes at an instant when the coil's
     # current peaks, so the voltage across its inductors is zero and a DC operating point with these
-    # nodes held carries that current. The varactor gates follow the tank by about 0.2 V, so they are
-    # taken at that instant too, each moved by the change still to come in its mean.
+    # nodes held carries that current. The varactor gates follow the tank by about 0.2 V and vctrl by
+    # some 15 mV, so they are taken at that instant too, each moved by the change still to come in its
+    # mean. A vctrl started at its mean instead reads some 8 mV high once the tank swings.
     last = windows[-1]
     instants = loop_measure.rising_edges(time, table["tankp"] - table["coil_a"], 0.0)
     instants = instants[(instants > last[0]) & (instants < last[1])]
@@ -196,6 +202,8 @@ def tuning_point(data, vdd):
         return value + settled_mean - loop_measure.period_mean(time, table[column], *last)
 
     point["snapshot"] = {
+        # the 2f ripple on vctrl at that instant, to be added to the start's mean
+        "vctrl_ripple": at_instant("v(vctrl)") - loop_measure.period_mean(time, table["v(vctrl)"], *last),
         "tankp": at_instant("tankp"),
         "tankn": at_instant("tankn"),
         "tailgate": at_instant("tailgate", point["tailgate"]),
