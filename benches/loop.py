@@ -4,7 +4,7 @@
 import os
 import sys
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -48,12 +48,6 @@ def run_deck(deck, folder, name, columns):
     log = run_ngspice(text, folder, name, timeout_s=6 * 3600)
     check_log(log, name)
     return loop_measure.read_run(data, columns)
-
-
-def parallel(jobs):
-    with ThreadPoolExecutor(max_workers=oscillator.PARALLEL) as pool:
-        futures = [pool.submit(*job) for job in jobs]
-        return [future.result() for future in futures]
 
 
 # Oscillator
@@ -229,6 +223,7 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner):
              f"reference placed at {first_ref * 1e9:.4f} ns, {primes} priming clocks")
     timing = {"pump_on": PUMP_ON, "sync_off": SYNC_OFF, "release": release}
 
+    # the step run goes first, and each run's figures are printed as soon as it ends
     jobs = []
     names = []
     if corner == "tt":
@@ -244,12 +239,13 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner):
     jobs.append((run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, rises, stop),
                  folder, "transistor_step", columns))
     names.append("step")
-    tables = dict(zip(names, parallel(jobs)))
-    return tables, first, first_ref, end
+    with ThreadPoolExecutor(max_workers=oscillator.PARALLEL) as pool:
+        futures = {pool.submit(*job): name for job, name in reversed(list(zip(jobs, names)))}
+        for future in as_completed(futures):
+            measure_transistor({futures[future]: future.result()}, first, vdd, tank, end)
 
 
 def measure_transistor(tables, first, vdd, tank, end):
-    results = {}
     for name, table in tables.items():
         time = table["time"]
         ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
@@ -284,7 +280,6 @@ def measure_transistor(tables, first, vdd, tank, end):
         figure("count_error", loop_measure.count_in_window(fb, t_from, t_to, COUNTED))
         figure("correction_sign", loop_measure.correction_sign(counted, charge))
         figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, t_from, t_to) * 1e3)
-    return results
 
 
 def main():
@@ -306,8 +301,7 @@ def main():
     end = settling_run(folder, header, netlist, vdd, tank)
     mark("settling")
     log_line("transistor run: the whole core from the settling run's end state")
-    tables, first, _, end = transistor_run(folder, header, netlist, vdd, tank, end, corner)
-    measure_transistor(tables, first, vdd, tank, end)
+    transistor_run(folder, header, netlist, vdd, tank, end, corner)
     mark("transistor")
     figure("cpu_total_s", cpu_seconds(), 4)
     figure("wall_total_s", marks[-1][1] - marks[0][1], 4)
