@@ -21,6 +21,26 @@ _ERROR = re.compile(
     re.I | re.M)
 
 
+# what ngspice prints when it finds no operating point
+OP_FAILURE = re.compile(r"Transient op failed|operating point could not be simulated|source stepping failed")
+
+
+def run_solving_op(deck, retry_deck, folder, name, timeout_s=1800):
+    """Run a deck, and once more with other solver settings if ngspice found no operating point.
+
+    The retry solves the same circuit, so it changes no figure; its log is NAME_retry.log. Any other
+    failure, or a second one, raises."""
+    try:
+        return run_ngspice(deck, folder, name, timeout_s)
+    except MeasureError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or not OP_FAILURE.search(log.read_text()):
+            raise
+    print(f"# {name}: no operating point with the first solver settings, so it is solved again as {name}_retry",
+          flush=True)
+    return run_ngspice(retry_deck, folder, f"{name}_retry", timeout_s)
+
+
 def signoff_inputs():
     """The header and netlist that signoff hands a command bench, and its run folder."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
+from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
                          cycle_mean, gain, gain_flatness, overlaps, ripple, startup_time, swing, tank_frequency,
                          tuning_curves)
@@ -32,10 +32,11 @@ CONTROL_ERROR = 2e-3    # largest distance of the mean vctrl from its set point
 STARTUP_STOP = 30e-9
 STARTUP_KICK = 20e-6    # about 1 mV of differential kick, to break the symmetry
 SOURCE = 300           # Ohm, control source
+SYNC_OFF = 0.3e-9       # divider released from its restart state
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def testbench(header, netlist, vdd, band, kick, control):
+def testbench(header, netlist, vdd, band, kick, control, gmin_stepping=False):
     """Oscillator with its sources and loads at one band code, the control source named vcontrol."""
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     bits = ["logic1" if band >> bit & 1 else "logic0" for bit in range(4)]
@@ -43,8 +44,10 @@ def testbench(header, netlist, vdd, band, kick, control):
         f".include \"{header}\"",
         f".include \"{netlist}\"",
         f".include \"{stdcells}\"",
-        "* Source stepping straight away: gmin stepping fails on the divider's latches and costs seconds a run.",
-        ".options method=trap gminsteps=0",
+        ("* gmin stepping first, for a deck whose source stepping alone found no operating point"
+         if gmin_stepping else
+         "* Source stepping straight away: gmin stepping fails on the divider's latches and costs seconds a run."),
+        ".options method=trap" if gmin_stepping else ".options method=trap gminsteps=0",
         "",
         "* supply; the coil's centre tap returns through vct, so i(vct) is the tail current",
         "vsupply vdd 0 {vdd}",
@@ -92,10 +95,17 @@ def testbench(header, netlist, vdd, band, kick, control):
         "rlow lowsource lowin 1k",
         "xlow logic0 lowin vdd 0 sg13g2_buf_1",
         "",
+        "* The divider's sync is high at the operating point, so its TSPC cells sit in their precharge",
+        "* phase and the chain has one DC state. With sync low, source stepping found no operating point",
+        "* at ff, 1.26 V, -40 C in bands 0 and 3.",
+        f"vsync syncsource 0 pwl(0 {{vdd}} {SYNC_OFF:g} {{vdd}} {SYNC_OFF + 60e-12:g} 0)",
+        "rsync syncsource syncin 1k",
+        "xsync sync syncin vdd 0 sg13g2_buf_1",
+        "",
         f"xdut tankp tankn vctrl {' '.join(bits)} vbvar logic1 ibias vdd 0 vco",
         "",
         "* divider at ratio 28 (p = 1100) and output buffer into 100 fF, as the tank carries them",
-        "xdivider tankp tankn logic0 logic0 logic1 logic1 logic0 ibdivider fb vdd 0 divider",
+        "xdivider tankp tankn logic0 logic0 logic1 logic1 sync ibdivider fb vdd 0 divider",
         "xfb fbout fb vdd 0 sg13g2_buf_1",
         "xoutbuf tankp tankn logic1 iboutbuf clkout vdd 0 outbuf",
         "cout clkout 0 100f",
@@ -109,13 +119,13 @@ def testbench(header, netlist, vdd, band, kick, control):
     ]
 
 
-def tuning_deck(header, netlist, vdd, band, points):
+def tuning_deck(header, netlist, vdd, band, points, gmin_stepping=False):
     """One run per control point, each from its own operating point.
 
     A staircase in one run would read wrong: a step of vctrl reaches the varactor gates through
     the slices' capacitance and leaves them with a 32 ns tail through their bias resistors."""
     lines = [f"oscillator tuning, band {band}"]
-    lines += testbench(header, netlist, vdd, band, KICK, points[0])
+    lines += testbench(header, netlist, vdd, band, KICK, points[0], gmin_stepping)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     files = []
     for index, vctrl in enumerate(points):
@@ -178,7 +188,10 @@ def main():
     rows = []
     for band in range(BANDS):
         deck, files = tuning_deck(header, netlist, vdd, band, points)
-        run_ngspice(deck, folder, f"tuning_band{band:02d}")
+        # At ff, 1.26 V, -40 C source stepping alone finds no operating point in band 0 at 0.68 V,
+        # while gmin stepping followed by source stepping does.
+        retry, _ = tuning_deck(header, netlist, vdd, band, points, gmin_stepping=True)
+        run_solving_op(deck, retry, folder, f"tuning_band{band:02d}")
         for vctrl, name in zip(points, files):
             rows.append((band, vctrl, measure_run(Path(folder) / name, vctrl)))
     with open(Path(folder) / "vco_tuning.csv", "w", newline="") as handle:

@@ -75,3 +75,54 @@ def test_signoff_inputs_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.signoff_inputs()
+
+
+class FakeNgspice:
+    """Stands in for run_ngspice: writes a log per run and fails the runs named in `failing`."""
+
+    def __init__(self, failing, log_text):
+        self.failing = failing
+        self.log_text = log_text
+        self.runs = []
+
+    def __call__(self, deck, folder, name, timeout_s=1800):
+        self.runs.append((deck, name))
+        (Path(folder) / f"{name}.log").write_text(self.log_text if name in self.failing else "done")
+        if name in self.failing:
+            raise measure.MeasureError(f"{name}: ngspice exited with 1")
+        return "done"
+
+
+def test_retry_only_after_an_operating_point_failure(tmp_path, monkeypatch):
+    fake = FakeNgspice({"run"}, "Warning: source stepping failed\nError: Transient op failed, timestep too small")
+    monkeypatch.setattr(measure, "run_ngspice", fake)
+    assert measure.run_solving_op("first", "second", tmp_path, "run") == "done"
+    assert fake.runs == [("first", "run"), ("second", "run_retry")]
+
+
+def test_no_retry_after_a_success(tmp_path, monkeypatch):
+    fake = FakeNgspice(set(), "")
+    monkeypatch.setattr(measure, "run_ngspice", fake)
+    measure.run_solving_op("first", "second", tmp_path, "run")
+    assert fake.runs == [("first", "run")]
+
+
+def test_other_failures_and_a_second_failure_raise(tmp_path, monkeypatch):
+    fake = FakeNgspice({"run"}, "Error: no such vector v(tank)")
+    monkeypatch.setattr(measure, "run_ngspice", fake)
+    with pytest.raises(measure.MeasureError):
+        measure.run_solving_op("first", "second", tmp_path, "run")
+    assert len(fake.runs) == 1
+    fake = FakeNgspice({"run", "run_retry"}, "Error: The operating point could not be simulated successfully.")
+    monkeypatch.setattr(measure, "run_ngspice", fake)
+    with pytest.raises(measure.MeasureError):
+        measure.run_solving_op("first", "second", tmp_path, "run")
+    assert len(fake.runs) == 2
+
+
+def test_missing_log_raises(tmp_path, monkeypatch):
+    def crashing(deck, folder, name, timeout_s=1800):
+        raise measure.MeasureError("ngspice ran past its limit")
+    monkeypatch.setattr(measure, "run_ngspice", crashing)
+    with pytest.raises(measure.MeasureError):
+        measure.run_solving_op("first", "second", tmp_path, "run")
