@@ -15,13 +15,14 @@ import decks  # noqa: E402
 import loop_measure  # noqa: E402
 import oscillator  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
-from measure import MeasureError, figure, run_ngspice, signoff_inputs  # noqa: E402
+from measure import MeasureError, figure, run_solving_op, signoff_inputs  # noqa: E402
 
 TARGET_HZ = decks.WORD * decks.REF_HZ
 PERIOD = decks.PERIOD
 PHASE_ERROR = 0.25e-9
 # tuning points about vmid, within the control window of 0.35 V to vdd - 0.35 V
 CONTROL_OFFSETS = [-0.25, -0.15, -0.05, 0.05, 0.15, 0.25]
+LOCAL_REACH = 0.015
 SETTLING_RUN = 2.0e-6
 SETTLING_PROBE = 30e-9
 # transistor run: pump off until PUMP_ON, sync released at SYNC_OFF, first fb edge near PRE_ROLL
@@ -45,7 +46,7 @@ def run_deck(deck, folder, name, columns):
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
     text = deck(data.name)
-    log = run_ngspice(text, folder, name, timeout_s=6 * 3600)
+    log = run_solving_op(text, oscillator.without_klu(text), folder, name, timeout_s=6 * 3600)
     check_log(log, name)
     return loop_measure.read_run(data, columns)
 
@@ -57,10 +58,20 @@ def measure_oscillator(folder, header, netlist, vdd):
     band, _ = oscillator.find_band(folder, header, netlist, vdd, TARGET_HZ, log_line)
     controls = [vmid + offset for offset in CONTROL_OFFSETS]
     points = oscillator.tuning_curve(folder, header, netlist, vdd, band, controls, log_line)
+    coarse = loop_measure.TuningCurve([point["vctrl"] for point in points], [point["frequency"] for point in points])
+    near = coarse.control_for(TARGET_HZ, vdd / 2)
+
+    # Two more points either side of the lock point, through which the curve is tilted. A cubic alone
+    # missed the tuning point next to the preset by 54 ppm at tt, which the transistor run then has to
+    # pull in.
+    local = [near - LOCAL_REACH, near + LOCAL_REACH]
+    local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
+    points = sorted(points + local_points, key=lambda point: point["vctrl"])
     means = np.array([point["vctrl"] for point in points])
     freqs = np.array([point["frequency"] for point in points])
-    curve = loop_measure.TuningCurve(means, freqs)
-    preset = curve.control_for(TARGET_HZ, vdd / 2)
+    anchors = [next(index for index, point in enumerate(points) if point is local_point) for local_point in local_points]
+    curve = loop_measure.TuningCurve(means, freqs, anchors)
+    preset = curve.control_for(TARGET_HZ, near)
     if not 0.35 <= preset <= vdd - 0.35:
         raise MeasureError(f"band {band} needs {preset:.4f} V, outside the control window")
 
@@ -90,6 +101,7 @@ def measure_oscillator(folder, header, netlist, vdd):
     figure("preset_vctrl_v", preset)
     figure("kvco_mhz_per_v", curve.gain(preset) / 1e6)
     figure("fit_residual_ppm", curve.residual_ppm())
+    figure("coarse_fit_miss_ppm", (coarse.frequency(preset) / curve.frequency(preset) - 1) * 1e6)
     figure("control_capacitance_pf", tank["capacitance"] * 1e12)
     figure("control_leakage_na", tank["leakage"] * 1e9)
     figure("divider_delay_ps", tank["divider_delay"] * 1e12)

@@ -302,9 +302,13 @@ def pattern_position(clocks, word, longest=16):
 
 
 class TuningCurve:
-    """Cubic fit of oscillator frequency against the measured mean control voltage."""
+    """Cubic fit of oscillator frequency against the measured mean control voltage.
 
-    def __init__(self, controls, freqs):
+    The staggered varactor slices put ripples of some 50 to 80 ppm on the curve, more than a cubic
+    follows. Two anchor points, given as indices into the controls, tilt the fit by a straight line so
+    that it passes through both of them exactly."""
+
+    def __init__(self, controls, freqs, anchors=None):
         controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
         if len(controls) < 5 or not np.all(np.diff(controls) > 0):
             raise MeasureError("five or more rising control values are needed")
@@ -313,6 +317,14 @@ class TuningCurve:
         self.controls, self.freqs = controls, freqs
         self.centre = float(np.mean(controls))
         self.fit = np.polyfit(controls - self.centre, freqs, 3)
+        if anchors is not None:
+            first, second = (int(index) for index in anchors)
+            if first == second:
+                raise MeasureError("the two anchors must be different points")
+            misses = freqs - self.frequency(controls)
+            slope = (misses[second] - misses[first]) / (controls[second] - controls[first])
+            self.fit[-2] += slope
+            self.fit[-1] += misses[first] - slope * (controls[first] - self.centre)
 
     def frequency(self, control):
         return np.polyval(self.fit, np.asarray(control, float) - self.centre)

@@ -166,3 +166,30 @@ def test_settled_value_takes_the_last_reading_when_not_decaying():
     assert loop_measure.settled_value([1.0, 2.0, 3.5]) == 3.5
     assert loop_measure.settled_value([1.0, 2.0, 1.5]) == 1.5
     assert loop_measure.settled_value([1.0, 1.0, 1.0]) == 1.0
+
+
+def test_settled_value_takes_the_last_reading_above_the_largest_share():
+    readings = [10 + 3 * 0.9 ** k for k in range(3)]
+    assert loop_measure.settled_value(readings, most_ratio=0.85) == readings[-1]
+    assert loop_measure.settled_value(readings, most_ratio=0.95) == pytest.approx(10, abs=1e-9)
+
+
+def test_anchored_curve_passes_through_its_anchors():
+    controls = np.array([0.35, 0.45, 0.53, 0.55, 0.56, 0.65, 0.75, 0.85])
+
+    def truth(control):
+        return 2.8e9 + 215e6 * (control - 0.6) + 0.3e6 * np.sin(np.asarray(control) * 20)
+
+    freqs = truth(controls)
+    plain = loop_measure.TuningCurve(controls, freqs)
+    for anchors in ([2, 4], [4, 2]):
+        curve = loop_measure.TuningCurve(controls, freqs, anchors)
+        assert curve.frequency(controls[[2, 4]]) == pytest.approx(freqs[[2, 4]], rel=1e-12)
+        value = eval(curve.expression("control"), {"control": 0.545})
+        assert value == pytest.approx(curve.frequency(0.545), rel=1e-12)
+        root = curve.control_for(float(truth(0.545)), 0.6)
+        assert abs(root - 0.545) < abs(plain.control_for(float(truth(0.545)), 0.6) - 0.545)
+        assert abs(root - 0.545) < 1e-4
+        assert abs(plain.control_for(float(truth(0.545)), 0.6) - 0.545) > 4e-4
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve(controls, freqs, [3, 3])

@@ -8,7 +8,7 @@ import numpy as np
 
 import loop_measure
 from loop_full import bits, check_log, deck_start
-from measure import MeasureError, run_ngspice
+from measure import MeasureError, run_solving_op
 
 # the divider's ratio 28 while the oscillator runs open
 OPEN_RATIO_BITS = {"p0": 0, "p1": 0, "p2": 1, "p3": 1}
@@ -20,14 +20,18 @@ PARALLEL = max(1, int(os.environ.get("LOOP_PARALLEL", "3")))
 
 # band search: a short run from a swing near the steady one, read once the slowest start is over
 SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
-# Tuning points: three read windows once the varactors' gate coupling (about 32 ns) has settled,
-# then a 10 mV step of the control for its capacitance. The tail gate's filter and the swing settle
-# together with about 100 ns, so the readings are carried to their final values from the three
-# windows, and the last two windows are the drift check.
-READ = (125e-9, 150e-9, 175e-9, 200e-9)
-CONTROL_STEP_AT, CONTROL_STEP = 201e-9, 10e-3
-CHARGE_TO = 231e-9
-TUNING_STOP = 232e-9
+# Tuning points: three read windows once the tail gate's filter and the swing have nearly settled
+# (about 100 ns together), then a 10 mV step of the control for its capacitance. The readings are
+# carried to their final values from the three windows, and the last two windows are the drift check.
+# Windows read from 125 ns on left up to 90 ppm to extrapolate, and a noisy extrapolation put one
+# tuning point 216 ppm off and the fit 168 ppm off at tt.
+READ = (300e-9, 333e-9, 366e-9, 400e-9)
+CONTROL_STEP_AT, CONTROL_STEP = 401e-9, 10e-3
+CHARGE_TO = 431e-9
+TUNING_STOP = 432e-9
+# From 33 ns windows a decay of about 100 ns keeps a share near 0.72 from one window to the next, so
+# a larger share is read noise and not a decay.
+SETTLED_SHARE = 0.85
 # largest frequency change between the two read windows
 DRIFT_LIMIT_PPM = 30.0
 # Start near a zero crossing of the tank with a current in the coil. The operating point that holds the
@@ -133,14 +137,20 @@ def oscillator_deck(header, netlist, vdd, band, vctrl, stop, data, tuning):
         step=STEP, stop=stop, data=data, saves=" ".join(saves), lets="\n".join(lets), columns=" ".join(columns))
 
 
-def run_point(folder, header, netlist, vdd, band, vctrl, tuning):
-    kind = "tuning" if tuning else "band"
+def without_klu(deck):
+    """The same deck on ngspice's own sparse solver. At ff, 1.26 V, -40 C in band 9 at 0.68 V, KLU
+    found no operating point (singular matrix at the divider's clock inputs) where it solves."""
+    return deck.replace(".options method=trap klu", ".options method=trap")
+
+
+def run_point(folder, header, netlist, vdd, band, vctrl, tuning, kind=None):
+    kind = kind or ("tuning" if tuning else "band")
     name = f"oscillator_{kind}_b{band}_v{round(vctrl * 1000)}"
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
     stop = TUNING_STOP if tuning else SEARCH_STOP
-    log = run_ngspice(oscillator_deck(header, netlist, vdd, band, vctrl, stop, data.name, tuning), folder, name,
-                      timeout_s=4 * 3600)
+    deck = oscillator_deck(header, netlist, vdd, band, vctrl, stop, data.name, tuning)
+    log = run_solving_op(deck, without_klu(deck), folder, name, timeout_s=4 * 3600)
     check_log(log, name)
     return data
 
@@ -166,12 +176,12 @@ def tuning_point(data, vdd):
                            f"over {DRIFT_LIMIT_PPM} ppm")
 
     def settled(values):
-        return loop_measure.settled_value([values(start, stop) for start, stop in windows])
+        return loop_measure.settled_value([values(start, stop) for start, stop in windows], most_ratio=SETTLED_SHARE)
 
     def mean(column):
         return settled(lambda start, stop: loop_measure.period_mean(time, table[column], start, stop))
 
-    frequency = loop_measure.settled_value(freqs)
+    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE)
     point = {
         "frequency": frequency,
         "drift_ppm": drift_ppm,
@@ -260,8 +270,8 @@ def find_band(folder, header, netlist, vdd, target, log_line):
     return min(measured, key=lambda code: abs(measured[code] - target)), measured
 
 
-def tuning_curve(folder, header, netlist, vdd, band, controls, log_line):
-    datas = run_all([(run_point, folder, header, netlist, vdd, band, vctrl, True) for vctrl in controls])
+def tuning_curve(folder, header, netlist, vdd, band, controls, log_line, kind="tuning"):
+    datas = run_all([(run_point, folder, header, netlist, vdd, band, vctrl, True, kind) for vctrl in controls])
     points = [tuning_point(data, vdd) for data in datas]
     for vctrl, point in zip(controls, points):
         log_line(f"oscillator band {band} vctrl {vctrl:.4f} V (mean {point['vctrl']:.5f} V): "
