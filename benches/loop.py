@@ -46,7 +46,7 @@ def run_deck(deck, folder, name, columns):
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
     text = deck(data.name)
-    log = run_solving_op(text, oscillator.without_klu(text), folder, name, timeout_s=6 * 3600)
+    log = run_solving_op([text, oscillator.without_klu(text)], folder, name, timeout_s=6 * 3600)
     check_log(log, name)
     return loop_measure.read_run(data, columns)
 

@@ -25,20 +25,21 @@ _ERROR = re.compile(
 OP_FAILURE = re.compile(r"Transient op failed|operating point could not be simulated|source stepping failed")
 
 
-def run_solving_op(deck, retry_deck, folder, name, timeout_s=1800):
-    """Run a deck, and once more with other solver settings if ngspice found no operating point.
+def run_solving_op(decks, folder, name, timeout_s=1800):
+    """Run the first deck, and the next one each time ngspice found no operating point.
 
-    The retry solves the same circuit, so it changes no figure; its log is NAME_retry.log. Any other
-    failure, or a second one, raises."""
-    try:
-        return run_ngspice(deck, folder, name, timeout_s)
-    except MeasureError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or not OP_FAILURE.search(log.read_text()):
-            raise
-    print(f"# {name}: no operating point with the first solver settings, so it is solved again as {name}_retry",
-          flush=True)
-    return run_ngspice(retry_deck, folder, f"{name}_retry", timeout_s)
+    The decks must hold the same circuit on other solver settings, so a retry changes no figure. The
+    retries' logs are NAME_retry1.log and on. Any other failure, or a failure of the last deck, raises."""
+    for attempt, deck in enumerate(decks):
+        run_name = f"{name}_retry{attempt}" if attempt else name
+        try:
+            return run_ngspice(deck, folder, run_name, timeout_s)
+        except MeasureError:
+            log = Path(folder) / f"{run_name}.log"
+            if attempt == len(decks) - 1 or not log.is_file() or not OP_FAILURE.search(log.read_text()):
+                raise
+        print(f"# {run_name}: no operating point on these solver settings, so it is solved again", flush=True)
+    raise MeasureError(f"{name}: no deck to run")
 
 
 def signoff_inputs():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
+from measure import OP_FAILURE, MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
                          cycle_mean, gain, gain_flatness, overlaps, ripple, startup_time, swing, tank_frequency,
                          tuning_curves)
@@ -33,10 +33,16 @@ STARTUP_STOP = 30e-9
 STARTUP_KICK = 20e-6    # about 1 mV of differential kick, to break the symmetry
 SOURCE = 300           # Ohm, control source
 SYNC_OFF = 0.3e-9       # divider released from its restart state
+# Operating point solvers, in the order tried. At ff, 1.26 V, -40 C the sparse solver's source
+# stepping finds no operating point at some points of bands 0 and 1 where KLU does, and gmin
+# stepping costs 5 to 70 s a run, so it comes last.
+SOLVERS = (".options method=trap gminsteps=0",
+           ".options method=trap klu gminsteps=0",
+           ".options method=trap klu")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def testbench(header, netlist, vdd, band, kick, control, gmin_stepping=False):
+def testbench(header, netlist, vdd, band, kick, control, solver=0):
     """Oscillator with its sources and loads at one band code, the control source named vcontrol."""
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     bits = ["logic1" if band >> bit & 1 else "logic0" for bit in range(4)]
@@ -44,10 +50,7 @@ def testbench(header, netlist, vdd, band, kick, control, gmin_stepping=False):
         f".include \"{header}\"",
         f".include \"{netlist}\"",
         f".include \"{stdcells}\"",
-        ("* gmin stepping first, for a deck whose source stepping alone found no operating point"
-         if gmin_stepping else
-         "* Source stepping straight away: gmin stepping fails on the divider's latches and costs seconds a run."),
-        ".options method=trap" if gmin_stepping else ".options method=trap gminsteps=0",
+        SOLVERS[solver],
         "",
         "* supply; the coil's centre tap returns through vct, so i(vct) is the tail current",
         "vsupply vdd 0 {vdd}",
@@ -119,16 +122,18 @@ def testbench(header, netlist, vdd, band, kick, control, gmin_stepping=False):
     ]
 
 
-def tuning_deck(header, netlist, vdd, band, points, gmin_stepping=False):
+def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None):
     """One run per control point, each from its own operating point.
 
     A staircase in one run would read wrong: a step of vctrl reaches the varactor gates through
     the slices' capacitance and leaves them with a 32 ns tail through their bias resistors."""
+    indices = list(range(len(points))) if indices is None else indices
     lines = [f"oscillator tuning, band {band}"]
-    lines += testbench(header, netlist, vdd, band, KICK, points[0], gmin_stepping)
+    lines += testbench(header, netlist, vdd, band, KICK, points[indices[0]], solver)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     files = []
-    for index, vctrl in enumerate(points):
+    for index in indices:
+        vctrl = points[index]
         name = f"tuning_band{band:02d}_{index}.txt"
         files.append(name)
         # each run from a fresh start, since the operating point search can fail from the last run's state
@@ -141,14 +146,38 @@ def tuning_deck(header, netlist, vdd, band, points, gmin_stepping=False):
     return "\n".join(lines), files
 
 
-def startup_deck(header, netlist, vdd, band, vctrl):
+def startup_deck(header, netlist, vdd, band, vctrl, solver=0):
     lines = [f"oscillator start-up, band {band}"]
-    lines += testbench(header, netlist, vdd, band, STARTUP_KICK, vctrl)
+    lines += testbench(header, netlist, vdd, band, STARTUP_KICK, vctrl, solver)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {FIRST:g} {STARTUP_STOP:g} 0 {STEP:g}",
               "wrdata startup.txt v(tankp) v(tankn) v(vbvar) i(vm_vco) i(vm_div) i(vm_buf)",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def solve_band(header, netlist, folder, vdd, band, points):
+    """Run a band's points, and run those whose operating point was not found again on the next solver."""
+    _, files = tuning_deck(header, netlist, vdd, band, points)
+    remaining = list(range(len(points)))
+    for solver in range(len(SOLVERS)):
+        for index in remaining:
+            (Path(folder) / files[index]).unlink(missing_ok=True)
+        deck, _ = tuning_deck(header, netlist, vdd, band, points, solver, remaining)
+        name = f"tuning_band{band:02d}" + (f"_solver{solver}" if solver else "")
+        try:
+            run_ngspice(deck, folder, name)
+            return files
+        except MeasureError:
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or not OP_FAILURE.search(log.read_text()):
+                raise
+        remaining = [index for index in remaining if not (Path(folder) / files[index]).is_file()]
+        if not remaining:
+            raise MeasureError(f"{name}: every point wrote its data, yet the run failed; see {name}.log")
+        print(f"# band {band}: no operating point at {', '.join(f'{points[index]:.3f}' for index in remaining)} V "
+              f"with solver settings {solver}", flush=True)
+    raise MeasureError(f"band {band}: no operating point on any solver settings")
 
 
 def measure_run(path, vctrl):
@@ -187,11 +216,7 @@ def main():
     # tuning curves
     rows = []
     for band in range(BANDS):
-        deck, files = tuning_deck(header, netlist, vdd, band, points)
-        # At ff, 1.26 V, -40 C source stepping alone finds no operating point in band 0 at 0.68 V,
-        # while gmin stepping followed by source stepping does.
-        retry, _ = tuning_deck(header, netlist, vdd, band, points, gmin_stepping=True)
-        run_solving_op(deck, retry, folder, f"tuning_band{band:02d}")
+        files = solve_band(header, netlist, folder, vdd, band, points)
         for vctrl, name in zip(points, files):
             rows.append((band, vctrl, measure_run(Path(folder) / name, vctrl)))
     with open(Path(folder) / "vco_tuning.csv", "w", newline="") as handle:
@@ -228,7 +253,8 @@ def main():
     figure("ripple_max_mv", 1e3 * max(result["ripple"] for _, _, result in rows))
 
     # start-up from a 1 mV kick, lowest band at the low window edge
-    run_ngspice(startup_deck(header, netlist, vdd, BANDS - 1, WINDOW_EDGE), folder, "startup")
+    run_solving_op([startup_deck(header, netlist, vdd, BANDS - 1, WINDOW_EDGE, solver) for solver in range(len(SOLVERS))],
+                   folder, "startup")
     table = read_table(Path(folder) / "startup.txt")
     time, tankp, tankn = table["time"], table["v(tankp)"], table["v(tankn)"]
     late = STARTUP_STOP - 5e-9

@@ -96,14 +96,14 @@ class FakeNgspice:
 def test_retry_only_after_an_operating_point_failure(tmp_path, monkeypatch):
     fake = FakeNgspice({"run"}, "Warning: source stepping failed\nError: Transient op failed, timestep too small")
     monkeypatch.setattr(measure, "run_ngspice", fake)
-    assert measure.run_solving_op("first", "second", tmp_path, "run") == "done"
-    assert fake.runs == [("first", "run"), ("second", "run_retry")]
+    assert measure.run_solving_op(["first", "second"], tmp_path, "run") == "done"
+    assert fake.runs == [("first", "run"), ("second", "run_retry1")]
 
 
 def test_no_retry_after_a_success(tmp_path, monkeypatch):
     fake = FakeNgspice(set(), "")
     monkeypatch.setattr(measure, "run_ngspice", fake)
-    measure.run_solving_op("first", "second", tmp_path, "run")
+    measure.run_solving_op(["first", "second"], tmp_path, "run")
     assert fake.runs == [("first", "run")]
 
 
@@ -111,12 +111,12 @@ def test_other_failures_and_a_second_failure_raise(tmp_path, monkeypatch):
     fake = FakeNgspice({"run"}, "Error: no such vector v(tank)")
     monkeypatch.setattr(measure, "run_ngspice", fake)
     with pytest.raises(measure.MeasureError):
-        measure.run_solving_op("first", "second", tmp_path, "run")
+        measure.run_solving_op(["first", "second"], tmp_path, "run")
     assert len(fake.runs) == 1
-    fake = FakeNgspice({"run", "run_retry"}, "Error: The operating point could not be simulated successfully.")
+    fake = FakeNgspice({"run", "run_retry1"}, "Error: The operating point could not be simulated successfully.")
     monkeypatch.setattr(measure, "run_ngspice", fake)
     with pytest.raises(measure.MeasureError):
-        measure.run_solving_op("first", "second", tmp_path, "run")
+        measure.run_solving_op(["first", "second"], tmp_path, "run")
     assert len(fake.runs) == 2
 
 
@@ -125,4 +125,4 @@ def test_missing_log_raises(tmp_path, monkeypatch):
         raise measure.MeasureError("ngspice ran past its limit")
     monkeypatch.setattr(measure, "run_ngspice", crashing)
     with pytest.raises(measure.MeasureError):
-        measure.run_solving_op("first", "second", tmp_path, "run")
+        measure.run_solving_op(["first", "second"], tmp_path, "run")

@@ -150,7 +150,7 @@ def run_point(folder, header, netlist, vdd, band, vctrl, tuning, kind=None):
     data.unlink(missing_ok=True)
     stop = TUNING_STOP if tuning else SEARCH_STOP
     deck = oscillator_deck(header, netlist, vdd, band, vctrl, stop, data.name, tuning)
-    log = run_solving_op(deck, without_klu(deck), folder, name, timeout_s=4 * 3600)
+    log = run_solving_op([deck, without_klu(deck)], folder, name, timeout_s=4 * 3600)
     check_log(log, name)
     return data
 
