@@ -34,10 +34,11 @@ STARTUP_KICK = 20e-6    # about 1 mV of differential kick, to break the symmetry
 SOURCE = 300           # Ohm, control source
 SYNC_OFF = 0.3e-9       # divider released from its restart state
 # Operating point solvers, in the order tried. At ff, 1.26 V, -40 C the sparse solver's source
-# stepping finds no operating point at some points of bands 0 and 1 where KLU does, and gmin
-# stepping costs 5 to 70 s a run, so it comes last.
-SOLVERS = (".options method=trap gminsteps=0",
-           ".options method=trap klu gminsteps=0",
+# stepping finds no operating point at some points of bands 0 and 1 where KLU does, and in band 2
+# at 0.35 V its start put 170 fC into vctrl in the first 40 ps, which held vctrl 3 mV high at the
+# read window. gmin stepping costs 5 to 70 s a run, so it comes last.
+SOLVERS = (".options method=trap klu gminsteps=0",
+           ".options method=trap gminsteps=0",
            ".options method=trap klu")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
