@@ -69,8 +69,32 @@ Blocks
      - inp inn en ibias out vdd vss
      - AC-coupled CML-to-CMOS buffer with duty-cycle correction into 100 fF
 
+   * - oro_spread_core
+     - ref en pump_en force preset trim0..trim4 trim_mode band0..band3 p0..p3 sync tap0
+       tap1 cmp_clk out_en clk_out fb cmp_out vctrl vdd vss
+     - Every analog block joined. pump_en holds both pump sources off while the
+       oscillator settles, and the loop part (oro_spread_core_loop) and the tank part
+       (oro_spread_core_tank) are subcircuits of their own for the loop bench
+
 Every logic-to-analog control passes a kit buffer (``sg13g2_buf_1``) in
 ``spice/oro_spread_core.spice``, and fb and the comparator output are received by one.
+
+Loop verification
+-----------------
+
+The whole transistor loop costs about 3 s of processor time a nanosecond, so a lock
+from a phase error takes about two hours a corner. The loop bench therefore uses two
+runs at every corner. It first measures the oscillator of its own corner (band, tuning
+curve, the control input's capacitance and leakage, and the divider's delay). A
+settling run then closes the loop from the preset with a 0.25 ns phase error, with
+the bias, detector, pump, filter and comparator on transistors and a behavioural
+oscillator and divider fitted to that measurement. The whole transistor core then
+starts from the settling run's end state, is restarted by sync on a reference edge
+with the modulator at the same point of its pattern. At tt one such run holds lock for
+four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
+step of the reference, which gives the count, the sign of the correction and the
+power. The whole
+loop from a phase error is ``make loop-full``, outside CI.
 
 Results
 -------

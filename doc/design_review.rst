@@ -99,7 +99,9 @@ First review
      - A 16-cycle mean at an arbitrary fractional word reads up to 4500 ppm
        from the modulator's phase steps.
      - minor
-     - Run the lock rows at 28.25, whose pattern repeats every 4 cycles.
+     - Run the lock rows at 28.25, whose pattern repeats every 8 cycles from
+       cleared accumulators (see the departures below), so a 16-cycle window
+       holds whole patterns.
      - The ``loop`` bench runs at 28.25.
    * - R10
      - The longest run exceeds 30 minutes: 2.6 us from a 0.5 ns error is about
@@ -107,7 +109,9 @@ First review
      - minor
      - Start from a settled band and control voltage with a 0.25 ns error, run
        2.4 us, and set the bench's minutes above the measured time.
-     - The ``loop`` bench records its CPU time in its log.
+     - The whole transistor loop still costs about two hours a corner, so the
+       ``loop`` bench uses the specification's two runs (L1) and prints its
+       processor and wall time by stage. The 2.4 us run is ``make loop-full``.
    * - R11
      - Quantisation jitter was put at 1.8 ps; it is 2.2 to 2.8 ps rms.
      - minor
@@ -186,7 +190,9 @@ few cases run at one corner outside the sign-off to confirm them.
      - The specification's two runs at every corner, a hold of four 16-cycle
        windows on the whole transistor deck at tt for the typical lock row,
        and the whole loop from a phase error as ``make loop-full`` outside CI.
-     - LOOP_L1
+     - Rows lock_typical (the hold run at tt), lock_corners, lock_count and
+       lock_sign on the ``loop`` bench at tt, slow and fast, ``make
+       loop-full``, and the CI time in the README.
    * - L2
      - The ten transistor cycles neither start in lock nor read the pump's
        sign: the tank starts from a 1 mV kick and the modulator from reset,
@@ -197,7 +203,9 @@ few cases run at one corner outside the sign-off to confirm them.
        modulator at the same point of its pattern, a 0.25 ns step of the
        reference edge at the start of the counted cycles, and the charge from
        C1 and from vctrl averaged over whole tank periods.
-     - LOOP_L2
+     - Rows lock_count and lock_sign at every corner from the step run, and
+       the charge tests of ``tests/test_loop_split.py`` (a known charge under a
+       2f ripple, and ripple alone reading no charge).
    * - L3
      - The model would be compared with its own oscillator table, and a
        behavioural oscillator without the control input's 1.36 pF moves the
@@ -206,20 +214,28 @@ few cases run at one corner outside the sign-off to confirm them.
      - The behavioural oscillator carries the control input's measured
        capacitance and leakage, and the model is also compared with the ten
        transistor cycles after the 0.25 ns step.
-     - LOOP_L3
+     - The behavioural tank carries the control input's capacitance and
+       leakage measured at the preset (figures control_capacitance_pf and
+       control_leakage_na). The comparison with the model waits for the
+       model; the open item model_agreement says so.
    * - L4
      - The oscillator and divider benches ran on ideal 10 uA bias currents,
        while the bias block gives 12.0 uA at slow and 9.0 uA at fast.
      - serious
      - Both benches instantiate the bias block.
-     - BENCH_L4
+     - Rows of the ``vco`` and ``divider`` benches, which run on the bias
+       block at every corner.
    * - L5
      - The divider's CML tails sit in triode at 1.14 V, the chain has no DC
        operating point at ss, 1.14 V, -40 C, and it was tested at only 1.067
        times fast's top frequency.
      - serious
-     - DIV_L5_FIX
-     - DIV_L5_COVER
+     - Tails of 2 um fingers at the diode's current density, a 100 uA
+       converter, and the bench at 1.1 times each corner's top frequency.
+     - Rows divider_ratio, divider_fb_high and divider_tail_margin at tt,
+       slow and fast. The first latch's tail is still 12 mV into triode at
+       slow (open item divider_tail_margin), and the cold crossing still has
+       no operating point (open item divider_slow_cold).
    * - L6
      - The loop's preset was read inside the varactor bias's 32 ns time
        constant (350 ppm of drift by 100 to 125 ns, mean vctrl 3.4 mV above
@@ -227,7 +243,10 @@ few cases run at one corner outside the sign-off to confirm them.
      - serious
      - The loop bench reads each point after 150 ns or more, checks the drift
        between two windows, and fits against the measured mean vctrl.
-     - LOOP_L6
+     - Tuning points are read over three 33 ns windows from 300 to 400 ns,
+       with a drift check between the last two (figure tuning_drift_ppm) and
+       the fit against the measured mean vctrl. The settling run prints its
+       start error against the preset (start_vctrl_offset_ppm).
    * - L7
      - A tap change of the window watch draws 19 to 38 fC from vctrl, about
        50 ps of output phase each time, and the taps are a fixed share of vdd.
@@ -248,7 +267,10 @@ few cases run at one corner outside the sign-off to confirm them.
      - The detector inverts its gain at slow (two steps over -2 pi to +2 pi)
        and its zero-gain ratio there is 1.215 against 1.25.
      - serious
-     - PFD_L9_FIX
+     - An arming latch on each input holds an edge that comes during a reset,
+       a latch per input that records the input going low during a hold keeps
+       the arm for an edge that comes after the other side's edge, and strong
+       pull-ups make the idle state the detector's only DC solution.
      - Row pfd_no_inversion and pfd_zero_gain at tt, slow and fast on the
        ``pfdcp`` bench.
    * - L10
@@ -257,7 +279,11 @@ few cases run at one corner outside the sign-off to confirm them.
      - minor
      - Every bench that touches vctrl loads it with the oscillator's control
        input or its measured capacitance and leakage.
-     - BENCH_L10
+     - The ``pfdcp``, ``filter`` and ``comparator`` benches load vctrl with
+       the oscillator block held off, the ``vco`` bench drives vctrl through
+       300 Ohm into a 1.0 pF C2, and the loop's behavioural tank carries the
+       measured control input. The filter still draws the planned 2.0 pF C2
+       (open item c2_budget).
    * - L11
      - The reference spur row is met on the untrimmed schematic pair with a
        fixed 200 MHz/V and 0.35 pF.

@@ -116,6 +116,17 @@ Forcing at slow
   transparent phases, works at every corner, with 200 uA latches, 216 fF
   couplings and 2 um hold pairs for swing at slow.
 
+Tails in triode
+  The 21 um, 0.5 um long tails sat at a drain voltage of 0.08 to 0.10 V
+  against a saturation voltage of 0.18 to 0.29 V, and the chain had no
+  operating point at ss, 1.14 V, -40 C. Forty 2 um, 0.25 um fingers at the
+  diode's density hold about 79 mV of margin at tt, but at slow the first
+  latch's tail is still 12 mV into triode: the sample pair caps the tail node
+  near 0.28 V. Raising the clock common mode above about 0.85 V to lift the
+  tail node stopped the latches toggling at slow, wider clock pairs broke the
+  divide-by-3, and an 8 um clock pair loaded the tank 23 % more. Row
+  divider_tail_margin stays open at slow.
+
 Bench stopped before its count
   The bench's word-coverage check raised before the error count was printed
   whenever the chain failed. The count is printed first now.
@@ -163,6 +174,12 @@ Edge lost during a reset at slow
   The operating point at ss, 1.14 V, -40 C is still idle and the bench's
   rows are met there too. The latch adds 2 to 5 ps of overlap at each
   corner and 3 to 4 uA, about 2 %, to the detector's supply current.
+
+No operating point at ss, 1.14 V, -40 C
+  With equal pull-ups the edge memory's set gates had a DC solution at the
+  latch midpoint, and the pfdcp bench found no operating point at the cold
+  crossing. A 6 um pull-up on those gates makes the idle state the only
+  solution.
 
 Comparator
 ----------
@@ -256,6 +273,27 @@ First time step at ff and 125 C
   and the default 64 fs first step failed. A 1 ps print step starts ngspice at
   10 fs.
 
+Bias enable from a buffer of its own
+  Once the bench ran on the bias block, a kit buffer of its own for the
+  bias enable sent source stepping to NaN at fast in band 15 at 0.58 V, and
+  the operating point search then crawled through a transient for minutes.
+  The enable comes from the logic1 buffer now.
+
+Divider state at the operating point
+  With the revised divider on the tank, the sparse solver's source stepping
+  found no operating point at ff, 1.26 V, -40 C in band 0 at 0.68 V (the vco
+  bench stopped there in a sign-off run), in band 3 at 0.48 V, and in band 3
+  at 0.78 V its transient search ran for half an hour. Holding the divider's
+  sync high for the first 0.3 ns, as a restart does, puts every TSPC cell in
+  its precharge phase at the operating point, and it solved those points,
+  but other points of bands 0 and 1 still failed. KLU solved them, and in
+  band 2 at 0.35 V the sparse solver's start put about 170 fC into vctrl in
+  the first 40 ps, which held vctrl 3 mV off its set point in the read
+  window. The bench now runs every point on KLU first, then a point with no
+  operating point on the sparse solver, then with gmin stepping, and says so
+  in its log. At fast 11 bands needed the second solver at one to four
+  points, and every row was met.
+
 Subcircuit parameter named w
   ngspice reported "Undefined parameter [w]" for a helper subcircuit's own
   parameter. It is named width now.
@@ -268,21 +306,57 @@ Preset control voltage off by 22 mV
   oscillator run with stand-in loads. The loop settled near 0.527 V, 22 mV
   below the preset (about 1700 ppm of frequency), and after 2.4 us the worst
   of the last four 16-cycle windows was still 1449 ppm off. The bench now
-  finds its preset with the oscillator driven through the real filter. Not
-  yet shown to lock; the row stays pending.
+  finds its preset with the oscillator driven through the real filter.
 
 Loop run past its time limit
   The second tt run took more than 3600 s of processor time on a loaded
   machine and was stopped by the bench's own limit (the first took 38 minutes
-  for the loop itself, 2.9 s of processor time a nanosecond). The loop deck's
-  cost has to come down, or the run be split as the specification allows for
-  runs over 30 minutes a corner.
+  for the loop itself, 2.9 s of processor time a nanosecond). The bench now
+  uses the specification's two runs, and the whole loop from a phase error is
+  ``make loop-full``, outside CI.
 
 Oscillator search fails at slow
   At slow the bench's short oscillator run saw a single crossing, because the
   lowest bands at ss, 125 C and coil Q 10 take about 22 ns to start and the
-  search run is shorter. The bench stops there, so the slow corner has no
-  loop figures yet.
+  search run is shorter. The search runs now last 45 ns and are read from
+  30 ns on.
+
+Transistor run from a full-swing tank
+  Starting the whole deck with the tank nodes at a peak of their swing drove
+  the full swing's current through the coil at the operating point (about
+  0.2 A), and the first time steps stalled. The run starts at a peak of the
+  coil's current instead, with the tank nodes, the tail gate and the
+  varactor gates as the oscillator measurement had them there.
+
+Control voltage without its ripple
+  The transistor run first started vctrl at the settling run's mean, while
+  the varactors hold a ripple on it; the tank then started 8 mV off its lock
+  point. The start adds the ripple measured at the same instant of the
+  oscillator run.
+
+Tuning curve through pow()
+  ngspice's pow() of a negative base gives nan, and the behavioural tank's
+  polynomial in (vctrl - vmid) stopped the settling run below vmid. The curve
+  is written in Horner form.
+
+One Icarus image a process
+  ngspice loads one d_cosim image a process, so a second d_cosim counter for
+  the behavioural divider beside the modulator failed, and a co-simulation
+  stepped back in time broke the run. The divider is a d_osc tank at f(vctrl)
+  over the ratio, with a d_dff word register.
+
+Behavioural tank off the transistor tank
+  The first sign-off run of the two-run bench read 258.7 ppm in the tt hold
+  run. The tuning points had been read over 125 to 200 ns and carried to
+  their final values by an extrapolation of up to 216 ppm, which read noise
+  drove, and a cubic through the six points (fit residual 168 ppm) missed
+  the point next to the preset by 88 ppm. The settling run then locked the
+  behavioural tank at a control voltage where, by later and settled points,
+  the transistor tank runs some 120 ppm fast, and the transistor run
+  started that far from lock. The
+  points are now read over 300 to 400 ns, the extrapolation only follows a
+  decay that is plausible for the tail filter, and two more points 15 mV
+  either side of the preset tilt the cubic so that it passes through both.
 
 Output buffer
 -------------
