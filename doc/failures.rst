@@ -291,8 +291,8 @@ Divider state at the operating point
   the first 40 ps, which held vctrl 3 mV off its set point in the read
   window. The bench now runs every point on KLU first, then a point with no
   operating point on the sparse solver, then with gmin stepping, and says so
-  in its log. At fast 11 bands needed the second solver at one to four
-  points, and every row was met.
+  in its log. At fast seven bands needed the second solver at one to four
+  points, tt and slow needed none, and every row was met.
 
 Subcircuit parameter named w
   ngspice reported "Undefined parameter [w]" for a helper subcircuit's own
