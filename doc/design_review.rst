@@ -268,9 +268,10 @@ few cases run at one corner outside the sign-off to confirm them.
        and its zero-gain ratio there is 1.215 against 1.25.
      - serious
      - An arming latch on each input holds an edge that comes during a reset,
-       a latch per input that records the input going low during a hold keeps
-       the arm for an edge that comes after the other side's edge, and strong
-       pull-ups make the idle state the detector's only DC solution.
+       and strong pull-ups make the idle state the detector's only DC
+       solution. One inversion step is left at slow (open item
+       pfd_no_inversion); a further latch that removed it on the ``pfdcp``
+       bench held dn set from the operating point in the loop at fast.
      - Row pfd_no_inversion and pfd_zero_gain at tt, slow and fast on the
        ``pfdcp`` bench.
    * - L10

@@ -137,43 +137,23 @@ Detector
 Edge lost during a reset at slow
   The edge memory clears an input's arm while its side holds an edge and the
   input is high, so an input still high after a reset is not taken twice.
-  That also cleared the arm for a new edge that came after the other side's
-  edge but before the reset reached sr, about 0.5 ns at slow, and the edge
-  was lost. The first cut inverted twice at slow. The arming latch per input
-  held edges that come during the reset itself, and 6 um pull-ups on the edge
-  latches keep the operating point idle at ss, 1.14 V, -40 C, but one step
-  was left at slow (245 fC at +9.25 ns, 42 fC at +9.5 ns). A faster memory
-  would only narrow the window, so each side now has a small latch that
-  records its input going low during the hold. While it is set and the other
-  side holds an edge or the reset is on, the arm stays set and the new edge
-  is taken when the reset ends. An edge that comes before the other side is
-  still dropped, so no spare edge stays in the memory. The new gates are
-  minimum size, except the arm gate, to keep the loads on the clearing path
-  small.
+  That also clears the arm for a new edge that comes after the other side's
+  edge but before the reset reaches sr, about 0.5 ns at slow, and the edge
+  is lost. The first cut inverted twice at slow. The arming latch per input
+  holds edges that come during the reset itself, and 6 um pull-ups on the
+  edge latches keep the operating point idle at ss, 1.14 V, -40 C, but one
+  step is left at slow (245 fC at +9.25 ns, 42 fC at +9.5 ns).
 
-  .. list-table:: Schematic runs of ``pfdcp`` with the latch
-     :header-rows: 1
-
-     * - Corner
-       - Charge at +9.5 ns
-       - Inversions
-       - Overlap
-     * - tt
-       - 296 fC
-       - 0
-       - 306 ps (301 before)
-     * - slow
-       - 256 fC
-       - 0
-       - 344 ps (340 before)
-     * - fast
-       - 347 fC
-       - 0
-       - 271 ps (269 before)
-
-  The operating point at ss, 1.14 V, -40 C is still idle and the bench's
-  rows are met there too. The latch adds 2 to 5 ps of overlap at each
-  corner and 3 to 4 uA, about 2 %, to the detector's supply current.
+  A small latch per side that records its input going low during the hold,
+  and keeps the arm set while the other side holds an edge or the reset is
+  on, removed that step on the ``pfdcp`` bench (schematic runs: no inversion
+  at tt, slow and fast, overlap 306, 344 and 271 ps, against 301, 340 and
+  269 ps before). In the loop bench's settling run at fast, though, up and
+  dn both came up high at the operating point and dn stayed set, so the pump
+  pulled vctrl from 0.587 V to 0.15 V within 100 ns and the loop slipped
+  cycles; the sign-off run stopped there. The same 120 ns start with the
+  detector before the latch gave normal pulses. The latch was taken out
+  again, and row pfd_no_inversion stays open at slow.
 
 No operating point at ss, 1.14 V, -40 C
   With equal pull-ups the edge memory's set gates had a DC solution at the

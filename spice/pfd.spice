@@ -95,15 +95,6 @@ xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
 xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends pfd_nand2
 
-.subckt pfd_nand3 a b c y vdd vss wn=1u wp=1u
-xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
-xmnb n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u
-xmnc n2 c vss vss sg13_lv_nmos w={wn} l=0.13u
-.ends pfd_nand3
-
 .subckt pfd_pass a y on onb vdd vss
 xmn a on y vss sg13_lv_nmos w=1u l=0.13u
 xmp a onb y vdd sg13_lv_pmos w=2u l=0.13u
@@ -122,32 +113,19 @@ xnand_y na nb y vdd vss pfd_nand2
 * reset is held by its request (ry) and taken when the reset ends, not lost, which keeps the
 * characteristic monotonic out to a phase error of 0.95 of a period. arm is cleared while the side
 * holds an edge and its input is high.
-* That clear must not take a new edge that comes while the side still holds the last one and the
-* other side has already arrived (pend), because sr only rises about 0.5 ns after the other edge
-* at slow. low records that the input went low during the hold, and low with pend (keep) holds arm
-* up until the reset ends. An edge that comes before the other side is still dropped, as in a
-* three-state detector, so a spare edge never stays in the memory.
 .subckt pfd_core r f sr sf rst vdd vss
 xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
 xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
 xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=6u         $ strong pull-up, so the DC solution is idle and not the latch midpoint
 xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate, on the recovery path
 xnand_rx rarm sr rx vdd vss pfd_nand2
-xnand_rarm r rx rkeep rarm vdd vss pfd_nand3 wn=1.5u wp=0.5u       $ three in series clear as fast as the two-input gate before; re-arming is not timed
-xnand_rlow r rlowb rlow vdd vss pfd_nand2 wn=0.15u wp=0.15u        $ minimum, not timed and light on the input
-xnand_rlowb rlow rs rarm rlowb vdd vss pfd_nand3 wn=0.15u wp=0.15u $ minimum, light on rs, which is on the clearing path
-xnand_rpend sf ft rst rpend vdd vss pfd_nand3 wn=0.15u wp=0.15u    $ minimum, light on sf, ft and rst, which set the overlap
-xnand_rkeep rlow rpend rkeep vdd vss pfd_nand2 wn=0.15u wp=0.15u   $ minimum, drives one gate
+xnand_rarm r rx rarm vdd vss pfd_nand2
 xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
 xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
 xnand_fs rst fy sf vdd vss pfd_nand2 wn=2u wp=6u
 xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
 xnand_fx farm sf fx vdd vss pfd_nand2
-xnand_farm f fx fkeep farm vdd vss pfd_nand3 wn=1.5u wp=0.5u         $ as the ref side
-xnand_flow f flowb flow vdd vss pfd_nand2 wn=0.15u wp=0.15u        $ as rlow
-xnand_flowb flow fs farm flowb vdd vss pfd_nand3 wn=0.15u wp=0.15u $ as rlowb
-xnand_fpend sr rt rst fpend vdd vss pfd_nand3 wn=0.15u wp=0.15u    $ as rpend
-xnand_fkeep flow fpend fkeep vdd vss pfd_nand2 wn=0.15u wp=0.15u   $ as rkeep
+xnand_farm f fx farm vdd vss pfd_nand2
 xnand_rst rs fs rst vdd vss pfd_nand2 wn=2u wp=3u        $ both sides and, in the delayed memory, both output latches
 .ends pfd_core
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of the transistor loop: control voltage and phase error against time."""
+"""Lock transient of the loop bench's settling run: control voltage and phase error against time."""
 
 import argparse
 import sys
@@ -15,18 +15,19 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_measure  # noqa: E402
 
-# the loop bench's data file, from signoff run or from signoff sim
-RUNS = [ROOT / "build/signoff/oro_spread/spec/loop/tt/loop.txt",
-        ROOT / "build/signoff/oro_spread.sim.loop/spec/loop/tt/loop.txt"]
+# the settling run's data file, from signoff run or from signoff sim
+RUNS = [ROOT / "build/signoff/oro_spread/spec/loop/tt/settling.txt",
+        ROOT / "build/signoff/oro_spread.sim.loop/spec/loop/tt/settling.txt"]
 PATTERN = 8
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="the loop bench's loop.txt (default: the last tt run)")
+    parser.add_argument("data", nargs="?", help="the loop bench's settling.txt (default: the last tt run)")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--output", default=str(ROOT / "doc/lock_transient.png"))
-    parser.add_argument("--title", default="Transistor loop at tt, schematic, divide word 28.25")
+    parser.add_argument("--title", default="Settling run at tt, schematic, divide word 28.25: detector, pump,\n"
+                        "filter, bias and comparator on transistors, behavioural oscillator and divider")
     args = parser.parse_args()
     found = [Path(args.data)] if args.data else [path for path in RUNS if path.is_file()]
     if not found:
@@ -42,7 +43,7 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
     top.plot(time * 1e6, table["v(vctrl)"], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title(args.title)
+    top.set_title(args.title, fontsize=9)
     bottom.plot(ref * 1e6, errors * 1e12, ".", markersize=2)
     # At 28.25 the modulator's ratio pattern is 8 cycles long (its second stage carries in 3 of 8).
     # The mean over one pattern shows the settling under the quantisation steps.
