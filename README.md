@@ -24,55 +24,113 @@ gain inversion.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and
-estimated wire loads), from one `signoff run signoff/oro_spread.toml` on a fresh clone
-at commit 16261f9, bench and corner as named, except the comparator rows, which come
-from `signoff sim signoff/oro_spread.toml comparator` at each corner on the comparator
-as landed after that commit. Nothing is drawn yet, so no figure comes
-from an extracted layout, and the loop model is not built, so no figure comes from the
-model. tt is 1.2 V and 27 C, slow is ss, 1.14 V, 125 C with wcs passives and coil Q 10,
-fast is ff, 1.26 V, -40 C with bcs passives and coil Q 12.
+estimated wire loads). Nothing is drawn yet, so no figure comes from an extracted
+layout, and the loop model is not built, so no figure comes from the model. tt is
+1.2 V and 27 C, slow is ss, 1.14 V, 125 C with wcs passives and coil Q 10, fast is ff,
+1.26 V, -40 C with bcs passives and coil Q 12. A row run at a crossing of process,
+supply and temperature stands on a line of its own, under the corner whose process it
+uses.
+
+The figures come from these runs:
+
+| Rows | Run |
+|---|---|
+| vco, bias, buffer, filter, cosim, comparator, divider; loop at tt | `.ci/run` on a fresh clone at commit cd1e7df (its spec check took 6484 s on 8 cores). That commit still held a detector with a hold latch, taken out after this run (see `doc/failures.rst`); of these benches only the divider's (the detector loads fb) and the loop's contain the detector. |
+| pfdcp at tt and fast | `signoff sim signoff/oro_spread.toml pfdcp --corner tt` (and fast) on the detector as it is now |
+| pfdcp at slow | `signoff sim` at slow on the same detector netlist, before the hold latch was tried |
+| loop at slow | `signoff sim signoff/oro_spread.toml loop --corner slow` on the bench as it is now, with the hold-latch detector |
+| loop at fast | `signoff sim signoff/oro_spread.toml loop --corner fast` on the bench and detector as they are now |
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lowest covered frequency | at most 2.73 GHz | 2.563 | 2.473 | 2.658 | vco |
-| highest covered frequency | at least 2.87 GHz | 3.038 | 2.932 | 3.137 | vco |
-| smallest band overlap, share of step | at least 20 % | 248 | 179 | 321 | vco |
-| detector and pump linearity over +-1 ns | at most 5 % | 0.73 | 2.18 | 0.53 | pfdcp |
-| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.054 | 1.215 | 1.052 | pfdcp |
-| inversion steps over +-2 pi | 0 | 0 | **2 (unmet)** | 0 | pfdcp |
-| frequency detection at +-10 % | at least 0.25 | 0.498 | 0.496 | 0.499 | pfdcp |
-| reference spur, untrimmed, schematic | at most -40 dBc | -77.6 | -77.0 | -78.0 | pfdcp |
-| overlap of up and down at zero error | 250 to 300 ps (plan) | 285 | 309 | 257 | pfdcp |
-| bias start after a 1 us supply ramp | at most 2 us | 1.17 | 1.27 | 1.09 | bias |
-| output duty at 2.87 GHz into 100 fF | 45 to 55 % | 49.6 | 49.9 | 49.5 | buffer (signoff sim, output buffer as landed) |
+| lowest covered frequency (GHz) | at most 2.73 | 2.5632 | 2.4757 | 2.6577 | vco |
+| highest covered frequency (GHz) | at least 2.87 | 3.0398 | 2.9320 | 3.1446 | vco |
+| smallest band overlap, share of step (%) | at least 20 | 247.5 | 173.3 | 323.3 | vco |
+| largest band step (MHz) | at most 33 | 29.69 | 29.98 | 28.61 | vco |
+| oscillator start-up, lowest band (ns) | at most 25 | 11.49 | 15.12 | 9.00 | vco |
+| detector and pump linearity over +-1 ns (%) | at most 5 | 0.46 | 0.48 | 0.51 | pfdcp |
+| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 0.979 | 1.014 | 1.012 | pfdcp |
+| inversion steps over +-2 pi | 0 | 0 | **1 (unmet)** | 0 | pfdcp |
+| frequency detection at +-10 % | at least 0.25 | 0.498 | 0.497 | 0.500 | pfdcp |
+| reference spur, untrimmed (dBc) | at most -40 | -80.2 | -79.4 | -81.2 | pfdcp |
+| bias start after a 1 us supply ramp (us) | at most 2 | 1.17 | 1.27 | 1.09 | bias |
+| bias start, ss, 1.14 V, -40 C (us) | at most 2 | - | 1.68 | - | bias |
+| bias start, ff, 1.14 V, 125 C (us) | at most 2 | - | - | 1.09 | bias |
+| bias compliance over 0.3 to 0.9 V (%) | at most 10 | 2.80 | 4.55 | 2.83 | bias |
+| detector bias current (uA) | 6 to 15 | 10.10 | 8.57 | 11.92 | bias |
+| pump bias current (uA) | 6 to 15 | 10.10 | 8.57 | 11.92 | bias |
+| oscillator bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
+| divider bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
+| comparator bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
+| output buffer bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
+| bias block power (mW) | 0.1 to 0.35 | 0.200 | 0.188 | 0.226 | bias |
+| filter preset settling (us) | at most 2 | 1.46 | 1.73 | 1.21 | filter |
+| filter leakage into C1 (nA) | at most 1 | 0.050 | 0.275 | 0.126 | filter |
+| output duty at 2.87 GHz into 100 fF (%) | 45 to 55 | 50.2 | 50.9 | 49.5 | buffer |
+| output duty at 3.03 GHz, 0.2 V a side, ss, 1.14 V, -40 C (%) | 45 to 55 | - | 50.4 | - | buffer |
+| output duty, ff, 1.14 V, 125 C (%) | 45 to 55 | - | - | 49.4 | buffer |
+| output periods missing or extra | 0 | 0 | 0 | 0 | buffer |
+| output periods missing or extra at 3.03 GHz, ss, 1.14 V, -40 C | 0 | - | 0 | - | buffer |
+| output buffer power (mW) | 1 to 3.2 | 2.18 | 2.02 | 2.31 | buffer |
+| output buffer current when disabled (uA) | 2 to 30 | 6.7 | 7.2 | 7.4 | buffer |
+| output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.0 | 15.6 | buffer |
 | divider periods counted wrong, ratio changed every period | 0 | 0 | 0 | 0 | divider |
-| shortest fb high time | at least 3 ns | 5.35 | 5.34 | 5.36 | divider |
-| largest band step | at most 33 MHz | 29.5 | 29.9 | 28.0 | vco |
-| oscillator start-up, lowest band | at most 25 ns | 11.3 | 21.8 | 8.2 | vco |
+| divider tail margin, Vds less Vdsat (mV) | at least 50 | 78.6 | **-12.3 (unmet)** | 115.5 | divider |
+| shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.20 | divider |
 | modulator ratio errors in ngspice (d_cosim) | 0 | 0 | 0 | 0 | cosim |
+| modulator word delay in ngspice (ns) | at most 1.5 | 0.71 | 0.75 | 0.68 | cosim |
 | comparator wrong decisions at 2 mV | 0 | 0 | 0 | 0 | comparator |
-| comparator decision time | at most 2 ns | 0.49 | 0.73 | 0.37 | comparator |
-| comparator kickback into vctrl | at most 1 fC | 0.43 | 0.41 | 0.58 | comparator |
-| filter preset settling | at most 2 us | 1.49 | 1.80 | 1.22 | filter |
-| loop: worst frequency error, last four 16-cycle windows | at most 50 ppm | **not yet shown** | **no run** | not read | loop |
+| comparator decision time (ns) | at most 2 | 0.50 | 0.91 | 0.34 | comparator |
+| comparator kickback into vctrl (fC) | at most 1 | 0.53 | 0.52 | 0.71 | comparator |
+| comparator kickback into tcap (fC) | at most 1 | 0.43 | 0.35 | 0.59 | comparator |
+| comparator power (uW) | 40 to 200 | 87 | 81 | 97 | comparator |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 11.9 | 36.8 | 30.3 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | **189.3 (unmet)** | - | - | loop |
+| loop, transistor step: count error over ten cycles | 0 | 0 | 0 | - | loop |
+| loop, transistor step: sign of the correction | 1 | 1 | 1 | - | loop |
+| loop, transistor step: supply power (mW) | at most 22 | 7.67 | - | - | loop |
 
-The closed transistor loop is built and runs, but lock is not yet shown. A first tt run
-of 2.4 us on first cuts of the blocks (a development run outside sign-off, schematic)
-ended 1449 ppm off in the worst of its last four windows, with a supply power of
-6.0 mW, and later runs did not finish inside the bench's 3600 s limit on a loaded
-machine. At slow the bench stops in its oscillator search (see `doc/failures.rst`).
-These rows stay in `signoff/pending`.
+The loop rows come from the loop bench's two runs at each corner (see the datasheet).
+The settling run closes the loop from the preset with a 0.25 ns phase error, with the
+bias, detector, pump, filter and comparator on transistors and an oscillator and
+divider fitted to the bench's own oscillator runs at that corner. Its figure is the
+worst of the last four 16-cycle windows after 2 us. The transistor runs start the whole
+transistor deck from the settling run's end state. At tt one of them holds lock for
+four 16-cycle windows, whose worst is the typical lock row, and at every corner another
+counts ten cycles after a 0.25 ns step of the reference, which gives the count, the
+sign of the correction and the power.
+
+The typical lock row is not met. Its four windows read 189, 178, 41 and -42 ppm: the
+whole transistor deck starts about 190 ppm away from the behavioural tank's lock point
+and the loop pulls it in within about 300 ns, so the hold sees the pull-in rather than
+lock. The tuning points and the behavioural curve were corrected this session (the
+first sign-off run read 258.7 ppm), so the rest of the offset lies in the transistor
+run's start, whose pre-roll of 60 ns is short of the slow nodes that the .ic does not
+set. The row stays in `signoff/pending` with this figure. In the `.ci/run` above the fast settling run
+failed with the hold-latch detector, whose dn output stayed set from the operating
+point; with the detector as it is now the fast corner settles to 30.3 ppm. The loop bench
+takes about 100 minutes at tt inside CI, which sets the CI time.
+
+`make loop-full` runs the whole transistor loop from a phase error at tt, about two
+hours of processor time, outside CI. It has not completed a run on the present blocks.
+A single run of the first landed loop bench with a longer limit, on the blocks before
+this revision, locked at about 5 ppm after 2.4 us with 8.1 mW (schematic, 197 minutes
+of processor time).
 
 The reference spur above is the detector and pump's own ripple at zero error with the
-filter and an oscillator gain of 200 MHz/V, before trim and on the schematic; the row
-is meant for the extracted, trimmed pair, which is not drawn yet. The trim, the static
-phase error, the model rows (bandwidth, peaking, lock time, random jitter, spread) and
-the logic and flow rows are not measured yet and stay in `signoff/pending`, each with
+filter and the oscillator's control input, before trim and on the schematic; the row
+is meant for the extracted, trimmed pair, which is not drawn yet. The detector's one
+inversion step at slow and the divider's tail margin at slow are unmet after several
+recorded attempts, and stay in `signoff/pending` with their best figures. The trim, the
+static phase error, the model rows (bandwidth, peaking, lock time, random jitter,
+spread) and the logic and flow rows are not measured yet and stay there too, each with
 its reason. Random jitter is not estimated yet; no figure here is a jitter figure.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
-bench's table).
+bench's table), and the settling run's lock transient at tt (`doc/lock_transient.png`,
+made by `doc/plots/lock_transient.py` from the loop bench's data file of the
+`.ci/run` above).
 
 ## Set-up and use
 
