@@ -108,7 +108,10 @@ first sign-off run read 258.7 ppm), so the rest of the offset lies in the transi
 run's start, whose pre-roll of 60 ns is short of the slow nodes that the .ic does not
 set. The row stays in `signoff/pending` with this figure. In the `.ci/run` above the fast settling run
 failed with the hold-latch detector, whose dn output stayed set from the operating
-point; with the detector as it is now the fast corner settles to 30.3 ppm. The loop bench
+point. With the detector as it is now the fast settling run reads 30.3 ppm, but the
+fast step run counts 28 28 28 30 28 28 30 28 where the settling run has 29 in place of
+30, so the bench stops before its count, sign and power; those rows stay open at fast.
+The loop bench
 takes about 100 minutes at tt inside CI, which sets the CI time.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, about two
