@@ -338,6 +338,13 @@ Behavioural tank off the transistor tank
   decay that is plausible for the tail filter, and two more points 15 mV
   either side of the preset tilt the cubic so that it passes through both.
 
+Transistor step run at fast out of step
+  At fast the settling run settles to 30.3 ppm, but the transistor step run
+  counts periods 28 28 28 30 28 28 30 28 against 28 28 28 29 in the settling
+  run, so a word of 29 divides by 30 on transistors or the restart is out of
+  step with the modulator. The cause is not found yet, and the fast loop
+  rows stay open.
+
 Output buffer
 -------------
 
