@@ -25,6 +25,12 @@ _ERROR = re.compile(
 OP_FAILURE = re.compile(r"Transient op failed|operating point could not be simulated|source stepping failed")
 
 
+def found_no_op(folder, name):
+    """Whether the log of run NAME says that ngspice found no operating point."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and bool(OP_FAILURE.search(log.read_text()))
+
+
 def run_solving_op(decks, folder, name, timeout_s=1800):
     """Run the first deck, and the next one each time ngspice found no operating point.
 
@@ -35,8 +41,7 @@ def run_solving_op(decks, folder, name, timeout_s=1800):
         try:
             return run_ngspice(deck, folder, run_name, timeout_s)
         except MeasureError:
-            log = Path(folder) / f"{run_name}.log"
-            if attempt == len(decks) - 1 or not log.is_file() or not OP_FAILURE.search(log.read_text()):
+            if attempt == len(decks) - 1 or not found_no_op(folder, run_name):
                 raise
         print(f"# {run_name}: no operating point on these solver settings, so it is solved again", flush=True)
     raise MeasureError(f"{name}: no deck to run")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import OP_FAILURE, MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
+from measure import MeasureError, found_no_op, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
                          cycle_mean, gain, gain_flatness, overlaps, ripple, startup_time, swing, tank_frequency,
                          tuning_curves)
@@ -170,8 +170,7 @@ def solve_band(header, netlist, folder, vdd, band, points):
             run_ngspice(deck, folder, name)
             return files
         except MeasureError:
-            log = Path(folder) / f"{name}.log"
-            if not log.is_file() or not OP_FAILURE.search(log.read_text()):
+            if not found_no_op(folder, name):
                 raise
         remaining = [index for index in remaining if not (Path(folder) / files[index]).is_file()]
         if not remaining:
