@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Divider bench: cycle count of every output period against its word, at 1.1 times the oscillator's top."""
+"""Divider bench: cycle count of every output period against its word, at 1.1 times the oscillator's top
+and 0.9 times its bottom frequency."""
 
 import os
 import sys
@@ -13,6 +14,9 @@ from measure import MeasureError, crossings, figure, read_table, run_ngspice, si
 
 # 1.1 times the oscillator's highest frequency at each corner (3.038, 2.932 and 3.137 GHz)
 FIN = {"tt": 3.34e9, "slow": 3.23e9, "fast": 3.45e9}
+# 0.9 times its lowest (2.563, 2.476 and 2.658 GHz). A first cell that swallowed two cycles for
+# one at fast near 2.6 GHz counted right at the top.
+FIN_LOW = {"tt": 2.31e9, "slow": 2.23e9, "fast": 2.39e9}
 
 # CML tails: the four latches of the first cell and the converter
 TAILS = ["xma", "xsa", "xmb", "xsb", "xtc"]
@@ -92,6 +96,9 @@ xbs sync syr vdd 0 sg13g2_buf_1
 {ring(words, vdd)}
 
 xdut inp inn p0 p1 p2 p3 sync ibd fb vdiv 0 divider
+* The first cell starts from one of its states, as it does behind a starting tank. From the
+* balanced operating point, at 2.23 and 2.35 GHz at slow the symmetric input never tipped it.
+.ic v(xdut.ap)={vdd:.4f} v(xdut.an)={vdd - 0.45:.4f} v(xdut.map)={vdd:.4f} v(xdut.man)={vdd - 0.45:.4f}
 
 * fb load: the detector, with its reference held low, the controller's kit buffer and
 * 10 fF of wire
@@ -142,46 +149,68 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in FIN:
         raise MeasureError(f"no input frequency for corner {corner!r}")
-    fin = FIN[corner]
+    runs = [("divider", FIN[corner]), ("divider_low", FIN_LOW[corner])]
+    errors_total, highs_operating, margins_found = 0, [], []
+    for name, fin in runs:
+        data = simulate(name, SEQUENCE, fin, len(SEQUENCE) + 1, folder, vdd)
+        end = "top" if name == "divider" else "low"
+        figure(f"input_{end}_ghz", fin / 1e9)
+        fb_rises = crossings(data["time"], data["v(fb)"], 0.5 * vdd, "rise")
+        if np.count_nonzero(fb_rises > SYNC_RELEASE + 1e-9) < 2 and len(input_edges(data["time"], data["v(inp)"],
+                                                                                     data["v(inn)"])) > 100:
+            # the input ran but the chain gave no whole period: every commanded period is wrong
+            print(f"{name}: no whole fb period after the restart at {fin / 1e9:.3f} GHz")
+            errors_total += len(SEQUENCE)
+            figure(f"ratio_errors_{end}", len(SEQUENCE))
+            continue
+        counts, commands, highs, rises = judge(data, vdd)
+        errors, wrong = ratio_errors(counts, commands)
+        for index, count, command in wrong:
+            print(f"{name}: period {index}: {count} input cycles, word {command}")
+        seen = sorted(set(commands.tolist()))
+        if errors == 0 and not {16, 26, 27, 28, 29, 30, 31} <= set(seen):
+            # a chain that counts right must have been given every word, or the stimulus failed
+            raise MeasureError(f"{name}: the run reached only the words {seen}")
+        operating = (commands >= 26) & (commands <= 30)
+        errors_total += errors
+        if np.any(operating):
+            highs_operating.append(np.min(highs[operating]))
 
-    data = simulate("divider", SEQUENCE, fin, len(SEQUENCE) + 1, folder, vdd)
-    counts, commands, highs, rises = judge(data, vdd)
-    errors, wrong = ratio_errors(counts, commands)
-    for index, count, command in wrong:
-        print(f"period {index}: {count} input cycles, word {command}")
-    seen = sorted(set(commands.tolist()))
-    if errors == 0 and not {16, 26, 27, 28, 29, 30, 31} <= set(seen):
-        # a chain that counts right must have been given every word, or the stimulus failed
-        raise MeasureError(f"the run reached only the words {seen}")
-    operating = (commands >= 26) & (commands <= 30)
+        # tail headroom over the counted periods, one input cycle at a time
+        inputs = input_edges(data["time"], data["v(inp)"], data["v(inn)"])
+        cycles = inputs[(inputs >= rises[0]) & (inputs <= rises[-1])]
+        margins = {tail: (data[f"@n.xdut.{tail}.xt.nsg13_lv_nmos[vds]"],
+                          data[f"@n.xdut.{tail}.xt.nsg13_lv_nmos[vdss]"]) for tail in TAILS}
+        margin, worst = tail_margin(data["time"], margins, cycles)
+        margins_found.append((margin, f"{worst} at {fin / 1e9:.3f} GHz"))
+        figure(f"ratio_errors_{end}", errors)
+        figure(f"periods_{end}", len(counts))
+        figure(f"tail_margin_{end}_mv", margin * 1e3)
+        if name != "divider":
+            continue
 
-    # time-weighted, since the steps are not even
-    window = (data["time"] >= rises[0]) & (data["time"] <= rises[-1])
-    time, current = data["time"][window], data["i(vdiv)"][window]
-    power = -np.trapezoid(current, time) / (time[-1] - time[0]) * vdd
-    bias = np.trapezoid(data["i(vib)"][window], time) / (time[-1] - time[0])
+        # at the top frequency: power, bias and restart
+        # time-weighted, since the steps are not even
+        window = (data["time"] >= rises[0]) & (data["time"] <= rises[-1])
+        time, current = data["time"][window], data["i(vdiv)"][window]
+        power = -np.trapezoid(current, time) / (time[-1] - time[0]) * vdd
+        bias = np.trapezoid(data["i(vib)"][window], time) / (time[-1] - time[0])
+        # input cycles from the release of sync to the first fb rising edge
+        release = crossings(data["time"], data["v(sync)"], 0.5 * vdd, "fall")
+        if len(release) != 1:
+            raise MeasureError(f"sync falls {len(release)} times")
+        restart = period_counts(inputs, [release[0], rises[0]])[0]
+        figure("power_mw", power * 1e3)
+        figure("bias_ua", bias * 1e6)
+        figure("restart_cycles", restart)
 
-    # input cycles from the release of sync to the first fb rising edge
-    release = crossings(data["time"], data["v(sync)"], 0.5 * vdd, "fall")
-    if len(release) != 1:
-        raise MeasureError(f"sync falls {len(release)} times")
-    inputs = input_edges(data["time"], data["v(inp)"], data["v(inn)"])
-    restart = period_counts(inputs, [release[0], rises[0]])[0]
-
-    # tail headroom over the counted periods, one input cycle at a time
-    cycles = inputs[(inputs >= rises[0]) & (inputs <= rises[-1])]
-    margins = {tail: (data[f"@n.xdut.{tail}.xt.nsg13_lv_nmos[vds]"],
-                      data[f"@n.xdut.{tail}.xt.nsg13_lv_nmos[vdss]"]) for tail in TAILS}
-    margin, worst = tail_margin(data["time"], margins, cycles)
-
-    figure("input_ghz", fin / 1e9)
-    figure("ratio_errors", errors)
-    figure("periods", len(counts))
-    if np.any(operating):
-        figure("fb_high_min_ns", np.min(highs[operating]) * 1e9)
-    figure("power_mw", power * 1e3)
-    figure("bias_ua", bias * 1e6)
-    figure("restart_cycles", restart)
+    # the rows: errors at both ends of the range, and the worst of the runs that divided for the rest
+    figure("ratio_errors", errors_total)
+    if highs_operating:
+        figure("fb_high_min_ns", min(highs_operating) * 1e9)
+    if not margins_found:
+        raise MeasureError("the chain divided in neither run, so no tail margin")
+    margin, worst = min(margins_found)
     print(f"smallest tail margin in {worst}")
     figure("tail_margin_mv", margin * 1e3)
 

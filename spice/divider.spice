@@ -32,8 +32,10 @@ xs1 qn dp s vss sg13_lv_nmos w=2u l=0.13u
 xs2 qp dn s vss sg13_lv_nmos w=2u l=0.13u
 * three times the sample transistor, at the same gate level, so it takes most of the current
 xf qp bp y vss sg13_lv_nmos w=6u l=0.13u
-* enable switch twice as wide again, so its drop in series stays small
-xen y mc s vss sg13_lv_nmos w=12u l=0.13u
+* enable switch as wide as the forcing device. At 12 um the master's held level fell to 0.04 V
+* after mc rose at fast near 2.6 and 2.8 GHz, and the cell swallowed two cycles for one; at 6 um
+* the held level stays above 0.11 V from 2.45 to 3.45 GHz at every corner.
+xen y mc s vss sg13_lv_nmos w=6u l=0.13u
 xh1 qn qp h vss sg13_lv_nmos w=2u l=0.13u
 xh2 qp qn h vss sg13_lv_nmos w=2u l=0.13u
 xc1 s ck t vss sg13_lv_nmos w=6u l=0.13u
