@@ -25,10 +25,15 @@ CONTROL_OFFSETS = [-0.25, -0.15, -0.05, 0.05, 0.15, 0.25]
 LOCAL_REACH = 0.015
 SETTLING_RUN = 2.0e-6
 SETTLING_PROBE = 30e-9
-# transistor run: pump off until PUMP_ON, sync released at SYNC_OFF, first fb edge near PRE_ROLL
-PRE_ROLL = 60e-9
+# Transistor run: pump off until PUMP_ON, sync released at SYNC_OFF, first fb edge near PRE_ROLL.
+# The start disturbs the tail gate's filter, and the oscillator, run open from the start, still
+# fell 80 ppm from 60 to 220 ns at tt but 16 ppm from 220 to 380 ns, so the loop closes late.
+PRE_ROLL = 160e-9
 PUMP_ON = 22e-9
-SYNC_OFF = 52e-9
+SYNC_OFF = 152e-9
+# the core's time steps are read over this span of a short run (777 ppm of lag from 5 to 20 ns and
+# 778 ppm from 300 to 400 ns at tt)
+LAG_FROM, LAG_TO = 5e-9, 30e-9
 # the detector and the modulator take fb from this long before its first edge after the restart
 RELEASE_AHEAD = 2.5e-9
 HOLD_CYCLES = 64
@@ -84,6 +89,7 @@ def measure_oscillator(folder, header, netlist, vdd):
         "capacitance": at_preset([point["capacitance"] for point in points]),
         "leakage": at_preset([point["leakage"] for point in points]),
         "divider_delay": at_preset([point["divider_delay"] for point in points]),
+        "lag": at_preset([point["lag"] for point in points]),
         "gate_names": oscillator.GATES,
         "snapshot": {
             "vctrl_ripple": at_preset([point["snapshot"]["vctrl_ripple"] for point in points]),
@@ -105,6 +111,7 @@ def measure_oscillator(folder, header, netlist, vdd):
     figure("control_capacitance_pf", tank["capacitance"] * 1e12)
     figure("control_leakage_na", tank["leakage"] * 1e9)
     figure("divider_delay_ps", tank["divider_delay"] * 1e12)
+    figure("tuning_integration_lag_ppm", tank["lag"] * 1e6)
     figure("tuning_drift_ppm", loop_measure.worst([point["drift_ppm"] for point in points]))
     figure("tuning_extrapolation_ppm", loop_measure.worst([point["extrapolation_ppm"] for point in points]))
     return tank
@@ -210,12 +217,29 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner):
     primes = loop_measure.pattern_position(end["clocks"], decks.WORD)
     columns = ["time", "v(ref)", "v(fb)", "v(vctrl)", "c1top", "supply", "tank"]
 
-    # Probe: the same deck with the detector and modulator never given fb, until just after the
-    # first fb edge that follows the restart.
     probe_timing = {"pump_on": PUMP_ON, "sync_off": SYNC_OFF, "release": SYNC_OFF + 40e-9}
-    probe_stop = SYNC_OFF + 12e-9
     guess = PRE_ROLL - end["offset"] - end["buffer_delay"]
     rises = reference_from(guess, 2)
+
+    # The whole core takes shorter time steps than the tuning runs (about 5.5 against 6.8 ps at tt),
+    # so trapezoidal integration slows its tank less, and at the settling run's control it ran some
+    # 420 ppm fast. A short run of the core gives its lag, and the start moves to the control at which
+    # the tuning curve, corrected from the tuning runs' lag to the core's, gives the target.
+    lagging = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, probe_timing, primes, rises, LAG_TO),
+                       folder, "transistor_lag", columns)
+    core_lag = loop_measure.integration_lag(lagging["time"], LAG_FROM, LAG_TO, TARGET_HZ)
+    curve = tank["curve"]
+    shift = curve.control_for(TARGET_HZ * (1 - tank["lag"]) / (1 - core_lag), tank["vctrl"]) - tank["vctrl"]
+    start = dict(start, vctrl=start["vctrl"] + shift, c1top=start["c1top"] + shift)
+    log_line(f"transistor run: integration lag {core_lag * 1e6:.0f} ppm against {tank['lag'] * 1e6:.0f} ppm in "
+             f"the tuning runs, start control moved by {shift * 1e3:.2f} mV")
+    figure("core_integration_lag_ppm", core_lag * 1e6)
+    figure("start_shift_mv", shift * 1e3)
+
+    # Probe: the same deck with the detector and modulator never given fb, until just after the
+    # first fb edge that follows the restart. It starts from the moved control, since the tank's
+    # phase at the restart, and so the first fb edge, moves with its frequency (64 ps at tt).
+    probe_stop = SYNC_OFF + 12e-9
     probe = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, probe_timing, primes, rises, probe_stop),
                      folder, "transistor_probe", columns)
     time = probe["time"]

@@ -90,7 +90,10 @@ settling run then closes the loop from the preset with a 0.25 ns phase error, wi
 the bias, detector, pump, filter and comparator on transistors and a behavioural
 oscillator and divider fitted to that measurement. The whole transistor core then
 starts from the settling run's end state, is restarted by sync on a reference edge
-with the modulator at the same point of its pattern. At tt one such run holds lock for
+with the modulator at the same point of its pattern. A 30 ns run of the core first
+gives the lag that trapezoidal integration puts on its tank with the core's own time
+steps, and the start control moves by the difference from the tuning runs' lag (about
+5.5 mV at tt). At tt one such run holds lock for
 four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
 step of the reference, which gives the count, the sign of the correction and the
 power. The whole

@@ -131,6 +131,28 @@ Bench stopped before its count
   The bench's word-coverage check raised before the error count was printed
   whenever the chain failed. The count is printed first now.
 
+Two cycles swallowed at fast
+  In the loop bench's transistor step run at fast the chain divided a word of
+  29 by 30. After the enable rose, the first cell's master fell to 0.04 V of
+  held level in its hold phase, and in the loop's run it lost a second cycle.
+  The divider bench ran only at 1.1 times the top frequency and counted
+  right; a copy of it at 2.6 GHz at fast counted 14 of 40 periods wrong. With
+  the enable switch at 6 um instead of 12 um the smallest held level is 0.11
+  V or more at 2.45 to 3.45 GHz over tt, slow and fast (scratch runs of the
+  bench's deck), and the bench now also runs at 0.9 times the lowest
+  frequency. A forcing branch with a clock device of its own and a dump
+  device on the other side of b, tried first, counted 14 of 39 wrong at 3.34
+  GHz at tt.
+
+Balanced start at the low end
+  At 0.9 times the lowest frequency at slow (2.23 GHz), and at 2.35 GHz, the
+  first cell never left its balanced operating point under the bench's
+  symmetric sine, and the chain gave no period. Started from one of its
+  states, as it is behind a starting tank, it counted every period right at
+  2.23 GHz, though one hold fell to 0.005 V, so the margin at the low end at
+  slow is thin. The bench now starts the cell so, and a run whose chain
+  gives no period counts every commanded period wrong.
+
 Detector
 --------
 
@@ -339,11 +361,29 @@ Behavioural tank off the transistor tank
   either side of the preset tilt the cubic so that it passes through both.
 
 Transistor step run at fast out of step
-  At fast the settling run settles to 30.3 ppm, but the transistor step run
-  counts periods 28 28 28 30 28 28 30 28 against 28 28 28 29 in the settling
-  run, so a word of 29 divides by 30 on transistors or the restart is out of
-  step with the modulator. The cause is not found yet, and the fast loop
-  rows stay open.
+  At fast the transistor step run counted periods 28 28 28 30 against 28 28
+  28 29 in the settling run. The divider swallowed two cycles for one (see
+  Divider, Two cycles swallowed at fast).
+
+Tank slowed by the time step
+  With the curve anchored at the preset the tt hold run still started some
+  190 ppm fast. Run open from the settling run's end state, the whole core's
+  tank ran 420 ppm faster than the tuning run's at the same control, with
+  the same tail gate, common mode and varactor gates. The whole core takes
+  shorter time steps than the tuning runs (5.5 against 6.8 ps, weighted as
+  the error is), and a trapezoidal step h turns an LC's phase by
+  2 atan(w h / 2) instead of w h. That slows the tank by 1187 ppm in the
+  tuning runs and by 778 ppm in the core, and the difference is the 420 ppm.
+  A 30 ns run of the core now gives its lag, and the start control moves to
+  where the tuning curve, corrected from the one lag to the other, gives the
+  target (-5.5 mV at tt, -6.9 mV at fast). The tank's phase at the restart
+  moves with it (64 ps at tt), so the probe for the first fb edge runs from
+  the moved start. The pre-roll is 160 ns, since the start disturbs the tail
+  gate's filter: the open core fell 80 ppm from 60 to 220 ns. The tt hold
+  run then read -34.7, -39.4, -27.7 and -13.0 ppm. With the pump on, the core
+  still ran some 240 ppm faster at a given mean control than with it off,
+  and turning the pump on at 22 ns drew the control 9 mV below C1 for about
+  100 ns; both are left in the hold's figure.
 
 Output buffer
 -------------

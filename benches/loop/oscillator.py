@@ -184,6 +184,8 @@ def tuning_point(data, vdd):
     frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE)
     point = {
         "frequency": frequency,
+        # the share of frequency that this run's time steps take off the tank (integration_lag)
+        "lag": loop_measure.integration_lag(time, READ[0], READ[-1], frequency),
         "drift_ppm": drift_ppm,
         "extrapolation_ppm": (frequency / freqs[2] - 1) * 1e6,
         "vctrl": mean("v(vctrl)"),

@@ -35,11 +35,13 @@ The figures come from these runs:
 
 | Rows | Run |
 |---|---|
-| vco, bias, buffer, filter, cosim, comparator, divider; loop at tt | `.ci/run` on a fresh clone at commit cd1e7df (its spec check took 6484 s on 8 cores). That commit still held a detector with a hold latch, taken out after this run (see `doc/failures.rst`); of these benches only the divider's (the detector loads fb) and the loop's contain the detector. |
+| vco, bias, buffer, filter, cosim, comparator; loop oscillator measurement at tt | `.ci/run` on a fresh clone at commit cd1e7df (its spec check took 6484 s on 8 cores). That commit still held a detector with a hold latch, taken out after this run, and the divider's enable switch was halved after it (see `doc/failures.rst`); of these benches the vco bench contains the divider, whose clock inputs load the tank, and it was not run again. |
 | pfdcp at tt and fast | `signoff sim signoff/oro_spread.toml pfdcp --corner tt` (and fast) on the detector as it is now |
 | pfdcp at slow | `signoff sim` at slow on the same detector netlist, before the hold latch was tried |
 | loop at slow | `signoff sim signoff/oro_spread.toml loop --corner slow` on the bench as it is now, with the hold-latch detector |
-| loop at fast | `signoff sim signoff/oro_spread.toml loop --corner fast` on the bench and detector as they are now |
+| loop settling run at fast | `signoff sim signoff/oro_spread.toml loop --corner fast` on the detector as it is now, before the divider's enable switch was halved |
+| divider at tt, slow and fast | `signoff sim signoff/oro_spread.toml divider --corner tt` (and slow, fast) on the divider and bench as they are now, with the runs at both ends of the range |
+| loop transistor runs at tt and fast | `benches/loop.py` as it is now, on the divider and detector as they are now, run outside `signoff` with the oscillator runs already made reused: at tt those of the `.ci/run` above, with a new settling run on the present detector (its figure is the tt settling row); at fast those and the settling run of the fast `signoff sim` above |
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -74,8 +76,8 @@ The figures come from these runs:
 | output buffer power (mW) | 1 to 3.2 | 2.18 | 2.02 | 2.31 | buffer |
 | output buffer current when disabled (uA) | 2 to 30 | 6.7 | 7.2 | 7.4 | buffer |
 | output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.0 | 15.6 | buffer |
-| divider periods counted wrong, ratio changed every period | 0 | 0 | 0 | 0 | divider |
-| divider tail margin, Vds less Vdsat (mV) | at least 50 | 78.6 | **-12.3 (unmet)** | 115.5 | divider |
+| divider periods counted wrong, ratio changed every period, at 1.1 times the top and 0.9 times the bottom frequency | 0 | 0 | 0 | 0 | divider |
+| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 81.4 | **-10.9 (unmet)** | 120.5 | divider |
 | shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.20 | divider |
 | modulator ratio errors in ngspice (d_cosim) | 0 | 0 | 0 | 0 | cosim |
 | modulator word delay in ngspice (ns) | at most 1.5 | 0.71 | 0.75 | 0.68 | cosim |
@@ -84,11 +86,11 @@ The figures come from these runs:
 | comparator kickback into vctrl (fC) | at most 1 | 0.53 | 0.52 | 0.71 | comparator |
 | comparator kickback into tcap (fC) | at most 1 | 0.43 | 0.35 | 0.59 | comparator |
 | comparator power (uW) | 40 to 200 | 87 | 81 | 97 | comparator |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 11.9 | 36.8 | 30.3 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | **189.3 (unmet)** | - | - | loop |
-| loop, transistor step: count error over ten cycles | 0 | 0 | 0 | - | loop |
-| loop, transistor step: sign of the correction | 1 | 1 | 1 | - | loop |
-| loop, transistor step: supply power (mW) | at most 22 | 7.67 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 15.3 | 36.8 | 30.3 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 39.4 | - | - | loop |
+| loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
+| loop, transistor step: sign of the correction | 1 | 1 | 1 | 1 | loop |
+| loop, transistor step: supply power (mW) | at most 22 | 7.66 | - | 8.07 | loop |
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
 The settling run closes the loop from the preset with a 0.25 ns phase error, with the
@@ -100,19 +102,19 @@ four 16-cycle windows, whose worst is the typical lock row, and at every corner 
 counts ten cycles after a 0.25 ns step of the reference, which gives the count, the
 sign of the correction and the power.
 
-The typical lock row is not met. Its four windows read 189, 178, 41 and -42 ppm: the
-whole transistor deck starts about 190 ppm away from the behavioural tank's lock point
-and the loop pulls it in within about 300 ns, so the hold sees the pull-in rather than
-lock. The tuning points and the behavioural curve were corrected this session (the
-first sign-off run read 258.7 ppm), so the rest of the offset lies in the transistor
-run's start, whose pre-roll of 60 ns is short of the slow nodes that the .ic does not
-set. The row stays in `signoff/pending` with this figure. In the `.ci/run` above the fast settling run
-failed with the hold-latch detector, whose dn output stayed set from the operating
-point. With the detector as it is now the fast settling run reads 30.3 ppm, but the
-fast step run counts 28 28 28 30 28 28 30 28 where the settling run has 29 in place of
-30, so the bench stops before its count, sign and power; those rows stay open at fast.
+The typical lock row is met on the schematic at 39.4 ppm (windows -34.7, -39.4, -27.7
+and -13.0 ppm). Two bench faults had held it at 189.3 ppm: the whole core's tank runs
+about 420 ppm faster than the tuning runs' at the same control, because it takes
+shorter time steps and trapezoidal integration slows an LC tank by about (w h)^2 / 12
+of a step h, and the probe for the first fb edge ran from the uncorrected start. The
+bench now measures both lags and moves the start, and the pre-roll is 160 ns. The fast
+step run now keeps the settling run's pattern, since the divider no longer swallows two
+cycles for one at fast (see `doc/failures.rst`). The slow loop rows come from the
+hold-latch detector and the divider before its enable switch was halved, and were not
+run again on the present blocks outside CI.
 The loop bench
-takes about 100 minutes at tt inside CI, which sets the CI time.
+took about 105 minutes at tt inside the last CI run, which sets the CI time; the longer
+pre-roll and the 30 ns lag run add about 230 ns of the whole core to it.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, about two
 hours of processor time, outside CI. It has not completed a run on the present blocks.
