@@ -137,9 +137,10 @@ Two cycles swallowed at fast
   held level in its hold phase, and in the loop's run it lost a second cycle.
   The divider bench ran only at 1.1 times the top frequency and counted
   right; a copy of it at 2.6 GHz at fast counted 14 of 40 periods wrong. With
-  the enable switch at 6 um instead of 12 um the smallest held level is 0.11
-  V or more at 2.45 to 3.45 GHz over tt, slow and fast (scratch runs of the
-  bench's deck), and the bench now also runs at 0.9 times the lowest
+  the enable switch at 6 um instead of 12 um every period counts right at
+  2.45 to 3.45 GHz over tt, slow and fast (scratch runs of the bench's deck),
+  with the slave's held level above 0.16 V and the master's above 0.05 V
+  (its lowest at slow, 2.45 GHz), and the bench now also runs at 0.9 times the lowest
   frequency. A forcing branch with a clock device of its own and a dump
   device on the other side of b, tried first, counted 14 of 39 wrong at 3.34
   GHz at tt.

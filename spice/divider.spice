@@ -34,7 +34,8 @@ xs2 qp dn s vss sg13_lv_nmos w=2u l=0.13u
 xf qp bp y vss sg13_lv_nmos w=6u l=0.13u
 * enable switch as wide as the forcing device. At 12 um the master's held level fell to 0.04 V
 * after mc rose at fast near 2.6 and 2.8 GHz, and the cell swallowed two cycles for one; at 6 um
-* the held level stays above 0.11 V from 2.45 to 3.45 GHz at every corner.
+* from 2.45 to 3.45 GHz at tt, slow and fast the slave's held level stays above 0.16 V and the
+* master's above 0.05 V (0.05 V at slow, 2.45 GHz), and every period counts right.
 xen y mc s vss sg13_lv_nmos w=6u l=0.13u
 xh1 qn qp h vss sg13_lv_nmos w=2u l=0.13u
 xh2 qp qn h vss sg13_lv_nmos w=2u l=0.13u
