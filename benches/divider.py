@@ -4,6 +4,7 @@ and 0.9 times its bottom frequency."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -150,9 +151,11 @@ def main():
     if corner not in FIN:
         raise MeasureError(f"no input frequency for corner {corner!r}")
     runs = [("divider", FIN[corner]), ("divider_low", FIN_LOW[corner])]
+    # both ends at once, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        tables = list(pool.map(lambda run: simulate(run[0], SEQUENCE, run[1], len(SEQUENCE) + 1, folder, vdd), runs))
     errors_total, highs_operating, margins_found = 0, [], []
-    for name, fin in runs:
-        data = simulate(name, SEQUENCE, fin, len(SEQUENCE) + 1, folder, vdd)
+    for (name, fin), data in zip(runs, tables):
         end = "top" if name == "divider" else "low"
         figure(f"input_{end}_ghz", fin / 1e9)
         fb_rises = crossings(data["time"], data["v(fb)"], 0.5 * vdd, "rise")

@@ -23,18 +23,26 @@ PHASE_ERROR = 0.25e-9
 # tuning points about vmid, within the control window of 0.35 V to vdd - 0.35 V
 CONTROL_OFFSETS = [-0.25, -0.15, -0.05, 0.05, 0.15, 0.25]
 LOCAL_REACH = 0.015
+# gain at the lock point, to place the local points (209 to 215 MHz/V at tt, slow and fast)
+GAIN_GUESS = 212e6
 SETTLING_RUN = 2.0e-6
 SETTLING_PROBE = 30e-9
-# Transistor run: pump off until PUMP_ON, sync released at SYNC_OFF, first fb edge near PRE_ROLL.
-# The start disturbs the tail gate's filter, and the oscillator, run open from the start, still
-# fell 80 ppm from 60 to 220 ns at tt but 16 ppm from 220 to 380 ns, so the loop closes late.
+# Transistor run: pump off until PUMP_ON, sync released at SYNC_OFF, and the anchor, the second fb
+# edge after the restart, near PRE_ROLL. The start disturbs the tail gate's filter, and the
+# oscillator, run open from the start, still fell 80 ppm from 60 to 220 ns at tt but 16 ppm from
+# 220 to 380 ns, so the loop closes late.
 PRE_ROLL = 160e-9
 PUMP_ON = 22e-9
-SYNC_OFF = 152e-9
+SYNC_OFF = 142e-9
+# the run pauses here, past the first fb edge after the restart (7.5 to 8.6 ns after it) and
+# while the reference is high at either placement
+PAUSE = SYNC_OFF + 11e-9
+# largest miss of the anchor against its placement
+PLACEMENT_LIMIT = 5e-12
 # the core's time steps are read over this span of a short run (777 ppm of lag from 5 to 20 ns and
 # 778 ppm from 300 to 400 ns at tt)
 LAG_FROM, LAG_TO = 5e-9, 30e-9
-# the detector and the modulator take fb from this long before its first edge after the restart
+# the detector and the modulator take fb from this long before the anchor
 RELEASE_AHEAD = 2.5e-9
 HOLD_CYCLES = 64
 STEP_AFTER = 2
@@ -58,45 +66,66 @@ def run_deck(deck, folder, name, columns):
 
 # Oscillator
 
-def measure_oscillator(folder, header, netlist, vdd):
-    vmid = vdd / 2
-    band, _ = oscillator.find_band(folder, header, netlist, vdd, TARGET_HZ, log_line)
-    controls = [vmid + offset for offset in CONTROL_OFFSETS]
-    points = oscillator.tuning_curve(folder, header, netlist, vdd, band, controls, log_line)
-    coarse = loop_measure.TuningCurve([point["vctrl"] for point in points], [point["frequency"] for point in points])
-    near = coarse.control_for(TARGET_HZ, vdd / 2)
-
-    # Two more points either side of the lock point, through which the curve is tilted. A cubic alone
-    # missed the tuning point next to the preset by 54 ppm at tt, which the transistor run then has to
-    # pull in.
-    local = [near - LOCAL_REACH, near + LOCAL_REACH]
-    local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
-    points = sorted(points + local_points, key=lambda point: point["vctrl"])
+def anchored_curve(coarse_points, local_points):
+    """The tuning curve through every point, tilted through the two local ones."""
+    points = sorted(coarse_points + local_points, key=lambda point: point["vctrl"])
     means = np.array([point["vctrl"] for point in points])
     freqs = np.array([point["frequency"] for point in points])
     anchors = [next(index for index, point in enumerate(points) if point is local_point) for local_point in local_points]
-    curve = loop_measure.TuningCurve(means, freqs, anchors)
+    return points, loop_measure.TuningCurve(means, freqs, anchors)
+
+
+def measure_oscillator(folder, header, netlist, vdd):
+    vmid = vdd / 2
+    band, searched = oscillator.find_band(folder, header, netlist, vdd, TARGET_HZ, log_line)
+    controls = [vmid + offset for offset in CONTROL_OFFSETS]
+
+    # Two more points either side of the lock point, through which the curve is tilted. A cubic alone
+    # missed the tuning point next to the preset by 54 ppm at tt, which the transistor run then has to
+    # pull in. They run beside the coarse points, placed from the band search's reading at vmid and a
+    # typical gain. That reading is taken from 30 to 45 ns and runs high, so the guess lands some
+    # 2 to 6 mV below the lock point, well inside the points' reach.
+    guess = vmid + (TARGET_HZ - searched[band]) / GAIN_GUESS
+    local = [guess - LOCAL_REACH, guess + LOCAL_REACH]
+    coarse_points, local_points = oscillator.coarse_and_local(folder, header, netlist, vdd, band, controls, local,
+                                                              log_line)
+    coarse = loop_measure.TuningCurve([point["vctrl"] for point in coarse_points],
+                                      [point["frequency"] for point in coarse_points])
+    near = coarse.control_for(TARGET_HZ, vdd / 2)
+    points, curve = anchored_curve(coarse_points, local_points)
     preset = curve.control_for(TARGET_HZ, near)
+    if not min(point["vctrl"] for point in local_points) < preset < max(point["vctrl"] for point in local_points):
+        # the guess missed, so two local points about the coarse curve's lock point follow
+        log_line(f"oscillator measurement: the lock point {preset:.5f} V lies outside the local points, which run "
+                 f"again about {near:.5f} V")
+        local = [near - LOCAL_REACH, near + LOCAL_REACH]
+        local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
+        points, curve = anchored_curve(coarse_points, local_points)
+        preset = curve.control_for(TARGET_HZ, near)
     if not 0.35 <= preset <= vdd - 0.35:
         raise MeasureError(f"band {band} needs {preset:.4f} V, outside the control window")
 
+    # the control input, divider delay, lag and start state come from the two local points alone
+    local_points = sorted(local_points, key=lambda point: point["vctrl"])
+    local_means = [point["vctrl"] for point in local_points]
+
     def at_preset(values):
-        return float(np.interp(preset, means, values))
+        return float(np.interp(preset, local_means, values))
 
     tank = {
         "band": band,
         "vctrl": preset,
-        "capacitance": at_preset([point["capacitance"] for point in points]),
-        "leakage": at_preset([point["leakage"] for point in points]),
-        "divider_delay": at_preset([point["divider_delay"] for point in points]),
-        "lag": at_preset([point["lag"] for point in points]),
+        "capacitance": at_preset([point["capacitance"] for point in local_points]),
+        "leakage": at_preset([point["leakage"] for point in local_points]),
+        "divider_delay": at_preset([point["divider_delay"] for point in local_points]),
+        "lag": at_preset([point["lag"] for point in local_points]),
         "gate_names": oscillator.GATES,
         "snapshot": {
-            "vctrl_ripple": at_preset([point["snapshot"]["vctrl_ripple"] for point in points]),
-            "tankp": at_preset([point["snapshot"]["tankp"] for point in points]),
-            "tankn": at_preset([point["snapshot"]["tankn"] for point in points]),
-            "tailgate": at_preset([point["snapshot"]["tailgate"] for point in points]),
-            "gates": [at_preset([point["snapshot"]["gates"][index] for point in points])
+            "vctrl_ripple": at_preset([point["snapshot"]["vctrl_ripple"] for point in local_points]),
+            "tankp": at_preset([point["snapshot"]["tankp"] for point in local_points]),
+            "tankn": at_preset([point["snapshot"]["tankn"] for point in local_points]),
+            "tailgate": at_preset([point["snapshot"]["tailgate"] for point in local_points]),
+            "gates": [at_preset([point["snapshot"]["gates"][index] for point in local_points])
                       for index in range(len(oscillator.GATES))],
         },
         "curve": curve,
@@ -202,120 +231,125 @@ def settling_run(folder, header, netlist, vdd, tank):
 
 # Transistor run
 
-def reference_from(edge, after):
-    """Reference edges a whole number of periods from a given edge, from 1 ns on, and `after` edges from it."""
-    before = int((edge - 1e-9) / PERIOD)
-    return edge + PERIOD * np.arange(-before, after)
+def placement(end, after, step_at=None):
+    """Times of the transistor run: the reference's edges from the anchor, the second fb edge after the
+    restart, and what the run needs to find the anchor when it pauses."""
+    lead = end["offset"] + end["buffer_delay"]
+    before = int((PRE_ROLL - lead - 1e-9) / PERIOD)
+    rises = -lead + PERIOD * np.arange(-before, after)
+    if step_at is not None:
+        rises[rises >= -lead + step_at * PERIOD - PERIOD / 2] -= PHASE_ERROR
+    window = SYNC_OFF + 0.5e-9
+    return {"pump_on": PUMP_ON, "sync_off": SYNC_OFF, "anchor": PRE_ROLL, "release_ahead": RELEASE_AHEAD,
+            "rises": rises, "lead": lead, "pause": PAUSE, "window": window,
+            "cycles": int((PAUSE - 0.3e-9 - window) * TARGET_HZ), "ratio": int(end["pattern"][0])}
 
-def transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, rises, stop):
-    return lambda data: decks.transistor_deck(header, netlist, vdd, tank["band"], rises, stop, data, start, timing,
-                                              primes)
+
+def transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, stop):
+    return lambda data: decks.transistor_deck(header, netlist, vdd, tank["band"], stop, data, start, timing, primes)
 
 
-def transistor_run(folder, header, netlist, vdd, tank, end, corner):
+def core_lag(folder, header, netlist, vdd, tank):
+    """The share of frequency that the whole core's time steps take off its tank, from the preset."""
+    start = dict(tank, c1top=tank["vctrl"])
+    timing = placement({"offset": 0.0, "buffer_delay": 0.0, "pattern": [round(decks.WORD)]}, 2)
+    table = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, timing, 1, LAG_TO), folder,
+                     "transistor_lag", ["time", "tank"])
+    return loop_measure.integration_lag(table["time"], LAG_FROM, LAG_TO, TARGET_HZ)
+
+
+def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag):
     start = dict(tank, vctrl=end["vctrl"], c1top=end["c1top"])
     primes = loop_measure.pattern_position(end["clocks"], decks.WORD)
     columns = ["time", "v(ref)", "v(fb)", "v(vctrl)", "c1top", "supply", "tank"]
 
-    probe_timing = {"pump_on": PUMP_ON, "sync_off": SYNC_OFF, "release": SYNC_OFF + 40e-9}
-    guess = PRE_ROLL - end["offset"] - end["buffer_delay"]
-    rises = reference_from(guess, 2)
-
     # The whole core takes shorter time steps than the tuning runs (about 5.5 against 6.8 ps at tt),
     # so trapezoidal integration slows its tank less, and at the settling run's control it ran some
-    # 420 ppm fast. A short run of the core gives its lag, and the start moves to the control at which
-    # the tuning curve, corrected from the tuning runs' lag to the core's, gives the target.
-    lagging = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, probe_timing, primes, rises, LAG_TO),
-                       folder, "transistor_lag", columns)
-    core_lag = loop_measure.integration_lag(lagging["time"], LAG_FROM, LAG_TO, TARGET_HZ)
+    # 420 ppm fast. The start moves to the control at which the tuning curve, corrected from the
+    # tuning runs' lag to the core's, gives the target.
     curve = tank["curve"]
-    shift = curve.control_for(TARGET_HZ * (1 - tank["lag"]) / (1 - core_lag), tank["vctrl"]) - tank["vctrl"]
+    shift = curve.control_for(TARGET_HZ * (1 - tank["lag"]) / (1 - lag), tank["vctrl"]) - tank["vctrl"]
     start = dict(start, vctrl=start["vctrl"] + shift, c1top=start["c1top"] + shift)
-    log_line(f"transistor run: integration lag {core_lag * 1e6:.0f} ppm against {tank['lag'] * 1e6:.0f} ppm in "
-             f"the tuning runs, start control moved by {shift * 1e3:.2f} mV")
-    figure("core_integration_lag_ppm", core_lag * 1e6)
+    log_line(f"transistor run: integration lag {lag * 1e6:.0f} ppm against {tank['lag'] * 1e6:.0f} ppm in "
+             f"the tuning runs, start control moved by {shift * 1e3:.2f} mV, {primes} priming clocks")
+    figure("core_integration_lag_ppm", lag * 1e6)
     figure("start_shift_mv", shift * 1e3)
-
-    # Probe: the same deck with the detector and modulator never given fb, until just after the
-    # first fb edge that follows the restart. It starts from the moved control, since the tank's
-    # phase at the restart, and so the first fb edge, moves with its frequency (64 ps at tt).
-    probe_stop = SYNC_OFF + 12e-9
-    probe = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, probe_timing, primes, rises, probe_stop),
-                     folder, "transistor_probe", columns)
-    time = probe["time"]
-    fb_rises = loop_measure.rising_edges(time, probe["v(fb)"], vdd / 2)
-    fb_falls = loop_measure.falling_edges(time, probe["v(fb)"], vdd / 2)
-    after = fb_rises[fb_rises > SYNC_OFF]
-    if len(after) == 0:
-        raise MeasureError("transistor probe: no fb edge after the restart")
-    first = after[0]
-    lows = fb_falls[(fb_falls > SYNC_OFF) & (fb_falls < first)]
-    release = first - RELEASE_AHEAD
-    if len(lows) == 0 or lows[-1] > release - 0.3e-9:
-        raise MeasureError(f"transistor probe: fb falls at {lows} s and rises at {first:.4g} s after the restart, "
-                           f"so it is not low from {release:.4g} s")
-    first_ref = first - end["offset"] - end["buffer_delay"]
-    log_line(f"transistor run: first fb edge after the restart at {first * 1e9:.4f} ns, "
-             f"reference placed at {first_ref * 1e9:.4f} ns, {primes} priming clocks")
-    timing = {"pump_on": PUMP_ON, "sync_off": SYNC_OFF, "release": release}
 
     # the step run goes first, and each run's figures are printed as soon as it ends
     jobs = []
-    names = []
     if corner == "tt":
-        rises = reference_from(first_ref, HOLD_CYCLES + 2)
-        stop = first_ref + (HOLD_CYCLES + 0.5) * PERIOD
-        jobs.append((run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, rises, stop),
-                     folder, "transistor_hold", columns))
-        names.append("hold")
-    steps = np.arange(STEP_AFTER + COUNTED + 2)
-    rises = reference_from(first_ref, len(steps))
-    rises[rises >= first_ref + STEP_AFTER * PERIOD - PERIOD / 2] -= PHASE_ERROR
-    stop = first_ref + (STEP_AFTER + COUNTED + 0.7) * PERIOD
-    jobs.append((run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, rises, stop),
-                 folder, "transistor_step", columns))
-    names.append("step")
+        timing = placement(end, HOLD_CYCLES + 2)
+        stop = PRE_ROLL + (HOLD_CYCLES + 0.6) * PERIOD
+        jobs.append(("hold", timing, run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes,
+                                                                   stop), folder, "transistor_hold", columns))
+    timing = placement(end, STEP_AFTER + COUNTED + 2, step_at=STEP_AFTER)
+    stop = PRE_ROLL + (STEP_AFTER + COUNTED + 0.8) * PERIOD
+    jobs.append(("step", timing, run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes,
+                                                               stop), folder, "transistor_step", columns))
     with ThreadPoolExecutor(max_workers=oscillator.PARALLEL) as pool:
-        futures = {pool.submit(*job): name for job, name in reversed(list(zip(jobs, names)))}
+        futures = {pool.submit(*job[2:]): job[:2] for job in reversed(jobs)}
         for future in as_completed(futures):
-            measure_transistor({futures[future]: future.result()}, first, vdd, tank, end)
+            name, timing = futures[future]
+            measure_transistor(name, future.result(), timing, vdd, tank, end)
 
 
-def measure_transistor(tables, first, vdd, tank, end):
-    for name, table in tables.items():
-        time = table["time"]
-        ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
-        fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
-        fb = fb[fb >= first - 1e-12]
-        ref = ref[ref > first - PERIOD / 2]
-        pattern = loop_measure.period_cycles(fb[:PATTERN + 1], TARGET_HZ)
-        if not np.array_equal(pattern, end["pattern"]):
-            raise MeasureError(f"transistor {name} run: periods {pattern} against {end['pattern']} in the settling run, "
-                               "so the behavioural divider or the restart is out of step")
-        if name == "hold":
-            windows = loop_measure.window_errors_ppm(fb[:HOLD_CYCLES + 1], PERIOD)
-            for index, error in enumerate(windows):
-                figure(f"transistor_window{index}_error_ppm", error)
-            log_line("transistor hold run: transistor_freq_error_ppm over four 16-cycle windows from the restart")
-            figure("transistor_freq_error_ppm", abs(loop_measure.worst(windows)))
-            continue
-        errors = loop_measure.phase_errors(ref, fb, PERIOD)
-        log_line(f"transistor step run: lock phase before the step {errors[0] * 1e12:.1f} and "
-                 f"{errors[1] * 1e12:.1f} ps (settling run {end['offset'] * 1e12:.1f} ps)")
-        t_from = ref[STEP_AFTER] - PERIOD / 2
-        t_to = t_from + COUNTED * PERIOD
-        tank_rises = loop_measure.rising_edges(time, table["tank"], 0.0)
-        charge = loop_measure.pump_charge(time, table["v(vctrl)"], table["c1top"], tank_rises, t_from, t_to,
-                                          decks.C1, decks.C2_DRAWN + decks.VCTRL_WIRES + tank["capacitance"],
-                                          tank["leakage"])
-        counted = errors[STEP_AFTER:STEP_AFTER + COUNTED]
-        log_line("transistor step run: count_error, correction_sign and power_mw over the ten cycles after a "
-                 "0.25 ns step of the reference")
-        figure("step_first_error_ns", counted[0] * 1e9)
-        figure("step_charge_fc", charge * 1e15)
-        figure("count_error", loop_measure.count_in_window(fb, t_from, t_to, COUNTED))
-        figure("correction_sign", loop_measure.correction_sign(counted, charge))
-        figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, t_from, t_to) * 1e3)
+def measure_transistor(name, table, timing, vdd, tank, end):
+    time = table["time"]
+    ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
+    fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
+    restart, anchor = loop_measure.restart_edges(fb, timing["sync_off"])
+    if not restart < timing["pause"] - 0.3e-9:
+        raise MeasureError(f"transistor {name} run: the first fb edge after the restart, at {restart:.4g} s, "
+                           f"comes after the pause at {timing['pause']:.4g} s")
+    cycles = loop_measure.period_cycles([restart, anchor], TARGET_HZ)[0]
+    if cycles != timing["ratio"]:
+        raise MeasureError(f"transistor {name} run: {cycles} cycles from the restart's first fb edge to the "
+                           f"anchor against {timing['ratio']} placed")
+    falls = loop_measure.falling_edges(time, table["v(fb)"], vdd / 2)
+    lows = falls[(falls > restart) & (falls < anchor)]
+    release = anchor - timing["release_ahead"]
+    if len(lows) == 0 or lows[-1] > release - 0.3e-9:
+        raise MeasureError(f"transistor {name} run: fb falls at {lows} s and rises at {anchor:.4g} s, so it is "
+                           f"not low from the release at {release:.4g} s")
+    # the reference is read behind its buffer, so the anchor should land the settling run's offset after it
+    error = loop_measure.placement_error(ref, anchor, end["offset"], PERIOD)
+    log_line(f"transistor {name} run: anchor fb edge at {anchor * 1e9:.4f} ns, {error * 1e12:.2f} ps from its "
+             f"placement")
+    figure(f"{name}_placement_error_ps", error * 1e12)
+    if abs(error) > PLACEMENT_LIMIT:
+        raise MeasureError(f"transistor {name} run: the anchor landed {error * 1e12:.1f} ps from its placement, "
+                           f"over {PLACEMENT_LIMIT * 1e12:.0f} ps")
+
+    fb = fb[fb >= anchor - 1e-12]
+    ref = ref[ref > anchor - PERIOD / 2]
+    pattern = loop_measure.period_cycles(fb[:PATTERN + 1], TARGET_HZ)
+    if not np.array_equal(pattern, end["pattern"]):
+        raise MeasureError(f"transistor {name} run: periods {pattern} against {end['pattern']} in the settling run, "
+                           "so the behavioural divider or the restart is out of step")
+    if name == "hold":
+        windows = loop_measure.window_errors_ppm(fb[:HOLD_CYCLES + 1], PERIOD)
+        for index, error in enumerate(windows):
+            figure(f"transistor_window{index}_error_ppm", error)
+        log_line("transistor hold run: transistor_freq_error_ppm over four 16-cycle windows from the anchor")
+        figure("transistor_freq_error_ppm", abs(loop_measure.worst(windows)))
+        return
+    errors = loop_measure.phase_errors(ref, fb, PERIOD)
+    log_line(f"transistor step run: lock phase before the step {errors[0] * 1e12:.1f} and "
+             f"{errors[1] * 1e12:.1f} ps (settling run {end['offset'] * 1e12:.1f} ps)")
+    t_from = ref[STEP_AFTER] - PERIOD / 2
+    t_to = t_from + COUNTED * PERIOD
+    tank_rises = loop_measure.rising_edges(time, table["tank"], 0.0)
+    charge = loop_measure.pump_charge(time, table["v(vctrl)"], table["c1top"], tank_rises, t_from, t_to,
+                                      decks.C1, decks.C2_DRAWN + decks.VCTRL_WIRES + tank["capacitance"],
+                                      tank["leakage"])
+    counted = errors[STEP_AFTER:STEP_AFTER + COUNTED]
+    log_line("transistor step run: count_error, correction_sign and power_mw over the ten cycles after a "
+             "0.25 ns step of the reference")
+    figure("step_first_error_ns", counted[0] * 1e9)
+    figure("step_charge_fc", charge * 1e15)
+    figure("count_error", loop_measure.count_in_window(fb, t_from, t_to, COUNTED))
+    figure("correction_sign", loop_measure.correction_sign(counted, charge))
+    figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, t_from, t_to) * 1e3)
 
 
 def main():
@@ -333,11 +367,15 @@ def main():
     log_line(f"corner {corner}, oscillator measurement: band, tuning curve, control input and divider delay")
     tank = measure_oscillator(folder, header, netlist, vdd)
     mark("oscillator")
-    log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank")
-    end = settling_run(folder, header, netlist, vdd, tank)
+    log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank; "
+             "beside it a short run of the whole core for its integration lag")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lagging = pool.submit(core_lag, folder, header, netlist, vdd, tank)
+        end = settling_run(folder, header, netlist, vdd, tank)
+        lag = lagging.result()
     mark("settling")
     log_line("transistor run: the whole core from the settling run's end state")
-    transistor_run(folder, header, netlist, vdd, tank, end, corner)
+    transistor_run(folder, header, netlist, vdd, tank, end, corner, lag)
     mark("transistor")
     figure("cpu_total_s", cpu_seconds(), 4)
     figure("wall_total_s", marks[-1][1] - marks[0][1], 4)

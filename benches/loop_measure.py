@@ -247,6 +247,27 @@ def period_cycles(fb_edges, vco_hz):
     return whole.astype(int)
 
 
+def restart_edges(fb_edges, restart):
+    """The first two fb rising edges after a restart: the edge a run pauses behind, and the anchor."""
+    fb_edges = np.asarray(fb_edges, float)
+    after = fb_edges[fb_edges > restart]
+    if len(after) < 2:
+        raise MeasureError(f"{len(after)} fb edges after the restart at {restart:.4g} s, so no anchor")
+    return float(after[0]), float(after[1])
+
+
+def placement_error(ref_edges, anchor, lead, period):
+    """How late the anchor fb edge lands against the reference edge placed lead ahead of it."""
+    ref_edges = np.asarray(ref_edges, float)
+    if len(ref_edges) == 0:
+        raise MeasureError("no reference edge")
+    placed = ref_edges[np.argmin(np.abs(ref_edges - (anchor - lead)))]
+    error = anchor - lead - placed
+    if abs(error) > period / 4:
+        raise MeasureError(f"no reference edge within a quarter period of {anchor - lead:.4g} s")
+    return float(error)
+
+
 def count_in_window(fb_edges, t_from, t_to, cycles):
     """fb edges from t_from to t_to, less the count expected."""
     fb_edges = np.asarray(fb_edges, float)

@@ -40,6 +40,11 @@ SYNC_OFF = 0.3e-9       # divider released from its restart state
 SOLVERS = (".options method=trap klu gminsteps=0",
            ".options method=trap gminsteps=0",
            ".options method=trap klu")
+# With ngspice's transient fallback off, a failed search stops at once and the point goes to the
+# next solver. At ff, 1.26 V, -40 C in band 4 at 0.78 V the fallback ran past the bench's 30
+# minutes, and in band 3 at 0.35 V it left a start that kicked vctrl 75 mV. The flags keep the
+# first iteration and source stepping, and gmin stepping where the solver has it.
+FALLBACK_OFF = ("optran 1 0 1 0 0 0", "optran 1 0 1 0 0 0", "optran 1 1 1 0 0 0")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -131,7 +136,7 @@ def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None):
     indices = list(range(len(points))) if indices is None else indices
     lines = [f"oscillator tuning, band {band}"]
     lines += testbench(header, netlist, vdd, band, KICK, points[indices[0]], solver)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", FALLBACK_OFF[solver]]
     files = []
     for index in indices:
         vctrl = points[index]
@@ -139,6 +144,7 @@ def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None):
         files.append(name)
         # each run from a fresh start, since the operating point search can fail from the last run's state
         lines += ["reset",
+                  FALLBACK_OFF[solver],
                   f"alter vcontrol dc={vctrl:.4f}",
                   f"tran {FIRST:g} {RUN_STOP:g} 0 {STEP:g}",
                   f"wrdata {name} v(tankp) v(tankn) v(vctrl) i(vct)",
@@ -150,7 +156,7 @@ def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None):
 def startup_deck(header, netlist, vdd, band, vctrl, solver=0):
     lines = [f"oscillator start-up, band {band}"]
     lines += testbench(header, netlist, vdd, band, STARTUP_KICK, vctrl, solver)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", FALLBACK_OFF[solver],
               f"tran {FIRST:g} {STARTUP_STOP:g} 0 {STEP:g}",
               "wrdata startup.txt v(tankp) v(tankn) v(vbvar) i(vm_vco) i(vm_div) i(vm_buf)",
               ".endc", ".end", ""]
@@ -168,22 +174,42 @@ def solve_band(header, netlist, folder, vdd, band, points):
         name = f"tuning_band{band:02d}" + (f"_solver{solver}" if solver else "")
         try:
             run_ngspice(deck, folder, name)
-            return files
         except MeasureError:
             if not found_no_op(folder, name):
                 raise
-        remaining = [index for index in remaining if not (Path(folder) / files[index]).is_file()]
-        if not remaining:
-            raise MeasureError(f"{name}: every point wrote its data, yet the run failed; see {name}.log")
+            remaining = [index for index in remaining if not (Path(folder) / files[index]).is_file()]
+            if not remaining:
+                raise MeasureError(f"{name}: every point wrote its data, yet the run failed; see {name}.log")
+        else:
+            if not found_no_op(folder, name):
+                return files
+            # A point whose operating point ngspice left to its transient fallback can start with a
+            # kick into vctrl (at ff, 1.26 V, -40 C in band 3 at 0.35 V, 75 mV within 0.3 ns, still
+            # 3.5 mV high in the read window), so the points whose control misses its set point run
+            # again on the next solver.
+            remaining = [index for index in remaining
+                         if not control_holds(Path(folder) / files[index], points[index])]
+            if not remaining:
+                return files
+            for index in remaining:
+                (Path(folder) / files[index]).unlink()
         print(f"# band {band}: no operating point at {', '.join(f'{points[index]:.3f}' for index in remaining)} V "
               f"with solver settings {solver}", flush=True)
     raise MeasureError(f"band {band}: no operating point on any solver settings")
 
 
+def control_mean(table):
+    return cycle_mean(table["time"], table["v(vctrl)"], table["v(tankp)"], table["v(tankn)"], MEASURE_FROM)
+
+
+def control_holds(path, vctrl):
+    return abs(control_mean(read_table(path)) - vctrl) <= CONTROL_ERROR
+
+
 def measure_run(path, vctrl):
     table = read_table(path)
     time, tankp, tankn = table["time"], table["v(tankp)"], table["v(tankn)"]
-    control = cycle_mean(time, table["v(vctrl)"], tankp, tankn, MEASURE_FROM)
+    control = control_mean(table)
     if abs(control - vctrl) > CONTROL_ERROR:
         raise MeasureError(f"{path}: vctrl sits at {control:.4f} V, not at {vctrl:.4f} V")
     change = amplitude_change(time, tankp, tankn, MEASURE_FROM)

@@ -297,6 +297,18 @@ Divider state at the operating point
   in its log. At fast seven bands needed the second solver at one to four
   points, tt and slow needed none, and every row was met.
 
+Start from the transient fallback
+  In a sign-off run after the divider's enable switch was halved, the vco
+  bench stopped at ff, 1.26 V, -40 C in band 3 at 0.35 V with vctrl 3.5 mV
+  above its set point in the read window. KLU's source stepping had failed
+  there without an error, ngspice took its operating point from its own
+  transient search, and from that state the tank's start drove vctrl up by
+  75 mV within 0.3 ns. On the sparse solver the same point read within 0.3 mV.
+  In band 4 at 0.78 V the fallback ran past the bench's 30 minutes. The bench
+  now turns the fallback off (optran), so a failed search stops at once and
+  the point runs on the next solver, and where a log still shows the
+  fallback, the points whose control misses its set point run again.
+
 Subcircuit parameter named w
   ngspice reported "Undefined parameter [w]" for a helper subcircuit's own
   parameter. It is named width now.
@@ -385,6 +397,24 @@ Tank slowed by the time step
   still ran some 240 ppm faster at a given mean control than with it off,
   and turning the pump on at 22 ns drew the control 9 mV below C1 for about
   100 ns; both are left in the hold's figure.
+
+CI past its time limit
+  The clean-clone CI run on the lag-corrected bench did not finish in its
+  120 minutes. The tt loop bench took 127 minutes of it: 42 for the
+  oscillator, whose eight tuning runs of 432 ns ran three at a time, 10 for
+  the settling run, and 76 for the transistor runs, where a 30 ns lag run and
+  a 164 ns probe for the first fb edge came before the 805 ns hold run. The
+  divider bench's two runs, one after the other, added 20 minutes in the
+  fault stage. The six coarse tuning points now stop at 250 ns and take no
+  control step, since the two local points anchor the curve at the lock point
+  and give the control input and start state. Read from 150 ns on, the
+  coarse points of that CI run moved by at most 43 ppm against their reading
+  at 400 ns. The lag run goes beside the settling run. The hold and step runs
+  find their own anchor, the second fb edge after the restart: each pauses
+  past the first edge, takes the next one as that edge plus the period's
+  tank cycles, moves the reference, the release and the modulator's gate to
+  it through a B-source, and resumes. The divider bench runs both ends at
+  once.
 
 Output buffer
 -------------

@@ -227,3 +227,29 @@ def test_integration_lag_needs_steps():
         loop_measure.integration_lag(np.arange(10) * 1e-12, 0, 1e-9, 2.8e9)
     with pytest.raises(MeasureError):
         loop_measure.integration_lag(np.arange(1000) * 1e-12, 2e-9, 3e-9, 2.8e9)
+
+
+def test_restart_edges_skip_edges_before_the_restart():
+    fb = np.array([100e-9, 149.6e-9, 159.5e-9, 169.5e-9])
+    assert loop_measure.restart_edges(fb, 142e-9) == (149.6e-9, 159.5e-9)
+
+
+def test_restart_edges_need_two_edges():
+    with pytest.raises(MeasureError):
+        loop_measure.restart_edges(np.array([100e-9, 149.6e-9]), 142e-9)
+    with pytest.raises(MeasureError):
+        loop_measure.restart_edges(np.array([]), 142e-9)
+
+
+def test_placement_error_sign():
+    ref = np.array([149.7e-9, 159.7e-9, 169.7e-9])
+    # the anchor 3 ps later than placed, then 3 ps earlier
+    assert loop_measure.placement_error(ref, 160.003e-9, 0.3e-9, PERIOD) == pytest.approx(3e-12, abs=1e-15)
+    assert loop_measure.placement_error(ref, 159.997e-9, 0.3e-9, PERIOD) == pytest.approx(-3e-12, abs=1e-15)
+
+
+def test_placement_error_needs_a_reference_edge_near():
+    with pytest.raises(MeasureError):
+        loop_measure.placement_error(np.array([154.0e-9]), 160e-9, 0.3e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        loop_measure.placement_error(np.array([]), 160e-9, 0.3e-9, PERIOD)

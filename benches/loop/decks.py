@@ -27,7 +27,7 @@ rbench_bleed vdd_bench 0 1k
 vhigh logic_high 0 {vdd}
 
 * reference, 60 ps edges through 100 Ohm into a kit buffer
-vref ref_source 0 pwl({ref_pwl})
+{ref_line}
 rref ref_source ref_drive 100
 xbuf_ref ref ref_drive vdd_bench 0 sg13g2_buf_1
 
@@ -52,7 +52,7 @@ areset [reset_source] [reset_n] to_logic
 * modulator along its pattern. fb passes only from a time at which it is low.
 vprime prime_source 0 pwl({prime_pwl})
 aprime [prime_source] [prime] to_logic
-vpass pass_source 0 pwl(0 0 {pass_at} 0 {pass_end} {vdd})
+{pass_line}
 apass [pass_source] [pass] to_logic
 agate [fb_logic pass] fb_passed both
 aclock [fb_passed prime] mash_clock either
@@ -155,9 +155,9 @@ wrdata {data} {columns}
 """
 
 
-def edge_pwl(times_levels, vdd, start_level=0):
-    """PWL points for a logic source that changes level at the given mid-edge times, 60 ps edges."""
-    points = [(0.0, start_level * vdd)]
+def edge_points(times_levels, vdd, start_level=0, begin=0.0):
+    """Corners of a logic level that changes at the given mid-edge times, 60 ps edges."""
+    points = [(begin, start_level * vdd)]
     level = start_level
     for time, new in times_levels:
         if new == level:
@@ -166,15 +166,32 @@ def edge_pwl(times_levels, vdd, start_level=0):
             raise MeasureError(f"logic edges at {time:.4g} s come too close")
         points += [(time - EDGE / 2, level * vdd), (time + EDGE / 2, new * vdd)]
         level = new
-    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    return points
 
 
-def reference_pwl(rises, vdd):
+def edge_pwl(times_levels, vdd, start_level=0):
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in edge_points(times_levels, vdd, start_level))
+
+
+def shifted_pwl(times_levels, vdd, start_level=0):
+    """The same level as a B-source expression, its times counted in ns from the voltage of node shift."""
+    begin = min(time for time, _ in times_levels) - 1e-9
+    points = edge_points(times_levels, vdd, start_level, begin)
+    # pwl() in a B-source carries its last slope on past its last point, so the level is held flat there
+    points.append((points[-1][0] + 1e-6, points[-1][1]))
+    return "v = pwl(time*1e9-v(shift), " + ", ".join(f"{time * 1e9:.6f}, {value:.4g}" for time, value in points) + ")"
+
+
+def reference_changes(rises):
     """The reference as rising edges at the given times, each high for half a period."""
     changes = []
     for rise in rises:
         changes += [(rise, 1), (rise + PERIOD / 2, 0)]
-    return edge_pwl(changes, vdd)
+    return changes
+
+
+def reference_pwl(rises, vdd):
+    return edge_pwl(reference_changes(rises), vdd)
 
 
 def prime_pwl(count, vdd, start=1.5e-9):
@@ -200,16 +217,21 @@ def controls(vdd, band, dynamic):
     lines = []
     for name, level in levels.items():
         if name in dynamic:
-            lines.append(f"v{name} {name}_source 0 pwl({dynamic[name]})")
+            # a PWL source, or a B-source whose times move with node shift
+            source = dynamic[name]
+            if source.startswith("v ="):
+                lines.append(f"b{name} {name}_source 0 {source}")
+            else:
+                lines.append(f"v{name} {name}_source 0 pwl({source})")
             lines.append(f"r{name} {name}_source {name} 100")
         else:
             lines.append(f"r{name} {'logic_high' if level else '0'} {name} 100")
     return "\n".join(lines)
 
 
-def modulator(vdd, primes, pass_at):
-    return MODULATOR.format(half=vdd / 2, vdd=vdd, prime_pwl=prime_pwl(primes, vdd), pass_at=pass_at,
-                            pass_end=pass_at + EDGE, word_bits=word_bits())
+def modulator(vdd, primes, pass_line):
+    return MODULATOR.format(half=vdd / 2, vdd=vdd, prime_pwl=prime_pwl(primes, vdd), pass_line=pass_line,
+                            word_bits=word_bits())
 
 
 def compile_modulator(folder):
@@ -222,8 +244,9 @@ def compile_modulator(folder):
 
 def settling_deck(header, netlist, vdd, band, rises, stop, data, tank, primes=1, pass_at=3e-9):
     """Bias, detector, pump, filter and comparator on transistors with the behavioural tank."""
-    body = SUPPLIES.format(vdd=vdd, ref_pwl=reference_pwl(rises, vdd), controls=controls(vdd, band, {}))
-    body += modulator(vdd, primes, pass_at) + LOOP_PART
+    body = SUPPLIES.format(vdd=vdd, ref_line=f"vref ref_source 0 pwl({reference_pwl(rises, vdd)})",
+                           controls=controls(vdd, band, {}))
+    body += modulator(vdd, primes, f"vpass pass_source 0 pwl(0 0 {pass_at} 0 {pass_at + EDGE} {vdd})") + LOOP_PART
     body += BEHAVIOURAL_TANK.format(capacitance=tank["capacitance"], leakage=tank["leakage"],
                                     counter_delay=tank["counter_delay"], curve=tank["curve"].expression("v(vctrl)"))
     body += CALIBRATION
@@ -237,15 +260,53 @@ def settling_deck(header, netlist, vdd, band, rises, stop, data, tank, primes=1,
     return deck_start(f"loop settling run, divide word {WORD}, band {band}", header, netlist) + body
 
 
-def transistor_deck(header, netlist, vdd, band, rises, stop, data, start, timing, primes):
-    """The whole transistor core from the settling run's end state, with a pre-roll and a sync restart."""
+TRANSISTOR_CONTROL = """
+* KLU: 1.25 to 1.5 times faster here, and the tuning point at tt, vmid read within 0.5 ppm of the default solver's
+.options method=trap klu
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save {saves}
+{run}
+{lets}
+wrdata {data} {columns}
+.endc
+.end
+"""
+
+# Past the first fb edge after the restart the run pauses. The second edge is then the first one plus
+# that period's cycles of the tank, timed over the tank's cycles since the restart, and the reference,
+# the release and the modulator's gate move with node shift to meet it.
+PLACEMENT = """stop when time > {pause}
+tran {first} {stop} 0 {step}
+meas tran restart_fb when v(fb)={half} rise=1 from={sync_off}
+meas tran tank_from when v(xcore.xtank.tankp)=v(xcore.xtank.tankn) rise=1 from={window}
+meas tran tank_to when v(xcore.xtank.tankp)=v(xcore.xtank.tankn) rise={rises} from={window}
+let anchor_ns = (restart_fb + {ratio} * (tank_to - tank_from) / {cycles}) * 1e9
+echo "anchor_ns = $&anchor_ns"
+alter vshift dc = $&anchor_ns
+delete all
+resume"""
+
+
+def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, primes):
+    """The whole transistor core from the settling run's end state, with a pre-roll and a sync restart.
+
+    The reference, the release of force and the modulator's gate on fb are placed in time from the
+    anchor, the second fb edge after the restart, which node shift holds in ns."""
+    anchor = timing["anchor"]
+    release = -timing["release_ahead"]
     dynamic = {
         "pump_en": edge_pwl([(timing["pump_on"], 1)], vdd),
-        "force": edge_pwl([(timing["release"], 0)], vdd, start_level=1),
+        "force": shifted_pwl([(release, 0)], vdd, start_level=1),
         "sync": edge_pwl([(timing["sync_off"], 0)], vdd, start_level=1),
     }
-    body = SUPPLIES.format(vdd=vdd, ref_pwl=reference_pwl(rises, vdd), controls=controls(vdd, band, dynamic))
-    body += modulator(vdd, primes, timing["release"]) + WHOLE_CORE
+    ref_line = f"bref ref_source 0 {shifted_pwl(reference_changes(timing['rises']), vdd)}"
+    body = SUPPLIES.format(vdd=vdd, ref_line=ref_line, controls=controls(vdd, band, dynamic))
+    body += f"vshift shift 0 {anchor * 1e9:.6f}\n"
+    body += modulator(vdd, primes, f"bpass pass_source 0 {shifted_pwl([(release + EDGE / 2, 1)], vdd)}")
+    body += WHOLE_CORE
     # the oscillator's nodes as at a peak of the coil's current in the oscillator measurement
     snapshot = start["snapshot"]
     states = [f"v(vctrl)={start['vctrl'] + snapshot['vctrl_ripple']:.6f}",
@@ -257,9 +318,14 @@ def transistor_deck(header, netlist, vdd, band, rises, stop, data, start, timing
     columns = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "v(vctrl)": "v(vctrl)", "c1top": "v(xcore.xloop.xfilter.c1top)",
                "supply": "i(vcore)", "tank": "v(xcore.xtank.tankp) - v(xcore.xtank.tankn)"}
     saves = "v(ref) v(fb) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore) v(xcore.xtank.tankp) v(xcore.xtank.tankn)"
-    body += CONTROL.format(
-        saves=saves, first=1e-12, stop=stop, step=7e-12,
+    if stop > timing["pause"]:
+        run = PLACEMENT.format(pause=timing["pause"], first=1e-12, stop=stop, step=7e-12, half=vdd / 2,
+                               sync_off=timing["sync_off"], window=timing["window"], rises=timing["cycles"] + 1,
+                               cycles=timing["cycles"], ratio=timing["ratio"])
+    else:
+        run = f"tran 1e-12 {stop} 0 7e-12"
+    body += TRANSISTOR_CONTROL.format(
+        saves=saves, run=run,
         lets="\n".join(f"let {name} = {value}" for name, value in columns.items() if not name.startswith("v(")),
         data=data, columns=" ".join(columns))
     return deck_start(f"loop transistor run, divide word {WORD}, band {band}", header, netlist) + body
-

@@ -15,8 +15,9 @@ OPEN_RATIO_BITS = {"p0": 0, "p1": 0, "p2": 1, "p3": 1}
 # first time step, as in the whole loop deck
 FIRST = 1e-12
 STEP = 7e-12
-# ngspice runs at once, one thread each (LOOP_PARALLEL sets another number)
-PARALLEL = max(1, int(os.environ.get("LOOP_PARALLEL", "3")))
+# ngspice runs at once, one thread each (LOOP_PARALLEL sets another number). The typical corner's
+# bench carries the hold run as well, so it takes more of the machine while its oscillator is measured.
+PARALLEL = max(1, int(os.environ.get("LOOP_PARALLEL", "8" if os.environ.get("SIGNOFF_CORNER") == "tt" else "3")))
 
 # band search: a short run from a swing near the steady one, read once the slowest start is over
 SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
@@ -29,6 +30,10 @@ READ = (300e-9, 333e-9, 366e-9, 400e-9)
 CONTROL_STEP_AT, CONTROL_STEP = 401e-9, 10e-3
 CHARGE_TO = 431e-9
 TUNING_STOP = 432e-9
+# The coarse points only shape the curve away from the lock point, where the two local points anchor
+# it, so they stop early and take no control step.
+COARSE_READ = (150e-9, 183e-9, 216e-9, 250e-9)
+COARSE_STOP = 251e-9
 # From 33 ns windows a decay of about 100 ns keeps a share near 0.72 from one window to the next, so
 # a larger share is read noise and not a decay.
 SETTLED_SHARE = 0.85
@@ -148,7 +153,7 @@ def run_point(folder, header, netlist, vdd, band, vctrl, tuning, kind=None):
     name = f"oscillator_{kind}_b{band}_v{round(vctrl * 1000)}"
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
-    stop = TUNING_STOP if tuning else SEARCH_STOP
+    stop = TUNING_STOP if tuning else COARSE_STOP if kind == "coarse" else SEARCH_STOP
     deck = oscillator_deck(header, netlist, vdd, band, vctrl, stop, data.name, tuning)
     log = run_solving_op([deck, without_klu(deck)], folder, name, timeout_s=4 * 3600)
     check_log(log, name)
@@ -160,6 +165,36 @@ def band_frequency(data):
     return loop_measure.window_frequency(table["time"], table["tank"], SEARCH_FROM, SEARCH_STOP)
 
 
+def read_frequency(time, tank, reads):
+    """Frequency carried to its final value from three read windows, with the drift between the last two."""
+    rises = loop_measure.rising_edges(time, tank, 0.0)
+    windows = [loop_measure.whole_periods(rises, start, stop) for start, stop in zip(reads[:-1], reads[1:])]
+    freqs = [loop_measure.window_frequency(time, tank, start, stop) for start, stop in zip(reads[:-1], reads[1:])]
+    drift_ppm = (freqs[2] / freqs[1] - 1) * 1e6
+    if abs(drift_ppm) > DRIFT_LIMIT_PPM:
+        raise MeasureError(f"the frequency moves {drift_ppm:.1f} ppm between the last read windows, "
+                           f"over {DRIFT_LIMIT_PPM} ppm")
+    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE)
+    return frequency, drift_ppm, (frequency / freqs[2] - 1) * 1e6, rises, windows
+
+
+def coarse_point(data):
+    """Frequency, mean control and drift of a coarse point."""
+    table = loop_measure.read_run(data, ["time", "tank", "v(vctrl)"])
+    time = table["time"]
+    try:
+        frequency, drift_ppm, extrapolation_ppm, _, windows = read_frequency(time, table["tank"], COARSE_READ)
+    except MeasureError as error:
+        raise MeasureError(f"{data.name}: {error}") from None
+    means = [loop_measure.period_mean(time, table["v(vctrl)"], start, stop) for start, stop in windows]
+    return {
+        "frequency": frequency,
+        "drift_ppm": drift_ppm,
+        "extrapolation_ppm": extrapolation_ppm,
+        "vctrl": loop_measure.settled_value(means, most_ratio=SETTLED_SHARE),
+    }
+
+
 def tuning_point(data, vdd):
     """Frequency, mean control, drift, control input, divider delay and node states of one tuning run."""
     names = ["time", "tank", "common", "v(vctrl)", "tailgate", "control_current", "v(fb_div)", "divider_cml"]
@@ -167,13 +202,10 @@ def tuning_point(data, vdd):
     names += ["tankp", "tankn", "coil_a", "coil_b"]
     table = loop_measure.read_run(data, names)
     time, tank = table["time"], table["tank"]
-    rises = loop_measure.rising_edges(time, tank, 0.0)
-    windows = [loop_measure.whole_periods(rises, start, stop) for start, stop in zip(READ[:-1], READ[1:])]
-    freqs = [loop_measure.window_frequency(time, tank, start, stop) for start, stop in zip(READ[:-1], READ[1:])]
-    drift_ppm = (freqs[2] / freqs[1] - 1) * 1e6
-    if abs(drift_ppm) > DRIFT_LIMIT_PPM:
-        raise MeasureError(f"{data.name}: the frequency moves {drift_ppm:.1f} ppm between its last read windows, "
-                           f"over {DRIFT_LIMIT_PPM} ppm")
+    try:
+        frequency, drift_ppm, extrapolation_ppm, rises, windows = read_frequency(time, tank, READ)
+    except MeasureError as error:
+        raise MeasureError(f"{data.name}: {error}") from None
 
     def settled(values):
         return loop_measure.settled_value([values(start, stop) for start, stop in windows], most_ratio=SETTLED_SHARE)
@@ -181,13 +213,12 @@ def tuning_point(data, vdd):
     def mean(column):
         return settled(lambda start, stop: loop_measure.period_mean(time, table[column], start, stop))
 
-    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE)
     point = {
         "frequency": frequency,
         # the share of frequency that this run's time steps take off the tank (integration_lag)
         "lag": loop_measure.integration_lag(time, READ[0], READ[-1], frequency),
         "drift_ppm": drift_ppm,
-        "extrapolation_ppm": (frequency / freqs[2] - 1) * 1e6,
+        "extrapolation_ppm": extrapolation_ppm,
         "vctrl": mean("v(vctrl)"),
         "leakage": loop_measure.period_mean(time, table["control_current"], windows[1][0], windows[2][1]),
         "swing": settled(lambda start, stop: loop_measure.swing(time, tank, start, stop) / 2),
@@ -272,13 +303,31 @@ def find_band(folder, header, netlist, vdd, target, log_line):
     return min(measured, key=lambda code: abs(measured[code] - target)), measured
 
 
+def coarse_and_local(folder, header, netlist, vdd, band, coarse, local, log_line):
+    """Coarse and local points in one batch, the long local runs first."""
+    jobs = [(run_point, folder, header, netlist, vdd, band, vctrl, True, "local") for vctrl in local]
+    jobs += [(run_point, folder, header, netlist, vdd, band, vctrl, False, "coarse") for vctrl in coarse]
+    datas = run_all(jobs)
+    coarse_points = [coarse_point(data) for data in datas[len(local):]]
+    local_points = [tuning_point(data, vdd) for data in datas[:len(local)]]
+    log_points(band, coarse, coarse_points, log_line, coarse=True)
+    log_points(band, local, local_points, log_line)
+    return coarse_points, local_points
+
+
+def log_points(band, controls, points, log_line, coarse=False):
+    for vctrl, point in zip(controls, points):
+        text = (f"oscillator band {band} vctrl {vctrl:.4f} V (mean {point['vctrl']:.5f} V)"
+                f"{', coarse' if coarse else ''}: {point['frequency'] / 1e9:.6f} GHz "
+                f"({point['extrapolation_ppm']:.1f} ppm beyond the last window), drift {point['drift_ppm']:.1f} ppm")
+        if not coarse:
+            text += (f", control input {point['capacitance'] * 1e12:.3f} pF and {point['leakage'] * 1e9:.2f} nA, "
+                     f"divider delay {point['divider_delay'] * 1e12:.1f} ps")
+        log_line(text)
+
+
 def tuning_curve(folder, header, netlist, vdd, band, controls, log_line, kind="tuning"):
     datas = run_all([(run_point, folder, header, netlist, vdd, band, vctrl, True, kind) for vctrl in controls])
     points = [tuning_point(data, vdd) for data in datas]
-    for vctrl, point in zip(controls, points):
-        log_line(f"oscillator band {band} vctrl {vctrl:.4f} V (mean {point['vctrl']:.5f} V): "
-                 f"{point['frequency'] / 1e9:.6f} GHz ({point['extrapolation_ppm']:.1f} ppm beyond the last window), "
-                 f"drift {point['drift_ppm']:.1f} ppm, "
-                 f"control input {point['capacitance'] * 1e12:.3f} pF and {point['leakage'] * 1e9:.2f} nA, "
-                 f"divider delay {point['divider_delay'] * 1e12:.1f} ps")
+    log_points(band, controls, points, log_line)
     return points
