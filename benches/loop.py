@@ -15,6 +15,7 @@ import decks  # noqa: E402
 import loop_measure  # noqa: E402
 import oscillator  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError, figure, run_solving_op, signoff_inputs  # noqa: E402
 
 TARGET_HZ = decks.WORD * decks.REF_HZ
@@ -356,6 +357,8 @@ def main():
     header, netlist, folder = signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if corner == "tt":
+        measure.NICENESS = 0
     folder.mkdir(parents=True, exist_ok=True)
     marks = [(cpu_seconds(), clock.monotonic())]
 

@@ -31,7 +31,7 @@ def found_no_op(folder, name):
     return log.is_file() and bool(OP_FAILURE.search(log.read_text()))
 
 
-def run_solving_op(decks, folder, name, timeout_s=1800):
+def run_solving_op(decks, folder, name, timeout_s=3600):
     """Run the first deck, and the next one each time ngspice found no operating point.
 
     The decks must hold the same circuit on other solver settings, so a retry changes no figure. The
@@ -60,7 +60,16 @@ def signoff_inputs():
     return header, netlist, folder
 
 
-def run_ngspice(deck, folder, name, timeout_s=1800):
+# Benches run ngspice at a lower priority, so that the typical corner's loop bench, whose hold run
+# sets the CI time, has the machine first while it is short of cores. That bench sets it to 0.
+NICENESS = 10
+
+
+def lower_priority():
+    os.nice(NICENESS)
+
+
+def run_ngspice(deck, folder, name, timeout_s=3600):
     """Write the deck as NAME.sp in the folder, run ngspice in batch mode there, and return its log.
 
     A run that times out, exits non-zero or prints an error line raises."""
@@ -71,7 +80,7 @@ def run_ngspice(deck, folder, name, timeout_s=1800):
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s)
+                              timeout=timeout_s, preexec_fn=lower_priority)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{path}: ngspice ran past {timeout_s} s") from None
     except FileNotFoundError:
