@@ -414,11 +414,12 @@ CI past its time limit
   past the first edge, takes the next one as that edge plus the period's
   tank cycles, moves the reference, the release and the modulator's gate to
   it through a B-source, and resumes. The divider bench runs both ends at
-  once. A second clean-clone run on these changes was on course for about
-  118 minutes, since the tt bench shared the machine evenly with every
-  other bench, so its local tuning points took 27 minutes. Every other
-  bench now runs ngspice at niceness 10, so the tt loop bench has the
-  cores first while it is short of them.
+  once. A second clean-clone run on these changes was stopped after 27
+  minutes, when the tt bench's local tuning points were still running,
+  because the tt bench shared the machine evenly with every other bench.
+  Every other bench now runs ngspice at niceness 10, so the tt loop bench
+  has the cores first while it is short of them. The next clean-clone run
+  took 5249 s, with the tt loop bench at 65 minutes.
 
 Output buffer
 -------------

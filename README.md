@@ -31,24 +31,15 @@ layout, and the loop model is not built, so no figure comes from the model. tt i
 supply and temperature stands on a line of its own, under the corner whose process it
 uses.
 
-The figures come from these runs:
-
-| Rows | Run |
-|---|---|
-| vco, bias, buffer, filter, cosim, comparator; loop oscillator measurement at tt | `.ci/run` on a fresh clone at commit cd1e7df (its spec check took 6484 s on 8 cores). That commit still held a detector with a hold latch, taken out after this run, and the divider's enable switch was halved after it (see `doc/failures.rst`); of these benches the vco bench contains the divider, whose clock inputs load the tank, and it was not run again. |
-| pfdcp at tt and fast | `signoff sim signoff/oro_spread.toml pfdcp --corner tt` (and fast) on the detector as it is now |
-| pfdcp at slow | `signoff sim` at slow on the same detector netlist, before the hold latch was tried |
-| loop at slow | `signoff sim signoff/oro_spread.toml loop --corner slow` on the bench as it is now, with the hold-latch detector |
-| loop settling run at fast | `signoff sim signoff/oro_spread.toml loop --corner fast` on the detector as it is now, before the divider's enable switch was halved |
-| divider at tt, slow and fast | `signoff sim signoff/oro_spread.toml divider --corner tt` (and slow, fast) on the divider and bench as they are now, with the runs at both ends of the range |
-| loop transistor runs at tt and fast | `benches/loop.py` as it is now, on the divider and detector as they are now, run outside `signoff` with the oscillator runs already made reused: at tt those of the `.ci/run` above, with a new settling run on the present detector (its figure is the tt settling row); at fast those and the settling run of the fast `signoff sim` above |
+Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
+cfa58bb, with the detector, divider and benches as they are now.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | lowest covered frequency (GHz) | at most 2.73 | 2.5632 | 2.4757 | 2.6577 | vco |
 | highest covered frequency (GHz) | at least 2.87 | 3.0398 | 2.9320 | 3.1446 | vco |
-| smallest band overlap, share of step (%) | at least 20 | 247.5 | 173.3 | 323.3 | vco |
-| largest band step (MHz) | at most 33 | 29.69 | 29.98 | 28.61 | vco |
+| smallest band overlap, share of step (%) | at least 20 | 247.6 | 173.3 | 323.3 | vco |
+| largest band step (MHz) | at most 33 | 29.68 | 29.98 | 28.61 | vco |
 | oscillator start-up, lowest band (ns) | at most 25 | 11.49 | 15.12 | 9.00 | vco |
 | detector and pump linearity over +-1 ns (%) | at most 5 | 0.46 | 0.48 | 0.51 | pfdcp |
 | slope at zero over slope over +-1 ns | 0.8 to 1.25 | 0.979 | 1.014 | 1.012 | pfdcp |
@@ -86,11 +77,11 @@ The figures come from these runs:
 | comparator kickback into vctrl (fC) | at most 1 | 0.53 | 0.52 | 0.71 | comparator |
 | comparator kickback into tcap (fC) | at most 1 | 0.43 | 0.35 | 0.59 | comparator |
 | comparator power (uW) | 40 to 200 | 87 | 81 | 97 | comparator |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 15.3 | 36.8 | 30.3 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 39.4 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 17.5 | 16.2 | 25.2 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 40.0 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | 1 | 1 | 1 | 1 | loop |
-| loop, transistor step: supply power (mW) | at most 22 | 7.66 | - | 8.07 | loop |
+| loop, transistor step: supply power (mW) | at most 22 | 7.66 | 7.86 | 8.07 | loop |
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
 The settling run closes the loop from the preset with a 0.25 ns phase error, with the
@@ -102,23 +93,22 @@ four 16-cycle windows, whose worst is the typical lock row, and at every corner 
 counts ten cycles after a 0.25 ns step of the reference, which gives the count, the
 sign of the correction and the power.
 
-The typical lock row is met on the schematic at 39.4 ppm (windows -34.7, -39.4, -27.7
-and -13.0 ppm). Two bench faults had held it at 189.3 ppm: the whole core's tank runs
+The typical lock row is met on the schematic at 40.0 ppm (windows -36.9, -40.0, -27.6
+and -12.6 ppm). Two bench faults had held it at 189.3 ppm: the whole core's tank runs
 about 420 ppm faster than the tuning runs' at the same control, because it takes
 shorter time steps and trapezoidal integration slows an LC tank by about (w h)^2 / 12
-of a step h, and the probe for the first fb edge ran from the uncorrected start. The
-bench now measures both lags and moves the start, and the pre-roll is 160 ns. The fast
-step run now keeps the settling run's pattern, since the divider no longer swallows two
-cycles for one at fast (see `doc/failures.rst`).
+of a step h, and the first fb edge was found from the uncorrected start. The bench now
+measures both lags and moves the start, and the pre-roll is 160 ns. The fast step run
+keeps the settling run's pattern, since the divider no longer swallows two cycles for
+one at fast (see `doc/failures.rst`).
 
-To bring CI inside its time, the bench was reordered (see "CI past its time limit" in
-`doc/failures.rst`). The coarse tuning points stop at 250 ns and run beside the two
-local points, the lag run goes beside the settling run, and the hold and step runs find
-their own anchor in a pause past the restart, with no probe run before them. Rerun
-outside CI on the oscillator and settling runs of the earlier bench, the step runs
-read count 0, sign 1 and 7.66 mW at tt and count 0, sign 1 and 7.86 mW at slow, each
-anchor within 1.2 ps of its placement, and the tt oscillator measurement gave the same
-preset within 0.01 mV.
+The transistor runs close the loop on the second fb edge after the restart. Each run
+pauses past the first edge, places the second from it and the tank's period, moves the
+reference, the release and the modulator's gate there, and resumes. In the run above
+each anchor landed within 1.6 ps of its placement. The loop bench took 65 minutes of
+wall time at tt (7125 s of processor time), 59 minutes at slow and 60 at fast; the tt
+bench sets the CI time, and it is above the 50 minutes aimed at for it. Every other
+bench runs ngspice at niceness 10, so the tt bench has the cores first.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, about two
 hours of processor time, outside CI. It has not completed a run on the present blocks.
@@ -139,7 +129,7 @@ Plots: the tuning curves of the 16 bands at tt with the divider and output buffe
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
 bench's table), and the settling run's lock transient at tt (`doc/lock_transient.png`,
 made by `doc/plots/lock_transient.py` from the loop bench's data file of the
-`.ci/run` above).
+`.ci/run` at cfa58bb).
 
 ## Set-up and use
 
@@ -150,7 +140,9 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | installs the Python packages, builds the modulator image, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus modulator bench) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. A single bench at one corner runs with
+`.ci/run` calls `make test`. On a fresh clone at commit cfa58bb on this 8-core machine
+it took 5249 s (about 88 minutes) and ended SIGNOFF OPEN: the spec check took 4778 s and
+the planted fault 433 s. A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
 ## Tools
