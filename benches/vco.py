@@ -136,7 +136,7 @@ def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None):
     indices = list(range(len(points))) if indices is None else indices
     lines = [f"oscillator tuning, band {band}"]
     lines += testbench(header, netlist, vdd, band, KICK, points[indices[0]], solver)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", FALLBACK_OFF[solver]]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     files = []
     for index in indices:
         vctrl = points[index]
@@ -174,42 +174,22 @@ def solve_band(header, netlist, folder, vdd, band, points):
         name = f"tuning_band{band:02d}" + (f"_solver{solver}" if solver else "")
         try:
             run_ngspice(deck, folder, name)
+            return files
         except MeasureError:
             if not found_no_op(folder, name):
                 raise
-            remaining = [index for index in remaining if not (Path(folder) / files[index]).is_file()]
-            if not remaining:
-                raise MeasureError(f"{name}: every point wrote its data, yet the run failed; see {name}.log")
-        else:
-            if not found_no_op(folder, name):
-                return files
-            # A point whose operating point ngspice left to its transient fallback can start with a
-            # kick into vctrl (at ff, 1.26 V, -40 C in band 3 at 0.35 V, 75 mV within 0.3 ns, still
-            # 3.5 mV high in the read window), so the points whose control misses its set point run
-            # again on the next solver.
-            remaining = [index for index in remaining
-                         if not control_holds(Path(folder) / files[index], points[index])]
-            if not remaining:
-                return files
-            for index in remaining:
-                (Path(folder) / files[index]).unlink()
+        remaining = [index for index in remaining if not (Path(folder) / files[index]).is_file()]
+        if not remaining:
+            raise MeasureError(f"{name}: every point wrote its data, yet the run failed; see {name}.log")
         print(f"# band {band}: no operating point at {', '.join(f'{points[index]:.3f}' for index in remaining)} V "
               f"with solver settings {solver}", flush=True)
     raise MeasureError(f"band {band}: no operating point on any solver settings")
 
 
-def control_mean(table):
-    return cycle_mean(table["time"], table["v(vctrl)"], table["v(tankp)"], table["v(tankn)"], MEASURE_FROM)
-
-
-def control_holds(path, vctrl):
-    return abs(control_mean(read_table(path)) - vctrl) <= CONTROL_ERROR
-
-
 def measure_run(path, vctrl):
     table = read_table(path)
     time, tankp, tankn = table["time"], table["v(tankp)"], table["v(tankn)"]
-    control = control_mean(table)
+    control = cycle_mean(time, table["v(vctrl)"], tankp, tankn, MEASURE_FROM)
     if abs(control - vctrl) > CONTROL_ERROR:
         raise MeasureError(f"{path}: vctrl sits at {control:.4f} V, not at {vctrl:.4f} V")
     change = amplitude_change(time, tankp, tankn, MEASURE_FROM)

@@ -305,9 +305,8 @@ Start from the transient fallback
   transient search, and from that state the tank's start drove vctrl up by
   75 mV within 0.3 ns. On the sparse solver the same point read within 0.3 mV.
   In band 4 at 0.78 V the fallback ran past the bench's 30 minutes. The bench
-  now turns the fallback off (optran), so a failed search stops at once and
-  the point runs on the next solver, and where a log still shows the
-  fallback, the points whose control misses its set point run again.
+  now turns the fallback off (optran) after every reset, so a failed search
+  stops at once and the point runs on the next solver.
 
 Subcircuit parameter named w
   ngspice reported "Undefined parameter [w]" for a helper subcircuit's own

@@ -147,7 +147,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save {saves}
-tran {first} {stop} 0 {step}
+{run}
 {lets}
 wrdata {data} {columns}
 .endc
@@ -254,26 +254,11 @@ def settling_deck(header, netlist, vdd, band, rises, stop, data, tank, primes=1,
     columns = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "v(fb_div)": "v(fb_div)", "v(vctrl)": "v(vctrl)",
                "c1top": "v(xloop.xfilter.c1top)", "v(cal_out)": "v(cal_out)"}
     body += CONTROL.format(
-        saves=" ".join(columns.values()), first=1e-12, stop=stop, step=SETTLING_STEP,
+        saves=" ".join(columns.values()), run=f"tran 1e-12 {stop} 0 {SETTLING_STEP}",
         lets="\n".join(f"let {name} = {value}" for name, value in columns.items() if not name.startswith("v(")),
         data=data, columns=" ".join(columns))
     return deck_start(f"loop settling run, divide word {WORD}, band {band}", header, netlist) + body
 
-
-TRANSISTOR_CONTROL = """
-* KLU: 1.25 to 1.5 times faster here, and the tuning point at tt, vmid read within 0.5 ppm of the default solver's
-.options method=trap klu
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save {saves}
-{run}
-{lets}
-wrdata {data} {columns}
-.endc
-.end
-"""
 
 # Past the first fb edge after the restart the run pauses. The second edge is then the first one plus
 # that period's cycles of the tank, timed over the tank's cycles since the restart, and the reference,
@@ -324,7 +309,7 @@ def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, prime
                                cycles=timing["cycles"], ratio=timing["ratio"])
     else:
         run = f"tran 1e-12 {stop} 0 7e-12"
-    body += TRANSISTOR_CONTROL.format(
+    body += CONTROL.format(
         saves=saves, run=run,
         lets="\n".join(f"let {name} = {value}" for name, value in columns.items() if not name.startswith("v(")),
         data=data, columns=" ".join(columns))
