@@ -95,7 +95,8 @@ Each run pauses past the first edge, places the second from it and the tank's pe
 and moves the reference, the release of force and the modulator's gate there before it
 resumes. A 30 ns run of the core, made beside the settling run, gives the lag that
 trapezoidal integration puts on its tank with the core's own time steps, and the start
-control moves by the difference from the tuning runs' lag (about 5.4 mV at tt). At tt
+control moves by the difference from the tuning runs' lag (5.34 mV at tt in the schematic
+CI run at cfa58bb). At tt
 one such run holds lock for
 four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
 step of the reference, which gives the count, the sign of the correction and the

@@ -32,7 +32,11 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-cfa58bb, with the detector, divider and benches as they are now.
+cfa58bb. The circuits have not changed since. The one later bench change folds two
+copies of the loop decks' control section into one, which leaves every loop deck
+unchanged byte for byte, and takes out a retry in the vco bench that no run reached.
+`signoff sim signoff/oro_spread.toml vco --corner fast` on the present bench gave the
+same vco figures at fast. `.ci/run` has not been run again on the present commit.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
