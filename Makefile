@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop loop-full test pytest rtl signoff plots clean
+.PHONY: all setup loop loop-full trim test pytest rtl signoff plots clean
 
 all: test
 
@@ -22,6 +22,10 @@ loop: setup
 # the whole transistor loop from a phase error at tt, outside CI (about two hours of processor time)
 loop-full: setup
 	signoff sim benches/full/loop_full.toml loop_full --corner tt
+
+# the pump trim and the static phase error at tt, outside CI (about 15 minutes of processor time a run)
+trim: setup
+	signoff sim benches/full/trim.toml trim --corner tt --samples 0
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

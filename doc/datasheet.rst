@@ -22,9 +22,12 @@ sets the chain's ratio for each period. The word present at an fb rising edge se
 length of the period that the edge starts, so the ratio lags the modulator's register
 by one reference cycle, which is a pure delay of the modulator's sequence.
 
-Today the controller holds only the modulator. The sequencer, trim, band search, lock
-detector, registers and triangle generator are not built yet, and ``signoff/pending``
-lists them.
+Today the controller holds the modulator and the pump trim (``rtl/trim.sv``). The trim
+forces equal detector inputs, switches the pump onto its 0.5 pF trim capacitor, presets
+it to vmid for 2 cycles, lets it integrate for 32 and reads the comparator, stepping the
+up source one code until the decision changes sign (fail after 16 steps). The
+sequencer, band search, lock detector, registers and triangle generator are not built
+yet, and ``signoff/pending`` lists them.
 
 Blocks
 ------
@@ -102,6 +105,32 @@ four 16-cycle windows, and at every corner another counts ten cycles after a 0.2
 step of the reference, which gives the count, the sign of the correction and the
 power. The whole
 loop from a phase error is ``make loop-full``, outside CI.
+
+Loop model
+----------
+
+The model in ``model/`` is sampled once a reference cycle. The pump's charge packet
+comes from the measured detector-and-pump transfer, the filter is advanced exactly
+between packets, and the oscillator integrates its tuning curve over the cycle. The
+``model`` bench fits it at each corner from block runs made in the same run: the
+tuning curves of all 16 bands (with the divider, output buffer and bias on the tank),
+the lock point, Kvco and the control input's capacitance and leakage at 2.73, 2.80 and
+2.87 GHz, the detector-and-pump charge over -9.5 to +9.5 ns, the pump currents over the
+window and the trim step, R1, C1 and the drawn C2 from an ac run of the filter block,
+the divider's delay, and the divider's highest input frequency over ratios 16 to 31.
+The loop's C2 is the drawn part plus the control input at the lock point and the
+wires, 3.27 to 3.55 pF with the drawn 2.0 pF in the model bench runs at the three corners.
+
+Random jitter is an estimate, since ngspice has no periodic noise analysis. The pump's
+output noise comes from ``.noise`` in its two steering states weighted by their time
+share, R1's from ``.noise`` of the filter block, the detector's and divider's edge
+noise from ``.noise`` of each stage held at its switching point over its edge slope,
+and the oscillator's phase noise from its impulse sensitivity (25 kicks of 10 fC and
+12 of 5 fC in one transient) and ``.noise`` of the tank at 8 bias points of one cycle.
+Each source goes through its own loop transfer and is integrated from 10 kHz to
+50 MHz. The modulator's quantisation jitter is printed beside it and is not part of
+it. ``doc/phase_noise.png`` shows the estimate by source at tt, made by
+``doc/plots/phase_noise.py`` from the bench's ``phase_noise_2.80.csv``.
 
 Results
 -------

@@ -29,8 +29,9 @@ First review
      - Icp 30 uA, Kvco 200 MHz/V, R1 20.7 kOhm, C1 56 pF, C2 2.4 pF. Zero
        0.14 MHz, crossover 0.68 MHz, pole 3.3 MHz, 66 degrees. Closed loop
        1.0 MHz at tt, 0.79 to 1.29 MHz over a 1.6:1 gain spread.
-     - Model rows bandwidth_low, bandwidth_high and peaking. The model is not
-       built yet, so the rows are pending.
+     - Model rows bandwidth_low, bandwidth_high and peaking of the ``model``
+       bench at 2.73, 2.80 and 2.87 GHz at every corner, and the model tests
+       against the analytic closed-loop response (``tests/test_model.py``).
    * - R2
      - Loop-gain spread of 1.9:1 to 2.7:1. A MOS varactor's slope falls to 0.6
        to 0.75 of its peak 0.2 V from vmid. Slow, 2.73 GHz, vctrl 0.2 V off
@@ -39,7 +40,8 @@ First review
      - Varactor slices with staggered gate biases hold Kvco within +-8 % over
        vmid +-0.15 V, and the band search keeps lock near vmid. Budget 1.45:1.
      - The ``vco`` bench prints Kvco of every band at vmid and over the
-       window. The model rows that use it are pending.
+       window, and the ``model`` bench takes Kvco at each lock point for its
+       bandwidth and peaking rows.
    * - R3
      - The band search can end on a band that can't reach the target (one
        count in 64 cycles is 1.7 band steps, and a binary search never
@@ -71,17 +73,18 @@ First review
      - Bias the overlap delay from the pump reference to hold 250 to 300 ps at
        every corner, and trim in 1.5 % steps. Budget 24 ps at the worst
        corner.
-     - The ``pfdcp`` bench prints the overlap at each corner. The rows
-       static_error and static_error_mismatch need the ``trim`` bench
-       (pending until it runs).
+     - The ``pfdcp`` bench prints the overlap at each corner. The ``trim``
+       bench gives static_error at every corner and static_error_mismatch
+       over 10 samples; the window mismatch at slow leaves static_error
+       unmet (open item).
    * - R6
      - One trim code moves vctrl by only 5 to 6 mV over 64 cycles on the large
        C1.
      - minor
      - In trim mode the pump drives its own 0.5 pF capacitor, about 9 mV a
        code in 32 cycles.
-     - The pump has the trim capacitor and trim mode. The drift per code is
-       printed by the ``trim`` bench once it runs.
+     - The ``trim`` bench prints the drift per code on the trim capacitor
+       (drift_per_code_mv).
    * - R7
      - A comparator sized for 1 mV sigma kicks back 10 to 40 fC, a -44 to
        -50 dBc spur on C2.
@@ -116,7 +119,9 @@ First review
      - Quantisation jitter was put at 1.8 ps; it is 2.2 to 2.8 ps rms.
      - minor
      - Report it beside the random jitter, which the specification limits.
-     - The model's jitter row, pending with the model.
+     - The ``model`` bench prints quantisation_jitter_ps beside rj_ps. Through
+       the fitted loops the 28.25 pattern gives about 1 ps and the white
+       model of a MASH 1-1 about 1.4 ps, below the budget's figure.
 
 Second review
 -------------
@@ -216,8 +221,9 @@ few cases run at one corner outside the sign-off to confirm them.
        transistor cycles after the 0.25 ns step.
      - The behavioural tank carries the control input's capacitance and
        leakage measured at the preset (figures control_capacitance_pf and
-       control_leakage_na). The comparison with the model waits for the
-       model; the open item model_agreement says so.
+       control_leakage_na). The model is built and fitted by the ``model``
+       bench, but the loop bench does not yet run it against its two runs;
+       the open item model_agreement says so.
    * - L4
      - The oscillator and divider benches ran on ideal 10 uA bias currents,
        while the bias block gives 12.0 uA at slow and 9.0 uA at fast.
@@ -285,8 +291,10 @@ few cases run at one corner outside the sign-off to confirm them.
      - The ``pfdcp``, ``filter`` and ``comparator`` benches load vctrl with
        the oscillator block held off, the ``vco`` bench drives vctrl through
        300 Ohm into a 1.0 pF C2, and the loop's behavioural tank carries the
-       measured control input. The filter still draws the planned 2.0 pF C2
-       (open item c2_budget).
+       measured control input. The ``model`` bench takes C2 as the filter's
+       drawn part measured on the filter block plus the control input at
+       each lock point. The drawn C2 stays at 2.0 pF, since the tt hold run
+       missed its row with 1.0 pF (open item c2_budget).
    * - L11
      - The reference spur row is met on the untrimmed schematic pair with a
        fixed 200 MHz/V and 0.35 pF.
@@ -302,8 +310,8 @@ few cases run at one corner outside the sign-off to confirm them.
      - minor
      - The trim and static error benches load vctrl with the oscillator's
        control input.
-     - The ``pfdcp`` bench loads vctrl so; the trim bench is not built yet
-       (open items static_error and varactor_leakage).
+     - The ``pfdcp`` and ``trim`` benches load vctrl so, and the static
+       error is read with the control input's leakage included.
    * - L13
      - The bias compliance sweep stopped at 0.8 V while the output buffer's
        bias node sits at 0.846 V at slow.

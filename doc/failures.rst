@@ -420,6 +420,47 @@ CI past its time limit
   has the cores first while it is short of them. The next clean-clone run
   took 5249 s, with the tt loop bench at 65 minutes.
 
+C2 drawn at 1.0 pF
+  The oscillator's control input adds 1.2 to 1.3 pF at the lock points, so
+  the drawn C2 was cut from 2.0 to 1.0 pF (25.8 um square) to bring the total
+  near the planned 2.4 pF. The tt loop bench, rerun on the oscillator
+  measurements of the cfa58bb run (they subtract the filter, so they do not
+  depend on C2), settled as before (-15.1, -13.0, -18.0 and -6.2 ppm) and
+  its step run still counted right with the right sign (46 fC). The hold
+  run of the whole core, though, read +273.9, +81.0, -22.6 and -58.5 ppm,
+  a start transient the loop was still working off, against -36.9 to
+  -12.6 ppm with 2.0 pF. The start state is taken as period means of vctrl
+  and C1 from the settling run. We expect that with the smaller C2 the
+  pump's packets move vctrl further within a period, so a period mean is a
+  poorer start, but no run has confirmed it. C2 stays at 2.0 pF until the
+  restart takes the filter's state at the edge itself and the hold run
+  passes with 1.0 pF. The model takes the measured total (about
+  3.3 pF at tt), which gives about 0.1 dB more peaking than 2.4 pF.
+
+Trim
+----
+
+Filter on a held output
+  The static error is read with the pump's output held at 0.35 V, vmid and
+  vdd - 0.35 V by a source used as an ammeter. With the filter on that node,
+  C1 passed its charging current into the ammeter for microseconds after each
+  step of the held level, because the preset switch is weak at the window
+  edges. The held source now stands in for the filter, as in the detector and
+  pump bench, and the oscillator's control input stays in parallel. Its
+  varactor gates settle with about 65 ns after each step, so each level waits
+  35 reference cycles before it is read.
+
+Static error at the top of the window
+  After trim the error at vmid is -6.5 ps at tt, -5.1 ps at slow and +0.4 ps
+  at fast, but at vdd - 0.35 V it is +70.2, +128.3 and +45.7 ps (the slow
+  run read after 10 settling cycles). At tt about -1.7 fC a cycle of net
+  pump charge remains there after 35 cycles and barely falls. That is a
+  steady 0.17 uA, far more than the up and down sources' own difference at
+  that level (31.03 against 30.82 uA at tt in the model bench, on for about
+  300 ps a cycle), so the cause is a current drawn all cycle long, from the
+  pump's idle state or the control input. It is not found or fixed yet, and
+  static_error stays open.
+
 Output buffer
 -------------
 

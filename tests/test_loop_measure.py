@@ -91,8 +91,8 @@ def test_phase_error_sign_and_pairing():
     ref = PERIOD * np.arange(1, 12)
     lag = loop_measure.phase_errors(ref, ref + 0.2e-9, PERIOD)
     lead = loop_measure.phase_errors(ref, ref - 0.3e-9, PERIOD)
-    assert lag == pytest.approx(np.full(11, 0.2e-9))
-    assert lead == pytest.approx(np.full(11, -0.3e-9))
+    assert lag == pytest.approx(np.full(11, 0.2e-9), rel=1e-6, abs=0)
+    assert lead == pytest.approx(np.full(11, -0.3e-9), rel=1e-6, abs=0)
     # a missing fb edge is a slip, never a larger error
     with pytest.raises(MeasureError):
         loop_measure.phase_errors(ref, np.delete(ref + 0.2e-9, 5), PERIOD)
@@ -113,7 +113,7 @@ def test_filter_charge_and_sign():
     vctrl = 0.6 + 1e-3 * time / time[-1]
     vc1 = 0.6 + 2e-4 * time / time[-1]
     charge = loop_measure.filter_charge(time, vctrl, vc1, 56e-12, 2.4e-12, 0.0, 100e-9)
-    assert charge == pytest.approx(56e-12 * 2e-4 + 2.4e-12 * 1e-3)
+    assert charge == pytest.approx(56e-12 * 2e-4 + 2.4e-12 * 1e-3, rel=1e-9, abs=0)
     assert loop_measure.correction_sign(np.full(10, 0.25e-9), charge) == 1
     assert loop_measure.correction_sign(np.full(10, -0.25e-9), charge) == -1
     assert loop_measure.correction_sign(np.full(10, -0.25e-9), -charge) == 1

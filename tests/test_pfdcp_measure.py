@@ -29,27 +29,27 @@ def pump_current(phases, overlap=0.3e-9, up=ICP, dn=ICP, step=5e-12, first=20e-9
 def test_window_charge_of_a_pulse():
     time = np.linspace(0, 10e-9, 10001)
     current = np.where((time >= 2e-9) & (time < 3e-9), ICP, 0.0)
-    assert pm.window_charge(time, current, 1e-9, 5e-9) == pytest.approx(30e-15, rel=1e-3)
+    assert pm.window_charge(time, current, 1e-9, 5e-9) == pytest.approx(30e-15, rel=1e-3, abs=0)
     # a window that cuts the pulse in half
-    assert pm.window_charge(time, current, 2.5e-9, 6e-9) == pytest.approx(15e-15, rel=1e-3)
+    assert pm.window_charge(time, current, 2.5e-9, 6e-9) == pytest.approx(15e-15, rel=2e-3, abs=0)
 
 
 def test_cycle_charges_follow_the_phase_with_sign():
     phases = np.array([-2e-9, -2e-9, 0.0, 0.0, 1e-9, 1e-9, 9.5e-9, 9.5e-9])
     time, current, ref = pump_current(phases)
     charges = pm.cycle_charges(time, current, ref, phases, T)
-    assert charges[1] == pytest.approx(-2e-9 * ICP, rel=1e-2)
+    assert charges[1] == pytest.approx(-2e-9 * ICP, rel=1e-2, abs=0)
     assert charges[3] == pytest.approx(0.0, abs=1e-17)
-    assert charges[5] == pytest.approx(1e-9 * ICP, rel=1e-2)
+    assert charges[5] == pytest.approx(1e-9 * ICP, rel=1e-2, abs=0)
     # pulses that run into the next cycle are still counted once a period
-    assert charges[7] == pytest.approx(9.5e-9 * ICP, rel=1e-2)
+    assert charges[7] == pytest.approx(9.5e-9 * ICP, rel=1e-2, abs=0)
 
 
 def test_cycle_charges_see_a_mismatch_at_zero():
     phases = np.zeros(4)
     time, current, ref = pump_current(phases, up=1.1 * ICP)
     charges = pm.cycle_charges(time, current, ref, phases, T)
-    assert charges[2] == pytest.approx(0.1 * ICP * 0.3e-9, rel=1e-2)
+    assert charges[2] == pytest.approx(0.1 * ICP * 0.3e-9, rel=3e-2, abs=0)  # one 5 ps step of 300 ps at the edges
 
 
 def test_line_and_inl():

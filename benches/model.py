@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+"""Model bench: the loop model's inputs measured on the blocks at one corner, and the loops they give."""
+
+import csv
+import heapq
+import itertools
+import json
+import os
+import sys
+import threading
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "loop"))
+import divider  # noqa: E402
+import divider_measure  # noqa: E402
+import loop_measure  # noqa: E402
+import noise  # noqa: E402
+import model_measure as mm  # noqa: E402
+import pfdcp  # noqa: E402
+import pfdcp_measure as pm  # noqa: E402
+import vco  # noqa: E402
+from decks import VCTRL_WIRES  # noqa: E402
+from loop_full import check_log, cpu_seconds  # noqa: E402
+from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
+
+CELLS = ("pfd", "pump", "filter", "vco", "divider", "bias", "comparator", "outbuf")
+REF_HZ = 100e6
+TARGETS = (2.73e9, 2.80e9, 2.87e9)
+# ngspice runs at once, one thread each
+PARALLEL = max(1, int(os.environ.get("MODEL_PARALLEL", "3")))
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Control input run
+# The oscillator starts kicked at the lock point less half the ramp, and the swing settles while the
+# control is held until RAMP_AT. The control then ramps up by RAMP_SPAN over RAMP_SEGMENT and back
+# down over the same time, so its mean is the lock point. The control current, less that of a copy of
+# the control path without the oscillator, is averaged over each tank period from FIT_FROM on. Its
+# mean while held is the leakage, and the fit in model_measure.control_input separates the ramp's
+# share from the slices' approach to their full capacitance (their gate resistors settle in about
+# 32 ns) and from a slow drift. A step read over a few time constants would need several hundred ns.
+RAMP_AT, RAMP_SEGMENT, RAMP_SPAN = 30e-9, 60e-9, 20e-3
+CONTROL_STOP = RAMP_AT + 2 * RAMP_SEGMENT
+FIT_FROM = 15e-9
+# names of the control path in vco.testbench, copied without the oscillator for the bare current
+CONTROL_PATH = ("vcontrol", "rsource", "xc2", "xw_pump_out", "xw_cmp_in")
+DIVIDER_NODES = ("ap", "an", "c1", "a1", "a2", "a3")
+DELAY_FROM = 20e-9
+
+# pump points: up and down over the control window at code 16, and the up current at the codes beside it
+TRIM_NOMINAL = 16
+TRIM_BESIDE = (15, 17)
+
+# filter admittance at vctrl, preset open
+FILTER_SWEEP = "dec 20 10k 300meg"
+
+# Divider ladder: every word 16 to 31 once, in a ring that jumps across the range
+LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 28]
+ALL_WORDS = set(range(16, 32))
+
+
+class Slots:
+    """At most `count` ngspice runs at once, the waiting run of the lowest rank first."""
+
+    def __init__(self, count):
+        self.free = count
+        self.queue = []
+        self.condition = threading.Condition()
+        self.order = itertools.count()
+        self.closed = False
+
+    def close(self):
+        """Waiting runs give up, so that a failed bench ends once the running ones are done."""
+        with self.condition:
+            self.closed = True
+            self.condition.notify_all()
+
+    def run(self, rank, function, *args):
+        ticket = (rank, next(self.order))
+        with self.condition:
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.closed or (self.free > 0 and self.queue[0] == ticket))
+            if self.closed:
+                self.queue.remove(ticket)
+                heapq.heapify(self.queue)
+                self.condition.notify_all()
+                raise MeasureError("the bench stopped before this run")
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            return function(*args)
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+def loop_type():
+    """Loop of the model package. This file is named model too and shadows the package from the
+    benches folder, so the package is looked up from the repository root and the other paths."""
+    saved_path, saved_module = list(sys.path), sys.modules.pop("model", None)
+    sys.path[:] = [str(ROOT)] + [entry for entry in saved_path if Path(entry or ".").resolve() != BENCHES]
+    try:
+        from model.loop import Loop
+    finally:
+        sys.path[:] = saved_path
+        if saved_module is not None:
+            sys.modules["model"] = saved_module
+    return Loop
+
+
+def control_points(vdd):
+    vmid = vdd / 2
+    return sorted({vco.WINDOW_EDGE, vmid - vco.GAIN_REACH, vmid - vco.GAIN_HALF, vmid + vco.GAIN_HALF,
+                   vmid + vco.GAIN_REACH, vdd - vco.WINDOW_EDGE})
+
+
+# tuning curves
+
+def tuning_curve(header, netlist, folder, vdd, band):
+    points = control_points(vdd)
+    files = vco.solve_band(header, netlist, folder, vdd, band, points)
+    return np.array(points), np.array([vco.measure_run(Path(folder) / name, vctrl)["frequency"]
+                                       for vctrl, name in zip(points, files)])
+
+
+# control input and divider delay on the running oscillator
+
+def control_deck(header, netlist, vdd, band, vctrl, data, solver=0):
+    low, high = vctrl - RAMP_SPAN / 2, vctrl + RAMP_SPAN / 2
+    turns = (RAMP_AT, RAMP_AT + RAMP_SEGMENT, CONTROL_STOP)
+    source = f"pwl(0 {low:.6f} {turns[0]:g} {low:.6f} {turns[1]:g} {high:.6f} {turns[2]:g} {low:.6f})"
+    lines = [f"oscillator control input, band {band}, vctrl {vctrl:.4f} V"]
+    lines += vco.testbench(header, netlist, vdd, band, vco.KICK, low, solver)
+    path = {line.split()[0]: index for index, line in enumerate(lines)
+            if line.split() and line.split()[0] in CONTROL_PATH}
+    if sorted(path) != sorted(CONTROL_PATH):
+        raise MeasureError(f"the oscillator testbench lacks {', '.join(set(CONTROL_PATH) - set(path))}")
+    words = lines[path["vcontrol"]].split()
+    lines[path["vcontrol"]] = " ".join(words[:3] + [source])
+    # the same path with no oscillator, whose current is taken off the control source's
+    lines += ["", "* control path alone, for the current into the oscillator's control input"]
+    for name in CONTROL_PATH:
+        words = lines[path[name]].split()
+        nodes = ["vctrl_bare" if node == "vctrl" else "vsource_bare" if node == "vsource" else node
+                 for node in words[1:3]]
+        lines.append(" ".join([words[0] + "_bare"] + nodes + words[3:]))
+    saves = ["v(tankp)", "v(tankn)", "v(vctrl)", "i(vcontrol)", "i(vcontrol_bare)", "v(fb)"]
+    saves += [f"v(xdivider.{node})" for node in DIVIDER_NODES]
+    columns = ["tank", "v(vctrl)", "control_current", "v(fb)", "divider_cml"]
+    columns += [f"divider_{node}" for node in DIVIDER_NODES[2:]]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", vco.FALLBACK_OFF[solver],
+              f"save {' '.join(saves)}",
+              f"tran {vco.FIRST:g} {CONTROL_STOP:g} 0 {vco.STEP:g}",
+              "let tank = v(tankp) - v(tankn)",
+              "let control_current = i(vcontrol_bare) - i(vcontrol)",
+              "let divider_cml = v(xdivider.ap) - v(xdivider.an)",
+              *[f"let divider_{node} = v(xdivider.{node})" for node in DIVIDER_NODES[2:]],
+              f"wrdata {data} {' '.join(columns)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def control_run(header, netlist, folder, vdd, band, vctrl):
+    name = f"control_b{band}_v{round(vctrl * 1000)}"
+    data = Path(folder) / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    decks = [control_deck(header, netlist, vdd, band, vctrl, data.name, solver) for solver in range(len(vco.SOLVERS))]
+    check_log(run_solving_op(decks, folder, name), name)
+    return data
+
+
+def control_point(data, vdd, vctrl):
+    names = ["time", "tank", "v(vctrl)", "control_current", "v(fb)", "divider_cml"]
+    names += [f"divider_{node}" for node in DIVIDER_NODES[2:]]
+    table = loop_measure.read_run(data, names)
+    time, tank = table["time"], table["tank"]
+    middles, current = mm.period_means(time, table["control_current"], tank, FIT_FROM)
+    slope = RAMP_SPAN / RAMP_SEGMENT
+    capacitance, leakage, tau = mm.control_input(middles, current, [RAMP_AT, RAMP_AT + RAMP_SEGMENT], [slope, -slope])
+    _, control = mm.period_means(time, table["v(vctrl)"], tank, RAMP_AT)
+    if abs(float(np.mean(control)) - vctrl) > vco.CONTROL_ERROR:
+        raise MeasureError(f"{data.name}: vctrl averages {np.mean(control):.4f} V over the ramp, not {vctrl:.4f} V")
+    stages = [loop_measure.rising_edges(time, tank, 0.0),
+              loop_measure.rising_edges(time, table["divider_cml"], 0.0),
+              loop_measure.rising_edges(time, table["divider_c1"], vdd / 2),
+              loop_measure.rising_edges(time, table["divider_a1"], vdd / 2),
+              loop_measure.rising_edges(time, table["divider_a2"], vdd / 2),
+              loop_measure.falling_edges(time, table["divider_a3"], vdd / 2),
+              loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)]
+    return {
+        "capacitance": capacitance,
+        "leakage": leakage,
+        "settling": tau,
+        "frequency": loop_measure.window_frequency(time, tank, RAMP_AT, CONTROL_STOP),
+        "divider_delay": loop_measure.chain_delay(stages, DELAY_FROM, CONTROL_STOP),
+    }
+
+
+# pump currents
+
+def pump_keys(vdd):
+    window = (vco.WINDOW_EDGE, vdd / 2, vdd - vco.WINDOW_EDGE)
+    keys = [(side, vout, TRIM_NOMINAL) for side in ("up", "dn") for vout in window]
+    return keys + [("up", vdd / 2, code) for code in TRIM_BESIDE]
+
+
+def pump_deck(header, netlist, vdd):
+    controls = ["up", "upb", "dn", "dnb"] + [f"trim{bit}" for bit in range(5)] + ["trim_mode", "pump_en", "bias_en"]
+    lines = ["pump output currents, up or down held on",
+             f".include \"{header}\"", f".include \"{netlist}\"", f".include \"{os.path.expandvars(STDCELLS)}\"",
+             ".options method=trap", "", f"vsupply vdd 0 {vdd:.4f}", "", "* static controls, each from a kit buffer"]
+    for name in controls:
+        lines += [f"v{name} {name}_src 0 0", f"r{name} {name}_src {name}_in 1k",
+                  f"xbuf_{name} {name} {name}_in vdd 0 sg13g2_buf_1"]
+    lines += ["", "* bias block, its other outputs into their consumers' diodes (estimated)",
+              "xbias bias_en ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd 0 bias"]
+    lines += [f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
+              for name in ("pfd", "vco", "div", "cmp", "buf")]
+    lines += ["",
+              "xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim_mode pump_en ib_pump vmid out tcap vdd 0 pump",
+              "* detector outputs and the comparator input on tcap, estimated",
+              "xw_up up 0 cparasitic c=3f", "xw_upb upb 0 cparasitic c=3f", "xw_dn dn 0 cparasitic c=3f",
+              "xw_dnb dnb 0 cparasitic c=3f", "xw_tcap tcap 0 cparasitic c=10f",
+              "* output held by a source that reads the pump's current",
+              f"vhold out 0 {vdd / 2:.4f}", "", ".control", "set num_threads=1"]
+    for side, vout, code in pump_keys(vdd):
+        levels = {"up": side == "up", "upb": side != "up", "dn": side == "dn", "dnb": side != "dn",
+                  "pump_en": True, "bias_en": True, "trim_mode": False}
+        levels |= {f"trim{bit}": bool(code >> bit & 1) for bit in range(5)}
+        lines += [f"alter v{name} dc={vdd if level else 0:.4f}" for name, level in levels.items()]
+        lines += [f"alter vhold dc={vout:.4f}", "op", "let current = i(vhold)", "let reference = v(ib_pump)",
+                  f"echo \"pump_point {side} {vout:.4f} {code} $&current\"",
+                  "echo \"pump_reference $&reference\"", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_currents(header, netlist, folder, vdd):
+    log = run_ngspice(pump_deck(header, netlist, vdd), folder, "pump")
+    points = mm.pump_points(log, pump_keys(vdd))
+    result = {}
+    for (side, vout, code), current in points.items():
+        # i(vhold) is the current that the pump drives into the held output
+        result[(side, vout, code)] = current if side == "up" else -current
+    low = [key for key, current in result.items() if not 5e-6 < current < 100e-6]
+    if low:
+        raise MeasureError(f"pump currents outside 5 to 100 uA at {low}: the bias or a source is off")
+    return result
+
+
+# detector and pump charge against phase
+
+def sweep_run(header, netlist, folder, vdd, branch):
+    """One branch of the phase sweep from zero, two cycles a phase, the last one measured."""
+    rising, falling = pfdcp.sweep_branches()
+    phases = rising if branch == "ref" else np.concatenate(([0.0], falling))
+    per_cycle = np.repeat(phases, pfdcp.CYCLES_PER_PHASE)
+    refs = pfdcp.FIRST_EDGE + pfdcp.PERIOD * np.arange(len(per_cycle))
+    hold = [line.replace("{vdd/2}", f"{vdd / 2:.4f}") for line in pfdcp.HOLD]
+    deck = pfdcp.testbench(header, netlist, vdd, pfdcp.fb_wave(refs + per_cycle, vdd), hold, refs[-1] + pfdcp.PERIOD,
+                           ["i(vhold)"])
+    table = pfdcp.run(f"sweep_{branch}", deck, Path(folder) / f"sweep_{branch}")
+    measured = np.arange(pfdcp.CYCLES_PER_PHASE - 1, len(per_cycle), pfdcp.CYCLES_PER_PHASE)
+    charges = pm.cycle_charges(table["time"], table["i(vhold)"], refs[measured], per_cycle[measured], pfdcp.PERIOD,
+                               pfdcp.GUARD)
+    return per_cycle[measured], charges
+
+
+def charge_table(branches):
+    phases = np.concatenate([phases for phases, _ in branches])
+    charges = np.concatenate([charges for _, charges in branches])
+    phases, index = np.unique(phases, return_index=True)
+    return phases, charges[index]
+
+
+# loop filter
+
+def filter_deck(header, netlist, vdd, data):
+    return "\n".join([
+        "loop filter admittance at vctrl, preset open",
+        f".include \"{header}\"", f".include \"{netlist}\"", f".include \"{os.path.expandvars(STDCELLS)}\"",
+        "", f"vsupply vdd 0 {vdd:.4f}",
+        "* preset and bias enable from kit buffers",
+        "vpreset preset_src 0 0", "rpreset preset_src preset_in 1k", "xbuf_preset preset preset_in vdd 0 sg13g2_buf_1",
+        f"vbias_en bias_en_src 0 {vdd:.4f}", "rbias_en bias_en_src bias_en_in 1k",
+        "xbuf_bias_en bias_en bias_en_in vdd 0 sg13g2_buf_1",
+        "xbias bias_en ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd 0 bias",
+        *[f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u"
+          for name in ("pfd", "pump", "vco", "div", "cmp", "buf")],
+        "xfilter vctrl preset vmid vdd 0 filter",
+        "* vctrl driven at vmid with a small signal, its source reading the current",
+        f"vprobe vctrl 0 dc {vdd / 2:.4f} ac 1",
+        "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"ac {FILTER_SWEEP}",
+        "let hertz = real(frequency)",
+        "let conductance = -real(i(vprobe))",
+        "let susceptance = -imag(i(vprobe))",
+        f"wrdata {data} hertz conductance susceptance",
+        ".endc", ".end", ""])
+
+
+def filter_run(header, netlist, folder, vdd):
+    run_ngspice(filter_deck(header, netlist, vdd, "filter_ac.txt"), folder, "filter_ac")
+    table = read_table(Path(folder) / "filter_ac.txt")
+    for name in ("hertz", "conductance", "susceptance"):
+        if name not in table:
+            raise MeasureError(f"filter_ac.txt has no column {name}")
+    return mm.filter_parts(table["hertz"], table["conductance"] + 1j * table["susceptance"])
+
+
+# divider ladder
+
+def divider_run(header, netlist, folder, vdd, fin):
+    """Whether the divider counts every word right at one input frequency, and why not."""
+    name = f"divider_{round(fin / 1e6)}mhz"
+    stop = divider.SYNC_RELEASE + (sum(LADDER_WORDS) + 40) / fin
+    table = f"{name}.txt"
+    run_ngspice(divider.deck(header, netlist, LADDER_WORDS, fin, stop, vdd, table), folder, name)
+    data = read_table(Path(folder) / table)
+    # A chain past its speed leaves fb edges that the judging cannot read as periods, and that
+    # is a failure of the chain at this frequency.
+    try:
+        counts, commands, _, _ = divider.judge(data, vdd)
+    except MeasureError as error:
+        return False, str(error)
+    errors, wrong = divider_measure.ratio_errors(counts, commands)
+    if errors:
+        return False, f"{errors} periods wrong, first {wrong[0][1]} cycles for word {wrong[0][2]}"
+    seen = set(commands.tolist())
+    if not ALL_WORDS <= seen:
+        raise MeasureError(f"{name}: the run reached only the words {sorted(seen)}")
+    return True, f"{len(counts)} periods right"
+
+
+def main():
+    header, netlist, folder = signoff_inputs()
+    vco.check_cells(netlist)
+    pfdcp.check_netlist(netlist)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder.mkdir(parents=True, exist_ok=True)
+    start = (cpu_seconds(), clock.monotonic())
+    Loop = loop_type()
+    slots = Slots(PARALLEL)
+    pool = ThreadPoolExecutor(max_workers=64)
+    try:
+        measure_and_fit(header, netlist, folder, vdd, slots, pool, Loop, start)
+    finally:
+        slots.close()
+        pool.shutdown()
+
+
+def measure_and_fit(header, netlist, folder, vdd, slots, pool, Loop, start):
+    vmid = vdd / 2
+
+    def submit(rank, function, *args):
+        return pool.submit(slots.run, rank, function, *args)
+
+    # Every run goes in at once, ranked so that the divider ladder's rounds, which wait for each
+    # other, and the runs that wait for the tuning curves go first.
+    bands = {band: submit(0 if band == 0 else 2, tuning_curve, header, netlist, folder, vdd, band)
+             for band in range(vco.BANDS)}
+    sweeps = [submit(3, sweep_run, header, netlist, folder, vdd, branch) for branch in ("ref", "fb")]
+    pump = submit(3, pump_currents, header, netlist, folder, vdd)
+    filter_parts = submit(3, filter_run, header, netlist, folder, vdd)
+
+    def divider_ladder():
+        """Headroom rounds over the top band at the top of the window, each waiting for the last."""
+        _, top_curve = bands[0].result()
+        top = float(top_curve[-1])
+        ladder = []
+        while rounds := mm.next_ladder(ladder, top):
+            frequencies = [top * (1 + headroom / 100) for headroom in rounds]
+            runs = [submit(0, divider_run, header, netlist, folder, vdd, fin) for fin in frequencies]
+            for fin, run in zip(frequencies, runs):
+                passed, why = run.result()
+                print(f"# divider at {fin / 1e9:.4f} GHz ({100 * (fin / top - 1):.2f} % over the top): "
+                      f"{'right' if passed else 'wrong'}, {why}", flush=True)
+                ladder.append((fin, passed))
+        return top, ladder
+
+    headroom_runs = pool.submit(divider_ladder)
+
+    # lock points
+    curves = {band: future.result() for band, future in bands.items()}
+    highest = max(curves, key=lambda band: curves[band][1][-1])
+    if highest != 0:
+        raise MeasureError(f"band {highest}, not band 0, runs highest at the top of the window")
+    locks = []
+    for target in TARGETS:
+        band, at_mid = mm.pick_band(curves, vmid, target)
+        vctrl, kvco = mm.lock_point(*curves[band], target)
+        locks.append({"target": target, "band": band, "vctrl": vctrl, "kvco": kvco, "vmid_frequency": at_mid[band]})
+    controls = [submit(1, control_run, header, netlist, folder, vdd, lock["band"], lock["vctrl"]) for lock in locks]
+    # The noise sources run their own two processes beside the bench's, in the band of the 2.80 GHz lock point.
+    noise_sources = pool.submit(noise.sources, header, netlist, folder / "noise", vdd, locks[1]["band"], 2)
+    for lock, run in zip(locks, controls):
+        lock.update(control_point(run.result(), vdd, lock["vctrl"]))
+
+    # detector and pump
+    phases, charges = charge_table([sweep.result() for sweep in sweeps])
+    near = np.abs(phases) <= 1e-9 * (1 + 1e-9)
+    icp, _ = pm.line_fit(phases[near], charges[near])
+    if not icp > 0:
+        raise MeasureError(f"the net charge falls as ref leads, slope {icp:.3g} A")
+    with open(folder / "pfdcp_charge.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_ns", "charge_fc"])
+        writer.writerows([f"{phase * 1e9:.4f}", f"{charge * 1e15:.5f}"] for phase, charge in zip(phases, charges))
+    pump_points = pump.result()
+
+    def pump_at(side, vout, code):
+        return pump_points[(side, round(vout, 4), code)]
+    r1, c1, c2_drawn = filter_parts.result()
+    top, ladder = headroom_runs.result()
+
+    # fitted loops
+    delay = float(np.mean([lock["divider_delay"] for lock in locks]))
+    loops = []
+    for lock in locks:
+        lock["c2"] = c2_drawn + lock["capacitance"] + VCTRL_WIRES
+        loop = Loop(fref=REF_HZ, ratio=lock["target"] / REF_HZ, kvco=lock["kvco"], icp=icp, r1=r1, c1=c1,
+                    c2=lock["c2"], delay=delay)
+        lock["bandwidth"], lock["peaking_db"] = loop.bandwidth(), loop.peaking_db()
+        loops.append(loop)
+
+    # random jitter, an estimate from .noise and the oscillator's impulse sensitivity
+    labels = [f"{lock['target'] / 1e9:.2f}" for lock in locks]
+    jitter = noise.estimate(header, netlist, folder, vdd, list(zip(labels, loops)), locks[1]["band"],
+                            noise=noise_sources.result())
+
+    headroom = mm.headroom_pct(ladder, top)
+    figure("bandwidth_min_mhz", min(lock["bandwidth"] for lock in locks) / 1e6)
+    figure("bandwidth_max_mhz", max(lock["bandwidth"] for lock in locks) / 1e6)
+    figure("peaking_db", max(lock["peaking_db"] for lock in locks))
+    figure("divider_headroom_pct", headroom)
+    figure("divider_top_ghz", mm.highest_dividing(ladder) / 1e9)
+    figure("oscillator_top_ghz", top / 1e9)
+    for lock in locks:
+        tag = f"{round(lock['target'] / 1e7)}"
+        figure(f"band_{tag}", lock["band"])
+        figure(f"lock_vctrl_{tag}_v", lock["vctrl"])
+        figure(f"kvco_{tag}_mhz_per_v", lock["kvco"] / 1e6)
+        figure(f"c2_{tag}_pf", lock["c2"] * 1e12)
+        figure(f"bandwidth_{tag}_mhz", lock["bandwidth"] / 1e6)
+        figure(f"peaking_{tag}_db", lock["peaking_db"])
+        figure(f"control_capacitance_{tag}_pf", lock["capacitance"] * 1e12)
+        figure(f"control_leakage_{tag}_na", lock["leakage"] * 1e9)
+        figure(f"control_frequency_{tag}_ghz", lock["frequency"] / 1e9)
+    figure("control_capacitance_pf", locks[1]["capacitance"] * 1e12)
+    figure("control_leakage_na", locks[1]["leakage"] * 1e9)
+    figure("icp_ua", icp * 1e6)
+    window = {"low": vco.WINDOW_EDGE, "mid": vmid, "high": vdd - vco.WINDOW_EDGE}
+    for side in ("up", "dn"):
+        for place, vout in window.items():
+            figure(f"icp_{side}_{place}_ua", pump_at(side, vout, TRIM_NOMINAL) * 1e6)
+    trim_step = mm.trim_step_pct(pump_at("up", vmid, TRIM_BESIDE[0]), pump_at("up", vmid, TRIM_NOMINAL),
+                                 pump_at("up", vmid, TRIM_BESIDE[1]), TRIM_BESIDE[1] - TRIM_BESIDE[0])
+    figure("trim_step_pct", trim_step)
+    figure("r1_kohm", r1 / 1e3)
+    figure("c1_pf", c1 * 1e12)
+    figure("c2_drawn_pf", c2_drawn * 1e12)
+    figure("divider_delay_ps", delay * 1e12)
+    # Random jitter is an estimate (no periodic noise analysis in ngspice), the worst of the three
+    # lock points. The modulator's quantisation jitter is printed beside it and is not part of it.
+    worst = max(jitter, key=lambda label: jitter[label]["total"])
+    figure("rj_ps", jitter[worst]["total"] * 1e12)
+    for label, result in jitter.items():
+        tag = label.replace(".", "")
+        for name, value in result.items():
+            figure(f"rj_{tag}_{name}_ps", value * 1e12)
+    figure("quantisation_jitter_ps", max(result["quantisation"] for result in jitter.values()) * 1e12)
+
+    inputs = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd_v": vdd,
+        "fref_hz": REF_HZ,
+        "tuning": {str(band): {"vctrl_v": curve[0].tolist(), "frequency_hz": curve[1].tolist()}
+                   for band, curve in curves.items()},
+        "oscillator_top_hz": top,
+        "lock_points": [{key: lock[key] for key in ("target", "band", "vctrl", "kvco", "vmid_frequency", "capacitance",
+                                                     "leakage", "settling", "frequency", "divider_delay", "c2",
+                                                     "bandwidth", "peaking_db")} for lock in locks],
+        "icp_a": icp,
+        "charge_table": {"phase_s": phases.tolist(), "charge_c": charges.tolist()},
+        "pump_a": [{"side": side, "vout_v": vout, "code": code, "current_a": current}
+                   for (side, vout, code), current in sorted(pump_points.items())],
+        "trim_step_pct": trim_step,
+        "r1_ohm": r1,
+        "c1_f": c1,
+        "c2_drawn_f": c2_drawn,
+        "vctrl_wires_f": VCTRL_WIRES,
+        "divider_delay_s": delay,
+        "divider_ladder": [{"frequency_hz": fin, "passed": passed} for fin, passed in sorted(ladder)],
+        "divider_headroom_pct": headroom,
+    }
+    (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
+    figure("cpu_s", cpu_seconds() - start[0], 4)
+    figure("wall_s", clock.monotonic() - start[1], 4)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
