@@ -99,7 +99,7 @@ and moves the reference, the release of force and the modulator's gate there bef
 resumes. A 30 ns run of the core, made beside the settling run, gives the lag that
 trapezoidal integration puts on its tank with the core's own time steps, and the start
 control moves by the difference from the tuning runs' lag (5.34 mV at tt in the schematic
-CI run at cfa58bb). At tt
+CI run at db8dfb8). At tt
 one such run holds lock for
 four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
 step of the reference, which gives the count, the sign of the correction and the

@@ -32,10 +32,10 @@ figure comes from an extracted layout. tt is
 supply and temperature stands on a line of its own, under the corner whose process it
 uses.
 
-The table comes from two sources. The model rows come from `signoff sim signoff/oro_spread.toml
-model --corner X` at each corner on the present benches and circuits. Every other figure
-comes from `.ci/run` on a fresh clone at commit cfa58bb, whose circuits are those of the
-present commit. `.ci/run` has not been run on the present commit.
+Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
+db8dfb8, whose benches, circuits and logic are those of the present commit (later
+commits change only documents). The table is written by `doc/results.py` from that
+run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
@@ -115,10 +115,13 @@ one at fast (see `doc/failures.rst`).
 The transistor runs close the loop on the second fb edge after the restart. Each run
 pauses past the first edge, places the second from it and the tank's period, moves the
 reference, the release and the modulator's gate there, and resumes. In the run above
-each anchor landed within 1.6 ps of its placement. The loop bench took 65 minutes of
-wall time at tt (7125 s of processor time), 59 minutes at slow and 60 at fast; the tt
-bench sets the CI time, and it is above the 50 minutes aimed at for it. Every other
-bench runs ngspice at niceness 10, so the tt bench has the cores first.
+each anchor landed within 1.6 ps of its placement. The loop bench took 59 minutes of
+wall time at tt (6427 s of processor time), 66 minutes at slow and 74 at fast, above
+the 50 minutes aimed at for tt and the 15 for the others. Every other bench runs ngspice
+at niceness 10, so the tt bench has the cores first. The model rows come before the
+loop rows in the limits, so sign-off starts the model bench first and the loop benches
+about 12 minutes into the run, and the slow and fast loop benches, at niceness 10, then
+set the CI time.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, about two
 hours of processor time, outside CI. It has not completed a run on the present blocks.
@@ -170,9 +173,10 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | installs the Python packages, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit cfa58bb on this 8-core machine
-it took 5249 s (about 88 minutes) and ended SIGNOFF OPEN: the spec check took 4778 s and
-the planted fault 433 s. A single bench at one corner runs with
+`.ci/run` calls `make test`. On a fresh clone at commit db8dfb8 on this 8-core machine
+it took 5725 s (about 95 minutes) and ended SIGNOFF OPEN: the spec check took 5253 s and
+the planted fault 440 s, and 257 tests passed. That is well above the 30 minutes CI
+aims at. A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
 ## Tools
