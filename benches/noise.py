@@ -21,6 +21,7 @@ import pfdcp_measure as pm  # noqa: E402
 import vco  # noqa: E402
 from measure import MeasureError, run_ngspice, run_solving_op  # noqa: E402
 from measure import read_table as read_any  # noqa: E402
+from model.loop import integrated_jitter, mash11_phase_psd  # noqa: E402
 
 FREF = 100e6
 WORD = 28.25            # quantisation is reported at this word, dither off
@@ -415,11 +416,7 @@ def sources(header, netlist, folder, vdd, band, parallel=2, overlap=None):
 
 
 def through_loop(loop, noise, f):
-    """Output phase PSD (rad^2/Hz) of each source through its own transfer of the loop.
-
-    The loop's functions are taken from the loop's own module, since this folder's model.py shadows
-    the model package."""
-    model = sys.modules[type(loop).__module__]
+    """Output phase PSD (rad^2/Hz) of each source through its own transfer of the loop."""
     f_out = loop.fref * loop.ratio
     edge = np.where(f <= loop.fref / 2, noise["edge_time"], 0.0)
     spectra = {
@@ -431,7 +428,7 @@ def through_loop(loop, noise, f):
     spectra["total"] = sum(spectra[name] for name in SOURCES)
     # the modulator's phase PSD is read as an output phase before the loop, so it goes through the low-pass
     # transfer of an edge time at the detector scaled by the output period
-    spectra["quantisation"] = model.mash11_phase_psd(f, loop.fref, f_out) * loop.gain_reference_time(f) / (2 * np.pi * f_out) ** 2
+    spectra["quantisation"] = mash11_phase_psd(f, loop.fref, f_out) * loop.gain_reference_time(f) / (2 * np.pi * f_out) ** 2
     return spectra
 
 
@@ -464,7 +461,6 @@ def estimate(header, netlist, folder, vdd, loops, band, parallel=2, overlap=None
     for label, loop in loops:
         f_out = loop.fref * loop.ratio
         spectra = through_loop(loop, noise, OFFSETS)
-        integrated_jitter = sys.modules[type(loop).__module__].integrated_jitter
         result = {name: float(integrated_jitter(OFFSETS, spectra[name], f_out, F_LOW, F_HIGH)) for name in SOURCES}
         white = float(integrated_jitter(OFFSETS, spectra["quantisation"], f_out, F_LOW, F_HIGH))
         result["quantisation"] = quantisation_jitter(loop)

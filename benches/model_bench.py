@@ -18,6 +18,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "loop"))
+sys.path.append(str(ROOT))
 import divider  # noqa: E402
 import divider_measure  # noqa: E402
 import loop_measure  # noqa: E402
@@ -29,6 +30,7 @@ import vco  # noqa: E402
 from decks import VCTRL_WIRES  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
 from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
+from model.loop import Loop  # noqa: E402
 
 CELLS = ("pfd", "pump", "filter", "vco", "divider", "bias", "comparator", "outbuf")
 REF_HZ = 100e6
@@ -100,20 +102,6 @@ class Slots:
             with self.condition:
                 self.free += 1
                 self.condition.notify_all()
-
-
-def loop_type():
-    """Loop of the model package. This file is named model too and shadows the package from the
-    benches folder, so the package is looked up from the repository root and the other paths."""
-    saved_path, saved_module = list(sys.path), sys.modules.pop("model", None)
-    sys.path[:] = [str(ROOT)] + [entry for entry in saved_path if Path(entry or ".").resolve() != BENCHES]
-    try:
-        from model.loop import Loop
-    finally:
-        sys.path[:] = saved_path
-        if saved_module is not None:
-            sys.modules["model"] = saved_module
-    return Loop
 
 
 def control_points(vdd):
@@ -347,17 +335,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
     start = (cpu_seconds(), clock.monotonic())
-    Loop = loop_type()
     slots = Slots(PARALLEL)
     pool = ThreadPoolExecutor(max_workers=64)
     try:
-        measure_and_fit(header, netlist, folder, vdd, slots, pool, Loop, start)
+        measure_and_fit(header, netlist, folder, vdd, slots, pool, start)
     finally:
         slots.close()
         pool.shutdown()
 
 
-def measure_and_fit(header, netlist, folder, vdd, slots, pool, Loop, start):
+def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
     vmid = vdd / 2
 
     def submit(rank, function, *args):
