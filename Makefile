@@ -30,9 +30,12 @@ trim: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off on every configuration; only SIGNOFF PASS is signed off
+# Whole sign-off on every configuration; only SIGNOFF PASS is signed off. Every bench starts at once:
+# the loop benches, the longest, run ngspice at a higher priority than the rest (benches/measure.py),
+# so they have the cores first and the short benches fill the gaps.
+SIGNOFF_JOBS ?= $(shell echo $$((4 * $$(nproc))))
 signoff: setup
-	@for config in $(SIGNED); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(SIGNED); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 test: pytest signoff
 	@echo "== open items (signoff/pending)"

@@ -11,7 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
+sys.path.append(str(Path(__file__).resolve().parents[1]))
+import agreement  # noqa: E402
 import decks  # noqa: E402
+import model_bench  # noqa: E402
 import loop_measure  # noqa: E402
 import oscillator  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
@@ -21,8 +24,8 @@ from measure import MeasureError, figure, run_solving_op, signoff_inputs  # noqa
 TARGET_HZ = decks.WORD * decks.REF_HZ
 PERIOD = decks.PERIOD
 PHASE_ERROR = 0.25e-9
-# tuning points about vmid, within the control window of 0.35 V to vdd - 0.35 V
-CONTROL_OFFSETS = [-0.25, -0.15, -0.05, 0.05, 0.15, 0.25]
+# five tuning points about vmid, to the control window of 0.35 V to vdd - 0.35 V and a little beyond
+CONTROL_OFFSETS = [-0.25, -0.125, 0.0, 0.125, 0.25]
 LOCAL_REACH = 0.015
 # gain at the lock point, to place the local points (209 to 215 MHz/V at tt, slow and fast)
 GAIN_GUESS = 212e6
@@ -50,6 +53,12 @@ STEP_AFTER = 2
 COUNTED = 10
 # pattern periods compared between the behavioural and the transistor divider
 PATTERN = 8
+# The model's detector and pump come from a sweep of the phase within this reach either side of zero,
+# which holds the settling run's start and the step; the table goes on along its end segments beyond.
+SWEEP_REACH = 1.25e-9
+# vctrl and C1 for the model's start in the step run: the mean over whole tank periods in the
+# nanosecond that ends 0.25 ns before the reference edge, clear of the pump's packets
+START_SPAN, START_BEFORE = 1e-9, 0.75e-9
 
 
 def log_line(text):
@@ -147,6 +156,24 @@ def measure_oscillator(folder, header, netlist, vdd):
     return tank
 
 
+# Model inputs: the detector and pump's net charge against phase, and the filter as drawn
+
+def model_parts(folder, header, netlist, vdd):
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        sweeps = [pool.submit(model_bench.sweep_run, header, netlist, folder, vdd, branch, SWEEP_REACH)
+                  for branch in ("ref", "fb")]
+        filter_parts = pool.submit(model_bench.filter_run, header, netlist, folder, vdd)
+        phases, charges = model_bench.charge_table([sweep.result() for sweep in sweeps])
+        r1, c1, c2_drawn = filter_parts.result()
+    log_line(f"model: detector and pump swept over {phases[0] * 1e9:.2f} to {phases[-1] * 1e9:.2f} ns, "
+             f"filter R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2_drawn * 1e12:.3f} pF as drawn")
+    figure("model_r1_kohm", r1 / 1e3)
+    figure("model_c1_pf", c1 * 1e12)
+    figure("model_c2_drawn_pf", c2_drawn * 1e12)
+    return {"r1": r1, "c1": c1, "c2_drawn": c2_drawn, "wires": decks.VCTRL_WIRES,
+            "transfer": agreement.transfer(phases, charges)}
+
+
 # Settling run
 
 def settling_deck_for(header, netlist, vdd, tank, rises, stop):
@@ -165,7 +192,8 @@ def settling_run(folder, header, netlist, vdd, tank):
     early = run_deck(settling_deck_for(header, netlist, vdd, tank, [probe_ref], SETTLING_PROBE),
                      folder, "settling_probe", columns)
     time = early["time"]
-    fb = loop_measure.rising_edges(time, early["v(fb)"], vdd / 2)
+    # the phase error is placed at the detector's inputs: ref, and fb_div ahead of the logic's buffer
+    fb = loop_measure.rising_edges(time, early["v(fb_div)"], vdd / 2)
     ref = loop_measure.rising_edges(time, early["v(ref)"], vdd / 2)
     calibration = loop_measure.rising_edges(time, early["v(cal_out)"], vdd / 2)
     if len(fb) == 0 or len(ref) != 1 or not 3e-9 < fb[0] < probe_ref - 2e-9 or len(calibration) == 0:
@@ -191,6 +219,10 @@ def settling_run(folder, header, netlist, vdd, tank):
     period = loop_measure.reference_period(ref)
     fb = fb[fb > 3e-9]
     errors = loop_measure.phase_errors(ref, fb, period)
+    # the detector's own phase error, from fb_div, which the logic's fb follows through a kit buffer
+    detector_fb = loop_measure.rising_edges(time, table["v(fb_div)"], vdd / 2)
+    detector_fb = detector_fb[detector_fb > 3e-9]
+    detector_errors = loop_measure.phase_errors(ref, detector_fb, period)
     windows = loop_measure.window_errors_ppm(fb, period)
     settled_from = fb[-65]
     settled_vctrl = loop_measure.period_mean(time, table["v(vctrl)"], settled_from, fb[-1])
@@ -198,14 +230,15 @@ def settling_run(folder, header, netlist, vdd, tank):
     offset_ppm = (curve.frequency(settled_vctrl) / curve.frequency(tank["vctrl"]) - 1) * 1e6
     settle_time = loop_measure.settle_time(fb, period)
 
-    log_line(f"settling run: first edge {errors[0] * 1e9:.4f} ns, settled by {settle_time * 1e9:.0f} ns, "
+    log_line(f"settling run: first edge {detector_errors[0] * 1e9:.4f} ns at the detector and "
+             f"{errors[0] * 1e9:.4f} ns at the logic's fb, settled by {settle_time * 1e9:.0f} ns, "
              f"mean vctrl {settled_vctrl:.5f} V")
-    log_line("settling run: freq_error_ppm over the last four 16-cycle windows of fb, start error at the first fb "
-             "edge and of the settled mean vctrl against the preset")
+    log_line("settling run: freq_error_ppm over the last four 16-cycle windows of fb, start error at the detector's "
+             "inputs at the first edge, and of the settled mean vctrl against the preset")
     for index, error in enumerate(windows):
         figure(f"settling_window{index}_error_ppm", error)
     figure("freq_error_ppm", abs(loop_measure.worst(windows)))
-    figure("start_error_ns", errors[0] * 1e9)
+    figure("start_error_ns", detector_errors[0] * 1e9)
     figure("start_vctrl_offset_mv", (settled_vctrl - tank["vctrl"]) * 1e3)
     figure("start_vctrl_offset_ppm", offset_ppm)
     figure("settle_time_ns", settle_time * 1e9)
@@ -227,7 +260,26 @@ def settling_run(folder, header, netlist, vdd, tank):
     log_line(f"settling run: end state at fb edge {index + 1} ({edge * 1e9:.3f} ns), {end['offset'] * 1e12:.1f} ps "
              f"from its reference edge, vctrl {end['vctrl']:.5f} V, C1 {end['c1top']:.5f} V, "
              f"periods {' '.join(str(cycles) for cycles in end['pattern'])}")
+    # the detector's phase errors, and the divider's periods from the edge of the first reference edge
+    first = int(np.argmin(np.abs(detector_fb - (ref[0] + detector_errors[0]))))
+    end["response"] = {"errors": detector_errors, "vctrl": tank["vctrl"],
+                       "ratios": loop_measure.period_cycles(detector_fb[first:first + agreement.MATCHED + 1],
+                                                            TARGET_HZ)}
     return end
+
+
+def settling_agreement(tank, parts, response, vdd):
+    """The model from the settling run's start, with its behavioural oscillator and divider."""
+    loop = agreement.model(parts, tank, agreement.tuning_table(tank["curve"], tank["vctrl"]),
+                           agreement.aligned_modulator(decks.WORD, response["ratios"]), vdd, PERIOD)
+    errors = response["errors"]
+    modelled = agreement.run_from(loop, response["vctrl"], response["vctrl"], errors[0], len(errors))
+    share = agreement.error_share_pct(modelled, errors, PHASE_ERROR)
+    worst = int(np.argmax(np.abs(modelled - errors)))
+    log_line(f"model beside the settling run: {len(errors)} cycles, largest difference {share:.1f} % of the step "
+             f"in cycle {worst} (model {modelled[worst] * 1e12:.1f} ps, run {errors[worst] * 1e12:.1f} ps)")
+    figure("model_error_settling_pct", share)
+    return share
 
 
 # Transistor run
@@ -259,10 +311,10 @@ def core_lag(folder, header, netlist, vdd, tank):
     return loop_measure.integration_lag(table["time"], LAG_FROM, LAG_TO, TARGET_HZ)
 
 
-def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag):
+def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag, parts):
     start = dict(tank, vctrl=end["vctrl"], c1top=end["c1top"])
     primes = loop_measure.pattern_position(end["clocks"], decks.WORD)
-    columns = ["time", "v(ref)", "v(fb)", "v(vctrl)", "c1top", "supply", "tank"]
+    columns = ["time", "v(ref)", "v(fb)", "fb_div", "v(vctrl)", "c1top", "supply", "tank"]
 
     # The whole core takes shorter time steps than the tuning runs (about 5.5 against 6.8 ps at tt),
     # so trapezoidal integration slows its tank less, and at the settling run's control it ran some
@@ -291,10 +343,37 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag):
         futures = {pool.submit(*job[2:]): job[:2] for job in reversed(jobs)}
         for future in as_completed(futures):
             name, timing = futures[future]
-            measure_transistor(name, future.result(), timing, vdd, tank, end)
+            measure_transistor(name, future.result(), timing, vdd, tank, end, lag, parts)
 
 
-def measure_transistor(name, table, timing, vdd, tank, end):
+def step_agreement(table, ref, anchor, vdd, tank, lag, parts):
+    """The model from the step run's state at the anchor's reference edge, with the core's oscillator
+    (the tuning curve moved from the tuning runs' integration lag to the core's) and its divider, beside
+    the detector's phase errors (ref against fb_div, which the anchor on the logic's fb follows)."""
+    time = table["time"]
+    fb = loop_measure.rising_edges(time, table["fb_div"], vdd / 2)
+    fb = fb[fb > anchor - PERIOD / 2]
+    errors = loop_measure.phase_errors(ref, fb, PERIOD)
+    tank_rises = loop_measure.rising_edges(time, table["tank"], 0.0)
+    at = ref[0] - START_BEFORE
+    vctrl = loop_measure.ends_mean(time, table["v(vctrl)"], tank_rises, at, START_SPAN)
+    vc1 = loop_measure.ends_mean(time, table["c1top"], tank_rises, at, START_SPAN)
+    scale = (1 - lag) / (1 - tank["lag"])
+    ratios = loop_measure.period_cycles(fb[:STEP_AFTER + COUNTED + 2], TARGET_HZ)
+    loop = agreement.model(parts, tank, agreement.tuning_table(tank["curve"], tank["vctrl"], scale),
+                           agreement.aligned_modulator(decks.WORD, ratios), vdd, PERIOD)
+    modelled = agreement.run_from(loop, vctrl, vc1, errors[0], STEP_AFTER + COUNTED, step_at=STEP_AFTER,
+                                  step=PHASE_ERROR)[STEP_AFTER:]
+    counted = errors[STEP_AFTER:STEP_AFTER + COUNTED]
+    share = agreement.error_share_pct(modelled, counted, PHASE_ERROR)
+    log_line("model beside the step run, ten cycles from the step (ps): model "
+             + " ".join(f"{value * 1e12:.1f}" for value in modelled) + "; run "
+             + " ".join(f"{value * 1e12:.1f}" for value in counted))
+    figure("model_error_step_pct", share)
+    return share
+
+
+def measure_transistor(name, table, timing, vdd, tank, end, lag, parts):
     time = table["time"]
     ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
@@ -351,14 +430,18 @@ def measure_transistor(name, table, timing, vdd, tank, end):
     figure("count_error", loop_measure.count_in_window(fb, t_from, t_to, COUNTED))
     figure("correction_sign", loop_measure.correction_sign(counted, charge))
     figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, t_from, t_to) * 1e3)
+    step_share = step_agreement(table, ref, anchor, vdd, tank, lag, parts)
+    run, share = agreement.larger({"settling run": end["model_share"], "step run": step_share})
+    log_line(f"model_error_pct: the larger difference of the model from the settling run and from the step run's "
+             f"ten cycles, as a share of the 0.25 ns step, here the {run}'s")
+    figure("model_error_pct", share)
 
 
 def main():
     header, netlist, folder = signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if corner == "tt":
-        measure.NICENESS = 0
+    measure.NICENESS = 0 if corner == "tt" else 5
     folder.mkdir(parents=True, exist_ok=True)
     marks = [(cpu_seconds(), clock.monotonic())]
 
@@ -371,14 +454,18 @@ def main():
     tank = measure_oscillator(folder, header, netlist, vdd)
     mark("oscillator")
     log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank; "
-             "beside it a short run of the whole core for its integration lag")
+             "beside it a short run of the whole core for its integration lag, and the detector-and-pump sweep and "
+             "the filter for the model")
     with ThreadPoolExecutor(max_workers=2) as pool:
         lagging = pool.submit(core_lag, folder, header, netlist, vdd, tank)
+        blocks = pool.submit(model_parts, folder / "model", header, netlist, vdd)
         end = settling_run(folder, header, netlist, vdd, tank)
         lag = lagging.result()
+        parts = blocks.result()
+    end["model_share"] = settling_agreement(tank, parts, end["response"], vdd)
     mark("settling")
     log_line("transistor run: the whole core from the settling run's end state")
-    transistor_run(folder, header, netlist, vdd, tank, end, corner, lag)
+    transistor_run(folder, header, netlist, vdd, tank, end, corner, lag, parts)
     mark("transistor")
     figure("cpu_total_s", cpu_seconds(), 4)
     figure("wall_total_s", marks[-1][1] - marks[0][1], 4)

@@ -60,8 +60,9 @@ def signoff_inputs():
     return header, netlist, folder
 
 
-# Benches run ngspice at a lower priority, so that the typical corner's loop bench, whose hold run
-# sets the CI time, has the machine first while it is short of cores. That bench sets it to 0.
+# Benches run ngspice at a lower priority, so that the loop benches, the longest, have the machine first
+# while it is short of cores: the typical corner's, whose hold run sets the CI time, sets it to 0, and
+# the other corners' set it to 5.
 NICENESS = 10
 
 

@@ -64,6 +64,10 @@ FILTER_SWEEP = "dec 20 10k 300meg"
 
 # Divider ladder: every word 16 to 31 once, in a ring that jumps across the range
 LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 28]
+# Each rung costs about 5 minutes of processor time. The row asks for 10 %, and the headroom is
+# resolved to 4 %, which the first round (10, 14 and 18 %) gives wherever it brackets the answer, so
+# the figure is the highest rung that divides right and reads up to 4 % under the chain's own limit.
+LADDER_RESOLUTION = 4.0
 ALL_WORDS = set(range(16, 32))
 
 
@@ -246,9 +250,12 @@ def pump_currents(header, netlist, folder, vdd):
 
 # detector and pump charge against phase
 
-def sweep_run(header, netlist, folder, vdd, branch):
-    """One branch of the phase sweep from zero, two cycles a phase, the last one measured."""
+def sweep_run(header, netlist, folder, vdd, branch, reach=None):
+    """One branch of the phase sweep from zero, two cycles a phase, the last one measured; with reach,
+    only the phases within it."""
     rising, falling = pfdcp.sweep_branches()
+    if reach is not None:
+        rising, falling = rising[np.abs(rising) <= reach], falling[np.abs(falling) <= reach]
     phases = rising if branch == "ref" else np.concatenate(([0.0], falling))
     per_cycle = np.repeat(phases, pfdcp.CYCLES_PER_PHASE)
     refs = pfdcp.FIRST_EDGE + pfdcp.PERIOD * np.arange(len(per_cycle))
@@ -363,7 +370,7 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         _, top_curve = bands[0].result()
         top = float(top_curve[-1])
         ladder = []
-        while rounds := mm.next_ladder(ladder, top):
+        while rounds := mm.next_ladder(ladder, top, resolution=LADDER_RESOLUTION):
             frequencies = [top * (1 + headroom / 100) for headroom in rounds]
             runs = [submit(0, divider_run, header, netlist, folder, vdd, fin) for fin in frequencies]
             for fin, run in zip(frequencies, runs):

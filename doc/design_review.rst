@@ -221,9 +221,12 @@ few cases run at one corner outside the sign-off to confirm them.
        transistor cycles after the 0.25 ns step.
      - The behavioural tank carries the control input's capacitance and
        leakage measured at the preset (figures control_capacitance_pf and
-       control_leakage_na). The model is built and fitted by the ``model``
-       bench, but the loop bench does not yet run it against its two runs;
-       the open item model_agreement says so.
+       control_leakage_na). The loop bench sweeps the detector and pump and
+       runs the filter of its corner, and sets the sampled model beside the
+       settling run and beside the ten cycles after the step, both read at
+       the detector's inputs (row model_agreement, figures
+       model_error_settling_pct and model_error_step_pct), with the tests of
+       ``tests/test_loop_agreement.py``.
    * - L4
      - The oscillator and divider benches ran on ideal 10 uA bias currents,
        while the bias block gives 12.0 uA at slow and 9.0 uA at fast.

@@ -437,6 +437,22 @@ C2 drawn at 1.0 pF
   passes with 1.0 pF. The model takes the measured total (about
   3.3 pF at tt), which gives about 0.1 dB more peaking than 2.4 pF.
 
+Model beside the loop runs
+  The model's phase errors were first set beside the settling run of a slow
+  loop bench (oscillator, divider and filter as that run measured them, the
+  detector and pump swept within 1.25 ns of zero) and differed by 141.6 % of
+  the step. Two faults made most of it. The model starts locked and takes a
+  ratio for that start, so the run's modulator, placed on the run's pattern,
+  lost its first ratio and every period after it came one early: the model
+  now takes the run's modulator after its own start. The run's phase was
+  read at the logic's fb, which follows the detector's fb input through a
+  kit buffer of about 0.13 ns at slow, while the detector-and-pump table is
+  read at the detector's inputs: the model now reads the run at ref and
+  fb_div, and the difference fell from 52.1 % to 9.9 % of the step. The
+  same buffer also meant that the settling run's 0.25 ns start error had
+  been placed at the logic's fb, so about 0.12 ns reached the detector. It
+  is now placed at the detector's inputs, and start_error_ns reads there.
+
 Trim
 ----
 

@@ -300,9 +300,11 @@ def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, prime
     states += [f"v(xcore.xtank.xvco.{gate})={value:.6f}"
                for gate, value in zip(start["gate_names"], snapshot["gates"])]
     body += ".ic " + "\n+ ".join(" ".join(states[index:index + 3]) for index in range(0, len(states), 3)) + "\n"
-    columns = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "v(vctrl)": "v(vctrl)", "c1top": "v(xcore.xloop.xfilter.c1top)",
-               "supply": "i(vcore)", "tank": "v(xcore.xtank.tankp) - v(xcore.xtank.tankn)"}
-    saves = "v(ref) v(fb) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore) v(xcore.xtank.tankp) v(xcore.xtank.tankn)"
+    columns = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "fb_div": "v(xcore.fb_div)", "v(vctrl)": "v(vctrl)",
+               "c1top": "v(xcore.xloop.xfilter.c1top)", "supply": "i(vcore)",
+               "tank": "v(xcore.xtank.tankp) - v(xcore.xtank.tankn)"}
+    saves = ("v(ref) v(fb) v(xcore.fb_div) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore) v(xcore.xtank.tankp) "
+             "v(xcore.xtank.tankn)")
     if stop > timing["pause"]:
         run = PLACEMENT.format(pause=timing["pause"], first=1e-12, stop=stop, step=7e-12, half=vdd / 2,
                                sync_off=timing["sync_off"], window=timing["window"], rises=timing["cycles"] + 1,

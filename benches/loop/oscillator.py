@@ -25,15 +25,22 @@ SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
 # (about 100 ns together), then a 10 mV step of the control for its capacitance. The readings are
 # carried to their final values from the three windows, and the last two windows are the drift check.
 # Windows read from 125 ns on left up to 90 ppm to extrapolate, and a noisy extrapolation put one
-# tuning point 216 ppm off and the fit 168 ppm off at tt.
-READ = (300e-9, 333e-9, 366e-9, 400e-9)
-CONTROL_STEP_AT, CONTROL_STEP = 401e-9, 10e-3
-CHARGE_TO = 431e-9
-TUNING_STOP = 432e-9
+# tuning point 216 ppm off and the fit 168 ppm off at tt. The typical corner's hold run needs the lock
+# point to a few ppm, so its local points read from 300 ns. Elsewhere only the ten counted cycles of
+# the step run follow, over which a start error of 100 ppm moves the phase by 10 ps, so they read
+# from 150 ns.
+READ = ((300e-9, 333e-9, 366e-9, 400e-9) if os.environ.get("SIGNOFF_CORNER") == "tt"
+        else (150e-9, 183e-9, 216e-9, 250e-9))
+CONTROL_STEP_AT, CONTROL_STEP = READ[-1] + 1e-9, 10e-3
+CHARGE_TO = CONTROL_STEP_AT + 30e-9
+TUNING_STOP = CHARGE_TO + 1e-9
 # The coarse points only shape the curve away from the lock point, where the two local points anchor
-# it, so they stop early and take no control step.
-COARSE_READ = (150e-9, 183e-9, 216e-9, 250e-9)
-COARSE_STOP = 251e-9
+# it, so they stop early, read three 17 ns windows from 150 ns and take no control step. Over 17 ns a
+# decay of 100 ns keeps a share of 0.84 from one window to the next, which an extrapolation would
+# multiply noise by five for, so a coarse point is its last window's frequency and mean control, and
+# the drift check covers what is still to come.
+COARSE_READ = (150e-9, 167e-9, 184e-9, 201e-9)
+COARSE_STOP = 202e-9
 # From 33 ns windows a decay of about 100 ns keeps a share near 0.72 from one window to the next, so
 # a larger share is read noise and not a decay.
 SETTLED_SHARE = 0.85
@@ -165,8 +172,9 @@ def band_frequency(data):
     return loop_measure.window_frequency(table["time"], table["tank"], SEARCH_FROM, SEARCH_STOP)
 
 
-def read_frequency(time, tank, reads):
-    """Frequency carried to its final value from three read windows, with the drift between the last two."""
+def read_frequency(time, tank, reads, extrapolate=True):
+    """Frequency carried to its final value from three read windows (or the last window's, without
+    extrapolation), with the drift between the last two."""
     rises = loop_measure.rising_edges(time, tank, 0.0)
     windows = [loop_measure.whole_periods(rises, start, stop) for start, stop in zip(reads[:-1], reads[1:])]
     freqs = [loop_measure.window_frequency(time, tank, start, stop) for start, stop in zip(reads[:-1], reads[1:])]
@@ -174,7 +182,7 @@ def read_frequency(time, tank, reads):
     if abs(drift_ppm) > DRIFT_LIMIT_PPM:
         raise MeasureError(f"the frequency moves {drift_ppm:.1f} ppm between the last read windows, "
                            f"over {DRIFT_LIMIT_PPM} ppm")
-    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE)
+    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE) if extrapolate else freqs[2]
     return frequency, drift_ppm, (frequency / freqs[2] - 1) * 1e6, rises, windows
 
 
@@ -183,7 +191,8 @@ def coarse_point(data):
     table = loop_measure.read_run(data, ["time", "tank", "v(vctrl)"])
     time = table["time"]
     try:
-        frequency, drift_ppm, extrapolation_ppm, _, windows = read_frequency(time, table["tank"], COARSE_READ)
+        frequency, drift_ppm, extrapolation_ppm, _, windows = read_frequency(time, table["tank"], COARSE_READ,
+                                                                               extrapolate=False)
     except MeasureError as error:
         raise MeasureError(f"{data.name}: {error}") from None
     means = [loop_measure.period_mean(time, table["v(vctrl)"], start, stop) for start, stop in windows]
@@ -191,7 +200,7 @@ def coarse_point(data):
         "frequency": frequency,
         "drift_ppm": drift_ppm,
         "extrapolation_ppm": extrapolation_ppm,
-        "vctrl": loop_measure.settled_value(means, most_ratio=SETTLED_SHARE),
+        "vctrl": means[-1],
     }
 
 
