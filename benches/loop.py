@@ -24,8 +24,11 @@ from measure import MeasureError, figure, run_solving_op, signoff_inputs  # noqa
 TARGET_HZ = decks.WORD * decks.REF_HZ
 PERIOD = decks.PERIOD
 PHASE_ERROR = 0.25e-9
-# five tuning points about vmid, to the control window of 0.35 V to vdd - 0.35 V and a little beyond
-CONTROL_OFFSETS = [-0.25, -0.125, 0.0, 0.125, 0.25]
+# Three coarse tuning points, at vmid and at the control window's edges (0.35 V to vdd - 0.35 V) and a
+# little beyond; with the two local points about the lock point the curve has five, all read from 150 ns.
+# The settling run keeps vctrl near the lock point, where the local points anchor the fit; two more coarse
+# points between, some 0.4 us of the oscillator deck a corner, are left out to keep CI within its time.
+CONTROL_OFFSETS = [-0.25, 0.0, 0.25]
 LOCAL_REACH = 0.015
 # gain at the lock point, to place the local points (209 to 215 MHz/V at tt, slow and fast)
 GAIN_GUESS = 212e6
@@ -53,9 +56,8 @@ STEP_AFTER = 2
 COUNTED = 10
 # pattern periods compared between the behavioural and the transistor divider
 PATTERN = 8
-# The model's detector and pump come from a sweep of the phase within this reach either side of zero,
-# which holds the settling run's start and the step; the table goes on along its end segments beyond.
-SWEEP_REACH = 1.25e-9
+# The model's detector and pump come from the model bench's sweep of the phase over -2 pi to +2 pi, made
+# once a sign-off run for both benches (shared_runs), and the filter from its ac run likewise.
 # vctrl and C1 for the model's start in the step run: the mean over whole tank periods in the
 # nanosecond that ends 0.25 ns before the reference edge, clear of the pump's packets
 START_SPAN, START_BEFORE = 1e-9, 0.75e-9
@@ -99,9 +101,11 @@ def measure_oscillator(folder, header, netlist, vdd):
     local = [guess - LOCAL_REACH, guess + LOCAL_REACH]
     coarse_points, local_points = oscillator.coarse_and_local(folder, header, netlist, vdd, band, controls, local,
                                                               log_line)
-    coarse = loop_measure.TuningCurve([point["vctrl"] for point in coarse_points],
-                                      [point["frequency"] for point in coarse_points])
-    near = coarse.control_for(TARGET_HZ, vdd / 2)
+    # the coarse points' lock point, by straight lines between them
+    coarse_freqs = [point["frequency"] for point in coarse_points]
+    if not all(later > earlier for earlier, later in zip(coarse_freqs, coarse_freqs[1:])):
+        raise MeasureError(f"the frequency does not rise with the control at the coarse points: {coarse_freqs}")
+    near = float(np.interp(TARGET_HZ, coarse_freqs, [point["vctrl"] for point in coarse_points]))
     points, curve = anchored_curve(coarse_points, local_points)
     preset = curve.control_for(TARGET_HZ, near)
     if not min(point["vctrl"] for point in local_points) < preset < max(point["vctrl"] for point in local_points):
@@ -146,7 +150,8 @@ def measure_oscillator(folder, header, netlist, vdd):
     figure("preset_vctrl_v", preset)
     figure("kvco_mhz_per_v", curve.gain(preset) / 1e6)
     figure("fit_residual_ppm", curve.residual_ppm())
-    figure("coarse_fit_miss_ppm", (coarse.frequency(preset) / curve.frequency(preset) - 1) * 1e6)
+    coarse_at_preset = np.interp(preset, [point["vctrl"] for point in coarse_points], coarse_freqs)
+    figure("coarse_line_miss_ppm", (coarse_at_preset / curve.frequency(preset) - 1) * 1e6)
     figure("control_capacitance_pf", tank["capacitance"] * 1e12)
     figure("control_leakage_na", tank["leakage"] * 1e9)
     figure("divider_delay_ps", tank["divider_delay"] * 1e12)
@@ -160,7 +165,7 @@ def measure_oscillator(folder, header, netlist, vdd):
 
 def model_parts(folder, header, netlist, vdd):
     with ThreadPoolExecutor(max_workers=3) as pool:
-        sweeps = [pool.submit(model_bench.sweep_run, header, netlist, folder, vdd, branch, SWEEP_REACH)
+        sweeps = [pool.submit(model_bench.sweep_run, header, netlist, folder, vdd, branch)
                   for branch in ("ref", "fb")]
         filter_parts = pool.submit(model_bench.filter_run, header, netlist, folder, vdd)
         phases, charges = model_bench.charge_table([sweep.result() for sweep in sweeps])

@@ -79,6 +79,8 @@ ROWS = [
     ("lock_count", "loop, transistor step: count error over ten cycles", 0, "loop"),
     ("lock_sign", "loop, transistor step: sign of the correction", 0, "loop"),
     ("power", "loop, transistor step: supply power (mW)", 2, "loop"),
+    ("model_agreement", "loop: model against the settling run and the step run, largest difference, share of "
+                        "the step (%)", 1, "loop"),
 ]
 
 
