@@ -26,12 +26,16 @@ import noise  # noqa: E402
 import model_measure as mm  # noqa: E402
 import pfdcp  # noqa: E402
 import pfdcp_measure as pm  # noqa: E402
+import logic  # noqa: E402
 import shared_runs  # noqa: E402
 import vco  # noqa: E402
 from decks import VCTRL_WIRES  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
 from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from model.loop import Loop  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_model_case  # noqa: E402
 
 CELLS = ("pfd", "pump", "filter", "vco", "divider", "bias", "comparator", "outbuf")
 REF_HZ = 100e6
@@ -69,6 +73,8 @@ LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 
 # resolved to 4 %, which the first round (10, 14 and 18 %) gives wherever it brackets the answer, so
 # the figure is the highest rung that divides right and reads up to 4 % under the chain's own limit.
 LADDER_RESOLUTION = 4.0
+# controller cases that give the lock time (worst of the three words) and the spread
+LOGIC_CASES = ("lock_at_27_3", "lock_at_28_0", "lock_at_28_7", "spread_on_deviation_and_rate")
 ALL_WORDS = set(range(16, 32))
 
 
@@ -505,8 +511,29 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         "divider_headroom_pct": headroom,
     }
     (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
+    controller_rows(folder, inputs)
     figure("cpu_s", cpu_seconds() - start[0], 4)
     figure("wall_s", clock.monotonic() - start[1], 4)
+
+
+def controller_rows(folder, inputs):
+    """Lock time and spread from the controller's RTL in Icarus, closed around the plant fitted here."""
+    case = make_model_case.make_case(inputs, f"the model bench's run at {inputs['corner'] or 'its corner'}")
+    case_file = folder / "plant_case.json"
+    case_file.write_text(json.dumps(case, indent=1) + "\n")
+    passed, found = logic.model_cases(folder, case_file, cases=list(LOGIC_CASES))
+    for name in LOGIC_CASES:
+        if name not in passed:
+            raise MeasureError(f"the controller bench did not run {name}")
+        print(f"# controller case {name}: {'passed' if passed[name] else 'FAILED'}", flush=True)
+    figure("logic_failures", sum(not ok for ok in passed.values()))
+    # the figures of a failed case are not printed, so its row has no value
+    lock_times = [found.get(f"lock_time_{tag}_us") for tag in ("27_3", "28_0", "28_7")]
+    if passed["lock_at_27_3"] and passed["lock_at_28_0"] and passed["lock_at_28_7"]:
+        figure("lock_time_us", max(lock_times))
+    if passed["spread_on_deviation_and_rate"]:
+        figure("spread_dev_mhz", found["spread_deviation_mhz"])
+        figure("spread_rate_khz", found["spread_rate_khz"])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Logic bench: the controller's reset test, and its self-checking bench around the loop model, in Icarus."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "cocotb"))
+import icarus  # noqa: E402
+import runner  # noqa: E402
+from measure import MeasureError, figure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = runner.SOURCES
+RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
+CASE = ROOT / "tests" / "cases" / "model_tt.json"
+SEED = 1
+
+
+def reset_test(folder, sources=SOURCES):
+    image = icarus.build(list(sources) + [RESET_BENCH], "reset_tb", Path(folder) / "reset_tb.vvp")
+    log = icarus.simulate(image)
+    (Path(folder) / "reset_tb.log").write_text(log)
+    return icarus.figures(log, ("cycles", "unknown_outputs", "failures"))
+
+
+def model_cases(folder, case=CASE, sources=SOURCES, cases=None):
+    """The closed-loop cases around the plant: {case: passed} and the figures they printed."""
+    try:
+        return runner.run_cases(Path(folder) / "cocotb", case, SEED, sources=sources, cases=cases)
+    except runner.RunError as error:
+        raise MeasureError(f"controller bench: {error}") from None
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    reset = reset_test(folder)
+    figure("unknown_outputs", int(reset["unknown_outputs"]))
+    figure("reset_failures", int(reset["failures"]))
+
+    passed, found = model_cases(folder)
+    for name, ok in passed.items():
+        print(f"# {'passed' if ok else 'FAILED'}: {name}", flush=True)
+    figure("cases", len(passed))
+    figure("failures", sum(not ok for ok in passed.values()))
+    for name, value in found.items():
+        figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,313 @@
+"""Analog side of oro-spread as the controller sees it, advanced from one clock edge to the next."""
+
+import json
+import math
+import random
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model.loop import check_positive
+from model.sampled import Filter, HeldTrajectory, Trajectory, Transfer, Tuning
+
+BANDS = 16
+CHAIN_MIN = 16                  # divide ratio at p = 0
+TRIM_NOMINAL = 16
+TRIM_CODES = 32
+TRIM_CAPACITANCE = 0.5e-12
+ON_TIME = 0.2e-9                # both pump sources on together at zero error
+WINDOW = 0.25                   # vlow and vhigh from vmid
+COMPARATOR_DELAY = 1.5e-9
+WRONG_FIRST = 5 / 8
+TAP_TCAP, TAP_LOW, TAP_HIGH, TAP_MID = range(4)
+
+
+class CaseError(ValueError):
+    """A plant case file that is missing or does not hold what the plant needs."""
+
+
+@dataclass
+class Case:
+    vdd: float
+    fref: float
+    tunings: dict
+    transfer: Transfer
+    up: float                   # up current at vmid and the nominal code
+    dn: float
+    trim_step: float            # up current's change a code, as a fraction of the nominal
+    r1: float
+    c1: float
+    c2: float
+    leakage: float              # drawn from vctrl by the control input
+    delay: float                # oscillator edge to fb edge
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except OSError as error:
+            raise CaseError(f"cannot read the plant case {path}: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise CaseError(f"{path} is not JSON: {error}") from None
+        try:
+            return cls.from_dict(data)
+        except (KeyError, TypeError, ValueError) as error:
+            raise CaseError(f"{path}: {error!r}") from None
+
+    @classmethod
+    def from_dict(cls, data):
+        tunings = {}
+        for band in range(BANDS):
+            curve = data["tuning"][str(band)]
+            tunings[band] = Tuning(curve["vctrl_v"], curve["frequency_hz"])
+        table = data["charge_table"]
+        pump, loop_filter = data["pump"], data["filter"]
+        case = cls(vdd=float(data["vdd_v"]), fref=float(data["fref_hz"]), tunings=tunings,
+                   transfer=Transfer(table["phase_s"], table["charge_c"]),
+                   up=float(pump["up_a"]), dn=float(pump["dn_a"]), trim_step=float(pump["trim_step_pct"]) / 100,
+                   r1=float(loop_filter["r1_ohm"]), c1=float(loop_filter["c1_f"]), c2=float(loop_filter["c2_f"]),
+                   leakage=float(loop_filter["leakage_a"]), delay=float(data["divider_delay_s"]))
+        check_positive(vdd=case.vdd, fref=case.fref, up=case.up, dn=case.dn, trim_step=case.trim_step)
+        if not math.isfinite(case.leakage):
+            raise ValueError(f"the leakage {case.leakage!r} is not finite")
+        if not 0 <= case.delay < 0.5 / case.fref:
+            raise ValueError(f"the divider delay {case.delay!r} s lies outside half a reference period")
+        return case
+
+
+class Plant:
+    """Oscillator, divider, detector and pump, filter, trim capacitor and comparator.
+
+    The bench sets the controller's outputs with drive() and then moves the plant from event to
+    event: advance() to a time, ref_edge() at a rising reference edge, fb_edge() at the divider edge
+    that next_fb() gave, and decide() at a rising comparator clock. Between events the filter and
+    the oscillator phase follow the exact trajectories of the sampled model, and every charge lands
+    as a packet at the edge that closes it.
+
+    Knobs: mismatch (A) adds to the up source, tuning_scale scales every band's frequency, and
+    pinned (V) ties vctrl to a source, also by pin() and unpin() while running."""
+
+    def __init__(self, case, seed=1, mismatch=0.0, tuning_scale=1.0, pinned=None):
+        self.case = case
+        check_positive(tuning_scale=tuning_scale)
+        self.tunings = {band: Tuning(tuning.x, tuning.y * tuning_scale) for band, tuning in case.tunings.items()}
+        self.loop_filter = Filter(case.r1, case.c1, case.c2)
+        self.vmid = case.vdd / 2
+        self.vlow, self.vhigh = self.vmid - WINDOW, self.vmid + WINDOW
+        self.mismatch = mismatch
+        self.pinned = pinned
+        self.random = random.Random(seed)
+
+        # controller outputs as they leave reset
+        self.en, self.pump_en, self.force, self.preset = True, False, False, True
+        self.trim, self.trim_mode, self.band, self.sync, self.tap, self.p = TRIM_NOMINAL, False, 0, True, TAP_TCAP, 0
+
+        # the filter starts discharged
+        self.time = 0.0
+        self.vctrl = self.vc1 = 0.0
+        self.tcap = self.vmid
+        self.cycles = 0.0
+        self.remaining = 0.0
+        self.fb_due = None
+        self.pending = None
+        self.last_tap = None
+        self.count_end = None
+
+    # controller outputs
+
+    def drive(self, en=None, pump_en=None, force_pfd=None, preset=None, trim=None, trim_mode=None, band=None,
+              sync=None, tap=None, p=None):
+        """Outputs of the controller from the present time on; None leaves one as it is."""
+        held = not self.counting
+        given = {"en": en, "pump_en": pump_en, "force": force_pfd, "preset": preset, "trim": trim,
+                 "trim_mode": trim_mode, "band": band, "sync": sync, "tap": tap, "p": p}
+        for name, value in given.items():
+            if value is None:
+                continue
+            value = int(value) if name in ("trim", "band", "tap", "p") else bool(value)
+            if value != getattr(self, name):
+                setattr(self, name, value)
+                if name in ("en", "preset", "band", "sync"):
+                    self.count_end = None
+        if not (0 <= self.trim < TRIM_CODES and self.band in self.tunings and 0 <= self.tap < 4
+                and 0 <= self.p < CHAIN_MIN):
+            raise ValueError(f"trim {self.trim}, band {self.band}, tap {self.tap} or p {self.p} out of range")
+        self.vctrl = self.control_voltage()
+        if not self.trim_mode:
+            self.tcap = self.vmid
+        if self.force or not self.counting:
+            self.pending = None
+        if not self.counting:
+            self.fb_due = None
+        elif held:
+            # the chain restarts, its first fb edge 16 + p cycles and the delay later
+            self.remaining = float(CHAIN_MIN + self.p)
+            self.count_end = None
+
+    def pin(self, voltage):
+        self.pinned = float(voltage)
+        self.vctrl = self.pinned
+        self.count_end = None
+
+    def unpin(self):
+        self.pinned = None
+        self.count_end = None
+
+    # oscillator and filter
+
+    @property
+    def tuning(self):
+        return self.tunings[self.band]
+
+    @property
+    def counting(self):
+        return self.en and not self.sync
+
+    def control_voltage(self):
+        return float(self.trajectory().voltage(0.0))
+
+    def frequency(self):
+        return float(self.tuning(self.control_voltage())) if self.en else 0.0
+
+    def trajectory(self):
+        if self.pinned is not None:
+            return HeldTrajectory(self.loop_filter, self.pinned, self.vc1)
+        if self.preset:
+            return HeldTrajectory(self.loop_filter, self.vmid, self.vc1)
+        return Trajectory(self.loop_filter, self.vctrl, self.vc1, -self.case.leakage)
+
+    def time_to_count(self, cycles):
+        """Time after which the oscillator has counted CYCLES from now (Newton on the exact count)."""
+        trajectory, tuning = self.trajectory(), self.tuning
+        dt = max(cycles, 0.0) / tuning(float(trajectory.voltage(0.0)))
+        for _ in range(50):
+            vctrl = float(trajectory.voltage(dt))
+            frequency = tuning(vctrl)
+            if frequency <= 0:
+                raise ValueError(f"band {self.band} gives {frequency:.3g} Hz at {vctrl:.3g} V")
+            correction = (tuning.cycles(trajectory, dt) - cycles) / frequency
+            dt -= correction
+            if abs(correction) < 1e-18:
+                return max(dt, 0.0)
+        raise ValueError("the oscillator edge did not converge")
+
+    def end_of_count(self):
+        """Time at which the divider's present count runs out, kept until the trajectory changes."""
+        if self.count_end is None:
+            self.count_end = self.time + self.time_to_count(self.remaining)
+        return self.count_end
+
+    def advance(self, t):
+        dt = t - self.time
+        if dt < 0:
+            raise ValueError(f"the plant is at {self.time:.6e} s and cannot go back to {t:.6e} s")
+        if dt == 0:
+            return
+        if self.counting and self.fb_due is None and self.end_of_count() <= t:
+            self.fb_due = self.end_of_count() + self.case.delay
+        trajectory = self.trajectory()
+        if self.en:
+            counted = float(self.tuning.cycles(trajectory, dt))
+            self.cycles += counted
+            if self.counting:
+                self.remaining -= counted
+        self.vctrl, self.vc1 = float(trajectory.voltage(dt)), float(trajectory.c1_voltage(dt))
+        self.time = t
+
+    # divider
+
+    def next_fb(self):
+        """Time of the next rising fb edge if nothing changes before it (inf while the chain holds)."""
+        if not self.counting:
+            return math.inf
+        if self.fb_due is not None:
+            return self.fb_due
+        return self.end_of_count() + self.case.delay
+
+    def fb_edge(self, p=None):
+        """Take the rising fb edge that next_fb() gave and return its time.
+
+        P, as the modulator holds it at the edge, sets the length of the period that the edge starts."""
+        if p is not None:
+            self.drive(p=p)
+        t = self.next_fb()
+        if not math.isfinite(t):
+            raise ValueError("no fb edge is due while the chain holds")
+        self.advance(t)
+        self.fb_due = None
+        self.remaining += CHAIN_MIN + self.p
+        self.count_end = None
+        self.detect("fb", t)
+        return t
+
+    # detector and pump
+
+    def up(self):
+        return self.case.up * (1 + self.case.trim_step * (self.trim - TRIM_NOMINAL)) + self.mismatch
+
+    def charge(self, error):
+        """Net charge of one pair whose reference edge leads by ERROR, at the present trim code."""
+        extra = self.up() - self.case.up
+        return float(self.case.transfer(error)) + extra * (ON_TIME + max(error, 0.0))
+
+    def trim_charge(self):
+        return (self.up() - self.case.dn) * ON_TIME
+
+    def ref_edge(self, t):
+        self.advance(t)
+        if self.force:
+            if self.pump_en:
+                self.deliver(self.trim_charge() if self.trim_mode else self.charge(0.0))
+            return
+        self.detect("ref", t)
+
+    def detect(self, edge, t):
+        """Pair the edges like a tri-state detector: the earlier waits and a second of its kind is dropped.
+
+        With the pump off we keep the newest edge instead, so the pair that the pump first acts on
+        is never one that has waited through the chain's restart."""
+        if self.force or not self.counting:
+            self.pending = None
+            return
+        if self.pending is None or (self.pending[0] == edge and not self.pump_en):
+            self.pending = (edge, t)
+            return
+        if self.pending[0] == edge:
+            return
+        ref, fb = (t, self.pending[1]) if edge == "ref" else (self.pending[1], t)
+        self.pending = None
+        if self.pump_en:
+            self.deliver(self.charge(fb - ref))
+
+    def deliver(self, charge):
+        if self.trim_mode:
+            self.tcap += charge / TRIM_CAPACITANCE
+        elif self.pinned is None and not self.preset:
+            self.vctrl += charge / self.loop_filter.c2
+            self.count_end = None
+
+    # comparator
+
+    def decide(self):
+        """Decision at a rising comparator clock now; the output follows COMPARATOR_DELAY later.
+
+        The first decision after a tap change is wrong with probability WRONG_FIRST."""
+        vctrl = self.control_voltage()
+        level, reference = {TAP_TCAP: (self.tcap, self.vmid), TAP_LOW: (vctrl, self.vlow),
+                            TAP_HIGH: (vctrl, self.vhigh), TAP_MID: (vctrl, self.vmid)}[self.tap]
+        above = level > reference
+        if self.tap != self.last_tap and self.random.random() < WRONG_FIRST:
+            above = not above
+        self.last_tap = self.tap
+        return above
+
+
+def fit_frequency(times, cycles):
+    """Mean oscillator frequency (Hz) over a run of (time, cycle count) samples, by least squares."""
+    times, cycles = np.asarray(times, float), np.asarray(cycles, float)
+    if times.size < 3 or times.shape != cycles.shape:
+        raise ValueError("at least three samples of time and count")
+    slope, _ = np.polyfit(times - times[0], cycles - cycles[0], 1)
+    return float(slope)

@@ -1,0 +1,144 @@
+// Coarse band search, run with the pump off, vctrl preset to vmid and the modulator at the spread
+// centre. For each trial code we count fb over a window of reference cycles, and a count above the
+// window means the oscillator runs fast, so the trial bit stays set to add bank capacitance. A
+// binary search over windows of 128, 128, 128 and 512 cycles can end one code off, so we then count
+// the chosen code and its neighbour on the target side over 512 cycles and keep the nearer.
+
+`timescale 1ps / 1ps
+
+module band_search #(
+    parameter int SETTLE_CYCLES = 16
+) (
+    input  logic        clk,            // reference clock
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [11:0] fb_count,       // from the synchroniser, steady at the rising edge
+    output logic [3:0]  band,
+    output logic        busy,
+    output logic        done,
+    output logic        fail
+);
+
+    localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
+    localparam logic [9:0]  SHORT_WINDOW = 10'd128;
+    localparam logic [9:0]  LONG_WINDOW = 10'd512;
+    localparam logic [11:0] TARGET = 12'd512;
+    localparam logic [11:0] TOLERANCE = 12'd4;
+
+    typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
+    typedef enum logic [1:0] {SEARCH, CHOSEN, NEIGHBOUR} phase_t;
+
+    state_t      state;
+    phase_t      phase;
+    logic [1:0]  trial_bit;
+    logic [9:0]  timer;
+    logic [11:0] window_start;
+    logic [3:0]  chosen;
+    logic [11:0] chosen_count;
+
+    logic [9:0]  window;
+    logic [11:0] count;
+    logic        fast;
+    logic [3:0]  cleared;
+    logic [11:0] distance;
+    logic [11:0] chosen_distance;
+
+    // window just ended
+    // We take the difference modulo 4096, far beyond any count of a 512-cycle window.
+    assign window = phase == SEARCH && trial_bit != 2'd0 ? SHORT_WINDOW : LONG_WINDOW;
+    assign count = fb_count - window_start;
+    assign fast = count > 12'(window);
+    assign cleared = band & ~(4'd1 << trial_bit);
+
+    // distances from the long window's target
+    assign distance = count > TARGET ? count - TARGET : TARGET - count;
+    assign chosen_distance = chosen_count > TARGET ? chosen_count - TARGET : TARGET - chosen_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            phase        <= SEARCH;
+            trial_bit    <= 2'd3;
+            timer        <= '0;
+            window_start <= '0;
+            chosen       <= FIRST_TRIAL;
+            chosen_count <= '0;
+            band         <= FIRST_TRIAL;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+        end else if (start) begin
+            state     <= SETTLE;
+            phase     <= SEARCH;
+            trial_bit <= 2'd3;
+            timer     <= '0;
+            band      <= FIRST_TRIAL;
+            busy      <= 1'b1;
+            done      <= 1'b0;
+            fail      <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: ;
+
+                SETTLE: begin
+                    if (timer == 10'(SETTLE_CYCLES - 1)) begin
+                        state        <= COUNT;
+                        timer        <= '0;
+                        window_start <= fb_count;
+                    end else
+                        timer <= timer + 10'd1;
+                end
+
+                COUNT: begin
+                    if (timer == window - 10'd1) begin
+                        state <= SETTLE;
+                        timer <= '0;
+
+                        // binary search, MSB first
+                        if (phase == SEARCH && trial_bit != 2'd0) begin
+                            band      <= (fast ? band : cleared) | (4'd1 << (trial_bit - 2'd1));
+                            trial_bit <= trial_bit - 2'd1;
+                        end
+
+                        // chosen code's own count
+                        else if (phase == SEARCH && !fast) begin
+                            band  <= cleared;
+                            phase <= CHOSEN;
+                        end
+
+                        // neighbour on the target side
+                        // Here band is the chosen code and count its long count, whether the
+                        // last search window or a window of its own gave it.
+                        else if (phase != NEIGHBOUR && count > TARGET && band != 4'd15) begin
+                            chosen       <= band;
+                            chosen_count <= count;
+                            band         <= band + 4'd1;
+                            phase        <= NEIGHBOUR;
+                        end else if (phase != NEIGHBOUR && count < TARGET && band != 4'd0) begin
+                            chosen       <= band;
+                            chosen_count <= count;
+                            band         <= band - 4'd1;
+                            phase        <= NEIGHBOUR;
+                        end
+
+                        // nearer code, chosen on a tie
+                        else begin
+                            state <= IDLE;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                            if (phase == NEIGHBOUR && distance >= chosen_distance) begin
+                                band <= chosen;
+                                fail <= chosen_distance > TOLERANCE;
+                            end else
+                                fail <= distance > TOLERANCE;
+                        end
+                    end else
+                        timer <= timer + 10'd1;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,627 @@
+"""Closed-loop cases of the controller against the analog plant, run in Icarus by cocotb."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.plant import COMPARATOR_DELAY, Case, Plant, fit_frequency  # noqa: E402
+
+CASE_FILE = Path(os.environ.get("PLANT_CASE", ROOT / "tests" / "cases" / "model_tt.json"))
+
+# times in ps
+HALF_PERIOD = 5_000
+REF_PERIOD = 2 * HALF_PERIOD
+FB_HIGH = 3_000
+FREF = 100e6
+
+# register map
+WORD, STEP, HALF, CONTROL, STATUS, CALIBRATION = range(6)
+SPREAD_EN, DITHER_EN = 1 << 0, 1 << 1
+LOCKED_BIT, TRIM_FAIL_BIT, BAND_FAIL_BIT, REFUSED_BIT = 1 << 0, 1 << 1, 1 << 2, 1 << 3
+BIAS, TRIM, SEARCH, ACQUIRE, LOCKED, FAILED = 0, 1, 2, 3, 4, 7
+
+WORD_MIN = 458017997            # ceil(27.3 * 2^24)
+WORD_MAX = 481506099            # floor(28.7 * 2^24)
+WORD_28 = 28 << 24
+STEP_RESET, HALF_RESET = 1480, 1587
+
+# pass marks
+LOCK_PPM = 50
+DEVIATION_MHZ = (13.3, 14.7)
+RATE_KHZ = (29.925, 33.075)
+LOCK_LIMIT_US = 120
+MEASURE_CYCLES = 1000
+
+OUTPUTS = ("en", "pump_en", "force_pfd", "preset", "trim", "trim_mode", "band", "sync", "tap", "p", "out_en",
+           "locked", "cmp_clk", "read_data")
+TO_PLANT = ("en", "pump_en", "force_pfd", "preset", "trim", "trim_mode", "band", "sync", "tap", "p")
+RESET_LEVELS = {"en": 1, "pump_en": 0, "force_pfd": 0, "preset": 1, "trim_mode": 0, "sync": 1, "out_en": 0,
+                "locked": 0}
+
+
+def ratio(word):
+    return word / 2 ** 24
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Answer:
+    """An event that carries the value it was set with."""
+
+    def __init__(self):
+        self.event = Event()
+        self.value = None
+
+    def set(self, value=None):
+        self.value = value
+        self.event.set()
+
+    async def wait(self):
+        await self.event.wait()
+        return self.value
+
+
+class Harness:
+    """Drives ref, fb and cmp_out from the plant and closes the loops.
+
+    One task owns the timeline. At each rising ref edge it moves the plant to that time with the
+    outputs that held before it, takes the edge, and then reads the outputs that the edge set. At
+    each fb edge it gives the plant p as the modulator holds it. Register accesses and reset are
+    queued here and carried out at falling ref edges."""
+
+    def __init__(self, dut, plant):
+        self.dut, self.plant = dut, plant
+        self.handles = {name: getattr(dut, name) for name in OUTPUTS}
+        self.origin = (int(get_sim_time("ps")) // REF_PERIOD + 1) * REF_PERIOD
+        self.cycle = 0
+        self.outputs = {}
+        self.unknown = set()
+        self.requests = []
+        self.strobe = None
+        self.restore_address = False
+        self.waits = []
+        self.samples = None
+        self.status = None
+        self.states = []
+        self.lock_changes = []
+        self.released_at = None
+        self.failures = []
+
+        dut.ref_clk.value = 0
+        dut.fb.value = 0
+        dut.cmp_out.value = 0
+        dut.rst_n.value = 0
+        dut.write.value = 0
+        dut.address.value = STATUS
+        dut.write_data.value = 0
+
+    def start(self):
+        cocotb.start_soon(self.timeline())
+        cocotb.start_soon(self.comparator())
+
+    def fail(self, text):
+        self.failures.append(text)
+        self.dut._log.error(text)
+
+    @property
+    def now_us(self):
+        return self.cycle * REF_PERIOD * 1e-6
+
+    # timeline
+
+    async def timeline(self):
+        edge = 0
+        fb_fall = None
+        read_only = False
+        while True:
+            ref_at = edge * HALF_PERIOD
+            fb_exact = self.plant.next_fb()
+            fb_at = round(fb_exact * 1e12) if math.isfinite(fb_exact) else math.inf
+            # an fb edge within the picosecond goes first if it is earlier
+            if fb_at < ref_at or (fb_at == ref_at and fb_exact < ref_at * 1e-12):
+                kind, at = "fb", fb_at
+            else:
+                kind, at = "ref", ref_at
+            if fb_fall is not None and fb_fall <= at:
+                kind, at = "fb_fall", fb_fall
+            now = int(get_sim_time("ps")) - self.origin
+            if at > now:
+                await Timer(at - now, "ps")
+            elif read_only:
+                await Timer(1, "ps")
+            read_only = False
+
+            if kind == "fb":
+                self.plant.fb_edge(self.known("p"))
+                self.dut.fb.value = 1
+                fb_fall = at + FB_HIGH
+            elif kind == "fb_fall":
+                self.dut.fb.value = 0
+                fb_fall = None
+            elif edge % 2 == 0:
+                self.plant.ref_edge(edge // 2 * REF_PERIOD * 1e-12)
+                self.dut.ref_clk.value = 1
+                edge += 1
+                await ReadOnly()
+                read_only = True
+                self.cycle += 1
+                self.sample()
+            else:
+                self.dut.ref_clk.value = 0
+                edge += 1
+                if await self.port(at):
+                    read_only = True
+
+    def known(self, name):
+        """An output's value; an unknown one is a failure and leaves the last known value."""
+        value = self.handles[name].value
+        if not value.is_resolvable:
+            if name not in self.unknown:
+                self.fail(f"output {name} is {value} at {self.now_us:.3f} us")
+            self.unknown.add(name)
+            return self.outputs.get(name)
+        self.outputs[name] = int(value)
+        return self.outputs[name]
+
+    def sample(self):
+        for name in OUTPUTS:
+            self.known(name)
+        self.plant.drive(**{name: self.outputs.get(name) for name in TO_PLANT})
+
+        # read_data holds STATUS unless the port is busy this cycle
+        if not self.restore_address and self.strobe is None:
+            self.status = self.outputs.get("read_data")
+            if self.status is not None:
+                state = (self.status >> 4) & 7
+                if not self.states or self.states[-1][1] != state:
+                    self.states.append((self.now_us, state))
+        locked = self.outputs.get("locked")
+        if not self.lock_changes or self.lock_changes[-1][1] != locked:
+            self.lock_changes.append((self.now_us, locked))
+        if self.samples is not None:
+            self.samples.append((self.plant.time, self.plant.cycles, self.plant.frequency()))
+        for wait in list(self.waits):
+            condition, deadline, answer = wait
+            if condition(self):
+                answer.set(True)
+                self.waits.remove(wait)
+            elif self.cycle >= deadline:
+                answer.set(False)
+                self.waits.remove(wait)
+
+    async def port(self, at):
+        """Falling-edge work: close a write strobe, then carry out one queued request."""
+        dut = self.dut
+        if self.strobe is not None:
+            dut.write.value = 0
+            dut.address.value = STATUS
+            self.strobe.set()
+            self.strobe = None
+        if self.restore_address:
+            dut.address.value = STATUS
+            self.restore_address = False
+        if not self.requests:
+            return False
+        kind, *arguments, answer = self.requests.pop(0)
+        if kind == "write":
+            address, data = arguments
+            dut.write.value = 1
+            dut.address.value = address
+            dut.write_data.value = data
+            self.strobe = answer
+            return False
+        if kind == "read":
+            dut.address.value = arguments[0]
+            await ReadOnly()
+            answer.set(self.known("read_data"))
+            self.restore_address = True
+            return True
+        # reset: the plant runs on to this edge with the outputs as they were
+        level, = arguments
+        self.plant.advance(at * 1e-12)
+        dut.rst_n.value = level
+        await ReadOnly()
+        if level:
+            self.released_at = self.now_us
+        self.sample()
+        answer.set()
+        return True
+
+    async def comparator(self):
+        while True:
+            await RisingEdge(self.dut.cmp_clk)
+            decision = self.plant.decide()
+            await Timer(round(COMPARATOR_DELAY * 1e12), "ps")
+            self.dut.cmp_out.value = int(decision)
+
+    # what the cases call
+
+    async def request(self, *request):
+        answer = Answer()
+        self.requests.append((*request, answer))
+        return await answer.wait()
+
+    async def write(self, address, data):
+        await self.request("write", address, data)
+
+    async def read(self, address):
+        return await self.request("read", address)
+
+    async def reset(self, level):
+        await self.request("reset", level)
+
+    async def until(self, condition, limit_us):
+        """Wait until CONDITION(harness) holds at a rising edge; False if LIMIT_US passes first."""
+        answer = Answer()
+        self.waits.append((condition, self.cycle + round(limit_us * 100), answer))
+        return await answer.wait()
+
+    async def cycles(self, count):
+        await self.until(lambda harness: False, count / 100)
+
+    def state(self):
+        return None if self.status is None else (self.status >> 4) & 7
+
+    def locked_since(self, time_us):
+        """Whether locked held from time_us on."""
+        value = None
+        for at, locked in self.lock_changes:
+            if at <= time_us:
+                value = locked
+            elif not locked:
+                return False
+        return bool(value)
+
+    async def measure_frequency(self, count=MEASURE_CYCLES):
+        self.samples = []
+        await self.cycles(count)
+        samples, self.samples = self.samples, None
+        times, counted, _ = zip(*samples)
+        return fit_frequency(times, counted)
+
+
+async def power_up(dut, case_index, writes=(), **knobs):
+    """A new plant, reset held for 5 cycles and released, then the given register writes."""
+    plant = Plant(Case.load(CASE_FILE), seed=cocotb.RANDOM_SEED + case_index, **knobs)
+    harness = Harness(dut, plant)
+    harness.start()
+    await harness.cycles(5)
+    await harness.reset(1)
+    # the release reaches the registers through two flops
+    await harness.cycles(3)
+    for address, data in writes:
+        await harness.write(address, data)
+    return harness
+
+
+async def lock(harness, label=None):
+    """Wait for locked and return the lock time from the release of reset in us."""
+    if not await harness.until(lambda h: h.outputs.get("locked") == 1, LOCK_LIMIT_US):
+        harness.fail(f"not locked {LOCK_LIMIT_US} us after reset, states {harness.states}")
+        return None
+    lock_time = harness.now_us - harness.released_at
+    if label:
+        figure(f"lock_time_{label}_us", lock_time)
+    return lock_time
+
+
+async def check_frequency(harness, word, what):
+    frequency = await harness.measure_frequency()
+    error_ppm = (frequency / (ratio(word) * FREF) - 1) * 1e6
+    harness.dut._log.info(f"{what}: {frequency / 1e9:.6f} GHz, {error_ppm:+.2f} ppm from the word")
+    if abs(error_ppm) > LOCK_PPM:
+        harness.fail(f"{what}: output at {frequency / 1e9:.6f} GHz is {error_ppm:+.1f} ppm off "
+                     f"{ratio(word) * FREF / 1e9:.6f} GHz")
+
+
+def check_locked_outputs(harness, what):
+    outputs = harness.outputs
+    if not (outputs.get("locked") == 1 and outputs.get("out_en") == 1 and harness.state() == LOCKED
+            and harness.status & LOCKED_BIT):
+        harness.fail(f"{what}: locked {outputs.get('locked')}, out_en {outputs.get('out_en')}, "
+                     f"STATUS {harness.status}")
+
+
+def finish(harness):
+    assert not harness.failures, "; ".join(harness.failures)
+
+
+# power-up to lock
+
+async def lock_at(dut, word, label, index):
+    # The reset spread is 0.5 % of 28.0, so we make it shallow enough for the word before the word.
+    step = min(STEP_RESET, word // (200 * HALF_RESET))
+    harness = await power_up(dut, index, writes=[(STEP, step), (WORD, word)])
+    if await harness.read(WORD) != word or harness.status & REFUSED_BIT:
+        harness.fail(f"word {ratio(word):.4f} with step {step} refused")
+    if await lock(harness, label) is not None:
+        check_locked_outputs(harness, f"word {ratio(word):.4f}")
+        start = harness.now_us
+        await check_frequency(harness, word, f"word {ratio(word):.4f}")
+        if not harness.locked_since(start):
+            harness.fail(f"word {ratio(word):.4f}: lock lost while the frequency was measured")
+    finish(harness)
+
+
+@cocotb.test()
+async def lock_at_27_3(dut):
+    await lock_at(dut, WORD_MIN, "27_3", 1)
+
+
+@cocotb.test()
+async def lock_at_28_0(dut):
+    await lock_at(dut, WORD_28, "28_0", 2)
+
+
+@cocotb.test()
+async def lock_at_28_7(dut):
+    await lock_at(dut, WORD_MAX, "28_7", 3)
+
+
+# failures of the analog side
+
+@cocotb.test()
+async def trim_cannot_change_sign(dut):
+    # 10 uA more up current than 16 codes can take off, so the drift never changes sign
+    harness = await power_up(dut, 4, mismatch=10e-6)
+    failed = await harness.until(lambda h: h.state() == FAILED, 40)
+    if not failed:
+        harness.fail(f"trim with a fixed mismatch did not fail, states {harness.states}")
+    else:
+        status = harness.status
+        if not status & TRIM_FAIL_BIT or status & BAND_FAIL_BIT:
+            harness.fail(f"STATUS {status:#x} after the trim failed")
+        await harness.cycles(2000)
+        if harness.state() != FAILED:
+            harness.fail(f"left FAILED after a trim failure, states {harness.states}")
+    if any(locked for _, locked in harness.lock_changes):
+        harness.fail("reported locked with a trim that failed")
+    finish(harness)
+
+
+@cocotb.test()
+async def band_out_of_reach(dut):
+    # every band 10 % slow, so none reaches 2.8 GHz at vmid
+    harness = await power_up(dut, 5, tuning_scale=0.9)
+    failed = await harness.until(lambda h: h.state() == FAILED, 80)
+    if not failed:
+        harness.fail(f"search for a band out of reach did not fail, states {harness.states}")
+    else:
+        status = harness.status
+        if not status & BAND_FAIL_BIT or status & TRIM_FAIL_BIT:
+            harness.fail(f"STATUS {status:#x} after the search failed")
+        await harness.cycles(2000)
+        if harness.state() != FAILED:
+            harness.fail(f"left FAILED after a search failure, states {harness.states}")
+    if any(locked for _, locked in harness.lock_changes):
+        harness.fail("reported locked with no band in reach")
+    finish(harness)
+
+
+# changes while locked
+
+@cocotb.test()
+async def word_outside_band_while_locked(dut):
+    harness = await power_up(dut, 6)
+    if await lock(harness) is not None:
+        first_band = (await harness.read(CALIBRATION) >> 8) & 15
+        seen = len(harness.states)
+        written = harness.now_us
+        await harness.write(WORD, WORD_MAX)
+        searched = await harness.until(lambda h: h.state() == SEARCH, 1)
+        if not searched:
+            harness.fail(f"no new search after the word write, states {harness.states}")
+        if await harness.until(lambda h: h.outputs.get("locked") == 1, LOCK_LIMIT_US):
+            figure("relock_time_us", harness.now_us - written)
+            band = (await harness.read(CALIBRATION) >> 8) & 15
+            if band == first_band:
+                harness.fail(f"still band {band} after a word 0.7 away")
+            if any(state == TRIM for at, state in harness.states[seen:]):
+                harness.fail("the trim ran again for a new word")
+            await check_frequency(harness, WORD_MAX, "new word 28.7")
+        else:
+            harness.fail(f"no lock again after the word write, states {harness.states}")
+    finish(harness)
+
+
+@cocotb.test()
+async def pinned_control_while_locked(dut):
+    harness = await power_up(dut, 7)
+    if await lock(harness) is not None:
+        await harness.cycles(300)
+        pinned_at = harness.now_us
+        # 50 mV above the lock point is some 10 MHz, a slip of two counts in about 6 us
+        harness.plant.pin(harness.plant.control_voltage() + 0.05)
+        if await harness.until(lambda h: h.outputs.get("locked") == 0, 20):
+            await harness.cycles(2)
+            harness.dut._log.info(f"loss reported {harness.now_us - pinned_at:.2f} us after the pin")
+            if harness.state() == LOCKED or harness.status & LOCKED_BIT:
+                harness.fail(f"STATUS {harness.status:#x} after the loss")
+            if harness.outputs.get("out_en"):
+                harness.fail("output left enabled after the loss")
+        else:
+            harness.fail("no loss of lock with vctrl pinned 50 mV off")
+    finish(harness)
+
+
+# spread
+
+def spread_figures(samples, width=32):
+    """Deviation (Hz) and rate (Hz) of a down-spread from the oscillator frequency at each edge.
+
+    The frequency is averaged over WIDTH edges against the modulator's ripple. The period is read
+    between crossings of the middle level, each counted only after the frequency has been a quarter
+    of the swing on the other side, since the ripple crosses the level several times."""
+    times = [time for time, _, _ in samples]
+    frequencies = [frequency for _, _, frequency in samples]
+    smooth = [sum(frequencies[k:k + width]) / width for k in range(len(frequencies) - width)]
+    middle_times = times[width // 2:width // 2 + len(smooth)]
+    top, bottom = max(smooth), min(smooth)
+    level, margin = (top + bottom) / 2, (top - bottom) / 4
+    crossings = {"falling": [], "rising": []}
+    side = None
+    for time, frequency in zip(middle_times, smooth):
+        if frequency > level + margin:
+            side = "high"
+        elif frequency < level - margin:
+            side = "low"
+        elif side == "high" and frequency < level:
+            crossings["falling"].append(time)
+            side = None
+        elif side == "low" and frequency > level:
+            crossings["rising"].append(time)
+            side = None
+    periods = [b - a for times in crossings.values() for a, b in zip(times, times[1:])]
+    rate = len(periods) / sum(periods) if periods else 0.0
+    return top - bottom, rate
+
+
+@cocotb.test()
+async def spread_on_deviation_and_rate(dut):
+    harness = await power_up(dut, 8)
+    if await lock(harness) is not None:
+        enabled = harness.now_us
+        await harness.write(CONTROL, SPREAD_EN | DITHER_EN)
+        await harness.cycles(10)
+        if not harness.locked_since(enabled):
+            harness.dut._log.warning("lock dropped when the spread was enabled")
+        if await harness.until(lambda h: h.outputs.get("locked") == 1, LOCK_LIMIT_US):
+            harness.samples = []
+            await harness.cycles(7500)
+            samples, harness.samples = harness.samples, None
+            deviation, rate = spread_figures(samples)
+            figure("spread_deviation_mhz", deviation / 1e6)
+            figure("spread_rate_khz", rate / 1e3)
+            if not DEVIATION_MHZ[0] <= deviation / 1e6 <= DEVIATION_MHZ[1]:
+                harness.fail(f"spread deviation {deviation / 1e6:.3f} MHz")
+            if not RATE_KHZ[0] <= rate / 1e3 <= RATE_KHZ[1]:
+                harness.fail(f"spread rate {rate / 1e3:.3f} kHz")
+        else:
+            harness.fail(f"no lock with the spread on, states {harness.states}")
+    finish(harness)
+
+
+@cocotb.test()
+async def spread_off_at_zero_point(dut):
+    # the spread is enabled during the bias wait, so the loop locks with it running
+    harness = await power_up(dut, 9, writes=[(CONTROL, SPREAD_EN | DITHER_EN)])
+    if await lock(harness) is not None:
+        top = ratio(WORD_28) * FREF
+        depth = STEP_RESET * HALF_RESET / 2 ** 24 * FREF
+        # off somewhere past the bottom of a period
+        if not await harness.until(lambda h: h.plant.frequency() < top - 0.9 * depth, 40):
+            harness.fail("the spread did not reach its bottom")
+        await harness.cycles(200)
+        written = harness.now_us
+        harness.samples = []
+        await harness.write(CONTROL, DITHER_EN)
+        # rest of the period, at most 2 * half fb cycles, then two periods with no spread
+        await harness.cycles(2 * HALF_RESET + 2 * 2 * HALF_RESET)
+        samples, harness.samples = harness.samples, None
+        if not harness.locked_since(written):
+            harness.fail("lock dropped when the spread was turned off")
+
+        # The offset falls by one step a cycle, so the zero point is due the offset over the step
+        # cycles after the write. We allow 1.5 us for the loop's lag and the 5 % threshold.
+        frequencies = [frequency for _, _, frequency in samples]
+        due = max(top - frequencies[0], 0.0) / depth * HALF_RESET
+        low = [k for k, frequency in enumerate(frequencies) if frequency < top - 0.05 * depth]
+        end = low[-1] + 1 if low else 0
+        harness.dut._log.info(f"spread ended {end / 100:.2f} us after the write, its zero point due at "
+                              f"{due / 100:.2f} us")
+        if abs(end - due) > 150:
+            harness.fail(f"the spread ended {end / 100:.1f} us after it was turned off, "
+                         f"its zero point was due at {due / 100:.1f} us")
+        tail = samples[-2 * HALF_RESET:]
+        times, counted, _ = zip(*tail)
+        error_ppm = (fit_frequency(times, counted) / top - 1) * 1e6
+        harness.dut._log.info(f"after the spread stopped: {error_ppm:+.2f} ppm from the word")
+        if abs(error_ppm) > LOCK_PPM:
+            harness.fail(f"{error_ppm:+.1f} ppm off the word after the spread stopped")
+    finish(harness)
+
+
+# refused configurations
+
+@cocotb.test()
+async def deeper_spread_refused(dut):
+    harness = await power_up(dut, 10, writes=[(CONTROL, SPREAD_EN | DITHER_EN)])
+    if await lock(harness) is not None:
+        written = harness.now_us
+        await harness.write(STEP, STEP_RESET + 1)           # 0.5 % of 28.0 is 1480.01 steps of 1587
+        await harness.cycles(3)
+        step = await harness.read(STEP)
+        if step != STEP_RESET or not harness.status & REFUSED_BIT:
+            harness.fail(f"step {step} and STATUS {harness.status:#x} after a step too deep")
+        await harness.cycles(1000)
+        if not harness.locked_since(written):
+            harness.fail(f"a refused write disturbed the lock, states {harness.states}")
+    finish(harness)
+
+
+@cocotb.test()
+async def word_spread_leaving_range_refused(dut):
+    # With half at 1480 the depth is 0.1306, less than 0.5 % of 27.4, so a word of 27.4 is refused
+    # only because its spread would reach 27.27.
+    harness = await power_up(dut, 11, writes=[(HALF, 1480), (CONTROL, SPREAD_EN | DITHER_EN)])
+    if await lock(harness) is not None:
+        written = harness.now_us
+        await harness.write(WORD, round(27.4 * 2 ** 24))
+        await harness.cycles(3)
+        word = await harness.read(WORD)
+        if word != WORD_28 or not harness.status & REFUSED_BIT:
+            harness.fail(f"word {word:#x} and STATUS {harness.status:#x} after a word whose spread leaves the range")
+        await harness.cycles(1000)
+        if not harness.locked_since(written):
+            harness.fail(f"a refused write disturbed the lock, states {harness.states}")
+    finish(harness)
+
+
+# reset
+
+async def reset_now(harness, where):
+    await harness.reset(0)
+    await harness.cycles(3)
+    for name, level in RESET_LEVELS.items():
+        if harness.outputs.get(name) != level:
+            harness.fail(f"reset in {where}: {name} is {harness.outputs.get(name)}, not {level}")
+    await harness.reset(1)
+    await harness.cycles(3)
+    if harness.state() != BIAS:
+        harness.fail(f"reset in {where}: state {harness.state()} after the release, not BIAS")
+
+
+@cocotb.test()
+async def reset_in_every_state(dut):
+    harness = await power_up(dut, 12)
+    for state, name, into in [(BIAS, "BIAS", 100), (TRIM, "TRIM", 20), (SEARCH, "SEARCH", 600),
+                              (ACQUIRE, "ACQUIRE", 50), (LOCKED, "LOCKED", 100)]:
+        if not await harness.until(lambda h, state=state: h.state() == state, LOCK_LIMIT_US):
+            harness.fail(f"{name} not reached, states {harness.states}")
+            break
+        await harness.cycles(into)
+        if harness.state() != state:
+            harness.fail(f"{name} left within {into} cycles, before the reset, states {harness.states}")
+        await reset_now(harness, name)
+
+    # FAILED by a trim that cannot balance, then the whole sequence again
+    harness.plant.mismatch = 10e-6
+    if await harness.until(lambda h: h.state() == FAILED, 40):
+        harness.plant.mismatch = 0.0
+        await reset_now(harness, "FAILED")
+        if await lock(harness) is not None:
+            await check_frequency(harness, WORD_28, "after the resets")
+    else:
+        harness.fail(f"FAILED not reached, states {harness.states}")
+    if harness.unknown:
+        harness.fail(f"outputs unknown at some time: {sorted(harness.unknown)}")
+    finish(harness)

@@ -1,0 +1,37 @@
+"""The logic bench's reset test on the controller, on a copy with a register out of reset, and without a source."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def test_controller_known_after_reset(tmp_path):
+    result = logic.reset_test(tmp_path)
+    assert result["unknown_outputs"] == 0
+    assert result["failures"] == 0
+    assert result["cycles"] == 1200
+
+
+def test_offset_out_of_reset_is_unknown(tmp_path):
+    text = (ROOT / "rtl" / "triangle.sv").read_text()
+    line = "            offset    <= '0;\n"
+    assert text.count(line) == 1
+    design = tmp_path / "triangle.sv"
+    design.write_text(text.replace(line, ""))
+    sources = [design if source.name == "triangle.sv" else source for source in logic.SOURCES]
+    result = logic.reset_test(tmp_path, sources)
+    assert result["unknown_outputs"] == 1
+    assert result["failures"] >= 1
+
+
+def test_missing_module_fails(tmp_path):
+    sources = [source for source in logic.SOURCES if source.name != "lock_detect.sv"]
+    with pytest.raises(MeasureError):
+        logic.reset_test(tmp_path, sources)

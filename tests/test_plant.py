@@ -1,0 +1,284 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from model.plant import (COMPARATOR_DELAY, TAP_HIGH, TAP_LOW, TAP_MID, TAP_TCAP, WRONG_FIRST, Case,  # noqa: E402
+                         CaseError, Plant, fit_frequency)
+import make_model_case  # noqa: E402
+
+TT_CASE = ROOT / "tests" / "cases" / "model_tt.json"
+
+
+def hand_case(**changes):
+    """Every band 2.8 GHz at 0.6 V and 200 MHz/V, a 30 uA linear pump, round filter parts."""
+    data = {
+        "vdd_v": 1.2,
+        "fref_hz": 100e6,
+        "tuning": {str(band): {"vctrl_v": [0.2, 1.0], "frequency_hz": [2.72e9, 2.88e9]} for band in range(16)},
+        "charge_table": {"phase_s": [-10e-9, 10e-9], "charge_c": [-300e-15, 300e-15]},
+        "pump": {"up_a": 31e-6, "dn_a": 30e-6, "nominal_code": 16, "trim_step_pct": 1.5},
+        "filter": {"r1_ohm": 20e3, "c1_f": 60e-12, "c2_f": 3e-12, "leakage_a": 0.0},
+        "divider_delay_s": 0.5e-9,
+    }
+    data.update(changes)
+    return data
+
+
+def running(data=None, **knobs):
+    """A plant with the chain running, the pump on and the filter free at vmid."""
+    plant = Plant(Case.from_dict(data or hand_case()), **knobs)
+    plant.vctrl = plant.vc1 = 0.6
+    plant.drive(preset=False, sync=False, pump_en=True, p=12)
+    return plant
+
+
+# divider
+
+def test_divider_period_is_16_plus_p_cycles_after_the_release():
+    plant = Plant(Case.from_dict(hand_case()))
+    assert plant.next_fb() == math.inf                       # held in reset's sync
+    plant.advance(100e-9)
+    plant.drive(sync=False, p=12)                            # 28 cycles at 2.8 GHz are 10 ns
+    assert plant.next_fb() == pytest.approx(110.5e-9, abs=1e-15)
+    assert plant.fb_edge() == pytest.approx(110.5e-9, abs=1e-15)
+    assert plant.next_fb() == pytest.approx(120.5e-9, abs=1e-15)
+    plant.fb_edge(p=13)                                      # this edge starts a period of 29 cycles
+    assert plant.next_fb() - 120.5e-9 == pytest.approx(29 / 2.8e9, abs=1e-15)
+
+
+def test_sync_holds_the_chain_and_fb():
+    plant = running()
+    plant.fb_edge()
+    plant.drive(sync=True)
+    assert plant.next_fb() == math.inf
+    plant.advance(50e-9)
+    plant.drive(sync=False, p=0)
+    assert plant.next_fb() == pytest.approx(50e-9 + 16 / 2.8e9 + 0.5e-9, abs=1e-15)
+
+
+def test_oscillator_follows_its_band_and_the_knobs():
+    data = hand_case()
+    data["tuning"]["3"] = {"vctrl_v": [0.2, 0.6, 1.0], "frequency_hz": [2.5e9, 2.6e9, 2.9e9]}
+    plant = Plant(Case.from_dict(data), tuning_scale=0.9)
+    plant.drive(band=3)
+    assert plant.frequency() == pytest.approx(0.9 * 2.6e9, rel=1e-12)
+    plant.pin(1.2)                                           # beyond the table, along its end segment
+    assert plant.frequency() == pytest.approx(0.9 * (2.9e9 + 0.2 * 300e6 / 0.4), rel=1e-12)
+    plant.advance(10e-9)
+    assert plant.cycles == pytest.approx(10e-9 * 0.9 * 3.05e9, rel=1e-9)
+
+
+# detector, pump and filter
+
+def test_charge_step_against_r1_c1_c2_by_hand():
+    # Ref leads fb by 1 ns: q = 30 uA x 1 ns = 30 fC lands on C2 = 3 pF, so vctrl jumps 10 mV.
+    # It shares with C1 through R1 with tau = R1 C1 C2 / (C1 + C2) = 20k x 60p x 3p / 63p = 57.143 ns,
+    # and settles at q / (C1 + C2) = 30 fC / 63 pF = 0.47619 mV.
+    plant = running()
+    plant.advance(1e-9)
+    plant.detect("ref", 1e-9)
+    plant.advance(2e-9)
+    plant.detect("fb", 2e-9)
+    assert plant.vctrl - 0.6 == pytest.approx(10e-3, rel=1e-9)
+    plant.advance(2e-9 + 57.142857e-9)
+    settled = 30e-15 / 63e-12
+    assert plant.vctrl - 0.6 == pytest.approx(settled + (10e-3 - settled) / math.e, rel=1e-6)
+    plant.advance(3e-6)
+    assert plant.vctrl - 0.6 == pytest.approx(settled, rel=1e-6)
+    assert plant.vc1 - 0.6 == pytest.approx(settled, rel=1e-6)
+
+
+def test_fb_leading_pulls_vctrl_down_and_the_code_scales_the_up_side():
+    plant = running()
+    plant.detect("fb", 0.0)
+    plant.advance(0.5e-9)
+    plant.detect("ref", 0.5e-9)
+    assert plant.vctrl - 0.6 == pytest.approx(-15e-15 / 3e-12, rel=1e-9)
+    plant.drive(trim=18)                                     # up 3 % stronger over the overlap
+    assert plant.charge(0.0) == pytest.approx(31e-6 * 0.03 * 0.2e-9, rel=1e-9)
+
+
+def test_pump_off_preset_and_force_move_nothing_but_the_static_charge():
+    plant = running()
+    plant.drive(pump_en=False)
+    plant.detect("ref", 0.0)
+    plant.detect("fb", 1e-9)
+    assert plant.vctrl == 0.6
+    plant.drive(pump_en=True, preset=True)
+    plant.detect("ref", 2e-9)
+    plant.detect("fb", 3e-9)
+    assert plant.control_voltage() == 0.6
+    plant.drive(preset=False, force_pfd=True)
+    plant.ref_edge(4e-9)
+    plant.fb_edge()
+    assert plant.vctrl - 0.6 == pytest.approx(0.0, abs=1e-12)   # the hand case's table passes through 0
+
+
+def test_preset_ties_vctrl_to_vmid_and_c1_follows_through_r1():
+    plant = Plant(Case.from_dict(hand_case()))
+    assert plant.control_voltage() == 0.6
+    plant.advance(20e3 * 60e-12)                             # one R1 C1
+    assert plant.vc1 == pytest.approx(0.6 * (1 - 1 / math.e), rel=1e-9)
+
+
+# trim capacitor
+
+def test_trim_capacitor_drifts_by_the_net_current_over_the_overlap():
+    # (31 - 30) uA x 0.2 ns / 0.5 pF = 0.4 mV a cycle at code 16, and at code 14 the up side is 3 %
+    # weaker: (30.07 - 30) uA x 0.2 ns / 0.5 pF = 28 uV a cycle.
+    plant = running()
+    plant.drive(force_pfd=True, trim_mode=True)
+    for cycle in range(1, 4):
+        plant.ref_edge(cycle * 10e-9)
+    assert plant.tcap - 0.6 == pytest.approx(3 * 0.4e-3, rel=1e-9)
+    plant.drive(trim_mode=False)
+    assert plant.tcap == 0.6
+    plant.drive(trim=14, trim_mode=True)
+    plant.ref_edge(40e-9)
+    assert plant.tcap - 0.6 == pytest.approx(28e-6, rel=1e-6)
+    plant.mismatch = -1e-6                                   # the knob adds to the up side
+    plant.ref_edge(50e-9)
+    assert plant.tcap - 0.6 == pytest.approx(28e-6 - 0.4e-3 + 28e-6, rel=1e-6)
+
+
+def test_trim_capacitor_needs_the_pump():
+    plant = running()
+    plant.drive(pump_en=False, force_pfd=True, trim_mode=True)
+    plant.ref_edge(10e-9)
+    assert plant.tcap == 0.6
+
+
+# comparator
+
+def decisions(plant, count=2):
+    return [plant.decide() for _ in range(count)]
+
+
+def test_comparator_taps_after_their_first_decision():
+    plant = running()
+    plant.pin(0.4)
+    for tap, expected in [(TAP_LOW, True), (TAP_HIGH, False), (TAP_MID, False)]:
+        plant.drive(tap=tap)
+        assert decisions(plant, 3)[1:] == [expected, expected]
+    plant.pin(0.9)
+    assert decisions(plant, 2) == [True, True]               # no tap change, so no wrong decision
+    plant.drive(tap=TAP_HIGH)
+    assert decisions(plant)[1] is True
+    plant.drive(tap=TAP_TCAP, force_pfd=True, trim_mode=True)
+    plant.ref_edge(10e-9)                                    # tcap 0.4 mV above vmid
+    assert decisions(plant)[1] is True
+    plant.drive(trim=0)
+    for cycle in range(2, 6):
+        plant.ref_edge(cycle * 10e-9)
+    assert decisions(plant)[1] is False
+    assert COMPARATOR_DELAY == 1.5e-9
+
+
+def test_first_decision_after_a_tap_change_is_wrong_five_times_in_eight():
+    plant = running(seed=3)
+    plant.pin(0.4)
+    wrong = 0
+    trials = 4000
+    for trial in range(trials):
+        plant.drive(tap=TAP_LOW if trial % 2 else TAP_HIGH)
+        first, second = decisions(plant)
+        assert second is (trial % 2 == 1)
+        wrong += first != second
+    assert WRONG_FIRST == 5 / 8
+    assert wrong / trials == pytest.approx(5 / 8, abs=0.025)
+
+
+def test_comparator_is_repeatable_from_its_seed():
+    def run(seed):
+        plant = running(seed=seed)
+        plant.pin(0.4)
+        out = []
+        for trial in range(200):
+            plant.drive(tap=TAP_LOW if trial % 2 else TAP_HIGH)
+            out.append(plant.decide())
+        return out
+    assert run(5) == run(5)
+    assert run(5) != run(6)
+
+
+# case files
+
+def test_committed_case_loads_and_says_how_it_was_made():
+    case = Case.load(TT_CASE)
+    data = json.loads(TT_CASE.read_text())
+    assert data["generated"].startswith("Generated by tests/cases/make_model_case.py")
+    assert data["corner"] == "tt"
+    assert case.c2 == pytest.approx(data["filter"]["c2_drawn_f"] + data["filter"]["control_input_f"]
+                                    + data["filter"]["vctrl_wires_f"], rel=1e-12)
+    # band 0 is the fastest, and the middle band reaches 2.8 GHz inside the window
+    assert case.tunings[0](0.6) > case.tunings[15](0.6)
+    assert min(case.tunings[band](0.6) for band in range(16)) < 2.8e9 < max(case.tunings[band](0.6)
+                                                                            for band in range(16))
+
+
+def test_generator_writes_a_case_the_plant_loads(tmp_path):
+    inputs = {
+        "corner": "ff", "vdd_v": 1.2, "fref_hz": 100e6,
+        "tuning": {str(band): {"vctrl_v": [0.35, 0.85], "frequency_hz": [2.7e9 - band, 2.9e9 - band]}
+                   for band in range(16)},
+        "lock_points": [{"target": 2.73e9, "capacitance": 1e-12, "leakage": 1e-9},
+                        {"target": 2.80e9, "capacitance": 2e-12, "leakage": 2e-9}],
+        "charge_table": {"phase_s": [-1e-9, 1e-9], "charge_c": [-3e-14, 3e-14]},
+        "pump_a": [{"side": "up", "vout_v": 0.6, "code": 16, "current_a": 31e-6},
+                   {"side": "dn", "vout_v": 0.6, "code": 16, "current_a": 30e-6},
+                   {"side": "up", "vout_v": 0.35, "code": 16, "current_a": 33e-6}],
+        "trim_step_pct": 1.5, "r1_ohm": 2e4, "c1_f": 5.6e-11, "c2_drawn_f": 2e-12, "vctrl_wires_f": 3e-14,
+        "divider_delay_s": 7e-10,
+    }
+    source = tmp_path / "run" / "model_inputs.json"
+    source.parent.mkdir()
+    source.write_text(json.dumps(inputs))
+    target = make_model_case.main([str(source), "--folder", str(tmp_path)])
+    assert target == tmp_path / "model_ff.json"
+    case = Case.load(target)
+    assert (case.up, case.dn, case.leakage) == (31e-6, 30e-6, 2e-9)
+    assert case.c2 == pytest.approx(4.03e-12, rel=1e-12)
+    assert str(source.parent) in json.loads(target.read_text())["generated"]
+
+
+def test_missing_case_raises(tmp_path):
+    with pytest.raises(CaseError, match="cannot read"):
+        Case.load(tmp_path / "model_xx.json")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],                                      # cut short
+    lambda text: text.replace('"c1_f"', '"c1"'),                              # key missing
+    lambda text: text.replace('"up_a": 3', '"up_a": -3'),                     # negative current
+    lambda text: text.replace('"15": {', '"16": {'),                          # a band lost
+    lambda text: text.replace('"divider_delay_s": 7', '"divider_delay_s": 7e9 + 7'),
+])
+def test_garbled_case_raises(tmp_path, garble):
+    text = TT_CASE.read_text()
+    garbled = garble(text)
+    assert garbled != text
+    path = tmp_path / "model_tt.json"
+    path.write_text(garbled)
+    with pytest.raises(CaseError):
+        Case.load(path)
+
+
+def test_tuning_that_does_not_rise_raises():
+    data = hand_case()
+    data["tuning"]["5"]["vctrl_v"] = [1.0, 0.2]
+    with pytest.raises(ValueError):
+        Case.from_dict(data)
+
+
+# frequency read-out
+
+def test_fit_frequency_of_a_count_with_a_ripple():
+    times = [k * 10e-9 for k in range(1000)]
+    cycles = [28.1 * k + 0.7 * ((-1) ** k) for k in range(1000)]
+    assert fit_frequency(times, cycles) == pytest.approx(2.81e9, rel=1e-6)
