@@ -22,12 +22,84 @@ sets the chain's ratio for each period. The word present at an fb rising edge se
 length of the period that the edge starts, so the ratio lags the modulator's register
 by one reference cycle, which is a pure delay of the modulator's sequence.
 
-Today the controller holds the modulator and the pump trim (``rtl/trim.sv``). The trim
-forces equal detector inputs, switches the pump onto its 0.5 pF trim capacitor, presets
-it to vmid for 2 cycles, lets it integrate for 32 and reads the comparator, stepping the
-up source one code until the decision changes sign (fail after 16 steps). The
-sequencer, band search, lock detector, registers and triangle generator are not built
-yet, and ``signoff/pending`` lists them.
+Controller
+----------
+
+The controller (``rtl/oro_spread_ctrl.sv``) runs on two clocks. The reference runs the
+register port, the start-up sequencer, the pump trim, the band search and the lock
+detector. The divider output fb runs the modulator and the triangle generator, which are
+the only logic that acts inside a locked loop. fb is counted in Gray code and read
+through two flops on the falling reference edge, where no fb edge lies in lock, and the
+configuration reaches fb as a held copy behind a toggle handshake.
+
+After reset the sequencer enables the bias and waits 3 us. The trim then forces equal
+detector inputs, switches the pump onto its 0.5 pF trim capacitor, presets it to vmid
+for 2 cycles, lets it integrate for 32 and reads the comparator, stepping the up source
+one code until the decision changes sign (fail after 16 steps). The band search holds
+vctrl at vmid with the pump off and the modulator at the centre of a reserved 0.5 %
+down-spread, and compares the fb count with the reference count over windows of 128,
+128, 128 and 512 cycles for the four bits, MSB first. It then counts the neighbouring
+band on the target side over 512 cycles, keeps the nearer one, and fails when that one
+is more than 4 counts off. The sequencer then holds the divider in sync for 4 cycles,
+releases it on a reference edge, lets the preset go and starts the pump. Four 128-cycle
+windows in a row within one count set locked, and the output is enabled. In lock a slip
+of two counts between fb and the reference, or vctrl beyond a window tap, is a loss of
+lock. The window watch clocks the comparator only every 256 cycles, on the low tap and
+then the high tap, and reads the third decision after each tap change, because the
+first decision after a change can be wrong. A loss of lock or a new word returns to the
+band search with the trim kept. Spread settings keep the band, since the search already
+aims at the centre of the reserved spread.
+
+.. list-table:: Registers (32-bit port on the reference clock)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0
+     - WORD
+     - [28:24] integer, [23:0] fraction of the divide word
+     - 28.0
+   * - 1
+     - STEP
+     - [23:0] triangle step a fb cycle, in 2^-24 of the ratio
+     - 1480
+   * - 2
+     - HALF
+     - [15:0] triangle half period in fb cycles
+     - 1587
+   * - 3
+     - CONTROL
+     - [0] spread enable, [1] dither enable, [2] override enable, [7:4] override
+       band, [12:8] override trim code
+     - 0, 1, 0, 0, 16
+   * - 4
+     - STATUS (read only)
+     - [0] locked, [1] trim failed, [2] band search failed, [3] write refused,
+       [6:4] state (0 bias, 1 trim, 2 search, 3 acquire, 4 locked, 7 failed)
+     -
+   * - 5
+     - CALIBRATION (read only)
+     - [4:0] trim code, [11:8] band
+     -
+
+A write of WORD, STEP, HALF or CONTROL is checked on the configuration it would leave.
+It is refused, with nothing changed and the refused bit set, when the word leaves 27.3
+to 28.7, or, with spread on, when the spread is deeper than 0.5 % of the word or its
+bottom falls below 27.3. The reset step and half give 14 MHz at 31.5 kHz at 28.0, so a
+word near 27.3 needs a smaller step before spread is enabled.
+
+The ``logic`` bench runs the controller in Icarus. Its reset test finds no output
+unknown after reset, and its 12 cases around the plant, a sampled model of the loop
+fitted to the model bench's tt run (``tests/cases/model_tt.json``), all pass: power-up
+to lock at 27.3, 28.0 and 28.7 (locked after 25.1, 30.4 and 25.1 us, then within
+0.1 ppm of the word), a trim that can't change sign and an oscillator that can't reach
+the word (each flagged and never locked), a new word outside the current band (locked
+again 21.4 us after the write), a pinned control voltage (lock lost), spread on
+(14.26 MHz at 31.51 kHz) and off at the next zero point, a too deep spread and a word
+whose spread leaves 27.3 to 28.7 (both refused), and reset in every state. These
+figures come from the model, on the logic bench's run at commit 68a29bb.
 
 Blocks
 ------

@@ -52,8 +52,12 @@ First review
        cycles, then count the neighbour on the target side and keep the
        nearer. Fail beyond 4 counts in 512. Kvco 200 MHz/V gives 37 MHz of
        reach at slow.
-     - The band search and its cocotb cases are not built yet (pending:
-       band_search, logic_bench, lock_time).
+     - ``rtl/band_search.sv`` and its Icarus bench (targets at band middles
+       and edges at 27.3, 28.0 and 28.7, both count phases, beyond either
+       end), and the ``logic`` bench's cases around the model (lock at 27.3,
+       28.0 and 28.7, an oscillator that can't reach the word). A 128-cycle
+       window can still keep a band up to 0.71 steps fast although the next is
+       nearer (open item band_search_nearest).
    * - R4
      - The lock detector reads 255, 256 or 257 at random because fb edges sit
        next to the sampling ref edge, and it never reports an error under
@@ -63,9 +67,11 @@ First review
        flag loss from the fb minus ref count since lock (threshold 2), watch
        vctrl against two ladder taps, and search again on every write of the
        frequency word.
-     - The comparator has the two window taps (``comparator`` bench). The lock
-       detector and its cases are not built yet (pending: lock_detect,
-       logic_bench).
+     - ``rtl/lock_detect.sv`` and its Icarus bench (fb locked with jitter,
+       errors of 0.5, 0.39 and 0.1 %, slips of one and two counts, vctrl out
+       of the window, wrong first decisions), and the ``logic`` bench's cases
+       for a word written outside the current band and a pinned control
+       voltage.
    * - R5
      - Static phase error reaches 37 to 40 ps at slow: the overlap delay grows
        from 250 ps to 410 to 480 ps, and the trim stops a whole code away.
@@ -169,8 +175,12 @@ Second review
      - Check the range on every write of the word, step, half period or
        spread enable, always search at the centre of a reserved 0.5 %
        down-spread, and refuse deeper spreads.
-     - The registers, sequencer and triangle generator are not built yet. The
-       rule is written in their pending rows.
+     - ``rtl/regs.sv`` checks every write of the word, step, half period and
+       control on the configuration it would leave (its Icarus bench takes
+       both ends of the range at one LSB), and the ``logic`` bench's cases
+       refuse a too deep spread and a word whose spread leaves 27.3 to 28.7.
+       Only a new word returns to the band search, since the search always
+       aims at the centre of the reserved spread.
 
 Review of the first loop
 ------------------------
@@ -264,15 +274,18 @@ few cases run at one corner outside the sign-off to confirm them.
      - serious
      - Nothing on the vctrl side switches in lock, and the taps sit a fixed
        voltage inside the window edges.
-     - Not built yet. It is built with the controller's lock detector; the
-       open items comparator_tap_charge and lock_detect say so.
+     - Partly built. The lock detector clocks the comparator only for the
+       watch, every 256 cycles, and reads the third decision after each tap
+       change (its Icarus bench). The tap change still draws 19 to 38 fC and
+       the taps are still a share of vdd (open item comparator_tap_charge).
    * - L8
      - A frozen band drifts 31.5 ppm/K, 14.6 MHz over -40 to 125 C, and at
        slow the worst band-search point leaves 6.6 MHz of it unreached.
      - serious
      - Compensate the tank's drift in the oscillator, shown by a frozen-band
        drift figure and the temperature walk run.
-     - Not built yet. It is built with the controller logic; the open items
+     - Not built yet. The controller now exists, but the oscillator is not
+       compensated and the temperature walk is not run; the open items
        frozen_band_drift and temperature_walk say so.
    * - L9
      - The detector inverts its gain at slow (two steps over -2 pi to +2 pi)

@@ -453,6 +453,37 @@ Model beside the loop runs
   been placed at the logic's fb, so about 0.12 ns reached the detector. It
   is now placed at the detector's inputs, and start_error_ns reads there.
 
+Controller
+----------
+
+Pump off during the trim
+  The sequencer keeps the pump off while vctrl is preset, and the trim runs
+  with the preset on, so the first top held the pump off through the trim and
+  the trim capacitor took no charge. Every trim of the bench around the model
+  failed. The top now enables the pump while the trim forces the detector's
+  inputs.
+
+False loss of lock from the window watch
+  The lock detector reads the third comparator decision after a tap change,
+  but the first top passed the watch's tap through the trim's register and
+  registered the comparator's output once more, so the decision read was the
+  first after the change, which is wrong in 5 of 8 cases. Lock was lost about
+  every 2.6 us in the bench around the model. The tap now goes straight to
+  the comparator while the trim is idle, and the decision, made within 2 ns
+  of a reference edge, is read at the next edge without a register.
+
+Spread toggle sent the loop back to the search
+  The register block flagged a change of the spread enable as a new
+  configuration, and the sequencer searched the band again, dropping lock and
+  the output for about 21 us, so spread could not stop at its next zero point.
+  Only a new word returns to the search now. The search aims at the centre of
+  the reserved spread anyway.
+
+Depth rule with spread off
+  The first register block checked the spread's depth on every write, so at
+  the reset step and half (0.5 % of 28.0) every word below 27.9994 was
+  refused. The depth and bottom rules apply while spread is on.
+
 Trim
 ----
 

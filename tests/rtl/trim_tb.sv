@@ -11,7 +11,7 @@ module trim_tb;
     localparam int MIN_WINDOW = 32;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
+    logic       rst_n = 1'b0;   // in reset from the start, so no register is cleaned up before it
     logic       start = 1'b0;
     logic       compare = 1'b0;
     logic [1:0] watch_tap = 2'b00;

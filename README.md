@@ -185,18 +185,19 @@ aims at. A single bench at one corner runs with
 |---|---|
 | `signoff` | the project's sign-off. It runs every bench at the tt, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. |
 | ngspice 45 | every circuit bench, with the kit's OSDI models and XSPICE `d_cosim` |
-| Icarus Verilog 13 | the modulator's bench, and the modulator inside ngspice (`ivlng`) |
+| Icarus Verilog 13 | the controller's benches, and the modulator and the trim inside ngspice (`ivlng`) |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, corners and the standard cells at logic boundaries |
 | Python 3 with numpy and pytest (matplotlib for plots) | command benches, measurements and their tests |
+| cocotb 2.1 | the controller's bench around the loop model, in Icarus |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `model/` | the sampled loop model: the linear loop with its noise transfers (`loop.py`) and the cycle-by-cycle model with the modulator (`sampled.py`) |
+| `model/` | the sampled loop model: the linear loop with its noise transfers (`loop.py`), the cycle-by-cycle model with the modulator (`sampled.py`), and the plant that the controller's bench closes its loops around (`plant.py`) |
 | `spice/` | one block a file: `pfd`, `pump`, `filter`, `vco`, `coil` (pi model, outside the drawn blocks), `divider`, `bias`, `comparator`, `outbuf`, and `oro_spread_core.spice`, which joins them for the loop decks |
 | `benches/` | ngspice decks and command benches, one a block, the loop bench, and `behav/` (a behavioural loop used as a test aid, never part of the product) |
-| `rtl/` | SystemVerilog of the controller (today the modulator and the trim) and the make file of their Icarus images |
-| `tests/` | pytest tests of every measurement, the modulator's bench, `cases/` (inputs the project writes) and `fixtures/` (files taken from elsewhere) |
+| `rtl/` | SystemVerilog of the controller, one module a file (`oro_spread_ctrl` is the top), and the make file of the Icarus images that ngspice loads |
+| `tests/` | pytest tests of every measurement, `rtl/` (an Icarus bench for each controller module), `cocotb/` (the controller's bench around the loop model), `faults/` (the planted faults), `cases/` (inputs the project writes, among them the plant cases and their generator) and `fixtures/` (files taken from elsewhere) |
 | `doc/` | datasheet, design review table, design failures, plots and their generators |
 | `signoff/` | the sign-off configuration, the locked limits copied unchanged, and `pending`, the open items |
