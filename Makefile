@@ -43,7 +43,9 @@ test: pytest signoff
 
 plots:
 	$(PYTHON) doc/plots/tuning_curves.py
-	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/loop_full.sim.loop_full/spec/loop_full/tt/loop.txt \
+		build/signoff/oro_spread/spec/loop/tt/settling.txt
+	$(PYTHON) doc/plots/spread_profile.py build/signoff/oro_spread/spec/logic/tt/tt/cocotb/spread_profile.csv
 
 clean:
 	rm -rf build

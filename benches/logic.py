@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the controller's reset test, and its self-checking bench around the loop model, in Icarus."""
+"""Logic bench: the controller's reset test, and its self-checking bench around the loop model at each corner's fits,
+in Icarus."""
 
 import os
 import sys
@@ -14,7 +15,8 @@ from measure import MeasureError, figure  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = runner.SOURCES
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
-CASE = ROOT / "tests" / "cases" / "model_tt.json"
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "slow", "fast")
 SEED = 1
 
 
@@ -25,7 +27,7 @@ def reset_test(folder, sources=SOURCES):
     return icarus.figures(log, ("cycles", "unknown_outputs", "failures"))
 
 
-def model_cases(folder, case=CASE, sources=SOURCES, cases=None):
+def model_cases(folder, case, sources=SOURCES, cases=None):
     """The closed-loop cases around the plant: {case: passed} and the figures they printed."""
     try:
         return runner.run_cases(Path(folder) / "cocotb", case, SEED, sources=sources, cases=cases)
@@ -40,13 +42,21 @@ def main():
     figure("unknown_outputs", int(reset["unknown_outputs"]))
     figure("reset_failures", int(reset["failures"]))
 
-    passed, found = model_cases(folder)
-    for name, ok in passed.items():
-        print(f"# {'passed' if ok else 'FAILED'}: {name}", flush=True)
-    figure("cases", len(passed))
-    figure("failures", sum(not ok for ok in passed.values()))
-    for name, value in found.items():
-        figure(name, value)
+    # every case around the plant fitted at each corner
+    cases = failures = 0
+    for corner in CORNERS:
+        case = CASES / f"model_{corner}.json"
+        if not case.is_file():
+            raise MeasureError(f"{case} does not exist")
+        passed, found = model_cases(folder / corner, case)
+        for name, ok in passed.items():
+            print(f"# {corner}: {'passed' if ok else 'FAILED'}: {name}", flush=True)
+        cases += len(passed)
+        failures += sum(not ok for ok in passed.values())
+        for name, value in found.items():
+            figure(f"{name}_{corner}", value)
+    figure("cases", cases)
+    figure("failures", failures)
 
 
 if __name__ == "__main__":

@@ -534,6 +534,7 @@ def controller_rows(folder, inputs):
     if passed["spread_on_deviation_and_rate"]:
         figure("spread_dev_mhz", found["spread_deviation_mhz"])
         figure("spread_rate_khz", found["spread_rate_khz"])
+        figure("peak_reduction_db", found["peak_reduction_db"])
 
 
 if __name__ == "__main__":

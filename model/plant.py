@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.loop import check_positive
-from model.sampled import Filter, HeldTrajectory, Trajectory, Transfer, Tuning
+from model.sampled import Filter, HeldTrajectory, Trajectory, Transfer, Tuning, count_time
 
 BANDS = 16
 CHAIN_MIN = 16                  # divide ratio at p = 0
@@ -179,19 +179,8 @@ class Plant:
         return Trajectory(self.loop_filter, self.vctrl, self.vc1, -self.case.leakage)
 
     def time_to_count(self, cycles):
-        """Time after which the oscillator has counted CYCLES from now (Newton on the exact count)."""
-        trajectory, tuning = self.trajectory(), self.tuning
-        dt = max(cycles, 0.0) / tuning(float(trajectory.voltage(0.0)))
-        for _ in range(50):
-            vctrl = float(trajectory.voltage(dt))
-            frequency = tuning(vctrl)
-            if frequency <= 0:
-                raise ValueError(f"band {self.band} gives {frequency:.3g} Hz at {vctrl:.3g} V")
-            correction = (tuning.cycles(trajectory, dt) - cycles) / frequency
-            dt -= correction
-            if abs(correction) < 1e-18:
-                return max(dt, 0.0)
-        raise ValueError("the oscillator edge did not converge")
+        """Time after which the oscillator has counted CYCLES from now."""
+        return count_time(self.tuning, self.trajectory(), cycles, tolerance=1e-18)
 
     def end_of_count(self):
         """Time at which the divider's present count runs out, kept until the trajectory changes."""
@@ -309,5 +298,90 @@ def fit_frequency(times, cycles):
     times, cycles = np.asarray(times, float), np.asarray(cycles, float)
     if times.size < 3 or times.shape != cycles.shape:
         raise ValueError("at least three samples of time and count")
+    if not (np.isfinite(times).all() and np.isfinite(cycles).all()):
+        raise ValueError("a time or count that is not finite")
     slope, _ = np.polyfit(times - times[0], cycles - cycles[0], 1)
     return float(slope)
+
+
+def spread_profile(samples, width=32):
+    """Oscillator frequency of (time, count, frequency) samples averaged over WIDTH edges, against time.
+
+    Each average is placed at the middle of its window, and the last window is left out."""
+    if not samples:
+        raise ValueError("no samples")
+    times = [time for time, _, _ in samples]
+    frequencies = [frequency for _, _, frequency in samples]
+    if not all(math.isfinite(value) for value in times + frequencies):
+        raise ValueError("a time or frequency that is not finite")
+    smooth = [sum(frequencies[k:k + width]) / width for k in range(len(frequencies) - width)]
+    if not smooth:
+        raise ValueError(f"{len(samples)} samples do not fill one window of {width}")
+    return times[width // 2:width // 2 + len(smooth)], smooth
+
+
+def spread_figures(samples, width=32):
+    """Deviation (Hz) and rate (Hz) of a down-spread from the oscillator frequency at each edge.
+
+    The frequency is averaged over WIDTH edges against the modulator's ripple. The period is read
+    between crossings of the middle level, each counted only after the frequency has been a quarter
+    of the swing on the other side, since the ripple crosses the level several times.
+
+    Averaging over a time tau takes tau times the rate off a triangle's deviation as a fraction
+    (1.0 % for 32 edges at 100 MHz and 31.5 kHz), so we put that share back."""
+    middle_times, smooth = spread_profile(samples, width)
+    top, bottom = max(smooth), min(smooth)
+    level, margin = (top + bottom) / 2, (top - bottom) / 4
+    crossings = {"falling": [], "rising": []}
+    side = None
+    for time, frequency in zip(middle_times, smooth):
+        if frequency > level + margin:
+            side = "high"
+        elif frequency < level - margin:
+            side = "low"
+        elif side == "high" and frequency < level:
+            crossings["falling"].append(time)
+            side = None
+        elif side == "low" and frequency > level:
+            crossings["rising"].append(time)
+            side = None
+    periods = [b - a for times in crossings.values() for a, b in zip(times, times[1:])]
+    span = samples[-1][0] - samples[0][0]
+    if not periods or span < 2 * sum(periods) / len(periods):
+        raise ValueError(f"the samples over {span * 1e6:.3g} us hold fewer than two whole periods of the spread")
+    rate = len(periods) / sum(periods)
+    averaging = width * span / (len(samples) - 1)
+    return (top - bottom) / (1 - averaging * rate), rate
+
+
+def peak_reduction_db(samples, rbw=1e6):
+    """How far the spread lowers the output spectrum's peak in a resolution bandwidth RBW (dB), against
+    an unspread carrier of the same power.
+
+    The oscillator's cycle count at evenly spaced edges is the output's phase, so it gives the output's
+    complex envelope about its mean frequency. Hann-windowed segments whose equivalent noise bandwidth
+    is RBW, averaged, read a carrier's whole power at its frequency and a spread output's power within
+    RBW, as a spectrum analyser does."""
+    if len(samples) < 2:
+        raise ValueError(f"{len(samples)} samples, too few for a spectrum")
+    times = np.array([time for time, _, _ in samples], float)
+    counts = np.array([count for _, count, _ in samples], float)
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(counts))):
+        raise ValueError("a time or count that is not finite")
+    steps = np.diff(times)
+    step = float(np.mean(steps))
+    if not step > 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise ValueError("the samples are not evenly spaced")
+    length = round(1.5 / (step * rbw))
+    if len(samples) < 4 * length:
+        raise ValueError(f"{len(samples)} samples hold fewer than four windows of {length}")
+
+    elapsed = times - times[0]
+    mean_frequency = (counts[-1] - counts[0]) / elapsed[-1]
+    envelope = np.exp(2j * np.pi * (counts - counts[0] - mean_frequency * elapsed))
+    window = np.hanning(length)
+    points = 8 * 2 ** math.ceil(math.log2(length))
+    starts = range(0, len(envelope) - length + 1, length // 2)
+    spectrum = np.mean([np.abs(np.fft.fft(window * envelope[start:start + length], points)) ** 2
+                        for start in starts], axis=0) / np.sum(window) ** 2
+    return float(-10 * np.log10(np.max(spectrum)))

@@ -83,6 +83,21 @@ class Tuning(Table):
         return exact + np.dot(WEIGHTS, departure) * dt / 2
 
 
+def count_time(tuning, trajectory, cycles, tolerance=1e-21):
+    """Time after which an oscillator on TUNING has counted CYCLES along a vctrl trajectory (Newton)."""
+    dt = max(cycles, 0.0) / tuning(float(trajectory.voltage(0.0)))
+    for _ in range(50):
+        vctrl = float(trajectory.voltage(dt))
+        frequency = tuning(vctrl)
+        if frequency <= 0:
+            raise ValueError(f"the tuning table gives {frequency:.3g} Hz at {vctrl:.3g} V")
+        correction = (tuning.cycles(trajectory, dt) - cycles) / frequency
+        dt -= correction
+        if abs(correction) < tolerance:
+            return max(dt, 0.0)
+    raise ValueError("the oscillator edge did not converge")
+
+
 class Trajectory:
     """vctrl after a given state with a constant current into it.
 
@@ -232,19 +247,8 @@ class SampledLoop:
         self.vctrl, self.vc1 = float(trajectory.voltage(dt)), float(trajectory.c1_voltage(dt))
 
     def time_to_count(self, cycles):
-        """Time after which the oscillator has counted CYCLES from the present state (Newton)."""
-        trajectory, tuning = self.trajectory(), self.tuning
-        dt = max(cycles, 0.0) / tuning(trajectory.voltage(0.0))
-        for _ in range(50):
-            vctrl = float(trajectory.voltage(dt))
-            frequency = tuning(vctrl)
-            if frequency <= 0:
-                raise ValueError(f"the tuning table gives {frequency:.3g} Hz at {vctrl:.3g} V")
-            correction = (tuning.cycles(trajectory, dt) - cycles) / frequency
-            dt -= correction
-            if abs(correction) < 1e-21:
-                return max(dt, 0.0)
-        raise ValueError("the oscillator edge did not converge")
+        """Time after which the oscillator has counted CYCLES from the present state."""
+        return count_time(self.tuning, self.trajectory(), cycles)
 
     # detector and pump
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from model.plant import (COMPARATOR_DELAY, TAP_HIGH, TAP_LOW, TAP_MID, TAP_TCAP, WRONG_FIRST, Case,  # noqa: E402
-                         CaseError, Plant, fit_frequency)
+                         CaseError, Plant, fit_frequency, peak_reduction_db, spread_figures)
 import make_model_case  # noqa: E402
 
 TT_CASE = ROOT / "tests" / "cases" / "model_tt.json"
@@ -282,3 +282,118 @@ def test_fit_frequency_of_a_count_with_a_ripple():
     times = [k * 10e-9 for k in range(1000)]
     cycles = [28.1 * k + 0.7 * ((-1) ** k) for k in range(1000)]
     assert fit_frequency(times, cycles) == pytest.approx(2.81e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [2.8e9, -2.8e9])
+def test_fit_frequency_keeps_the_sign_of_a_ramp(slope):
+    times = [k * 10e-9 for k in range(100)]
+    cycles = [5e3 + slope * time for time in times]
+    assert fit_frequency(times, cycles) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("times, cycles", [
+    ([], []),
+    ([0.0, 10e-9], [0.0, 28.0]),                                              # one period
+    ([0.0, 10e-9, math.nan], [0.0, 28.0, 56.0]),
+    ([0.0, 10e-9, 20e-9], [0.0, math.inf, 56.0]),
+])
+def test_fit_frequency_of_too_few_or_garbled_samples_raises(times, cycles):
+    with pytest.raises(ValueError):
+        fit_frequency(times, cycles)
+
+
+# spread read-out
+
+EDGE = 10e-9
+
+
+def down_spread(deviation, rate, periods=3.0, ripple=0.0, top=2.8e9):
+    """(time, count, frequency) at each reference edge of a down-spread triangle from TOP.
+
+    RIPPLE (Hz) scales the error of a MASH 1-1 fed with the ratio's fraction, as the loop passes it on."""
+    samples, count = [], 0.0
+    first = second = 0.0
+    carry_before = 0
+    for k in range(round(periods / rate / EDGE)):
+        time = k * EDGE
+        phase = time * rate % 1
+        frequency = top - 2 * deviation * min(phase, 1 - phase)
+
+        fraction = frequency / 100e6 % 1
+        first += fraction
+        carry = first >= 1
+        first -= carry
+        second += first
+        carry_second = second >= 1
+        second -= carry_second
+        frequency += ripple * (carry + carry_second - carry_before - fraction)
+        carry_before = carry_second
+
+        count += frequency * EDGE
+        samples.append((time, count, frequency))
+    return samples
+
+
+def test_spread_figures_of_the_nominal_spread_with_a_ripple():
+    deviation, rate = spread_figures(down_spread(14e6, 31.5e3, ripple=0.2e6))
+    assert deviation == pytest.approx(14e6, rel=0.01)
+    assert rate == pytest.approx(31.5e3, rel=0.01)
+
+
+def test_spread_figures_of_half_the_deviation_at_twice_the_rate():
+    deviation, rate = spread_figures(down_spread(7e6, 63e3, ripple=0.2e6))
+    assert deviation == pytest.approx(7e6, rel=0.01)
+    assert rate == pytest.approx(63e3, rel=0.01)
+
+
+@pytest.mark.parametrize("deviation, rate", [(14e6, 31.5e3), (7e6, 63e3)])
+def test_spread_average_is_put_back_on_a_clean_triangle(deviation, rate):
+    # the average over 32 edges alone would read 1.0 % and 2.0 % low here
+    measured_deviation, measured_rate = spread_figures(down_spread(deviation, rate))
+    assert measured_deviation == pytest.approx(deviation, rel=1e-3)
+    assert measured_rate == pytest.approx(rate, rel=1e-3)
+
+
+def with_nan(samples, column):
+    samples = list(samples)
+    row = list(samples[len(samples) // 2])
+    row[column] = math.nan
+    samples[len(samples) // 2] = tuple(row)
+    return samples
+
+
+@pytest.mark.parametrize("samples", [
+    lambda: [],
+    lambda: down_spread(14e6, 31.5e3, periods=1.0),
+    lambda: down_spread(14e6, 31.5e3, periods=1.9),
+    lambda: with_nan(down_spread(14e6, 31.5e3), 2),
+    lambda: with_nan(down_spread(14e6, 31.5e3), 0),
+], ids=["empty", "one_period", "short_of_two", "nan_frequency", "nan_time"])
+def test_spread_figures_of_short_or_garbled_samples_raise(samples):
+    with pytest.raises(ValueError):
+        spread_figures(samples())
+
+
+def test_peak_reduction_of_a_carrier_is_nil():
+    samples = [(k * EDGE, 2.8e9 * k * EDGE, 2.8e9) for k in range(6000)]
+    assert peak_reduction_db(samples) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("deviation, expected", [(14e6, 10 * math.log10(14)), (7e6, 10 * math.log10(7))])
+def test_peak_reduction_of_a_triangle_is_its_span_in_bandwidths(deviation, expected):
+    # A triangle spreads the power evenly over its deviation, so a 1 MHz bandwidth holds 1 / 14 of it
+    # at 14 MHz and 1 / 7 at 7 MHz, less at the turning points.
+    reduction = peak_reduction_db(down_spread(deviation, 31.5e3, ripple=0.2e6))
+    assert reduction == pytest.approx(expected, abs=1.5)
+
+
+@pytest.mark.parametrize("samples", [
+    lambda: [],
+    lambda: down_spread(14e6, 31.5e3)[:500],
+    lambda: with_nan(down_spread(14e6, 31.5e3), 1),
+    lambda: [(time * (1 + (index % 2) * 0.01), count, frequency)
+             for index, (time, count, frequency) in enumerate(down_spread(14e6, 31.5e3))],
+])
+def test_peak_reduction_of_short_garbled_or_uneven_samples_raises(samples):
+    with pytest.raises(ValueError):
+        peak_reduction_db(samples())

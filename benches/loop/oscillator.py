@@ -17,7 +17,7 @@ FIRST = 1e-12
 STEP = 7e-12
 # ngspice runs at once, one thread each (LOOP_PARALLEL sets another number). The typical corner's
 # bench carries the hold run as well, so it takes more of the machine while its oscillator is measured.
-PARALLEL = max(1, int(os.environ.get("LOOP_PARALLEL", "8" if os.environ.get("SIGNOFF_CORNER") == "tt" else "3")))
+PARALLEL = max(1, int(os.environ.get("LOOP_PARALLEL", "8" if os.environ.get("SIGNOFF_CORNER") == "tt" else "5")))
 
 # band search: a short run from a swing near the steady one, read once the slowest start is over
 SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
@@ -289,7 +289,7 @@ def run_all(jobs):
 
 
 def find_band(folder, header, netlist, vdd, target, log_line):
-    """The band nearest the target at vmid: codes 4, 8 and 12 first, then those inside their bracket."""
+    """The band nearest the target at vmid: a first round of codes, then those inside their bracket."""
     vmid = vdd / 2
     measured = {}
 
@@ -300,7 +300,9 @@ def find_band(folder, header, netlist, vdd, target, log_line):
             measured[code] = band_frequency(data)
             log_line(f"oscillator band {code} at vmid: {measured[code] / 1e9:.5f} GHz")
 
-    measure([4, 8, 12])
+    # With eight runs at once the middle bands go first, which holds the typical corner's band, and
+    # elsewhere three codes across the bank.
+    measure(range(3, 11) if PARALLEL >= 8 else [4, 8, 12])
     # a set bit adds bank capacitance, so the frequency falls as the code rises
     low = max([code for code in measured if measured[code] >= target], default=0)
     high = min([code for code in measured if measured[code] < target], default=15)

@@ -11,7 +11,7 @@ from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.plant import COMPARATOR_DELAY, Case, Plant, fit_frequency  # noqa: E402
+from model.plant import COMPARATOR_DELAY, Case, Plant, fit_frequency, peak_reduction_db, spread_figures  # noqa: E402
 
 CASE_FILE = Path(os.environ.get("PLANT_CASE", ROOT / "tests" / "cases" / "model_tt.json"))
 
@@ -455,34 +455,13 @@ async def pinned_control_while_locked(dut):
 
 # spread
 
-def spread_figures(samples, width=32):
-    """Deviation (Hz) and rate (Hz) of a down-spread from the oscillator frequency at each edge.
-
-    The frequency is averaged over WIDTH edges against the modulator's ripple. The period is read
-    between crossings of the middle level, each counted only after the frequency has been a quarter
-    of the swing on the other side, since the ripple crosses the level several times."""
-    times = [time for time, _, _ in samples]
-    frequencies = [frequency for _, _, frequency in samples]
-    smooth = [sum(frequencies[k:k + width]) / width for k in range(len(frequencies) - width)]
-    middle_times = times[width // 2:width // 2 + len(smooth)]
-    top, bottom = max(smooth), min(smooth)
-    level, margin = (top + bottom) / 2, (top - bottom) / 4
-    crossings = {"falling": [], "rising": []}
-    side = None
-    for time, frequency in zip(middle_times, smooth):
-        if frequency > level + margin:
-            side = "high"
-        elif frequency < level - margin:
-            side = "low"
-        elif side == "high" and frequency < level:
-            crossings["falling"].append(time)
-            side = None
-        elif side == "low" and frequency > level:
-            crossings["rising"].append(time)
-            side = None
-    periods = [b - a for times in crossings.values() for a, b in zip(times, times[1:])]
-    rate = len(periods) / sum(periods) if periods else 0.0
-    return top - bottom, rate
+def write_profile(name, samples, case):
+    """The oscillator frequency at each edge that spread_figures reads, into the run's folder."""
+    times, frequencies = [time for time, _, _ in samples], [frequency for _, _, frequency in samples]
+    seed = os.environ.get("COCOTB_RANDOM_SEED", f"unset, case seed {cocotb.RANDOM_SEED}")
+    lines = [f"# written by the cocotb case {case} with COCOTB_RANDOM_SEED={seed}", "time_us,frequency_ghz"]
+    lines += [f"{time * 1e6:.6f},{frequency / 1e9:.9f}" for time, frequency in zip(times, frequencies)]
+    Path(name).write_text("\n".join(lines) + "\n")
 
 
 @cocotb.test()
@@ -498,9 +477,11 @@ async def spread_on_deviation_and_rate(dut):
             harness.samples = []
             await harness.cycles(7500)
             samples, harness.samples = harness.samples, None
+            write_profile("spread_profile.csv", samples, "spread_on_deviation_and_rate")
             deviation, rate = spread_figures(samples)
             figure("spread_deviation_mhz", deviation / 1e6)
             figure("spread_rate_khz", rate / 1e3)
+            figure("peak_reduction_db", peak_reduction_db(samples))
             if not DEVIATION_MHZ[0] <= deviation / 1e6 <= DEVIATION_MHZ[1]:
                 harness.fail(f"spread deviation {deviation / 1e6:.3f} MHz")
             if not RATE_KHZ[0] <= rate / 1e3 <= RATE_KHZ[1]:

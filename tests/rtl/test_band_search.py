@@ -1,15 +1,11 @@
 """The band search's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "band_search.sv"
 COUNTER = (ROOT / "rtl" / "fb_counter.sv", ROOT / "rtl" / "count_sync.sv")
 BENCH = ROOT / "tests" / "rtl" / "band_search_tb.sv"
@@ -18,16 +14,7 @@ TOP = "band_search_tb"
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([*COUNTER, design, BENCH], TOP, Path(folder) / "band_search_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "band_search.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [*COUNTER, design], BENCH, TOP, NAMES, parameters)
 
 
 @pytest.mark.parametrize("seed", [5, 2024])
@@ -48,12 +35,12 @@ def test_band_search_passes(tmp_path, seed):
     ("phase == SEARCH && !fast", "phase == CHOSEN && !fast"),                      # last bit never cleared
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement), {"SWEEP_POINTS": 0})
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement), {"SWEEP_POINTS": 0})
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            band         <= FIRST_TRIAL;\n", "")
+    design = rtl_bench.mutant(tmp_path, RTL, "            band         <= FIRST_TRIAL;\n", "")
     result = run_bench(tmp_path, design, {"SWEEP_POINTS": 0})
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

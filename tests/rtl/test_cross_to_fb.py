@@ -1,15 +1,11 @@
 """The crossing to fb's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "cross_to_fb.sv"
 BENCH = ROOT / "tests" / "rtl" / "cross_to_fb_tb.sv"
 NAMES = ("changes", "transfers", "latency_max", "unknown_outputs", "failures")
@@ -18,16 +14,7 @@ LATENCY_LIMIT = 12
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([design, BENCH], TOP, Path(folder) / "cross_to_fb_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "cross_to_fb.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [design], BENCH, TOP, NAMES, parameters)
 
 
 # fb a little fast, a little slow, and 1 ps a cycle slow, whose edges creep through the reference's
@@ -52,12 +39,12 @@ def test_crossing_passes(tmp_path, fb_period, seed):
     ("taken        <= RESET_VALUE;", "taken        <= '0;"),                  # fb outputs reset to 0
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement), {"BURSTS": 200})
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement), {"BURSTS": 200})
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            taken        <= RESET_VALUE;\n", "")
+    design = rtl_bench.mutant(tmp_path, RTL, "            taken        <= RESET_VALUE;\n", "")
     result = run_bench(tmp_path, design, {"BURSTS": 200})
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

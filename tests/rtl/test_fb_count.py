@@ -1,15 +1,11 @@
 """The fb counter's and synchroniser's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 COUNTER = ROOT / "rtl" / "fb_counter.sv"
 SYNC = ROOT / "rtl" / "count_sync.sv"
 BENCH = ROOT / "tests" / "rtl" / "fb_count_tb.sv"
@@ -21,16 +17,12 @@ FALLING_COUNT = "negedge clk or negedge rst_n) begin\n        if (!rst_n)\n     
 
 
 def run_bench(folder, designs=(COUNTER, SYNC), parameters=None):
-    image = icarus.build([*designs, BENCH], TOP, Path(folder) / "fb_count_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
+    return rtl_bench.run(folder, designs, BENCH, TOP, NAMES, parameters)
 
 
 def mutant(folder, design, original, replacement):
     """Both designs, with the one named changed."""
-    text = design.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {design}"
-    path = Path(folder) / design.name
-    path.write_text(text.replace(original, replacement))
+    path = rtl_bench.mutant(folder, design, original, replacement)
     return tuple(path if source == design else source for source in (COUNTER, SYNC))
 
 

@@ -1,15 +1,11 @@
 """The lock detector's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "lock_detect.sv"
 COUNTER = (ROOT / "rtl" / "fb_counter.sv", ROOT / "rtl" / "count_sync.sv")
 BENCH = ROOT / "tests" / "rtl" / "lock_detect_tb.sv"
@@ -18,16 +14,7 @@ TOP = "lock_detect_tb"
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([*COUNTER, design, BENCH], TOP, Path(folder) / "lock_detect_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "lock_detect.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [*COUNTER, design], BENCH, TOP, NAMES, parameters)
 
 
 @pytest.mark.parametrize("seed", [9, 31337])
@@ -47,13 +34,13 @@ def test_lock_detect_passes(tmp_path, seed):
     ("if (timer == 12'(WINDOW - 1)) begin", "if (timer == 12'(WINDOW)) begin"),    # windows a cycle long
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement))
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement))
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
     reset_end = "            cmp_enable   <= 1'b0;\n        end else"
-    design = mutant(tmp_path, "            tap          <= TAP_LOW;\n" + reset_end, reset_end)
+    design = rtl_bench.mutant(tmp_path, RTL, "            tap          <= TAP_LOW;\n" + reset_end, reset_end)
     result = run_bench(tmp_path, design)
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

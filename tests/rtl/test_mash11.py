@@ -1,15 +1,11 @@
 """The modulator's Icarus testbench, and wrong designs and expectations that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "mash11.sv"
 BENCH = ROOT / "tests" / "rtl" / "mash11_tb.sv"
 NAMES = ("cycles", "unknown_outputs", "failures")
@@ -17,8 +13,7 @@ TOP = "mash11_tb"
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([design, BENCH], TOP, Path(folder) / "mash11_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
+    return rtl_bench.run(folder, [design], BENCH, TOP, NAMES, parameters)
 
 
 def pattern_parameter(ratios):
@@ -26,14 +21,6 @@ def pattern_parameter(ratios):
     for ratio in ratios:
         value = (value << 5) | ratio
     return f"40'h{value:010x}"
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "mash11.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
 
 
 def test_modulator_passes(tmp_path):
@@ -64,13 +51,13 @@ def test_right_pattern_passes_short_run(tmp_path):
     ("assign dither = dither_en & lfsr[0];", "assign dither = lfsr[0];"),  # dither never off
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    design = mutant(tmp_path, original, replacement)
+    design = rtl_bench.mutant(tmp_path, RTL, original, replacement)
     result = run_bench(tmp_path, design, {"LONG": 4096})
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            sum2        <= '0;\n", "")
+    design = rtl_bench.mutant(tmp_path, RTL, "            sum2        <= '0;\n", "")
     result = run_bench(tmp_path, design, {"LONG": 1024})
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

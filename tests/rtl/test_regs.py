@@ -1,15 +1,11 @@
 """The register block's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "regs.sv"
 BENCH = ROOT / "tests" / "rtl" / "regs_tb.sv"
 NAMES = ("writes", "accepted_writes", "refused_writes", "changes", "unknown_outputs", "failures")
@@ -17,16 +13,7 @@ TOP = "regs_tb"
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([design, BENCH], TOP, Path(folder) / "regs_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "regs.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [design], BENCH, TOP, NAMES, parameters)
 
 
 @pytest.mark.parametrize("seed", [11, 2024])
@@ -48,12 +35,12 @@ def test_regs_pass(tmp_path, seed):
     ("refused <= !accept;", "refused <= refused | !accept;"),             # refused never cleared
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement), {"RANDOM_WRITES": 500})
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement), {"RANDOM_WRITES": 500})
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            override_trim <= 5'd16;\n", "")
+    design = rtl_bench.mutant(tmp_path, RTL, "            override_trim <= 5'd16;\n", "")
     result = run_bench(tmp_path, design, {"RANDOM_WRITES": 500})
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

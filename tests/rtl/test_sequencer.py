@@ -1,15 +1,11 @@
 """The sequencer's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "sequencer.sv"
 BENCH = ROOT / "tests" / "rtl" / "sequencer_tb.sv"
 NAMES = ("cycles_to_lock", "unknown_outputs", "failures")
@@ -22,16 +18,7 @@ LOCK_LATENCY = 25
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([design, BENCH], TOP, Path(folder) / "sequencer_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "sequencer.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [design], BENCH, TOP, NAMES, parameters)
 
 
 @pytest.mark.parametrize("bias_cycles, sync_cycles", [(300, 4), (20, 3), (7, 1)])
@@ -52,12 +39,12 @@ def test_sequencer_passes(tmp_path, bias_cycles, sync_cycles):
     ("if (changed && search_failed)", "if (changed)"),                      # write leaves a trim failure
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement))
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement))
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            out_en        <= 1'b0;\n", "")
+    design = rtl_bench.mutant(tmp_path, RTL, "            out_en        <= 1'b0;\n", "")
     result = run_bench(tmp_path, design)
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

@@ -1,15 +1,11 @@
 """The triangle generator's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "triangle.sv"
 BENCH = ROOT / "tests" / "rtl" / "triangle_tb.sv"
 NAMES = ("peak_offset", "period", "periods", "cycles", "unknown_outputs", "failures")
@@ -17,16 +13,7 @@ TOP = "triangle_tb"
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([design, BENCH], TOP, Path(folder) / "triangle_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "triangle.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [design], BENCH, TOP, NAMES, parameters)
 
 
 @pytest.mark.parametrize("seed", [5, 777])
@@ -48,13 +35,13 @@ def test_triangle_passes(tmp_path, seed):
     ("if (count == last) begin", "if (count == last || !enable) begin"),      # stops mid-period
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement),
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement),
                        {"NOMINAL_PERIODS": 2, "RANDOM_CYCLES": 5000})
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            offset    <= '0;\n            active", "            active")
+    design = rtl_bench.mutant(tmp_path, RTL, "            offset    <= '0;\n            active", "            active")
     result = run_bench(tmp_path, design, {"NOMINAL_PERIODS": 2, "RANDOM_CYCLES": 5000})
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

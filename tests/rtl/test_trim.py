@@ -1,15 +1,11 @@
 """The trim's Icarus testbench, and wrong designs that it must reject."""
 
-import sys
 from pathlib import Path
 
 import pytest
+import rtl_bench
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import icarus  # noqa: E402
-
 RTL = ROOT / "rtl" / "trim.sv"
 BENCH = ROOT / "tests" / "rtl" / "trim_tb.sv"
 NAMES = ("cycles", "unknown_outputs", "failures")
@@ -17,16 +13,7 @@ TOP = "trim_tb"
 
 
 def run_bench(folder, design=RTL, parameters=None):
-    image = icarus.build([design, BENCH], TOP, Path(folder) / "trim_tb.vvp", parameters)
-    return icarus.figures(icarus.simulate(image), NAMES)
-
-
-def mutant(folder, original, replacement):
-    text = RTL.read_text()
-    assert text.count(original) == 1, f"mutation target {original!r} not found once in {RTL}"
-    path = Path(folder) / "trim.sv"
-    path.write_text(text.replace(original, replacement))
-    return path
+    return rtl_bench.run(folder, [design], BENCH, TOP, NAMES, parameters)
 
 
 @pytest.mark.parametrize("seed", [7, 1234])
@@ -47,12 +34,12 @@ def test_trim_passes(tmp_path, seed):
     ("tap       <= TAP_TCAP;\n                        code", "code"),         # window tap kept in the trim
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
-    result = run_bench(tmp_path, mutant(tmp_path, original, replacement))
+    result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement))
     assert result["failures"] > 0
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = mutant(tmp_path, "            code       <= NOMINAL;\n            done", "            done")
+    design = rtl_bench.mutant(tmp_path, RTL, "            code       <= NOMINAL;\n            done", "            done")
     result = run_bench(tmp_path, design)
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0

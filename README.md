@@ -17,8 +17,8 @@ gain inversion.
               CML + 3 TSPC  <------------------------------------------+
                   ^ p[3:0] (fb domain)                  | cmp
                   |                                     v
-              controller (SystemVerilog): MASH 1-1 and trim today; sequencer, band
-              search, lock detect, registers and triangle to come
+              controller (SystemVerilog): registers, sequencer, trim, band search,
+              lock detect on ref; MASH 1-1 and triangle on fb
 ```
 
 ## Results
