@@ -37,7 +37,9 @@ SIGNOFF_JOBS ?= $(shell echo $$((4 * $$(nproc))))
 signoff: setup
 	@for config in $(SIGNED); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
-test: pytest signoff
+# pytest runs beside the sign-off, which it would otherwise hold back by a minute or two
+test: setup
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
@@ -46,6 +48,8 @@ plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/loop_full.sim.loop_full/spec/loop_full/tt/loop.txt \
 		build/signoff/oro_spread/spec/loop/tt/settling.txt
 	$(PYTHON) doc/plots/spread_profile.py build/signoff/oro_spread/spec/logic/tt/tt/cocotb/spread_profile.csv
+	$(PYTHON) doc/plots/spread_spectrum.py build/signoff/oro_spread/spec/logic/tt/tt/cocotb/spread_spectrum_on.csv \
+		build/signoff/oro_spread/spec/logic/tt/tt/cocotb/spread_spectrum_off.csv
 
 clean:
 	rm -rf build

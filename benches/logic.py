@@ -4,6 +4,7 @@ in Icarus."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -42,13 +43,17 @@ def main():
     figure("unknown_outputs", int(reset["unknown_outputs"]))
     figure("reset_failures", int(reset["failures"]))
 
-    # every case around the plant fitted at each corner
+    # every case around the plant fitted at each corner, the three corners at once
+    for corner in CORNERS:
+        if not (CASES / f"model_{corner}.json").is_file():
+            raise MeasureError(f"{CASES / f'model_{corner}.json'} does not exist")
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        runs = {corner: pool.submit(model_cases, folder / corner, CASES / f"model_{corner}.json")
+                for corner in CORNERS}
+        results = {corner: run.result() for corner, run in runs.items()}
     cases = failures = 0
     for corner in CORNERS:
-        case = CASES / f"model_{corner}.json"
-        if not case.is_file():
-            raise MeasureError(f"{case} does not exist")
-        passed, found = model_cases(folder / corner, case)
+        passed, found = results[corner]
         for name, ok in passed.items():
             print(f"# {corner}: {'passed' if ok else 'FAILED'}: {name}", flush=True)
         cases += len(passed)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: oscillator measurement, settling run with a behavioural tank, and the transistor run."""
 
+import contextlib
 import os
 import sys
 import time as clock
@@ -74,6 +75,19 @@ def run_deck(deck, folder, name, columns):
     log = run_solving_op([text, oscillator.without_klu(text)], folder, name, timeout_s=6 * 3600)
     check_log(log, name)
     return loop_measure.read_run(data, columns)
+
+
+def chain_placement():
+    """At tt the settling run and then the hold run set the bench's time, and with it the CI's, so they
+    run on the processor that measure keeps for them; elsewhere they run like any other."""
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        return measure.on_reserved_processor()
+    return contextlib.nullcontext()
+
+
+def run_chain_deck(*args):
+    with chain_placement():
+        return run_deck(*args)
 
 
 # Oscillator
@@ -217,7 +231,9 @@ def settling_run(folder, header, netlist, vdd, tank):
 
     cycles = int(SETTLING_RUN / PERIOD)
     rises = first_ref + PERIOD * np.arange(cycles + 1)
-    table = run_deck(settling_deck_for(header, netlist, vdd, tank, rises, SETTLING_RUN), folder, "settling", columns)
+    with chain_placement():
+        table = run_deck(settling_deck_for(header, netlist, vdd, tank, rises, SETTLING_RUN), folder, "settling",
+                         columns)
     time = table["time"]
     ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
@@ -338,8 +354,9 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag, parts):
     if corner == "tt":
         timing = placement(end, HOLD_CYCLES + 2)
         stop = PRE_ROLL + (HOLD_CYCLES + 0.6) * PERIOD
-        jobs.append(("hold", timing, run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes,
-                                                                   stop), folder, "transistor_hold", columns))
+        jobs.append(("hold", timing, run_chain_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing,
+                                                                         primes, stop), folder, "transistor_hold",
+                     columns))
     timing = placement(end, STEP_AFTER + COUNTED + 2, step_at=STEP_AFTER)
     stop = PRE_ROLL + (STEP_AFTER + COUNTED + 0.8) * PERIOD
     jobs.append(("step", timing, run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes,
@@ -456,7 +473,11 @@ def main():
         figure(f"wall_{name}_s", marks[-1][1] - marks[-2][1], 4)
 
     log_line(f"corner {corner}, oscillator measurement: band, tuning curve, control input and divider delay")
+    # the typical corner's oscillator runs come before its settling and hold runs, so they may use the
+    # processor kept for those
+    measure.KEEP_OFF_RESERVED = corner != "tt"
     tank = measure_oscillator(folder, header, netlist, vdd)
+    measure.KEEP_OFF_RESERVED = True
     mark("oscillator")
     log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank; "
              "beside it a short run of the whole core for its integration lag, and the detector-and-pump sweep and "

@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -66,8 +68,50 @@ def signoff_inputs():
 NICENESS = 10
 
 
-def lower_priority():
-    os.nice(NICENESS)
+def _reserved_processor():
+    allowed = sorted(os.sched_getaffinity(0))
+    return allowed[0] if len(allowed) >= 4 else None
+
+
+# The typical corner's loop bench holds the longest chain of runs in a sign-off run: its settling run
+# and then its hold run, one after the other. A process that shares its core with others runs slower,
+# even at a higher priority: the hold run took 4.9 s of processor time a nanosecond beside a running CI
+# against 2.9 s alone. So on a machine of four or more processors the lowest one is kept for those two
+# runs (on_reserved_processor), and every other ngspice run keeps off it while KEEP_OFF_RESERVED is
+# set, which the typical loop bench clears for its oscillator runs, since they come before either.
+RESERVED = _reserved_processor()
+KEEP_OFF_RESERVED = True
+_thread = threading.local()
+
+
+@contextmanager
+def on_reserved_processor():
+    """ngspice runs started by this thread inside the block run on the reserved processor alone."""
+    _thread.reserved = True
+    try:
+        yield
+    finally:
+        _thread.reserved = False
+
+
+def placement(reserved=RESERVED):
+    """The processors that a new ngspice run of this thread may use, or None for those of the bench."""
+    allowed = os.sched_getaffinity(0)
+    if reserved is None or reserved not in allowed:
+        return None
+    if getattr(_thread, "reserved", False):
+        return {reserved}
+    if KEEP_OFF_RESERVED:
+        return allowed - {reserved}
+    return None
+
+
+def _start_in(processors):
+    def start():
+        os.nice(NICENESS)
+        if processors:
+            os.sched_setaffinity(0, processors)
+    return start
 
 
 def run_ngspice(deck, folder, name, timeout_s=3600):
@@ -81,7 +125,7 @@ def run_ngspice(deck, folder, name, timeout_s=3600):
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s, preexec_fn=lower_priority)
+                              timeout=timeout_s, preexec_fn=_start_in(placement()))
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{path}: ngspice ran past {timeout_s} s") from None
     except FileNotFoundError:

@@ -41,7 +41,7 @@ CELLS = ("pfd", "pump", "filter", "vco", "divider", "bias", "comparator", "outbu
 REF_HZ = 100e6
 TARGETS = (2.73e9, 2.80e9, 2.87e9)
 # ngspice runs at once, one thread each
-PARALLEL = max(1, int(os.environ.get("MODEL_PARALLEL", "3")))
+PARALLEL = max(1, int(os.environ.get("MODEL_PARALLEL", "4")))
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Control input run

@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -158,10 +159,10 @@ def check_netlist(netlist):
 
 
 def run(name, deck, folder):
+    """Run a deck of testbench() as NAME.sp, writing its table to NAME.txt, so runs can share a folder."""
+    deck = deck.replace("wrdata table.txt", f"wrdata {name}.txt")
     run_ngspice(deck, folder, name)
-    table = read_table(Path(folder) / "table.txt")
-    (Path(folder) / "table.txt").rename(Path(folder) / f"{name}.txt")
-    return table
+    return read_table(Path(folder) / f"{name}.txt")
 
 
 def main():
@@ -170,18 +171,37 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     hold = [line.replace("{vdd/2}", f"{vdd / 2:.4f}") for line in HOLD]
 
-    # phase sweep, one long run with the fb edge stepped: up the ref-leading branch, back to zero
-    # for RESTART_CYCLES, then down the fb-leading branch
+    # The four runs go at once, one ngspice process each.
+    # Phase sweep, one long run with the fb edge stepped: up the ref-leading branch, back to zero
+    # for RESTART_CYCLES, then down the fb-leading branch.
     rising, falling = sweep_branches()
     per_cycle = np.concatenate((np.repeat(rising, CYCLES_PER_PHASE), np.zeros(RESTART_CYCLES),
                                 np.repeat(falling, CYCLES_PER_PHASE)))
     refs = FIRST_EDGE + PERIOD * np.arange(len(per_cycle))
-    stop = refs[-1] + PERIOD
     # the first cycle back at zero has no fb edge, which would come too soon after the last one;
     # the edge memory drops the spare ref edge and is at zero again a cycle later
     rises = np.delete(refs + per_cycle, len(rising) * CYCLES_PER_PHASE)
-    table = run("sweep", testbench(header, netlist, vdd, fb_wave(rises, vdd), hold, stop,
-                                   ["i(vhold)", "v(up)", "v(dn)"]), folder)
+    decks = {"sweep": testbench(header, netlist, vdd, fb_wave(rises, vdd), hold, refs[-1] + PERIOD,
+                                ["i(vhold)", "v(up)", "v(dn)"])}
+
+    # frequency detection, divider fast and slow by 10 %
+    cycles = FREQUENCY_SETTLE + FREQUENCY_CYCLES
+    for ratio in (1 + FREQUENCY_OFFSET, 1 - FREQUENCY_OFFSET):
+        fb_rises = FIRST_EDGE + PERIOD / ratio * np.arange(int(cycles * ratio) + 2)
+        decks["fbfast" if ratio > 1 else "fbslow"] = testbench(
+            header, netlist, vdd, fb_wave(fb_rises, vdd), hold, FIRST_EDGE + cycles * PERIOD + PERIOD / 2,
+            ["i(vhold)"])
+
+    # reference spur at zero phase error, pump into the loop filter
+    spur_rises = FIRST_EDGE + PERIOD * np.arange(SPUR_CYCLES + 1)
+    decks["spur"] = testbench(header, netlist, vdd, fb_wave(spur_rises, vdd), filter_load(vdd),
+                              FIRST_EDGE + (SPUR_CYCLES + 0.5) * PERIOD, ["v(out)"], idle=("div", "cmp", "buf"))
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(run, name, deck, folder) for name, deck in decks.items()}
+        tables = {name: future.result() for name, future in futures.items()}
+
+    table = tables["sweep"]
     time, current = table["time"], table["i(vhold)"]
     last = np.arange(CYCLES_PER_PHASE - 1, len(rising) * CYCLES_PER_PHASE, CYCLES_PER_PHASE)
     offset = len(rising) * CYCLES_PER_PHASE + RESTART_CYCLES
@@ -198,26 +218,13 @@ def main():
     start = refs[measured[zero]] - GUARD
     overlap = pm.overlap(time, table["v(up)"], table["v(dn)"], vdd / 2, start, start + PERIOD)
 
-    # frequency detection, divider fast and slow by 10 %
-    means = []
-    for ratio in (1 + FREQUENCY_OFFSET, 1 - FREQUENCY_OFFSET):
-        cycles = FREQUENCY_SETTLE + FREQUENCY_CYCLES
-        fb_period = PERIOD / ratio
-        rises = FIRST_EDGE + fb_period * np.arange(int(cycles * ratio) + 2)
-        stop = FIRST_EDGE + cycles * PERIOD + PERIOD / 2
-        name = "fbfast" if ratio > 1 else "fbslow"
-        table = run(name, testbench(header, netlist, vdd, fb_wave(rises, vdd), hold, stop, ["i(vhold)"]), folder)
-        begin = FIRST_EDGE + FREQUENCY_SETTLE * PERIOD - PERIOD / 2
-        window = FREQUENCY_CYCLES * PERIOD
-        means.append(pm.window_charge(table["time"], table["i(vhold)"], begin, begin + window) / window)
+    begin = FIRST_EDGE + FREQUENCY_SETTLE * PERIOD - PERIOD / 2
+    window = FREQUENCY_CYCLES * PERIOD
+    means = [pm.window_charge(tables[name]["time"], tables[name]["i(vhold)"], begin, begin + window) / window
+             for name in ("fbfast", "fbslow")]
 
-    # reference spur at zero phase error, pump into the loop filter
-    rises = FIRST_EDGE + PERIOD * np.arange(SPUR_CYCLES + 1)
-    stop = FIRST_EDGE + (SPUR_CYCLES + 0.5) * PERIOD
-    table = run("spur", testbench(header, netlist, vdd, fb_wave(rises, vdd), filter_load(vdd), stop,
-                                  ["v(out)"], idle=("div", "cmp", "buf")), folder)
     begin = FIRST_EDGE + (SPUR_CYCLES - SPUR_MEASURED) * PERIOD - PERIOD / 2
-    ripple = pm.tone_amplitude(table["time"], table["v(out)"], FREF, begin, SPUR_MEASURED)
+    ripple = pm.tone_amplitude(tables["spur"]["time"], tables["spur"]["v(out)"], FREF, begin, SPUR_MEASURED)
 
     figure("inl_pct", pm.inl_pct(phases, charges))
     figure("zero_gain_ratio", pm.zero_gain_ratio(phases, charges))

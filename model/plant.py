@@ -86,11 +86,15 @@ class Plant:
     the oscillator phase follow the exact trajectories of the sampled model, and every charge lands
     as a packet at the edge that closes it.
 
-    Knobs: mismatch (A) adds to the up source, tuning_scale scales every band's frequency, and
-    pinned (V) ties vctrl to a source, also by pin() and unpin() while running."""
+    Knobs: mismatch (A) adds to the up source, tuning_scale scales every band's frequency, pinned (V)
+    ties vctrl to a source, also by pin() and unpin() while running, and extra_delay (s) adds to the
+    divider's delay, which moves fb's edges against the reference's while the loop is open."""
 
-    def __init__(self, case, seed=1, mismatch=0.0, tuning_scale=1.0, pinned=None):
+    def __init__(self, case, seed=1, mismatch=0.0, tuning_scale=1.0, pinned=None, extra_delay=0.0):
         self.case = case
+        if not (math.isfinite(extra_delay) and extra_delay >= 0):
+            raise ValueError(f"extra delay {extra_delay} s")
+        self.delay = case.delay + extra_delay
         check_positive(tuning_scale=tuning_scale)
         self.tunings = {band: Tuning(tuning.x, tuning.y * tuning_scale) for band, tuning in case.tunings.items()}
         self.loop_filter = Filter(case.r1, case.c1, case.c2)
@@ -195,7 +199,7 @@ class Plant:
         if dt == 0:
             return
         if self.counting and self.fb_due is None and self.end_of_count() <= t:
-            self.fb_due = self.end_of_count() + self.case.delay
+            self.fb_due = self.end_of_count() + self.delay
         trajectory = self.trajectory()
         if self.en:
             counted = float(self.tuning.cycles(trajectory, dt))
@@ -213,7 +217,7 @@ class Plant:
             return math.inf
         if self.fb_due is not None:
             return self.fb_due
-        return self.end_of_count() + self.case.delay
+        return self.end_of_count() + self.delay
 
     def fb_edge(self, p=None):
         """Take the rising fb edge that next_fb() gave and return its time.
@@ -354,14 +358,15 @@ def spread_figures(samples, width=32):
     return (top - bottom) / (1 - averaging * rate), rate
 
 
-def peak_reduction_db(samples, rbw=1e6):
-    """How far the spread lowers the output spectrum's peak in a resolution bandwidth RBW (dB), against
-    an unspread carrier of the same power.
+def output_spectrum(samples, rbw=1e6):
+    """The output's spectrum about its mean frequency in a resolution bandwidth RBW: (offsets in Hz,
+    powers as a share of the whole output power), from (time, count, frequency) samples at evenly
+    spaced edges.
 
-    The oscillator's cycle count at evenly spaced edges is the output's phase, so it gives the output's
-    complex envelope about its mean frequency. Hann-windowed segments whose equivalent noise bandwidth
-    is RBW, averaged, read a carrier's whole power at its frequency and a spread output's power within
-    RBW, as a spectrum analyser does."""
+    The oscillator's cycle count at the edges is the output's phase, so it gives the output's complex
+    envelope about its mean frequency. Hann-windowed segments whose equivalent noise bandwidth is RBW,
+    averaged, read a carrier's whole power at its frequency and a spread output's power within RBW, as
+    a spectrum analyser does."""
     if len(samples) < 2:
         raise ValueError(f"{len(samples)} samples, too few for a spectrum")
     times = np.array([time for time, _, _ in samples], float)
@@ -384,4 +389,13 @@ def peak_reduction_db(samples, rbw=1e6):
     starts = range(0, len(envelope) - length + 1, length // 2)
     spectrum = np.mean([np.abs(np.fft.fft(window * envelope[start:start + length], points)) ** 2
                         for start in starts], axis=0) / np.sum(window) ** 2
+    offsets = np.fft.fftfreq(points, step)
+    order = np.argsort(offsets)
+    return offsets[order], spectrum[order]
+
+
+def peak_reduction_db(samples, rbw=1e6):
+    """How far the spread lowers the output spectrum's peak in a resolution bandwidth RBW (dB), against
+    an unspread carrier of the same power (output_spectrum)."""
+    _, spectrum = output_spectrum(samples, rbw)
     return float(-10 * np.log10(np.max(spectrum)))

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -126,3 +127,48 @@ def test_missing_log_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(measure, "run_ngspice", crashing)
     with pytest.raises(measure.MeasureError):
         measure.run_solving_op(["first", "second"], tmp_path, "run")
+
+
+# processor placement of ngspice runs
+
+def test_runs_keep_off_the_reserved_processor_unless_asked_onto_it(monkeypatch):
+    allowed = {0, 1, 2, 3, 4}
+    monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: set(allowed))
+    monkeypatch.setattr(measure, "KEEP_OFF_RESERVED", True)
+    assert measure.placement(reserved=0) == {1, 2, 3, 4}
+    with measure.on_reserved_processor():
+        assert measure.placement(reserved=0) == {0}
+    assert measure.placement(reserved=0) == {1, 2, 3, 4}
+    monkeypatch.setattr(measure, "KEEP_OFF_RESERVED", False)
+    assert measure.placement(reserved=0) is None
+    with measure.on_reserved_processor():
+        assert measure.placement(reserved=0) == {0}
+
+
+def test_no_processor_is_kept_on_a_small_machine_or_outside_the_bench_set(monkeypatch):
+    monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert measure._reserved_processor() is None
+    assert measure.placement(reserved=None) is None
+    monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: {2, 3, 4, 5})
+    assert measure._reserved_processor() == 2
+    with measure.on_reserved_processor():
+        assert measure.placement(reserved=0) is None
+
+
+def test_the_reservation_belongs_to_the_thread_that_asked():
+    import threading
+    seen = {}
+    with measure.on_reserved_processor():
+        worker = threading.Thread(target=lambda: seen.update(reserved=getattr(measure._thread, "reserved", False)))
+        worker.start()
+        worker.join()
+        assert measure._thread.reserved
+    assert seen == {"reserved": False}
+
+
+def test_a_started_run_gets_its_processors():
+    import subprocess
+    processor = sorted(os.sched_getaffinity(0))[-1]
+    done = subprocess.run([sys.executable, "-c", "import os; print(sorted(os.sched_getaffinity(0)))"],
+                          capture_output=True, text=True, preexec_fn=measure._start_in({processor}), check=True)
+    assert done.stdout.strip() == f"[{processor}]"

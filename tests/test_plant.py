@@ -3,13 +3,15 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from model.plant import (COMPARATOR_DELAY, TAP_HIGH, TAP_LOW, TAP_MID, TAP_TCAP, WRONG_FIRST, Case,  # noqa: E402
-                         CaseError, Plant, fit_frequency, peak_reduction_db, spread_figures)
+                         CaseError, Plant, fit_frequency, output_spectrum, peak_reduction_db,
+                         spread_figures)
 import make_model_case  # noqa: E402
 
 TT_CASE = ROOT / "tests" / "cases" / "model_tt.json"
@@ -397,3 +399,36 @@ def test_peak_reduction_of_a_triangle_is_its_span_in_bandwidths(deviation, expec
 def test_peak_reduction_of_short_garbled_or_uneven_samples_raises(samples):
     with pytest.raises(ValueError):
         peak_reduction_db(samples())
+
+
+def test_spectrum_of_a_lopsided_two_level_frequency_peaks_on_the_side_it_dwells():
+    # three quarters of the time 2 MHz above the mean and a quarter 6 MHz below: the larger line is at +2 MHz
+    samples, count = [], 0.0
+    for k in range(20000):
+        high = (k // 250) % 4 != 3
+        frequency = 2.8e9 + (2e6 if high else -6e6)
+        samples.append((k * EDGE, count, frequency))
+        count += frequency * EDGE
+    offsets, powers = output_spectrum(samples)
+    assert offsets[np.argmax(powers)] == pytest.approx(2e6, abs=0.1e6)
+    assert np.all(np.diff(offsets) > 0)
+
+
+def test_spectrum_of_a_carrier_holds_its_power_at_zero_offset():
+    samples = [(k * EDGE, 2.8e9 * k * EDGE, 2.8e9) for k in range(6000)]
+    offsets, powers = output_spectrum(samples)
+    assert offsets[np.argmax(powers)] == pytest.approx(0.0, abs=0.05e6)
+    assert np.max(powers) == pytest.approx(1.0, rel=0.02)
+
+
+def test_extra_delay_moves_fb_edges_by_itself():
+    plain, delayed = running(), running(extra_delay=5e-9)
+    assert delayed.next_fb() - plain.next_fb() == pytest.approx(5e-9, abs=1e-15)
+    first = plain.fb_edge(p=12)
+    assert delayed.fb_edge(p=12) - first == pytest.approx(5e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("extra", [-1e-9, math.nan])
+def test_extra_delay_that_is_negative_or_not_a_number_raises(extra):
+    with pytest.raises(ValueError):
+        running(extra_delay=extra)

@@ -300,9 +300,10 @@ def find_band(folder, header, netlist, vdd, target, log_line):
             measured[code] = band_frequency(data)
             log_line(f"oscillator band {code} at vmid: {measured[code] / 1e9:.5f} GHz")
 
-    # With eight runs at once the middle bands go first, which holds the typical corner's band, and
-    # elsewhere three codes across the bank.
-    measure(range(3, 11) if PARALLEL >= 8 else [4, 8, 12])
+    # With eight runs at once four middle bands go first, which bracket the target at the typical
+    # corner (bands 5 and 6 at 2.84 and 2.81 GHz at vmid, from the vco bench's runs), and elsewhere three
+    # codes across the bank.
+    measure(range(4, 8) if PARALLEL >= 8 else [4, 8, 12])
     # a set bit adds bank capacitance, so the frequency falls as the code rises
     low = max([code for code in measured if measured[code] >= target], default=0)
     high = min([code for code in measured if measured[code] < target], default=15)

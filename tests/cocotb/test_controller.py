@@ -11,7 +11,8 @@ from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.plant import COMPARATOR_DELAY, Case, Plant, fit_frequency, peak_reduction_db, spread_figures  # noqa: E402
+from model.plant import (COMPARATOR_DELAY, Case, Plant, fit_frequency, output_spectrum, peak_reduction_db,  # noqa: E402
+                         spread_figures)
 
 CASE_FILE = Path(os.environ.get("PLANT_CASE", ROOT / "tests" / "cases" / "model_tt.json"))
 
@@ -20,6 +21,7 @@ HALF_PERIOD = 5_000
 REF_PERIOD = 2 * HALF_PERIOD
 FB_HIGH = 3_000
 FREF = 100e6
+PERIOD = 1 / FREF
 
 # register map
 WORD, STEP, HALF, CONTROL, STATUS, CALIBRATION = range(6)
@@ -367,6 +369,49 @@ async def lock_at_28_7(dut):
     await lock_at(dut, WORD_MAX, "28_7", 3)
 
 
+# band edges
+
+def band_edge_word(case):
+    """The word whose search target, the centre of the reserved 0.5 % down-spread, lies half-way between
+    the two bands whose middle at vmid is nearest 28.0, and those bands."""
+    vmid = case.vdd / 2
+    at_vmid = {band: float(tuning(vmid)) for band, tuning in case.tunings.items()}
+    pairs = [(band, band + 1) for band in sorted(at_vmid) if band + 1 in at_vmid]
+    slow, fast = min(pairs, key=lambda pair: abs((at_vmid[pair[0]] + at_vmid[pair[1]]) / 2 - 28.0 * FREF))
+    middle = (at_vmid[slow] + at_vmid[fast]) / 2
+    return round(middle / FREF / (1 - 1 / 400) * 2 ** 24), (slow, fast)
+
+
+async def lock_at_band_edge(dut, index, extra_delay):
+    """Power-up to lock at a band edge. The extra divider delay of 0 or half a reference period puts
+    fb's edges in either phase against the search's count windows."""
+    word, bands = band_edge_word(Case.load(CASE_FILE))
+    step = min(STEP_RESET, word // (200 * HALF_RESET))
+    harness = await power_up(dut, index, writes=[(STEP, step), (WORD, word)], extra_delay=extra_delay)
+    what = f"word {ratio(word):.5f} at the edge of bands {bands[0]} and {bands[1]}, fb {extra_delay * 1e9:.0f} ns late"
+    if await lock(harness) is not None:
+        check_locked_outputs(harness, what)
+        band = (await harness.read(CALIBRATION) >> 8) & 15
+        harness.dut._log.info(f"{what}: band {band}")
+        if band not in bands:
+            harness.fail(f"{what}: band {band}")
+        start = harness.now_us
+        await check_frequency(harness, word, what)
+        if not harness.locked_since(start):
+            harness.fail(f"{what}: lock lost while the frequency was measured")
+    finish(harness)
+
+
+@cocotb.test()
+async def lock_at_band_edge_in_phase(dut):
+    await lock_at_band_edge(dut, 16, 0.0)
+
+
+@cocotb.test()
+async def lock_at_band_edge_half_period_late(dut):
+    await lock_at_band_edge(dut, 17, PERIOD / 2)
+
+
 # failures of the analog side
 
 @cocotb.test()
@@ -464,6 +509,18 @@ def write_profile(name, samples, case):
     Path(name).write_text("\n".join(lines) + "\n")
 
 
+def write_spectrum(name, samples, case):
+    """The output's spectrum in 1 MHz about its mean frequency (output_spectrum), within 30 MHz of it,
+    into the run's folder."""
+    offsets, powers = output_spectrum(samples)
+    seed = os.environ.get("COCOTB_RANDOM_SEED", f"unset, case seed {cocotb.RANDOM_SEED}")
+    lines = [f"# written by the cocotb case {case} with COCOTB_RANDOM_SEED={seed}: power in a 1 MHz resolution "
+             "bandwidth against the whole output power", "offset_mhz,power_db"]
+    lines += [f"{offset / 1e6:.4f},{10 * math.log10(max(power, 1e-30)):.3f}"
+              for offset, power in zip(offsets, powers) if abs(offset) <= 30e6]
+    Path(name).write_text("\n".join(lines) + "\n")
+
+
 @cocotb.test()
 async def spread_on_deviation_and_rate(dut):
     harness = await power_up(dut, 8)
@@ -478,6 +535,7 @@ async def spread_on_deviation_and_rate(dut):
             await harness.cycles(7500)
             samples, harness.samples = harness.samples, None
             write_profile("spread_profile.csv", samples, "spread_on_deviation_and_rate")
+            write_spectrum("spread_spectrum_on.csv", samples, "spread_on_deviation_and_rate")
             deviation, rate = spread_figures(samples)
             figure("spread_deviation_mhz", deviation / 1e6)
             figure("spread_rate_khz", rate / 1e3)
@@ -523,6 +581,7 @@ async def spread_off_at_zero_point(dut):
             harness.fail(f"the spread ended {end / 100:.1f} us after it was turned off, "
                          f"its zero point was due at {due / 100:.1f} us")
         tail = samples[-2 * HALF_RESET:]
+        write_spectrum("spread_spectrum_off.csv", tail, "spread_off_at_zero_point")
         times, counted, _ = zip(*tail)
         error_ppm = (fit_frequency(times, counted) / top - 1) * 1e6
         harness.dut._log.info(f"after the spread stopped: {error_ppm:+.2f} ppm from the word")
