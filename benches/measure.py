@@ -5,10 +5,12 @@ import os
 import re
 import subprocess
 import threading
-from contextlib import contextmanager
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 import numpy as np
+
+import run_slots as run_slots_module
 
 
 class MeasureError(RuntimeError):
@@ -106,6 +108,29 @@ def placement(reserved=RESERVED):
     return None
 
 
+@contextmanager
+def run_priority(priority):
+    """ngspice runs started by this thread inside the block wait for a run slot at this priority,
+    not the bench's niceness: a run that another bench of a better priority may wait for takes its
+    priority."""
+    _thread.priority = priority
+    try:
+        yield
+    finally:
+        del _thread.priority
+
+
+_slots = None
+
+
+def run_slots():
+    """The sign-off run's slots (run_slots), made on first use, or None outside a sign-off run."""
+    global _slots
+    if _slots is None:
+        _slots = run_slots_module.for_signoff_run() or False
+    return _slots or None
+
+
 def _start_in(processors):
     def start():
         os.nice(NICENESS)
@@ -123,9 +148,11 @@ def run_ngspice(deck, folder, name, timeout_s=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    slots = run_slots()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s, preexec_fn=_start_in(placement()))
+        with slots.slot(getattr(_thread, "priority", NICENESS)) if slots else nullcontext():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout_s, preexec_fn=_start_in(placement()))
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{path}: ngspice ran past {timeout_s} s") from None
     except FileNotFoundError:

@@ -27,6 +27,7 @@ import model_measure as mm  # noqa: E402
 import pfdcp  # noqa: E402
 import pfdcp_measure as pm  # noqa: E402
 import logic  # noqa: E402
+import measure  # noqa: E402
 import shared_runs  # noqa: E402
 import vco  # noqa: E402
 from decks import VCTRL_WIRES  # noqa: E402
@@ -257,6 +258,12 @@ def pump_currents(header, netlist, folder, vdd):
 
 # detector and pump charge against phase
 
+def loop_priority():
+    """The run-slot priority of the loop bench of this corner, which waits for the sweep and the
+    filter run whichever bench makes them (the loop bench sets its niceness so)."""
+    return 0 if os.environ.get("SIGNOFF_CORNER") == "tt" else 5
+
+
 def sweep_run(header, netlist, folder, vdd, branch, reach=None):
     """One branch of the phase sweep from zero, two cycles a phase, the last one measured; with reach,
     only the phases within it."""
@@ -271,8 +278,9 @@ def sweep_run(header, netlist, folder, vdd, branch, reach=None):
                            ["i(vhold)"])
     # the same sweep in the loop bench is shared with this one
     name = f"sweep_{branch}" + ("" if reach is None else f"_{round(reach * 1e12)}ps")
-    where = shared_runs.run_once(name, shared_runs.circuit_key(deck, header, netlist),
-                                 lambda run_folder: pfdcp.run(name, deck, run_folder))
+    with measure.run_priority(loop_priority()):
+        where = shared_runs.run_once(name, shared_runs.circuit_key(deck, header, netlist),
+                                     lambda run_folder: pfdcp.run(name, deck, run_folder))
     shared_runs.note(folder, name, where)
     table = read_table(where / f"{name}.txt")
     measured = np.arange(pfdcp.CYCLES_PER_PHASE - 1, len(per_cycle), pfdcp.CYCLES_PER_PHASE)
@@ -316,8 +324,9 @@ def filter_deck(header, netlist, vdd, data):
 
 def filter_run(header, netlist, folder, vdd):
     deck = filter_deck(header, netlist, vdd, "filter_ac.txt")
-    where = shared_runs.run_once("filter_ac", shared_runs.circuit_key(deck, header, netlist),
-                                 lambda run_folder: run_ngspice(deck, run_folder, "filter_ac"))
+    with measure.run_priority(loop_priority()):
+        where = shared_runs.run_once("filter_ac", shared_runs.circuit_key(deck, header, netlist),
+                                     lambda run_folder: run_ngspice(deck, run_folder, "filter_ac"))
     shared_runs.note(folder, "filter_ac", where)
     table = read_table(where / "filter_ac.txt")
     for name in ("hertz", "conductance", "susceptance"):

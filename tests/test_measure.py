@@ -172,3 +172,25 @@ def test_a_started_run_gets_its_processors():
     done = subprocess.run([sys.executable, "-c", "import os; print(sorted(os.sched_getaffinity(0)))"],
                           capture_output=True, text=True, preexec_fn=measure._start_in({processor}), check=True)
     assert done.stdout.strip() == f"[{processor}]"
+
+
+def test_a_run_waits_for_its_slot_at_the_bench_or_the_given_priority(tmp_path, monkeypatch):
+    import contextlib
+    import subprocess
+    asked = []
+
+    class Recorder:
+        @contextlib.contextmanager
+        def slot(self, priority):
+            asked.append(priority)
+            yield "ticket"
+
+    monkeypatch.setattr(measure, "run_slots", lambda: Recorder())
+    monkeypatch.setattr(measure, "NICENESS", 10)
+    monkeypatch.setattr(measure.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "done\n", ""))
+    measure.run_ngspice("* deck\n.end\n", tmp_path, "first")
+    with measure.run_priority(0):
+        measure.run_ngspice("* deck\n.end\n", tmp_path, "second")
+    measure.run_ngspice("* deck\n.end\n", tmp_path, "third")
+    assert asked == [10, 0, 10]

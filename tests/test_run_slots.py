@@ -1,0 +1,94 @@
+import os
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import run_slots  # noqa: E402
+from run_slots import Slots  # noqa: E402
+
+
+def test_no_more_runs_at_once_than_slots(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_slots, "POLL_S", 0.01)
+    slots = Slots(tmp_path, limit=2)
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def run():
+        with slots.slot(10):
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            time.sleep(0.05)
+            with lock:
+                state["now"] -= 1
+
+    workers = [threading.Thread(target=run) for _ in range(6)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join(timeout=10)
+    assert state == {"now": 0, "most": 2}
+    assert os.listdir(tmp_path / "running") == [] and os.listdir(tmp_path / "waiting") == []
+
+
+def test_the_best_priority_goes_first_then_the_earliest(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_slots, "POLL_S", 0.01)
+    slots = Slots(tmp_path, limit=1)
+    held = slots.acquire(5)
+    order = []
+
+    def run(priority, name):
+        with slots.slot(priority):
+            order.append(name)
+
+    workers = []
+    for priority, name in [(10, "late ten"), (0, "zero"), (10, "later ten"), (5, "five")]:
+        workers.append(threading.Thread(target=run, args=(priority, name)))
+        workers[-1].start()
+        time.sleep(0.05)
+    slots.release(held)
+    for worker in workers:
+        worker.join(timeout=10)
+    assert order == ["zero", "five", "late ten", "later ten"]
+
+
+def test_tickets_of_ended_processes_free_their_slots(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_slots, "POLL_S", 0.01)
+    slots = Slots(tmp_path, limit=1)
+    ended = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    dead = int(ended.stdout)
+    (tmp_path / "running" / f"00-{time.time_ns():020d}-{dead}-1").touch()
+    (tmp_path / "waiting" / f"00-{time.time_ns():020d}-{dead}-2").touch()
+    done = []
+    worker = threading.Thread(target=lambda: done.append(slots.acquire(10)))
+    worker.start()
+    worker.join(timeout=5)
+    assert done and os.listdir(tmp_path / "running") == [done[0]]
+    assert os.listdir(tmp_path / "waiting") == []
+
+
+def test_a_file_that_is_no_ticket_raises(tmp_path):
+    slots = Slots(tmp_path, limit=1)
+    (tmp_path / "running" / "stray").touch()
+    with pytest.raises(RuntimeError):
+        slots.acquire(0)
+
+
+@pytest.mark.parametrize("priority", [-1, 100])
+def test_a_priority_outside_the_range_raises(tmp_path, priority):
+    with pytest.raises(ValueError):
+        Slots(tmp_path, limit=1).acquire(priority)
+
+
+def test_the_slots_of_a_signoff_run_sit_beside_its_bench_folders(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "loop" / "tt"))
+    slots = run_slots.for_signoff_run()
+    assert slots.folder == (tmp_path / "spec" / "run_slots").resolve()
+    assert slots.limit == len(os.sched_getaffinity(0))
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert run_slots.for_signoff_run() is None
