@@ -91,15 +91,64 @@ bottom falls below 27.3. The reset step and half give 14 MHz at 31.5 kHz at 28.0
 word near 27.3 needs a smaller step before spread is enabled.
 
 The ``logic`` bench runs the controller in Icarus. Its reset test finds no output
-unknown after reset, and its 12 cases around the plant, a sampled model of the loop
-fitted to the model bench's tt run (``tests/cases/model_tt.json``), all pass: power-up
-to lock at 27.3, 28.0 and 28.7 (locked after 25.1, 30.4 and 25.1 us, then within
-0.1 ppm of the word), a trim that can't change sign and an oscillator that can't reach
-the word (each flagged and never locked), a new word outside the current band (locked
-again 21.4 us after the write), a pinned control voltage (lock lost), spread on
-(14.26 MHz at 31.51 kHz) and off at the next zero point, a too deep spread and a word
-whose spread leaves 27.3 to 28.7 (both refused), and reset in every state. These
-figures come from the model, on the logic bench's run at commit 68a29bb.
+unknown after reset. Its 14 cases close the controller's loops around the plant, a
+sampled model of the loop fitted to the model bench's runs at tt, slow and fast
+(``tests/cases/model_*.json``), and all 42 pass: power-up to lock at 27.3, 28.0 and
+28.7, then within 50 ppm of the word; power-up to lock at the word whose search target
+lies half-way between two bands at vmid, once with fb's edges as the plant gives them
+and once half a reference period later against the search's count windows (at tt the
+search kept band 7 in one phase and band 6 in the other, and both locked); a trim that
+can't change sign and an oscillator that can't reach the word (each flagged and never
+locked), a new word outside the current band, a pinned control voltage (lock lost),
+spread on and off at the next zero point, a too deep spread and a word whose spread
+leaves 27.3 to 28.7 (both refused), and reset in every state.
+
+.. list-table:: Controller in Icarus around the plant (model, logic bench of the clean-clone CI run at commit 0d5915a)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - locked after power-up at 27.3, 28.0, 28.7 (us)
+     - 25.1, 30.4, 25.1
+     - 25.5, 25.5, 30.7
+     - 25.1, 30.4, 25.1
+   * - locked again after a new word outside the band (us)
+     - 21.4
+     - 26.7
+     - 21.4
+   * - spread deviation, peak to peak (MHz)
+     - 14.41
+     - 14.38
+     - 14.43
+   * - spread rate (kHz)
+     - 31.51
+     - 31.53
+     - 31.51
+   * - spectral peak reduction, 1 MHz resolution bandwidth (dB)
+     - 11.1
+     - 11.1
+     - 11.1
+
+The lock time includes the 3 us bias wait, the trim (about 0.35 us a step) and the band
+search (10 to 20 us), and the lock detector's four 128-cycle windows (5.1 us) before it
+flags lock. The spread deviation is read from the plant's output frequency averaged over
+32 edges, with the share that the average takes off a triangle's peaks put back. It
+reads about 3 % above the programmed 14.0 MHz. The run does not separate the loop's
+response at the triangle's corners from the modulator's ripple left in the average
+(``doc/spread_profile.png``).
+
+The peak reduction compares the output spectrum in a 1 MHz resolution bandwidth with
+the whole output power, which an unspread carrier holds in one line: the plant's cycle
+count at each reference edge is the output's phase, and Hann-windowed segments of its
+complex envelope whose equivalent noise bandwidth is 1 MHz are averaged
+(``output_spectrum`` in ``model/plant.py``). ``doc/spread_spectrum.png`` shows the
+spectrum at tt with the spread on (the case that measures the deviation) and after it
+was turned off (the last two triangle periods of the case that turns it off), made by
+``doc/plots/spread_spectrum.py`` from the logic bench's ``spread_spectrum_on.csv`` and
+``spread_spectrum_off.csv``. With the spread off the modulator's quantisation puts its
+largest lines about 47 dB below the carrier near +-28 MHz.
 
 Blocks
 ------
@@ -170,13 +219,18 @@ Each run pauses past the first edge, places the second from it and the tank's pe
 and moves the reference, the release of force and the modulator's gate there before it
 resumes. A 30 ns run of the core, made beside the settling run, gives the lag that
 trapezoidal integration puts on its tank with the core's own time steps, and the start
-control moves by the difference from the tuning runs' lag (5.34 mV at tt in the schematic
-CI run at db8dfb8). At tt
+control moves by the difference from the tuning runs' lag (-5.34 mV at tt in the schematic
+CI run at 0d5915a). At tt
 one such run holds lock for
 four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
 step of the reference, which gives the count, the sign of the correction and the
 power. The whole
-loop from a phase error is ``make loop-full``, outside CI.
+loop from a phase error is ``make loop-full``, outside CI. Its run on the present
+schematics (10250 s of processor time) locked from a 0.25 ns error at tt in band 6:
+the last four 16-cycle windows of 2.4 us read -6.1 to -2.5 ppm, the first ten cycles
+counted right with the right sign, and the core drew 7.66 mW. ``doc/lock_transient.png``
+shows its vctrl and phase beside the loop bench's settling run (band 5) of the CI run
+at 0d5915a.
 
 Loop model
 ----------
@@ -210,4 +264,5 @@ Results
 The figures are in the results table of the README. Each names the bench and corner
 that made it and comes from the schematic, with junction areas and estimated wire
 loads. No block is drawn yet, so nothing here comes from an extracted layout, and
-the area, the static error before trim and the spread profile are not reported yet.
+the area and the static error before trim are not reported yet (the spread profile and
+spectrum are in the Controller section).

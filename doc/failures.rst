@@ -420,6 +420,42 @@ CI past its time limit
   has the cores first while it is short of them. The next clean-clone run
   took 5249 s, with the tt loop bench at 65 minutes.
 
+  A later clean-clone run at db8dfb8 took 5725 s here, and the landing CI,
+  on a slower machine, stopped at its 120 minutes in the fault stage. The
+  vco and model benches now make the tuning runs once between them, the
+  loop and model benches the sweep and the filter run, and the loop bench
+  reads three coarse tuning points instead of five; a slow loop bench alone
+  went from 6458 to 3234 s of processor time. Every bench then started at
+  once (the loop benches at niceness 0 for tt and 5 elsewhere, the rest at
+  10). In that clean-clone run (8e744b4) the vco and pfdcp benches and the
+  fast model bench ran past their 45 and 60-minute limits, because the
+  loop benches held the cores, and the slow and fast loop benches, whose
+  oscillator runs went three at a time, finished after the tt one, at 71 and
+  79 minutes. The limits are now 120 minutes, the slow and fast oscillator
+  runs go five at a time, and the typical band search measures the middle
+  eight bands in one round.
+
+  The next clean-clone run (at 66a3ea1, with a ``make loop-full`` run on one
+  processor beside it) was stopped after 44 minutes: at 40 minutes no vco,
+  pfdcp, divider or model bench had finished at any corner, and the slow and
+  fast loop benches had taken 35 and 29 minutes for their oscillator runs
+  (against 19 alone), with some forty ngspice processes sharing eight
+  processors. The typical loop's settling and hold runs now have a processor
+  of their own, every other run keeps off it, and the ngspice runs of a
+  sign-off run take run slots, as many at once as there are processors, the
+  best priority first (the typical loop bench, then the other loop benches,
+  then the rest). The detector-and-pump bench's four runs and the logic
+  bench's three corners go at once. The clean-clone run at 0d5915a, again
+  beside ``make loop-full``, took 5295 s: the slow and fast loop benches 58
+  and 63 minutes, every other bench finished by 75 minutes, and the typical
+  loop bench 80 minutes, of which 52 for its hold and step runs, with the
+  hold run at about 3.8 s of processor time a nanosecond on its own
+  processor (2.9 s on a quiet machine). In that run the typical band search
+  waited about 4 minutes for slots that benches of the worst priority had
+  taken in the first second, and the settling probe 3 minutes, so runs of a
+  worse priority now leave slots free while a better bench is there, and the
+  probe runs on the typical loop's processor.
+
 C2 drawn at 1.0 pF
   The oscillator's control input adds 1.2 to 1.3 pF at the lock points, so
   the drawn C2 was cut from 2.0 to 1.0 pF (25.8 um square) to bring the total

@@ -79,8 +79,10 @@ ROWS = [
     ("spread_deviation_low", "model, controller in Icarus: spread deviation, peak to peak (MHz)", 2, "model"),
     ("spread_deviation_high", "model, controller in Icarus: spread deviation, peak to peak (MHz)", 2, "model"),
     ("spread_rate", "model, controller in Icarus: spread rate (kHz)", 2, "model"),
-    ("logic_bench", "controller cases failed around the plant at tt", 0, "logic"),
-    ("logic_reset", "controller outputs unknown after reset", 0, "logic"),
+    ("peak_reduction", "model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution "
+                       "bandwidth (dB, stretch)", 1, "model"),
+    ("logic_bench", "controller cases failed around the plants of tt, slow and fast (run once)", 0, "logic"),
+    ("logic_reset", "controller outputs unknown after reset (run once)", 0, "logic"),
     ("lock_corners", "loop, settling run: worst of the last four 16-cycle windows (ppm)", 1, "loop"),
     ("lock_typical", "loop, transistor hold: worst of four 16-cycle windows (ppm)", 1, "loop"),
     ("lock_count", "loop, transistor step: count error over ten cycles", 0, "loop"),

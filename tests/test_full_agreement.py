@@ -1,5 +1,6 @@
 """Divider periods read from fb edges, and the tuning table moved to the locked control."""
 
+import itertools
 import sys
 from pathlib import Path
 
@@ -39,3 +40,12 @@ def test_table_moved_to_the_locked_control():
     # the slope stays 200 MHz/V, and a control above the lock point runs faster
     assert table(0.75) - table(0.65) == pytest.approx(20e6, rel=1e-9)
     assert table(0.80) > table(0.70)
+
+
+def test_periods_go_on_with_the_last_pattern():
+    ratios = [29, 28, 28, 28, 27, 28, 29, 28, 27, 28, 28, 29]
+    taken = list(itertools.islice(full_agreement.continued(ratios), 28))
+    assert taken[:12] == ratios
+    assert taken[12:20] == ratios[4:] and taken[20:28] == ratios[4:]
+    with pytest.raises(MeasureError):
+        full_agreement.continued(ratios[:7])

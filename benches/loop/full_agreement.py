@@ -8,6 +8,7 @@ and the band's tuning table, moved so that it gives the word at the run's locked
 run's own divider periods, read from its fb edges."""
 
 import argparse
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -39,6 +40,15 @@ def inferred_ratios(fb_edges, frequency):
     return ratios.astype(int)
 
 
+def continued(ratios):
+    """The run's divider periods, then its last pattern over and over: the model can take a period more
+    than the run's last whole one, and at word 28.25 the modulator's pattern repeats every 8 periods."""
+    ratios = [int(ratio) for ratio in ratios]
+    if len(ratios) < PATTERN:
+        raise MeasureError(f"{len(ratios)} divider periods, fewer than one pattern of {PATTERN}")
+    return itertools.chain(ratios, itertools.cycle(ratios[-PATTERN:]))
+
+
 def moved_table(vctrl, frequency, locked_vctrl, target):
     """A band's tuning table moved in frequency so that it gives the target at the locked control."""
     table = Tuning(vctrl, frequency)
@@ -66,7 +76,7 @@ def compare(run, inputs, band, vdd):
     tank = {"capacitance": lock_point["capacitance"], "leakage": lock_point["leakage"],
             "divider_delay": inputs["divider_delay_s"]}
     ratios = inferred_ratios(fb[:len(errors) + 1], target)
-    loop = agreement.model(parts, tank, table, iter(ratios.tolist()), vdd, period)
+    loop = agreement.model(parts, tank, table, continued(ratios), vdd, period)
 
     start = ref[0] - START_SPAN
     vctrl = loop_measure.period_mean(time, run["v(vctrl)"], start, ref[0])

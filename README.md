@@ -33,9 +33,9 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-db8dfb8, whose benches, circuits and logic are those of the present commit (later
-commits change only documents). The table is written by `doc/results.py` from that
-run's `values.csv`.
+0d5915a, whose circuits, benches and logic are those of the present commit, which
+changes only the order in which the runs of a sign-off run start, and documents. The
+table is written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
@@ -81,16 +81,24 @@ run's `values.csv`.
 | comparator kickback into vctrl (fC) | at most 1 | 0.53 | 0.52 | 0.71 | comparator |
 | comparator kickback into tcap (fC) | at most 1 | 0.43 | 0.35 | 0.59 | comparator |
 | comparator power (uW) | 40 to 200 | 87 | 81 | 97 | comparator |
-| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 17 | 14 | 14 | model |
+| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 14 | 14 | 14 | model |
 | model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.984 | 0.924 | 1.029 | model |
 | model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.111 | 1.023 | 1.152 | model |
 | model: worst closed-loop peaking (dB) | at most 2 | 1.36 | 1.23 | 1.58 | model |
 | model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.73 | 0.83 | 0.63 | model |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 17.5 | 16.2 | 25.2 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 40.0 | - | - | loop |
+| model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 30.38 | 30.73 | 30.38 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.41 | 14.38 | 14.43 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.41 | 14.38 | 14.43 | model |
+| model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.51 | 31.53 | 31.51 | model |
+| model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution bandwidth (dB, stretch) | at least 10 | 11.1 | 11.1 | 11.1 | model |
+| controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
+| controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 28.9 | 31.1 | 31.3 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 48.8 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | at least 1 | 1 | 1 | 1 | loop |
 | loop, transistor step: supply power (mW) | at most 22 | 7.66 | - | - | loop |
+| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 6.7 | 10.6 | 7.6 | loop |
 <!-- end of results table -->
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
@@ -101,33 +109,43 @@ worst of the last four 16-cycle windows after 2 us. The transistor runs start th
 transistor deck from the settling run's end state. At tt one of them holds lock for
 four 16-cycle windows, whose worst is the typical lock row, and at every corner another
 counts ten cycles after a 0.25 ns step of the reference, which gives the count, the
-sign of the correction and the power.
+sign of the correction and the power. The model agreement row compares the sampled
+model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical lock row is met on the schematic at 40.0 ppm (windows -36.9, -40.0, -27.6
-and -12.6 ppm). Two bench faults had held it at 189.3 ppm: the whole core's tank runs
-about 420 ppm faster than the tuning runs' at the same control, because it takes
-shorter time steps and trapezoidal integration slows an LC tank by about (w h)^2 / 12
-of a step h, and the first fb edge was found from the uncorrected start. The bench now
-measures both lags and moves the start, and the pre-roll is 160 ns. The fast step run
-keeps the settling run's pattern, since the divider no longer swallows two cycles for
-one at fast (see `doc/failures.rst`).
+The typical lock row is met with little room: 48.8 ppm (windows -34.9, -48.8, -35.5
+and -18.1 ppm), against 40.0 ppm in the run before the oscillator measurement went from
+five coarse tuning points to three (the two local points about the lock point are
+unchanged). The windows show the same start transient as before, a little larger.
 
-The transistor runs close the loop on the second fb edge after the restart. Each run
-pauses past the first edge, places the second from it and the tank's period, moves the
-reference, the release and the modulator's gate there, and resumes. In the run above
-each anchor landed within 1.6 ps of its placement. The loop bench took 59 minutes of
-wall time at tt (6427 s of processor time), 66 minutes at slow and 74 at fast, above
-the 50 minutes aimed at for tt and the 15 for the others. Every other bench runs ngspice
-at niceness 10, so the tt bench has the cores first. The model rows come before the
-loop rows in the limits, so sign-off starts the model bench first and the loop benches
-about 12 minutes into the run, and the slow and fast loop benches, at niceness 10, then
-set the CI time.
+The loop bench's oscillator measurement reads three coarse points, at vmid and the
+window's edges, and two local points either side of the lock point, all from 150 ns on
+(the local points at tt from 300 ns). The vco and model benches make each band's tuning
+runs once a sign-off run, and the model and loop benches the detector-and-pump sweep and
+the filter run, through a shared folder keyed by the circuit each run simulates
+(`benches/shared_runs.py`). The ngspice runs of a sign-off run take run slots, as many
+at once as the machine has processors, the typical loop bench's first, then the other
+loop benches' and then the rest (`benches/run_slots.py`), and the typical loop's
+settling and hold runs have a processor of their own. In the clean-clone CI run at
+0d5915a the loop bench took 80 minutes of wall time at tt (7240 s of processor time:
+the oscillator 15 minutes, the settling run 13 and the hold and step runs 52), 58 at
+slow (3769 s) and 63 at fast (4592 s), against the 50 and 15 minutes of processor time
+aimed at. The hold run alone is 806 ns of the whole deck, which ran at about 3.8 s of
+processor time a nanosecond beside the other benches against 2.9 s on a quiet machine.
 
-`make loop-full` runs the whole transistor loop from a phase error at tt, about two
-hours of processor time, outside CI. It has not completed a run on the present blocks.
-A single run of the first landed loop bench with a longer limit, on the blocks before
-this revision, locked at about 5 ppm after 2.4 us with 8.1 mW (schematic, 197 minutes
-of processor time).
+`make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
+It searched its own band (6 at a preset 0.661 V; the loop bench's longer oscillator runs
+chose band 5) and ran 2.4 us of the whole transistor deck from a 0.25 ns phase error,
+on the present circuits (a clone at d7cae8d), beside the clean-clone CI runs. It locked: the last four
+16-cycle windows read -6.1, -4.2, -2.9 and -2.5 ppm (worst 6.1 ppm), the ten cycles
+after the start counted right with the right sign (58 fC), and the core drew 7.66 mW.
+It took 10250 s of processor time (9849 s for the loop run, 4.1 s a nanosecond beside
+the CI runs). Its phase settles to about +45 ps (fb late), against about +28 ps at the
+end of the settling run. The sampled model, with the model bench's tt fits from the CI
+run at 0d5915a and the run's own divider periods (`benches/loop/full_agreement.py`),
+starts with it (345 against 359 ps at cycle 10) but falls faster, undershoots further
+(-158 against -61 ps at cycle 80) and ends some 90 ps early: its largest difference is 39 % of the step (cycle 96 of
+240), against the 6.7 % of the model agreement row, which compares the model with the
+loop bench's settling and step runs. The cause is not found yet (`signoff/pending`).
 
 The model rows come from the `model` bench, which measures the blocks of its corner
 and fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). The
@@ -138,9 +156,24 @@ The random jitter is an estimate from `.noise` of the pump, R1, detector and div
 and from the oscillator's impulse sensitivity, each through its own loop transfer,
 since ngspice has no periodic noise analysis; no noiseless transient is read as
 jitter. The modulator's quantisation jitter through the loop is printed beside it
-(0.74 ps at tt, 0.60 ps at slow and 0.90 ps at fast for word 28.25) and is not part of it. `doc/phase_noise.png` shows the estimate
-by source at tt (made by `doc/plots/phase_noise.py` from the model bench's
-`phase_noise_2.80.csv` of the run above).
+(0.74 ps at tt, 0.60 ps at slow and 0.90 ps at fast for word 28.25) and is not part of
+it. `doc/phase_noise.png` shows the estimate by source at tt (made by
+`doc/plots/phase_noise.py` from the model bench's `phase_noise_2.80.csv` of the
+clean-clone CI run at 0d5915a).
+
+The lock time and spread rows come from the controller's RTL in Icarus, closed around
+the plant (`model/plant.py`) that the model bench fits at its own corner: power-up to
+the locked flag at words 27.3, 28.0 and 28.7, worst of the three, and the spread's
+deviation and rate read from the plant's output frequency over two triangle periods.
+The lock time counts from the release of reset and holds the 3 us bias wait, the trim
+and the band search. The `logic` bench runs the controller's reset test and its fourteen
+closed-loop cases around the committed plant cases of all three corners
+(`tests/cases/model_*.json`, written by `tests/cases/make_model_case.py` from the model
+bench's fits of runs at commit 68a29bb). `doc/spread_profile.png` shows the spread at tt
+(made by `doc/plots/spread_profile.py` from the logic bench's `spread_profile.csv`), and
+`doc/spread_spectrum.png` the output spectrum in 1 MHz with the spread on and off (made
+by `doc/plots/spread_spectrum.py` from the logic bench's `spread_spectrum_on.csv` and
+`spread_spectrum_off.csv`).
 
 The reference spur above is the detector and pump's own ripple at zero error with the
 filter and the oscillator's control input, before trim and on the schematic; the row
@@ -154,15 +187,17 @@ comparator and bias in the `trim` bench, which is not part of CI because a run c
 (`make trim` runs it at tt). Its schematic runs gave a static error after trim of
 70.2 ps at tt, 128.3 ps at slow and 45.7 ps at fast, all at the top of the control
 window, against -6.5 to +0.4 ps at vmid, so static_error is unmet and stays in
-`signoff/pending` with static_error_mismatch. The lock time, spread and model
-agreement rows and the logic and flow rows are not measured yet and stay there too,
-each with its reason.
+`signoff/pending` with static_error_mismatch. The flow rows are not built yet and stay
+there too, each with its reason.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
-bench's table), and the settling run's lock transient at tt (`doc/lock_transient.png`,
-made by `doc/plots/lock_transient.py` from the loop bench's data file of the
-`.ci/run` at cfa58bb).
+bench's table), the lock transient of the whole transistor loop from `make loop-full`
+beside the loop bench's settling run at tt (`doc/lock_transient.png`, made by
+`doc/plots/lock_transient.py` from the two runs' data; the two lock in different bands),
+the spread profile (`doc/spread_profile.png`), the
+output spectrum with the spread on and off (`doc/spread_spectrum.png`) and the phase
+noise estimate by source (`doc/phase_noise.png`).
 
 ## Set-up and use
 
@@ -173,10 +208,12 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | installs the Python packages, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit db8dfb8 on this 8-core machine
-it took 5725 s (about 95 minutes) and ended SIGNOFF OPEN: the spec check took 5253 s and
-the planted fault 440 s, and 257 tests passed. That is well above the 30 minutes CI
-aims at. A single bench at one corner runs with
+`.ci/run` calls `make test`. On a fresh clone at commit 0d5915a on this 8-core machine
+it took 5295 s (88 minutes) and ended SIGNOFF OPEN: the spec check took 4818 s, the
+planted faults 473 s, and 397 tests passed beside the spec check. A `make loop-full`
+run held one processor beside it all the time. That is above the 60 minutes CI aims at,
+and the typical loop bench sets it (see above).
+A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
 ## Tools
@@ -196,7 +233,7 @@ aims at. A single bench at one corner runs with
 |---|---|
 | `model/` | the sampled loop model: the linear loop with its noise transfers (`loop.py`), the cycle-by-cycle model with the modulator (`sampled.py`), and the plant that the controller's bench closes its loops around (`plant.py`) |
 | `spice/` | one block a file: `pfd`, `pump`, `filter`, `vco`, `coil` (pi model, outside the drawn blocks), `divider`, `bias`, `comparator`, `outbuf`, and `oro_spread_core.spice`, which joins them for the loop decks |
-| `benches/` | ngspice decks and command benches, one a block, the loop bench, and `behav/` (a behavioural loop used as a test aid, never part of the product) |
+| `benches/` | ngspice decks and command benches, one a block, the loop bench, the runs shared between benches (`shared_runs.py`), the run slots that order the ngspice runs of a sign-off run (`run_slots.py`), and `behav/` (a behavioural loop used as a test aid, never part of the product) |
 | `rtl/` | SystemVerilog of the controller, one module a file (`oro_spread_ctrl` is the top), and the make file of the Icarus images that ngspice loads |
 | `tests/` | pytest tests of every measurement, `rtl/` (an Icarus bench for each controller module), `cocotb/` (the controller's bench around the loop model), `faults/` (the planted faults), `cases/` (inputs the project writes, among them the plant cases and their generator) and `fixtures/` (files taken from elsewhere) |
 | `doc/` | datasheet, design review table, design failures, plots and their generators |
