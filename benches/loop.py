@@ -78,8 +78,8 @@ def run_deck(deck, folder, name, columns):
 
 
 def chain_placement():
-    """At tt the settling run with its probe and then the hold run set the bench's time, and with it the
-    CI's, so they run on the processor that measure keeps for them; elsewhere they run like any other."""
+    """At tt the settling run and then the hold run set the bench's time, and with it the CI's, so they
+    run on the processor that measure keeps for them; elsewhere they run like any other."""
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         return measure.on_reserved_processor()
     return contextlib.nullcontext()
@@ -208,9 +208,8 @@ def settling_run(folder, header, netlist, vdd, tank):
     # A short run with the reference held back finds the first fb edge, the delay of the bench's
     # reference buffer and that of the bridge and buffer behind the counter.
     probe_ref = SETTLING_PROBE - 8e-9
-    with chain_placement():
-        early = run_deck(settling_deck_for(header, netlist, vdd, tank, [probe_ref], SETTLING_PROBE),
-                         folder, "settling_probe", columns)
+    early = run_deck(settling_deck_for(header, netlist, vdd, tank, [probe_ref], SETTLING_PROBE),
+                     folder, "settling_probe", columns)
     time = early["time"]
     # the phase error is placed at the detector's inputs: ref, and fb_div ahead of the logic's buffer
     fb = loop_measure.rising_edges(time, early["v(fb_div)"], vdd / 2)
@@ -465,10 +464,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
     measure.NICENESS = 0 if corner == "tt" else 5
-    # the other benches' runs leave run slots free for this bench's while it runs
-    slots = measure.run_slots()
-    if slots:
-        slots.register(measure.NICENESS)
     folder.mkdir(parents=True, exist_ok=True)
     marks = [(cpu_seconds(), clock.monotonic())]
 

@@ -78,10 +78,9 @@ def _reserved_processor():
 # The typical corner's loop bench holds the longest chain of runs in a sign-off run: its settling run
 # and then its hold run, one after the other. A process that shares its core with others runs slower,
 # even at a higher priority: the hold run took 4.9 s of processor time a nanosecond beside a running CI
-# against 2.9 s alone. So on a machine of four or more processors the lowest one is kept for those
-# runs (on_reserved_processor), which take no run slot there, and every other ngspice run keeps off it
-# while KEEP_OFF_RESERVED is set, which the typical loop bench clears for its oscillator runs, since
-# they come before the chain.
+# against 2.9 s alone. So on a machine of four or more processors the lowest one is kept for those two
+# runs (on_reserved_processor), and every other ngspice run keeps off it while KEEP_OFF_RESERVED is
+# set, which the typical loop bench clears for its oscillator runs, since they come before either.
 RESERVED = _reserved_processor()
 KEEP_OFF_RESERVED = True
 _thread = threading.local()
@@ -149,13 +148,11 @@ def run_ngspice(deck, folder, name, timeout_s=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    processors = placement()
-    # a run on the reserved processor has it to itself, so it takes no slot
-    slots = None if processors == {RESERVED} else run_slots()
+    slots = run_slots()
     try:
         with slots.slot(getattr(_thread, "priority", NICENESS)) if slots else nullcontext():
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=timeout_s, preexec_fn=_start_in(processors))
+                                  timeout=timeout_s, preexec_fn=_start_in(placement()))
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{path}: ngspice ran past {timeout_s} s") from None
     except FileNotFoundError:

@@ -6,14 +6,6 @@ for the same work: the typical hold run took 4.9 s of processor time a nanosecon
 and 2.9 s alone. So a run waits for one of as many slots as the machine has processors, and the
 waiting run of the best priority (the lowest niceness, then the earliest) goes first.
 
-Runs of a worse priority leave slots free for the better ones while a bench or a run of a better
-priority is there, since a run that holds a slot is never stopped: at priority 5 and above one slot,
-at 10 and above three (KEEP). The typical loop bench runs at 0, the other loop benches at 5 and every
-other bench at 10, and the loop benches register at their start (register), so the typical corner's
-runs, which set the time of the whole sign-off run, never wait long for a slot, and the others still
-have five. Every bench starts at once, so no run of priority 5 or worse starts in the first GRACE_S
-after the folder was made, in which the loop benches register.
-
 The slots are files in a folder that every bench of the run shares: a ticket waits in waiting/ and
 moves to running/ when it is granted, under an flock on the folder's lock file. A ticket names its
 process, and tickets of processes that have ended are dropped, so a bench that dies frees its slots."""
@@ -26,13 +18,6 @@ from contextlib import contextmanager
 from pathlib import Path
 
 POLL_S = 0.2
-GRACE_S = 5.0
-# slots that runs of this priority and worse leave free for better ones
-KEEP = {5: 1, 10: 3}
-
-
-def kept_free(priority):
-    return max([keep for level, keep in KEEP.items() if priority >= level], default=0)
 
 
 def processors():
@@ -57,25 +42,8 @@ class Slots:
             raise ValueError(f"a limit of {self.limit} slots")
         self.waiting = self.folder / "waiting"
         self.running = self.folder / "running"
-        self.benches = self.folder / "benches"
-        for path in (self.waiting, self.running, self.benches):
+        for path in (self.waiting, self.running):
             path.mkdir(parents=True, exist_ok=True)
-        with self._locked():
-            made = self.folder / "made"
-            if not made.is_file():
-                made.write_text(f"{time.time():.3f}\n")
-            self.made = float(made.read_text())
-
-    def register(self, priority):
-        """Say that this process is a bench of this priority, for as long as it runs."""
-        with self._locked():
-            (self.benches / f"{int(priority):02d}-0-{os.getpid()}").touch()
-
-    def _better_there(self, priority):
-        for path in (self.benches, self.waiting, self.running):
-            if any(int(ticket.split("-")[0]) < priority for ticket in self._tickets(path)):
-                return True
-        return False
 
     @contextmanager
     def _locked(self):
@@ -111,12 +79,7 @@ class Slots:
             with self._locked():
                 running = self._tickets(self.running)
                 waiting = self._tickets(self.waiting)
-                allowed = self.limit
-                if int(priority) > 0 and time.time() < self.made + GRACE_S:
-                    allowed = 0
-                elif self._better_there(int(priority)):
-                    allowed = max(self.limit - kept_free(int(priority)), 1)
-                if ticket in waiting[:max(allowed - len(running), 0)]:
+                if ticket in waiting[:max(self.limit - len(running), 0)]:
                     (self.waiting / ticket).rename(self.running / ticket)
                     return ticket
             time.sleep(POLL_S)

@@ -194,26 +194,3 @@ def test_a_run_waits_for_its_slot_at_the_bench_or_the_given_priority(tmp_path, m
         measure.run_ngspice("* deck\n.end\n", tmp_path, "second")
     measure.run_ngspice("* deck\n.end\n", tmp_path, "third")
     assert asked == [10, 0, 10]
-
-
-def test_a_run_on_the_reserved_processor_takes_no_slot(tmp_path, monkeypatch):
-    import contextlib
-    import subprocess
-    asked = []
-
-    class Recorder:
-        @contextlib.contextmanager
-        def slot(self, priority):
-            asked.append(priority)
-            yield "ticket"
-
-    monkeypatch.setattr(measure, "run_slots", lambda: Recorder())
-    monkeypatch.setattr(measure, "RESERVED", 0)
-    monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: {0, 1, 2, 3})
-    monkeypatch.setattr(measure.subprocess, "run",
-                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "done\n", ""))
-    with measure.on_reserved_processor():
-        measure.run_ngspice("* deck\n.end\n", tmp_path, "chain")
-    assert asked == []
-    measure.run_ngspice("* deck\n.end\n", tmp_path, "other")
-    assert len(asked) == 1
