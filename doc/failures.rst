@@ -452,9 +452,17 @@ CI past its time limit
   hold run at about 3.8 s of processor time a nanosecond on its own
   processor (2.9 s on a quiet machine). In that run the typical band search
   waited about 4 minutes for slots that benches of the worst priority had
-  taken in the first second, and the settling probe 3 minutes, so runs of a
-  worse priority now leave slots free while a better bench is there, and the
-  probe runs on the typical loop's processor.
+  taken in the first second, and the settling probe 3 minutes. A change that
+  made runs of a worse priority leave slots free while a better bench was
+  there (one at priority 5, three at 10), held them back for the first five
+  seconds and ran the probe on the typical loop's processor (d0c0858) did not
+  help: in its clean-clone run the typical band search still took 3 minutes
+  beside the deck benches and pytest, the hold run started after 30 minutes
+  as before, two of the eight processors stood idle while the loop benches
+  held their slots, and no other bench had finished after 31 minutes, when
+  the run was stopped. That change was taken back. The typical loop bench's
+  chain of runs, about 80 minutes, sets the CI time, and the other benches
+  finish inside it.
 
 C2 drawn at 1.0 pF
   The oscillator's control input adds 1.2 to 1.3 pF at the lock points, so

@@ -33,9 +33,10 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-0d5915a, whose circuits, benches and logic are those of the present commit, which
-changes only the order in which the runs of a sign-off run start, and documents. The
-table is written by `doc/results.py` from that run's `values.csv`.
+0d5915a, whose circuits, benches and logic are those of the present commit (later
+commits change documents, the open items and the tool that sets the model beside a
+`make loop-full` run, outside CI, whose tests pass). The table is written by
+`doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
