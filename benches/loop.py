@@ -463,7 +463,7 @@ def main():
     header, netlist, folder = signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    measure.NICENESS = 0 if corner == "tt" else 5
+    measure.NICENESS = measure.loop_niceness(corner)
     folder.mkdir(parents=True, exist_ok=True)
     marks = [(cpu_seconds(), clock.monotonic())]
 

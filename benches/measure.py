@@ -70,6 +70,11 @@ def signoff_inputs():
 NICENESS = 10
 
 
+def loop_niceness(corner):
+    """The loop bench's niceness, and its runs' slot priority, at a corner."""
+    return 0 if corner == "tt" else 5
+
+
 def _reserved_processor():
     allowed = sorted(os.sched_getaffinity(0))
     return allowed[0] if len(allowed) >= 4 else None

@@ -260,8 +260,8 @@ def pump_currents(header, netlist, folder, vdd):
 
 def loop_priority():
     """The run-slot priority of the loop bench of this corner, which waits for the sweep and the
-    filter run whichever bench makes them (the loop bench sets its niceness so)."""
-    return 0 if os.environ.get("SIGNOFF_CORNER") == "tt" else 5
+    filter run whichever bench makes them."""
+    return measure.loop_niceness(os.environ.get("SIGNOFF_CORNER", ""))
 
 
 def sweep_run(header, netlist, folder, vdd, branch, reach=None):

@@ -97,10 +97,14 @@ class Slots:
             self.release(ticket)
 
 
-def for_signoff_run():
-    """The slots of the sign-off run that started this bench (a folder beside its bench folders), or
-    None outside one."""
+def signoff_run_folder():
+    """The folder of the sign-off run that started this bench, which holds every bench's folder
+    (SIGNOFF_DIR is spec/BENCH/CORNER), or None outside one."""
     folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        return None
-    return Slots(Path(folder).resolve().parents[1] / "run_slots")
+    return Path(folder).resolve().parents[1] if folder else None
+
+
+def for_signoff_run():
+    """The slots of the sign-off run that started this bench, or None outside one."""
+    root = signoff_run_folder()
+    return Slots(root / "run_slots") if root else None

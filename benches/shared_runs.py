@@ -16,6 +16,7 @@ import os
 import re
 from pathlib import Path
 
+import run_slots
 from measure import MeasureError
 
 DONE = "done"
@@ -91,11 +92,11 @@ def circuit_key(deck, header, netlist):
 
 
 def shared_root():
-    """The sign-off run's shared folder, beside the benches' own: SIGNOFF_DIR is spec/BENCH/CORNER."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    """The sign-off run's shared folder, beside the benches' own."""
+    root = run_slots.signoff_run_folder()
+    if root is None:
         raise MeasureError("not run by signoff: SIGNOFF_DIR unset")
-    return Path(folder).resolve().parents[1] / "shared_runs"
+    return root / "shared_runs"
 
 
 def run_once(label, key, make, root=None):

@@ -194,3 +194,8 @@ def test_a_run_waits_for_its_slot_at_the_bench_or_the_given_priority(tmp_path, m
         measure.run_ngspice("* deck\n.end\n", tmp_path, "second")
     measure.run_ngspice("* deck\n.end\n", tmp_path, "third")
     assert asked == [10, 0, 10]
+
+
+def test_the_typical_loop_bench_goes_before_the_other_loop_benches_and_they_before_the_rest():
+    assert measure.loop_niceness("tt") < measure.loop_niceness("slow") == measure.loop_niceness("fast")
+    assert measure.loop_niceness("fast") < 10

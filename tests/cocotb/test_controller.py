@@ -21,7 +21,6 @@ HALF_PERIOD = 5_000
 REF_PERIOD = 2 * HALF_PERIOD
 FB_HIGH = 3_000
 FREF = 100e6
-PERIOD = 1 / FREF
 
 # register map
 WORD, STEP, HALF, CONTROL, STATUS, CALIBRATION = range(6)
@@ -409,7 +408,7 @@ async def lock_at_band_edge_in_phase(dut):
 
 @cocotb.test()
 async def lock_at_band_edge_half_period_late(dut):
-    await lock_at_band_edge(dut, 17, PERIOD / 2)
+    await lock_at_band_edge(dut, 17, HALF_PERIOD * 1e-12)
 
 
 # failures of the analog side
@@ -500,11 +499,15 @@ async def pinned_control_while_locked(dut):
 
 # spread
 
+def written_by(case):
+    seed = os.environ.get("COCOTB_RANDOM_SEED", f"unset, case seed {cocotb.RANDOM_SEED}")
+    return f"# written by the cocotb case {case} with COCOTB_RANDOM_SEED={seed}"
+
+
 def write_profile(name, samples, case):
     """The oscillator frequency at each edge that spread_figures reads, into the run's folder."""
     times, frequencies = [time for time, _, _ in samples], [frequency for _, _, frequency in samples]
-    seed = os.environ.get("COCOTB_RANDOM_SEED", f"unset, case seed {cocotb.RANDOM_SEED}")
-    lines = [f"# written by the cocotb case {case} with COCOTB_RANDOM_SEED={seed}", "time_us,frequency_ghz"]
+    lines = [written_by(case), "time_us,frequency_ghz"]
     lines += [f"{time * 1e6:.6f},{frequency / 1e9:.9f}" for time, frequency in zip(times, frequencies)]
     Path(name).write_text("\n".join(lines) + "\n")
 
@@ -513,9 +516,8 @@ def write_spectrum(name, samples, case):
     """The output's spectrum in 1 MHz about its mean frequency (output_spectrum), within 30 MHz of it,
     into the run's folder."""
     offsets, powers = output_spectrum(samples)
-    seed = os.environ.get("COCOTB_RANDOM_SEED", f"unset, case seed {cocotb.RANDOM_SEED}")
-    lines = [f"# written by the cocotb case {case} with COCOTB_RANDOM_SEED={seed}: power in a 1 MHz resolution "
-             "bandwidth against the whole output power", "offset_mhz,power_db"]
+    lines = [written_by(case) + ": power in a 1 MHz resolution bandwidth against the whole output power",
+             "offset_mhz,power_db"]
     lines += [f"{offset / 1e6:.4f},{10 * math.log10(max(power, 1e-30)):.3f}"
               for offset, power in zip(offsets, powers) if abs(offset) <= 30e6]
     Path(name).write_text("\n".join(lines) + "\n")
