@@ -464,6 +464,14 @@ CI past its time limit
   chain of runs, about 80 minutes, sets the CI time, and the other benches
   finish inside it.
 
+Model beside the whole loop ran out of divider periods
+  ``benches/loop/full_agreement.py`` fed the model the run's divider periods
+  read from its fb edges, one for each reference cycle compared, but the
+  model takes one period more than the run's last whole one, so its first
+  use on a ``make loop-full`` run stopped with an exhausted iterator. The
+  periods now go on with the run's last 8-period pattern, which repeats at
+  word 28.25.
+
 C2 drawn at 1.0 pF
   The oscillator's control input adds 1.2 to 1.3 pF at the lock points, so
   the drawn C2 was cut from 2.0 to 1.0 pF (25.8 um square) to bring the total

@@ -136,7 +136,7 @@ processor time a nanosecond beside the other benches against 2.9 s on a quiet ma
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 It searched its own band (6 at a preset 0.661 V; the loop bench's longer oscillator runs
 chose band 5) and ran 2.4 us of the whole transistor deck from a 0.25 ns phase error,
-on the present circuits (a clone at d7cae8d), beside the clean-clone CI runs. It locked: the last four
+on the present schematics (a clone at d7cae8d), beside the clean-clone CI runs. It locked: the last four
 16-cycle windows read -6.1, -4.2, -2.9 and -2.5 ppm (worst 6.1 ppm), the ten cycles
 after the start counted right with the right sign (58 fC), and the core drew 7.66 mW.
 It took 10250 s of processor time (9849 s for the loop run, 4.1 s a nanosecond beside
