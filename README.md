@@ -33,9 +33,11 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-0d5915a, whose circuits, benches and logic are those of the present commit (later
-commits change documents, the open items and the tool that sets the model beside a
-`make loop-full` run, outside CI, whose tests pass). The table is written by
+0d5915a, whose circuits and logic are those of the present commit. Later commits change
+documents, the open items, the tool that sets the model beside a `make loop-full` run
+(outside CI), and, with no change in what they run, where the benches find the sign-off
+run's folder and their niceness; their tests pass, and a clean-clone CI run on them was
+not finished when these lines were written. The table is written by
 `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
