@@ -1,6 +1,10 @@
 # oro-spread top-level targets
 
 PYTHON ?= python3
+# A virtual environment under build/ holds the Python packages, first on the path of every recipe and
+# of the benches that signoff starts, so a system Python that refuses pip serves as well.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -8,7 +12,10 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: test
 
-setup:
+$(VENV)/bin/python3:
+	python3 -m venv $(VENV)
+
+setup: $(VENV)/bin/python3
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	$(MAKE) rtl
 
