@@ -1,0 +1,86 @@
+"""Fractional spur of the sampled loop: the output phase at the divider edges and its highest line."""
+
+import math
+
+import numpy as np
+
+from model.sampled import Mash11
+
+
+class Recorded:
+    """A ratio source that keeps every ratio it hands out, so the oscillator's cycle count is known."""
+
+    def __init__(self, source):
+        self.source = source
+        self.ratios = []
+
+    def __iter__(self):
+        return self
+
+    def __next__(self):
+        ratio = next(self.source)
+        self.ratios.append(ratio)
+        return ratio
+
+
+def output_phase(edges, ratios, frequency, delay):
+    """Oscillator phase (rad) at each divider edge against a carrier of FREQUENCY.
+
+    Divider edge n follows the oscillator edge that ends the n-th divide cycle by DELAY, so the
+    oscillator has counted the first n ratios there."""
+    edges = np.asarray(edges, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if edges.size < 2 or ratios.size < edges.size or not np.all(np.isfinite(edges)):
+        raise ValueError("the output phase needs finite divider edges and a ratio for each")
+    if not np.all(np.diff(edges) > 0):
+        raise ValueError("the divider edges must rise in time")
+    counted = np.cumsum(ratios[:edges.size])
+    phase = 2 * math.pi * (frequency * (edges - delay) - counted)
+    return phase - phase.mean()
+
+
+def highest_line(phase, rate, low, high):
+    """Highest line (dBc) of a phase sequence sampled at RATE between LOW and HIGH, and its offset.
+
+    A Hann window gives a tone of peak deviation A the height A / 2 relative to the carrier, read
+    from its bin; the line's level is that, in dB, for the narrow-band phase modulation it makes."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < 64 or not np.all(np.isfinite(phase)):
+        raise ValueError("the spectrum needs at least 64 finite phase samples")
+    window = np.hanning(phase.size)
+    spectrum = np.abs(np.fft.rfft((phase - phase.mean()) * window)) * 2 / window.sum()
+    offsets = np.fft.rfftfreq(phase.size, 1 / rate)
+    inside = (offsets >= low) & (offsets <= high)
+    if not np.any(inside):
+        raise ValueError(f"no bin lies between {low:g} and {high:g} Hz")
+    peak = np.argmax(np.where(inside, spectrum, -np.inf))
+    return 20 * math.log10(max(spectrum[peak], 1e-30) / 2), float(offsets[peak])
+
+
+def fractional_spur(make_loop, word, settle=2048, cycles=16384, low=10e3, high=50e6, dither=True):
+    """Worst line of the locked loop's output phase at WORD, from MAKE_LOOP(ratios).
+
+    The loop is run SETTLE cycles to let the start pass, then CYCLES more whose divider edges give
+    the phase. Returns the level in dBc and its offset in Hz."""
+    ratios = Recorded(Mash11(word, dither=dither))
+    loop = make_loop(ratios)
+    loop.run(settle)
+    # The first divider edge after the settling run ends the divide cycle in progress, or one before
+    # it when that cycle's edge is still on its way through the divider's delay.
+    first = len(ratios.ratios) - 1 - len(loop.fb_due)
+    edges = []
+    while len(edges) < cycles:
+        cycle = loop.step()
+        edges.extend(cycle.fb_edges)
+    phase = output_phase(edges[:cycles], ratios.ratios[first:], word / loop.period, loop.delay)
+    return highest_line(phase, 1 / loop.period, low, high)
+
+
+def fitted_spur(tuning, transfer, fref, r1, c1, c2, leakage, delay, vctrl, word, **options):
+    """fractional_spur of the sampled loop built from a corner's fitted parts, started at VCTRL."""
+    from model.sampled import SampledLoop
+
+    def make_loop(ratios):
+        return SampledLoop(tuning, ratios, fref=fref, r1=r1, c1=c1, c2=c2, transfer=transfer,
+                           leakage=leakage, delay=delay, vmid=vctrl)
+    return fractional_spur(make_loop, word, **options)
