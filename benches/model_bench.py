@@ -34,6 +34,8 @@ from decks import VCTRL_WIRES  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
 from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from model.loop import Loop  # noqa: E402
+from model.sampled import Transfer, Tuning  # noqa: E402
+from model.spur import fitted_spur  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import make_model_case  # noqa: E402
@@ -41,6 +43,8 @@ import make_model_case  # noqa: E402
 CELLS = ("pfd", "pump", "filter", "vco", "divider", "bias", "comparator", "outbuf")
 REF_HZ = 100e6
 TARGETS = (2.73e9, 2.80e9, 2.87e9)
+# words near an integer for the fractional spur, whose patterns put lines at 195 kHz and 24 kHz
+SPUR_WORDS = (28 + 2 ** -9, 28 + 2 ** -12)
 # ngspice runs at once, one thread each
 PARALLEL = max(1, int(os.environ.get("MODEL_PARALLEL", "4")))
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -520,9 +524,27 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         "divider_headroom_pct": headroom,
     }
     (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
+    fractional_spur_rows(inputs)
     controller_rows(folder, inputs)
     figure("cpu_s", cpu_seconds() - start[0], 4)
     figure("wall_s", clock.monotonic() - start[1], 4)
+
+
+def fractional_spur_rows(inputs):
+    """Highest line of the model's output phase, spread off and dither on, at words near an integer, in the
+    band and lock point of 2.80 GHz with the measured detector-and-pump table."""
+    lock = min(inputs["lock_points"], key=lambda point: abs(point["target"] - 2.8e9))
+    curve = inputs["tuning"][str(lock["band"])]
+    tuning = Tuning(np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"]))
+    table = inputs["charge_table"]
+    transfer = Transfer(np.array(table["phase_s"]), np.array(table["charge_c"]))
+    levels = []
+    for word in SPUR_WORDS:
+        level, offset = fitted_spur(tuning, transfer, inputs["fref_hz"], inputs["r1_ohm"], inputs["c1_f"], lock["c2"],
+                                    lock["leakage"], inputs["divider_delay_s"], lock["vctrl"], word)
+        print(f"# fractional spur at word {word:.6f}: {level:.1f} dBc at {offset / 1e3:.1f} kHz", flush=True)
+        levels.append(level)
+    figure("frac_spur_dbc", max(levels))
 
 
 def controller_rows(folder, inputs):
