@@ -154,6 +154,21 @@ Balanced start at the low end
   slow is thin. The bench now starts the cell so, and a run whose chain
   gives no period counts every commanded period wrong.
 
+Constant-swing tails from a replica branch
+  An error amplifier set the latch tails so that a quarter-scale replica
+  of a latch branch (four loads in series, a sample, a clock and a tail
+  device) dropped 3/8 of the supply, through a PMOS source into a diode of
+  ten tail fingers, with the clock common mode's current taken from the
+  same diode. In a scratch run of the bench's deck at slow with eight words
+  every period counted right, but the first latch's tail margin rose only
+  from -10.9 to 5.2 mV, and at ss, 1.14 V, -40 C the converter, still on
+  the bias block's 6.2 uA, no longer switched and the chain gave no period.
+  Moving the converter's tail onto the new bias, raising the clock common
+  mode by about 40 mV and widening the sample and hold pairs to 3 um, alone
+  or together, lifted the slow margin to 18 to 45 mV but counted three of
+  eight periods wrong (27 as 28 or 29, 31 as 32 to 35). The divider is
+  unchanged, and divider_tail_margin and divider_slow_cold stay open.
+
 Detector
 --------
 
