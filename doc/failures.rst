@@ -199,6 +199,25 @@ No operating point at ss, 1.14 V, -40 C
   crossing. A 6 um pull-up on those gates makes the idle state the only
   solution.
 
+Arm cleared on sr's falling edge alone
+  With each side's arm cleared only in the three gates after sr falls, a
+  second edge of an input that came before the other input's edge stayed in
+  the memory. After the detector-and-pump bench's restart one spare reference
+  edge had no partner, up stayed high about 9.9 ns every cycle and the
+  fb-leading branch read a whole period off (slow, schematic, 673 s of
+  processor time), so the bench stopped on a full scale that was not
+  positive. A tri-state detector drops such an edge.
+
+Arm also cleared while its side waits alone
+  Adding a clear while sr is low, no reset runs and the other side holds no
+  edge dropped the spare edge after the restart. In a 36-cycle slow scratch
+  deck made with the bench's own testbench it kept edges at +9.25 and
+  +9.5 ns (up high 9.3 to 9.97 ns, dn about 340 ps a cycle) but still lost
+  them at +9.8 and +9.9 ns, 0.2 to 0.3 ns before 2 pi. It has not run
+  through the detector-and-pump bench at any corner, so it is not in the
+  design, and the clear of the output latches while the pump is off, which
+  needs a pump-enable input on the detector, is not built.
+
 Comparator
 ----------
 
@@ -243,6 +262,18 @@ Time step on a falling clock edge
   With the oscillator's own control input on vctrl the bench stopped with
   "timestep too small" (trapezoidal at tt, Gear with a 20 ps step at slow).
   It runs with Gear and a 10 ps step.
+
+Window stages switched by their tails
+  A first cut of the two-stage window input put one latch input pair per tap
+  on the shared latch nodes and chose the tap by switching only its tail. The
+  pairs not chosen shared charge with those nodes through their floating
+  sources and overrode a 26 mV input. A mux after the preamplifiers, feeding
+  one latch pair, replaced it. That version, with window taps from a
+  reference current in rppd and three preamplifiers held on their own inputs,
+  still decided wrong at tt (tap 01 at -2 mV resolved only on the third
+  clock, tap 10 read 0 at vhigh + 2 mV on every clock, cause not found), and
+  its first stage got only 7.6 of its 20 uA near vlow with its tail in
+  triode. It is not in the design.
 
 Oscillator
 ----------
@@ -574,6 +605,27 @@ Static error at the top of the window
   300 ps a cycle), so the cause is a current drawn all cycle long, from the
   pump's idle state or the control input. It is not found or fixed yet, and
   static_error stays open.
+
+Pump
+----
+
+Net charge at zero error moved over the control window
+  At code 16 with equal detector inputs and the output held (scratch runs on
+  the schematic), the net charge a cycle was +1.13, +1.01 and -0.47 fC at
+  0.35 V, vmid and vdd - 0.35 V at tt, a change of 1.6 fC. The dump follower
+  stood 11 mV above po at the bottom and 22 mV below it at the top, and the up
+  cascode was in triode at the top. Three changes were run in turn. Wider
+  follower loads and a wider up cascode bias diode gave -10 mV at the top.
+  Longer input pairs changed little, which ruled out the pairs' own drain
+  voltages. Follower loads wide enough that each mirror's diode drop is near
+  the output's at its own end of the window, with a longer down cascode bias
+  diode that keeps the down sources clear of their knee, left a change of
+  0.19 fC at tt, 0.22 fC at slow and 0.26 fC at fast (0.77/0.87/0.67,
+  1.00/1.05/0.84 and 0.66/0.70/0.44 fC a cycle at the three points). The
+  balance at vmid still lies about five codes below 16 at tt (code 10 gives
+  -0.17 fC and code 13 +0.35 fC a cycle). That revision has not run through
+  the detector-and-pump, loop and model benches, so the pump in spice/ is
+  still the one these figures start from.
 
 Output buffer
 -------------
