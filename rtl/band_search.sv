@@ -2,7 +2,8 @@
 // centre. For each trial code we count fb over a window of reference cycles, and a count above the
 // window means the oscillator runs fast, so the trial bit stays set to add bank capacitance. A
 // binary search over windows of 128, 128, 128 and 512 cycles can end one code off, so we then count
-// the chosen code and its neighbour on the target side over 512 cycles and keep the nearer.
+// the chosen code and its neighbour on the target side over 512 cycles and keep the nearer. A code
+// already counted over 512 cycles, the last trial, is not counted again.
 
 `timescale 1ps / 1ps
 
@@ -35,6 +36,7 @@ module band_search #(
     logic [11:0] window_start;
     logic [3:0]  chosen;
     logic [11:0] chosen_count;
+    logic [11:0] trial_count;
 
     logic [9:0]  window;
     logic [11:0] count;
@@ -42,6 +44,7 @@ module band_search #(
     logic [3:0]  cleared;
     logic [11:0] distance;
     logic [11:0] chosen_distance;
+    logic [11:0] trial_distance;
 
     // window just ended
     // We take the difference modulo 4096, far beyond any count of a 512-cycle window.
@@ -53,6 +56,7 @@ module band_search #(
     // distances from the long window's target
     assign distance = count > TARGET ? count - TARGET : TARGET - count;
     assign chosen_distance = chosen_count > TARGET ? chosen_count - TARGET : TARGET - chosen_count;
+    assign trial_distance = trial_count > TARGET ? trial_count - TARGET : TARGET - trial_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -63,6 +67,7 @@ module band_search #(
             window_start <= '0;
             chosen       <= FIRST_TRIAL;
             chosen_count <= '0;
+            trial_count  <= '0;
             band         <= FIRST_TRIAL;
             busy         <= 1'b0;
             done         <= 1'b0;
@@ -102,8 +107,22 @@ module band_search #(
 
                         // chosen code's own count
                         else if (phase == SEARCH && !fast) begin
-                            band  <= cleared;
-                            phase <= CHOSEN;
+                            band        <= cleared;
+                            phase       <= CHOSEN;
+                            trial_count <= count;
+                        end
+
+                        // The neighbour above a chosen code that reads fast is the last trial, so
+                        // we take its count from the trial.
+                        else if (phase == CHOSEN && count > TARGET) begin
+                            state <= IDLE;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                            if (trial_distance < distance) begin
+                                band <= band + 4'd1;
+                                fail <= trial_distance > TOLERANCE;
+                            end else
+                                fail <= distance > TOLERANCE;
                         end
 
                         // neighbour on the target side

@@ -1,7 +1,8 @@
 // Controller of oro-spread. The reference clock runs the register port, the start-up sequencer, the pump
 // trim, the band search and the lock detector; the divider output fb runs the MASH 1-1 and the triangle,
-// which are the only logic that acts inside a locked loop. fb is counted in Gray code and read on the
-// falling reference edge, and the configuration reaches fb through a held copy and a toggle handshake.
+// which are the only logic that acts inside a locked loop, and the watchdog of the reference. fb is
+// counted in Gray code and read on the falling reference edge, and the configuration reaches fb through
+// a held copy and a toggle handshake.
 
 `timescale 1ps / 1ps
 
@@ -32,6 +33,7 @@ module oro_spread_ctrl (
 );
 
     localparam logic [2:0] STATE_TRIM   = 3'd1;
+    localparam logic [2:0] STATE_SEARCH = 3'd2;
     localparam logic [2:0] STATE_LOCKED = 3'd4;
 
     // reset release, one synchroniser a domain
@@ -62,7 +64,8 @@ module oro_spread_ctrl (
     logic [2:0]  state;
     logic        trim_start, trim_done, trim_fail;
     logic        search_start, search_busy, search_done, search_fail;
-    logic        lock_enable, lock_found, lost;
+    logic        lock_enable, lock_found, lost, lock_fail;
+    logic        sequence_out_en, ref_missing, ref_returned;
     logic        centre;
     logic        loop_pump_en;
     logic [4:0]  trim_code;
@@ -94,10 +97,12 @@ module oro_spread_ctrl (
         .centre_offset (centre_offset),
         .changed       (changed),
         .refused       (refused),
+        .hold          (state == STATE_TRIM || state == STATE_SEARCH),
         .state         (state),
         .locked        (locked),
         .trim_fail     (trim_fail),
         .band_fail     (search_fail),
+        .lock_fail     (lock_fail),
         .trim_code     (trim),
         .band          (band)
     );
@@ -113,15 +118,17 @@ module oro_spread_ctrl (
         .search_fail  (search_fail),
         .locked       (lock_found),
         .lost         (lost),
+        .ref_lost     (ref_returned),
         .bias_en      (en),
         .pump_en      (loop_pump_en),
         .preset       (preset),
         .divider_sync (sync),
-        .out_en       (out_en),
+        .out_en       (sequence_out_en),
         .trim_start   (trim_start),
         .search_start (search_start),
         .lock_enable  (lock_enable),
         .centre       (centre),
+        .lock_fail    (lock_fail),
         .state        (state)
     );
 
@@ -175,7 +182,11 @@ module oro_spread_ctrl (
     // The watch's tap goes straight to the comparator, so it leads the decision read by two clocks.
     assign tap    = force_pfd ? trim_tap : watch_tap;
     assign band   = override_en ? override_band : search_band;
-    assign locked = lock_found && state == STATE_LOCKED;
+
+    // A stopped reference leaves every reference flop as it was, so the fb watchdog gates the two
+    // outputs that the system trusts.
+    assign locked = lock_found && state == STATE_LOCKED && !ref_missing;
+    assign out_en = sequence_out_en && !ref_missing;
 
     // comparator clock
     // The trim reads the comparator at every reference cycle; in lock it clocks only for the window
@@ -215,6 +226,15 @@ module oro_spread_ctrl (
         .fb_dither_en     (fb_dither_en),
         .fb_centre        (fb_centre),
         .fb_centre_offset (fb_centre_offset)
+    );
+
+    ref_watch watchdog (
+        .ref_clk   (ref_clk),
+        .ref_rst_n (ref_rst_n),
+        .fb        (fb),
+        .fb_rst_n  (fb_rst_n),
+        .missing   (ref_missing),
+        .returned  (ref_returned)
     );
 
     fb_counter fb_count_gray (

@@ -1,7 +1,9 @@
 // Configuration and status registers of the controller, on the reference clock.
 // A write to WORD, STEP, HALF or CONTROL is checked on the configuration it would leave behind. If
 // that puts the word outside 27.3 to 28.7, makes the spread deeper than 0.5 % of the word, or lets
-// an enabled spread reach below 27.3, we drop the whole write and set refused.
+// an enabled spread reach below 27.3, we drop the whole write and set refused. A new word, or a
+// CONTROL write that changes what the overrides put on the blocks, pulses changed; while hold is
+// high (trim or search running) the override fields of such a write wait and take effect after.
 
 `timescale 1ps / 1ps
 
@@ -23,10 +25,12 @@ module regs (
     output logic [23:0] centre_offset,
     output logic        changed,
     output logic        refused,
+    input  logic        hold,               // override changes wait
     input  logic [2:0]  state,
     input  logic        locked,
     input  logic        trim_fail,
     input  logic        band_fail,
+    input  logic        lock_fail,
     input  logic [4:0]  trim_code,
     input  logic [3:0]  band
 );
@@ -55,6 +59,17 @@ module regs (
     logic        in_range, shallow, bottom_in_range;
     logic        configures, accept;
     logic [42:0] centre_product;
+    logic        waiting;
+    logic        wait_en;
+    logic [3:0]  wait_band;
+    logic [4:0]  wait_trim;
+    logic        new_en;
+    logic [3:0]  new_band;
+    logic [4:0]  new_trim;
+    logic        apply, overrides_move;
+    logic        written_en;
+    logic [3:0]  written_band;
+    logic [4:0]  written_trim;
 
     // configuration after the write
     assign next_word   = address == WORD ? write_data[28:0] : word;
@@ -77,6 +92,23 @@ module regs (
     // and the crossing to fb never carries a word with the last word's centre offset.
     assign centre_product = 43'(next_word) * 43'(CENTRE_SCALE);
 
+    assign {written_trim, written_band, written_en} = {write_data[12:4], write_data[2]};
+
+    // override fields to apply: a waiting write first, once the hold is over
+    always_comb begin
+        apply = 1'b0;
+        {new_en, new_band, new_trim} = {wait_en, wait_band, wait_trim};
+        if (accept && address == CONTROL && !hold) begin
+            apply = 1'b1;
+            {new_en, new_band, new_trim} = {written_en, written_band, written_trim};
+        end else if (waiting && !hold)
+            apply = 1'b1;
+    end
+
+    // A change of the band or trim fields moves nothing while the override is off.
+    assign overrides_move = apply && (new_en != override_en
+                                      || (new_en && {new_band, new_trim} != {override_band, override_trim}));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word          <= WORD_RESET;
@@ -90,10 +122,14 @@ module regs (
             centre_offset <= CENTRE_RESET;
             changed       <= 1'b0;
             refused       <= 1'b0;
+            waiting       <= 1'b0;
+            wait_en       <= 1'b0;
+            wait_band     <= 4'd0;
+            wait_trim     <= 5'd16;
         end else begin
-            // Only a new word sends the sequencer back to the band search. The search already aims
-            // at the centre of the reserved spread, so spread settings keep the band and the lock.
-            changed <= accept && address == WORD;
+            // Spread settings keep the band and the lock, since the search already aims at the
+            // centre of the reserved spread.
+            changed <= (accept && address == WORD) || overrides_move;
             if (configures)
                 refused <= !accept;
             if (accept) begin
@@ -102,12 +138,22 @@ module regs (
                 spread_half   <= next_half;
                 spread_en     <= next_spread;
                 centre_offset <= 24'(centre_product >> 22);
-                if (address == CONTROL) begin
-                    dither_en     <= write_data[1];
-                    override_en   <= write_data[2];
-                    override_band <= write_data[7:4];
-                    override_trim <= write_data[12:8];
-                end
+                if (address == CONTROL)
+                    dither_en <= write_data[1];
+            end
+
+            // override fields, held while the trim or the search runs
+            if (accept && address == CONTROL && hold) begin
+                waiting   <= 1'b1;
+                wait_en   <= written_en;
+                wait_band <= written_band;
+                wait_trim <= written_trim;
+            end else if (apply)
+                waiting <= 1'b0;
+            if (apply) begin
+                override_en   <= new_en;
+                override_band <= new_band;
+                override_trim <= new_trim;
             end
         end
     end
@@ -121,7 +167,7 @@ module regs (
             HALF:        read_data[15:0] = spread_half;
             CONTROL:     read_data[12:0] = {override_trim, override_band, 1'b0, override_en, dither_en,
                                             spread_en};
-            STATUS:      read_data[6:0] = {state, refused, band_fail, trim_fail, locked};
+            STATUS:      read_data[8:0] = {waiting, lock_fail, state, refused, band_fail, trim_fail, locked};
             CALIBRATION: read_data[11:0] = {band, 3'b0, trim_code};
             default:     ;
         endcase

@@ -52,6 +52,7 @@ module band_search_tb;
     int         segment_length = 0;
     int         segment_count = 0;
     int         segment_lengths[8];
+    logic [3:0] segment_bands[8];
     logic [3:0] last_band = 4'd8;
     logic       last_busy = 1'b0;
 
@@ -117,8 +118,10 @@ module band_search_tb;
         if (segment_open) begin
             segment_length++;
             if (!busy || band !== segment_band) begin
-                if (segment_count < 8)
+                if (segment_count < 8) begin
                     segment_lengths[segment_count] = segment_length;
+                    segment_bands[segment_count] = segment_band;
+                end
                 segment_count++;
                 segment_open = 1'b0;
             end
@@ -223,6 +226,13 @@ module band_search_tb;
                 fail_check($sformatf("%s: trial %0d held %0d cycles, expected %0d", name, i,
                                      segment_lengths[i], want));
         end
+
+        // no code counted over the long window twice
+        for (int i = 3; i < segment_count && i < 8; i++)
+            for (int j = 3; j < i; j++)
+                if (segment_bands[i] == segment_bands[j])
+                    fail_check($sformatf("%s: band %0d counted over %0d cycles twice", name, segment_bands[i],
+                                         LONG_WINDOW));
 
         // result held
         repeat (5) @(negedge clk);

@@ -23,7 +23,8 @@ def test_band_search_passes(tmp_path, seed):
     assert result["failures"] == 0
     assert result["unknown_outputs"] == 0
     assert result["cycles"] > 200_000
-    # three short trials and three long ones, each after its settling time
+    # three short trials and three long ones, each after its settling time, in the drift case only,
+    # whose chosen code reads slow after the last trial; every other case takes two long ones
     assert result["search_cycles"] == 3 * (16 + 128) + 3 * (16 + 512) + 1
 
 
@@ -33,6 +34,8 @@ def test_band_search_passes(tmp_path, seed):
     ("band         <= band + 4'd1;", "band         <= band - 4'd1;"),              # neighbour on the far side
     ("distance >= chosen_distance", "distance <= chosen_distance"),                # keeps the farther code
     ("phase == SEARCH && !fast", "phase == CHOSEN && !fast"),                      # last bit never cleared
+    ("phase == CHOSEN && count > TARGET", "1'b0"),                                 # last trial counted again
+    ("trial_distance < distance", "trial_distance > distance"),                    # keeps the farther code
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
     result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement), {"SWEEP_POINTS": 0})

@@ -26,9 +26,11 @@ def test_sequencer_passes(tmp_path, bias_cycles, sync_cycles):
     result = run_bench(tmp_path, parameters={"BIAS_CYCLES": bias_cycles, "SYNC_CYCLES": sync_cycles})
     assert result == {"cycles_to_lock": result["cycles_to_lock"], "unknown_outputs": 0, "failures": 0}
 
-    # two cycles of handshake in TRIM and in SEARCH, one of release and one of lock in ACQUIRE
-    expected = bias_cycles + TRIM_LATENCY + SEARCH_LATENCY + sync_cycles + LOCK_LATENCY + 6
-    assert result["cycles_to_lock"] == expected
+    # search, sync and acquire, then the trim, sync and acquire again; two cycles of handshake in
+    # SEARCH and in TRIM, one of release and one of lock in each ACQUIRE
+    first_lock = SEARCH_LATENCY + 2 + sync_cycles + LOCK_LATENCY + 2
+    after_trim = TRIM_LATENCY + 2 + sync_cycles + LOCK_LATENCY + 2
+    assert result["cycles_to_lock"] == bias_cycles + first_lock + after_trim
 
 
 @pytest.mark.parametrize("original, replacement", [
@@ -36,7 +38,13 @@ def test_sequencer_passes(tmp_path, bias_cycles, sync_cycles):
     ("COUNT_BITS'(SYNC_CYCLES - 1)", "COUNT_BITS'(SYNC_CYCLES)"),           # sync pulse a cycle long
     ("next_step = RELEASE;", "next_step = ACQUIRE;"),                       # pump on as the preset goes
     ("else if (search_done && !search_start)", "else if (search_done)"),    # last search's done taken
-    ("if (changed && search_failed)", "if (changed)"),                      # write leaves a trim failure
+    ("COUNT_BITS'(ACQUIRE_CYCLES - 1)", "COUNT_BITS'(ACQUIRE_CYCLES)"),     # acquire timer a cycle long
+    ("assign third_loss = earlier_loss_age", "assign third_loss = last_loss_age"),  # fails on the second loss
+    ("if (trimmed || override_en)", "if (1'b1)"),                          # no trim after the first lock
+    ("trimmed <= 1'b0;\n            else", "trimmed <= trimmed;\n            else"),  # a new word keeps the trim
+    ("if (restart || restart_after_trim)", "if (restart)"),                # a write in the trim forgotten
+    ("next_preset = !(at_lock_point && !new_search);", "next_preset = 1'b1;"),  # vctrl preset after the trim
+    ("            FAILED:\n                if (changed)", "            FAILED:\n                if (1'b0)"),
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
     result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement))
@@ -44,7 +52,7 @@ def test_wrong_design_fails(tmp_path, original, replacement):
 
 
 def test_register_left_out_of_reset_is_unknown(tmp_path):
-    design = rtl_bench.mutant(tmp_path, RTL, "            out_en        <= 1'b0;\n", "")
+    design = rtl_bench.mutant(tmp_path, RTL, "            out_en             <= 1'b0;\n", "")
     result = run_bench(tmp_path, design)
     assert result["unknown_outputs"] > 0
     assert result["failures"] > 0
