@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 TOP = "oro_spread_ctrl"
 MODULES = ["regs", "sequencer", "trim", "count_sync", "band_search", "lock_detect", "cross_to_fb", "fb_counter",
-           "triangle", "mash11", TOP]
+           "triangle", "mash11", "ref_watch", TOP]
 SOURCES = [ROOT / "rtl" / f"{module}.sv" for module in MODULES]
 CASES = HERE / "test_controller.py"
 _FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")

@@ -39,6 +39,8 @@ module regs_tb;
     logic        locked = 1'b0;
     logic        trim_fail = 1'b0;
     logic        band_fail = 1'b0;
+    logic        lock_fail = 1'b0;
+    logic        hold = 1'b0;
     logic [4:0]  trim_code = 5'd0;
     logic [3:0]  band = 4'd0;
 
@@ -56,6 +58,9 @@ module regs_tb;
     logic        model_spread, model_dither, model_override, model_refused, model_changed;
     logic [3:0]  model_band;
     logic [4:0]  model_trim;
+    logic        model_waiting, wait_override;
+    logic [3:0]  wait_band;
+    logic [4:0]  wait_trim;
     logic        last_accepted;
     logic        checking = 1'b0;
 
@@ -95,7 +100,8 @@ module regs_tb;
             HALF:        return 32'(model_half);
             CONTROL:     return {19'd0, model_trim, model_band, 1'b0, model_override, model_dither,
                                  model_spread};
-            STATUS:      return {25'd0, state, model_refused, band_fail, trim_fail, locked};
+            STATUS:      return {23'd0, model_waiting, lock_fail, state, model_refused, band_fail, trim_fail,
+                                 locked};
             CALIBRATION: return {20'd0, band, 3'd0, trim_code};
             default:     return 32'd0;
         endcase
@@ -112,16 +118,32 @@ module regs_tb;
         model_trim = 5'd16;
         model_refused = 1'b0;
         model_changed = 1'b0;
+        model_waiting = 1'b0;
+        wait_override = 1'b0;
+        wait_band = 4'd0;
+        wait_trim = 5'd16;
+    endtask
+
+    // override fields that take effect, and whether they move what the blocks get
+    task automatic model_override_fields(input logic next_override, input logic [3:0] next_band,
+                                         input logic [4:0] next_trim);
+        if (next_override != model_override
+                || (next_override && {next_band, next_trim} != {model_band, model_trim}))
+            model_changed = 1'b1;
+        model_override = next_override;
+        model_band = next_band;
+        model_trim = next_trim;
     endtask
 
     // model clocked with the design
     always @(posedge clk or negedge rst_n) begin
         longint next_word, next_step, next_half;
-        bit     next_spread, accept;
+        bit     next_spread, accept, control_applied;
         if (!rst_n)
             model_reset();
         else begin
             model_changed = 1'b0;
+            control_applied = 1'b0;
             if (write && address <= CONTROL) begin
                 next_word = address == WORD ? longint'(write_data[28:0]) : model_word;
                 next_step = address == STEP ? longint'(write_data[23:0]) : model_step;
@@ -138,13 +160,24 @@ module regs_tb;
                     model_spread = next_spread;
                     if (address == CONTROL) begin
                         model_dither = write_data[1];
-                        model_override = write_data[2];
-                        model_band = write_data[7:4];
-                        model_trim = write_data[12:8];
+                        if (hold) begin
+                            model_waiting = 1'b1;
+                            wait_override = write_data[2];
+                            wait_band = write_data[7:4];
+                            wait_trim = write_data[12:8];
+                        end else begin
+                            model_waiting = 1'b0;
+                            control_applied = 1'b1;
+                            model_override_fields(write_data[2], write_data[7:4], write_data[12:8]);
+                        end
                     end
                     accepted_writes++;
                 end else
                     refused_writes++;
+            end
+            if (model_waiting && !hold && !control_applied) begin
+                model_waiting = 1'b0;
+                model_override_fields(wait_override, wait_band, wait_trim);
             end
             if (model_changed)
                 expected_changes++;
@@ -270,9 +303,10 @@ module regs_tb;
                 default: ;
             endcase
             state = 3'($urandom(seed));
-            {locked, trim_fail, band_fail} = 3'($urandom(seed));
+            {locked, trim_fail, band_fail, lock_fail} = 4'($urandom(seed));
             trim_code = 5'($urandom(seed));
             band = 4'($urandom(seed));
+            hold = $urandom(seed) % 4 == 0;
             @(negedge clk);
             address = at;
             write_data = data;
@@ -303,11 +337,11 @@ module regs_tb;
         expect_read("step 1000", STEP, 32'd1000);
         write_register("half 2000", HALF, 32'hffff_0000 | 32'd2000, 1, 1'b0);
         expect_read("half 2000", HALF, 32'd2000);
-        write_register("control", CONTROL, 32'hffff_e008 | 32'h0000_0a95, 1, 1'b0);
+        write_register("control", CONTROL, 32'hffff_e008 | 32'h0000_0a95, 1, 1'b1);
         expect_read("control", CONTROL, 32'h0000_0a95);
         if (!spread_en || dither_en || !override_en || override_band != 4'd9 || override_trim != 5'd10)
             fail_check("control fields after write");
-        write_register("control, spread kept", CONTROL, 32'h0000_1f03, 1, 1'b0);
+        write_register("control, spread kept", CONTROL, 32'h0000_1f03, 1, 1'b1);
         expect_read("control, spread kept", CONTROL, 32'h0000_1f03);
         write_register("word again", WORD, 32'(WORD_28 + ONE / 4), 1, 1'b1);
         write_register("spread off", CONTROL, 32'h0000_1002, 1, 1'b0);
@@ -385,15 +419,44 @@ module regs_tb;
         // read-only registers follow their inputs
         for (int i = 0; i < 40; i++) begin
             state = 3'($urandom(seed));
-            {locked, trim_fail, band_fail} = 3'($urandom(seed));
+            {locked, trim_fail, band_fail, lock_fail} = 4'($urandom(seed));
             trim_code = 5'($urandom(seed));
             band = 4'($urandom(seed));
-            expect_read("status", STATUS, {25'd0, state, refused, band_fail, trim_fail, locked});
+            expect_read("status", STATUS, {23'd0, 1'b0, lock_fail, state, refused, band_fail, trim_fail, locked});
             expect_read("calibration", CALIBRATION, {20'd0, band, 3'd0, trim_code});
             expect_read("spare", 3'(6 + i % 2), 32'd0);
         end
 
+        // override writes wait while hold is high, the last one kept
+        lock_fail = 1'b0;
+        hold = 1'b1;
+        write_register("override held", CONTROL, 32'h0000_1536, 1, 1'b0);
+        if (override_en || !dither_en)
+            fail_check("held override write: override applied or dither not applied at once");
+        expect_read("override held", STATUS, {23'd0, 1'b1, 1'b0, state, 1'b0, band_fail, trim_fail, locked});
+        write_register("override held again", CONTROL, 32'h0000_0746, 1, 1'b0);
+        repeat (5) @(negedge clk);
+        if (changed || override_en)
+            fail_check("held override write acted during the hold");
+        hold = 1'b0;
+        @(negedge clk);
+        #1;
+        if (!changed || !override_en || override_band != 4'd4 || override_trim != 5'd7)
+            fail_check($sformatf("override after the hold: changed %b, override %b, band %0d, trim %0d", changed,
+                                 override_en, override_band, override_trim));
+        write_register("same override", CONTROL, 32'h0000_0746, 1, 1'b0);
+        write_register("band moved under override", CONTROL, 32'h0000_0756, 1, 1'b1);
+        write_register("override off", CONTROL, 32'h0000_1002, 1, 1'b1);
+        write_register("band moved, override off", CONTROL, 32'h0000_1ff2, 1, 1'b0);
+        hold = 1'b1;
+        write_register("override off, band back, held", CONTROL, 32'h0000_1002, 1, 1'b0);
+        hold = 1'b0;
+        repeat (3) @(negedge clk);
+        if (changed || override_band != 4'd0)
+            fail_check("a held write that moves nothing pulsed changed or kept its band");
+
         random_writes(RANDOM_WRITES);
+        hold = 1'b0;
 
         // reset after random writes
         reset_dut();

@@ -31,7 +31,10 @@ def test_regs_pass(tmp_path, seed):
     ("next_word <= WORD_MAX", "next_word < WORD_MAX"),                    # 28.7 itself refused
     ("bottom_in_range = !next_spread ||", "bottom_in_range = !spread_en ||"),  # enabling spread unchecked
     ("shallow = !next_spread ||", "shallow = 1'b1 ||"),                   # depth never checked
-    ("changed <= accept &&", "changed <= configures &&"),                 # pulses on a refused write
+    ("changed <= (accept &&", "changed <= (configures &&"),               # pulses on a refused write
+    ("accept && address == CONTROL && hold)", "1'b0)"),                   # override writes never wait
+    ("(new_en && {new_band, new_trim}", "(1'b1 && {new_band, new_trim}"), # band moves count with override off
+    ("end else if (waiting && !hold)", "end else if (waiting)"),          # waiting write taken in the hold
     ("refused <= !accept;", "refused <= refused | !accept;"),             # refused never cleared
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
