@@ -469,8 +469,8 @@ async def word_outside_band_while_locked(dut):
             band = (await harness.read(CALIBRATION) >> 8) & 15
             if band == first_band:
                 harness.fail(f"still band {band} after a word 0.7 away")
-            if any(state == TRIM for at, state in harness.states[seen:]):
-                harness.fail("the trim ran again for a new word")
+            if not any(state == TRIM for at, state in harness.states[seen:]):
+                harness.fail("no trim at the new word's lock point")
             await check_frequency(harness, WORD_MAX, "new word 28.7")
         else:
             harness.fail(f"no lock again after the word write, states {harness.states}")
