@@ -32,23 +32,38 @@ the only logic that acts inside a locked loop. fb is counted in Gray code and re
 through two flops on the falling reference edge, where no fb edge lies in lock, and the
 configuration reaches fb as a held copy behind a toggle handshake.
 
-After reset the sequencer enables the bias and waits 3 us. The trim then forces equal
-detector inputs, switches the pump onto its 0.5 pF trim capacitor, presets it to vmid
-for 2 cycles, lets it integrate for 32 and reads the comparator, stepping the up source
-one code until the decision changes sign (fail after 16 steps). The band search holds
-vctrl at vmid with the pump off and the modulator at the centre of a reserved 0.5 %
+After reset the sequencer enables the bias and waits 3 us. The band search holds vctrl
+at vmid with the pump off and the modulator at the centre of a reserved 0.5 %
 down-spread, and compares the fb count with the reference count over windows of 128,
 128, 128 and 512 cycles for the four bits, MSB first. It then counts the neighbouring
-band on the target side over 512 cycles, keeps the nearer one, and fails when that one
-is more than 4 counts off. The sequencer then holds the divider in sync for 4 cycles,
-releases it on a reference edge, lets the preset go and starts the pump. Four 128-cycle
-windows in a row within one count set locked, and the output is enabled. In lock a slip
-of two counts between fb and the reference, or vctrl beyond a window tap, is a loss of
-lock. The window watch clocks the comparator only every 256 cycles, on the low tap and
-then the high tap, and reads the third decision after each tap change, because the
-first decision after a change can be wrong. A loss of lock or a new word returns to the
-band search with the trim kept. Spread settings keep the band, since the search already
-aims at the centre of the reserved spread.
+band on the target side over 512 cycles, reusing the last trial's count when that trial
+was the neighbour, keeps the nearer one, and fails when that one is more than 4 counts
+off. The sequencer then holds the divider in sync for 4 cycles, releases it on a
+reference edge, lets the preset go and starts the pump. Four 128-cycle windows in a row
+within one count set the lock flag.
+
+The first lock after reset, a new word or an override change opens the loop for the
+pump trim at the lock point, where the filter holds vctrl. The trim forces equal
+detector inputs, switches the pump onto its 0.5 pF trim capacitor, presets it for 2
+cycles, lets it integrate for 32 and reads the comparator, stepping the up source one
+code until the decision changes sign (fail after 16 steps). The divider is then
+restarted and the loop acquires again, and only then is locked set and the output
+enabled. The plan holds the trim capacitor at vctrl for three cycles before each
+integration and compares it with vctrl; the trim logic and the comparator still preset
+and compare at vmid, which is an open item.
+
+In lock a slip of two counts between fb and the reference, or vctrl beyond a window
+tap, is a loss of lock. The window watch clocks the comparator only every 256 cycles,
+on the low tap and then the high tap, and reads the third decision after each tap
+change, because the first decision after a change can be wrong. A loss returns to the
+band search with the trim kept. A watchdog on fb reads a two-bit Gray count of the
+reference through two fb flops; 16 fb edges with no change of it drop locked and the
+output enable at once, and the search starts again when the reference returns. An
+acquire that has not locked within 16 windows (2048 cycles), a third loss within 1 ms,
+or a failed trim or search stops the sequence in FAILED with lock_fail or the failed
+step's bit set, and any new word or override change leaves it. Override writes wait
+while the trim or the search runs. Spread settings keep the band, since the search
+already aims at the centre of the reserved spread.
 
 .. list-table:: Registers (32-bit port on the reference clock)
    :header-rows: 1
@@ -77,7 +92,7 @@ aims at the centre of the reserved spread.
    * - 4
      - STATUS (read only)
      - [0] locked, [1] trim failed, [2] band search failed, [3] write refused,
-       [6:4] state (0 bias, 1 trim, 2 search, 3 acquire, 4 locked, 7 failed)
+       [6:4] state (0 bias, 1 trim, 2 search, 3 acquire, 4 locked, 7 failed), [7] lock_fail, [8] override write waiting
      -
    * - 5
      - CALIBRATION (read only)
@@ -102,6 +117,13 @@ can't change sign and an oscillator that can't reach the word (each flagged and 
 locked), a new word outside the current band, a pinned control voltage (lock lost),
 spread on and off at the next zero point, a too deep spread and a word whose spread
 leaves 27.3 to 28.7 (both refused), and reset in every state.
+
+With the trim after the first acquire, the logic bench's cases around the committed
+plant cases (``signoff sim signoff/oro_spread.toml logic`` on the present RTL, model)
+lock after power-up in 31.56 us at tt, 31.91 us at slow and 31.56 us at fast at each of
+the three words, and again after a new word outside the band in 28.57, 28.92 and
+28.57 us; the spread figures are unchanged. The table below is from the earlier
+sequence, which trimmed before the search.
 
 .. list-table:: Controller in Icarus around the plant (model, logic bench of the clean-clone CI run at commit 0d5915a)
    :header-rows: 1
