@@ -560,6 +560,25 @@ Static error at the top of the window
   pump's idle state or the control input. It is not found or fixed yet, and
   static_error stays open.
 
+Pump
+----
+
+Net charge at zero error moved over the control window
+  At code 16 with equal detector inputs and the output held (scratch runs on
+  the schematic), the net charge a cycle was +1.13, +1.01 and -0.47 fC at
+  0.35 V, vmid and vdd - 0.35 V at tt, a change of 1.6 fC. The dump follower
+  stood 11 mV above po at the bottom and 22 mV below it at the top, and the up
+  cascode was in triode at the top. Three changes were run in turn. Wider
+  follower loads and a wider up cascode bias diode gave -10 mV at the top.
+  Longer input pairs changed little, which ruled out the pairs' own drain
+  voltages. Follower loads wide enough that each mirror's diode drop is near
+  the output's at its own end of the window, with a longer down cascode bias
+  diode that keeps the down sources clear of their knee, left a change of
+  0.19 fC at tt, 0.22 fC at slow and 0.26 fC at fast (0.77/0.87/0.67,
+  1.00/1.05/0.84 and 0.66/0.70/0.44 fC a cycle at the three points). The
+  balance at vmid still lies about five codes below 16 at tt (code 10 gives
+  -0.17 fC and code 13 +0.35 fC a cycle), which was not changed.
+
 Output buffer
 -------------
 
