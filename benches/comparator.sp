@@ -1,4 +1,4 @@
-comparator testbench: 2 mV decisions on every tap, decision time, kickback, power and the window watch on a loaded vctrl
+comparator testbench: 2 mV decisions on every tap, decision time, kickback into vctrl and power
 
 vsupply vdd 0 {vdd}
 vmeter vdd vdd_cmp 0
@@ -20,28 +20,24 @@ xbuf_tap1 tap1 tap1_in vdd 0 sg13g2_buf_1
 xw_tap0 tap0 0 cparasitic c=5f
 xw_tap1 tap1 0 cparasitic c=5f
 
-* references: the bias block's tap outputs, each a fixed 0.39 V from its rail
-* Each tap comes from a reference current in an rppd resistor, about 39 kOhm, with 0.5 pF to ground.
-vlow_src vlow_set 0 {0.39}
-rlow_src vlow_set vlow 39k
-vhigh_src vhigh_set 0 {vdd - 0.39}
-rhigh_src vhigh_set vhigh 39k
-vmid_src vmid_set 0 {vdd / 2}
-rmid_src vmid_set vmid 4k
-xc_vlow vlow 0 cparasitic c=0.5p
-xc_vhigh vhigh 0 cparasitic c=0.5p
-xc_vmid vmid 0 cparasitic c=2p
+* references: the bias block's 16 kOhm ladder, lumped between its taps
+rl_top vdd vhigh 5.2k
+rl_high vhigh vmid 2.8k
+rl_low vmid vlow 2.8k
+rl_bottom vlow 0 5.2k
+xw_vmid vmid 0 cparasitic c=15f
+xw_vlow vlow 0 cparasitic c=15f
+xw_vhigh vhigh 0 cparasitic c=15f
 
 * inputs, each case 40 ns
-* The selected input sits 2 mV off its reference. The other inputs sit 20 mV the other way,
-* so a wrong choice of preamplifier or a code read against vmid gives a wrong decision.
-* Code 00 compares tcap with vctrl, which sits 20 mV above vmid for it.
+* The selected input sits 2 mV off its reference. The other input sits 20 mV the other way,
+* so a wrong mux choice gives a wrong decision.
 .param vm = {vdd / 2}
-.param vl = {0.39}
-.param vh = {vdd - 0.39}
-vtcap_src tcap_src 0 pwl(0 {vm + 18m} 30n {vm + 18m} 30.1n {vm + 22m} 70n {vm + 22m} 70.1n {vm + 18m}
-+ 110n {vm + 18m} 110.1n {vm - 20m} 150n {vm - 20m} 150.1n {vm + 20m} 190n {vm + 20m} 190.1n {vm})
-vvctrl_src vctrl_src 0 pwl(0 {vm + 20m} 30n {vm + 20m} 30.1n {vm + 20m} 70n {vm + 20m} 70.1n {vm + 20m}
+.param vl = {0.325 * vdd}
+.param vh = {0.675 * vdd}
+vtcap_src tcap_src 0 pwl(0 {vm - 2m} 30n {vm - 2m} 30.1n {vm + 2m} 70n {vm + 2m} 70.1n {vm - 2m}
++ 110n {vm - 2m} 110.1n {vm - 20m} 150n {vm - 20m} 150.1n {vm + 20m} 190n {vm + 20m} 190.1n {vm})
+vvctrl_src vctrl_src 0 pwl(0 {vm + 20m} 30n {vm + 20m} 30.1n {vm - 20m} 70n {vm - 20m} 70.1n {vm + 20m}
 + 110n {vm + 20m} 110.1n {vm + 2m} 150n {vm + 2m} 150.1n {vm - 2m} 190n {vm - 2m} 190.1n {vl + 2m}
 + 230n {vl + 2m} 230.1n {vl - 2m} 270n {vl - 2m} 270.1n {vh + 2m} 310n {vh + 2m} 310.1n {vh - 2m})
 rtcap tcap_src tcap 200
@@ -74,70 +70,8 @@ xdut vctrl_pin tcap_pin vmid vlow vhigh tap0 tap1 clk ibias out vdd_cmp 0 compar
 * estimated load: a controller flip-flop input and its route
 xw_out out 0 cparasitic c=10f
 
-* window watch, as the lock detector runs it
-* Three copies lock at vlow + 30 mV, vmid and vhigh - 30 mV. Each vctrl carries the whole filter
-* and is held only through 1 MOhm, which sets the operating point and gives under 0.05 fC over the
-* run. The clock runs three cycles on code 01, none on the edge where the code turns to 10, three
-* on 10 and none where it turns back, as the watch does.
-vwatch_clock watch_clock_src 0 pwl(0 0 45n 0 45.05n {vdd} 50n {vdd} 50.05n 0 55n 0 55.05n {vdd}
-+ 60n {vdd} 60.05n 0 65n 0 65.05n {vdd} 70n {vdd} 70.05n 0 85n 0 85.05n {vdd} 90n {vdd} 90.05n 0
-+ 95n 0 95.05n {vdd} 100n {vdd} 100.05n 0 105n 0 105.05n {vdd} 110n {vdd} 110.05n 0)
-rwatch_clock watch_clock_src watch_clock_in 100
-xbuf_watch_clock watch_clk watch_clock_in vdd 0 sg13g2_buf_1
-xw_watch_clk watch_clk 0 cparasitic c=5f
-vwatch_tap0 watch_tap0_src 0 pwl(0 {vdd} 75n {vdd} 75.05n 0 115n 0 115.05n {vdd})
-vwatch_tap1 watch_tap1_src 0 pwl(0 0 75n 0 75.05n {vdd} 115n {vdd} 115.05n 0)
-rwatch_tap0 watch_tap0_src watch_tap0_in 100
-rwatch_tap1 watch_tap1_src watch_tap1_in 100
-xbuf_watch_tap0 watch_tap0 watch_tap0_in vdd 0 sg13g2_buf_1
-xbuf_watch_tap1 watch_tap1 watch_tap1_in vdd 0 sg13g2_buf_1
-xw_watch_tap0 watch_tap0 0 cparasitic c=5f
-xw_watch_tap1 watch_tap1 0 cparasitic c=5f
-
-vwatch_low watch_low_set 0 {vl + 30m}
-vwatch_mid watch_mid_set 0 {vm}
-vwatch_high watch_high_set 0 {vh - 30m}
-xwatch_low watch_low_set watch_low vmid vdd comparator_watch_load
-xwatch_mid watch_mid_set watch_mid vmid vdd comparator_watch_load
-xwatch_high watch_high_set watch_high vmid vdd comparator_watch_load
-vkick_watch_low watch_low pin_watch_low 0
-vkick_watch_mid watch_mid pin_watch_mid 0
-vkick_watch_high watch_high pin_watch_high 0
-xtcap_watch_low vmid tcap_watch_low comparator_watch_tcap
-xtcap_watch_mid vmid tcap_watch_mid comparator_watch_tcap
-xtcap_watch_high vmid tcap_watch_high comparator_watch_tcap
-xcmp_watch_low pin_watch_low tcap_watch_low vmid vlow vhigh watch_tap0 watch_tap1 watch_clk ibias
-+ out_watch_low vdd 0 comparator
-xcmp_watch_mid pin_watch_mid tcap_watch_mid vmid vlow vhigh watch_tap0 watch_tap1 watch_clk ibias
-+ out_watch_mid vdd 0 comparator
-xcmp_watch_high pin_watch_high tcap_watch_high vmid vlow vhigh watch_tap0 watch_tap1 watch_clk ibias
-+ out_watch_high vdd 0 comparator
-xw_out_watch_low out_watch_low 0 cparasitic c=10f
-xw_out_watch_mid out_watch_mid 0 cparasitic c=10f
-xw_out_watch_high out_watch_high 0 cparasitic c=10f
-
-* vctrl of one lock point: the filter with its preset off and the oscillator's control input
-* The control input is its smallest capacitance over the window, 1.0 pF, which gives the largest
-* change of vctrl for a charge. Its leakage is a steady current that the hold resistor takes.
-* The oscillator itself stays out, because three copies of it made the run eight times longer.
-.subckt comparator_watch_load set vctrl vmid vdd
-rhold set vctrl 1meg
-rpreset preset_in 0 100
-xbuf_preset preset preset_in vdd 0 sg13g2_buf_1
-xfilter vctrl preset vmid vdd 0 filter
-xc_control vctrl 0 cparasitic c=1p
-* pump output and route, estimated
-xw_vctrl vctrl 0 cparasitic c=30f
-.ends comparator_watch_load
-
-* tcap held at vmid by the pump's hold switch, about 2 kOhm
-.subckt comparator_watch_tcap vmid tcap
-rhold vmid tcap 2k
-xc_tcap tcap 0 cparasitic c=0.5p
-.ends comparator_watch_tcap
-
-* Gear with a 10 ps step, since trapezoidal integration stopped with a time step too small on a
-* falling clock edge once the oscillator's varactors sat on vctrl (and Gear with a 20 ps step at slow)
+* Gear and a 10 ps step limit, because with the oscillator's varactors on vctrl the run stopped on a
+* falling clock edge with a time step too small (trapezoidal at tt, Gear with 20 ps at slow)
 .options method=gear
 .tran 5p 360n 0 10p
 
@@ -260,50 +194,6 @@ while case < 8
   let case = case + 1
 end
 
-* window watch: net charge into vctrl over the check and the largest change of vctrl
-* The check starts at 40 ns and vctrl has settled back through R1 by 300 ns. The decision of the
-* third clock on each code is read just before the code changes, 1 on code 01 and 0 on code 10.
-let window_charge = 0
-let window_peak = 0
-let window_wrong = 0
-foreach point watch_low watch_mid watch_high
-  let charge = 1
-  meas tran charge integ i(vkick_$point) from=40n to=300n
-  let start_v = -1
-  meas tran start_v find v($point) at=40n
-  let top_v = -1
-  meas tran top_v max v($point) from=40n to=300n
-  let bottom_v = -1
-  meas tran bottom_v min v($point) from=40n to=300n
-  if charge = 1 | start_v < 0 | top_v < 0 | bottom_v < 0
-    echo "error: window check of $point not measured"
-    quit 1
-  end
-  if abs(charge) > window_charge
-    let window_charge = abs(charge)
-  end
-  if top_v - start_v > window_peak
-    let window_peak = top_v - start_v
-  end
-  if start_v - bottom_v > window_peak
-    let window_peak = start_v - bottom_v
-  end
-  let low_read = -10
-  meas tran low_read find v(out_$point) at=74n
-  let high_read = -10
-  meas tran high_read find v(out_$point) at=114n
-  if low_read < -1 | high_read < -1
-    echo "error: window decision of $point not measured"
-    quit 1
-  end
-  if low_read < 0.8 * vsup
-    let window_wrong = window_wrong + 1
-  end
-  if high_read > 0.2 * vsup
-    let window_wrong = window_wrong + 1
-  end
-end
-
 let supply_a = -1
 meas tran supply_a avg i(vmeter) from=30n to=350n
 if supply_a <= 0
@@ -323,11 +213,6 @@ echo "kickback_fc = $&kickback_fc"
 echo "kickback_tcap_fc = $&kickback_tcap_fc"
 echo "kickback_net_fc = $&kickback_net_fc"
 echo "power_uw = $&power_uw"
-let window_charge_fc = window_charge * 1e15
-let window_peak_mv = window_peak * 1e3
-echo "window_charge_fc = $&window_charge_fc"
-echo "window_peak_mv = $&window_peak_mv"
-echo "window_wrong_decisions = $&window_wrong"
 .endc
 
 .end

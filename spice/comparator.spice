@@ -1,4 +1,4 @@
-* comparator: three preamplifiers held on their inputs, a mux after them, StrongARM latch, NOR hold latch
+* comparator: input mux, resistively loaded preamplifier, StrongARM latch and NOR hold latch
 .subckt comparator vctrl tcap vmid vlow vhigh tap0 tap1 clk ibias out vdd vss
 
 * tap decode
@@ -15,43 +15,48 @@ xinv_01 n01 s01 vdd vss comparator_inv
 xinv_10 n10 s10 vdd vss comparator_inv
 xinv_11 n11 s11 vdd vss comparator_inv
 
-* trim preamplifier input
-* Only this input is switched: tcap for every code but 11, vmid for 11. vctrl reaches three
-* gates that no code changes, so the watch's tap changes leave vctrl alone.
-xtg_tcap tcap trim_in n11 s11 vdd vss comparator_tg
-xtg_vmid vmid trim_in s11 n11 vdd vss comparator_tg
+* input muxes
+* Both sides carry four identical gates with one on, so the pair sees the same switch
+* resistance, capacitance and charge injection on either gate.
+xtg_sig00 tcap inp s00 n00 vdd vss comparator_tg
+xtg_sig01 vctrl inp s01 n01 vdd vss comparator_tg
+xtg_sig10 vctrl inp s10 n10 vdd vss comparator_tg
+xtg_sig11 vctrl inp s11 n11 vdd vss comparator_tg
+xtg_ref00 vmid inn s00 n00 vdd vss comparator_tg
+xtg_ref01 vlow inn s01 n01 vdd vss comparator_tg
+xtg_ref10 vhigh inn s10 n10 vdd vss comparator_tg
+xtg_ref11 vmid inn s11 n11 vdd vss comparator_tg
 
-* preamplifiers, each held on its own pair of inputs
-* The low preamplifier keeps its vctrl device fully on and the high one keeps it off through the
-* whole lock, whichever tap the watch reads, so neither changes state on a tap change.
-xmn_bias ibias ibias vss vss sg13_lv_nmos w=16u l=1u ng=2   $ wide, so the tails stay saturated near vlow
-xpre_low vctrl vlow lowp lown ibias vdd vss comparator_preamp
-xpre_high vctrl vhigh highp highn ibias vdd vss comparator_preamp
-xpre_trim trim_in vctrl trimp trimn ibias vdd vss comparator_preamp
+* preamplifier, two resistively loaded stages of 40 uA and 20 uA
+* The low-threshold NMOS pairs need only about 0.25 V of gate-source voltage, so the first
+* stage works down to vlow at 1.14 V. The second stage keeps the latch's kick on its own
+* outputs, away from the first stage and the inputs, and adds gain against the latch offset.
+xmn_bias ibias ibias vss vss sg13_lv_nmos w=8u l=1u          $ wide, so the tails stay saturated at vlow
+xmn_tail1 tail1 ibias vss vss sg13_lv_nmos w=32u l=1u ng=4   $ 40 uA, which sets the settling of o1p and o1n
+xmn_inp1 o1n inp tail1 vss sg13_lv_nmos w=48u l=1.5u ng=8    $ 72 um2 for a 0.65 mV pair offset, wide for weak inversion
+xmn_inn1 o1p inn tail1 vss sg13_lv_nmos w=48u l=1.5u ng=8
+xr_load1p vdd o1p vss rppd w=1u l=78u                        $ about 17.5 kOhm, 0.35 V drop
+xr_load1n vdd o1n vss rppd w=1u l=78u
+xw_o1p o1p vss cparasitic c=3f
+xw_o1n o1n vss cparasitic c=3f
 
-* latch input mux
-* The mux sits after the preamplifiers, so a code change moves only their second-stage outputs.
-* Code 11 reads the trim preamplifier crossed, since vmid sits on its p side and vctrl on its n side.
-xtg_p00 trimp gp s00 n00 vdd vss comparator_tg wn=1u wp=2u
-xtg_n00 trimn gn s00 n00 vdd vss comparator_tg wn=1u wp=2u
-xtg_p11 trimn gp s11 n11 vdd vss comparator_tg wn=1u wp=2u
-xtg_n11 trimp gn s11 n11 vdd vss comparator_tg wn=1u wp=2u
-xtg_p01 lowp gp s01 n01 vdd vss comparator_tg wn=1u wp=2u
-xtg_n01 lown gn s01 n01 vdd vss comparator_tg wn=1u wp=2u
-xtg_p10 highp gp s10 n10 vdd vss comparator_tg wn=1u wp=2u
-xtg_n10 highn gn s10 n10 vdd vss comparator_tg wn=1u wp=2u
-xw_gp gp vss cparasitic c=2f
-xw_gn gn vss cparasitic c=2f
+xmn_tail2 tail2 ibias vss vss sg13_lv_nmos w=16u l=1u ng=2   $ 20 uA
+xmn_inp2 o2n o1p tail2 vss sg13_lv_nmos w=16u l=1u ng=4      $ 16 um2, its offset divided by the first gain
+xmn_inn2 o2p o1n tail2 vss sg13_lv_nmos w=16u l=1u ng=4
+xr_load2p vdd o2p vss rppd w=1u l=155u                       $ about 35 kOhm, 0.35 V drop
+xr_load2n vdd o2n vss rppd w=1u l=155u
+xw_o2p o2p vss cparasitic c=3f
+xw_o2n o2n vss cparasitic c=3f
 
 * clock buffer
 xinv_clkb clk clkb vdd vss comparator_inv
 xinv_clki clkb clki vdd vss comparator_inv wn=2u wp=4u       $ drives the latch tail and four resets
 
 * StrongARM latch, evaluates while clk is high
-* gp rises with the selected input, so la falls when that input is above its reference.
+* o2p rises with the selected input, so la falls when that input is above its reference.
 xmn_sa_tail st clki vss vss sg13_lv_nmos w=4u l=0.13u
-xmn_sa_inp da gp st vss sg13_lv_nmos w=4u l=0.2u             $ its offset divided by both gains
-xmn_sa_inn db gn st vss sg13_lv_nmos w=4u l=0.2u
+xmn_sa_inp da o2p st vss sg13_lv_nmos w=4u l=0.2u            $ its offset divided by both gains
+xmn_sa_inn db o2n st vss sg13_lv_nmos w=4u l=0.2u
 xmn_sa_la la lb da vss sg13_lv_nmos w=1u l=0.13u
 xmn_sa_lb lb la db vss sg13_lv_nmos w=1u l=0.13u
 xmp_sa_la la lb vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -73,29 +78,6 @@ xinv_qb qb qbn vdd vss comparator_inv                        $ dummy, loads qb l
 xinv_out qn out vdd vss comparator_inv wn=1u wp=2u
 
 .ends comparator
-
-
-* two resistively loaded stages of 20 uA and 10 uA
-* The low-threshold NMOS pairs need only about 0.25 V of gate-source voltage, so the first
-* stage works down to vlow at 1.14 V. The second stage keeps the latch's kick on its own
-* outputs, away from the first stage and the inputs, and adds gain against the latch offset.
-.subckt comparator_preamp inp inn o2p o2n ibias vdd vss
-xmn_tail1 tail1 ibias vss vss sg13_lv_nmos w=32u l=1u ng=4   $ 20 uA
-xmn_inp1 o1n inp tail1 vss sg13_lv_nmos w=48u l=1.5u ng=8    $ 72 um2 for a 0.65 mV pair offset, wide for weak inversion
-xmn_inn1 o1p inn tail1 vss sg13_lv_nmos w=48u l=1.5u ng=8
-xr_load1p vdd o1p vss rppd w=1u l=155u                       $ about 35 kOhm, 0.35 V drop at balance
-xr_load1n vdd o1n vss rppd w=1u l=155u
-xw_o1p o1p vss cparasitic c=3f
-xw_o1n o1n vss cparasitic c=3f
-
-xmn_tail2 tail2 ibias vss vss sg13_lv_nmos w=16u l=1u ng=2   $ 10 uA
-xmn_inp2 o2n o1p tail2 vss sg13_lv_nmos w=8u l=1u ng=2       $ 8 um2, its offset divided by the first gain
-xmn_inn2 o2p o1n tail2 vss sg13_lv_nmos w=8u l=1u ng=2
-xr_load2p vdd o2p vss rppd w=1u l=310u                       $ about 70 kOhm, 0.35 V drop at balance
-xr_load2n vdd o2n vss rppd w=1u l=310u
-xw_o2p o2p vss cparasitic c=3f
-xw_o2n o2n vss cparasitic c=3f
-.ends comparator_preamp
 
 
 .subckt comparator_inv a y vdd vss wn=0.5u wp=1u
@@ -120,10 +102,10 @@ xmp_b m b vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends comparator_nor2
 
 
-* sized to charge the trim pair's gate within a fraction of a clock
+* sized to charge the first pair's gates within a fraction of a clock
 * At ss, 1.14 V and -40 C both devices are barely on at vmid. With 1/2 um a 4 mV step took two
 * more clocks to reach the first pair's gates, and 4/8 um settles it before the second clock.
-.subckt comparator_tg a y on onb vdd vss wn=4u wp=8u
-xmn a on y vss sg13_lv_nmos w={wn} l=0.13u
-xmp a onb y vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt comparator_tg a y on onb vdd vss
+xmn a on y vss sg13_lv_nmos w=4u l=0.13u
+xmp a onb y vdd sg13_lv_pmos w=8u l=0.13u
 .ends comparator_tg
