@@ -353,6 +353,164 @@ few cases run at one corner outside the sign-off to confirm them.
      - Every reason in ``signoff/pending`` states what was measured.
      - ``signoff/pending``, read line by line against the runs it cites.
 
+Review of the model, controller and loop benches
+-------------------------------------------------
+
+The netlists, benches, model and logic were read again, and the plan changed with
+it (the trim at the lock point, the sequencer's faults, the comparator in lock). The
+N rows come from a reading of that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The vco and model benches read the band tuning runs, and the model and
+       loop benches the detector-and-pump sweep and filter run, that another
+       bench of the sign-off run made.
+     - serious
+     - Every bench makes its own runs in its own folder.
+     - Not in the design yet: with its own runs the model bench gave the same
+       figures at tt (2425 s of processor time), but the loop bench has not run
+       so. Open item benches_shared_runs.
+   * - M2
+     - After trim the static error is a few ps at vmid but 46 to 128 ps at vdd
+       - 0.35 V, because the dump follower leaves po and the up cascode enters
+       triode at the top.
+     - serious
+     - A follower that tracks po over the window, the trim at the lock point,
+       tcap held at vctrl.
+     - A revised pump held the change of net charge over the window to 0.19 to
+       0.26 fC a cycle in scratch runs (design failures, Pump) but has not run
+       through the benches; static_error stays pending.
+   * - M3
+     - The detector loses an edge near +2 pi at slow while sr is low.
+     - serious
+     - Clear the arm on sr's falling edge only; clear the output latches while
+       the pump is off.
+     - Two attempts recorded (design failures, Detector), neither in the
+       design; pfd_no_inversion stays pending at slow.
+   * - M4
+     - make loop-full places and reads the phase after the logic's buffer, and
+       fits the model at the model bench's lock point.
+     - serious
+     - Place and read at fb_div, and fit the model at the run's own band and
+       control.
+     - Not in the design yet (open item loop_full_fb); model_full_loop stays
+       open.
+   * - M5
+     - Each tap change of the window watch draws 19 to 38 fC from vctrl.
+     - serious
+     - Two input stages, one held on each tap, chosen after the preamplifiers.
+     - One attempt recorded (design failures, Comparator), not in the design;
+       open item comparator_tap_charge.
+   * - M6
+     - A stopped reference leaves locked and out_en high.
+     - serious
+     - A watchdog on fb drops them and restarts the search when the reference
+       returns.
+     - Built (rtl/ref_watch.sv); its Icarus bench stops the reference for 2 us
+       at two phases. The controller case around the plant is not built (open
+       item controller_cases).
+   * - M7
+     - ACQUIRE has no time-out and losses repeat without limit.
+     - serious
+     - An acquire timer of 16 windows and a third loss within 1 ms stop in
+       FAILED with lock_fail.
+     - Built in rtl/sequencer.sv and tried by its Icarus bench; the controller
+       cases around the plant are not built.
+   * - M8
+     - Override changes mid-sequence bypass or break the trim.
+     - serious
+     - An override change acts as a new word; override writes wait while the
+       trim or search runs.
+     - Built in rtl/regs.sv and rtl/sequencer.sv and tried by their Icarus
+       benches; controller cases not built.
+   * - M9
+     - The worst power-up path reaches about 40 us, and the lock time row took
+       one easy path.
+     - serious
+     - Reuse the last trial's count; a worst path in the lock time row.
+     - The reuse is built for a chosen code that reads fast; the worst path is
+       not run (open item lock_time_worst_path).
+   * - M10
+     - The divider's CML tails run out of headroom at slow and have no
+       operating point at ss, 1.14 V, -40 C.
+     - serious
+     - A constant-swing bias from a V/R converter on an rppd copy of the load.
+     - One attempt recorded (design failures, Divider), not in the design;
+       divider_tail_margin stays pending.
+   * - M11
+     - No bench reads the static error with mismatch in this configuration.
+     - serious
+     - A static error bench at every corner with ten samples, each run under 5
+       minutes.
+     - Not built; static_error, static_error_mismatch and
+       static_error_untrimmed stay open.
+   * - M12
+     - The plant's window taps are wider than the silicon's.
+     - minor
+     - Taps from the bias bench into the case files, and a case 10 mV beyond a
+       tap.
+     - Not built (open item plant_window).
+   * - M13
+     - CI installs into a Python that pip may refuse.
+     - minor
+     - A virtual environment under build/, first on PATH.
+     - Built in .ci/run and the Makefile's set-up; the clean-clone CI run uses
+       it.
+   * - M14
+     - The whole-loop and trim configurations include the locked limits.
+     - minor
+     - Their own corners and no locked rows.
+     - Not in the design yet (open items loop_full_fb and trim_text).
+   * - M15
+     - fractional_spur and static_error_untrimmed print nothing.
+     - minor
+     - Build them or list them.
+     - fractional_spur is printed by the model bench from the sampled model
+       (tests/test_spur.py); static_error_untrimmed is an open item.
+   * - M16
+     - Texts that the files do not bear out.
+     - minor
+     - Correct each.
+     - The pending header and CI's aim of 30 minutes are corrected; the
+       detector's comment and the comparator bench's Gear reason are not yet.
+   * - N1
+     - A watchdog that samples ref's level with fb aliases in lock.
+     - serious
+     - A two-bit Gray count of ref through two fb flops.
+     - Built; the watchdog's Icarus bench holds fb at 0, +-0.2 and 5 ns from
+       ref with no loss.
+   * - N2
+     - One vctrl gate left on does not stop the watch's kick.
+     - serious
+     - Two input stages, one on each tap, and a row on the peak change of
+       vctrl.
+     - Not in the design (see M5).
+   * - N3
+     - Trimming again at every point of the static error bench hides the
+       window.
+     - serious
+     - One trim at the lowest lock point, the error read at three points.
+     - Not built (see M11).
+   * - N4
+     - A trim capacitor released once lets the steps' drifts add up.
+     - serious
+     - Hold it at vctrl for three cycles before every integration.
+     - Not in the design (open item trim_text).
+   * - N5
+     - The lock time budget left out the first lock flag.
+     - minor
+     - Count it.
+     - The logic bench's lock time with the trim after acquire is 31.56 to
+       31.91 us, which holds it.
+
 Departures from the plan
 ------------------------
 
