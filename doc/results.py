@@ -81,6 +81,8 @@ ROWS = [
     ("spread_rate", "model, controller in Icarus: spread rate (kHz)", 2, "model"),
     ("peak_reduction", "model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution "
                        "bandwidth (dB, stretch)", 1, "model"),
+    ("fractional_spur", "model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, "
+                        "fref/16384 bins (dBc, stretch)", 1, "model"),
     ("logic_bench", "controller cases failed around the plants of tt, slow and fast (run once)", 0, "logic"),
     ("logic_reset", "controller outputs unknown after reset (run once)", 0, "logic"),
     ("lock_corners", "loop, settling run: worst of the last four 16-cycle windows (ppm)", 1, "loop"),

@@ -172,7 +172,17 @@ The lock time counts from the release of reset and holds the 3 us bias wait, the
 and the band search. The `logic` bench runs the controller's reset test and its fourteen
 closed-loop cases around the committed plant cases of all three corners
 (`tests/cases/model_*.json`, written by `tests/cases/make_model_case.py` from the model
-bench's fits of runs at commit 68a29bb). `doc/spread_profile.png` shows the spread at tt
+bench's fits of runs at commit 68a29bb). The controller now trims the pump at the lock point after a first acquire, stops in
+FAILED with lock_fail after an acquire of 16 windows or a third loss within 1 ms, holds
+override writes while the trim or the search runs, and has a reference watchdog on fb.
+Those commits came after the CI run above, so its lock time rows are of the earlier
+sequence. The logic bench on the present logic (`signoff sim signoff/oro_spread.toml
+logic`) passes all 42 cases at the three corners' plants with no unknown output after
+reset, and locks after power-up in 31.56 us at tt, 31.91 us at slow and 31.56 us at fast
+(model, controller in Icarus). The planted logic fault is still caught there (42 cases
+failed, one unknown output). The new cases that try the watchdog, the time-out and the
+override rules around the plant are not built yet; their Icarus unit benches try them.
+`doc/spread_profile.png` shows the spread at tt
 (made by `doc/plots/spread_profile.py` from the logic bench's `spread_profile.csv`), and
 `doc/spread_spectrum.png` the output spectrum in 1 MHz with the spread on and off (made
 by `doc/plots/spread_spectrum.py` from the logic bench's `spread_spectrum_on.csv` and
@@ -193,6 +203,24 @@ window, against -6.5 to +0.4 ps at vmid, so static_error is unmet and stays in
 `signoff/pending` with static_error_mismatch. The flow rows are not built yet and stay
 there too, each with its reason.
 
+Revisions of the detector, pump, comparator and divider were tried and are not in the
+design, because none has run through its benches at every corner; each is a note in
+`doc/failures.rst` with its figures. A revised pump (wider up cascode bias diode, longer
+down cascode bias diode, dump follower loads sized to each end of the window) moved
+the net charge at zero error at code 16 by 0.19, 0.22 and 0.26 fC a cycle over the
+control window at tt, slow and fast, against 1.6 fC before (scratch runs with the
+output held, schematic). A detector that also clears its arm while one side waits alone
+kept edges to +9.5 ns at slow but still lost them at +9.8 and +9.9 ns (scratch run). A
+comparator with its window stages held on their own taps decided wrong at tt, and a
+constant-swing tail bias for the divider reached 5.2 mV of margin at slow with right
+counts. The static error bench for this configuration is not built.
+
+The fractional spur row is the highest line of the sampled model's output phase at
+words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
+point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
+(`model/spur.py`). Before it ran in a sign-off run it read -45.0 dBc at 195 kHz at tt on
+the fits of a model bench run on the present schematics (a scratch `signoff sim` run).
+
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
 bench's table), the lock transient of the whole transistor loop from `make loop-full`
@@ -208,7 +236,7 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
+| `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
 `.ci/run` calls `make test`. On a fresh clone at commit 0d5915a on this 8-core machine
