@@ -218,8 +218,8 @@ counts. The static error bench for this configuration is not built.
 The fractional spur row is the highest line of the sampled model's output phase at
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
-(`model/spur.py`). Before it ran in a sign-off run it read -45.0 dBc at 195 kHz at tt on
-the fits of a model bench run on the present schematics (a scratch `signoff sim` run).
+(`model/spur.py`). It reads -45.0 dBc at tt, -37.2 dBc at slow and -40.4 dBc at fast
+against the stretch row's -45, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
