@@ -33,12 +33,12 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-0d5915a, whose circuits and logic are those of the present commit. Later commits change
-documents, the open items, the tool that sets the model beside a `make loop-full` run
-(outside CI), and, with no change in what they run, where the benches find the sign-off
-run's folder and their niceness; their tests pass, and a clean-clone CI run on them was
-not finished when these lines were written. The table is written by
-`doc/results.py` from that run's `values.csv`.
+920bbe0, with an empty HOME, whose circuits and benches are those of the present commit.
+The controller's logic changed after it (the trim at the lock point, the fault stops and
+the reference watchdog), so its lock time rows are of the earlier sequence; the logic
+bench's figures on the present logic are given below. Later commits otherwise change
+documents and open items. The table is written by `doc/results.py` from that run's
+`values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
@@ -94,6 +94,7 @@ not finished when these lines were written. The table is written by
 | model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.41 | 14.38 | 14.43 | model |
 | model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.51 | 31.53 | 31.51 | model |
 | model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution bandwidth (dB, stretch) | at least 10 | 11.1 | 11.1 | 11.1 | model |
+| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | -45.0 | **-37.2 (unmet)** | **-40.4 (unmet)** | model |
 | controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
 | controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
 | loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 28.9 | 31.1 | 31.3 | loop |
@@ -239,11 +240,10 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit 0d5915a on this 8-core machine
-it took 5295 s (88 minutes) and ended SIGNOFF OPEN: the spec check took 4818 s, the
-planted faults 473 s, and 397 tests passed beside the spec check. A `make loop-full`
-run held one processor beside it all the time. That is above the 60 minutes CI aims at,
-and the typical loop bench sets it (see above).
+`.ci/run` calls `make test`. On a fresh clone at commit 920bbe0 on this 8-core machine,
+with an empty HOME, it took 4666 s (78 minutes) and ended SIGNOFF OPEN, with 408 tests passed
+beside the spec check. That is above the 30 minutes CI aims at, and the typical loop
+bench's chain sets it.
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
