@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.sampled import Mash11
+from model.sampled import Mash11, SampledLoop
 
 
 class Recorded:
@@ -78,8 +78,6 @@ def fractional_spur(make_loop, word, settle=2048, cycles=16384, low=10e3, high=5
 
 def fitted_spur(tuning, transfer, fref, r1, c1, c2, leakage, delay, vctrl, word, **options):
     """fractional_spur of the sampled loop built from a corner's fitted parts, started at VCTRL."""
-    from model.sampled import SampledLoop
-
     def make_loop(ratios):
         return SampledLoop(tuning, ratios, fref=fref, r1=r1, c1=c1, c2=c2, transfer=transfer,
                            leakage=leakage, delay=delay, vmid=vctrl)
