@@ -443,8 +443,11 @@ N rows come from a reading of that change.
        operating point at ss, 1.14 V, -40 C.
      - serious
      - A constant-swing bias from a V/R converter on an rppd copy of the load.
-     - One attempt recorded (design failures, Divider), not in the design;
-       divider_tail_margin stays pending.
+     - Two attempts recorded (design failures, Divider). The second gave 55
+       to 80 mV at slow and an operating point at the cold crossing in
+       scratch runs but counted words with p0 set one cycle long, so neither
+       is in the design; divider_tail_margin and divider_slow_cold stay
+       pending.
    * - M11
      - No bench reads the static error with mismatch in this configuration.
      - serious

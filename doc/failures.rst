@@ -169,6 +169,30 @@ Constant-swing tails from a replica branch
   eight periods wrong (27 as 28 or 29, 31 as 32 to 35). The divider is
   unchanged, and divider_tail_margin and divider_slow_cold stay open.
 
+Constant-swing tails with wider pairs
+  The replica bias was tried again with the sample and hold pairs at 3 to
+  5 um and the forcing device two or three times the sample pair. Scratch
+  runs of the bench's deck with eight words at slow and 3.23 GHz gave the
+  latch tails 55 to 80 mV of margin with 4 um pairs, the converter 60 to
+  100 mV with 20 fingers on the new bias, and 1.36 mW against 1.38 mW
+  today. At ss, 1.14 V, -40 C the chain had an operating point and the
+  latch tails 71 to 92 mV. Every word with p0 set, though, counted one or
+  more cycles too many (27 as 28, 29 as 30, 31 as 32) at both corners.
+
+  The first cell forced its master twice in one period. Against today's
+  cell, c1 rose about 60 ps later after the first cell's output edge, so
+  the enable mc0 fell 130 to 140 ps into the master's next transparent
+  phase instead of 40 to 45 ps, while bp was high again. None of these
+  removed it: enable switches of 4 to 12 um, a higher clock common mode
+  (40 to 60 mV), the converter on the bias block, with 20 to 40 fingers or
+  its skew at 15, 50 or 75 %, and half the supply as swing. An inverter of
+  its own from c0n to the enable flip-flop moved the edge too far. Its clock
+  then came before the window gate settled, mc0 never rose, and p0 was
+  lost. With 2 um pairs at a lower current through 6.5 and 7.5 um loads the
+  latches swung about 0.3 V and no longer divided. The enable path has to
+  be retimed for the faster cell before wider pairs can go in. The divider
+  is unchanged, and divider_tail_margin and divider_slow_cold stay open.
+
 Detector
 --------
 
