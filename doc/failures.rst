@@ -173,25 +173,28 @@ Constant-swing tails with wider pairs
   The replica bias was tried again with the sample and hold pairs at 3 to
   5 um and the forcing device two or three times the sample pair. Scratch
   runs of the bench's deck with eight words at slow and 3.23 GHz gave the
-  latch tails 55 to 80 mV of margin with 4 um pairs, the converter 60 to
-  100 mV with 20 fingers on the new bias, and 1.36 mW against 1.38 mW
-  today. At ss, 1.14 V, -40 C the chain had an operating point and the
-  latch tails 71 to 92 mV. Every word with p0 set, though, counted one or
-  more cycles too many (27 as 28, 29 as 30, 31 as 32) at both corners.
+  latch tails 59 to 79 mV of margin with 4 um pairs (55 to 78 mV with
+  3 um), the converter 60 to 103 mV with 20 fingers on the new bias, and
+  1.36 mW against 1.38 mW for today's cell. At ss, 1.14 V, -40 C the chain
+  had an operating point and the latch tails 71 to 92 mV (the converter,
+  with 30 fingers, -9 mV). Every word with p0 set, though, counted one or
+  more cycles too many (27 as 28, 29 as 30, 31 as 32) in both places.
 
   The first cell forced its master twice in one period. Against today's
   cell, c1 rose about 60 ps later after the first cell's output edge, so
   the enable mc0 fell 130 to 140 ps into the master's next transparent
   phase instead of 40 to 45 ps, while bp was high again. None of these
-  removed it: enable switches of 4 to 12 um, a higher clock common mode
-  (40 to 60 mV), the converter on the bias block, with 20 to 40 fingers or
-  its skew at 15, 50 or 75 %, and half the supply as swing. An inverter of
-  its own from c0n to the enable flip-flop moved the edge too far. Its clock
-  then came before the window gate settled, mc0 never rose, and p0 was
-  lost. With 2 um pairs at a lower current through 6.5 and 7.5 um loads the
-  latches swung about 0.3 V and no longer divided. The enable path has to
-  be retimed for the faster cell before wider pairs can go in. The divider
-  is unchanged, and divider_tail_margin and divider_slow_cold stay open.
+  removed it: enable switches of 4 to 12 um, the clock common mode as today
+  or 40 to 60 mV higher, the converter on the bias block, with 20 to 40
+  fingers or with its skew at 15, 50 or 75 %, and half the supply as swing.
+  A clock of its own for the enable flip-flop, an inverter on c0n, was set
+  up in scratch runs, but its output stayed between 0.82 and 1.14 V, so mc0
+  never rose and p0 was lost; that retiming has not been tried with a
+  working clock. With 2 um pairs at a lower current through 6.5 and 7.5 um
+  loads the latches swung about 0.3 V and no longer divided. The enable
+  path has to be retimed for the faster cell before wider pairs can go in.
+  The divider is unchanged, and divider_tail_margin and divider_slow_cold
+  stay open.
 
 Detector
 --------
