@@ -190,9 +190,9 @@ Constant-swing tails with wider pairs
   A clock of its own for the enable flip-flop, an inverter on c0n, did not
   work either. A minimum inverter could not drive the flip-flop's clock
   gates (its output stayed between 0.82 and 1.14 V), so mc0 never rose and
-  p0 was lost. Inverters of 1 to 4 um NMOS loaded the converter's output,
+  p0 was lost. Inverters of 1 to 2 um NMOS loaded the converter's output,
   which reaches only 0.9 V at slow, and the chain counted 34 to 92 cycles
-  for words of 27 and 28. With 2 um pairs at a lower current through 6.5 and 7.5 um
+  for words of 26 to 28 or gave no whole period. With 2 um pairs at a lower current through 6.5 and 7.5 um
   loads the latches swung about 0.3 V and no longer divided. The enable
   path has to be retimed for the faster cell before wider pairs can go in.
   The divider is unchanged, and divider_tail_margin and divider_slow_cold
