@@ -26,10 +26,13 @@ xmn_vcn vcn vcn vss vss sg13_lv_nmos w=1u l=1.6u             $ about 0.16 V acro
 xmn_vcp vcp iref vss vss sg13_lv_nmos w=4u l=2u              $ 5 uA
 xmp_vcp vcp vcp vdd vdd sg13_lv_pmos w=3u l=1u               $ 0.12 to 0.15 V across the up sources, the rest for the cascode at the top
 
-* pmos reference, 22 units of 0.4545 uA
+* pmos reference, 24 units of 0.417 uA
+* The up source at code 16 is 66 units, 8 % under the down source at DC. With equal sources the
+* steering switches leave about 0.9 fC of up charge a cycle at zero error, so the balance now falls
+* near code 16 and the trim keeps its range on both sides.
 xmn_pref np1 iref vss vss sg13_lv_nmos w=8u l=2u ng=2
 xmn_prefc pref vcn np1 vss sg13_lv_nmos w=8u l=0.5u ng=2
-xmp_pref pr1 pref vdd vdd sg13_lv_pmos w=22u l=1u ng=22
+xmp_pref pr1 pref vdd vdd sg13_lv_pmos w=24u l=1u ng=24
 xmp_prefc pref vcp pr1 vdd sg13_lv_pmos w=22u l=0.5u ng=4
 xmp_park pref en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -38,7 +41,7 @@ xmn_dn nsrc iref vss vss sg13_lv_nmos w=24u l=2u ng=6
 xmn_dnc nd vcn nsrc vss sg13_lv_nmos w=24u l=0.5u ng=6
 
 * up source, 50 units plus the binary trim units
-* Code 16 gives 66 units, 30 uA. Codes 0 and 31 give -24 % and +23 %, 1.5 % a step.
+* Code 16 gives 66 units, 27.5 uA. Codes 0 and 31 give -24 % and +23 %, 1.5 % a step.
 xmp_up psum pref vdd vdd sg13_lv_pmos w=50u l=1u ng=50
 xmp_t0 pt0 pref vdd vdd sg13_lv_pmos w=1u l=1u
 xmp_t1 pt1 pref vdd vdd sg13_lv_pmos w=2u l=1u ng=2
@@ -58,6 +61,12 @@ xmp_up_dump dump up pu vdd sg13_lv_pmos w=4u l=0.13u
 xmn_dn_out po dn nd vss sg13_lv_nmos w=2u l=0.13u
 xmn_dn_dump dump dnb nd vss sg13_lv_nmos w=2u l=0.13u
 
+* idle balance
+* Five units make up the 2.2 uA by which the down source outweighs the up source at code 16, so
+* the follower does not carry it and dump stays on po while both sources are steered to it.
+xmp_keep pk pref vdd vdd sg13_lv_pmos w=5u l=1u ng=5      $ 2.1 uA
+xmp_keepc dump vcp pk vdd sg13_lv_pmos w=5u l=0.5u     $ the up cascode's density, so it stays out of triode at the top
+
 * dump follower
 * Two unity-gain halves in parallel cover the output window, the NMOS pair at its top and
 * the PMOS pair at its bottom. dump follows po, so the steered node keeps its voltage at
@@ -69,7 +78,7 @@ xmn_fin1 na1 po ntail vss sg13_lv_nmos w=16u l=3u ng=4    $ long, for gain
 xmn_fin2 dump dump ntail vss sg13_lv_nmos w=16u l=3u ng=4
 xmp_fld1 na1 na1 vdd vdd sg13_lv_pmos w=96u l=2u ng=24   $ wide, so its diode drop is near the output's at the top
 xmp_fld2 dump na1 vdd vdd sg13_lv_pmos w=96u l=2u ng=24
-xmp_ftail ptail pref vdd vdd sg13_lv_pmos w=66u l=1u ng=66   $ 30 uA
+xmp_ftail ptail pref vdd vdd sg13_lv_pmos w=72u l=1u ng=72   $ 30 uA
 xmp_fin1 pa1 po ptail vdd sg13_lv_pmos w=32u l=3u ng=8
 xmp_fin2 dump dump ptail vdd sg13_lv_pmos w=32u l=3u ng=8
 xmn_fld1 pa1 pa1 vss vss sg13_lv_nmos w=48u l=2u ng=12   $ wide, so its diode drop is near the output's at the bottom
