@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector-and-pump bench: phase sweep, frequency detection and reference spur."""
+"""Detector-and-pump bench: phase sweep, frequency detection, reference spur and the pump over the control window."""
 
 import os
 import re
@@ -31,6 +31,9 @@ FREQUENCY_OFFSET = 0.10
 FREQUENCY_SETTLE, FREQUENCY_CYCLES = 5, 20    # 20 reference cycles hold two whole beat periods
 SPUR_CYCLES, SPUR_MEASURED = 30, 10           # R1 C2 is 50 ns, so the ripple is periodic after 20
 KVCO = 200e6
+WINDOW_MARGIN = 0.35                          # control window edges from either rail
+WINDOW_CYCLES, WINDOW_MEASURED = 8, 3         # the net charge is steady from the sixth cycle on
+WINDOW_PROBES = ["i(vhold)", "v(xpump.dump)", "v(xpump.po)"]
 
 
 def sweep_branches():
@@ -151,6 +154,10 @@ def filter_load(vdd):
             "xw_vctrl out 0 cparasitic c=10f"]
 
 
+def window_levels(vdd):
+    return {"low": WINDOW_MARGIN, "mid": vdd / 2, "high": vdd - WINDOW_MARGIN}
+
+
 def check_netlist(netlist):
     text = Path(netlist).read_text().lower()
     missing = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M)]
@@ -197,6 +204,13 @@ def main():
     decks["spur"] = testbench(header, netlist, vdd, fb_wave(spur_rises, vdd), filter_load(vdd),
                               FIRST_EDGE + (SPUR_CYCLES + 0.5) * PERIOD, ["v(out)"], idle=("div", "cmp", "buf"))
 
+    # the pump at zero phase error with its output held at each edge of the control window and at vmid
+    window_rises = FIRST_EDGE + PERIOD * np.arange(WINDOW_CYCLES + 1)
+    for name, level in window_levels(vdd).items():
+        decks[f"window_{name}"] = testbench(header, netlist, vdd, fb_wave(window_rises, vdd),
+                                            [f"vhold out 0 {level:.4f}"],
+                                            FIRST_EDGE + (WINDOW_CYCLES + 0.5) * PERIOD, WINDOW_PROBES)
+
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(run, name, deck, folder) for name, deck in decks.items()}
         tables = {name: future.result() for name, future in futures.items()}
@@ -226,6 +240,14 @@ def main():
     begin = FIRST_EDGE + (SPUR_CYCLES - SPUR_MEASURED) * PERIOD - PERIOD / 2
     ripple = pm.tone_amplitude(tables["spur"]["time"], tables["spur"]["v(out)"], FREF, begin, SPUR_MEASURED)
 
+    window_edges = FIRST_EDGE + PERIOD * np.arange(WINDOW_CYCLES - WINDOW_MEASURED, WINDOW_CYCLES)
+    window_charges, dump_offsets = {}, {}
+    for name in window_levels(vdd):
+        window = tables[f"window_{name}"]
+        window_charges[name] = pm.mean_cycle_charge(window["time"], window["i(vhold)"], window_edges, PERIOD, GUARD)
+        dump_offsets[name] = pm.mean_difference(window["time"], window["v(xpump.dump)"], window["v(xpump.po)"],
+                                                window_edges[0] - GUARD, window_edges[-1] - GUARD + PERIOD)
+
     figure("inl_pct", pm.inl_pct(phases, charges))
     figure("zero_gain_ratio", pm.zero_gain_ratio(phases, charges))
     figure("inversions", pm.inversions(phases, charges, icp * PERIOD))
@@ -235,6 +257,11 @@ def main():
     figure("overlap_ps", overlap * 1e12)
     figure("icp_ua", icp * 1e6)
     figure("ripple_uv", ripple * 1e6)
+    figure("window_charge_fc", pm.spread(list(window_charges.values())) * 1e15)
+    figure("dump_offset_mv", pm.worst_magnitude(list(dump_offsets.values())) * 1e3)
+    for name in window_levels(vdd):
+        figure(f"q0_{name}_fc", window_charges[name] * 1e15)
+        figure(f"dump_offset_{name}_mv", dump_offsets[name] * 1e3)
     with open(Path(folder) / "sweep_charges.csv", "w") as out:
         out.write("phase_ns,charge_fc\n")
         for phase, charge in zip(phases, charges):

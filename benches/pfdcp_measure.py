@@ -46,6 +46,35 @@ def cycle_charges(time, current, ref_edges, phases, period, guard=0.5e-9):
     return np.array([window_charge(time, current, start, start + period) for start in starts])
 
 
+def mean_cycle_charge(time, current, ref_edges, period, guard=0.5e-9):
+    """Mean net charge a period over cycles at zero phase error, one starting at each reference edge."""
+    ref_edges = np.asarray(ref_edges, float)
+    return float(np.mean(cycle_charges(time, current, ref_edges, np.zeros_like(ref_edges), period, guard)))
+
+
+def mean_difference(time, a, b, start, stop):
+    """Time average of a - b from start to stop."""
+    time, a = _series(time, a)
+    _, b = _series(time, b)
+    return window_charge(time, a - b, start, stop) / (stop - start)
+
+
+def spread(values):
+    """Largest less smallest of at least two values."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("need at least two finite values")
+    return float(values.max() - values.min())
+
+
+def worst_magnitude(values):
+    """Largest magnitude among the values."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("need at least one finite value")
+    return float(np.max(np.abs(values)))
+
+
 def line_fit(phases, charges):
     """Least-squares straight line: slope and intercept."""
     phases, charges = np.asarray(phases, float), np.asarray(charges, float)

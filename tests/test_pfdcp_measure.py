@@ -138,3 +138,57 @@ def test_bad_inputs_raise():
         pm.spur_dbc(0.0, 200e6, 100e6)
     with pytest.raises(MeasureError):
         pm.cycle_charges(time, np.zeros(11), [0.5e-9], [0, 0], 10e-9)
+
+
+def test_mean_cycle_charge_at_zero_error_sees_the_mismatch_and_its_sign():
+    phases = np.zeros(6)
+    time, current, ref = pump_current(phases, up=1.02 * ICP)
+    # 2 % of 30 uA over the 300 ps both sources run: +0.18 fC a cycle
+    assert pm.mean_cycle_charge(time, current, ref[2:5], T) == pytest.approx(0.02 * ICP * 0.3e-9, rel=3e-2)
+    time, current, ref = pump_current(phases, dn=1.02 * ICP)
+    assert pm.mean_cycle_charge(time, current, ref[2:5], T) == pytest.approx(-0.02 * ICP * 0.3e-9, rel=3e-2)
+
+
+def test_mean_difference_of_two_levels():
+    time = np.linspace(0, 10e-9, 1001)
+    dump = np.full_like(time, 0.845)
+    po = np.where(time < 5e-9, 0.850, 0.840)
+    # -5 mV for the first half and +5 mV for the second
+    # the step is a straight line over one 10 ps sample, 1 % of a half
+    assert pm.mean_difference(time, dump, po, 0, 5e-9) == pytest.approx(-5e-3, rel=1e-2)
+    assert pm.mean_difference(time, dump, po, 5e-9, 10e-9) == pytest.approx(5e-3, rel=1e-2)
+    assert pm.mean_difference(time, dump, po, 0, 10e-9) == pytest.approx(0.0, abs=1e-5)
+    assert pm.mean_difference(time, po, dump, 2.5e-9, 5e-9) == pytest.approx(5e-3, rel=1e-2)
+
+
+def test_spread_over_the_window_in_any_order():
+    assert pm.spread([0.77e-15, 0.87e-15, 0.67e-15]) == pytest.approx(0.2e-15)
+    assert pm.spread([0.67e-15, 0.87e-15, 0.77e-15]) == pytest.approx(0.2e-15)
+    # charges of both signs add
+    assert pm.spread([1.07e-15, 1.01e-15, -0.48e-15]) == pytest.approx(1.55e-15)
+    assert pm.spread([-0.48e-15, 1.01e-15, 1.07e-15]) == pytest.approx(1.55e-15)
+
+
+def test_worst_magnitude_keeps_the_larger_of_either_sign():
+    assert pm.worst_magnitude([10.8e-3, -3.4e-3, -22.2e-3]) == pytest.approx(22.2e-3)
+    assert pm.worst_magnitude([-22.2e-3, -3.4e-3, 10.8e-3]) == pytest.approx(22.2e-3)
+    assert pm.worst_magnitude([3.3e-3, -5.6e-3, 4.9e-3]) == pytest.approx(5.6e-3)
+    assert pm.worst_magnitude([4.9e-3, 5.6e-3, -3.3e-3]) == pytest.approx(5.6e-3)
+
+
+def test_window_figures_refuse_missing_or_garbled_input():
+    with pytest.raises(MeasureError):
+        pm.spread([0.5e-15])
+    with pytest.raises(MeasureError):
+        pm.spread([0.5e-15, np.nan, 0.2e-15])
+    with pytest.raises(MeasureError):
+        pm.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        pm.worst_magnitude([1e-3, np.inf])
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        pm.mean_difference(time, np.zeros(101), np.zeros(100), 0, 5e-9)
+    with pytest.raises(MeasureError):
+        pm.mean_difference(time, np.zeros(101), np.zeros(101), 5e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        pm.mean_cycle_charge(time, np.zeros(101), [], T)
