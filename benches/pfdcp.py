@@ -178,7 +178,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     hold = [line.replace("{vdd/2}", f"{vdd / 2:.4f}") for line in HOLD]
 
-    # The four runs go at once, one ngspice process each.
+    # The runs go at once, one ngspice process each.
     # Phase sweep, one long run with the fb edge stepped: up the ref-leading branch, back to zero
     # for RESTART_CYCLES, then down the fb-leading branch.
     rising, falling = sweep_branches()
