@@ -385,9 +385,12 @@ N rows come from a reading of that change.
      - serious
      - A follower that tracks po over the window, the trim at the lock point,
        tcap held at vctrl.
-     - A revised pump held the change of net charge over the window to 0.19 to
-       0.26 fC a cycle in scratch runs (design failures, Pump) but has not run
-       through the benches; static_error stays pending.
+     - pump_window_charge and pump_dump_offset at every corner on the
+       detector-and-pump bench: the net charge at zero error at code 16 moves
+       by 0.19, 0.21 and 0.26 fC a cycle over the window at tt, slow and
+       fast, and dump stays within 6.4, 8.3 and 5.8 mV of po (schematic).
+       The static error after trim at three lock points needs the static
+       error bench, which is not built yet; static_error stays pending.
    * - M3
      - The detector loses an edge near +2 pi at slow while sr is low.
      - serious
@@ -503,7 +506,12 @@ N rows come from a reading of that change.
      - A trim capacitor released once lets the steps' drifts add up.
      - serious
      - Hold it at vctrl for three cycles before every integration.
-     - Not in the design (open item trim_text).
+     - Built: the trim logic holds tcap at vctrl for three cycles before each
+       integration, the pump holds tcap at its output outside trim, and the
+       comparator's trim tap compares tcap with vctrl; the trim logic's Icarus
+       bench passes. The whole trim on transistors (make trim) has not run
+       with it, and the plant still presets tcap to vmid (open item
+       plant_window).
    * - N5
      - The lock time budget left out the first lock flag.
      - minor

@@ -623,7 +623,47 @@ Net charge at zero error moved over the control window
   0.19 fC at tt, 0.22 fC at slow and 0.26 fC at fast (0.77/0.87/0.67,
   1.00/1.05/0.84 and 0.66/0.70/0.44 fC a cycle at the three points). The
   balance at vmid still lies about five codes below 16 at tt (code 10 gives
-  -0.17 fC and code 13 +0.35 fC a cycle), which was not changed.
+  -0.17 fC and code 13 +0.35 fC a cycle), which the next notes take up.
+
+Balance five codes below 16
+  With the revision above the sources differ by 0.17 uA at vmid at tt (DC
+  run), about 0.05 fC over the 300 ps both run, and the detector's up and dn
+  pulses by under 3 ps, about 0.08 fC. The rest of the +0.87 fC a cycle comes
+  from the steering switches. By inference from their thresholds, the PMOS
+  pair changes state near the bottom of its gate swing and the NMOS pair near
+  the top. The up path then sends its source to po from up's rising edge to
+  upb's rising edge, and the down path from dnb's falling edge to dn's
+  falling edge, and the true outputs lead their complements by 10 to 15 ps. Scratch runs at tt with the
+  output held tried the switch widths first. NMOS steering pairs of 3 and
+  4 um moved the net charge at vmid to +0.69 and +0.50 fC, but at 0.35 V to
+  +0.38 and +0.02 fC, so the change over the window grew to 0.30 and
+  0.53 fC. PMOS pairs of 2 um gave +0.83 fC at vmid. Neither was taken.
+
+Up source set under the down source
+  A pmos reference of 24 units in place of 22 sets the up source at code 16
+  8 % under the down source (28.3 against 30.5 uA at vmid at tt), and the
+  net charge at vmid fell to -0.10 fC. The trim keeps -24 % to +23 % around
+  code 16. But both sources are steered into dump between pulses, and the
+  follower then carried the 2.2 uA between them: dump stood 12 to 14 mV
+  below po above vmid, and the net charge changed by 0.38 fC over the
+  window. A five-unit source into dump now carries that difference, which
+  put dump back at +2.6, -6.3 and -5.7 mV from po and the change back to
+  0.19 fC at tt. The follower's tail keeps 30 uA with 72 units. With the up
+  source below the down source the slope above zero is the up source's and
+  below zero the down source's, so the linearity over +-1 ns reads 2.5 % at
+  code 16 in place of 0.7 %. The earlier pump, trimmed near code 11, had the
+  same step.
+
+Follower offset and switching charge
+  With dump forced onto po by a source in a scratch run (tt, code 16), the
+  net charge was -0.09, +0.32 and +0.15 fC a cycle at 0.35 V, vmid and
+  vdd - 0.35 V, a change of 0.40 fC, against 0.19 fC with the follower.
+  Forcing dump 10 mV above po added 0.29 to 0.44 fC a cycle. So the
+  follower's own offset, which runs from about +3 mV at the bottom to -6 mV
+  above vmid, cancels part of the switching charge's change over the window.
+  A follower that tracked po more closely would widen the change unless the
+  switching charge is made flat as well. pump_dump_offset bounds the offset
+  at 10 mV.
 
 Output buffer
 -------------
