@@ -641,18 +641,21 @@ Balance five codes below 16
 
 Up source set under the down source
   A pmos reference of 24 units in place of 22 sets the up source at code 16
-  8 % under the down source (28.3 against 30.5 uA at vmid at tt), and the
-  net charge at vmid fell to -0.10 fC. The trim keeps -24 % to +23 % around
-  code 16. But both sources are steered into dump between pulses, and the
-  follower then carried the 2.2 uA between them: dump stood 12 to 14 mV
-  below po above vmid, and the net charge changed by 0.38 fC over the
-  window. A five-unit source into dump now carries that difference, which
-  put dump back at +2.6, -6.3 and -5.7 mV from po and the change back to
-  0.19 fC at tt. The follower's tail keeps 30 uA with 72 units. With the up
-  source below the down source the slope above zero is the up source's and
-  below zero the down source's, so the linearity over +-1 ns reads 2.5 % at
-  code 16 in place of 0.7 %. The earlier pump, trimmed near code 11, had the
-  same step.
+  8 % under the down source (28.3 against 30.5 uA at vmid at tt), and the net
+  charge at vmid fell to -0.10 fC. The trim still spans -24 % to +23 % of the
+  source at code 16. But both sources are steered into dump between pulses,
+  and the follower then carried the 2.2 uA between them: dump stood 12 to
+  14 mV below po above vmid, and the net charge changed by 0.38 fC over the
+  window. A five-unit source into dump now carries that difference, which put
+  dump back at +2.6, -6.3 and -5.7 mV from po and the change back to 0.19 fC
+  at tt. Away from code 16 the five units no longer match the difference, and
+  dump moves about 1 mV a code: at code 12 the change over the window is
+  0.32 fC at tt and 0.33 fC at fast, at code 20 0.09 and 0.17 fC (scratch
+  runs). The follower's tail keeps 30 uA with 72 units. With the up source
+  below the down source the slope above zero is the up source's and below zero
+  the down source's, so the linearity over +-1 ns reads 2.3 to 2.6 % at code
+  16 on the detector-and-pump bench, against 0.7 % at tt before. The earlier
+  pump, trimmed near code 11, had about the same step.
 
 Follower offset and switching charge
   With dump forced onto po by a source in a scratch run (tt, code 16), the
