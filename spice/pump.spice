@@ -41,7 +41,7 @@ xmn_dn nsrc iref vss vss sg13_lv_nmos w=24u l=2u ng=6
 xmn_dnc nd vcn nsrc vss sg13_lv_nmos w=24u l=0.5u ng=6
 
 * up source, 50 units plus the binary trim units
-* Code 16 gives 66 units, 27.5 uA. Codes 0 and 31 give -24 % and +23 %, 1.5 % a step.
+* Code 16 gives 66 units, about 28 uA. Codes 0 and 31 give -24 % and +23 %, 1.5 % a step.
 xmp_up psum pref vdd vdd sg13_lv_pmos w=50u l=1u ng=50
 xmp_t0 pt0 pref vdd vdd sg13_lv_pmos w=1u l=1u
 xmp_t1 pt1 pref vdd vdd sg13_lv_pmos w=2u l=1u ng=2
