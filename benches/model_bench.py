@@ -549,7 +549,16 @@ def fractional_spur_rows(inputs):
 
 def controller_rows(folder, inputs):
     """Lock time and spread from the controller's RTL in Icarus, closed around the plant fitted here."""
-    case = make_model_case.make_case(inputs, f"the model bench's run at {inputs['corner'] or 'its corner'}")
+    # The window taps and the comparator's kickback are the bias and comparator benches' figures, which the
+    # committed plant case of this corner carries.
+    committed = ROOT / "tests" / "cases" / f"model_{inputs['corner']}.json"
+    try:
+        carried = json.loads(committed.read_text())
+        window, comparator = carried["window"], carried["comparator"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise MeasureError(f"no window taps or kickback in {committed}: {error!r}") from None
+    case = make_model_case.make_case(inputs, f"the model bench's run at {inputs['corner'] or 'its corner'}", window,
+                                     comparator)
     case_file = folder / "plant_case.json"
     case_file.write_text(json.dumps(case, indent=1) + "\n")
     passed, found = logic.model_cases(folder, case_file, cases=list(LOGIC_CASES))

@@ -17,7 +17,6 @@ TRIM_NOMINAL = 16
 TRIM_CODES = 32
 TRIM_CAPACITANCE = 0.5e-12
 ON_TIME = 0.2e-9                # both pump sources on together at zero error
-WINDOW = 0.25                   # vlow and vhigh from vmid
 COMPARATOR_DELAY = 1.5e-9
 WRONG_FIRST = 5 / 8
 TAP_TCAP, TAP_LOW, TAP_HIGH, TAP_MID = range(4)
@@ -41,6 +40,12 @@ class Case:
     c2: float
     leakage: float              # drawn from vctrl by the control input
     delay: float                # oscillator edge to fb edge
+    vlow: float                 # window taps
+    vhigh: float
+    pump_vctrl: np.ndarray      # pump output voltages of the source currents below
+    up_table: np.ndarray        # up current at the nominal code
+    dn_table: np.ndarray
+    kickback: float             # net charge drawn from vctrl by each window decision
 
     @classmethod
     def load(cls, path):
@@ -63,13 +68,26 @@ class Case:
             curve = data["tuning"][str(band)]
             tunings[band] = Tuning(curve["vctrl_v"], curve["frequency_hz"])
         table = data["charge_table"]
-        pump, loop_filter = data["pump"], data["filter"]
+        pump, loop_filter, window = data["pump"], data["filter"], data["window"]
+        sources = pump["over_vctrl"]
         case = cls(vdd=float(data["vdd_v"]), fref=float(data["fref_hz"]), tunings=tunings,
                    transfer=Transfer(table["phase_s"], table["charge_c"]),
                    up=float(pump["up_a"]), dn=float(pump["dn_a"]), trim_step=float(pump["trim_step_pct"]) / 100,
                    r1=float(loop_filter["r1_ohm"]), c1=float(loop_filter["c1_f"]), c2=float(loop_filter["c2_f"]),
-                   leakage=float(loop_filter["leakage_a"]), delay=float(data["divider_delay_s"]))
+                   leakage=float(loop_filter["leakage_a"]), delay=float(data["divider_delay_s"]),
+                   vlow=float(window["vlow_v"]), vhigh=float(window["vhigh_v"]),
+                   pump_vctrl=np.array(sources["vctrl_v"], float), up_table=np.array(sources["up_a"], float),
+                   dn_table=np.array(sources["dn_a"], float), kickback=float(data["comparator"]["kickback_c"]))
         check_positive(vdd=case.vdd, fref=case.fref, up=case.up, dn=case.dn, trim_step=case.trim_step)
+        if not 0 < case.vlow < case.vdd / 2 < case.vhigh < case.vdd:
+            raise ValueError(f"window taps {case.vlow!r} and {case.vhigh!r} V do not enclose vmid inside the supply")
+        shapes = {case.pump_vctrl.shape, case.up_table.shape, case.dn_table.shape}
+        if len(shapes) != 1 or case.pump_vctrl.ndim != 1 or case.pump_vctrl.size < 1:
+            raise ValueError("the pump's currents over vctrl are not one list of each")
+        if not (np.all(np.diff(case.pump_vctrl) > 0) and np.all(case.up_table > 0) and np.all(case.dn_table > 0)):
+            raise ValueError("the pump's currents over vctrl do not rise in vctrl or are not positive")
+        if not (math.isfinite(case.kickback) and case.kickback >= 0):
+            raise ValueError(f"the comparator's kickback {case.kickback!r} C")
         if not math.isfinite(case.leakage):
             raise ValueError(f"the leakage {case.leakage!r} is not finite")
         if not 0 <= case.delay < 0.5 / case.fref:
@@ -88,18 +106,25 @@ class Plant:
 
     Knobs: mismatch (A) adds to the up source, tuning_scale scales every band's frequency, pinned (V)
     ties vctrl to a source, also by pin() and unpin() while running, and extra_delay (s) adds to the
-    divider's delay, which moves fb's edges against the reference's while the loop is open."""
+    divider's delay, which moves fb's edges against the reference's while the loop is open. offset (V)
+    adds to the comparator's reference on every tap, window (V, V) replaces the case's taps, and
+    drift (a share a kelvin) moves every band's frequency with set_temperature()."""
 
-    def __init__(self, case, seed=1, mismatch=0.0, tuning_scale=1.0, pinned=None, extra_delay=0.0):
+    def __init__(self, case, seed=1, mismatch=0.0, tuning_scale=1.0, pinned=None, extra_delay=0.0, offset=0.0,
+                 window=None, drift=0.0):
         self.case = case
         if not (math.isfinite(extra_delay) and extra_delay >= 0):
             raise ValueError(f"extra delay {extra_delay} s")
         self.delay = case.delay + extra_delay
         check_positive(tuning_scale=tuning_scale)
-        self.tunings = {band: Tuning(tuning.x, tuning.y * tuning_scale) for band, tuning in case.tunings.items()}
+        if not (math.isfinite(offset) and math.isfinite(drift)):
+            raise ValueError(f"comparator offset {offset} V or drift {drift} a kelvin")
+        self.tuning_scale, self.drift, self.temperature_change = tuning_scale, drift, 0.0
+        self.tunings = self.scaled_tunings()
         self.loop_filter = Filter(case.r1, case.c1, case.c2)
         self.vmid = case.vdd / 2
-        self.vlow, self.vhigh = self.vmid - WINDOW, self.vmid + WINDOW
+        self.vlow, self.vhigh = window if window is not None else (case.vlow, case.vhigh)
+        self.offset = offset
         self.mismatch = mismatch
         self.pinned = pinned
         self.random = random.Random(seed)
@@ -125,6 +150,7 @@ class Plant:
               sync=None, tap=None, p=None):
         """Outputs of the controller from the present time on; None leaves one as it is."""
         held = not self.counting
+        integrating = self.trim_mode
         given = {"en": en, "pump_en": pump_en, "force": force_pfd, "preset": preset, "trim": trim,
                  "trim_mode": trim_mode, "band": band, "sync": sync, "tap": tap, "p": p}
         for name, value in given.items():
@@ -139,8 +165,9 @@ class Plant:
                 and 0 <= self.p < CHAIN_MIN):
             raise ValueError(f"trim {self.trim}, band {self.band}, tap {self.tap} or p {self.p} out of range")
         self.vctrl = self.control_voltage()
-        if not self.trim_mode:
-            self.tcap = self.vmid
+        # the trim capacitor follows vctrl until its switch opens for an integration
+        if not (integrating and self.trim_mode):
+            self.tcap = self.vctrl
         if self.force or not self.counting:
             self.pending = None
         if not self.counting:
@@ -160,6 +187,25 @@ class Plant:
         self.count_end = None
 
     # oscillator and filter
+
+    def scaled_tunings(self):
+        scale = self.tuning_scale * (1 + self.drift * self.temperature_change)
+        return {band: Tuning(tuning.x, tuning.y * scale) for band, tuning in self.case.tunings.items()}
+
+    def rescale(self, tuning_scale):
+        """Every band's frequency scaled anew, as the tuning_scale knob does at the start."""
+        check_positive(tuning_scale=tuning_scale)
+        self.tuning_scale = float(tuning_scale)
+        self.tunings = self.scaled_tunings()
+        self.count_end = None
+
+    def set_temperature(self, change):
+        """Every band's frequency moved by the drift over CHANGE kelvin from where the case was measured."""
+        if not math.isfinite(change):
+            raise ValueError(f"temperature change {change} K")
+        self.temperature_change = float(change)
+        self.tunings = self.scaled_tunings()
+        self.count_end = None
 
     @property
     def tuning(self):
@@ -237,16 +283,31 @@ class Plant:
 
     # detector and pump
 
-    def up(self):
-        return self.case.up * (1 + self.case.trim_step * (self.trim - TRIM_NOMINAL)) + self.mismatch
+    def sources(self, voltage):
+        """Up and down currents with the pump's output at VOLTAGE, at the present trim code."""
+        case = self.case
+        up = float(np.interp(voltage, case.pump_vctrl, case.up_table))
+        dn = float(np.interp(voltage, case.pump_vctrl, case.dn_table))
+        return up * (1 + case.trim_step * (self.trim - TRIM_NOMINAL)) + self.mismatch, dn
 
-    def charge(self, error):
+    def zero_charge(self, voltage):
+        """Net charge of one pair at zero phase error with the output at VOLTAGE, at the present trim code.
+
+        The detector-and-pump sweep gives it at vmid and the nominal code, and the sources' change
+        away from there flows for the time that both are on."""
+        up, dn = self.sources(voltage)
+        return float(self.case.transfer(0.0)) + (up - dn - (self.case.up - self.case.dn)) * ON_TIME
+
+    def charge(self, error, voltage=None):
         """Net charge of one pair whose reference edge leads by ERROR, at the present trim code."""
-        extra = self.up() - self.case.up
-        return float(self.case.transfer(error)) + extra * (ON_TIME + max(error, 0.0))
+        voltage = self.vctrl if voltage is None else voltage
+        up, _ = self.sources(voltage)
+        nominal = float(np.interp(voltage, self.case.pump_vctrl, self.case.up_table))
+        return (float(self.case.transfer(error)) - float(self.case.transfer(0.0)) + self.zero_charge(voltage)
+                + (up - nominal) * max(error, 0.0))
 
     def trim_charge(self):
-        return (self.up() - self.case.dn) * ON_TIME
+        return self.zero_charge(self.tcap)
 
     def ref_edge(self, t):
         self.advance(t)
@@ -275,10 +336,11 @@ class Plant:
             self.deliver(self.charge(fb - ref))
 
     def deliver(self, charge):
+        """A charge packet onto the trim capacitor or the filter; the pump cannot take either past a rail."""
         if self.trim_mode:
-            self.tcap += charge / TRIM_CAPACITANCE
+            self.tcap = min(max(self.tcap + charge / TRIM_CAPACITANCE, 0.0), self.case.vdd)
         elif self.pinned is None and not self.preset:
-            self.vctrl += charge / self.loop_filter.c2
+            self.vctrl = min(max(self.vctrl + charge / self.loop_filter.c2, 0.0), self.case.vdd)
             self.count_end = None
 
     # comparator
@@ -286,14 +348,17 @@ class Plant:
     def decide(self):
         """Decision at a rising comparator clock now; the output follows COMPARATOR_DELAY later.
 
-        The first decision after a tap change is wrong with probability WRONG_FIRST."""
+        The first decision after a tap change is wrong with probability WRONG_FIRST. A decision on a
+        window tap draws the kickback from vctrl."""
         vctrl = self.control_voltage()
-        level, reference = {TAP_TCAP: (self.tcap, self.vmid), TAP_LOW: (vctrl, self.vlow),
+        level, reference = {TAP_TCAP: (self.tcap, vctrl), TAP_LOW: (vctrl, self.vlow),
                             TAP_HIGH: (vctrl, self.vhigh), TAP_MID: (vctrl, self.vmid)}[self.tap]
-        above = level > reference
+        above = level > reference + self.offset
         if self.tap != self.last_tap and self.random.random() < WRONG_FIRST:
             above = not above
         self.last_tap = self.tap
+        if self.tap != TAP_TCAP and not self.force:
+            self.deliver(-self.case.kickback)
         return above
 
 

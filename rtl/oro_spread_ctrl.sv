@@ -176,7 +176,7 @@ module oro_spread_ctrl (
         .cmp_enable (watch_enable)
     );
 
-    // The trim runs the pump with equal detector inputs onto its own capacitor while vctrl is preset.
+    // The trim runs the pump with equal detector inputs onto its own capacitor while the filter holds vctrl.
     assign pump_en = loop_pump_en || force_pfd;
     assign trim   = override_en ? override_trim : trim_code;
     // The watch's tap goes straight to the comparator, so it leads the decision read by two clocks.

@@ -18,15 +18,21 @@ TT_CASE = ROOT / "tests" / "cases" / "model_tt.json"
 
 
 def hand_case(**changes):
-    """Every band 2.8 GHz at 0.6 V and 200 MHz/V, a 30 uA linear pump, round filter parts."""
+    """Every band 2.8 GHz at 0.6 V and 200 MHz/V, a 30 uA linear pump, round filter parts, taps 0.2 V from vmid.
+
+    The up source is 1 uA stronger than the down source at vmid and 2 uA stronger at 0.2 V."""
     data = {
         "vdd_v": 1.2,
         "fref_hz": 100e6,
         "tuning": {str(band): {"vctrl_v": [0.2, 1.0], "frequency_hz": [2.72e9, 2.88e9]} for band in range(16)},
         "charge_table": {"phase_s": [-10e-9, 10e-9], "charge_c": [-300e-15, 300e-15]},
-        "pump": {"up_a": 31e-6, "dn_a": 30e-6, "nominal_code": 16, "trim_step_pct": 1.5},
+        "pump": {"up_a": 31e-6, "dn_a": 30e-6, "nominal_code": 16, "trim_step_pct": 1.5,
+                 "over_vctrl": {"vctrl_v": [0.2, 0.6, 1.0], "up_a": [31e-6, 31e-6, 31e-6],
+                                "dn_a": [29e-6, 30e-6, 30e-6]}},
         "filter": {"r1_ohm": 20e3, "c1_f": 60e-12, "c2_f": 3e-12, "leakage_a": 0.0},
         "divider_delay_s": 0.5e-9,
+        "window": {"vlow_v": 0.4, "vhigh_v": 0.8},
+        "comparator": {"kickback_c": 0.0},
     }
     data.update(changes)
     return data
@@ -131,22 +137,42 @@ def test_preset_ties_vctrl_to_vmid_and_c1_follows_through_r1():
 
 # trim capacitor
 
-def test_trim_capacitor_drifts_by_the_net_current_over_the_overlap():
-    # (31 - 30) uA x 0.2 ns / 0.5 pF = 0.4 mV a cycle at code 16, and at code 14 the up side is 3 %
-    # weaker: (30.07 - 30) uA x 0.2 ns / 0.5 pF = 28 uV a cycle.
+def test_trim_capacitor_drifts_by_the_net_charge_at_zero_error():
+    # The hand case's sweep passes through 0 at vmid and code 16. Code 18 makes up 3 % stronger:
+    # 0.93 uA x 0.2 ns / 0.5 pF = 0.372 mV a cycle. At 0.2 V the down source is 1 uA weaker, which
+    # adds 1 uA x 0.2 ns / 0.5 pF = 0.4 mV a cycle.
     plant = running()
     plant.drive(force_pfd=True, trim_mode=True)
     for cycle in range(1, 4):
         plant.ref_edge(cycle * 10e-9)
-    assert plant.tcap - 0.6 == pytest.approx(3 * 0.4e-3, rel=1e-9)
-    plant.drive(trim_mode=False)
-    assert plant.tcap == 0.6
-    plant.drive(trim=14, trim_mode=True)
+    assert plant.tcap - 0.6 == pytest.approx(0.0, abs=1e-12)
+    plant.drive(trim=18)
     plant.ref_edge(40e-9)
-    assert plant.tcap - 0.6 == pytest.approx(28e-6, rel=1e-6)
+    assert plant.tcap - 0.6 == pytest.approx(0.372e-3, rel=1e-6)
     plant.mismatch = -1e-6                                   # the knob adds to the up side
     plant.ref_edge(50e-9)
-    assert plant.tcap - 0.6 == pytest.approx(28e-6 - 0.4e-3 + 28e-6, rel=1e-6)
+    assert plant.tcap - 0.6 == pytest.approx(2 * 0.372e-3 - 0.4e-3, rel=1e-6)
+
+    plant.mismatch = 0.0
+    plant.drive(trim=16, trim_mode=False)
+    plant.pin(0.2)
+    plant.drive(trim_mode=True)
+    assert plant.tcap == 0.2                                 # held at vctrl until the integration
+    plant.ref_edge(60e-9)
+    assert plant.tcap - 0.2 == pytest.approx(0.4e-3, rel=1e-6)
+
+
+def test_net_charge_at_zero_error_follows_vctrl_and_code():
+    plant = running()
+    assert plant.zero_charge(0.6) == pytest.approx(0.0, abs=1e-21)
+    assert plant.zero_charge(0.4) == pytest.approx(0.5e-6 * 0.2e-9, rel=1e-9)
+    assert plant.zero_charge(0.1) == pytest.approx(1e-6 * 0.2e-9, rel=1e-9)     # held beyond the table
+    plant.drive(trim=14)
+    assert plant.zero_charge(0.6) == pytest.approx(-31e-6 * 0.03 * 0.2e-9, rel=1e-9)
+    # in the loop the same offset adds to the sweep at vctrl
+    plant.pin(0.45)
+    plant.drive(trim=16)
+    assert plant.charge(1e-9) == pytest.approx(30e-15 + 0.5e-6 * 0.2e-9, rel=1e-9)
 
 
 def test_trim_capacitor_needs_the_pump():
@@ -164,7 +190,7 @@ def decisions(plant, count=2):
 
 def test_comparator_taps_after_their_first_decision():
     plant = running()
-    plant.pin(0.4)
+    plant.pin(0.45)
     for tap, expected in [(TAP_LOW, True), (TAP_HIGH, False), (TAP_MID, False)]:
         plant.drive(tap=tap)
         assert decisions(plant, 3)[1:] == [expected, expected]
@@ -172,8 +198,8 @@ def test_comparator_taps_after_their_first_decision():
     assert decisions(plant, 2) == [True, True]               # no tap change, so no wrong decision
     plant.drive(tap=TAP_HIGH)
     assert decisions(plant)[1] is True
-    plant.drive(tap=TAP_TCAP, force_pfd=True, trim_mode=True)
-    plant.ref_edge(10e-9)                                    # tcap 0.4 mV above vmid
+    plant.drive(tap=TAP_TCAP, force_pfd=True, trim_mode=True, trim=17)
+    plant.ref_edge(10e-9)                                    # tcap 0.19 mV above vctrl
     assert decisions(plant)[1] is True
     plant.drive(trim=0)
     for cycle in range(2, 6):
@@ -182,9 +208,72 @@ def test_comparator_taps_after_their_first_decision():
     assert COMPARATOR_DELAY == 1.5e-9
 
 
+def test_window_taps_come_from_the_case_or_the_knob():
+    plant = running()
+    assert (plant.vlow, plant.vhigh) == (0.4, 0.8)
+    for voltage, low, high in [(0.39, False, False), (0.41, True, False), (0.79, True, False), (0.81, True, True)]:
+        plant.pin(voltage)
+        plant.drive(tap=TAP_LOW)
+        assert decisions(plant, 3)[1:] == [low, low]
+        plant.drive(tap=TAP_HIGH)
+        assert decisions(plant, 3)[1:] == [high, high]
+    assert (running(window=(0.3, 0.9)).vlow, running(window=(0.3, 0.9)).vhigh) == (0.3, 0.9)
+
+
+@pytest.mark.parametrize("offset, expected", [(2e-3, False), (-2e-3, True)])
+def test_comparator_offset_moves_every_tap(offset, expected):
+    plant = running(offset=offset)
+    plant.pin(0.401)
+    plant.drive(tap=TAP_LOW)
+    assert decisions(plant, 3)[1:] == [expected, expected]
+
+
+def test_window_decisions_draw_the_kickback_from_vctrl():
+    data = hand_case(comparator={"kickback_c": 3e-15})
+    plant = running(data)
+    plant.drive(tap=TAP_LOW)
+    decisions(plant, 2)
+    assert plant.vctrl - 0.6 == pytest.approx(-2e-3, rel=1e-9)     # 2 x 3 fC on 3 pF
+    plant.drive(tap=TAP_TCAP, force_pfd=True)
+    decisions(plant, 2)
+    assert plant.vctrl - 0.6 == pytest.approx(-2e-3, rel=1e-9)
+
+
+def test_pump_stops_at_the_rails():
+    plant = running()
+    plant.detect("fb", 0.0)
+    plant.advance(2e-6)
+    plant.detect("ref", 2e-6)                                # 60 pC of down current
+    assert plant.vctrl == 0.0
+    plant.drive(force_pfd=True, trim_mode=True, trim=31)
+    for cycle in range(1, 2000):
+        plant.ref_edge(2e-6 + cycle * 10e-9)
+    assert plant.tcap == 1.2
+
+
+def test_rescale_moves_every_band_while_running():
+    plant = running()
+    before = plant.frequency()
+    plant.rescale(1.01)
+    assert plant.frequency() == pytest.approx(1.01 * before, rel=1e-12)
+    with pytest.raises(ValueError):
+        plant.rescale(0.0)
+
+
+def test_temperature_drift_moves_every_band():
+    plant = running(drift=-30e-6)
+    before = plant.frequency()
+    plant.set_temperature(100.0)
+    assert plant.frequency() == pytest.approx(before * (1 - 3e-3), rel=1e-12)
+    plant.set_temperature(-40.0)
+    assert plant.frequency() == pytest.approx(before * (1 + 1.2e-3), rel=1e-12)
+    with pytest.raises(ValueError):
+        plant.set_temperature(math.nan)
+
+
 def test_first_decision_after_a_tap_change_is_wrong_five_times_in_eight():
     plant = running(seed=3)
-    plant.pin(0.4)
+    plant.pin(0.45)
     wrong = 0
     trials = 4000
     for trial in range(trials):
@@ -199,7 +288,7 @@ def test_first_decision_after_a_tap_change_is_wrong_five_times_in_eight():
 def test_comparator_is_repeatable_from_its_seed():
     def run(seed):
         plant = running(seed=seed)
-        plant.pin(0.4)
+        plant.pin(0.45)
         out = []
         for trial in range(200):
             plant.drive(tap=TAP_LOW if trial % 2 else TAP_HIGH)
@@ -241,12 +330,53 @@ def test_generator_writes_a_case_the_plant_loads(tmp_path):
     source = tmp_path / "run" / "model_inputs.json"
     source.parent.mkdir()
     source.write_text(json.dumps(inputs))
-    target = make_model_case.main([str(source), "--folder", str(tmp_path)])
+    bias, comparator = write_figures(tmp_path)
+    target = make_model_case.main([str(source), str(bias), str(comparator), "--folder", str(tmp_path)])
     assert target == tmp_path / "model_ff.json"
     case = Case.load(target)
     assert (case.up, case.dn, case.leakage) == (31e-6, 30e-6, 2e-9)
     assert case.c2 == pytest.approx(4.03e-12, rel=1e-12)
-    assert str(source.parent) in json.loads(target.read_text())["generated"]
+    assert (case.vlow, case.vhigh) == pytest.approx((0.39, 0.81), rel=1e-12)
+    assert case.kickback == pytest.approx(0.02e-15, rel=1e-12)
+    # only 0.6 V has both sources
+    assert case.pump_vctrl.tolist() == [0.6] and case.up_table.tolist() == [31e-6]
+    written = json.loads(target.read_text())
+    assert str(source.parent) in written["generated"]
+    assert str(bias) in written["window"]["source"]
+
+
+def write_figures(folder, bias_lines=None, comparator_lines=None):
+    bias = folder / "bias_post.log"
+    comparator = folder / "comparator_run.log"
+    bias.write_text("\n".join(bias_lines or ["vmid_ratio = 0.5", "vlow_ratio = 0.325", "vhigh_ratio = 0.675"]) + "\n")
+    comparator.write_text("\n".join(comparator_lines or ["kickback_fc = 0.5", "kickback_net_fc = 0.02"]) + "\n")
+    return bias, comparator
+
+
+@pytest.mark.parametrize("bias_lines", [
+    ["vlow_ratio = 0.325"],                                              # a tap missing
+    ["vlow_ratio = 0.325", "vhigh_ratio = 0.675", "vhigh_ratio = 0.675"],  # a tap twice
+    ["vlow_ratio = 0.675", "vhigh_ratio = 0.325"],                       # taps swapped
+    ["vlow_ratio = low", "vhigh_ratio = 0.675"],                         # garbled
+])
+def test_generator_refuses_taps_it_cannot_read(tmp_path, bias_lines):
+    bias, _ = write_figures(tmp_path, bias_lines=bias_lines)
+    with pytest.raises(ValueError):
+        make_model_case.window_taps(make_model_case.read_figures(bias, ("vlow_ratio", "vhigh_ratio")), 1.2, bias)
+
+
+def test_generator_refuses_a_comparator_log_without_its_figure(tmp_path):
+    _, comparator = write_figures(tmp_path, comparator_lines=["kickback_fc = 0.5"])
+    with pytest.raises(ValueError, match="kickback_net_fc"):
+        make_model_case.read_figures(comparator, ("kickback_net_fc",))
+
+
+def test_committed_cases_carry_the_bias_taps_inside_the_window():
+    for corner in ("tt", "slow", "fast"):
+        data = json.loads((ROOT / "tests" / "cases" / f"model_{corner}.json").read_text())
+        case = Case.from_dict(data)
+        assert "bias bench" in data["window"]["source"] and "comparator bench" in data["comparator"]["source"]
+        assert 0.3 * case.vdd < case.vlow < 0.35 * case.vdd and 0.65 * case.vdd < case.vhigh < 0.7 * case.vdd
 
 
 def test_missing_case_raises(tmp_path):

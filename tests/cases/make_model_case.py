@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the controller bench's plant case from the model bench's fits at one corner."""
+"""Writes the controller bench's plant case from the model bench's fits, the bias bench's window taps and the
+comparator bench's kickback at one corner."""
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -21,7 +23,42 @@ def pump_current(points, side, vout, code):
     return found[0]
 
 
-def make_case(inputs, source):
+def read_figures(path, names):
+    """{name: value} of the 'name = value' lines that a bench printed; every name must be there once."""
+    text = Path(path).read_text()
+    found = {}
+    for name in names:
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+        if len(values) != 1:
+            raise ValueError(f"{path} holds {len(values)} lines of {name}, not one")
+        found[name] = float(values[0])
+    return found
+
+
+def window_taps(figures, vdd, source):
+    """The comparator's window taps from the bias bench's ladder ratios."""
+    low, high = figures["vlow_ratio"] * vdd, figures["vhigh_ratio"] * vdd
+    if not 0 < low < vdd / 2 < high < vdd:
+        raise ValueError(f"window taps {low} and {high} V do not enclose vmid inside {vdd} V")
+    return {"vlow_v": low, "vhigh_v": high, "source": str(source)}
+
+
+def pump_over_vctrl(points):
+    """Up and down currents at the nominal code at every output voltage that has both."""
+    voltages = sorted({point["vout_v"] for point in points if point["code"] == NOMINAL_CODE})
+    table = {"vctrl_v": [], "up_a": [], "dn_a": []}
+    for vout in voltages:
+        try:
+            up, dn = pump_current(points, "up", vout, NOMINAL_CODE), pump_current(points, "dn", vout, NOMINAL_CODE)
+        except ValueError:
+            continue
+        table["vctrl_v"].append(vout)
+        table["up_a"].append(up)
+        table["dn_a"].append(dn)
+    return table
+
+
+def make_case(inputs, source, window, comparator):
     vmid = inputs["vdd_v"] / 2
     lock = min(inputs["lock_points"], key=lambda point: abs(point["target"] - MIDDLE_HZ))
     c2 = inputs["c2_drawn_f"] + lock["capacitance"] + inputs["vctrl_wires_f"]
@@ -40,6 +77,7 @@ def make_case(inputs, source):
             "dn_a": pump_current(inputs["pump_a"], "dn", vmid, NOMINAL_CODE),
             "nominal_code": NOMINAL_CODE,
             "trim_step_pct": inputs["trim_step_pct"],
+            "over_vctrl": pump_over_vctrl(inputs["pump_a"]),
         },
         "filter": {
             "r1_ohm": inputs["r1_ohm"],
@@ -52,18 +90,28 @@ def make_case(inputs, source):
             "lock_point_hz": lock["target"],
         },
         "divider_delay_s": inputs["divider_delay_s"],
+        "window": window,
+        "comparator": comparator,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("inputs", type=Path, help="model_inputs.json of a model bench run")
+    parser.add_argument("bias", type=Path, help="figures that the bias bench printed at the same corner")
+    parser.add_argument("comparator", type=Path, help="figures that the comparator bench printed at the same corner")
     parser.add_argument("--folder", type=Path, default=HERE, help="where model_CORNER.json goes")
     parser.add_argument("--run", help="the run that made the fits, as the file names it (default: its folder)")
+    parser.add_argument("--bias-run", help="the bias run, as the file names it (default: its file)")
+    parser.add_argument("--comparator-run", help="the comparator run, as the file names it (default: its file)")
     arguments = parser.parse_args(argv)
     source = arguments.inputs.resolve()
     inputs = json.loads(source.read_text())
-    case = make_case(inputs, arguments.run or source.parent)
+    window = window_taps(read_figures(arguments.bias, ("vlow_ratio", "vhigh_ratio")), inputs["vdd_v"],
+                         arguments.bias_run or arguments.bias.resolve())
+    kickback = read_figures(arguments.comparator, ("kickback_net_fc",))["kickback_net_fc"] * 1e-15
+    comparator = {"kickback_c": kickback, "source": str(arguments.comparator_run or arguments.comparator.resolve())}
+    case = make_case(inputs, arguments.run or source.parent, window, comparator)
     if not case["corner"]:
         raise ValueError(f"{source} names no corner")
     target = arguments.folder / f"model_{case['corner']}.json"
