@@ -1,4 +1,5 @@
-"""The logic bench's reset test on the controller, on a copy with a register out of reset, and without a source."""
+"""The logic bench's reset test on the controller, on copies with a register out of reset or a step skipped, and
+without a source."""
 
 import sys
 from pathlib import Path
@@ -16,7 +17,8 @@ def test_controller_known_after_reset(tmp_path):
     result = logic.reset_test(tmp_path)
     assert result["unknown_outputs"] == 0
     assert result["failures"] == 0
-    assert result["cycles"] == 1200
+    # 600 cycles into the search, then the whole sequence to lock and 600 cycles in lock
+    assert 3000 < result["cycles"] < 8600
 
 
 def test_offset_out_of_reset_is_unknown(tmp_path):
@@ -29,6 +31,18 @@ def test_offset_out_of_reset_is_unknown(tmp_path):
     result = logic.reset_test(tmp_path, sources)
     assert result["unknown_outputs"] == 1
     assert result["failures"] >= 1
+
+
+def test_sequence_without_its_trim_fails(tmp_path):
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+    line = "                    if (trimmed || override_en)\n"
+    assert text.count(line) == 1
+    design = tmp_path / "sequencer.sv"
+    design.write_text(text.replace(line, "                    if (1'b1)\n"))
+    sources = [design if source.name == "sequencer.sv" else source for source in logic.SOURCES]
+    result = logic.reset_test(tmp_path, sources)
+    assert result["unknown_outputs"] == 0
+    assert result["failures"] == 1
 
 
 def test_missing_module_fails(tmp_path):

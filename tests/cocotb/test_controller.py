@@ -24,8 +24,9 @@ FREF = 100e6
 
 # register map
 WORD, STEP, HALF, CONTROL, STATUS, CALIBRATION = range(6)
-SPREAD_EN, DITHER_EN = 1 << 0, 1 << 1
+SPREAD_EN, DITHER_EN, OVERRIDE_EN = 1 << 0, 1 << 1, 1 << 2
 LOCKED_BIT, TRIM_FAIL_BIT, BAND_FAIL_BIT, REFUSED_BIT = 1 << 0, 1 << 1, 1 << 2, 1 << 3
+LOCK_FAIL_BIT, WAITING_BIT = 1 << 7, 1 << 8
 BIAS, TRIM, SEARCH, ACQUIRE, LOCKED, FAILED = 0, 1, 2, 3, 4, 7
 
 WORD_MIN = 458017997            # ceil(27.3 * 2^24)
@@ -79,8 +80,10 @@ class Harness:
     each fb edge it gives the plant p as the modulator holds it. Register accesses and reset are
     queued here and carried out at falling ref edges."""
 
-    def __init__(self, dut, plant):
+    def __init__(self, dut, plant, fb_skew=0):
         self.dut, self.plant = dut, plant
+        self.fb_skew = fb_skew
+        self.ref_stop = None
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.origin = (int(get_sim_time("ps")) // REF_PERIOD + 1) * REF_PERIOD
         self.cycle = 0
@@ -120,7 +123,9 @@ class Harness:
     # timeline
 
     async def timeline(self):
+        """The logic's fb edges follow the plant's by fb_skew (ps), and ref has no edges inside ref_stop."""
         edge = 0
+        rises = []
         fb_fall = None
         read_only = False
         while True:
@@ -132,6 +137,8 @@ class Harness:
                 kind, at = "fb", fb_at
             else:
                 kind, at = "ref", ref_at
+            if rises and rises[0] <= at:
+                kind, at = "fb_rise", rises[0]
             if fb_fall is not None and fb_fall <= at:
                 kind, at = "fb_fall", fb_fall
             now = int(get_sim_time("ps")) - self.origin
@@ -143,11 +150,16 @@ class Harness:
 
             if kind == "fb":
                 self.plant.fb_edge(self.known("p"))
+                rises.append(at + self.fb_skew)
+            elif kind == "fb_rise":
+                rises.pop(0)
                 self.dut.fb.value = 1
                 fb_fall = at + FB_HIGH
             elif kind == "fb_fall":
                 self.dut.fb.value = 0
                 fb_fall = None
+            elif self.ref_stop is not None and self.ref_stop[0] <= at < self.ref_stop[1]:
+                edge += 1
             elif edge % 2 == 0:
                 self.plant.ref_edge(edge // 2 * REF_PERIOD * 1e-12)
                 self.dut.ref_clk.value = 1
@@ -290,10 +302,10 @@ class Harness:
         return fit_frequency(times, counted)
 
 
-async def power_up(dut, case_index, writes=(), **knobs):
+async def power_up(dut, case_index, writes=(), fb_skew=0, **knobs):
     """A new plant, reset held for 5 cycles and released, then the given register writes."""
     plant = Plant(Case.load(CASE_FILE), seed=cocotb.RANDOM_SEED + case_index, **knobs)
-    harness = Harness(dut, plant)
+    harness = Harness(dut, plant, fb_skew)
     harness.start()
     await harness.cycles(5)
     await harness.reset(1)
@@ -666,4 +678,262 @@ async def reset_in_every_state(dut):
         harness.fail(f"FAILED not reached, states {harness.states}")
     if harness.unknown:
         harness.fail(f"outputs unknown at some time: {sorted(harness.unknown)}")
+    finish(harness)
+
+
+# cases of the sequence's faults and overrides
+
+def override_control(band, trim=16):
+    return DITHER_EN | OVERRIDE_EN | band << 4 | trim << 8
+
+
+def middle_band(case):
+    """The band whose frequency at vmid lies nearest 2.8 GHz."""
+    vmid = case.vdd / 2
+    return min(case.tunings, key=lambda band: abs(float(case.tunings[band](vmid)) - 28.0 * FREF))
+
+
+def word_at(case, band, voltage):
+    """The word whose output the band gives at VOLTAGE."""
+    return round(float(case.tunings[band](voltage)) / FREF * 2 ** 24)
+
+
+def lock_losses(harness):
+    return sum(1 for (_, before), (_, after) in zip(harness.lock_changes, harness.lock_changes[1:])
+               if before and not after)
+
+
+def states_after(harness, seen):
+    return [state for _, state in harness.states[seen:]]
+
+
+@cocotb.test()
+async def reference_stopped_in_lock(dut):
+    harness = await power_up(dut, 20)
+    if await lock(harness) is not None:
+        await harness.cycles(300)
+        seen = len(harness.states)
+        start = (harness.cycle + 1) * REF_PERIOD
+        harness.ref_stop = (start, start + 200 * REF_PERIOD)
+        await Timer(50 * REF_PERIOD, "ps")
+        if dut.locked.value != 0 or dut.out_en.value != 0:
+            harness.fail(f"locked {dut.locked.value} and out_en {dut.out_en.value} 0.5 us into a stopped reference")
+        await Timer(200 * REF_PERIOD, "ps")
+        back = harness.now_us
+        if await harness.until(lambda h: h.outputs.get("locked") == 1, LOCK_LIMIT_US):
+            figure("relock_after_stop_us", harness.now_us - back)
+            after = states_after(harness, seen)
+            if SEARCH not in after or TRIM in after or FAILED in after:
+                harness.fail(f"states {after} after the reference came back, not a search with the trim kept")
+            await check_frequency(harness, WORD_28, "after the reference came back")
+        else:
+            harness.fail(f"no lock after the reference came back, states {harness.states}")
+    finish(harness)
+
+
+async def hold_at_integer_word(dut, index, skew):
+    """Lock at 28.0 held for 1 ms with the logic's fb edges SKEW ps after the detector's."""
+    harness = await power_up(dut, index, fb_skew=skew)
+    if await lock(harness) is not None:
+        start = harness.now_us
+        await harness.cycles(100_000)
+        if not harness.locked_since(start) or harness.state() != LOCKED or harness.outputs.get("out_en") != 1:
+            harness.fail(f"fb {skew / 1000:+.1f} ns from ref: lock lost within 1 ms, states {harness.states}")
+    finish(harness)
+
+
+@cocotb.test()
+async def hold_1ms_fb_with_ref(dut):
+    await hold_at_integer_word(dut, 21, 0)
+
+
+@cocotb.test()
+async def hold_1ms_fb_0_2ns_late(dut):
+    await hold_at_integer_word(dut, 22, 200)
+
+
+@cocotb.test()
+async def hold_1ms_fb_0_2ns_early(dut):
+    # one reference period less 0.2 ns puts the logic's edge 0.2 ns before the next reference edge
+    await hold_at_integer_word(dut, 23, REF_PERIOD - 200)
+
+
+@cocotb.test()
+async def hold_1ms_fb_5ns_late(dut):
+    await hold_at_integer_word(dut, 24, 5000)
+
+
+@cocotb.test()
+async def override_band_0_fails(dut):
+    harness = await power_up(dut, 25, writes=[(CONTROL, override_control(0))])
+    if not await harness.until(lambda h: h.state() == FAILED, 60):
+        harness.fail(f"band 0 at 28.0 did not fail, states {harness.states}")
+    else:
+        status = harness.status
+        if not status & LOCK_FAIL_BIT or status & (TRIM_FAIL_BIT | BAND_FAIL_BIT | WAITING_BIT):
+            harness.fail(f"STATUS {status:#x} after band 0 failed")
+        # Where band 0 reaches 2.8 GHz only below the window, the loop locks there and the watch
+        # rejects it three times; elsewhere the acquire times out.
+        losses = lock_losses(harness)
+        if any(locked for _, locked in harness.lock_changes):
+            figure("band_0_losses", losses)
+            if losses != 3:
+                harness.fail(f"{losses} losses in band 0 before FAILED")
+        else:
+            figure("acquire_time_out_us", harness.now_us - harness.released_at)
+        await harness.cycles(2000)
+        if harness.state() != FAILED:
+            harness.fail(f"left FAILED with nothing written, states {harness.states}")
+        # clearing the override is a new word, which leaves FAILED and clears lock_fail
+        await harness.write(CONTROL, DITHER_EN)
+        if await lock(harness) is not None:
+            if harness.status & LOCK_FAIL_BIT:
+                harness.fail(f"STATUS {harness.status:#x} in lock after the override was cleared")
+        else:
+            harness.fail(f"no lock after the override was cleared, states {harness.states}")
+    finish(harness)
+
+
+async def lock_point_at(dut, index, side, beyond):
+    """Lock under override with the lock point 10 mV beyond (or inside) the low or high window tap."""
+    case = Case.load(CASE_FILE)
+    band = middle_band(case)
+    plant_taps = Plant(case)
+    tap = plant_taps.vhigh if side == "high" else plant_taps.vlow
+    outward = 1 if side == "high" else -1
+    voltage = tap + outward * (0.010 if beyond else -0.010)
+    word = word_at(case, band, voltage)
+    what = f"lock point {voltage:.4f} V in band {band}, tap {tap:.4f} V"
+    harness = await power_up(dut, index, writes=[(WORD, word), (CONTROL, override_control(band))])
+    if await harness.read(WORD) != word:
+        harness.fail(f"{what}: word {ratio(word):.5f} refused")
+    if beyond:
+        if await harness.until(lambda h: h.state() == FAILED, 400):
+            losses = lock_losses(harness)
+            figure(f"losses_beyond_{side}", losses)
+            if losses != 3 or not harness.status & LOCK_FAIL_BIT:
+                harness.fail(f"{what}: {losses} losses and STATUS {harness.status:#x} at FAILED")
+        else:
+            harness.fail(f"{what}: no FAILED after repeated losses, states {harness.states}")
+    else:
+        if await lock(harness) is not None:
+            start = harness.now_us
+            await harness.cycles(3000)
+            if not harness.locked_since(start):
+                harness.fail(f"{what}: lock lost 10 mV inside the tap")
+            settled = harness.plant.control_voltage()
+            harness.dut._log.info(f"{what}: vctrl {settled:.4f} V in lock")
+    finish(harness)
+
+
+@cocotb.test()
+async def lock_point_beyond_high_tap(dut):
+    await lock_point_at(dut, 26, "high", True)
+
+
+@cocotb.test()
+async def lock_point_beyond_low_tap(dut):
+    await lock_point_at(dut, 27, "low", True)
+
+
+@cocotb.test()
+async def lock_point_inside_high_tap(dut):
+    await lock_point_at(dut, 28, "high", False)
+
+
+@cocotb.test()
+async def override_cleared_in_lock(dut):
+    case = Case.load(CASE_FILE)
+    harness = await power_up(dut, 29, writes=[(CONTROL, override_control(middle_band(case)))])
+    if await lock(harness) is not None:
+        if TRIM in states_after(harness, 0) or SEARCH in states_after(harness, 0):
+            harness.fail(f"a search or trim under override, states {harness.states}")
+        seen = len(harness.states)
+        await harness.write(CONTROL, DITHER_EN)
+        if await harness.until(lambda h: h.outputs.get("locked") == 1 and h.state() == LOCKED, LOCK_LIMIT_US):
+            after = states_after(harness, seen)
+            if SEARCH not in after or TRIM not in after or after.index(SEARCH) > after.index(TRIM):
+                harness.fail(f"states {after} after the override was cleared, not a search and then a trim")
+            await check_frequency(harness, WORD_28, "after the override was cleared")
+        else:
+            harness.fail(f"no lock after the override was cleared, states {harness.states}")
+    finish(harness)
+
+
+@cocotb.test()
+async def override_written_during_trim(dut):
+    harness = await power_up(dut, 30)
+    if not await harness.until(lambda h: h.state() == TRIM, LOCK_LIMIT_US):
+        harness.fail(f"no trim, states {harness.states}")
+    else:
+        band = harness.outputs.get("band")
+        await harness.cycles(20)
+        await harness.write(CONTROL, override_control(band, 16))
+        await harness.cycles(2)
+        if not harness.status & WAITING_BIT or harness.state() != TRIM:
+            harness.fail(f"STATUS {harness.status:#x} just after an override written during the trim")
+        if await harness.read(CONTROL) & OVERRIDE_EN:
+            harness.fail("the override took effect during the trim")
+        await harness.until(lambda h: h.state() != TRIM, 20)
+        # the waiting write applies on the clock after the status leaves TRIM
+        await harness.cycles(3)
+        if harness.state() != ACQUIRE or harness.status & (TRIM_FAIL_BIT | WAITING_BIT):
+            harness.fail(f"state {harness.state()} and STATUS {harness.status:#x} after the trim")
+        if await lock(harness) is not None:
+            calibration = await harness.read(CALIBRATION)
+            if (calibration >> 8) & 15 != band or calibration & 31 != 16:
+                harness.fail(f"CALIBRATION {calibration:#x} in lock, not band {band} and code 16 of the override")
+        else:
+            harness.fail(f"no lock under the override written during the trim, states {harness.states}")
+    finish(harness)
+
+
+async def trim_near_edge(dut, index, side):
+    """After the search the bands move, so the loop acquires and trims 20 mV inside a window tap."""
+    case = Case.load(CASE_FILE)
+    harness = await power_up(dut, index)
+    tap = harness.plant.vhigh if side == "high" else harness.plant.vlow
+    voltage = tap - 0.020 if side == "high" else tap + 0.020
+    if not await harness.until(lambda h: h.state() == SEARCH, 10):
+        harness.fail(f"no search, states {harness.states}")
+    elif not await harness.until(lambda h: h.state() == ACQUIRE, 40):
+        harness.fail(f"the search did not end, states {harness.states}")
+    else:
+        band = harness.outputs.get("band")
+        harness.plant.rescale(28.0 * FREF / float(case.tunings[band](voltage)))
+        if await lock(harness) is not None:
+            where = harness.plant.control_voltage()
+            code = (await harness.read(CALIBRATION)) & 31
+            figure(f"trim_code_near_{side}_tap", code)
+            harness.dut._log.info(f"trimmed to code {code} at {where:.4f} V, tap {tap:.4f} V")
+            if TRIM not in states_after(harness, 0) or harness.status & TRIM_FAIL_BIT:
+                harness.fail(f"no good trim near the {side} tap, STATUS {harness.status:#x}")
+            if abs(where - voltage) > 0.010:
+                harness.fail(f"locked at {where:.4f} V, not near {voltage:.4f} V")
+            start = harness.now_us
+            await check_frequency(harness, WORD_28, f"trimmed near the {side} tap")
+            if not harness.locked_since(start):
+                harness.fail(f"lock lost near the {side} tap")
+    finish(harness)
+
+
+@cocotb.test()
+async def trim_near_low_tap(dut):
+    await trim_near_edge(dut, 31, "low")
+
+
+@cocotb.test()
+async def trim_near_high_tap(dut):
+    await trim_near_edge(dut, 32, "high")
+
+
+@cocotb.test()
+async def spread_enabled_in_lock(dut):
+    harness = await power_up(dut, 33)
+    if await lock(harness) is not None:
+        enabled = harness.now_us
+        await harness.write(CONTROL, SPREAD_EN | DITHER_EN)
+        await harness.cycles(4 * 2 * HALF_RESET)
+        if not harness.locked_since(enabled):
+            harness.fail(f"lock dropped with the spread enabled in lock, states {harness.states}")
     finish(harness)
