@@ -548,7 +548,10 @@ def fractional_spur_rows(inputs):
 
 
 def controller_rows(folder, inputs):
-    """Lock time and spread from the controller's RTL in Icarus, closed around the plant fitted here."""
+    """Lock time and spread from the controller's RTL in Icarus, closed around the plant fitted here.
+
+    The lock time is the worst of the three words and of the worst path: the pump's balance near the end
+    of the trim's range with a target half-way between two bands, fb in phase and half a period late."""
     # The window taps and the comparator's kickback are the bias and comparator benches' figures, which the
     # committed plant case of this corner carries.
     committed = ROOT / "tests" / "cases" / f"model_{inputs['corner']}.json"
@@ -561,16 +564,18 @@ def controller_rows(folder, inputs):
                                      comparator)
     case_file = folder / "plant_case.json"
     case_file.write_text(json.dumps(case, indent=1) + "\n")
-    passed, found = logic.model_cases(folder, case_file, cases=list(LOGIC_CASES))
-    for name in LOGIC_CASES:
+    lock_cases = {"lock_at_27_3": "27_3", "lock_at_28_0": "28_0", "lock_at_28_7": "28_7",
+                  "lock_worst_path_in_phase": "worst_0ns", "lock_worst_path_half_period_late": "worst_5ns"}
+    cases = list(lock_cases) + ["spread_on_deviation_and_rate"]
+    passed, found = logic.model_cases(folder, case_file, cases=cases)
+    for name in cases:
         if name not in passed:
             raise MeasureError(f"the controller bench did not run {name}")
         print(f"# controller case {name}: {'passed' if passed[name] else 'FAILED'}", flush=True)
     figure("logic_failures", sum(not ok for ok in passed.values()))
     # the figures of a failed case are not printed, so its row has no value
-    lock_times = [found.get(f"lock_time_{tag}_us") for tag in ("27_3", "28_0", "28_7")]
-    if passed["lock_at_27_3"] and passed["lock_at_28_0"] and passed["lock_at_28_7"]:
-        figure("lock_time_us", max(lock_times))
+    if all(passed[name] for name in lock_cases):
+        figure("lock_time_us", max(found[f"lock_time_{tag}_us"] for tag in lock_cases.values()))
     if passed["spread_on_deviation_and_rate"]:
         figure("spread_dev_mhz", found["spread_deviation_mhz"])
         figure("spread_rate_khz", found["spread_rate_khz"])

@@ -11,8 +11,8 @@ from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.plant import (COMPARATOR_DELAY, Case, Plant, fit_frequency, output_spectrum, peak_reduction_db,  # noqa: E402
-                         spread_figures)
+from model.plant import (COMPARATOR_DELAY, ON_TIME, Case, Plant, fit_frequency, output_spectrum,  # noqa: E402
+                         peak_reduction_db, spread_figures)
 
 CASE_FILE = Path(os.environ.get("PLANT_CASE", ROOT / "tests" / "cases" / "model_tt.json"))
 
@@ -421,6 +421,90 @@ async def lock_at_band_edge_in_phase(dut):
 @cocotb.test()
 async def lock_at_band_edge_half_period_late(dut):
     await lock_at_band_edge(dut, 17, HALF_PERIOD * 1e-12)
+
+
+# worst power-up path
+
+# codes from the nominal one to the balance, half a code short of the trim's 16 steps
+WORST_TRIM_CODES = 15.5
+
+
+def edge_of_trim_range(case):
+    """Up source mismatch (A) that puts the balance WORST_TRIM_CODES below the nominal code at vmid."""
+    plant = Plant(case)
+    code_charge = case.up * case.trim_step * ON_TIME
+    return (WORST_TRIM_CODES * code_charge - plant.zero_charge(plant.vmid)) / ON_TIME
+
+
+def even_pair_word(case):
+    """The word whose search target lies half-way between an even code and the next, nearest 28.0, the code,
+    and the band step there as a share of the frequency."""
+    vmid = case.vdd / 2
+    at_vmid = {band: float(tuning(vmid)) for band, tuning in case.tunings.items()}
+    code = min(range(0, 15, 2), key=lambda band: abs((at_vmid[band] + at_vmid[band + 1]) / 2 - 28.0 * FREF))
+    middle = (at_vmid[code] + at_vmid[code + 1]) / 2
+    return round(middle / FREF / (1 - 1 / 400) * 2 ** 24), code, (at_vmid[code] - at_vmid[code + 1]) / middle
+
+
+async def slow_down_after_last_trial(harness, code, share):
+    """Once the search has settled on CODE after its last trial, every band slows by SHARE of its frequency."""
+    if not await harness.until(lambda h: h.state() == SEARCH, 10):
+        return
+    changes, band = 0, harness.outputs.get("band")
+    while changes < 4:
+        await harness.cycles(1)
+        if harness.outputs.get("band") != band:
+            changes, band = changes + 1, harness.outputs.get("band")
+    if band == code:
+        harness.plant.rescale(1 - share)
+    else:
+        harness.fail(f"the search tried band {band} after its last trial, not {code}")
+
+
+async def lock_worst_path(dut, index, extra_delay, drift=False):
+    """Power-up to lock with the balance near the end of the trim's range and a target half-way between two
+    bands, so the search takes its neighbour's long count. With drift the bands slow by 0.7 of a step while
+    the chosen code is counted, so it reads slow and the search counts a third code. The search and trim times
+    are printed beside."""
+    case = Case.load(CASE_FILE)
+    if drift:
+        word, code, band_step = even_pair_word(case)
+    else:
+        word, _ = band_edge_word(case)
+    step = min(STEP_RESET, word // (200 * HALF_RESET))
+    harness = await power_up(dut, index, writes=[(STEP, step), (WORD, word)], extra_delay=extra_delay,
+                             mismatch=edge_of_trim_range(case))
+    if drift:
+        cocotb.start_soon(slow_down_after_last_trial(harness, code, 0.7 * band_step))
+    tag = f"worst_{'drift' if drift else round(extra_delay * 1e9)}{'' if drift else 'ns'}"
+    if await lock(harness, tag) is not None:
+        check_locked_outputs(harness, tag)
+        spans = {}
+        for (start, state), (end, _) in zip(harness.states, harness.states[1:]):
+            spans[state] = spans.get(state, 0.0) + end - start
+        figure(f"search_{tag}_us", spans.get(SEARCH, 0.0))
+        figure(f"trim_{tag}_us", spans.get(TRIM, 0.0))
+        figure(f"trim_code_{tag}", (await harness.read(CALIBRATION)) & 31)
+        start = harness.now_us
+        await check_frequency(harness, word, tag)
+        if not harness.locked_since(start):
+            harness.fail(f"{tag}: lock lost while the frequency was measured")
+    finish(harness)
+
+
+@cocotb.test()
+async def lock_worst_path_in_phase(dut):
+    await lock_worst_path(dut, 18, 0.0)
+
+
+@cocotb.test()
+async def lock_worst_path_half_period_late(dut):
+    await lock_worst_path(dut, 19, HALF_PERIOD * 1e-12)
+
+
+@cocotb.test()
+async def lock_worst_path_drift_in_search(dut):
+    await lock_worst_path(dut, 34, 0.0, drift=True)
 
 
 # failures of the analog side
