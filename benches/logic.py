@@ -3,6 +3,7 @@
 in Icarus."""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +20,23 @@ RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "slow", "fast")
 SEED = 1
+CASE_FILE = ROOT / "tests" / "cocotb" / "test_controller.py"
+# The 1 ms holds try the reference watchdog's sampling against fb, which no corner of the plant moves, so
+# they run around the typical plant only.
+TYPICAL_ONLY = ("hold_1ms_fb_with_ref", "hold_1ms_fb_0_2ns_late", "hold_1ms_fb_0_2ns_early", "hold_1ms_fb_5ns_late")
+# processes at once
+WORKERS = 2
+
+
+def case_names(path=CASE_FILE):
+    """Names of the cocotb cases in the case file, in their order."""
+    names = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", Path(path).read_text(), flags=re.MULTILINE)
+    if not names:
+        raise MeasureError(f"{path} holds no case")
+    missing = [name for name in TYPICAL_ONLY if name not in names]
+    if missing:
+        raise MeasureError(f"{path} holds no case {', '.join(missing)}")
+    return names
 
 
 def reset_test(folder, sources=SOURCES):
@@ -47,8 +65,11 @@ def main():
     for corner in CORNERS:
         if not (CASES / f"model_{corner}.json").is_file():
             raise MeasureError(f"{CASES / f'model_{corner}.json'} does not exist")
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        runs = {corner: pool.submit(model_cases, folder / corner, CASES / f"model_{corner}.json")
+    names = case_names()
+    chosen = {corner: names if corner == "tt" else [name for name in names if name not in TYPICAL_ONLY]
+              for corner in CORNERS}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {corner: pool.submit(model_cases, folder / corner, CASES / f"model_{corner}.json", cases=chosen[corner])
                 for corner in CORNERS}
         results = {corner: run.result() for corner, run in runs.items()}
     cases = failures = 0

@@ -49,3 +49,20 @@ def test_missing_module_fails(tmp_path):
     sources = [source for source in logic.SOURCES if source.name != "lock_detect.sv"]
     with pytest.raises(MeasureError):
         logic.reset_test(tmp_path, sources)
+
+
+def test_case_names_are_read_in_order(tmp_path):
+    names = logic.case_names()
+    assert names[:3] == ["lock_at_27_3", "lock_at_28_0", "lock_at_28_7"]
+    assert set(logic.TYPICAL_ONLY) <= set(names)
+    assert len(set(names)) == len(names)
+
+
+def test_case_file_without_the_typical_holds_fails(tmp_path):
+    path = tmp_path / "test_controller.py"
+    path.write_text("@cocotb.test()\nasync def lock_at_28_0(dut):\n    pass\n")
+    with pytest.raises(MeasureError, match="hold_1ms"):
+        logic.case_names(path)
+    path.write_text("")
+    with pytest.raises(MeasureError, match="no case"):
+        logic.case_names(path)
