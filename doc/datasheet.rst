@@ -44,13 +44,13 @@ within one count set the lock flag.
 
 The first lock after reset, a new word or an override change opens the loop for the
 pump trim at the lock point, where the filter holds vctrl. The trim forces equal
-detector inputs, switches the pump onto its 0.5 pF trim capacitor, presets it for 2
-cycles, lets it integrate for 32 and reads the comparator, stepping the up source one
-code until the decision changes sign (fail after 16 steps). The divider is then
+detector inputs, holds its 0.5 pF trim capacitor at vctrl for three cycles, switches
+the pump onto it for 32 cycles and reads the comparator against vctrl, stepping the up
+source one code until the decision changes sign (fail after 16 steps). The hold before
+every integration keeps the drifts of earlier codes from adding up. The divider is then
 restarted and the loop acquires again, and only then is locked set and the output
-enabled. The plan holds the trim capacitor at vctrl for three cycles before each
-integration and compares it with vctrl; the trim logic and the comparator still preset
-and compare at vmid, which is an open item.
+enabled. The trim logic works this way; the circuit's hold at vctrl and compare against
+vctrl belong to the pump revision, which is not yet in the design.
 
 In lock a slip of two counts between fb and the reference, or vctrl beyond a window
 tap, is a loss of lock. The window watch clocks the comparator only every 256 cycles,
@@ -105,25 +105,106 @@ to 28.7, or, with spread on, when the spread is deeper than 0.5 % of the word or
 bottom falls below 27.3. The reset step and half give 14 MHz at 31.5 kHz at 28.0, so a
 word near 27.3 needs a smaller step before spread is enabled.
 
-The ``logic`` bench runs the controller in Icarus. Its reset test finds no output
-unknown after reset. Its 14 cases close the controller's loops around the plant, a
-sampled model of the loop fitted to the model bench's runs at tt, slow and fast
-(``tests/cases/model_*.json``), and all 42 pass: power-up to lock at 27.3, 28.0 and
-28.7, then within 50 ppm of the word; power-up to lock at the word whose search target
-lies half-way between two bands at vmid, once with fb's edges as the plant gives them
-and once half a reference period later against the search's count windows (at tt the
-search kept band 7 in one phase and band 6 in the other, and both locked); a trim that
-can't change sign and an oscillator that can't reach the word (each flagged and never
-locked), a new word outside the current band, a pinned control voltage (lock lost),
-spread on and off at the next zero point, a too deep spread and a word whose spread
-leaves 27.3 to 28.7 (both refused), and reset in every state.
+The ``logic`` bench runs the controller in Icarus. Its reset test releases reset, resets
+again 600 cycles into the search, and then runs from the second release through the
+bias wait, search, acquire, trim, second acquire and lock, with no output unknown. Its
+cases close the controller's loops around the plant, a sampled model of the loop fitted
+at tt, slow and fast (``tests/cases/model_*.json``, written by
+``tests/cases/make_model_case.py`` from the model bench's fits of the clean-clone CI run
+at 920bbe0, the window taps of the bias bench and the comparator's net kickback). The
+plant holds the trim capacitor at vctrl and compares it with vctrl, puts the window
+taps where the bias ladder puts them (0.391 and 0.808 V at tt, 0.371 and 0.768 V at
+slow, 0.410 and 0.849 V at fast), and takes the net charge at zero error from the
+detector-and-pump sweep at vmid with the sources' change over vctrl and trim code.
 
-With the trim after the first acquire, the logic bench's cases around the committed
-plant cases (``signoff sim signoff/oro_spread.toml logic`` on the present RTL, model)
-lock after power-up in 31.56 us at tt, 31.91 us at slow and 31.56 us at fast at each of
-the three words, and again after a new word outside the band in 28.57, 28.92 and
-28.57 us; the spread figures are unchanged. The table below is from the earlier
-sequence, which trimmed before the search.
+.. list-table:: Controller cases around the plant
+   :header-rows: 1
+
+   * - Case
+     - What passes
+   * - lock at 27.3, 28.0 and 28.7, and at a word between two bands (fb in phase and
+       half a period late)
+     - locked and the output within 50 ppm of the word
+   * - worst path: the balance half a code inside the trim's range, a target between two
+       bands, fb in phase and half a period late
+     - locked within 50 ppm, the search and trim times printed
+   * - a drift of 0.7 of a band step while the search counts its chosen code
+     - locked within 50 ppm; the search takes a third long count
+   * - a trim that cannot change sign, no band in reach
+     - FAILED with trim_fail or band_fail, never locked
+   * - a new word outside the band, vctrl pinned 50 mV off in lock
+     - a new search and trim, a loss
+   * - spread on, spread off at the zero point, spread enabled in lock
+     - deviation, rate and peak reduction within their rows; no lock drop
+   * - too deep a spread, a word whose spread leaves the range
+     - refused, lock kept
+   * - reset in every state
+     - reset levels, then lock
+   * - reference stopped for 2 us in lock
+     - locked and out_en low within 0.5 us; search and lock with the trim kept after it
+   * - lock held 1 ms at 28.0 with the logic's fb 0, +0.2, -0.2 and +5 ns from ref (tt only)
+     - no loss
+   * - override band 0 at 28.0
+     - FAILED with lock_fail; clearing the override locks
+   * - lock point 10 mV beyond the high or the low tap (override)
+     - three losses, then FAILED with lock_fail
+   * - lock point 10 mV inside the high tap (override)
+     - no loss over 3000 cycles
+   * - override cleared in lock
+     - search, trim and lock follow
+   * - override written during the trim
+     - the write waits (STATUS bit 8) until the trim ends, then locks at the override
+   * - trim 20 mV inside the low and the high tap
+     - a good trim and lock within 50 ppm
+
+All 85 cases pass (31 at tt, 27 at slow and fast; logic.failures 0, logic.unknown_outputs 0
+in ``signoff sim signoff/oro_spread.toml logic``, 693 s of processor time).
+
+.. list-table:: Controller in Icarus around the plant (model, that logic bench run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - locked after power-up at 27.3, 28.0 and 28.7 (us)
+     - 35.18
+     - 36.62
+     - 34.10
+   * - locked after power-up on the worst path (us)
+     - 36.98
+     - 36.98
+     - 36.98
+   * - search and trim on the worst path (us)
+     - 14.9, 6.14
+     - 14.9, 6.14
+     - 14.9, 6.14
+   * - locked after power-up with a drift in the search (us)
+     - 42.26
+     - 42.26
+     - 36.98
+   * - locked again after a new word outside the band (us)
+     - 32.19
+     - 33.63
+     - 31.11
+   * - locked again after the reference returns (us)
+     - 20.92
+     - 20.92
+     - 20.92
+   * - FAILED after override band 0 (us from reset)
+     - 23.55
+     - three losses
+     - 23.55
+   * - trim code 20 mV inside the low and the high tap
+     - 4, 5
+     - 0, 1
+     - 7, 8
+
+The worst path trims 16 codes, all the trim's range, because the plant's net charge at
+zero error at code 16 is 10.7 codes of up current at tt, 14.7 at slow and 7.7 at fast
+(the sweep's 1.0, 1.17 and 0.85 fC against 0.2 ns of overlap), and the worst path adds
+a mismatch to reach 15.5. The drift case needs 42.26 us at tt and slow, over 40 us, an
+open item. The table below is from the earlier sequence, which trimmed before the search.
 
 .. list-table:: Controller in Icarus around the plant (model, logic bench of the clean-clone CI run at commit 0d5915a)
    :header-rows: 1

@@ -415,29 +415,41 @@ N rows come from a reading of that change.
      - A watchdog on fb drops them and restarts the search when the reference
        returns.
      - Built (rtl/ref_watch.sv); its Icarus bench stops the reference for 2 us
-       at two phases. The controller case around the plant is not built (open
-       item controller_cases).
+       at two phases, and the controller case reference_stopped_in_lock stops
+       it for 2 us in lock around the plant at every corner: locked and out_en
+       are low 0.5 us into the stop, and the search and lock follow with the
+       trim kept.
    * - M7
      - ACQUIRE has no time-out and losses repeat without limit.
      - serious
      - An acquire timer of 16 windows and a third loss within 1 ms stop in
        FAILED with lock_fail.
-     - Built in rtl/sequencer.sv and tried by its Icarus bench; the controller
-       cases around the plant are not built.
+     - Built in rtl/sequencer.sv and tried by its Icarus bench. Around the
+       plant, override_band_0_fails reaches FAILED with lock_fail (by the
+       acquire time-out at tt and fast, by three watch losses at slow, where
+       band 0 meets 2.8 GHz below the window), and lock_point_beyond_high_tap
+       and lock_point_beyond_low_tap reach FAILED on the third loss.
    * - M8
      - Override changes mid-sequence bypass or break the trim.
      - serious
      - An override change acts as a new word; override writes wait while the
        trim or search runs.
      - Built in rtl/regs.sv and rtl/sequencer.sv and tried by their Icarus
-       benches; controller cases not built.
+       benches; around the plant, override_cleared_in_lock searches and trims
+       before it locks again, and override_written_during_trim shows the write
+       waiting (STATUS bit 8) until the trim ends and then taking effect.
    * - M9
      - The worst power-up path reaches about 40 us, and the lock time row took
        one easy path.
      - serious
      - Reuse the last trial's count; a worst path in the lock time row.
-     - The reuse is built for a chosen code that reads fast; the worst path is
-       not run (open item lock_time_worst_path).
+     - Built. A chosen code was a trial that read fast, so no band is counted
+       twice. The lock time row takes the three words and the worst path (the
+       balance half a code inside the trim's 16 steps, a target half-way
+       between two bands, fb in phase and half a period late). A drift during
+       the search that makes the chosen code read slow adds a third long count
+       (case lock_worst_path_drift_in_search), which the row does not hold
+       (open item lock_time_drift_in_search).
    * - M10
      - The divider's CML tails run out of headroom at slow and have no
        operating point at ss, 1.14 V, -40 C.
@@ -457,7 +469,10 @@ N rows come from a reading of that change.
      - minor
      - Taps from the bias bench into the case files, and a case 10 mV beyond a
        tap.
-     - Not built (open item plant_window).
+     - Built: tests/cases/make_model_case.py reads the taps from the bias
+       bench's figures, and the cases lock_point_beyond_high_tap,
+       lock_point_beyond_low_tap and lock_point_inside_high_tap put the lock
+       point 10 mV beyond and inside a tap.
    * - M13
      - CI installs into a Python that pip may refuse.
      - minor
@@ -485,8 +500,10 @@ N rows come from a reading of that change.
      - A watchdog that samples ref's level with fb aliases in lock.
      - serious
      - A two-bit Gray count of ref through two fb flops.
-     - Built; the watchdog's Icarus bench holds fb at 0, +-0.2 and 5 ns from
-       ref with no loss.
+     - Built; the watchdog's Icarus bench and the controller cases
+       hold_1ms_fb_with_ref, hold_1ms_fb_0_2ns_late, hold_1ms_fb_0_2ns_early
+       and hold_1ms_fb_5ns_late (1 ms in lock at 28.0 around the typical
+       plant) see no loss.
    * - N2
      - One vctrl gate left on does not stop the watch's kick.
      - serious
@@ -503,13 +520,17 @@ N rows come from a reading of that change.
      - A trim capacitor released once lets the steps' drifts add up.
      - serious
      - Hold it at vctrl for three cycles before every integration.
-     - Not in the design (open item trim_text).
+     - Built in rtl/trim.sv and the plant; the circuit's hold is part of the
+       pump revision, not yet in the design.
    * - N5
      - The lock time budget left out the first lock flag.
      - minor
      - Count it.
-     - The logic bench's lock time with the trim after acquire is 31.56 to
-       31.91 us, which holds it.
+     - Counted. Around the present plant, whose trim now balances the
+       measured net charge at zero error, the logic bench locks in 34.10 to
+       36.62 us at the three words and 36.98 us on the worst path, under
+       40 us; a drift during the search that takes a third long count gives
+       42.26 us at tt and slow (open item lock_time_drift_in_search).
 
 Departures from the plan
 ------------------------

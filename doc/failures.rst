@@ -582,6 +582,16 @@ Depth rule with spread off
   the reset step and half (0.5 % of 28.0) every word below 27.9994 was
   refused. The depth and bottom rules apply while spread is on.
 
+Third long count after a drift in the search
+  A chosen code is one that read fast as a trial, so without a drift it never
+  reads slow over its own 512 cycles and no band is counted twice. When the
+  bands slow by 0.7 of a step while the chosen code is counted (case
+  lock_worst_path_drift_in_search), it reads slow and the search counts its
+  faster neighbour as a third long code, 20.18 us of search against 14.9 us.
+  With the balance at the end of the trim's range that path locks in 42.26 us
+  at tt and slow around the plant, over the 40 us row. Not fixed: the third
+  count is the only way to tell the nearer code after such a drift.
+
 Trim
 ----
 
