@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop loop-full trim test pytest rtl signoff plots clean
+.PHONY: all setup loop loop-full trim temperature-walk test pytest rtl signoff plots clean
 
 all: test
 
@@ -33,6 +33,10 @@ loop-full: setup
 # the pump trim and the static phase error at tt, outside CI (about 15 minutes of processor time a run)
 trim: setup
 	signoff sim benches/full/trim.toml trim --corner tt --samples 0
+
+# lock at -40 C with the controller around the typical plant, then walk to 125 C with the band frozen
+temperature-walk: setup
+	$(PYTHON) tests/cocotb/temperature_walk.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

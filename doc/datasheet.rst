@@ -204,7 +204,15 @@ The worst path trims 16 codes, all the trim's range, because the plant's net cha
 zero error at code 16 is 10.7 codes of up current at tt, 14.7 at slow and 7.7 at fast
 (the sweep's 1.0, 1.17 and 0.85 fC against 0.2 ns of overlap), and the worst path adds
 a mismatch to reach 15.5. The drift case needs 42.26 us at tt and slow, over 40 us, an
-open item. The table below is from the earlier sequence, which trimmed before the search.
+open item.
+
+``make temperature-walk`` locks at -40 C around the typical plant and walks to 125 C at
+10 K a millisecond with the band frozen, every band drifting -31.5 ppm/K (one scratch
+run of band 7 at tt). The lock held in band 7 while vctrl rose from 0.632 to 0.703 V,
+104 mV below the high tap at the nearest. The walk started 32 mV above vmid, not at
+the worst point the search can leave.
+
+The table below is from the earlier sequence, which trimmed before the search.
 
 .. list-table:: Controller in Icarus around the plant (model, logic bench of the clean-clone CI run at commit 0d5915a)
    :header-rows: 1

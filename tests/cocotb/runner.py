@@ -51,14 +51,14 @@ def figures(log):
     return found
 
 
-def run_cases(build_folder, case_file, seed, sources=None, cases=None):
-    """Build and run the bench; returns ({case name: passed}, {figure: value})."""
+def run_cases(build_folder, case_file, seed, sources=None, cases=None, module=CASES):
+    """Build and run the bench of the cases in MODULE; returns ({case name: passed}, {figure: value})."""
     from cocotb_tools.runner import get_runner
 
     build = Path(build_folder).resolve()
     build.mkdir(parents=True, exist_ok=True)
     sources = [Path(source).resolve() for source in (sources or SOURCES)]
-    missing = [str(source) for source in sources + [Path(case_file)] if not source.is_file()]
+    missing = [str(source) for source in sources + [Path(case_file), Path(module)] if not source.is_file()]
     if missing:
         raise RunError("missing " + ", ".join(missing))
     if str(HERE) not in sys.path:
@@ -76,7 +76,7 @@ def run_cases(build_folder, case_file, seed, sources=None, cases=None):
     log_file = build / "run.log"
     results_file.unlink(missing_ok=True)
     try:
-        runner.test(test_module=CASES.stem, hdl_toplevel=TOP, build_dir=build, test_dir=build, seed=seed,
+        runner.test(test_module=Path(module).stem, hdl_toplevel=TOP, build_dir=build, test_dir=build, seed=seed,
                     extra_env={"PLANT_CASE": str(Path(case_file).resolve())}, results_xml=str(results_file),
                     log_file=log_file, testcase=cases)
     except SystemExit:
