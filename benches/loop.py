@@ -57,8 +57,8 @@ STEP_AFTER = 2
 COUNTED = 10
 # pattern periods compared between the behavioural and the transistor divider
 PATTERN = 8
-# The model's detector and pump come from the model bench's sweep of the phase over -2 pi to +2 pi, made
-# once a sign-off run for both benches (shared_runs), and the filter from its ac run likewise.
+# The model's detector and pump come from this bench's own run of the model bench's sweep of the phase
+# over -2 pi to +2 pi, and the filter from its own run of the model bench's ac deck.
 # vctrl and C1 for the model's start in the step run: the mean over whole tank periods in the
 # nanosecond that ends 0.25 ns before the reference edge, clear of the pump's packets
 START_SPAN, START_BEFORE = 1e-9, 0.75e-9

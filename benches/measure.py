@@ -113,18 +113,6 @@ def placement(reserved=RESERVED):
     return None
 
 
-@contextmanager
-def run_priority(priority):
-    """ngspice runs started by this thread inside the block wait for a run slot at this priority,
-    not the bench's niceness: a run that another bench of a better priority may wait for takes its
-    priority."""
-    _thread.priority = priority
-    try:
-        yield
-    finally:
-        del _thread.priority
-
-
 _slots = None
 
 
@@ -155,7 +143,7 @@ def run_ngspice(deck, folder, name, timeout_s=3600):
     log = folder / f"{name}.log"
     slots = run_slots()
     try:
-        with slots.slot(getattr(_thread, "priority", NICENESS)) if slots else nullcontext():
+        with slots.slot(NICENESS) if slots else nullcontext():
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                   timeout=timeout_s, preexec_fn=_start_in(placement()))
     except subprocess.TimeoutExpired:

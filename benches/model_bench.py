@@ -27,8 +27,6 @@ import model_measure as mm  # noqa: E402
 import pfdcp  # noqa: E402
 import pfdcp_measure as pm  # noqa: E402
 import logic  # noqa: E402
-import measure  # noqa: E402
-import shared_runs  # noqa: E402
 import vco  # noqa: E402
 from decks import VCTRL_WIRES  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
@@ -130,8 +128,8 @@ def control_points(vdd):
 
 def tuning_curve(header, netlist, folder, vdd, band):
     points = control_points(vdd)
-    where, files = vco.shared_band(header, netlist, folder, vdd, band, points)
-    return np.array(points), np.array([vco.measure_run(where / name, vctrl)["frequency"]
+    files = vco.solve_band(header, netlist, folder, vdd, band, points)
+    return np.array(points), np.array([vco.measure_run(Path(folder) / name, vctrl)["frequency"]
                                        for vctrl, name in zip(points, files)])
 
 
@@ -262,12 +260,6 @@ def pump_currents(header, netlist, folder, vdd):
 
 # detector and pump charge against phase
 
-def loop_priority():
-    """The run-slot priority of the loop bench of this corner, which waits for the sweep and the
-    filter run whichever bench makes them."""
-    return measure.loop_niceness(os.environ.get("SIGNOFF_CORNER", ""))
-
-
 def sweep_run(header, netlist, folder, vdd, branch, reach=None):
     """One branch of the phase sweep from zero, two cycles a phase, the last one measured; with reach,
     only the phases within it."""
@@ -280,13 +272,9 @@ def sweep_run(header, netlist, folder, vdd, branch, reach=None):
     hold = [line.replace("{vdd/2}", f"{vdd / 2:.4f}") for line in pfdcp.HOLD]
     deck = pfdcp.testbench(header, netlist, vdd, pfdcp.fb_wave(refs + per_cycle, vdd), hold, refs[-1] + pfdcp.PERIOD,
                            ["i(vhold)"])
-    # the same sweep in the loop bench is shared with this one
     name = f"sweep_{branch}" + ("" if reach is None else f"_{round(reach * 1e12)}ps")
-    with measure.run_priority(loop_priority()):
-        where = shared_runs.run_once(name, shared_runs.circuit_key(deck, header, netlist),
-                                     lambda run_folder: pfdcp.run(name, deck, run_folder))
-    shared_runs.note(folder, name, where)
-    table = read_table(where / f"{name}.txt")
+    pfdcp.run(name, deck, folder)
+    table = read_table(Path(folder) / f"{name}.txt")
     measured = np.arange(pfdcp.CYCLES_PER_PHASE - 1, len(per_cycle), pfdcp.CYCLES_PER_PHASE)
     charges = pm.cycle_charges(table["time"], table["i(vhold)"], refs[measured], per_cycle[measured], pfdcp.PERIOD,
                                pfdcp.GUARD)
@@ -328,11 +316,8 @@ def filter_deck(header, netlist, vdd, data):
 
 def filter_run(header, netlist, folder, vdd):
     deck = filter_deck(header, netlist, vdd, "filter_ac.txt")
-    with measure.run_priority(loop_priority()):
-        where = shared_runs.run_once("filter_ac", shared_runs.circuit_key(deck, header, netlist),
-                                     lambda run_folder: run_ngspice(deck, run_folder, "filter_ac"))
-    shared_runs.note(folder, "filter_ac", where)
-    table = read_table(where / "filter_ac.txt")
+    run_ngspice(deck, folder, "filter_ac")
+    table = read_table(Path(folder) / "filter_ac.txt")
     for name in ("hertz", "conductance", "susceptance"):
         if name not in table:
             raise MeasureError(f"filter_ac.txt has no column {name}")

@@ -9,7 +9,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import shared_runs  # noqa: E402
 from measure import MeasureError, found_no_op, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
                          cycle_mean, gain, gain_flatness, overlaps, ripple, startup_time, swing, tank_frequency,
@@ -187,16 +186,6 @@ def solve_band(header, netlist, folder, vdd, band, points):
     raise MeasureError(f"band {band}: no operating point on any solver settings")
 
 
-def shared_band(header, netlist, folder, vdd, band, points):
-    """solve_band made once a sign-off run for the vco and model benches: the folder that holds the
-    band's files, and their names."""
-    deck, files = tuning_deck(header, netlist, vdd, band, points)
-    where = shared_runs.run_once(f"tuning_band{band:02d}", shared_runs.circuit_key(deck, header, netlist),
-                                 lambda run_folder: solve_band(header, netlist, run_folder, vdd, band, points))
-    shared_runs.note(folder, f"tuning band {band}", where)
-    return where, files
-
-
 def measure_run(path, vctrl):
     table = read_table(path)
     time, tankp, tankn = table["time"], table["v(tankp)"], table["v(tankn)"]
@@ -230,12 +219,12 @@ def main():
     points = sorted({WINDOW_EDGE, vmid - GAIN_REACH, vmid - GAIN_HALF, vmid + GAIN_HALF,
                      vmid + GAIN_REACH, vdd - WINDOW_EDGE})
 
-    # tuning curves, from the top band down: the model bench makes the same runs from band 0 up
+    # tuning curves
     rows = []
-    for band in reversed(range(BANDS)):
-        where, files = shared_band(header, netlist, folder, vdd, band, points)
+    for band in range(BANDS):
+        files = solve_band(header, netlist, folder, vdd, band, points)
         for vctrl, name in zip(points, files):
-            rows.append((band, vctrl, measure_run(where / name, vctrl)))
+            rows.append((band, vctrl, measure_run(Path(folder) / name, vctrl)))
     rows.sort(key=lambda row: (row[0], row[1]))
     with open(Path(folder) / "vco_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

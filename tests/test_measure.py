@@ -174,7 +174,7 @@ def test_a_started_run_gets_its_processors():
     assert done.stdout.strip() == f"[{processor}]"
 
 
-def test_a_run_waits_for_its_slot_at_the_bench_or_the_given_priority(tmp_path, monkeypatch):
+def test_a_run_waits_for_its_slot_at_the_bench_priority(tmp_path, monkeypatch):
     import contextlib
     import subprocess
     asked = []
@@ -190,10 +190,9 @@ def test_a_run_waits_for_its_slot_at_the_bench_or_the_given_priority(tmp_path, m
     monkeypatch.setattr(measure.subprocess, "run",
                         lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "done\n", ""))
     measure.run_ngspice("* deck\n.end\n", tmp_path, "first")
-    with measure.run_priority(0):
-        measure.run_ngspice("* deck\n.end\n", tmp_path, "second")
-    measure.run_ngspice("* deck\n.end\n", tmp_path, "third")
-    assert asked == [10, 0, 10]
+    monkeypatch.setattr(measure, "NICENESS", 0)
+    measure.run_ngspice("* deck\n.end\n", tmp_path, "second")
+    assert asked == [10, 0]
 
 
 def test_the_typical_loop_bench_goes_before_the_other_loop_benches_and_they_before_the_rest():
