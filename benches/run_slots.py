@@ -37,7 +37,7 @@ def _alive(pid):
 class Slots:
     def __init__(self, folder, limit=None):
         self.folder = Path(folder)
-        self.limit = limit or processors()
+        self.limit = processors() if limit is None else limit
         if self.limit < 1:
             raise ValueError(f"a limit of {self.limit} slots")
         self.waiting = self.folder / "waiting"
@@ -105,6 +105,10 @@ def signoff_run_folder():
 
 
 def for_signoff_run():
-    """The slots of the sign-off run that started this bench, or None outside one."""
+    """The slots of the sign-off run that started this bench, or None outside one. NGSPICE_RUNS sets
+    another number of slots than the machine's processors."""
     root = signoff_run_folder()
-    return Slots(root / "run_slots") if root else None
+    if root is None:
+        return None
+    limit = os.environ.get("NGSPICE_RUNS")
+    return Slots(root / "run_slots", int(limit) if limit else None)

@@ -92,3 +92,13 @@ def test_the_slots_of_a_signoff_run_sit_beside_its_bench_folders(tmp_path, monke
     assert slots.limit == len(os.sched_getaffinity(0))
     monkeypatch.delenv("SIGNOFF_DIR")
     assert run_slots.for_signoff_run() is None
+
+
+def test_ngspice_runs_sets_the_number_of_slots(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "model" / "tt"))
+    monkeypatch.setenv("NGSPICE_RUNS", "3")
+    assert run_slots.for_signoff_run().limit == 3
+    for garbled in ("0", "three"):
+        monkeypatch.setenv("NGSPICE_RUNS", garbled)
+        with pytest.raises(ValueError):
+            run_slots.for_signoff_run()
