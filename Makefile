@@ -26,7 +26,7 @@ rtl:
 loop: setup
 	signoff sim signoff/oro_spread.toml loop --corner tt
 
-# the whole transistor loop from a phase error at tt, outside CI (about two hours of processor time)
+# the whole transistor loop from a phase error at tt and the model fitted beside it, outside CI (about three hours of processor time)
 loop-full: setup
 	signoff sim benches/full/loop_full.toml loop_full --corner tt
 

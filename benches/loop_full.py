@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor loop at tt from preset codes and control with a 0.25 ns phase error, until settled (make loop-full, outside CI)."""
 
+import json
 import os
 import re
 import resource
@@ -11,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
+import full_agreement  # noqa: E402
 import loop_measure  # noqa: E402
 from measure import MeasureError, figure, frequency, run_ngspice, signoff_inputs  # noqa: E402
 
@@ -31,6 +34,10 @@ FIRST = 1e-12
 C1, C2 = 56e-12, 2.4e-12
 # the divider's ratio 28 while the oscillator runs open
 OPEN_RATIO_BITS = {"p0": 0, "p1": 0, "p2": 1, "p3": 1}
+# estimated wires on vctrl outside the oscillator: the pump output and the comparator input
+VCTRL_WIRES = 30e-15
+# control cycles at the end of the run that give its locked control
+LOCKED_CYCLES = 64
 # one comparator decision in lock, as the controller clocks it once in 256 cycles
 COMPARE_CYCLE = 128
 # tank kick that starts the oscillator from the operating point
@@ -214,11 +221,12 @@ xload_cmp cmp_out 0 cparasitic c=5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ref) v(fb) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore)
+save v(ref) v(fb) v(xcore.fb_div) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore)
 tran {first} {stop} 0 {step}
+let fb_div = v(xcore.fb_div)
 let c1top = v(xcore.xloop.xfilter.c1top)
 let supply = i(vcore)
-wrdata {data} v(ref) v(fb) v(vctrl) c1top supply
+wrdata {data} v(ref) v(fb) fb_div v(vctrl) c1top supply
 .endc
 .end
 """
@@ -258,6 +266,36 @@ def run_loop(folder, header, netlist, vdd, band, vctrl, ref_delay, stop, name):
     return data
 
 
+def model_fits(folder, header, netlist, vdd, band, locked):
+    """The sampled model's inputs measured at the run's band and locked control: the band's tuning
+    runs, the control input and divider delay there, the detector and pump swept with the output held
+    at the locked control, and the filter."""
+    import model_bench
+    import vco
+    from concurrent.futures import ThreadPoolExecutor
+
+    points = model_bench.control_points(vdd)
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        tuning = pool.submit(model_bench.tuning_curve, header, netlist, folder, vdd, band)
+        control = pool.submit(model_bench.control_run, header, netlist, folder, vdd, band, locked)
+        sweeps = [pool.submit(model_bench.sweep_run, header, netlist, folder, vdd, branch, None, locked)
+                  for branch in ("ref", "fb")]
+        filter_parts = pool.submit(model_bench.filter_run, header, netlist, folder, vdd)
+        controls, freqs = tuning.result()
+        point = model_bench.control_point(control.result(), vdd, locked)
+        phases, charges = model_bench.charge_table([sweep.result() for sweep in sweeps])
+        r1, c1, c2_drawn = filter_parts.result()
+    if list(controls) != points:
+        raise MeasureError(f"band {band} was tuned at {list(controls)}, not at {points}")
+    lock = {"target": TARGET_HZ, "band": band, "vctrl": locked} | {
+        key: point[key] for key in ("capacitance", "leakage", "divider_delay")}
+    return {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd_v": vdd, "hold_v": locked,
+            "tuning": {str(band): {"vctrl_v": list(controls), "frequency_hz": freqs.tolist()}},
+            "lock_points": [lock], "charge_table": {"phase_s": phases.tolist(), "charge_c": charges.tolist()},
+            "r1_ohm": r1, "c1_f": c1, "c2_drawn_f": c2_drawn, "vctrl_wires_f": VCTRL_WIRES,
+            "divider_delay_s": point["divider_delay"]}
+
+
 def cpu_seconds():
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
@@ -280,10 +318,12 @@ def main():
 
     # The first fb edge comes after the oscillator starts. A short run whose reference starts late
     # finds it, and the delay of the bench's reference buffer, and the reference is then placed ahead.
+    # The phase error is placed and read at the detector's inputs: ref, and fb_div ahead of the
+    # logic's buffer.
     compile_modulator(folder)
     early = loop_measure.read_run(run_loop(folder, header, netlist, vdd, band, vctrl, PROBE_REF, PROBE_STOP,
-                                           "loop_start"), ["time", "v(ref)", "v(fb)"])
-    fb_edges = loop_measure.rising_edges(early["time"], early["v(fb)"], vdd / 2)
+                                           "loop_start"), ["time", "v(ref)", "fb_div"])
+    fb_edges = loop_measure.rising_edges(early["time"], early["fb_div"], vdd / 2)
     ref_edges = loop_measure.rising_edges(early["time"], early["v(ref)"], vdd / 2)
     if len(fb_edges) == 0 or len(ref_edges) != 1 or not 4e-9 < fb_edges[0] < PROBE_REF - 2e-9:
         raise MeasureError(f"first fb edges at {fb_edges} s and reference edges at {ref_edges} s: "
@@ -295,10 +335,10 @@ def main():
     data = run_loop(folder, header, netlist, vdd, band, vctrl, ref_delay, RUN, "loop")
     after_loop = cpu_seconds()
 
-    table = loop_measure.read_run(data, ["time", "v(ref)", "v(fb)", "v(vctrl)", "c1top", "supply"])
+    table = loop_measure.read_run(data, ["time", "v(ref)", "v(fb)", "fb_div", "v(vctrl)", "c1top", "supply"])
     time = table["time"]
     ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
-    fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
+    fb = loop_measure.rising_edges(time, table["fb_div"], vdd / 2)
     period = loop_measure.reference_period(ref)
     fb = fb[fb > ref[0] - period / 2]
     errors = loop_measure.phase_errors(ref, fb, period)
@@ -316,9 +356,19 @@ def main():
     figure("correction_sign", loop_measure.correction_sign(errors[:10], charge))
     figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, locked_from, fb[-1]) * 1e3)
     figure("final_vctrl_v", float(np.mean(table["v(vctrl)"][time > locked_from])))
+
+    log_line("model beside the run: the blocks fitted at the run's band and locked control")
+    inputs = model_fits(folder / "model", header, netlist, vdd, band,
+                        loop_measure.period_mean(time, table["v(vctrl)"], ref[-LOCKED_CYCLES], ref[-1]))
+    (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
+    for name, value in full_agreement.compare(table, inputs, band, vdd).items():
+        figure(f"model_{name}", value)
+    after_model = cpu_seconds()
+
     figure("cpu_search_s", after_search, 4)
     figure("cpu_loop_s", after_loop - after_start, 4)
     figure("cpu_loop_s_per_ns", (after_loop - after_start) / (RUN * 1e9), 4)
+    figure("cpu_model_s", after_model - after_loop, 4)
     figure("cpu_total_s", cpu_seconds(), 4)
 
 

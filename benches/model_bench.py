@@ -260,16 +260,17 @@ def pump_currents(header, netlist, folder, vdd):
 
 # detector and pump charge against phase
 
-def sweep_run(header, netlist, folder, vdd, branch, reach=None):
+def sweep_run(header, netlist, folder, vdd, branch, reach=None, hold=None):
     """One branch of the phase sweep from zero, two cycles a phase, the last one measured; with reach,
-    only the phases within it."""
+    only the phases within it. The pump's output is held at vdd/2, or at hold."""
     rising, falling = pfdcp.sweep_branches()
     if reach is not None:
         rising, falling = rising[np.abs(rising) <= reach], falling[np.abs(falling) <= reach]
     phases = rising if branch == "ref" else np.concatenate(([0.0], falling))
     per_cycle = np.repeat(phases, pfdcp.CYCLES_PER_PHASE)
     refs = pfdcp.FIRST_EDGE + pfdcp.PERIOD * np.arange(len(per_cycle))
-    hold = [line.replace("{vdd/2}", f"{vdd / 2:.4f}") for line in pfdcp.HOLD]
+    held = vdd / 2 if hold is None else hold
+    hold = [line.replace("{vdd/2}", f"{held:.4f}").replace("at vdd/2", f"at {held:.4f} V") for line in pfdcp.HOLD]
     deck = pfdcp.testbench(header, netlist, vdd, pfdcp.fb_wave(refs + per_cycle, vdd), hold, refs[-1] + pfdcp.PERIOD,
                            ["i(vhold)"])
     name = f"sweep_{branch}" + ("" if reach is None else f"_{round(reach * 1e12)}ps")

@@ -49,3 +49,48 @@ def test_periods_go_on_with_the_last_pattern():
     assert taken[12:20] == ratios[4:] and taken[20:28] == ratios[4:]
     with pytest.raises(MeasureError):
         full_agreement.continued(ratios[:7])
+
+
+def square(edges, time, vdd=1.2, edge=40e-12):
+    """A wave high for 2 ns from each rising edge, sampled at the given times."""
+    value = np.zeros_like(time)
+    for rise in edges:
+        value = np.maximum(value, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + 2e-9 - time) / edge + 0.5, 0, 1))
+    return value * vdd
+
+
+def locked_run(late_fb):
+    """A run locked at word 28.25 with fb_div 20 ps after the reference, and the logic's fb late_fb after it."""
+    pattern = [28, 28, 29, 28, 28, 28, 29, 28]
+    ratios = pattern * 20
+    fb_div = 5e-9 + 20e-12 + np.concatenate(([0.0], np.cumsum(ratios))) / FREQUENCY
+    ref = 5e-9 + 1e-8 * np.arange(len(ratios) + 1)
+    corners = np.concatenate([edges + offset for edges in (ref, fb_div, fb_div + late_fb)
+                              for offset in (-20e-12, 20e-12, 2e-9 - 20e-12, 2e-9 + 20e-12)])
+    time = np.unique(np.concatenate((np.arange(0, ref[-1] + 5e-9, 0.25e-9), corners)))
+    return {"time": time, "v(ref)": square(ref, time), "fb_div": square(fb_div, time),
+            "v(fb)": square(fb_div + late_fb, time), "v(vctrl)": np.full_like(time, 0.66),
+            "c1top": np.full_like(time, 0.66)}
+
+
+def fits():
+    vctrl = [0.35, 0.45, 0.55, 0.65, 0.75, 0.85]
+    return {"tuning": {"6": {"vctrl_v": vctrl, "frequency_hz": [2.79e9 + 0.2e9 * (v - 0.35) for v in vctrl]}},
+            "lock_points": [{"target": FREQUENCY, "capacitance": 1.3e-12, "leakage": 1e-9}],
+            "charge_table": {"phase_s": [-2e-9, 0.0, 2e-9], "charge_c": [-2e-13, 0.0, 2e-13]},
+            "r1_ohm": 11e3, "c1_f": 56e-12, "c2_drawn_f": 2e-12, "vctrl_wires_f": 30e-15,
+            "divider_delay_s": 0.5e-9}
+
+
+def test_the_run_is_read_at_the_detector_input_not_after_the_logic_buffer():
+    for late_fb in (0.0, 150e-12):
+        found = full_agreement.compare(locked_run(late_fb), fits(), 6, 1.2)
+        assert found["start_error_ns"] == pytest.approx(0.020, abs=1e-4)
+        assert found["locked_vctrl_v"] == pytest.approx(0.66)
+
+
+def test_a_run_without_fb_div_fails():
+    run = locked_run(0.0)
+    del run["fb_div"]
+    with pytest.raises(KeyError):
+        full_agreement.compare(run, fits(), 6, 1.2)

@@ -3,9 +3,10 @@
 
     python3 benches/loop/full_agreement.py LOOP_TXT MODEL_INPUTS_JSON --band 6
 
-The model takes the model bench's fits at tt (filter, detector and pump, control input, divider delay
-and the band's tuning table, moved so that it gives the word at the run's locked control), and the
-run's own divider periods, read from its fb edges."""
+The model takes the fits that make loop-full measures at its own band and locked control (filter,
+detector and pump with the output held there, control input, divider delay and the band's tuning
+table, moved so that it gives the word at the locked control), and the run's own divider periods,
+read from the edges of fb_div, where the detector sees them."""
 
 import argparse
 import itertools
@@ -58,7 +59,7 @@ def moved_table(vctrl, frequency, locked_vctrl, target):
 def compare(run, inputs, band, vdd):
     time = run["time"]
     ref = loop_measure.rising_edges(time, run["v(ref)"], vdd / 2)
-    fb = loop_measure.rising_edges(time, run["v(fb)"], vdd / 2)
+    fb = loop_measure.rising_edges(time, run["fb_div"], vdd / 2)
     period = loop_measure.reference_period(ref)
     fb = fb[fb > ref[0] - period / 2]
     errors = loop_measure.phase_errors(ref, fb, period)
@@ -97,11 +98,11 @@ def compare(run, inputs, band, vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run", type=Path, help="loop.txt of make loop-full")
-    parser.add_argument("inputs", type=Path, help="model_inputs.json of the model bench at tt")
+    parser.add_argument("inputs", type=Path, help="model_inputs.json of the same make loop-full run")
     parser.add_argument("--band", type=int, required=True, help="the band that the run locked in")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args()
-    run = loop_measure.read_run(args.run, ["time", "v(ref)", "v(fb)", "v(vctrl)", "c1top"])
+    run = loop_measure.read_run(args.run, ["time", "v(ref)", "fb_div", "v(vctrl)", "c1top"])
     inputs = json.loads(args.inputs.read_text())
     for name, value in compare(run, inputs, args.band, args.vdd).items():
         print(f"{name} = {value:.6g}")
