@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -270,9 +271,8 @@ def model_fits(folder, header, netlist, vdd, band, locked):
     """The sampled model's inputs measured at the run's band and locked control: the band's tuning
     runs, the control input and divider delay there, the detector and pump swept with the output held
     at the locked control, and the filter."""
+    # model_bench imports this file, so it is imported only here
     import model_bench
-    import vco
-    from concurrent.futures import ThreadPoolExecutor
 
     points = model_bench.control_points(vdd)
     with ThreadPoolExecutor(max_workers=5) as pool:
