@@ -73,8 +73,10 @@ FILTER_SWEEP = "dec 20 10k 300meg"
 # Divider ladder: every word 16 to 31 once, in a ring that jumps across the range
 LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 28]
 # Each rung costs about 5 minutes of processor time. The row asks for 10 %, and the headroom is
-# resolved to 4 %, which the first round (10, 14 and 18 %) gives wherever it brackets the answer, so
-# the figure is the highest rung that divides right and reads up to 4 % under the chain's own limit.
+# resolved to 4 %, which the first round (14 and 18 %) gives wherever it brackets the answer, so the
+# figure is the highest rung that divides right and reads up to 4 % under the chain's own limit. A pass
+# at 14 % covers the row, so no rung at 10 % is run unless 14 % fails.
+LADDER_FIRST = (14.0, 18.0)
 LADDER_RESOLUTION = 4.0
 # controller cases that give the lock time (worst of the three words) and the spread
 LOGIC_CASES = ("lock_at_27_3", "lock_at_28_0", "lock_at_28_7", "spread_on_deviation_and_rate")
@@ -384,7 +386,7 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         _, top_curve = bands[0].result()
         top = float(top_curve[-1])
         ladder = []
-        while rounds := mm.next_ladder(ladder, top, resolution=LADDER_RESOLUTION):
+        while rounds := mm.next_ladder(ladder, top, first=LADDER_FIRST, resolution=LADDER_RESOLUTION):
             frequencies = [top * (1 + headroom / 100) for headroom in rounds]
             runs = [submit(0, divider_run, header, netlist, folder, vdd, fin) for fin in frequencies]
             for fin, run in zip(frequencies, runs):

@@ -293,6 +293,7 @@ def next_ladder(results, top, first=(10.0, 14.0, 18.0), step=6.0, resolution=1.5
             return []
         return [max(high - step * k, least) for k in (1, 2, 3) if high - step * (k - 1) > least]
     low = 100 * (passing / top - 1)
-    if high - low <= resolution:
+    # rungs placed a resolution apart read a hair wider once carried through frequency
+    if high - low <= resolution * (1 + 1e-9):
         return []
     return [low + (high - low) * k / 4 for k in (1, 2, 3)]

@@ -258,3 +258,26 @@ def test_ladder_brackets_the_limit():
     assert mm.next_ladder([(TOP * 1.18, True), (TOP * 1.1, True)], TOP) == pytest.approx([24, 30, 36])
     assert mm.next_ladder([(TOP * 1.1, False), (TOP * 1.18, False)], TOP) == pytest.approx([4, -2, -8])
     assert mm.next_ladder([(TOP * 1.16, True), (TOP * 1.17, False)], TOP) == []
+
+
+def test_ladder_of_two_first_rungs():
+    first = (14.0, 18.0)
+    assert mm.next_ladder([], TOP, first=first, resolution=4.0) == pytest.approx([14, 18])
+    # a chain that divides to 16 %: the first round resolves it to 14 %
+    assert mm.next_ladder([(TOP * 1.14, True), (TOP * 1.18, False)], TOP, first=first, resolution=4.0) == []
+    assert mm.next_ladder([(TOP * 1.18, False), (TOP * 1.14, True)], TOP, first=first, resolution=4.0) == []
+    # a chain that divides to 11 %: down from 14, then the bracket is cut
+    ladder = [(TOP * 1.14, False), (TOP * 1.18, False)]
+    assert mm.next_ladder(ladder, TOP, first=first, resolution=4.0) == pytest.approx([8, 2, -4])
+    ladder += [(TOP * 1.08, True), (TOP * 1.02, True), (TOP * 0.96, True)]
+    assert mm.next_ladder(ladder, TOP, first=first, resolution=4.0) == pytest.approx([9.5, 11, 12.5])
+    ladder += [(TOP * 1.095, True), (TOP * 1.11, True), (TOP * 1.125, False)]
+    assert mm.next_ladder(ladder, TOP, first=first, resolution=4.0) == []
+    assert mm.headroom_pct(ladder, TOP) == pytest.approx(11.0)
+
+
+def test_ladder_stops_at_a_bracket_of_the_resolution():
+    # 14 and 18 % at any top are a bracket of 4 %, though the rounding may read it a hair wider
+    for top in (2.9317e9, 3.0398e9, 3.1445e9, 3.0e9):
+        assert mm.next_ladder([(top * 1.14, True), (top * 1.18, False)], top, resolution=4.0) == []
+        assert mm.next_ladder([(top * 1.14, True), (top * 1.185, False)], top, resolution=4.0) != []
