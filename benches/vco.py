@@ -10,9 +10,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, found_no_op, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
+from model_measure import lock_point, pick_band  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
-                         cycle_mean, gain, gain_flatness, overlaps, ripple, startup_time, swing, tank_frequency,
-                         tuning_curves)
+                         cycle_mean, drift_ppm_per_k, gain, gain_flatness, overlaps, ripple, startup_time, swing,
+                         tank_frequency, tuning_curves, worst_drift)
 
 CELLS = ("vco", "divider", "outbuf", "bias")
 BANDS = 16
@@ -46,16 +47,24 @@ SOLVERS = (".options method=trap klu gminsteps=0",
 # first iteration and source stepping, and gmin stepping where the solver has it.
 FALLBACK_OFF = ("optran 1 0 1 0 0 0", "optran 1 0 1 0 0 0", "optran 1 1 1 0 0 0")
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# Frozen band: the lock points of the band search's targets, run again at another temperature with band
+# and control held. That is the hot end of the range, or 27 C at a hot corner, since the divider on the
+# tank finds no operating point at ss, 1.14 V, -40 C.
+LOCK_TARGETS = (2.73e9, 2.80e9, 2.87e9)
+HOT, ROOM = 125.0, 27.0
 
 
-def testbench(header, netlist, vdd, band, kick, control, solver=0):
-    """Oscillator with its sources and loads at one band code, the control source named vcontrol."""
+def testbench(header, netlist, vdd, band, kick, control, solver=0, temperature=None):
+    """Oscillator with its sources and loads at one band code, the control source named vcontrol. A
+    temperature given here takes the place of the corner's."""
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     bits = ["logic1" if band >> bit & 1 else "logic0" for bit in range(4)]
     return [
         f".include \"{header}\"",
         f".include \"{netlist}\"",
         f".include \"{stdcells}\"",
+        # the last .temp line of a deck wins over the header's
+        f".temp {temperature:g}" if temperature is not None else "",
         SOLVERS[solver],
         "",
         "* supply; the coil's centre tap returns through vct, so i(vct) is the tail current",
@@ -128,19 +137,19 @@ def testbench(header, netlist, vdd, band, kick, control, solver=0):
     ]
 
 
-def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None):
+def tuning_deck(header, netlist, vdd, band, points, solver=0, indices=None, tag="", temperature=None):
     """One run per control point, each from its own operating point.
 
     A staircase in one run would read wrong: a step of vctrl reaches the varactor gates through
     the slices' capacitance and leaves them with a 32 ns tail through their bias resistors."""
     indices = list(range(len(points))) if indices is None else indices
     lines = [f"oscillator tuning, band {band}"]
-    lines += testbench(header, netlist, vdd, band, KICK, points[indices[0]], solver)
+    lines += testbench(header, netlist, vdd, band, KICK, points[indices[0]], solver, temperature)
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     files = []
     for index in indices:
         vctrl = points[index]
-        name = f"tuning_band{band:02d}_{index}.txt"
+        name = f"tuning{tag}_band{band:02d}_{index}.txt"
         files.append(name)
         # each run from a fresh start, since the operating point search can fail from the last run's state
         lines += ["reset",
@@ -163,15 +172,15 @@ def startup_deck(header, netlist, vdd, band, vctrl, solver=0):
     return "\n".join(lines)
 
 
-def solve_band(header, netlist, folder, vdd, band, points):
+def solve_band(header, netlist, folder, vdd, band, points, tag="", temperature=None):
     """Run a band's points, and run those whose operating point was not found again on the next solver."""
-    _, files = tuning_deck(header, netlist, vdd, band, points)
+    _, files = tuning_deck(header, netlist, vdd, band, points, tag=tag, temperature=temperature)
     remaining = list(range(len(points)))
     for solver in range(len(SOLVERS)):
         for index in remaining:
             (Path(folder) / files[index]).unlink(missing_ok=True)
-        deck, _ = tuning_deck(header, netlist, vdd, band, points, solver, remaining)
-        name = f"tuning_band{band:02d}" + (f"_solver{solver}" if solver else "")
+        deck, _ = tuning_deck(header, netlist, vdd, band, points, solver, remaining, tag, temperature)
+        name = f"tuning{tag}_band{band:02d}" + (f"_solver{solver}" if solver else "")
         try:
             run_ngspice(deck, folder, name)
             return files
@@ -209,6 +218,33 @@ def check_cells(netlist):
     missing = [cell for cell in CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M)]
     if missing:
         raise MeasureError(f"{netlist} lacks {', '.join(missing)}; the bench needs cell = {list(CELLS)}")
+
+
+def frozen_band_drift(header, netlist, folder, vdd, curves):
+    """Drift of each lock point's band and control between the corner's temperature and another, the
+    bands picked and the controls found on this corner's tuning curves."""
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    other = ROOM if temperature > (HOT + ROOM) / 2 else HOT
+    locks = {}
+    for target in LOCK_TARGETS:
+        band, _ = pick_band(curves, vdd / 2, target)
+        locks.setdefault(band, []).append((target, lock_point(*curves[band], target)[0]))
+    drifts = {}
+    for band, points in sorted(locks.items()):
+        controls = [vctrl for _, vctrl in points]
+        runs = {}
+        for tag, temp in (("_frozen", temperature), ("_frozen_other", other)):
+            files = solve_band(header, netlist, folder, vdd, band, controls, tag, temp)
+            runs[temp] = [measure_run(Path(folder) / name, vctrl)["frequency"] for vctrl, name in zip(controls, files)]
+        for index, (target, vctrl) in enumerate(points):
+            drift = drift_ppm_per_k(runs[temperature][index], temperature, runs[other][index], other)
+            print(f"# frozen band {band} at {vctrl:.4f} V (lock point of {target / 1e9:.2f} GHz): "
+                  f"{runs[temperature][index] / 1e9:.5f} GHz at {temperature:g} C, {runs[other][index] / 1e9:.5f} GHz "
+                  f"at {other:g} C, {drift:.2f} ppm/K", flush=True)
+            drifts[f"{round(target / 1e7)}"] = drift
+    for tag, drift in drifts.items():
+        figure(f"frozen_drift_{tag}_ppm_per_k", drift)
+    figure("frozen_drift_ppm_per_k", worst_drift(drifts)[1])
 
 
 def main():
@@ -258,6 +294,8 @@ def main():
     figure("swing_min_v", min(swings))
     figure("swing_max_v", max(swings))
     figure("ripple_max_mv", 1e3 * max(result["ripple"] for _, _, result in rows))
+
+    frozen_band_drift(header, netlist, folder, vdd, curves)
 
     # start-up from a 1 mV kick, lowest band at the low window edge
     run_solving_op([startup_deck(header, netlist, vdd, BANDS - 1, WINDOW_EDGE, solver) for solver in range(len(SOLVERS))],

@@ -194,3 +194,24 @@ def gain_flatness(curves, band, vmid, reach, half):
         raise MeasureError(f"band {band}: fewer than three control points within vmid +- {reach} V")
     slopes = np.diff(freqs[inside]) / np.diff(points[inside])
     return float(100 * np.max(np.abs(slopes / middle - 1)))
+
+
+def drift_ppm_per_k(frequency, temperature, other_frequency, other_temperature):
+    """Frequency drift of one frozen band and control, in ppm/K of the first run's frequency, between two
+    temperatures."""
+    values = (frequency, temperature, other_frequency, other_temperature)
+    if not all(np.isfinite(float(value)) for value in values):
+        raise MeasureError(f"drift from unusable values {values}")
+    if not (frequency > 0 and other_frequency > 0):
+        raise MeasureError(f"drift from frequencies {frequency} and {other_frequency}")
+    if other_temperature == temperature:
+        raise MeasureError(f"both runs at {temperature} C, so no drift")
+    return 1e6 * (other_frequency / frequency - 1) / (other_temperature - temperature)
+
+
+def worst_drift(drifts):
+    """The drift of largest size, with its sign, from a mapping of label to drift."""
+    if not drifts:
+        raise MeasureError("no drift to compare")
+    label = max(drifts, key=lambda key: abs(drifts[key]))
+    return label, drifts[label]

@@ -201,3 +201,32 @@ def test_bands_reaching():
     assert vm.bands_reaching(curves, 2.8e9, 2.85e9) == list(range(4, 11))
     with pytest.raises(MeasureError):
         vm.bands_reaching(curves, 3.2e9, 3.3e9)
+
+
+# frozen band drift
+
+def test_drift_known_answer_and_sign():
+    # -30 ppm/K from 27 to 125 C: the hot run is 2940 ppm low
+    cold, hot = 2.8e9, 2.8e9 * (1 - 30e-6 * 98)
+    assert vm.drift_ppm_per_k(cold, 27, hot, 125) == pytest.approx(-30.0, rel=1e-9)
+    # the same pair from the hot side keeps the sign
+    assert vm.drift_ppm_per_k(hot, 125, cold, 27) == pytest.approx(-30.0, rel=0.01)
+    assert vm.drift_ppm_per_k(2.8e9, 125, 2.8e9 * (1 + 60e-6 * 152), -27) == pytest.approx(-60.0, rel=1e-9)
+
+
+def test_worst_drift_either_order():
+    assert vm.worst_drift({"273": -31.5, "280": 12.0}) == ("273", -31.5)
+    assert vm.worst_drift({"280": 12.0, "273": -31.5}) == ("273", -31.5)
+    assert vm.worst_drift({"273": 8.0, "287": -2.0}) == ("273", 8.0)
+
+
+@pytest.mark.parametrize("values", [(2.8e9, 27, 2.8e9, 27), (0.0, 27, 2.8e9, 125), (2.8e9, 27, float("nan"), 125),
+                                    (2.8e9, 27, -2.8e9, 125)])
+def test_drift_refuses_unusable_input(values):
+    with pytest.raises(MeasureError):
+        vm.drift_ppm_per_k(*values)
+
+
+def test_worst_drift_refuses_nothing():
+    with pytest.raises(MeasureError):
+        vm.worst_drift({})
