@@ -5,10 +5,12 @@ import csv
 import os
 import re
 import sys
+import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from loop_full import cpu_seconds  # noqa: E402
 from measure import MeasureError, found_no_op, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from model_measure import lock_point, pick_band  # noqa: E402
 from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
@@ -248,6 +250,7 @@ def frozen_band_drift(header, netlist, folder, vdd, curves):
 
 
 def main():
+    start = clock.monotonic()
     header, netlist, folder = signoff_inputs()
     check_cells(netlist)
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -313,6 +316,8 @@ def main():
     figure("vmid_v", cycle_mean(time, table["v(vbvar)"], tankp, tankn, late))
     for name in ("vco", "div", "buf"):
         figure(f"ib_{name}_ua", 1e6 * cycle_mean(time, table[f"i(vm_{name})"], tankp, tankn, late))
+    figure("cpu_s", cpu_seconds(), 4)
+    figure("wall_s", clock.monotonic() - start, 4)
 
 
 if __name__ == "__main__":
