@@ -375,9 +375,10 @@ N rows come from a reading of that change.
        bench of the sign-off run made.
      - serious
      - Every bench makes its own runs in its own folder.
-     - Not in the design yet: with its own runs the model bench gave the same
-       figures at tt (2425 s of processor time), but the loop bench has not run
-       so. Open item benches_shared_runs.
+     - Built: the vco, model and loop benches make their own runs, and
+       shared_runs is gone. The fast loop bench gave the CI run's figures in
+       4500 s of processor time (signoff sim); CI has not run since (open items
+       ci_time and loop_bench_time).
    * - M2
      - After trim the static error is a few ps at vmid but 46 to 128 ps at vdd
        - 0.35 V, because the dump follower leaves po and the up cascode enters
@@ -401,8 +402,8 @@ N rows come from a reading of that change.
      - serious
      - Place and read at fb_div, and fit the model at the run's own band and
        control.
-     - Not in the design yet (open item loop_full_fb); model_full_loop stays
-       open.
+     - Built in make loop-full, which has not run since; model_full_loop
+       stays open with the earlier figure.
    * - M5
      - Each tap change of the window watch draws 19 to 38 fC from vctrl.
      - serious
@@ -468,7 +469,8 @@ N rows come from a reading of that change.
      - The whole-loop and trim configurations include the locked limits.
      - minor
      - Their own corners and no locked rows.
-     - Not in the design yet (open items loop_full_fb and trim_text).
+     - The whole-loop configuration has its own tt corner and no rows; the
+       trim configuration still includes the locked limits.
    * - M15
      - fractional_spur and static_error_untrimmed print nothing.
      - minor

@@ -551,6 +551,15 @@ Model beside the loop runs
   been placed at the logic's fb, so about 0.12 ns reached the detector. It
   is now placed at the detector's inputs, and start_error_ns reads there.
 
+Divider ladder ran a second round
+  The model bench's divider ladder stops once a passing and a failing rung
+  lie no more than 4 % apart, but 14 and 18 % above the oscillator's top read
+  4.0000000000000036 % apart once carried through the input frequencies. So
+  every corner ran a second round of three rungs (15, 16 and 17 %), about
+  5 minutes of processor time each, and their failures left the figure at
+  14 %. The bracket is now compared with a relative tolerance of 1e-9, and
+  the first round is 14 and 18 %, since a pass at 14 % covers the row's 10 %.
+
 Controller
 ----------
 
