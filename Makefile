@@ -37,9 +37,10 @@ trim: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off on every configuration; only SIGNOFF PASS is signed off. Every bench starts at once:
-# the loop benches, the longest, run ngspice at a higher priority than the rest (benches/measure.py),
-# so they have the cores first and the short benches fill the gaps.
+# Whole sign-off on every configuration; only SIGNOFF PASS is signed off. Every bench starts at once,
+# and each ngspice run waits for one of as many run slots as the machine has processors (NGSPICE_RUNS
+# sets another number, benches/run_slots.py). The loop benches, the longest, take the slots first and
+# run ngspice at a higher priority than the rest (benches/measure.py), so the short benches fill the gaps.
 SIGNOFF_JOBS ?= $(shell echo $$((4 * $$(nproc))))
 signoff: setup
 	@for config in $(SIGNED); do echo "== signoff run $$config"; signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
