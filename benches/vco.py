@@ -61,12 +61,13 @@ def testbench(header, netlist, vdd, band, kick, control, solver=0, temperature=N
     temperature given here takes the place of the corner's."""
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     bits = ["logic1" if band >> bit & 1 else "logic0" for bit in range(4)]
+    # the last .temp line of a deck wins over the header's
+    temperature_line = [] if temperature is None else [f".temp {temperature:g}"]
     return [
         f".include \"{header}\"",
         f".include \"{netlist}\"",
         f".include \"{stdcells}\"",
-        # the last .temp line of a deck wins over the header's
-        f".temp {temperature:g}" if temperature is not None else "",
+        *temperature_line,
         SOLVERS[solver],
         "",
         "* supply; the coil's centre tap returns through vct, so i(vct) is the tail current",
