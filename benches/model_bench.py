@@ -27,8 +27,6 @@ import model_measure as mm  # noqa: E402
 import pfdcp  # noqa: E402
 import pfdcp_measure as pm  # noqa: E402
 import logic  # noqa: E402
-import measure  # noqa: E402
-import shared_runs  # noqa: E402
 import vco  # noqa: E402
 from decks import VCTRL_WIRES  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
@@ -75,8 +73,10 @@ FILTER_SWEEP = "dec 20 10k 300meg"
 # Divider ladder: every word 16 to 31 once, in a ring that jumps across the range
 LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 28]
 # Each rung costs about 5 minutes of processor time. The row asks for 10 %, and the headroom is
-# resolved to 4 %, which the first round (10, 14 and 18 %) gives wherever it brackets the answer, so
-# the figure is the highest rung that divides right and reads up to 4 % under the chain's own limit.
+# resolved to 4 %, which the first round (14 and 18 %) gives wherever it brackets the answer, so the
+# figure is the highest rung that divides right and reads up to 4 % under the chain's own limit. A pass
+# at 14 % covers the row, so no rung at 10 % is run unless 14 % fails.
+LADDER_FIRST = (14.0, 18.0)
 LADDER_RESOLUTION = 4.0
 # controller cases that give the lock time (worst of the three words) and the spread
 LOGIC_CASES = ("lock_at_27_3", "lock_at_28_0", "lock_at_28_7", "spread_on_deviation_and_rate")
@@ -130,8 +130,8 @@ def control_points(vdd):
 
 def tuning_curve(header, netlist, folder, vdd, band):
     points = control_points(vdd)
-    where, files = vco.shared_band(header, netlist, folder, vdd, band, points)
-    return np.array(points), np.array([vco.measure_run(where / name, vctrl)["frequency"]
+    files = vco.solve_band(header, netlist, folder, vdd, band, points)
+    return np.array(points), np.array([vco.measure_run(Path(folder) / name, vctrl)["frequency"]
                                        for vctrl, name in zip(points, files)])
 
 
@@ -262,31 +262,22 @@ def pump_currents(header, netlist, folder, vdd):
 
 # detector and pump charge against phase
 
-def loop_priority():
-    """The run-slot priority of the loop bench of this corner, which waits for the sweep and the
-    filter run whichever bench makes them."""
-    return measure.loop_niceness(os.environ.get("SIGNOFF_CORNER", ""))
-
-
-def sweep_run(header, netlist, folder, vdd, branch, reach=None):
+def sweep_run(header, netlist, folder, vdd, branch, reach=None, hold=None):
     """One branch of the phase sweep from zero, two cycles a phase, the last one measured; with reach,
-    only the phases within it."""
+    only the phases within it. The pump's output is held at vdd/2, or at hold."""
     rising, falling = pfdcp.sweep_branches()
     if reach is not None:
         rising, falling = rising[np.abs(rising) <= reach], falling[np.abs(falling) <= reach]
     phases = rising if branch == "ref" else np.concatenate(([0.0], falling))
     per_cycle = np.repeat(phases, pfdcp.CYCLES_PER_PHASE)
     refs = pfdcp.FIRST_EDGE + pfdcp.PERIOD * np.arange(len(per_cycle))
-    hold = [line.replace("{vdd/2}", f"{vdd / 2:.4f}") for line in pfdcp.HOLD]
+    held = vdd / 2 if hold is None else hold
+    hold = [line.replace("{vdd/2}", f"{held:.4f}").replace("at vdd/2", f"at {held:.4f} V") for line in pfdcp.HOLD]
     deck = pfdcp.testbench(header, netlist, vdd, pfdcp.fb_wave(refs + per_cycle, vdd), hold, refs[-1] + pfdcp.PERIOD,
                            ["i(vhold)"])
-    # the same sweep in the loop bench is shared with this one
     name = f"sweep_{branch}" + ("" if reach is None else f"_{round(reach * 1e12)}ps")
-    with measure.run_priority(loop_priority()):
-        where = shared_runs.run_once(name, shared_runs.circuit_key(deck, header, netlist),
-                                     lambda run_folder: pfdcp.run(name, deck, run_folder))
-    shared_runs.note(folder, name, where)
-    table = read_table(where / f"{name}.txt")
+    pfdcp.run(name, deck, folder)
+    table = read_table(Path(folder) / f"{name}.txt")
     measured = np.arange(pfdcp.CYCLES_PER_PHASE - 1, len(per_cycle), pfdcp.CYCLES_PER_PHASE)
     charges = pm.cycle_charges(table["time"], table["i(vhold)"], refs[measured], per_cycle[measured], pfdcp.PERIOD,
                                pfdcp.GUARD)
@@ -328,11 +319,8 @@ def filter_deck(header, netlist, vdd, data):
 
 def filter_run(header, netlist, folder, vdd):
     deck = filter_deck(header, netlist, vdd, "filter_ac.txt")
-    with measure.run_priority(loop_priority()):
-        where = shared_runs.run_once("filter_ac", shared_runs.circuit_key(deck, header, netlist),
-                                     lambda run_folder: run_ngspice(deck, run_folder, "filter_ac"))
-    shared_runs.note(folder, "filter_ac", where)
-    table = read_table(where / "filter_ac.txt")
+    run_ngspice(deck, folder, "filter_ac")
+    table = read_table(Path(folder) / "filter_ac.txt")
     for name in ("hertz", "conductance", "susceptance"):
         if name not in table:
             raise MeasureError(f"filter_ac.txt has no column {name}")
@@ -398,7 +386,7 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         _, top_curve = bands[0].result()
         top = float(top_curve[-1])
         ladder = []
-        while rounds := mm.next_ladder(ladder, top, resolution=LADDER_RESOLUTION):
+        while rounds := mm.next_ladder(ladder, top, first=LADDER_FIRST, resolution=LADDER_RESOLUTION):
             frequencies = [top * (1 + headroom / 100) for headroom in rounds]
             runs = [submit(0, divider_run, header, netlist, folder, vdd, fin) for fin in frequencies]
             for fin, run in zip(frequencies, runs):
