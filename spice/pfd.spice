@@ -100,6 +100,27 @@ xmn a on y vss sg13_lv_nmos w=1u l=0.13u
 xmp a onb y vdd sg13_lv_pmos w=2u l=0.13u
 .ends pfd_pass
 
+.subckt pfd_nand3 a b c y vdd vss wn=0.5u wp=0.5u
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
+xmnb n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u
+xmnc n2 c vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends pfd_nand3
+
+* arm clear, y = not (arm and (s or (late and wait)))
+.subckt pfd_clear arm s late wait y vdd vss
+xmp_arm y arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmp_s y s p1 vdd sg13_lv_pmos w=2u l=0.13u
+xmp_late p1 late vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp_wait p1 wait vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn_arm y arm n1 vss sg13_lv_nmos w=1u l=0.13u
+xmn_s n1 s vss vss sg13_lv_nmos w=1u l=0.13u
+xmn_late n1 late n2 vss sg13_lv_nmos w=1u l=0.13u
+xmn_wait n2 wait vss vss sg13_lv_nmos w=1u l=0.13u
+.ends pfd_clear
+
 * y = s ? b : a, the same two gates on either input
 .subckt pfd_mux a b s sb y vdd vss
 xnand_a a sb na vdd vss pfd_nand2
@@ -110,21 +131,32 @@ xnand_y na nb y vdd vss pfd_nand2
 * edge memory, one side per input, rst low while both sides hold an edge
 * A side takes an edge (sr low) only if its input has been low since it took the last one (arm
 * high), so an input still high after a reset is not taken twice. An edge that comes during a
-* reset is held by its request (ry) and taken when the reset ends, not lost, which keeps the
-* characteristic monotonic out to a phase error of 0.95 of a period. arm is cleared while the side
-* holds an edge and its input is high.
+* reset is held by its request (ry) and taken when the reset ends. arm is cleared only in the
+* three gates after sr falls (sr low, rc3 still low), so an edge that comes while its side still
+* holds the last one and the reset is on its way keeps its arm and is taken when the reset ends
+* (the missing edge during the reset, paper on detectors for fast frequency acquisition, section
+* II). An edge is still lost if its input falls again before that reset ends, a high time under
+* the reset's 0.5 to 0.75 ns at slow, which no divider output comes near.
 .subckt pfd_core r f sr sf rst vdd vss
 xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
 xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
 xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=6u         $ strong pull-up, so the DC solution is idle and not the latch midpoint
 xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate, on the recovery path
-xnand_rx rarm sr rx vdd vss pfd_nand2
+xinv_rc1 sr rc1 vdd vss pfd_inv
+xinv_rc2 rc1 rc2 vdd vss pfd_inv
+xinv_rc3 rc2 rc3 vdd vss pfd_inv
+xnand_rw sf ft rst rw vdd vss pfd_nand3                  $ low while the other side has no edge and no reset runs
+xclear_rx rarm sr rc3 rw rx vdd vss pfd_clear
 xnand_rarm r rx rarm vdd vss pfd_nand2
 xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
 xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
 xnand_fs rst fy sf vdd vss pfd_nand2 wn=2u wp=6u
 xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
-xnand_fx farm sf fx vdd vss pfd_nand2
+xinv_fc1 sf fc1 vdd vss pfd_inv
+xinv_fc2 fc1 fc2 vdd vss pfd_inv
+xinv_fc3 fc2 fc3 vdd vss pfd_inv
+xnand_fw sr rt rst fw vdd vss pfd_nand3
+xclear_fx farm sf fc3 fw fx vdd vss pfd_clear
 xnand_farm f fx farm vdd vss pfd_nand2
 xnand_rst rs fs rst vdd vss pfd_nand2 wn=2u wp=3u        $ both sides and, in the delayed memory, both output latches
 .ends pfd_core
