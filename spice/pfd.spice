@@ -1,5 +1,5 @@
 * pfd: reset-path-free phase-frequency detector
-.subckt pfd ref fb force ibias up upb dn dnb vdd vss
+.subckt pfd ref fb force en ibias up upb dn dnb vdd vss
 
 * delay bias
 xmn_bias ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u      $ 10 uA diode, same length as the starving devices
@@ -30,26 +30,30 @@ xdelay_f f fd ibias vdd vss pfd_delay
 
 * edge memories
 * Each input edge is held until its partner arrives, whatever the inputs' high times. Neither
-* memory resets from the detector outputs (Type II detector with no reset path, thesis on the
-* DVB-H synthesizer detector, section 2.3.2).
-xcore_d rq fq sr sf rsta vdd vss pfd_core
-xcore_l rd fd srl sfl rstl vdd vss pfd_core
+* memory resets from the detector outputs (0.18 um Phase/Frequency Detector and Charge Pump Design
+* for Digital Video Broadcasting for Handheld's Phase-Locked-Loop Systems, section 2.3.2).
+* While en (the pump enable) is low, the output latches are held clear and an input that is high
+* is disarmed, so the first edge after the pump comes on is a real edge. An edge already held in a
+* memory stays held: putting en into the memories' own gates left no operating point at ss,
+* 1.14 V, -40 C.
+xcore_d rq fq en sr sf rsta vdd vss pfd_core
+xcore_l rd fd en srl sfl rstl vdd vss pfd_core
 
 * output latches
-* Set while the direct memory holds an edge, cleared by the delayed memory's reset, so the edge
-* memory and the overlap delay are separate parts and a late edge is never lost (paper on
-* detectors for fast frequency acquisition, section III). sr and sf stay low until one gate
-* after rsta falls, long enough to set a latch and well short of rstl. The two inverters match
-* the set path to the clearing path, whose memory takes two more gates (rs and rst) to reset, so
-* the overlap keeps its spread over corners.
+* Set while the direct memory holds an edge and cleared by the delayed memory's reset, so the edge
+* memory and the overlap delay are separate parts (Phase Frequency Detectors for Fast Frequency
+* Acquisition in Zero-Dead-Zone CPPLLs for Mobile Communication Systems, section III). sr and sf
+* stay low until one gate after rsta falls, long enough to set a latch and well short of rstl. The
+* two inverters match the set path to the clearing path, whose memory takes two more gates (rs and
+* rst) to reset, so the overlap keeps its spread over corners.
 xinv_sr1 sr srb vdd vss pfd_inv
-xinv_sr2 srb srd vdd vss pfd_inv wn=1u wp=2u               $ sets a latch against its own feedback
+xnand_sr2 srb en srd vdd vss pfd_nand2 wn=2u wp=2u         $ sets a latch against its own feedback, and only while en is high
 xinv_sf1 sf sfb vdd vss pfd_inv
-xinv_sf2 sfb sfd vdd vss pfd_inv wn=1u wp=2u
+xnand_sf2 sfb en sfd vdd vss pfd_nand2 wn=2u wp=2u
 xnand_uq srd uqb uq vdd vss pfd_nand2
-xnand_uqb rstl uq uqb vdd vss pfd_nand2
+xnand_uqb rstl uq en uqb vdd vss pfd_nand3 wn=1.5u wp=1u
 xnand_dq sfd dqb dq vdd vss pfd_nand2
-xnand_dqb rstl dq dqb vdd vss pfd_nand2
+xnand_dqb rstl dq en dqb vdd vss pfd_nand3 wn=1.5u wp=1u
 
 * complementary drivers, the pass gate matching one inverter
 * The first inverter is skewed so that the outputs rise one gate later than they fall. That
@@ -69,6 +73,7 @@ xinv_dnb d1 dnb vdd vss pfd_inv wn=2u wp=4u
 xw_ref ref vss cparasitic c=3f
 xw_fb fb vss cparasitic c=3f
 xw_ibias ibias vss cparasitic c=3f
+xw_en en vss cparasitic c=3f
 xw_r r vss cparasitic c=3f
 xw_f f vss cparasitic c=3f
 xw_rd rd vss cparasitic c=2f
@@ -109,16 +114,18 @@ xmnb n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u
 xmnc n2 c vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends pfd_nand3
 
-* arm clear, y = not (arm and (s or (late and wait)))
-.subckt pfd_clear arm s late wait y vdd vss
+* arm clear, y = not (arm and en and (s or (late and wait)))
+.subckt pfd_clear arm en s late wait y vdd vss
 xmp_arm y arm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmp_en y en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmp_s y s p1 vdd sg13_lv_pmos w=2u l=0.13u
-xmp_late p1 late vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp_wait p1 wait vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn_arm y arm n1 vss sg13_lv_nmos w=1u l=0.13u
-xmn_s n1 s vss vss sg13_lv_nmos w=1u l=0.13u
-xmn_late n1 late n2 vss sg13_lv_nmos w=1u l=0.13u
-xmn_wait n2 wait vss vss sg13_lv_nmos w=1u l=0.13u
+xmp_late p1 late vdd vdd sg13_lv_pmos w=4u l=0.13u        $ flips the arm before a reset at zero error ends the take
+xmp_wait p1 wait vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmn_arm y arm n1 vss sg13_lv_nmos w=2u l=0.13u          $ four in series on the keep path, which races the input
+xmn_s n1 s n2 vss sg13_lv_nmos w=2u l=0.13u
+xmn_late n1 late n3 vss sg13_lv_nmos w=2u l=0.13u
+xmn_wait n3 wait n2 vss sg13_lv_nmos w=2u l=0.13u
+xmn_en n2 en vss vss sg13_lv_nmos w=2u l=0.13u
 .ends pfd_clear
 
 * y = s ? b : a, the same two gates on either input
@@ -131,13 +138,16 @@ xnand_y na nb y vdd vss pfd_nand2
 * edge memory, one side per input, rst low while both sides hold an edge
 * A side takes an edge (sr low) only if its input has been low since it took the last one (arm
 * high), so an input still high after a reset is not taken twice. An edge that comes during a
-* reset is held by its request (ry) and taken when the reset ends. arm is cleared only in the
-* three gates after sr falls (sr low, rc3 still low), so an edge that comes while its side still
-* holds the last one and the reset is on its way keeps its arm and is taken when the reset ends
-* (the missing edge during the reset, paper on detectors for fast frequency acquisition, section
-* II). An edge is still lost if its input falls again before that reset ends, a high time under
-* the reset's 0.5 to 0.75 ns at slow, which no divider output comes near.
-.subckt pfd_core r f sr sf rst vdd vss
+* reset is held by its request (ry) and taken when the reset ends. The arm is cleared in the five
+* gates after sr falls (sr low, rc5 still low), and also while the side holds an edge and the
+* other side neither holds nor takes one and no reset runs (rw low), so a second edge that comes
+* before its partner is dropped as a tri-state detector drops it. A second edge that comes after
+* the partner keeps its arm and is taken when the reset ends, which removes the missing edge during
+* the reset (Phase Frequency Detectors for Fast Frequency Acquisition in Zero-Dead-Zone CPPLLs for
+* Mobile Communication Systems, section II). An edge is still lost when it comes less than the
+* three gates ft, rw and rx after its partner, a window of about 0.2 to 0.3 ns at slow, so the
+* characteristic runs to 2 pi less that window.
+.subckt pfd_core r f en sr sf rst vdd vss
 xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
 xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
 xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=6u         $ strong pull-up, so the DC solution is idle and not the latch midpoint
@@ -145,8 +155,10 @@ xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate
 xinv_rc1 sr rc1 vdd vss pfd_inv
 xinv_rc2 rc1 rc2 vdd vss pfd_inv
 xinv_rc3 rc2 rc3 vdd vss pfd_inv
-xnand_rw sf ft rst rw vdd vss pfd_nand3                  $ low while the other side has no edge and no reset runs
-xclear_rx rarm sr rc3 rw rx vdd vss pfd_clear
+xinv_rc4 rc3 rc4 vdd vss pfd_inv
+xinv_rc5 rc4 rc5 vdd vss pfd_inv
+xnand_rw sf ft rst rw vdd vss pfd_nand3 wn=0.5u wp=1u    $ pull-up on the keep path
+xclear_rx rarm en sr rc5 rw rx vdd vss pfd_clear
 xnand_rarm r rx rarm vdd vss pfd_nand2
 xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
 xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
@@ -155,8 +167,10 @@ xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
 xinv_fc1 sf fc1 vdd vss pfd_inv
 xinv_fc2 fc1 fc2 vdd vss pfd_inv
 xinv_fc3 fc2 fc3 vdd vss pfd_inv
-xnand_fw sr rt rst fw vdd vss pfd_nand3
-xclear_fx farm sf fc3 fw fx vdd vss pfd_clear
+xinv_fc4 fc3 fc4 vdd vss pfd_inv
+xinv_fc5 fc4 fc5 vdd vss pfd_inv
+xnand_fw sr rt rst fw vdd vss pfd_nand3 wn=0.5u wp=1u
+xclear_fx farm en sf fc5 fw fx vdd vss pfd_clear
 xnand_farm f fx farm vdd vss pfd_nand2
 xnand_rst rs fs rst vdd vss pfd_nand2 wn=2u wp=3u        $ both sides and, in the delayed memory, both output latches
 .ends pfd_core
