@@ -138,8 +138,8 @@ xnand_y na nb y vdd vss pfd_nand2
 * edge memory, one side per input, rst low while both sides hold an edge
 * A side takes an edge (sr low) only if its input has been low since it took the last one (arm
 * high), so an input still high after a reset is not taken twice. An edge that comes during a
-* reset is held by its request (ry) and taken when the reset ends. The arm is cleared in the five
-* gates after sr falls (sr low, rc5 still low), and also while the side holds an edge and the
+* reset is held by its request (ry) and taken when the reset ends. The arm is cleared in the three
+* gates after sr falls (sr low, rc3 still low), and also while the side holds an edge and the
 * other side neither holds nor takes one and no reset runs (rw low), so a second edge that comes
 * before its partner is dropped as a tri-state detector drops it. A second edge that comes after
 * the partner keeps its arm and is taken when the reset ends, which removes the missing edge during
@@ -155,10 +155,8 @@ xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate
 xinv_rc1 sr rc1 vdd vss pfd_inv
 xinv_rc2 rc1 rc2 vdd vss pfd_inv
 xinv_rc3 rc2 rc3 vdd vss pfd_inv
-xinv_rc4 rc3 rc4 vdd vss pfd_inv
-xinv_rc5 rc4 rc5 vdd vss pfd_inv
 xnand_rw sf ft rst rw vdd vss pfd_nand3 wn=0.5u wp=1u    $ pull-up on the keep path
-xclear_rx rarm en sr rc5 rw rx vdd vss pfd_clear
+xclear_rx rarm en sr rc3 rw rx vdd vss pfd_clear
 xnand_rarm r rx rarm vdd vss pfd_nand2
 xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
 xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
@@ -167,10 +165,8 @@ xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
 xinv_fc1 sf fc1 vdd vss pfd_inv
 xinv_fc2 fc1 fc2 vdd vss pfd_inv
 xinv_fc3 fc2 fc3 vdd vss pfd_inv
-xinv_fc4 fc3 fc4 vdd vss pfd_inv
-xinv_fc5 fc4 fc5 vdd vss pfd_inv
 xnand_fw sr rt rst fw vdd vss pfd_nand3 wn=0.5u wp=1u
-xclear_fx farm en sf fc5 fw fx vdd vss pfd_clear
+xclear_fx farm en sf fc3 fw fx vdd vss pfd_clear
 xnand_farm f fx farm vdd vss pfd_nand2
 xnand_rst rs fs rst vdd vss pfd_nand2 wn=2u wp=3u        $ both sides and, in the delayed memory, both output latches
 .ends pfd_core
