@@ -218,6 +218,43 @@ Arm also cleared while its side waits alone
   design, and the clear of the output latches while the pump is off, which
   needs a pump-enable input on the detector, is not built.
 
+Pump enable in the reset gate
+  The pump enable was first taken into each memory's reset gate as a third
+  input, so that a low enable would release both memories and, through rstl,
+  clear the output latches. The operating point at slow then sat at the
+  latch midpoint (sr and sf near 0.58 V) and fell after about 4 ns into one
+  side holding an edge. The arm clear of that cut, three gates after sr falls
+  through two 2 um pull-ups in series, was also too short to flip the arm
+  when both edges came together: the reset released sr while the input was
+  still armed, the side took the same edge again, and sr and sf toggled for
+  3.5 ns, so a 36-cycle slow scratch run read about 140 fC at zero error.
+  The reset gate is a two-input gate again, and 4 um late and wait pull-ups
+  in the arm clear flip the arm before the reset ends.
+
+Pump enable in the set gates
+  With the enable as a third input of the gates that set sr and sf, the
+  scratch deck found no operating point at ss, 1.14 V, -40 C (gmin and source
+  stepping failed). The enable now reaches only the arm clears, which disarm
+  a high input while it is low, and the set gates of the output latches,
+  which are held clear. An edge already held in a memory stays held while
+  the pump is off, and an edge held at the operating point (the first
+  scratch cycle at ss, 1.14 V, -40 C read -56 fC) is cleared by the first
+  edge of the other input.
+
+Five-gate arm clear window
+  A clear window of five gates after sr falls, with 4 um pull-ups, kept
+  edges to +-9.7 ns and lost them at +-9.8 ns in slow and slow-cold scratch
+  runs, and the detector-and-pump bench found no inversion at tt, slow and
+  fast. At ss, 1.14 V, -40 C, though, the bench's spur run (with the loop
+  filter and the oscillator's control input) found no operating point. In
+  scratch runs of that deck's operating point the failure stayed with the
+  arm clear's sr pull-up at 1, 2 or 4 um, with 2 um late and wait pull-ups,
+  with 0.5 um pull-ups in the wait gates and with the enable taken out of
+  the output latches again, and went away only with the three-gate window,
+  which the design uses now. The operating point of the
+  detector's latches is fragile in the solver, and each change of their
+  gates needs the cold crossing's spur run before it counts.
+
 Comparator
 ----------
 
