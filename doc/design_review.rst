@@ -391,10 +391,14 @@ N rows come from a reading of that change.
    * - M3
      - The detector loses an edge near +2 pi at slow while sr is low.
      - serious
-     - Clear the arm on sr's falling edge only; clear the output latches while
-       the pump is off.
-     - Two attempts recorded (design failures, Detector), neither in the
-       design; pfd_no_inversion stays pending at slow.
+     - Clear the arm in the three gates after sr falls and, while its side
+       waits alone, as long as sr is low; the pump enable clears the output
+       latches and disarms a high input.
+     - Row pfd_no_inversion met at slow, fast and ss, 1.14 V, -40 C on the
+       ``pfdcp`` bench (schematic); tt met only by the revision before it.
+       The fast settling run has not been made with the new detector, so
+       the start that the finding asks for is not shown; the row stays
+       pending (design failures, Detector).
    * - M4
      - make loop-full places and reads the phase after the logic's buffer, and
        fits the model at the model bench's lock point.

@@ -144,9 +144,9 @@ xnand_y na nb y vdd vss pfd_nand2
 * before its partner is dropped as a tri-state detector drops it. A second edge that comes after
 * the partner keeps its arm and is taken when the reset ends, which removes the missing edge during
 * the reset (Phase Frequency Detectors for Fast Frequency Acquisition in Zero-Dead-Zone CPPLLs for
-* Mobile Communication Systems, section II). An edge is still lost when it comes less than the
-* three gates ft, rw and rx after its partner, a window of about 0.2 to 0.3 ns at slow, so the
-* characteristic runs to 2 pi less that window.
+* Mobile Communication Systems, section II). An edge is still lost when it comes within the three
+* gates ft, rw and rx after its partner: at ss, 1.14 V, -40 C an edge 0.3 ns after its partner was
+* kept and one 0.2 ns after it was lost, so the characteristic runs to about 2 pi less 0.25 ns.
 .subckt pfd_core r f en sr sf rst vdd vss
 xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
 xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
