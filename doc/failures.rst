@@ -623,9 +623,7 @@ Net charge at zero error moved over the control window
   0.19 fC at tt, 0.22 fC at slow and 0.26 fC at fast (0.77/0.87/0.67,
   1.00/1.05/0.84 and 0.66/0.70/0.44 fC a cycle at the three points). The
   balance at vmid still lies about five codes below 16 at tt (code 10 gives
-  -0.17 fC and code 13 +0.35 fC a cycle). That revision has not run through
-  the detector-and-pump, loop and model benches, so the pump in spice/ is
-  still the one these figures start from.
+  -0.17 fC and code 13 +0.35 fC a cycle), which was not changed.
 
 Output buffer
 -------------

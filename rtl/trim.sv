@@ -1,7 +1,8 @@
 // Pump trim: sets the up source's 5-bit code so that the pump's net charge at zero phase error is nil.
-// On start we force equal detector inputs, preset the 0.5 pF trim capacitor to vmid, let the pump
-// charge it for 32 reference cycles and read the comparator against vmid, then step the code one
-// LSB against the sign of the drift and preset again, until the comparator's decision changes sign.
+// On start we force equal detector inputs, hold the 0.5 pF trim capacitor at vctrl for three cycles,
+// let the pump charge it for 32 reference cycles and read the comparator against vctrl, then step the
+// code one LSB against the sign of the drift and hold again, until the comparator's decision changes
+// sign. The hold before every integration keeps the drifts of earlier codes from adding up.
 // A sign-only decision cannot tell which of the last two codes lies nearer the balance, and both are
 // within one code of it, so we keep the last. After 16 steps without a change of sign, fail is set
 // with the last code kept, and done is set at the end of every trim.
@@ -10,7 +11,7 @@
 
 module trim #(
     parameter int CYCLES = 32,          // integration length in reference cycles
-    parameter int PRESET_CYCLES = 2,    // trim capacitor held at vmid before each integration
+    parameter int PRESET_CYCLES = 3,    // trim capacitor held at vctrl before each integration
     parameter int MAX_STEPS = 16
 ) (
     input  logic       clk,             // reference clock

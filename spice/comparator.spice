@@ -22,7 +22,7 @@ xtg_sig00 tcap inp s00 n00 vdd vss comparator_tg
 xtg_sig01 vctrl inp s01 n01 vdd vss comparator_tg
 xtg_sig10 vctrl inp s10 n10 vdd vss comparator_tg
 xtg_sig11 vctrl inp s11 n11 vdd vss comparator_tg
-xtg_ref00 vmid inn s00 n00 vdd vss comparator_tg
+xtg_ref00 vctrl inn s00 n00 vdd vss comparator_tg
 xtg_ref01 vlow inn s01 n01 vdd vss comparator_tg
 xtg_ref10 vhigh inn s10 n10 vdd vss comparator_tg
 xtg_ref11 vmid inn s11 n11 vdd vss comparator_tg

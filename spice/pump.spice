@@ -22,9 +22,9 @@ xmn_pb pb iref vss vss sg13_lv_nmos w=4u l=2u                $ 5 uA
 xmp_pb pb pb vdd vdd sg13_lv_pmos w=11u l=1u ng=11
 xmp_pb_park pb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmp_vcn vcn pb vdd vdd sg13_lv_pmos w=11u l=1u ng=11         $ 5 uA
-xmn_vcn vcn vcn vss vss sg13_lv_nmos w=1u l=1u               $ about 0.13 V across the source devices
+xmn_vcn vcn vcn vss vss sg13_lv_nmos w=1u l=1.6u             $ about 0.16 V across the source devices, clear of their knee
 xmn_vcp vcp iref vss vss sg13_lv_nmos w=4u l=2u              $ 5 uA
-xmp_vcp vcp vcp vdd vdd sg13_lv_pmos w=1u l=1u
+xmp_vcp vcp vcp vdd vdd sg13_lv_pmos w=3u l=1u               $ 0.12 to 0.15 V across the up sources, the rest for the cascode at the top
 
 * pmos reference, 22 units of 0.4545 uA
 xmn_pref np1 iref vss vss sg13_lv_nmos w=8u l=2u ng=2
@@ -61,23 +61,26 @@ xmn_dn_dump dump dnb nd vss sg13_lv_nmos w=2u l=0.13u
 * dump follower
 * Two unity-gain halves in parallel cover the output window, the NMOS pair at its top and
 * the PMOS pair at its bottom. dump follows po, so the steered node keeps its voltage at
-* every switching and shares no charge.
+* every switching and shares no charge. Each half's mirror diode sits about as far from its rail
+* as dump does at that half's end of the window, which keeps the two halves' offsets from
+* growing apart towards the ends.
 xmn_ftail ntail iref vss vss sg13_lv_nmos w=24u l=2u ng=6    $ 30 uA, enough to carry one source alone
-xmn_fin1 na1 po ntail vss sg13_lv_nmos w=4u l=0.5u
-xmn_fin2 dump dump ntail vss sg13_lv_nmos w=4u l=0.5u
-xmp_fld1 na1 na1 vdd vdd sg13_lv_pmos w=4u l=1u
-xmp_fld2 dump na1 vdd vdd sg13_lv_pmos w=4u l=1u
+xmn_fin1 na1 po ntail vss sg13_lv_nmos w=16u l=3u ng=4    $ long, for gain
+xmn_fin2 dump dump ntail vss sg13_lv_nmos w=16u l=3u ng=4
+xmp_fld1 na1 na1 vdd vdd sg13_lv_pmos w=96u l=2u ng=24   $ wide, so its diode drop is near the output's at the top
+xmp_fld2 dump na1 vdd vdd sg13_lv_pmos w=96u l=2u ng=24
 xmp_ftail ptail pref vdd vdd sg13_lv_pmos w=66u l=1u ng=66   $ 30 uA
-xmp_fin1 pa1 po ptail vdd sg13_lv_pmos w=8u l=0.5u
-xmp_fin2 dump dump ptail vdd sg13_lv_pmos w=8u l=0.5u
-xmn_fld1 pa1 pa1 vss vss sg13_lv_nmos w=2u l=1u
-xmn_fld2 dump pa1 vss vss sg13_lv_nmos w=2u l=1u
+xmp_fin1 pa1 po ptail vdd sg13_lv_pmos w=32u l=3u ng=8
+xmp_fin2 dump dump ptail vdd sg13_lv_pmos w=32u l=3u ng=8
+xmn_fld1 pa1 pa1 vss vss sg13_lv_nmos w=48u l=2u ng=12   $ wide, so its diode drop is near the output's at the bottom
+xmn_fld2 dump pa1 vss vss sg13_lv_nmos w=48u l=2u ng=12
 xc_dump dump vss cap_cmim w=26u l=26u                        $ 1 pF, dominant pole and reservoir
 
 * output select
+* Outside trim tcap is held at out, so every integration starts from vctrl.
 xpass_out po out tmb trim_mode vdd vss pump_pass wn=4u wp=8u
 xpass_tcap po tcap trim_mode tmb vdd vss pump_pass wn=4u wp=8u
-xpass_hold tcap vmid tmb trim_mode vdd vss pump_pass wn=1u wp=2u
+xpass_hold tcap out tmb trim_mode vdd vss pump_pass wn=1u wp=2u
 xc_tcap tcap vss cap_cmim w=18.25u l=18.25u                  $ 0.5 pF trim capacitor
 
 * estimated wire loads
