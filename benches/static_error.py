@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Static error bench: one pump trim at the lowest lock point, then the static phase error over the window."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import threading
+from contextlib import nullcontext
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import static_error_measure as sm  # noqa: E402
+import trim_measure as tm  # noqa: E402
+from measure import (_ERROR, NICENESS, MeasureError, _start_in, figure, placement, read_table,  # noqa: E402
+                     run_slots, signoff_inputs)
+from pfdcp import STDCELLS  # noqa: E402
+
+CELLS = ("pfd", "pump", "filter", "vco", "bias", "comparator")
+
+PERIOD = 10e-9
+FIRST_EDGE = 20e-9
+PRESET_RELEASE = 10e-9
+EDGE = 50e-12
+FB_HIGH = 3.6e-9
+STEP = 500e-12
+GUARD = 0.5e-9
+LOGIC_DELAY = 0.5e-9
+WINDOW_MARGIN = 0.35
+POINT_NAMES = ("low", "mid", "high")
+
+# trim, as in rtl/trim.sv
+HOLD_CYCLES = 3
+TRIM_CYCLES = 32
+DRIFT_PER_CODE_GUESS = 5.5e-3
+# comparator decisions before this many clocks into an integration are left out of the offset
+SKIP_DECISIONS = 2
+
+# lock points: cycles 35 to 40 at zero phase error, then each gain offset held for two cycles,
+# since the first cycle after a step of the phase does not show its whole charge
+ZERO_CYCLES = range(34, 40)
+GAIN_OFFSETS = (-20e-12, 20e-12)
+GAIN_HOLD = 2
+
+SOURCES = ("ref", "fb", "clk", "force", "trim_mode", "pump_en", "preset", "tap0", "tap1", "level",
+           *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
+PROBES = ["v(ref)", "v(fb)", "v(clk)", "i(vhold)", "v(tcap)", "v(vctrl)", "v(cmp)"]
+# the hold resistor while the filter alone holds vctrl, and while vctrl is held at the lock point
+OPEN, HELD = 1e12, 1e-3
+
+
+def edge_times(count):
+    return FIRST_EDGE + PERIOD * np.arange(count)
+
+
+def clock_points(rises, vdd, high=PERIOD / 2):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+    return points
+
+
+def steady(value):
+    return [(0.0, value), (1.0, value)]
+
+
+def step_points(before, after, at):
+    return [(0.0, before), (at, before), (at + EDGE, after)]
+
+
+def stimulus(vdd, level, ref, fb=None, clock=None, code=sm.NOMINAL_CODE, force=0, trim_mode_at=None, tap=0,
+             level_points=None):
+    """PWL points of every source for one run. With level_points the filter's preset stays on, so
+    that vctrl follows them."""
+    points = {
+        "ref": clock_points(ref, vdd),
+        "fb": clock_points(ref if fb is None else fb, vdd, FB_HIGH),
+        "clk": steady(0.0) if clock is None else clock_points(clock, vdd),
+        "force": steady(force * vdd),
+        "trim_mode": steady(0.0) if trim_mode_at is None else step_points(0.0, vdd, trim_mode_at),
+        "pump_en": steady(vdd),
+        "preset": steady(vdd) if level_points else step_points(vdd, 0.0, PRESET_RELEASE),
+        "tap0": steady((tap & 1) * vdd),
+        "tap1": steady((tap >> 1 & 1) * vdd),
+        "level": level_points or steady(level),
+    }
+    for bit in range(tm.CODE_BITS):
+        points[f"trim{bit}"] = steady((code >> bit & 1) * vdd)
+    return points
+
+
+def integration(vdd, level, code):
+    """A trim step: HOLD_CYCLES on vctrl, then TRIM_CYCLES on tcap with equal detector inputs and the
+    comparator clocked every cycle. Returns the waves, the clock edges and the run's end."""
+    clock = edge_times(HOLD_CYCLES + TRIM_CYCLES + 2)
+    rise = clock[HOLD_CYCLES] + LOGIC_DELAY
+    return stimulus(vdd, level, clock, clock=clock, code=code, force=1, trim_mode_at=rise), clock, clock[-1] + GUARD
+
+
+def lock_point(vdd, level, code):
+    """The loop's inputs at zero phase error up to the last of ZERO_CYCLES, then the gain offsets."""
+    offsets = np.concatenate((np.zeros(ZERO_CYCLES.stop), np.repeat(GAIN_OFFSETS, GAIN_HOLD)))
+    ref = edge_times(len(offsets) + 1)
+    fb = np.append(ref[:-1] + offsets, ref[-1])
+    # the window watch's tap in lock; the comparator is not clocked, as between window checks
+    source = stimulus(vdd, level, ref, fb=fb, code=code, tap=1)
+    return source, ref[:-1], offsets, ref[-1] + GUARD
+
+
+def pwl_vector(points):
+    return "[ " + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + " ]"
+
+
+def logic_input(name):
+    return [f"v{name} {name}_src 0 pwl(0 0 1 0)",
+            f"r{name} {name}_src {name}_in 1k",
+            f"xbuf_{name} {name} {name}_in vdd 0 sg13g2_buf_1"]
+
+
+def testbench(header, netlist, vdd):
+    stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
+    lines = [
+        "* static error: pump trim at the lowest lock point and static phase error over the window",
+        f".include \"{header}\"",
+        f".include \"{netlist}\"",
+        f".include \"{stdcells}\"",
+        ".options method=trap reltol=1e-3",
+        "",
+        f"vsupply vdd 0 {vdd:.4f}",
+        "vbias_en bias_en 0 {:.4f}".format(vdd),
+        "",
+        "* controls, each through 1 kOhm into a kit buffer; every run sets their waves",
+    ]
+    for name in ("force", "trim_mode", "pump_en", "preset", "tap0", "tap1",
+                 *(f"trim{bit}" for bit in range(tm.CODE_BITS))):
+        lines += logic_input(name)
+    lines += [
+        "",
+        "* bias block, the divider's and output buffer's currents into their consumers' diodes (estimated)",
+        "xbias bias_en ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd 0 bias",
+        "xload_div ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u",
+        "xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u",
+        "",
+        "* reference, divider output and comparator clock through 100 Ohm into kit buffers",
+        "vref ref_src 0 pwl(0 0 1 0)",
+        "rref ref_src ref_in 100",
+        "xbuf_ref ref ref_in vdd 0 sg13g2_buf_1",
+        "xlogic_ref ref_logic ref vdd 0 sg13g2_buf_1",
+        "vfb fb_src 0 pwl(0 0 1 0)",
+        "rfb fb_src fb_in 100",
+        "xbuf_fb fb fb_in vdd 0 sg13g2_buf_1",
+        "xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1",
+        "vclk clk_src 0 pwl(0 0 1 0)",
+        "rclk clk_src clk_in 100",
+        "xbuf_clk clk clk_in vdd 0 sg13g2_buf_1",
+        "",
+        "xpfd ref fb force ib_pfd up upb dn dnb vdd 0 pfd",
+        "xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim_mode pump_en ib_pump vmid vctrl tcap vdd 0 pump",
+        "xcomparator vctrl tcap vmid vlow vhigh tap0 tap1 clk ib_cmp cmp_out vdd 0 comparator",
+        "xbuf_cmp cmp cmp_out vdd 0 sg13g2_buf_1",
+        "",
+        "* loop filter, preset to the lock point through its vmid input until PRESET_RELEASE",
+        "vlevel level 0 pwl(0 0 1 0)",
+        "xfilter vctrl preset level vdd 0 filter",
+        "",
+        "* While the static error is read, vctrl is held at the lock point by a source used as an",
+        "* ammeter. The net charge is a fraction of a femtocoulomb a cycle, and the filter's capacitor",
+        "* currents carry errors of that size from one time step to the next.",
+        f"rhold vctrl vctrl_held {OPEN:.0e}",
+        "vhold vctrl_held level 0",
+        "",
+        "* the oscillator's control input, the vco block held off with its varactor bias from vmid",
+        "xvco tankp tankn vctrl logic0 logic0 logic0 logic0 vmid logic0 ib_vco vdd 0 vco",
+        "xcoil tankp tankn vdd coil",
+        "vlogic0 logic0_src 0 0",
+        "rlogic0 logic0_src logic0_in 1k",
+        "xbuf_logic0 logic0 logic0_in vdd 0 sg13g2_buf_1",
+        "",
+        "* routes between the blocks, estimated",
+        "xw_up up 0 cparasitic c=3f",
+        "xw_upb upb 0 cparasitic c=3f",
+        "xw_dn dn 0 cparasitic c=3f",
+        "xw_dnb dnb 0 cparasitic c=3f",
+        "xw_ref ref 0 cparasitic c=8f",
+        "xw_fb fb 0 cparasitic c=8f",
+        "xw_tcap tcap 0 cparasitic c=10f",
+        "xw_vctrl vctrl 0 cparasitic c=10f",
+        "xw_clk clk 0 cparasitic c=5f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "save " + " ".join(PROBES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Session:
+    """One ngspice process in pipe mode, so that every run keeps the sample's mismatch."""
+
+    def __init__(self, deck, folder, name, timeout_s=3600):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT, text=True, bufsize=1, preexec_fn=_start_in(placement()))
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on PATH") from None
+        self.timer = threading.Timer(timeout_s, self.process.kill)
+        self.timer.start()
+        try:
+            self.command("echo started")
+        except MeasureError:
+            self.close()
+            raise
+
+    def command(self, text):
+        """Send lines and return what ngspice printed for them; an error line raises."""
+        self.count += 1
+        mark = f"@@done{self.count}"
+        self.process.stdin.write(f"{text}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise MeasureError(f"ngspice stopped (exit {self.process.wait()}); see {self.log.name}")
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        if match := _ERROR.search(output):
+            raise MeasureError(f"{output[match.start():].strip().splitlines()[0]}; see {self.log.name}")
+        return output
+
+    def run(self, name, points, stop, held=False):
+        """One transient from its own operating point with the sources' waves, written to NAME.txt."""
+        alters = [f"alter @v{source}[pwl] = {pwl_vector(points[source])}" for source in SOURCES]
+        alters.append(f"alter rhold = {HELD if held else OPEN:.0e}")
+        self.command("\n".join(alters + [f"tran {STEP:.3e} {stop:.6e}",
+                                          f"wrdata {name}.txt " + " ".join(PROBES), "destroy all"]))
+        self.log.write(f"# {name}: {self.processor_time():.1f} s of processor time so far\n")
+        return read_table(self.folder / f"{name}.txt")
+
+    def processor_time(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            pass
+        finally:
+            self.timer.cancel()
+            if self.process.poll() is None:
+                self.process.kill()
+            self.log.close()
+
+
+def check_netlist(netlist):
+    text = Path(netlist).read_text().lower()
+    missing = [cell for cell in CELLS if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M)]
+    if missing:
+        raise MeasureError(f"{netlist} lacks the cells {', '.join(missing)}")
+
+
+def difference_at(table, when):
+    return float(np.interp(when, table["time"], table["v(tcap)"]) - np.interp(when, table["time"], table["v(vctrl)"]))
+
+
+def trim(session, vdd, level):
+    """The trim's search at a lock point. Returns the code, whether the trim failed, each step's drift
+    and decision, and the comparator's offset with its bounds from every decision on the way."""
+    steps, differences, decisions = {}, [], []
+    threshold = 0.0
+    while True:
+        code, failed = sm.next_trim_code(steps, threshold, DRIFT_PER_CODE_GUESS)
+        if failed is not None:
+            return code, failed, steps, sm.comparator_offset(differences, decisions)
+        points, clock, stop = integration(vdd, level, code)
+        table = session.run(f"integration_code{code:02d}", points, stop)
+        # the decision of each clock, from the held output just before the next one
+        made = clock[HOLD_CYCLES + SKIP_DECISIONS:-1]
+        differences += [difference_at(table, when) for when in made]
+        decisions += [float(np.interp(when + PERIOD - GUARD, table["time"], table["v(cmp)"])) > vdd / 2
+                      for when in made]
+        # the decision the trim reads is made on the clock that ends TRIM_CYCLES on tcap
+        steps[code] = (difference_at(table, made[-1]), decisions[-1])
+        if not all(decisions) and any(decisions):
+            threshold = sm.comparator_offset(differences, decisions)[0]
+
+
+def lock_point_error(session, vdd, level, code, name):
+    points, refs, offsets, stop = lock_point(vdd, level, code)
+    table = session.run(name, points, stop, held=True)
+    phases = tm.edge_phases(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2, refs)
+    if np.any(np.abs(phases - offsets) > 10e-12):
+        raise MeasureError(f"{name}: fb edges at {phases * 1e12} ps against {offsets * 1e12} ps planned")
+    gain_cycles = [ZERO_CYCLES.stop + GAIN_HOLD * (index + 1) - 1 for index in range(len(GAIN_OFFSETS))]
+    return sm.lock_point_error(table["time"], table["i(vhold)"], refs, phases, ZERO_CYCLES, gain_cycles,
+                               PERIOD, GUARD)
+
+
+def main():
+    header, netlist, folder = signoff_inputs()
+    check_netlist(netlist)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
+
+    # one process for the whole sequence, so that every run keeps the sample's mismatch
+    slots = run_slots()
+    with slots.slot(NICENESS) if slots else nullcontext():
+        session = Session(testbench(header, netlist, vdd), folder, "static_error")
+        try:
+            code, failed, steps, (offset, offset_low, offset_high) = trim(session, vdd, levels[0])
+            trimmed = [lock_point_error(session, vdd, level, code, f"trimmed_{name}")
+                       for level, name in zip(levels, POINT_NAMES)]
+            untrimmed = lock_point_error(session, vdd, levels[1], sm.NOMINAL_CODE, "untrimmed_mid")
+        finally:
+            session.close()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    figure("static_error_ps", abs(sm.worst_magnitude([error for error, _, _ in trimmed])) * 1e12)
+    # signed, so that a statistic over samples is taken about the mean
+    figure("untrimmed_error_ps", untrimmed[0] * 1e12)
+    figure("code", code)
+    figure("trim_failed", int(failed))
+    figure("integrations", len(steps))
+    figure("comparator_offset_mv", offset * 1e3)
+    # the highest difference decided below and the lowest decided above
+    figure("comparator_below_mv", offset_low * 1e3)
+    figure("comparator_above_mv", offset_high * 1e3)
+    if len(steps) >= 2:
+        figure("drift_per_code_mv", sm.drift_per_code({c: d for c, (d, _) in steps.items()}) * 1e3)
+    for name, (error, charge, gain) in zip(POINT_NAMES, trimmed):
+        figure(f"static_error_{name}_ps", error * 1e12)
+        figure(f"charge_{name}_fc", charge * 1e15)
+        figure(f"gain_{name}_ua", gain * 1e6)
+    charges = [charge for _, charge, _ in trimmed]
+    figure("charge_change_fc", (max(charges) - min(charges)) * 1e15)
+    figure("untrimmed_charge_mid_fc", untrimmed[1] * 1e15)
+    figure("cpu_s", used.ru_utime + used.ru_stime)
+    with open(Path(folder) / "integrations.csv", "w") as out:
+        out.write("code,drift_mv,above\n")
+        for step_code, (drift, above) in steps.items():
+            out.write(f"{step_code},{drift * 1e3:.4f},{int(above)}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
