@@ -30,9 +30,11 @@ loop: setup
 loop-full: setup
 	signoff sim benches/full/loop_full.toml loop_full --corner tt
 
-# the pump trim and the static phase error at tt, outside CI (about 15 minutes of processor time a run)
+# the whole pump trim in d_cosim and the static phase error after it at one corner, outside CI
+# (about a quarter of an hour of processor time), e.g. make trim CORNER=slow
+CORNER ?= tt
 trim: setup
-	signoff sim benches/full/trim.toml trim --corner tt --samples 0
+	signoff sim benches/full/trim.toml trim --corner $(CORNER)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

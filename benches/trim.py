@@ -29,8 +29,9 @@ STEP = 100e-12
 GUARD = 0.5e-9
 LEVEL_RAMP = 1e-9
 
-# phase patterns, in reference cycles: one at vmid before the trim, then one over the control
-# window after it, which lies in local time beyond the longest trim and is shifted to its end
+# phase patterns, in reference cycles: one at the lowest lock point before the trim, which is made
+# there, then one over the control window after it, which lies in local time beyond the longest
+# trim and is shifted to its end
 OFFSETS = np.array([-30, -10, 10, 30]) * 1e-12
 FIRST_SETTLE_CYCLES = 3
 SETTLE_CYCLES = 3
@@ -38,7 +39,7 @@ SETTLE_CYCLES = 3
 # and pass a current into the ammeter that decays with about 65 ns at tt.
 STEP_SETTLE_CYCLES = 35
 WINDOW_MARGIN = 0.35
-LEVEL_NAMES = ("mid", "low", "high")
+LEVEL_NAMES = ("low", "mid", "high")
 
 # trim logic, as in rtl/trim.sv
 TRIM_CYCLES = 32
@@ -51,7 +52,7 @@ PROBES = ["v(ref)", "v(fb)", "i(vhold)", "v(tcap)", "v(trim_mode)", "v(force)", 
 
 
 def levels(vdd):
-    return (vdd / 2, WINDOW_MARGIN, vdd - WINDOW_MARGIN)
+    return (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
 
 
 def before_pattern():
@@ -102,8 +103,9 @@ def fb_points(vdd):
 
 
 def level_points(vdd):
-    """vmid but for the blocks of the pattern after the trim. Each level moves half a period into
-    its block's first cycle, once that cycle's pulses are over, and vmid returns after the last."""
+    """The lowest lock point but for the blocks of the pattern after the trim. Each level moves half a
+    period into its block's first cycle, once that cycle's pulses are over, and the lowest lock point
+    returns after the last."""
     values = levels(vdd)
     cycles = after_pattern()
     points = [(0.0, values[0])]
