@@ -157,12 +157,12 @@ def test_window_pattern_lies_beyond_the_longest_trim():
     assert trim.longest_stop() > trim.longest_trim_end() + len(trim.after_pattern()) * trim.PERIOD
 
 
-def test_levels_come_back_to_vmid():
+def test_levels_come_back_to_the_lowest_lock_point():
     points = trim.level_points(VDD)
-    assert points[0][1] == pytest.approx(VDD / 2)
-    assert points[-1][1] == pytest.approx(VDD / 2)
+    assert points[0][1] == pytest.approx(0.35)
+    assert points[-1][1] == pytest.approx(0.35)
     assert {round(value, 4) for _, value in points} == {0.35, 0.6, 0.85}
-    assert min(when for when, value in points if value != pytest.approx(VDD / 2)) > trim.longest_trim_end()
+    assert min(when for when, value in points if value != pytest.approx(0.35)) > trim.longest_trim_end()
 
 
 def test_shift_line_read_once():
