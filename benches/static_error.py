@@ -27,7 +27,7 @@ FIRST_EDGE = 20e-9
 PRESET_RELEASE = 10e-9
 EDGE = 50e-12
 FB_HIGH = 3.6e-9
-STEP = 500e-12
+STEP = 100e-12
 GUARD = 0.5e-9
 LOGIC_DELAY = 0.5e-9
 WINDOW_MARGIN = 0.35
@@ -41,16 +41,17 @@ DRIFT_PER_CODE_GUESS = 5.5e-3
 SKIP_DECISIONS = 2
 
 # lock points: cycles 35 to 40 at zero phase error, then each gain offset held for two cycles,
-# since the first cycle after a step of the phase does not show its whole charge
+# since the first cycle after a step of the phase does not show its whole charge. The detector's
+# charge bends at zero, so the gain is taken over +-60 ps.
 ZERO_CYCLES = range(34, 40)
-GAIN_OFFSETS = (-20e-12, 20e-12)
+GAIN_OFFSETS = (-60e-12, -20e-12, 20e-12, 60e-12)
 GAIN_HOLD = 2
 
 SOURCES = ("ref", "fb", "clk", "force", "trim_mode", "pump_en", "preset", "tap0", "tap1", "level",
            *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
 PROBES = ["v(ref)", "v(fb)", "v(clk)", "i(vhold)", "v(tcap)", "v(vctrl)", "v(cmp)"]
 # the hold resistor while the filter alone holds vctrl, and while vctrl is held at the lock point
-OPEN, HELD = 1e12, 1e-3
+OPEN, HELD = 1e12, 1.0
 
 
 def edge_times(count):
@@ -337,7 +338,7 @@ def main():
             session.close()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    figure("static_error_ps", abs(sm.worst_magnitude([error for error, _, _ in trimmed])) * 1e12)
+    figure("static_error_ps", abs(sm.worst_magnitude([error for error, _, _, _ in trimmed])) * 1e12)
     # signed, so that a statistic over samples is taken about the mean
     figure("untrimmed_error_ps", untrimmed[0] * 1e12)
     figure("code", code)
@@ -349,11 +350,13 @@ def main():
     figure("comparator_above_mv", offset_high * 1e3)
     if len(steps) >= 2:
         figure("drift_per_code_mv", sm.drift_per_code({c: d for c, (d, _) in steps.items()}) * 1e3)
-    for name, (error, charge, gain) in zip(POINT_NAMES, trimmed):
+    for name, (error, charge, gain, crossing) in zip(POINT_NAMES, trimmed):
         figure(f"static_error_{name}_ps", error * 1e12)
+        # where the line through the gain cycles alone crosses zero
+        figure(f"line_crossing_{name}_ps", crossing * 1e12)
         figure(f"charge_{name}_fc", charge * 1e15)
         figure(f"gain_{name}_ua", gain * 1e6)
-    charges = [charge for _, charge, _ in trimmed]
+    charges = [charge for _, charge, _, _ in trimmed]
     figure("charge_change_fc", (max(charges) - min(charges)) * 1e15)
     figure("untrimmed_charge_mid_fc", untrimmed[1] * 1e15)
     figure("cpu_s", used.ru_utime + used.ru_stime)

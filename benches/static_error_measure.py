@@ -91,25 +91,23 @@ def drift_per_code(drifts):
 
 
 def lock_point_error(time, current, ref_edges, phases, zero_cycles, gain_cycles, period, guard):
-    """Static phase error at a lock point: the phase at which the net charge a cycle is nil.
-
-    The net charge at zero phase error is the mean over zero_cycles, and the gain the slope between
-    the two gain_cycles, one on either side of zero. Cycles index ref_edges. Returns the error, the
-    charge and the gain."""
+    """Static phase error at a lock point: the net charge a cycle at zero phase error, the mean over
+    zero_cycles, through the gain, the slope of a straight line through the charges of gain_cycles,
+    whose phases must lie on both sides of zero. Cycles index ref_edges. Returns the error, the
+    charge, the gain and the phase at which that line crosses zero."""
     ref_edges, phases = np.asarray(ref_edges, float), np.asarray(phases, float)
     zero_cycles, gain_cycles = list(zero_cycles), list(gain_cycles)
-    if not zero_cycles or len(gain_cycles) != 2:
-        raise MeasureError("need zero-error cycles and two gain cycles")
-    low, high = sorted(phases[gain_cycles])
-    if not low < 0 < high:
+    if not zero_cycles or len(gain_cycles) < 3:
+        raise MeasureError("need zero-error cycles and three gain cycles at least")
+    if not phases[gain_cycles].min() < 0 < phases[gain_cycles].max():
         raise MeasureError("the gain cycles' phases do not straddle zero")
     zero = pm.cycle_charges(time, current, ref_edges[zero_cycles], phases[zero_cycles], period, guard)
     charges = pm.cycle_charges(time, current, ref_edges[gain_cycles], phases[gain_cycles], period, guard)
-    gain = float((charges[1] - charges[0]) / (phases[gain_cycles[1]] - phases[gain_cycles[0]]))
+    gain, intercept = pm.line_fit(phases[gain_cycles], charges)
     if gain <= 0:
         raise MeasureError(f"the net charge falls with the phase ({gain:.3g} C/s)")
     charge = float(np.mean(zero))
-    return float(np.mean(phases[zero_cycles])) - charge / gain, charge, gain
+    return float(np.mean(phases[zero_cycles])) - charge / gain, charge, gain, -intercept / gain
 
 
 def worst_magnitude(values):

@@ -163,19 +163,20 @@ def pulses(charges, phases):
     return time, current, refs
 
 
-def lock_case(charge, gain, gain_phases=(-20e-12, 20e-12), zero_phase=0.0):
+def lock_case(charge, gain, gain_phases=(-60e-12, -20e-12, 20e-12, 60e-12), zero_phase=0.0):
     phases = np.concatenate((np.full(40, zero_phase), np.repeat(gain_phases, 2)))
     charges = charge + gain * (phases - zero_phase)
     time, current, refs = pulses(charges, phases)
-    gain_cycles = [41, 43]
+    gain_cycles = [41, 43, 45, 47]
     return sm.lock_point_error(time, current, refs, phases, range(34, 40), gain_cycles, PERIOD, GUARD)
 
 
 def test_lock_point_error_known_answer():
-    error, charge, gain = lock_case(0.9e-15, 30e-6)
+    error, charge, gain, crossing = lock_case(0.9e-15, 30e-6)
     assert charge == pytest.approx(0.9e-15, rel=1e-3)
     assert gain == pytest.approx(30e-6, rel=1e-3)
     assert error == pytest.approx(-30e-12, rel=1e-3)
+    assert crossing == pytest.approx(-30e-12, rel=1e-3)
 
 
 def test_lock_point_error_sign_and_scale():
@@ -184,13 +185,13 @@ def test_lock_point_error_sign_and_scale():
 
 
 def test_lock_point_error_counts_the_phase_of_the_zero_cycles():
-    error, _, _ = lock_case(0.0, 30e-6, zero_phase=6e-12)
+    error, _, _, _ = lock_case(0.0, 30e-6, zero_phase=6e-12)
     assert error == pytest.approx(6e-12, rel=1e-3)
 
 
 def test_lock_point_error_gain_cycles_in_either_order():
     forward = lock_case(0.45e-15, 30e-6)
-    backward = lock_case(0.45e-15, 30e-6, gain_phases=(20e-12, -20e-12))
+    backward = lock_case(0.45e-15, 30e-6, gain_phases=(60e-12, 20e-12, -20e-12, -60e-12))
     assert forward == pytest.approx(backward, rel=1e-6)
 
 
@@ -201,15 +202,19 @@ def test_lock_point_error_refuses_a_falling_gain():
 
 def test_lock_point_error_refuses_gain_cycles_on_one_side():
     with pytest.raises(MeasureError):
-        lock_case(0.45e-15, 30e-6, gain_phases=(10e-12, 20e-12))
+        lock_case(0.45e-15, 30e-6, gain_phases=(10e-12, 20e-12, 30e-12, 40e-12))
 
 
 def test_lock_point_error_refuses_missing_data():
-    time, current, refs = pulses(np.zeros(44), np.zeros(44))
+    phases = np.concatenate((np.zeros(40), np.repeat([-60e-12, -20e-12, 20e-12, 60e-12], 2)))
+    time, current, refs = pulses(np.zeros(48), phases)
     with pytest.raises(MeasureError):
-        sm.lock_point_error(time[:1000], current[:1000], refs, np.zeros(44), range(34, 40), [41, 43], PERIOD, GUARD)
+        sm.lock_point_error(time[:1000], current[:1000], refs, phases, range(34, 40), [41, 43, 45, 47], PERIOD,
+                            GUARD)
     with pytest.raises(MeasureError):
-        sm.lock_point_error(time, current, refs, np.zeros(44), [], [41, 43], PERIOD, GUARD)
+        sm.lock_point_error(time, current, refs, phases, [], [41, 43, 45, 47], PERIOD, GUARD)
+    with pytest.raises(MeasureError):
+        sm.lock_point_error(time, current, refs, phases, range(34, 40), [41, 43], PERIOD, GUARD)
 
 
 def test_worst_magnitude_keeps_the_sign_in_either_order():
@@ -227,7 +232,8 @@ def test_worst_magnitude_keeps_the_sign_in_either_order():
 def test_lock_point_gain_cycles_hold_their_offsets():
     _, refs, offsets, stop = se.lock_point(1.2, 0.35, 16)
     assert np.all(offsets[: se.ZERO_CYCLES.stop] == 0)
-    assert list(offsets[se.ZERO_CYCLES.stop:]) == [-20e-12, -20e-12, 20e-12, 20e-12]
+    assert list(offsets[se.ZERO_CYCLES.stop:]) == [-60e-12, -60e-12, -20e-12, -20e-12, 20e-12, 20e-12,
+                                                   60e-12, 60e-12]
     assert stop > refs[-1] + PERIOD - GUARD
 
 
