@@ -252,8 +252,19 @@ class Session:
         """One transient from its own operating point with the sources' waves, written to NAME.txt."""
         alters = [f"alter @v{source}[pwl] = {pwl_vector(points[source])}" for source in SOURCES]
         alters.append(f"alter rhold = {HELD if held else OPEN:.0e}")
-        self.command("\n".join(alters + [f"tran {STEP:.3e} {stop:.6e}",
-                                          f"wrdata {name}.txt " + " ".join(PROBES), "destroy all"]))
+        self.command("\n".join(alters))
+        run = "\n".join([f"tran {STEP:.3e} {stop:.6e}", f"wrdata {name}.txt " + " ".join(PROBES), "destroy all"])
+        try:
+            self.command(run)
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            # Trapezoidal steps at a fast edge of the detector sometimes fail to converge, so that
+            # run is made again with Gear steps.
+            self.log.write(f"# {name}: solved again with Gear steps\n")
+            self.command("destroy all\noption method=gear")
+            self.command(run)
+            self.command("option method=trap")
         self.log.write(f"# {name}: {self.processor_time():.1f} s of processor time so far\n")
         return read_table(self.folder / f"{name}.txt")
 

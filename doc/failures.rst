@@ -606,6 +606,44 @@ Static error at the top of the window
   pump's idle state or the control input. It is not found or fixed yet, and
   static_error stays open.
 
+Comparator offset from a separate sweep
+  The static error bench first measured the comparator's offset in a run of
+  its own, with tcap held at vctrl and the pump disabled. tcap then fell by
+  about 4 mV a cycle, because the detector's pulses still switched po onto
+  the disabled sources' nodes. With the detector idle instead, vctrl followed
+  the filter's preset input too slowly: it reached +7.5 of +12 mV and turned
+  back inside the sweep, and the run of 44 cycles cost 72 s of processor
+  time. The offset is now bounded by the comparator's decisions on every
+  clock of the trim's own integrations, so no extra run is made.
+
+Decisions either way near the threshold
+  At tt the comparator decided below at 0.144 mV of tcap less vctrl and above
+  at 0.097 mV within the same trim, so no single offset explained every
+  decision. The offset is now taken halfway between the highest difference
+  decided below and the lowest decided above, which may cross by 0.5 mV.
+
+Largest time step of 500 ps
+  To save processor time the bench first ran with a largest step of 500 ps.
+  The net charge of the cycles at zero phase error then scattered by about
+  0.4 fC from one cycle to the next, and at tt the drift of tcap at code 16
+  read 21.1 mV over the integration against 13.9 mV in make trim, which ran at
+  100 ps, so the bench chose code 10 where make trim chose 12 (pump before the
+  revision of the Pump section). The bench now runs at 100 ps like make trim.
+  A hold of 1 mOhm on vctrl while the error is read stopped a tt run with a
+  time step too small, and 1 Ohm is used. A time step too small on a fast edge
+  of the detector (slow corner, first integration) now makes that run again
+  with Gear steps.
+
+Gain across zero
+  At tt, with cycles at -21 and +21 ps after 40 cycles at zero phase error,
+  both offset cycles read more charge than the zero cycles (-1.09 and -0.65
+  against -1.37 fC, code 10, pump before the revision of the Pump section),
+  so a gain taken across +-20 ps was 10 uA instead of about 27 uA, and the
+  first cycle after a step of the phase showed only part of its charge. Each
+  offset is now held for two cycles, the second measured, and the gain is the
+  slope of a line through -60, -20, +20 and +60 ps. The phase where that line
+  crosses zero is printed beside the error.
+
 Pump
 ----
 
