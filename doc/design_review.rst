@@ -453,8 +453,12 @@ N rows come from a reading of that change.
      - serious
      - A static error bench at every corner with ten samples, each run under 5
        minutes.
-     - Not built; static_error, static_error_mismatch and
-       static_error_untrimmed stay open.
+     - The trim bench of the sign-off configuration runs the trim and the
+       static error in one ngspice process at every corner and for the ten
+       samples (tests/test_static_error_measure.py). A run costs about
+       14 minutes of processor time, not 5 (open item trim_bench_time), and
+       no sample run has been made yet; static_error, static_error_mismatch
+       and static_error_untrimmed stay open.
    * - M12
      - The plant's window taps are wider than the silicon's.
      - minor
@@ -471,13 +475,17 @@ N rows come from a reading of that change.
      - The whole-loop and trim configurations include the locked limits.
      - minor
      - Their own corners and no locked rows.
-     - Not in the design yet (open items loop_full_fb and trim_text).
+     - The trim configuration (make trim) has its own corners, takes the
+       corner from the command line and holds no rows. The whole-loop
+       configuration still includes the locked limits (open item
+       loop_full_fb).
    * - M15
      - fractional_spur and static_error_untrimmed print nothing.
      - minor
      - Build them or list them.
      - fractional_spur is printed by the model bench from the sampled model
-       (tests/test_spur.py); static_error_untrimmed is an open item.
+       (tests/test_spur.py); static_error_untrimmed is printed by the trim
+       bench (+28.9 ps at tt without mismatch) but has no sample run yet.
    * - M16
      - Texts that the files do not bear out.
      - minor
@@ -501,7 +509,10 @@ N rows come from a reading of that change.
        window.
      - serious
      - One trim at the lowest lock point, the error read at three points.
-     - Not built (see M11).
+     - The trim bench trims once at 0.35 V and reads the error at 0.35 V,
+       vmid and vdd - 0.35 V (45.9, 39.2 and 34.5 ps at tt). The row on the
+       change of the untrimmed net charge over the window is
+       pump_window_charge of the detector-and-pump bench.
    * - N4
      - A trim capacitor released once lets the steps' drifts add up.
      - serious
