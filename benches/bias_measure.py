@@ -22,6 +22,9 @@ SETTLED_TO_S = 6e-6
 START_BAND = 0.1
 VMID_BAND_V = 1e-3
 
+# the control window runs from 0.35 V to vdd - 0.35 V
+WINDOW_EDGE_V = 0.35
+
 # the compliance range at the consumer, 0.3 to 0.9 V
 SWEEP_LOW_V = 0.3
 SWEEP_HIGH_V = 0.9
@@ -101,9 +104,12 @@ def analyse(start, sweep):
     vmid_end = window_mean(time, vmid, SETTLED_FROM_S, SETTLED_TO_S)
     figures["vmid_settle_us"] = settle_time(time, np.abs(vmid - vmid_end), VMID_BAND_V) * 1e6
     figures["vmid_ratio"] = vmid_end / supply_v
-    for tap in ("vlow", "vhigh"):
-        figures[f"{tap}_ratio"] = window_mean(time, column(start, f"v({tap})"), SETTLED_FROM_S,
-                                              SETTLED_TO_S) / supply_v
+    vlow = window_mean(time, column(start, "v(vlow)"), SETTLED_FROM_S, SETTLED_TO_S)
+    vhigh = window_mean(time, column(start, "v(vhigh)"), SETTLED_FROM_S, SETTLED_TO_S)
+    figures["vlow_v"] = vlow
+    figures["vhigh_v"] = vhigh
+    figures["vlow_inside_mv"] = (vlow - WINDOW_EDGE_V) * 1e3
+    figures["vhigh_inside_mv"] = (supply_v - WINDOW_EDGE_V - vhigh) * 1e3
 
     drawn = column(start, "i(vbias_meter)", "vbias_meter#branch") * supply
     figures["power_mw"] = window_mean(time, drawn, SETTLED_FROM_S, SETTLED_TO_S) * 1e3

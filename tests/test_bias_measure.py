@@ -28,8 +28,8 @@ def start_table(currents=None, release=RELEASE, tau=TAU):
         table[f"v(d_{name})"] = np.full_like(time, 0.42)
     table["i(vbias_meter)"] = 150e-6 * rise
     table["v(vmid)"] = VDD / 2 * rise
-    table["v(vlow)"] = np.full_like(time, 0.325 * VDD)
-    table["v(vhigh)"] = np.full_like(time, 0.675 * VDD)
+    table["v(vlow)"] = np.full_like(time, 0.395)
+    table["v(vhigh)"] = np.full_like(time, VDD - 0.38)
     return table
 
 
@@ -87,8 +87,30 @@ def test_currents_power_and_taps():
         assert figures[f"ib_{name}_ua"] == pytest.approx(k + 5, rel=1e-3)
     assert figures["power_mw"] == pytest.approx(0.18, rel=1e-3)
     assert figures["vmid_ratio"] == pytest.approx(0.5, rel=1e-3)
-    assert figures["vlow_ratio"] == pytest.approx(0.325, rel=1e-6)
-    assert figures["vhigh_ratio"] == pytest.approx(0.675, rel=1e-6)
+    assert figures["vlow_v"] == pytest.approx(0.395, rel=1e-6)
+    assert figures["vhigh_v"] == pytest.approx(VDD - 0.38, rel=1e-6)
+    # vlow 45 mV above 0.35 V, vhigh 30 mV below vdd - 0.35 V
+    assert figures["vlow_inside_mv"] == pytest.approx(45, abs=1e-6)
+    assert figures["vhigh_inside_mv"] == pytest.approx(30, abs=1e-6)
+
+
+def test_taps_follow_the_supply_edge():
+    # the upper edge moves with vdd, the lower one does not
+    table = start_table()
+    table["v(vdd)"] = np.full_like(table["time"], 1.14)
+    table["v(vhigh)"] = np.full_like(table["time"], 1.14 - 0.39)
+    table["v(vlow)"] = np.full_like(table["time"], 0.37)
+    figures = bias_measure.analyse(table, sweep_table())
+    assert figures["vhigh_inside_mv"] == pytest.approx(40, abs=1e-6)
+    assert figures["vlow_inside_mv"] == pytest.approx(20, abs=1e-6)
+
+
+def test_missing_tap_fails():
+    for name in ("v(vlow)", "v(vhigh)"):
+        table = start_table()
+        del table[name]
+        with pytest.raises(MeasureError):
+            bias_measure.analyse(table, sweep_table())
 
 
 def test_dead_bias_reads_its_leakage():
