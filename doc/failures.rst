@@ -51,6 +51,19 @@ Filter ac point with no DC path
   has no DC path and the ac run's operating point failed at ss, -40 C. The
   bench puts them in preset before the ac run.
 
+Window taps as a share of vdd
+  Taps from the vmid ladder sit 21 mV inside the window at slow and 60 mV at
+  fast, since the window edges are a fixed 0.35 V from each rail. The taps
+  now come from a current of Vbe over 248 kOhm plus Delta Vbe over 32 kOhm
+  through an rppd resistor to vss (vlow) and from vdd (vhigh), taken from the
+  earlier window attempt below.
+
+Window tap too slow after a kick
+  With 5 uA into about 70 kOhm, a 0.19 V step of vctrl near vhigh kicked vhigh
+  by 13 mV through the high stage's gate, and 80 ns later it was still 2 mV
+  off, so the comparator bench read vhigh + 2 mV as below. The tap current is
+  20 uA into about 17.5 kOhm now, which costs 35 uW.
+
 Modulator and co-simulation
 ---------------------------
 
