@@ -83,10 +83,10 @@ xw_out out 0 cparasitic c=10f
 
 * window watch, as the lock detector runs it
 * Two copies lock at vlow + 30 mV and vhigh - 30 mV, the lock points nearest a tap, where the
-* stage of that tap is closest to changing state. Each vctrl carries the whole filter
-* and is held only through 1 MOhm, which sets the operating point and gives under 0.05 fC over the
-* run. The clock runs three cycles on code 01, none on the edge where the code turns to 10, three
-* on 10 and none where it turns back, as the watch does.
+* stage of that tap is closest to changing state. Each vctrl carries the whole filter and the
+* oscillator's control input, and is held only through 1 MOhm, which sets the operating point.
+* The clock runs three cycles on code 01, none on the edge where the code turns to 10, three on
+* 10 and none where it turns back, as the watch does.
 vwatch_clock watch_clock_src 0 pwl(0 0 45n 0 45.05n {vdd} 50n {vdd} 50.05n 0 55n 0 55.05n {vdd}
 + 60n {vdd} 60.05n 0 65n 0 65.05n {vdd} 70n {vdd} 70.05n 0 85n 0 85.05n {vdd} 90n {vdd} 90.05n 0
 + 95n 0 95.05n {vdd} 100n {vdd} 100.05n 0 105n 0 105.05n {vdd} 110n {vdd} 110.05n 0)

@@ -274,10 +274,12 @@ few cases run at one corner outside the sign-off to confirm them.
      - serious
      - Nothing on the vctrl side switches in lock, and the taps sit a fixed
        voltage inside the window edges.
-     - Partly built. The lock detector clocks the comparator only for the
-       watch, every 256 cycles, and reads the third decision after each tap
-       change (its Icarus bench). The tap change still draws 19 to 38 fC and
-       the taps are still a share of vdd (open item comparator_tap_charge).
+     - Built. The comparator's first stages are held on their inputs and
+       the mux sits after them (comparator_window_charge,
+       comparator_window_peak and comparator_window_decisions). The taps
+       come from a Vbe and Delta Vbe current in rppd, 0.39 V from each rail,
+       printed by the bias bench (bias_vlow_inside, bias_vhigh_inside and
+       their crossing rows).
    * - L8
      - A frozen band drifts 31.5 ppm/K, 14.6 MHz over -40 to 125 C, and at
        slow the worst band-search point leaves 6.6 MHz of it unreached.
@@ -407,8 +409,11 @@ N rows come from a reading of that change.
      - Each tap change of the window watch draws 19 to 38 fC from vctrl.
      - serious
      - Two input stages, one held on each tap, chosen after the preamplifiers.
-     - One attempt recorded (design failures, Comparator), not in the design;
-       open item comparator_tap_charge.
+     - Built after two recorded attempts (design failures, Comparator):
+       three first stages held on vctrl and vlow, vctrl and vhigh, and tcap
+       and vctrl, each with its own second stage, and the mux after them.
+       Covered by comparator_window_charge. The spur figure with the watch
+       running is not built.
    * - M6
      - A stopped reference leaves locked and out_en high.
      - serious
@@ -479,8 +484,10 @@ N rows come from a reading of that change.
      - Texts that the files do not bear out.
      - minor
      - Correct each.
-     - The pending header and CI's aim of 30 minutes are corrected; the
-       detector's comment and the comparator bench's Gear reason are not yet.
+     - The pending header and CI's aim of 30 minutes are corrected, and the
+       comparator bench gives its reason for Gear (design failures,
+       Comparator, Time step on a falling clock edge). The detector's comment
+       is not corrected yet.
    * - N1
      - A watchdog that samples ref's level with fb aliases in lock.
      - serious
@@ -492,7 +499,8 @@ N rows come from a reading of that change.
      - serious
      - Two input stages, one on each tap, and a row on the peak change of
        vctrl.
-     - Not in the design (see M5).
+     - Built (see M5). No device on vctrl changes state on a tap change;
+       covered by comparator_window_peak.
    * - N3
      - Trimming again at every point of the static error bench hides the
        window.

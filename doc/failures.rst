@@ -288,6 +288,32 @@ Window stages switched by their tails
   its first stage got only 7.6 of its 20 uA near vlow with its tail in
   triode. It is not in the design.
 
+Bias current shared by three comparators
+  The window check added two comparator copies on the bench's one 10 uA
+  bias output, so each diode took a third of it. The comparator under test
+  then read 3 wrong decisions and no decision time at tt. Each copy has its
+  own mirror output now. The bench of the attempt above had the same fault,
+  which may explain its wrong decisions, but that netlist was not run again.
+
+Window stages held on their inputs, second attempt
+  Three first stages are held on their inputs for good: a PMOS pair on vctrl
+  and vlow folded onto loads to vdd, an NMOS pair on vctrl and vhigh, and an
+  NMOS and a PMOS pair on tcap and vctrl summed on one pair of loads for the
+  trim. Each has its own second stage, and the mux sits after those. With
+  70 kOhm first-stage loads the whole tail current of a stage put its
+  reference device in triode, and when vctrl came near that tap the device
+  left triode and kicked vhigh by 75 mV through the tap's resistance. The
+  first-stage loads are 35 kOhm now. Folding diodes of 6/6 um made the low
+  stage take three clocks to follow a 4 mV step; they are 3/6 um.
+
+Tap change seen on vctrl
+  With fast mux gate drivers and transmission gates of 1 um NMOS and 2 um
+  PMOS, a tap change moved vctrl by 0.36 mV for a moment at tt (lock point
+  vhigh - 30 mV), against 0.3 mV allowed. The charge the gates switch reached
+  the first stages through the second stages' common mode. Drivers with
+  4 um channels, which give edges of a few ns, and equal 1 um devices in the
+  gates brought the peak to 0.22 mV in a scratch run.
+
 Oscillator
 ----------
 
