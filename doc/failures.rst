@@ -314,6 +314,14 @@ Tap change seen on vctrl
   4 um channels, which give edges of a few ns, and equal 1 um devices in the
   gates brought the peak to 0.22 mV in a scratch run.
 
+Low stage a clock late at slow
+  At slow the folded low stage needs a third clock to follow a 4 mV step
+  of vctrl around vlow (2 wrong decisions at the second clock, comparator
+  bench), while the other stages and every other corner decide from the
+  second clock. The folding diodes' gate capacitance against their
+  transconductance sets it. No fix has been run yet; the watch itself reads
+  the third decision after a tap change.
+
 Oscillator
 ----------
 

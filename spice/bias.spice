@@ -132,7 +132,7 @@ xr_tap_ctat_b tb vss vss rppd w=1u l=965u
 xr_tap_low vlow vss vss rppd w=1u l=78.25u                   $ 0.39 V at tt
 xmn_tap_diode tn tn vss vss sg13_lv_nmos w=4u l=8u           $ long, so the sink holds its current as vdd moves
 xmn_tap_sink vhigh tn vss vss sg13_lv_nmos w=16u l=8u ng=4   $ four units
-xr_tap_high vdd vhigh vss rppd w=1u l=75u                    $ shorter than xr_tap_low, for the sink's higher drain
+xr_tap_high vdd vhigh vss rppd w=1u l=74.2u                  $ shorter than xr_tap_low, for the sink's higher drain
 xc_vlow vlow vss cap_cmim w=18u l=18u                        $ 0.5 pF against comparator kickback
 xc_vhigh vhigh vdd cap_cmim w=18u l=18u                      $ to vdd, which vhigh follows
 
