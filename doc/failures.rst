@@ -51,6 +51,19 @@ Filter ac point with no DC path
   has no DC path and the ac run's operating point failed at ss, -40 C. The
   bench puts them in preset before the ac run.
 
+Window taps as a share of vdd
+  Taps from the vmid ladder sit 21 mV inside the window at slow and 60 mV at
+  fast, since the window edges are a fixed 0.35 V from each rail. The taps
+  now come from a current of Vbe over 248 kOhm plus Delta Vbe over 32 kOhm
+  through an rppd resistor to vss (vlow) and from vdd (vhigh), taken from the
+  earlier window attempt below.
+
+Window tap too slow after a kick
+  With 5 uA into about 70 kOhm, a 0.19 V step of vctrl near vhigh kicked vhigh
+  by 13 mV through the high stage's gate, and 80 ns later it was still 2 mV
+  off, so the comparator bench read vhigh + 2 mV as below. The tap current is
+  20 uA into about 17.5 kOhm now, which costs 35 uW.
+
 Modulator and co-simulation
 ---------------------------
 
@@ -340,6 +353,40 @@ Window stages switched by their tails
   clock, tap 10 read 0 at vhigh + 2 mV on every clock, cause not found), and
   its first stage got only 7.6 of its 20 uA near vlow with its tail in
   triode. It is not in the design.
+
+Bias current shared by three comparators
+  The window check added two comparator copies on the bench's one 10 uA
+  bias output, so each diode took a third of it. The comparator under test
+  then read 3 wrong decisions and no decision time at tt. Each copy has its
+  own mirror output now. The bench of the attempt above had the same fault,
+  which may explain its wrong decisions, but that netlist was not run again.
+
+Window stages held on their inputs, second attempt
+  Three first stages are held on their inputs for good: a PMOS pair on vctrl
+  and vlow folded onto loads to vdd, an NMOS pair on vctrl and vhigh, and an
+  NMOS and a PMOS pair on tcap and vctrl summed on one pair of loads for the
+  trim. Each has its own second stage, and the mux sits after those. With
+  70 kOhm first-stage loads the whole tail current of a stage put its
+  reference device in triode, and when vctrl came near that tap the device
+  left triode and kicked vhigh by 75 mV through the tap's resistance. The
+  first-stage loads are 35 kOhm now. Folding diodes of 6/6 um made the low
+  stage take three clocks to follow a 4 mV step; they are 3/6 um.
+
+Tap change seen on vctrl
+  With fast mux gate drivers and transmission gates of 1 um NMOS and 2 um
+  PMOS, a tap change moved vctrl by 0.36 mV for a moment at tt (lock point
+  vhigh - 30 mV), against 0.3 mV allowed. The charge the gates switch reached
+  the first stages through the second stages' common mode. Drivers with
+  4 um channels, which give edges of a few ns, and equal 1 um devices in the
+  gates brought the peak to 0.22 mV in a scratch run.
+
+Low stage a clock late at slow
+  At slow the folded low stage needs a third clock to follow a 4 mV step
+  of vctrl around vlow (2 wrong decisions at the second clock, comparator
+  bench), while the other stages and every other corner decide from the
+  second clock. The folding diodes' gate capacitance against their
+  transconductance sets it. No fix has been run yet; the watch itself reads
+  the third decision after a tap change.
 
 Oscillator
 ----------
