@@ -106,7 +106,7 @@ xdut inp inn p0 p1 p2 p3 sync ibd fb vdiv 0 divider
 vref refa 0 0
 xbr ref refa vdd 0 sg13g2_buf_1
 xbf force refa vdd 0 sg13g2_buf_1
-xpfd ref fb force vdd ibp up upb dn dnb vdd 0 pfd
+xpfd ref fb force ibp up upb dn dnb vdd 0 pfd
 xlc fbc fb vdd 0 sg13g2_buf_1
 xwf fb 0 cparasitic c=10f
 

@@ -105,7 +105,7 @@ def testbench(header, netlist, vdd, fb_source, load, stop, probes, trim=TRIM_NOM
         "xbuf_fb fb fb_in vdd 0 sg13g2_buf_1",
         "xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1",
         "",
-        "xpfd ref fb force pump_en ib_pfd up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb force ib_pfd up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim_mode pump_en ib_pump vmid out tcap vdd 0 pump",
         "",
         "* routes between the blocks and the comparator input on tcap, estimated",

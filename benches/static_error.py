@@ -159,7 +159,7 @@ def testbench(header, netlist, vdd):
         "rclk clk_src clk_in 100",
         "xbuf_clk clk clk_in vdd 0 sg13g2_buf_1",
         "",
-        "xpfd ref fb force pump_en ib_pfd up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb force ib_pfd up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim_mode pump_en ib_pump vmid vctrl tcap vdd 0 pump",
         "xcomparator vctrl tcap vmid vlow vhigh tap0 tap1 clk ib_cmp cmp_out vdd 0 comparator",
         "xbuf_cmp cmp cmp_out vdd 0 sg13g2_buf_1",

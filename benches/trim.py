@@ -166,7 +166,7 @@ def testbench(header, netlist, vdd):
         "xbuf_fb fb fb_in vdd 0 sg13g2_buf_1",
         "xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1",
         "",
-        "xpfd ref fb force pump_en ib_pfd up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb force ib_pfd up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim_mode pump_en ib_pump vmid vctrl tcap vdd 0 pump",
         "xcomparator vctrl tcap vmid vlow vhigh tap0 tap1 cmp_clk ib_cmp cmp_out vdd 0 comparator",
         "xbuf_cmp_clk cmp_clk ref_logic vdd 0 sg13g2_buf_1",

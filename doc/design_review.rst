@@ -401,11 +401,12 @@ N rows come from a reading of that change.
      - Clear the arm in the three gates after sr falls and, while its side
        waits alone, as long as sr is low; the pump enable clears the output
        latches and disarms a high input.
-     - Row pfd_no_inversion met at slow, fast and ss, 1.14 V, -40 C on the
-       ``pfdcp`` bench (schematic); tt met only by the revision before it.
-       The fast settling run has not been made with the new detector, so
-       the start that the finding asks for is not shown; the row stays
-       pending (design failures, Detector).
+     - Not in the design. The revision met pfd_no_inversion at tt, slow,
+       fast and ss, 1.14 V, -40 C on the ``pfdcp`` bench with the earlier
+       pump, but beside the revised pump it missed pfd_zero_gain at slow
+       (1.319 against 1.25), so the detector before it stays, with its one
+       inversion step at slow (design failures, Detector, Three-gate arm
+       clear with the pump enable); the row stays pending.
    * - M4
      - make loop-full places and reads the phase after the logic's buffer, and
        fits the model at the model bench's lock point.

@@ -293,9 +293,20 @@ Five-gate arm clear window
   arm clear's sr pull-up at 1, 2 or 4 um, with 2 um late and wait pull-ups,
   with 0.5 um pull-ups in the wait gates and with the enable taken out of
   the output latches again, and went away only with the three-gate window,
-  which the design uses now. The operating point of the
+  which that revision used. The operating point of the
   detector's latches is fragile in the solver, and each change of their
   gates needs the cold crossing's spur run before it counts.
+
+Three-gate arm clear with the pump enable
+  The three-gate window with 4 um pull-ups and the pump enable on the arm
+  clears and the output latches had no inversion at tt, slow, fast and ss,
+  1.14 V, -40 C when the bench ran it with the earlier pump. With the
+  revised pump beside it the slope at zero over the slope over +-1 ns read
+  1.319 at slow against 1.25 (pfdcp bench at slow, schematic), where each
+  alone read 1.118 and 1.045: near zero the two now add their pulse-width
+  and switching charge the same way. The detector of the design is the one
+  before these revisions, with its one inversion step at slow, until the
+  pair is tuned together.
 
 Comparator
 ----------

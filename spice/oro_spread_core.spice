@@ -50,7 +50,7 @@ xbuf_cmp_out cmp_out cmp_raw vdd vss sg13g2_buf_1
 xbias en_b ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd vss bias
 
 * detector and pump
-xpfd ref fb_div force_b pump_en_b ib_pfd up upb dn dnb vdd vss pfd
+xpfd ref fb_div force_b ib_pfd up upb dn dnb vdd vss pfd
 xpump up upb dn dnb trim0_b trim1_b trim2_b trim3_b trim4_b trim_mode_b pump_en_b ib_pump vmid vctrl tcap
 + vdd vss pump
 

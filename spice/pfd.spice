@@ -1,5 +1,5 @@
 * pfd: reset-path-free phase-frequency detector
-.subckt pfd ref fb force en ibias up upb dn dnb vdd vss
+.subckt pfd ref fb force ibias up upb dn dnb vdd vss
 
 * delay bias
 xmn_bias ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u      $ 10 uA diode, same length as the starving devices
@@ -30,30 +30,26 @@ xdelay_f f fd ibias vdd vss pfd_delay
 
 * edge memories
 * Each input edge is held until its partner arrives, whatever the inputs' high times. Neither
-* memory resets from the detector outputs (0.18 um Phase/Frequency Detector and Charge Pump Design
-* for Digital Video Broadcasting for Handheld's Phase-Locked-Loop Systems, section 2.3.2).
-* While en (the pump enable) is low, the output latches are held clear and an input that is high
-* is disarmed, so the first edge after the pump comes on is a real edge. An edge already held in a
-* memory stays held: putting en into the memories' own gates left no operating point at ss,
-* 1.14 V, -40 C.
-xcore_d rq fq en sr sf rsta vdd vss pfd_core
-xcore_l rd fd en srl sfl rstl vdd vss pfd_core
+* memory resets from the detector outputs (Type II detector with no reset path, thesis on the
+* DVB-H synthesizer detector, section 2.3.2).
+xcore_d rq fq sr sf rsta vdd vss pfd_core
+xcore_l rd fd srl sfl rstl vdd vss pfd_core
 
 * output latches
-* Set while the direct memory holds an edge and cleared by the delayed memory's reset, so the edge
-* memory and the overlap delay are separate parts (Phase Frequency Detectors for Fast Frequency
-* Acquisition in Zero-Dead-Zone CPPLLs for Mobile Communication Systems, section III). sr and sf
-* stay low until one gate after rsta falls, long enough to set a latch and well short of rstl. The
-* two inverters match the set path to the clearing path, whose memory takes two more gates (rs and
-* rst) to reset, so the overlap keeps its spread over corners.
+* Set while the direct memory holds an edge, cleared by the delayed memory's reset, so the edge
+* memory and the overlap delay are separate parts and a late edge is never lost (paper on
+* detectors for fast frequency acquisition, section III). sr and sf stay low until one gate
+* after rsta falls, long enough to set a latch and well short of rstl. The two inverters match
+* the set path to the clearing path, whose memory takes two more gates (rs and rst) to reset, so
+* the overlap keeps its spread over corners.
 xinv_sr1 sr srb vdd vss pfd_inv
-xnand_sr2 srb en srd vdd vss pfd_nand2 wn=2u wp=2u         $ sets a latch against its own feedback, and only while en is high
+xinv_sr2 srb srd vdd vss pfd_inv wn=1u wp=2u               $ sets a latch against its own feedback
 xinv_sf1 sf sfb vdd vss pfd_inv
-xnand_sf2 sfb en sfd vdd vss pfd_nand2 wn=2u wp=2u
+xinv_sf2 sfb sfd vdd vss pfd_inv wn=1u wp=2u
 xnand_uq srd uqb uq vdd vss pfd_nand2
-xnand_uqb rstl uq en uqb vdd vss pfd_nand3 wn=1.5u wp=1u
+xnand_uqb rstl uq uqb vdd vss pfd_nand2
 xnand_dq sfd dqb dq vdd vss pfd_nand2
-xnand_dqb rstl dq en dqb vdd vss pfd_nand3 wn=1.5u wp=1u
+xnand_dqb rstl dq dqb vdd vss pfd_nand2
 
 * complementary drivers, the pass gate matching one inverter
 * The first inverter is skewed so that the outputs rise one gate later than they fall. That
@@ -73,7 +69,6 @@ xinv_dnb d1 dnb vdd vss pfd_inv wn=2u wp=4u
 xw_ref ref vss cparasitic c=3f
 xw_fb fb vss cparasitic c=3f
 xw_ibias ibias vss cparasitic c=3f
-xw_en en vss cparasitic c=3f
 xw_r r vss cparasitic c=3f
 xw_f f vss cparasitic c=3f
 xw_rd rd vss cparasitic c=2f
@@ -105,29 +100,6 @@ xmn a on y vss sg13_lv_nmos w=1u l=0.13u
 xmp a onb y vdd sg13_lv_pmos w=2u l=0.13u
 .ends pfd_pass
 
-.subckt pfd_nand3 a b c y vdd vss wn=0.5u wp=0.5u
-xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
-xmnb n1 b n2 vss sg13_lv_nmos w={wn} l=0.13u
-xmnc n2 c vss vss sg13_lv_nmos w={wn} l=0.13u
-.ends pfd_nand3
-
-* arm clear, y = not (arm and en and (s or (late and wait)))
-.subckt pfd_clear arm en s late wait y vdd vss
-xmp_arm y arm vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmp_en y en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmp_s y s p1 vdd sg13_lv_pmos w=2u l=0.13u
-xmp_late p1 late vdd vdd sg13_lv_pmos w=4u l=0.13u        $ flips the arm before a reset at zero error ends the take
-xmp_wait p1 wait vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmn_arm y arm n1 vss sg13_lv_nmos w=2u l=0.13u          $ four in series on the keep path, which races the input
-xmn_s n1 s n2 vss sg13_lv_nmos w=2u l=0.13u
-xmn_late n1 late n3 vss sg13_lv_nmos w=2u l=0.13u
-xmn_wait n3 wait n2 vss sg13_lv_nmos w=2u l=0.13u
-xmn_en n2 en vss vss sg13_lv_nmos w=2u l=0.13u
-.ends pfd_clear
-
 * y = s ? b : a, the same two gates on either input
 .subckt pfd_mux a b s sb y vdd vss
 xnand_a a sb na vdd vss pfd_nand2
@@ -138,35 +110,21 @@ xnand_y na nb y vdd vss pfd_nand2
 * edge memory, one side per input, rst low while both sides hold an edge
 * A side takes an edge (sr low) only if its input has been low since it took the last one (arm
 * high), so an input still high after a reset is not taken twice. An edge that comes during a
-* reset is held by its request (ry) and taken when the reset ends. The arm is cleared in the three
-* gates after sr falls (sr low, rc3 still low), and also while the side holds an edge and the
-* other side neither holds nor takes one and no reset runs (rw low), so a second edge that comes
-* before its partner is dropped as a tri-state detector drops it. A second edge that comes after
-* the partner keeps its arm and is taken when the reset ends, which removes the missing edge during
-* the reset (Phase Frequency Detectors for Fast Frequency Acquisition in Zero-Dead-Zone CPPLLs for
-* Mobile Communication Systems, section II). An edge is still lost when it comes within the three
-* gates ft, rw and rx after its partner: at ss, 1.14 V, -40 C an edge 0.3 ns after its partner was
-* kept and one 0.2 ns after it was lost, so the characteristic runs to about 2 pi less 0.25 ns.
-.subckt pfd_core r f en sr sf rst vdd vss
+* reset is held by its request (ry) and taken when the reset ends, not lost, which keeps the
+* characteristic monotonic out to a phase error of 0.95 of a period. arm is cleared while the side
+* holds an edge and its input is high.
+.subckt pfd_core r f sr sf rst vdd vss
 xnand_rt r rarm rt vdd vss pfd_nand2 wn=1u wp=2u         $ wide pull-up, the recovery after a reset is a chain of rising edges
 xnand_ry sr rt ry vdd vss pfd_nand2 wn=1u wp=2u          $ as rt
 xnand_rs rst ry sr vdd vss pfd_nand2 wn=2u wp=6u         $ strong pull-up, so the DC solution is idle and not the latch midpoint
 xinv_rs sr rs vdd vss pfd_inv wn=1u wp=2u                $ drives the reset gate, on the recovery path
-xinv_rc1 sr rc1 vdd vss pfd_inv
-xinv_rc2 rc1 rc2 vdd vss pfd_inv
-xinv_rc3 rc2 rc3 vdd vss pfd_inv
-xnand_rw sf ft rst rw vdd vss pfd_nand3 wn=0.5u wp=1u    $ pull-up on the keep path
-xclear_rx rarm en sr rc3 rw rx vdd vss pfd_clear
+xnand_rx rarm sr rx vdd vss pfd_nand2
 xnand_rarm r rx rarm vdd vss pfd_nand2
 xnand_ft f farm ft vdd vss pfd_nand2 wn=1u wp=2u         $ as the ref side
 xnand_fy sf ft fy vdd vss pfd_nand2 wn=1u wp=2u
 xnand_fs rst fy sf vdd vss pfd_nand2 wn=2u wp=6u
 xinv_fs sf fs vdd vss pfd_inv wn=1u wp=2u
-xinv_fc1 sf fc1 vdd vss pfd_inv
-xinv_fc2 fc1 fc2 vdd vss pfd_inv
-xinv_fc3 fc2 fc3 vdd vss pfd_inv
-xnand_fw sr rt rst fw vdd vss pfd_nand3 wn=0.5u wp=1u
-xclear_fx farm en sf fc3 fw fx vdd vss pfd_clear
+xnand_fx farm sf fx vdd vss pfd_nand2
 xnand_farm f fx farm vdd vss pfd_nand2
 xnand_rst rs fs rst vdd vss pfd_nand2 wn=2u wp=3u        $ both sides and, in the delayed memory, both output latches
 .ends pfd_core
