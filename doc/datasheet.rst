@@ -49,8 +49,8 @@ the pump onto it for 32 cycles and reads the comparator against vctrl, stepping 
 source one code until the decision changes sign (fail after 16 steps). The hold before
 every integration keeps the drifts of earlier codes from adding up. The divider is then
 restarted and the loop acquires again, and only then is locked set and the output
-enabled. The trim logic works this way; the circuit's hold at vctrl and compare against
-vctrl belong to the pump revision, which is not yet in the design.
+enabled. The pump holds the trim capacitor at its output outside trim, and the
+comparator's trim stage compares it with vctrl.
 
 In lock a slip of two counts between fb and the reference, or vctrl beyond a window
 tap, is a loss of lock. The window watch clocks the comparator only every 256 cycles,
@@ -277,8 +277,10 @@ Blocks
        force puts the reference on both inputs
    * - pump
      - up upb dn dnb trim0..trim4 trim_mode en iref vmid out tcap vdd vss
-     - 30 uA current-steering pump with a dump amplifier, up source trimmed by a
-       5-bit code (16 nominal), 0.5 pF trim capacitor in trim mode
+     - 30 uA current-steering pump with a dump follower that tracks the output over
+       the control window, up source trimmed by a 5-bit code (16 nominal, 8 % under
+       the down source so that the balance at zero error lies near 16), trim
+       capacitor held at the output outside trim
    * - filter
      - vctrl preset vmid vdd vss
      - R1 20.7 kOhm, C1 56 pF, C2 2.0 pF drawn, preset switch on C1
@@ -294,12 +296,13 @@ Blocks
        16 + p0 + 2 p1 + 4 p2 + 8 p3
    * - bias
      - en ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd vss
-     - Beta multiplier, V/R converter, ladder with vmid = vdd/2, vlow = 0.325 vdd,
-       vhigh = 0.675 vdd
+     - Beta multiplier, V/R converter, vmid = vdd/2, window taps vlow and vhigh about
+       40 mV inside 0.35 V and vdd - 0.35 V from a Vbe and Delta Vbe current in rppd
    * - comparator
      - vctrl tcap vmid vlow vhigh tap0 tap1 clk ibias out vdd vss
-     - Tap 00 tcap against vmid, 01 vctrl against vlow, 10 against vhigh, 11 against
-       vmid; preamplifier, StrongARM latch and hold latch
+     - Tap 00 tcap against vctrl, 01 vctrl against vlow, 10 and 11 against vhigh;
+       three first stages held on their own inputs, a mux after the second stages,
+       StrongARM latch and hold latch
    * - outbuf
      - inp inn en ibias out vdd vss
      - AC-coupled CML-to-CMOS buffer with duty-cycle correction into 100 fF

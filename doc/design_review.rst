@@ -393,8 +393,8 @@ N rows come from a reading of that change.
        detector-and-pump bench: the net charge at zero error at code 16 moves
        by 0.19, 0.21 and 0.26 fC a cycle over the window at tt, slow and
        fast, and dump stays within 6.4, 8.3 and 5.8 mV of po (schematic).
-       The static error after trim at three lock points needs the static
-       error bench, which is not built yet; static_error stays pending.
+       The static error bench reads 45.9, 38.1 and 17.2 ps after one trim at
+       0.35 V (schematic, outside CI); static_error stays pending.
    * - M3
      - The detector loses an edge near +2 pi at slow while sr is low.
      - serious
@@ -422,8 +422,10 @@ N rows come from a reading of that change.
      - Built after two recorded attempts (design failures, Comparator):
        three first stages held on vctrl and vlow, vctrl and vhigh, and tcap
        and vctrl, each with its own second stage, and the mux after them.
-       Covered by comparator_window_charge. The spur figure with the watch
-       running is not built.
+       Covered by comparator_window_charge. At slow its PMOS stage needs a
+       third clock, so comparator_decisions and comparator_decision_time
+       miss there (open items). The spur figure with the watch running is
+       not built.
    * - M6
      - A stopped reference leaves locked and out_en high.
      - serious
@@ -480,12 +482,13 @@ N rows come from a reading of that change.
      - serious
      - A static error bench at every corner with ten samples, each run under 5
        minutes.
-     - The trim bench of the sign-off configuration runs the trim and the
-       static error in one ngspice process at every corner and for the ten
-       samples (tests/test_static_error_measure.py). A run costs about
-       14 minutes of processor time, not 5 (open item trim_bench_time), and
-       no sample run has been made yet; static_error, static_error_mismatch
-       and static_error_untrimmed stay open.
+     - The static error bench (benches/static_error.py,
+       tests/test_static_error_measure.py) runs the trim and the static error
+       in one ngspice process a corner or sample. A run costs about 14
+       minutes of processor time, not 5 (open item trim_bench_time), so its
+       13 runs are not in CI yet and it runs as make static-error; no sample
+       run has been made. static_error, static_error_mismatch and
+       static_error_untrimmed stay open.
    * - M12
      - The plant's window taps are wider than the silicon's.
      - minor
@@ -513,8 +516,9 @@ N rows come from a reading of that change.
      - minor
      - Build them or list them.
      - fractional_spur is printed by the model bench from the sampled model
-       (tests/test_spur.py); static_error_untrimmed is printed by the trim
-       bench (+28.9 ps at tt without mismatch) but has no sample run yet.
+       (tests/test_spur.py); static_error_untrimmed is printed by the static
+       error bench (+28.9 ps at tt without mismatch) but has no sample run
+       yet.
    * - M16
      - Texts that the files do not bear out.
      - minor
@@ -543,7 +547,7 @@ N rows come from a reading of that change.
        window.
      - serious
      - One trim at the lowest lock point, the error read at three points.
-     - The trim bench trims once at 0.35 V and reads the error at 0.35 V,
+     - The static error bench trims once at 0.35 V and reads the error at 0.35 V,
        vmid and vdd - 0.35 V (45.9, 39.2 and 34.5 ps at tt). The row on the
        change of the untrimmed net charge over the window is
        pump_window_charge of the detector-and-pump bench.
@@ -555,8 +559,9 @@ N rows come from a reading of that change.
        cycles before each integration and compare it with vctrl, the pump
        holds tcap at its output outside trim, and the comparator's trim tap
        compares tcap with vctrl; the trim logic's Icarus bench and the logic
-       bench pass. The whole trim on transistors (make trim) has not run
-       with it.
+       bench pass. make trim ran at tt with the revised pump and chose code
+       18, four from the static error bench's 14 (open item
+       trim_code_agreement).
    * - N5
      - The lock time budget left out the first lock flag.
      - minor

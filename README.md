@@ -123,33 +123,26 @@ unchanged). The windows show the same start transient as before, a little larger
 
 The loop bench's oscillator measurement reads three coarse points, at vmid and the
 window's edges, and two local points either side of the lock point, all from 150 ns on
-(the local points at tt from 300 ns). The vco and model benches make each band's tuning
-runs once a sign-off run, and the model and loop benches the detector-and-pump sweep and
-the filter run, through a shared folder keyed by the circuit each run simulates
-(`benches/shared_runs.py`). The ngspice runs of a sign-off run take run slots, as many
-at once as the machine has processors, the typical loop bench's first, then the other
-loop benches' and then the rest (`benches/run_slots.py`), and the typical loop's
-settling and hold runs have a processor of their own. In the clean-clone CI run at
-0d5915a the loop bench took 80 minutes of wall time at tt (7240 s of processor time:
-the oscillator 15 minutes, the settling run 13 and the hold and step runs 52), 58 at
-slow (3769 s) and 63 at fast (4592 s), against the 50 and 15 minutes of processor time
-aimed at. The hold run alone is 806 ns of the whole deck, which ran at about 3.8 s of
-processor time a nanosecond beside the other benches against 2.9 s on a quiet machine.
+(the local points at tt from 300 ns). Every bench makes its own runs in its own folder:
+the vco and model benches their own band tuning runs, and the model and loop benches
+their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
+take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
+sets, the typical loop bench's first, then the other loop benches' and then the rest
+(`benches/run_slots.py`); the slots order the runs and share no result. CI_BENCH_TIMES
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
-It searched its own band (6 at a preset 0.661 V; the loop bench's longer oscillator runs
-chose band 5) and ran 2.4 us of the whole transistor deck from a 0.25 ns phase error,
-on the present schematics (a clone at d7cae8d), beside the clean-clone CI runs. It locked: the last four
+Its configuration has its own corner and no rows. It now places and reads the phase
+error at fb_div, where the detector sees it, and fits the model at the run's own band
+and locked control; it has not run since that change. Its last run, on the schematics
+of a clone at d7cae8d and reading the phase after the logic's buffer, searched band 6
+at a preset 0.661 V (the loop bench's longer oscillator runs chose band 5) and ran
+2.4 us of the whole transistor deck from a 0.25 ns phase error. It locked: the last four
 16-cycle windows read -6.1, -4.2, -2.9 and -2.5 ppm (worst 6.1 ppm), the ten cycles
 after the start counted right with the right sign (58 fC), and the core drew 7.66 mW.
-It took 10250 s of processor time (9849 s for the loop run, 4.1 s a nanosecond beside
-the CI runs). Its phase settles to about +45 ps (fb late), against about +28 ps at the
-end of the settling run. The sampled model, with the model bench's tt fits from the CI
-run at 0d5915a and the run's own divider periods (`benches/loop/full_agreement.py`),
-starts with it (345 against 359 ps at cycle 10) but falls faster, undershoots further
-(-158 against -61 ps at cycle 80) and ends some 90 ps early: its largest difference is 39 % of the step (cycle 96 of
-240), against the 6.7 % of the model agreement row, which compares the model with the
-loop bench's settling and step runs. The cause is not found yet (`signoff/pending`).
+It took 10250 s of processor time. The sampled model beside it, fitted at the model
+bench's lock point, differed from it by up to 39 % of the step (cycle 96 of 240),
+against the 6.7 % of the model agreement row; whether the fit at the run's own lock
+point removes that is not known until it runs again (`signoff/pending`).
 
 The model rows come from the `model` bench, which measures the blocks of its corner
 and fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). The
@@ -166,23 +159,34 @@ it. `doc/phase_noise.png` shows the estimate by source at tt (made by
 clean-clone CI run at 0d5915a).
 
 The lock time and spread rows come from the controller's RTL in Icarus, closed around
-the plant (`model/plant.py`) that the model bench fits at its own corner: power-up to
-the locked flag at words 27.3, 28.0 and 28.7, worst of the three, and the spread's
-deviation and rate read from the plant's output frequency over two triangle periods.
-The lock time counts from the release of reset and holds the 3 us bias wait, the trim
-and the band search. The `logic` bench runs the controller's reset test and its fourteen
-closed-loop cases around the committed plant cases of all three corners
-(`tests/cases/model_*.json`, written by `tests/cases/make_model_case.py` from the model
-bench's fits of runs at commit 68a29bb). The controller now trims the pump at the lock point after a first acquire, stops in
-FAILED with lock_fail after an acquire of 16 windows or a third loss within 1 ms, holds
-override writes while the trim or the search runs, and has a reference watchdog on fb.
-Those commits came after the CI run above, so its lock time rows are of the earlier
-sequence. The logic bench on the present logic (`signoff sim signoff/oro_spread.toml
-logic`) passes all 42 cases at the three corners' plants with no unknown output after
-reset, and locks after power-up in 31.56 us at tt, 31.91 us at slow and 31.56 us at fast
-(model, controller in Icarus). The planted logic fault is still caught there (42 cases
-failed, one unknown output). The new cases that try the watchdog, the time-out and the
-override rules around the plant are not built yet; their Icarus unit benches try them.
+the plant (`model/plant.py`) that the model bench fits at its own corner. The lock time
+counts from the release of reset through the 3 us bias wait, the band search, a first
+acquire, the trim at the lock point and the second acquire to the lock flag. It is the
+worst of words 27.3, 28.0 and 28.7 and of a worst path, with a pump mismatch near the
+edge of the trim's range and a target that needs the neighbour count. The spread's
+deviation and rate are read from the plant's output frequency over two triangle
+periods.
+
+The `logic` bench runs the controller's reset test, which now goes through every step
+of the sequence, and 85 closed-loop cases around the committed plant cases of all three
+corners (`tests/cases/model_*.json`, written by `tests/cases/make_model_case.py` from
+the model bench's fits of the clean-clone CI run at 920bbe0, with the window taps of
+the bias bench and the comparator's kickback). Among them are a reference stopped for
+2 us in lock, 1 ms of lock at an integer word with fb at 0, +-0.2 ns and 5 ns from ref,
+override band 0 (FAILED with lock_fail), a lock point beyond a window tap, override
+cleared in lock and written during the trim, trims near each window edge and the spread
+switched on in lock. In the logic bench run at the controller's last change
+(`signoff sim signoff/oro_spread.toml logic`, model, controller in Icarus) every case
+passed with no unknown output after reset. Power-up took 35.18, 36.62 and 34.10 us at
+tt, slow and fast and 36.98 us on the worst path. A drift of the band while the search
+counts its chosen code takes a third long count and 42.26 us at tt and slow, over
+40 us, so it stays open. The plant cases hold the pump before its revision, whose net
+charge at zero error was 10.7 to 14.7 codes from code 16; the revised pump balances
+within two codes of it, but the cases have not been written again from its runs.
+`make temperature-walk` locks at -40 C around the typical plant and walks to 125 C at
+10 K a millisecond with the band frozen: the lock held, with the high tap 104 mV away at
+the nearest, for a drift of -31.5 ppm/K that is smaller than the vco bench's figures
+(`signoff/pending`).
 `doc/spread_profile.png` shows the spread at tt
 (made by `doc/plots/spread_profile.py` from the logic bench's `spread_profile.csv`), and
 `doc/spread_spectrum.png` the output spectrum in 1 MHz with the spread on and off (made
@@ -192,29 +196,62 @@ by `doc/plots/spread_spectrum.py` from the logic bench's `spread_spectrum_on.csv
 The reference spur above is the detector and pump's own ripple at zero error with the
 filter and the oscillator's control input, before trim and on the schematic; the row
 is meant for the extracted, trimmed pair, which is not drawn yet. The detector's one
-inversion step at slow and the divider's tail margin at slow are unmet after several
-recorded attempts, and stay in `signoff/pending` with their best figures.
+inversion step at slow, the divider's tail margin at slow and the comparator's third
+clock at slow are unmet after recorded attempts, and stay in `signoff/pending` with
+their best figures.
 
-The pump trim (`rtl/trim.sv`) runs in d_cosim with the transistor detector, pump,
-comparator and bias in the `trim` bench, which is not part of CI because a run costs
-14 to 15 minutes of processor time and the mismatch row asks for ten of them
-(`make trim` runs it at tt). Its schematic runs gave a static error after trim of
-70.2 ps at tt, 128.3 ps at slow and 45.7 ps at fast, all at the top of the control
-window, against -6.5 to +0.4 ps at vmid, so static_error is unmet and stays in
-`signoff/pending` with static_error_mismatch. The flow rows are not built yet and stay
-there too, each with its reason.
+The pump now holds its up and down currents matched over the control window. Its dump
+follower tracks the output at both ends, its up source sits 8 % under the down source
+at code 16 so that the balance at zero error falls within two codes of 16, and a
+five-unit source into dump carries the idle difference. The trim capacitor is held at
+the pump output outside trim and for three cycles before each integration, and in trim
+mode the comparator compares it with vctrl. The pfdcp bench prints two rows of the
+pump: the change of the net charge at zero error over the window at code 16, and the
+worst difference of dump and the output.
 
-Revisions of the detector, pump, comparator and divider were tried and are not in the
-design, because none has run through its benches at every corner; each is a note in
-`doc/failures.rst` with its figures. A revised pump (wider up cascode bias diode, longer
-down cascode bias diode, dump follower loads sized to each end of the window) moved
-the net charge at zero error at code 16 by 0.19, 0.22 and 0.26 fC a cycle over the
-control window at tt, slow and fast, against 1.6 fC before (scratch runs with the
-output held, schematic). A detector that also clears its arm while one side waits alone
-kept edges to +9.5 ns at slow but still lost them at +9.8 and +9.9 ns (scratch run). A
-comparator with its window stages held on their own taps decided wrong at tt, and a
-constant-swing tail bias for the divider reached 5.2 mV of margin at slow with right
-counts. The static error bench for this configuration is not built.
+The comparator has three first stages, each held on its own inputs: a PMOS pair on
+vctrl and the low tap, an NMOS pair on vctrl and the high tap, and an NMOS and a PMOS
+pair on tcap and vctrl for the trim. A mux after the second stages chooses one, so no
+device on vctrl changes state when the window watch moves from one tap to the other.
+The taps sit about 40 mV inside 0.35 V and vdd - 0.35 V, from a current of Vbe and
+Delta Vbe into rppd. The comparator bench runs a whole window check on vctrl loaded by
+the filter and the oscillator's control input and prints the charge into vctrl and the
+largest change of vctrl. At slow the PMOS stage needs a third clock after a 4 mV step
+around the low tap, so the decision rows miss there; the watch reads the third decision
+after a tap change.
+
+The static error bench (`benches/static_error.py`) trims once at the lowest lock point
+(0.35 V, vctrl on the filter and the oscillator's control input), taking the code where
+the drift of the trim capacitor over 32 cycles of equal inputs, less the comparator's
+offset read in the same run, changes sign, and then reads the static error at that code
+at 0.35 V, vmid and vdd - 0.35 V from the net charge at zero error over cycles 35 to
+40, through the gain it measures. A run costs 14 to 15 minutes of processor time
+against the 5 aimed at, so its 13 runs are not in CI yet; `make static-error` runs it
+at one corner (`CORNER=`, `SAMPLES=`). Its runs with the revised pump and the comparator before its revision (`signoff sim`
+of the bench at each corner, schematic, no mismatch) read:
+
+| Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
+|---|---|---|---|---|---|
+| tt | 14 | 45.9 / 39.2 / 34.5 | **45.9 (unmet)** | +28.9 | 844 |
+| slow | 15 | 21.3 / 31.5 / 38.1 | 38.1 | +27.1 | 824 |
+| fast | 18 | 10.8 / -8.2 / 17.2 | 17.2 | +0.3 | 899 |
+
+No mismatch sample has run, so static_error_mismatch and the untrimmed error of the
+samples have no figure. `make trim`, the whole trim sequence on transistors with
+`rtl/trim.sv` in d_cosim, ran at tt with the revised pump: it chose code 18 and read
+-10.8, -10.8 and -8.7 ps at the three lock points (919 s). That is four codes from the
+bench's 14 against one allowed; the cause is not found, and both stay open. slow and
+fast were not run with `make trim`. The flow rows are not built yet and stay open too,
+each with its reason.
+
+A detector that clears its arm in the three gates after sr falls and while its side
+waits alone, with the pump enable on its arm clears and output latches, had no
+inversion at tt, slow, fast and ss, 1.14 V, -40 C with the pump before its revision,
+but beside the revised pump its slope at zero over the slope over +-1 ns read 1.319 at
+slow against 1.25, so it is not in the design. A second constant-swing tail bias for
+the divider, with wider sample and hold pairs, met the tail margin at slow in scratch
+runs but counted words with p0 set one cycle long. Each is a note in
+`doc/failures.rst` with its figures.
 
 The fractional spur row is the highest line of the sampled model's output phase at
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
@@ -264,7 +301,7 @@ A single bench at one corner runs with
 |---|---|
 | `model/` | the sampled loop model: the linear loop with its noise transfers (`loop.py`), the cycle-by-cycle model with the modulator (`sampled.py`), and the plant that the controller's bench closes its loops around (`plant.py`) |
 | `spice/` | one block a file: `pfd`, `pump`, `filter`, `vco`, `coil` (pi model, outside the drawn blocks), `divider`, `bias`, `comparator`, `outbuf`, and `oro_spread_core.spice`, which joins them for the loop decks |
-| `benches/` | ngspice decks and command benches, one a block, the loop bench, the runs shared between benches (`shared_runs.py`), the run slots that order the ngspice runs of a sign-off run (`run_slots.py`), and `behav/` (a behavioural loop used as a test aid, never part of the product) |
+| `benches/` | ngspice decks and command benches, one a block, the loop bench, the static error bench, the run slots that order the ngspice runs of a sign-off run (`run_slots.py`), and `behav/` (a behavioural loop used as a test aid, never part of the product) |
 | `rtl/` | SystemVerilog of the controller, one module a file (`oro_spread_ctrl` is the top), and the make file of the Icarus images that ngspice loads |
 | `tests/` | pytest tests of every measurement, `rtl/` (an Icarus bench for each controller module), `cocotb/` (the controller's bench around the loop model), `faults/` (the planted faults), `cases/` (inputs the project writes, among them the plant cases and their generator) and `fixtures/` (files taken from elsewhere) |
 | `doc/` | datasheet, design review table, design failures, plots and their generators |
