@@ -33,12 +33,9 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-920bbe0, with an empty HOME, whose circuits and benches are those of the present commit.
-The controller's logic changed after it (the trim at the lock point, the fault stops and
-the reference watchdog), so its lock time rows are of the earlier sequence; the logic
-bench's figures on the present logic are given below. Later commits otherwise change
-documents and open items. The table is written by `doc/results.py` from that run's
-`values.csv`.
+862325e, with an empty HOME, whose circuits, benches and logic are those of the present
+commit. Later commits change documents, open items and the rows that the table's
+generator lists. The table is written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
@@ -256,8 +253,9 @@ runs but counted words with p0 set one cycle long. Each is a note in
 The fractional spur row is the highest line of the sampled model's output phase at
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
-(`model/spur.py`). It reads -45.0 dBc at tt, -37.2 dBc at slow and -40.4 dBc at fast
-against the stretch row's -45, so it is open.
+(`model/spur.py`). It reads -31.6 dBc at tt, -29.9 dBc at slow and -30.5 dBc at fast
+in the CI run at 862325e, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
