@@ -33,9 +33,10 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-862325e, with an empty HOME, whose circuits, benches and logic are those of the present
-commit. Later commits change documents, open items and the rows that the table's
-generator lists. The table is written by `doc/results.py` from that run's `values.csv`.
+920bbe0, with an empty HOME. The pump, the comparator and its window taps, the benches'
+own runs and the controller changed after it, so the table is of the earlier design; the
+figures of the later runs are given below, each with its run. The table is written by
+`doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
@@ -125,7 +126,16 @@ the vco and model benches their own band tuning runs, and the model and loop ben
 their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
 sets, the typical loop bench's first, then the other loop benches' and then the rest
-(`benches/run_slots.py`); the slots order the runs and share no result. CI_BENCH_TIMES
+(`benches/run_slots.py`); the slots order the runs and share no result.
+In the clean-clone CI run at 862325e the loop bench's oscillator measurement took
+3570 s of processor time at tt and 2724 s at slow, and its settling run 1805 and 1528 s;
+the divider bench's two runs a corner held six run slots for about 47 minutes, so the
+typical loop's hold run started 46 minutes in. That run's settling figures were
+28.4 ppm at fast and 39.9 ppm at slow, with right counts and signs and model agreement
+of 15.0 and 15.2 %; its model benches read peaking 1.41, 1.26 and 1.64 dB and
+power-up to lock 36.98 us at tt, slow and fast (schematic fits, model). It had not
+ended when these figures were taken, so its wall time and the other benches' processor
+times are not given.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It now places and reads the phase
@@ -277,8 +287,9 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 
 `.ci/run` calls `make test`. On a fresh clone at commit 920bbe0 on this 8-core machine,
 with an empty HOME, it took 4666 s (78 minutes) and ended SIGNOFF OPEN, with 408 tests passed
-beside the spec check. That is above the 30 minutes CI aims at, and the typical loop
-bench's chain sets it.
+beside the spec check. A clean-clone run at 862325e, whose benches make their own runs,
+had not ended its specification stage after 100 minutes. Both are above the 30 minutes
+CI aims at.
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
