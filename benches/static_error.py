@@ -19,16 +19,9 @@ import trim_measure as tm  # noqa: E402
 from measure import (_ERROR, NICENESS, MeasureError, _start_in, figure, placement, read_table,  # noqa: E402
                      run_slots, signoff_inputs)
 from pfdcp import STDCELLS  # noqa: E402
+from trim import CELLS, EDGE, FB_HIGH, FIRST_EDGE, GUARD, PERIOD, STEP  # noqa: E402
 
-CELLS = ("pfd", "pump", "filter", "vco", "bias", "comparator")
-
-PERIOD = 10e-9
-FIRST_EDGE = 20e-9
 PRESET_RELEASE = 10e-9
-EDGE = 50e-12
-FB_HIGH = 3.6e-9
-STEP = 100e-12
-GUARD = 0.5e-9
 LOGIC_DELAY = 0.5e-9
 WINDOW_MARGIN = 0.35
 POINT_NAMES = ("low", "mid", "high")
