@@ -348,21 +348,22 @@ def test_generator_writes_a_case_the_plant_loads(tmp_path):
 def write_figures(folder, bias_lines=None, comparator_lines=None):
     bias = folder / "bias_post.log"
     comparator = folder / "comparator_run.log"
-    bias.write_text("\n".join(bias_lines or ["vmid_ratio = 0.5", "vlow_ratio = 0.325", "vhigh_ratio = 0.675"]) + "\n")
+    bias.write_text("\n".join(bias_lines or ["vmid_ratio = 0.5", "vlow_v = 0.39", "vhigh_v = 0.81"]) + "\n")
     comparator.write_text("\n".join(comparator_lines or ["kickback_fc = 0.5", "kickback_net_fc = 0.02"]) + "\n")
     return bias, comparator
 
 
 @pytest.mark.parametrize("bias_lines", [
-    ["vlow_ratio = 0.325"],                                              # a tap missing
-    ["vlow_ratio = 0.325", "vhigh_ratio = 0.675", "vhigh_ratio = 0.675"],  # a tap twice
-    ["vlow_ratio = 0.675", "vhigh_ratio = 0.325"],                       # taps swapped
-    ["vlow_ratio = low", "vhigh_ratio = 0.675"],                         # garbled
+    ["vlow_v = 0.39"],                                   # a tap missing
+    ["vlow_v = 0.39", "vhigh_v = 0.81", "vhigh_v = 0.81"],  # a tap twice
+    ["vlow_v = 0.81", "vhigh_v = 0.39"],                 # taps swapped
+    ["vlow_v = low", "vhigh_v = 0.81"],                  # garbled
+    ["vlow_v = 0.39", "vhigh_v = 1.5"],                  # a tap beyond the supply
 ])
 def test_generator_refuses_taps_it_cannot_read(tmp_path, bias_lines):
     bias, _ = write_figures(tmp_path, bias_lines=bias_lines)
     with pytest.raises(ValueError):
-        make_model_case.window_taps(make_model_case.read_figures(bias, ("vlow_ratio", "vhigh_ratio")), 1.2, bias)
+        make_model_case.window_taps(make_model_case.read_figures(bias, ("vlow_v", "vhigh_v")), 1.2, bias)
 
 
 def test_generator_refuses_a_comparator_log_without_its_figure(tmp_path):
@@ -387,7 +388,7 @@ def test_missing_case_raises(tmp_path):
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],                                      # cut short
     lambda text: text.replace('"c1_f"', '"c1"'),                              # key missing
-    lambda text: text.replace('"up_a": 3', '"up_a": -3'),                     # negative current
+    lambda text: text.replace('"up_a": 2', '"up_a": -2').replace('"up_a": 3', '"up_a": -3'),  # negative current
     lambda text: text.replace('"15": {', '"16": {'),                          # a band lost
     lambda text: text.replace('"divider_delay_s": 7', '"divider_delay_s": 7e9 + 7'),
 ])

@@ -12,6 +12,8 @@ from measure import MeasureError, run_solving_op
 
 # the divider's ratio 28 while the oscillator runs open
 OPEN_RATIO_BITS = {"p0": 0, "p1": 0, "p2": 1, "p3": 1}
+# divider restart released, with a 60 ps edge
+SYNC_OFF, SYNC_EDGE = 0.3e-9, 60e-12
 # first time step, as in the whole loop deck
 FIRST = 1e-12
 STEP = 7e-12
@@ -113,9 +115,13 @@ DIVIDER_NODES = ["ap", "an", "c1", "a1", "a2", "a3"]
 
 def oscillator_deck(header, netlist, vdd, band, vctrl, stop, data, tuning):
     levels = bits(band, ["band0", "band1", "band2", "band3"]) | OPEN_RATIO_BITS
-    levels |= {"en": 1, "sync": 0, "out_en": 1, "preset": 0}
+    levels |= {"en": 1, "out_en": 1, "preset": 0}
     buffers = "\n".join(f"xbuf_{name} {name}_b {'logic_high' if level else '0'} vdd 0 sg13g2_buf_1"
                         for name, level in levels.items())
+    # The divider is held in restart at the operating point and released at SYNC_OFF. At ff, 1.26 V,
+    # -40 C a free divider left both solvers with a singular matrix at its clock inputs in band 8.
+    buffers += (f"\nvsync sync_source 0 pwl(0 {vdd} {SYNC_OFF} {vdd} {SYNC_OFF + SYNC_EDGE} 0)"
+                "\nxbuf_sync sync_b sync_source vdd 0 sg13g2_buf_1")
     lets = ["let tank = v(xtank.tankp) - v(xtank.tankn)", "let common = (v(xtank.tankp) + v(xtank.tankn)) / 2"]
     columns = ["tank", "common", "v(vctrl)"]
     saves = ["v(xtank.tankp)", "v(xtank.tankn)", "v(vctrl)"]

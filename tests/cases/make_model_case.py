@@ -36,8 +36,8 @@ def read_figures(path, names):
 
 
 def window_taps(figures, vdd, source):
-    """The comparator's window taps from the bias bench's ladder ratios."""
-    low, high = figures["vlow_ratio"] * vdd, figures["vhigh_ratio"] * vdd
+    """The comparator's window taps as the bias bench printed them."""
+    low, high = figures["vlow_v"], figures["vhigh_v"]
     if not 0 < low < vdd / 2 < high < vdd:
         raise ValueError(f"window taps {low} and {high} V do not enclose vmid inside {vdd} V")
     return {"vlow_v": low, "vhigh_v": high, "source": str(source)}
@@ -107,7 +107,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     source = arguments.inputs.resolve()
     inputs = json.loads(source.read_text())
-    window = window_taps(read_figures(arguments.bias, ("vlow_ratio", "vhigh_ratio")), inputs["vdd_v"],
+    window = window_taps(read_figures(arguments.bias, ("vlow_v", "vhigh_v")), inputs["vdd_v"],
                          arguments.bias_run or arguments.bias.resolve())
     kickback = read_figures(arguments.comparator, ("kickback_net_fc",))["kickback_net_fc"] * 1e-15
     comparator = {"kickback_c": kickback, "source": str(arguments.comparator_run or arguments.comparator.resolve())}
