@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from divider_measure import fb_edges, input_edges, period_counts, ratio_errors, tail_margin, word_at  # noqa: E402
+from loop_full import cpu_seconds  # noqa: E402
 from measure import MeasureError, crossings, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
 # 1.1 times the oscillator's highest frequency at each corner (3.038, 2.932 and 3.137 GHz)
@@ -28,6 +29,12 @@ SEQUENCE = [28, 27, 28, 27, 26, 30, 26, 29, 27, 30, 28, 26, 29, 28, 30, 27, 29, 
             16, 16, 16, 16, 31, 31, 31, 31]
 
 SYNC_RELEASE = 2e-9
+
+# Largest time step of both runs. Against steps of 1/50 of the input period, 20 ps left every count
+# and restart as it was at tt, slow and fast, and moved the tail margins by at most 0.3 mV, the power
+# by 0.25 % and the fb high time by 0.05 %.
+MAX_STEP = 20e-12
+
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -111,10 +118,13 @@ xlc fbc fb vdd 0 sg13g2_buf_1
 xwf fb 0 cparasitic c=10f
 
 .save {' '.join(VECTORS + TAIL_VECTORS)}
-.options method=trap
-.tran {1 / fin / 50:.4g} {stop:.4g}
+.options method=trap klu
+.tran {MAX_STEP:.4g} {stop:.4g}
 .control
 set num_threads=1
+* The word rings would lower trtol from 7 to 1 for the whole circuit, so the default of the
+* other benches is set back.
+set xtrtol=7
 run
 set wr_vecnames
 set wr_singlescale
@@ -216,6 +226,7 @@ def main():
     margin, worst = min(margins_found)
     print(f"smallest tail margin in {worst}")
     figure("tail_margin_mv", margin * 1e3)
+    figure("cpu_s", cpu_seconds(), 4)
 
 
 if __name__ == "__main__":
