@@ -167,6 +167,18 @@ Balanced start at the low end
   slow is thin. The bench now starts the cell so, and a run whose chain
   gives no period counts every commanded period wrong.
 
+Bench too slow for CI
+  In the clean-clone CI each of the bench's six runs held a run slot for
+  about 47 minutes, and the CI's deck for tt at 3.34 GHz took 645 s of
+  processor time in a scratch run on its own, on a machine shared with other
+  jobs. The word rings are XSPICE devices, and with any of them in a deck
+  ngspice lowers trtol from 7 to 1 for the whole circuit. The largest step,
+  1/50 of the input period, then set all 45342 steps of that run. The deck
+  now keeps trtol at 7, solves with KLU and steps at most 20 ps. Both runs
+  of a corner together took 433 s of processor time at tt, 454 s at slow and
+  512 s at fast, with every count and restart as before, tail margins within
+  0.3 mV, power within 0.25 % and the fb high time within 0.05 %.
+
 Constant-swing tails from a replica branch
   An error amplifier set the latch tails so that a quarter-scale replica
   of a latch branch (four loads in series, a sample, a clock and a tail
