@@ -47,9 +47,9 @@ SYNC_OFF = 142e-9
 PAUSE = SYNC_OFF + 11e-9
 # largest miss of the anchor against its placement
 PLACEMENT_LIMIT = 5e-12
-# the core's time steps are read over this span of a short run (777 ppm of lag from 5 to 20 ns and
-# 778 ppm from 300 to 400 ns at tt)
-LAG_FROM, LAG_TO = 5e-9, 30e-9
+# The whole core's frequency is read over the last 20 ns before the pause of a run of the same
+# pre-roll, which stops there. The forced detector still moves vctrl then, by some 7 ppm in 10 ns at tt.
+CALIBRATION_READ = (PAUSE - 21e-9, PAUSE - 1e-9)
 # the detector and the modulator take fb from this long before the anchor
 RELEASE_AHEAD = 2.5e-9
 HOLD_CYCLES = 64
@@ -323,30 +323,39 @@ def transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, stop)
     return lambda data: decks.transistor_deck(header, netlist, vdd, tank["band"], stop, data, start, timing, primes)
 
 
-def core_lag(folder, header, netlist, vdd, tank):
-    """The share of frequency that the whole core's time steps take off its tank, from the preset."""
+def core_calibration(folder, header, netlist, vdd, tank):
+    """The whole core's frequency at the end of the transistor runs' pre-roll, started at the preset.
+
+    The whole core runs off the tuning curve: its time steps are shorter than the tuning runs', so
+    trapezoidal integration slows its tank less, and the pump's start and the forced detector move
+    vctrl and C1 through the pre-roll. The calibration run goes through the same pre-roll as the hold
+    and step runs and stops before the loop closes, so the control that reaches the target there is
+    read and not estimated."""
     start = dict(tank, c1top=tank["vctrl"])
     timing = placement({"offset": 0.0, "buffer_delay": 0.0, "pattern": [round(decks.WORD)]}, 2)
-    table = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, timing, 1, LAG_TO), folder,
-                     "transistor_lag", ["time", "tank"])
-    return loop_measure.integration_lag(table["time"], LAG_FROM, LAG_TO, TARGET_HZ)
+    table = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, timing, 1, PAUSE - 0.5e-9), folder,
+                     "transistor_calibration", ["time", "tank", "v(vctrl)"])
+    frequency = loop_measure.window_frequency(table["time"], table["tank"], *CALIBRATION_READ)
+    control = loop_measure.period_mean(table["time"], table["v(vctrl)"], *CALIBRATION_READ)
+    curve = tank["curve"]
+    return {"frequency": frequency, "calibrated": loop_measure.calibrated_control(curve, tank["vctrl"], frequency,
+                                                                                  TARGET_HZ),
+            "scale": frequency / float(curve.frequency(control))}
 
 
-def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag, parts):
-    start = dict(tank, vctrl=end["vctrl"], c1top=end["c1top"])
+def transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration, parts):
+    # vctrl and C1 start at the calibrated control, where the core's pre-roll ends at the target
+    control = calibration["calibrated"]
+    start = dict(tank, vctrl=control, c1top=control)
     primes = loop_measure.pattern_position(end["clocks"], decks.WORD)
     columns = ["time", "v(ref)", "v(fb)", "fb_div", "v(vctrl)", "c1top", "supply", "tank"]
-
-    # The whole core takes shorter time steps than the tuning runs (about 5.5 against 6.8 ps at tt),
-    # so trapezoidal integration slows its tank less, and at the settling run's control it ran some
-    # 420 ppm fast. The start moves to the control at which the tuning curve, corrected from the
-    # tuning runs' lag to the core's, gives the target.
-    curve = tank["curve"]
-    shift = curve.control_for(TARGET_HZ * (1 - tank["lag"]) / (1 - lag), tank["vctrl"]) - tank["vctrl"]
-    start = dict(start, vctrl=start["vctrl"] + shift, c1top=start["c1top"] + shift)
-    log_line(f"transistor run: integration lag {lag * 1e6:.0f} ppm against {tank['lag'] * 1e6:.0f} ppm in "
-             f"the tuning runs, start control moved by {shift * 1e3:.2f} mV, {primes} priming clocks")
-    figure("core_integration_lag_ppm", lag * 1e6)
+    error_ppm = (calibration["frequency"] / TARGET_HZ - 1) * 1e6
+    shift = control - end["c1top"]
+    log_line(f"transistor run: the calibration run ended {error_ppm:.0f} ppm from the target at the preset, so "
+             f"vctrl and C1 start at {control:.5f} V, {shift * 1e3:.2f} mV from the settling run's C1, "
+             f"{primes} priming clocks")
+    figure("core_preset_error_ppm", error_ppm)
+    figure("core_curve_scale_ppm", (calibration["scale"] - 1) * 1e6)
     figure("start_shift_mv", shift * 1e3)
 
     # the step run goes first, and each run's figures are printed as soon as it ends
@@ -365,12 +374,12 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner, lag, parts):
         futures = {pool.submit(*job[2:]): job[:2] for job in reversed(jobs)}
         for future in as_completed(futures):
             name, timing = futures[future]
-            measure_transistor(name, future.result(), timing, vdd, tank, end, lag, parts)
+            measure_transistor(name, future.result(), timing, vdd, tank, end, calibration["scale"], parts)
 
 
-def step_agreement(table, ref, anchor, vdd, tank, lag, parts):
+def step_agreement(table, ref, anchor, vdd, tank, scale, parts):
     """The model from the step run's state at the anchor's reference edge, with the core's oscillator
-    (the tuning curve moved from the tuning runs' integration lag to the core's) and its divider, beside
+    (the tuning curve scaled to the frequency of the core's calibration run) and its divider, beside
     the detector's phase errors (ref against fb_div, which the anchor on the logic's fb follows)."""
     time = table["time"]
     fb = loop_measure.rising_edges(time, table["fb_div"], vdd / 2)
@@ -380,7 +389,6 @@ def step_agreement(table, ref, anchor, vdd, tank, lag, parts):
     at = ref[0] - START_BEFORE
     vctrl = loop_measure.ends_mean(time, table["v(vctrl)"], tank_rises, at, START_SPAN)
     vc1 = loop_measure.ends_mean(time, table["c1top"], tank_rises, at, START_SPAN)
-    scale = (1 - lag) / (1 - tank["lag"])
     ratios = loop_measure.period_cycles(fb[:STEP_AFTER + COUNTED + 2], TARGET_HZ)
     loop = agreement.model(parts, tank, agreement.tuning_table(tank["curve"], tank["vctrl"], scale),
                            agreement.aligned_modulator(decks.WORD, ratios), vdd, PERIOD)
@@ -395,7 +403,7 @@ def step_agreement(table, ref, anchor, vdd, tank, lag, parts):
     return share
 
 
-def measure_transistor(name, table, timing, vdd, tank, end, lag, parts):
+def measure_transistor(name, table, timing, vdd, tank, end, scale, parts):
     time = table["time"]
     ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
@@ -452,7 +460,7 @@ def measure_transistor(name, table, timing, vdd, tank, end, lag, parts):
     figure("count_error", loop_measure.count_in_window(fb, t_from, t_to, COUNTED))
     figure("correction_sign", loop_measure.correction_sign(counted, charge))
     figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, t_from, t_to) * 1e3)
-    step_share = step_agreement(table, ref, anchor, vdd, tank, lag, parts)
+    step_share = step_agreement(table, ref, anchor, vdd, tank, scale, parts)
     run, share = agreement.larger({"settling run": end["model_share"], "step run": step_share})
     log_line(f"model_error_pct: the larger difference of the model from the settling run and from the step run's "
              f"ten cycles, as a share of the 0.25 ns step, here the {run}'s")
@@ -480,18 +488,18 @@ def main():
     measure.KEEP_OFF_RESERVED = True
     mark("oscillator")
     log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank; "
-             "beside it a short run of the whole core for its integration lag, and the detector-and-pump sweep and "
-             "the filter for the model")
+             "beside it the whole core's calibration run through the pre-roll, and the detector-and-pump sweep "
+             "and the filter for the model")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lagging = pool.submit(core_lag, folder, header, netlist, vdd, tank)
+        calibrating = pool.submit(core_calibration, folder, header, netlist, vdd, tank)
         blocks = pool.submit(model_parts, folder / "model", header, netlist, vdd)
         end = settling_run(folder, header, netlist, vdd, tank)
-        lag = lagging.result()
+        calibration = calibrating.result()
         parts = blocks.result()
     end["model_share"] = settling_agreement(tank, parts, end["response"], vdd)
     mark("settling")
     log_line("transistor run: the whole core from the settling run's end state")
-    transistor_run(folder, header, netlist, vdd, tank, end, corner, lag, parts)
+    transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration, parts)
     mark("transistor")
     figure("cpu_total_s", cpu_seconds(), 4)
     figure("wall_total_s", marks[-1][1] - marks[0][1], 4)

@@ -170,6 +170,20 @@ def window_frequency(time, value, t_from, t_to, least=10):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def calibrated_control(curve, preset, frequency, target):
+    """Control at which the whole core reaches the target, from its frequency read at the preset.
+
+    The whole core runs off the tuning curve by the integration lag of its own time steps and by what
+    its start does to vctrl and C1, and both move its frequency near the preset as a shift of the
+    control would. The read is carried to the target along the curve's gain at the preset."""
+    gain = curve.gain(preset)
+    if not gain > 0:
+        raise MeasureError(f"the tuning curve's gain at {preset:.4f} V is {gain:.4g} Hz/V")
+    if not abs(frequency / target - 1) < 0.02:
+        raise MeasureError(f"the whole core ran at {frequency:.6g} Hz, over 2 % from {target:.6g} Hz")
+    return preset - (frequency - target) / gain
+
+
 def integration_lag(time, start, stop, frequency, least=100):
     """Fraction by which trapezoidal integration slows an LC oscillator over a run's own time steps.
 

@@ -253,3 +253,31 @@ def test_placement_error_needs_a_reference_edge_near():
         loop_measure.placement_error(np.array([154.0e-9]), 160e-9, 0.3e-9, PERIOD)
     with pytest.raises(MeasureError):
         loop_measure.placement_error(np.array([]), 160e-9, 0.3e-9, PERIOD)
+
+
+def test_calibrated_control_carries_the_read_to_the_target_along_the_gain():
+    # 200 MHz/V through 2.825 GHz at 0.55 V
+    controls = np.array([0.35, 0.45, 0.55, 0.65, 0.75])
+    curve = loop_measure.TuningCurve(controls, 2.825e9 + 200e6 * (controls - 0.55))
+    target = 2.825e9
+    # a core 300 ppm slow at the preset needs 4.2375 mV more, and one 300 ppm fast as much less
+    slow = loop_measure.calibrated_control(curve, 0.55, target * (1 - 300e-6), target)
+    fast = loop_measure.calibrated_control(curve, 0.55, target * (1 + 300e-6), target)
+    assert slow - 0.55 == pytest.approx(300e-6 * target / 200e6, rel=1e-6)
+    assert fast - 0.55 == pytest.approx(-300e-6 * target / 200e6, rel=1e-6)
+    assert loop_measure.calibrated_control(curve, 0.55, target, target) == pytest.approx(0.55, abs=1e-12)
+
+
+def test_calibrated_control_refuses_a_falling_gain_or_a_wild_read():
+    class Falling:
+        def gain(self, control):
+            return -200e6
+
+    with pytest.raises(MeasureError):
+        loop_measure.calibrated_control(Falling(), 0.55, 2.825e9, 2.825e9)
+    controls = np.array([0.35, 0.45, 0.55, 0.65, 0.75])
+    rising = loop_measure.TuningCurve(controls, 2.825e9 + 200e6 * (controls - 0.55))
+    with pytest.raises(MeasureError):
+        loop_measure.calibrated_control(rising, 0.55, 2.825e9 / 2, 2.825e9)
+    with pytest.raises(MeasureError):
+        loop_measure.calibrated_control(rising, 0.55, float("nan"), 2.825e9)
