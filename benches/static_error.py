@@ -19,9 +19,12 @@ import trim_measure as tm  # noqa: E402
 from measure import (_ERROR, NICENESS, MeasureError, _start_in, figure, placement, read_table,  # noqa: E402
                      run_slots, signoff_inputs)
 from pfdcp import STDCELLS  # noqa: E402
-from trim import CELLS, EDGE, FB_HIGH, FIRST_EDGE, GUARD, PERIOD, STEP  # noqa: E402
+from trim import CELLS, EDGE, FB_HIGH, GUARD, PERIOD, STEP  # noqa: E402
 
-PRESET_RELEASE = 10e-9
+# Every run starts from the operating point of a held lock, so the edges start soon after it, and
+# an integration's hold on vctrl ends before the first of them.
+FIRST_EDGE = 5e-9
+HOLD_RELEASE = 3e-9
 LOGIC_DELAY = 0.5e-9
 WINDOW_MARGIN = 0.35
 POINT_NAMES = ("low", "mid", "high")
@@ -33,18 +36,23 @@ DRIFT_PER_CODE_GUESS = 5.5e-3
 # comparator decisions before this many clocks into an integration are left out of the offset
 SKIP_DECISIONS = 2
 
-# lock points: cycles 35 to 40 at zero phase error, then each gain offset held for two cycles,
+# Lock points: cycles 5 to 8 at zero phase error, then each gain offset held for two cycles,
 # since the first cycle after a step of the phase does not show its whole charge. The detector's
-# charge bends at zero, so the gain is taken over +-60 ps.
-ZERO_CYCLES = range(34, 40)
+# charge bends at zero, so the gain is taken over +-60 ps. From an operating point with vctrl
+# held and the preset off, the net charge a cycle settled within three cycles and then moved by
+# 1.5 % over the next 36 (tt, 0.35 V, code 15, a run of 48 cycles, schematic).
+ZERO_CYCLES = range(4, 8)
 GAIN_OFFSETS = (-60e-12, -20e-12, 20e-12, 60e-12)
 GAIN_HOLD = 2
 
+STATIC_CONTROLS = ("pump_en", "preset", "tap0", "tap1", *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
 SOURCES = ("ref", "fb", "clk", "force", "trim_mode", "pump_en", "preset", "tap0", "tap1", "level",
            *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
 PROBES = ["v(ref)", "v(fb)", "v(clk)", "i(vhold)", "v(tcap)", "v(vctrl)", "v(cmp)"]
 # the hold resistor while the filter alone holds vctrl, and while vctrl is held at the lock point
 OPEN, HELD = 1e12, 1.0
+# the most that the ammeter may carry once vctrl is released
+RELEASED_CURRENT = 1e-9
 
 
 def edge_times(count):
@@ -66,10 +74,8 @@ def step_points(before, after, at):
     return [(0.0, before), (at, before), (at + EDGE, after)]
 
 
-def stimulus(vdd, level, ref, fb=None, clock=None, code=sm.NOMINAL_CODE, force=0, trim_mode_at=None, tap=0,
-             level_points=None):
-    """PWL points of every source for one run. With level_points the filter's preset stays on, so
-    that vctrl follows them."""
+def stimulus(vdd, level, ref, fb=None, clock=None, code=sm.NOMINAL_CODE, force=0, trim_mode_at=None, tap=0):
+    """PWL points of every source for one run."""
     points = {
         "ref": clock_points(ref, vdd),
         "fb": clock_points(ref if fb is None else fb, vdd, FB_HIGH),
@@ -77,10 +83,10 @@ def stimulus(vdd, level, ref, fb=None, clock=None, code=sm.NOMINAL_CODE, force=0
         "force": steady(force * vdd),
         "trim_mode": steady(0.0) if trim_mode_at is None else step_points(0.0, vdd, trim_mode_at),
         "pump_en": steady(vdd),
-        "preset": steady(vdd) if level_points else step_points(vdd, 0.0, PRESET_RELEASE),
+        "preset": steady(0.0),
         "tap0": steady((tap & 1) * vdd),
         "tap1": steady((tap >> 1 & 1) * vdd),
-        "level": level_points or steady(level),
+        "level": steady(level),
     }
     for bit in range(tm.CODE_BITS):
         points[f"trim{bit}"] = steady((code >> bit & 1) * vdd)
@@ -115,6 +121,11 @@ def logic_input(name):
             f"xbuf_{name} {name} {name}_in vdd 0 sg13g2_buf_1"]
 
 
+def static_input(name):
+    return [f"v{name} {name}_src 0 pwl(0 0 1 0)",
+            f"r{name} {name}_src {name} 1k"]
+
+
 def testbench(header, netlist, vdd):
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     lines = [
@@ -122,16 +133,21 @@ def testbench(header, netlist, vdd):
         f".include \"{header}\"",
         f".include \"{netlist}\"",
         f".include \"{stdcells}\"",
-        ".options method=trap reltol=1e-3",
+        "* KLU, since Sparse spent about a sixth of each run factoring this matrix",
+        ".options method=trap reltol=1e-3 klu",
         "",
         f"vsupply vdd 0 {vdd:.4f}",
         "vbias_en bias_en 0 {:.4f}".format(vdd),
         "",
-        "* controls, each through 1 kOhm into a kit buffer; every run sets their waves",
+        "* controls that switch within a run, each through 1 kOhm into a kit buffer",
+        *logic_input("force"),
+        *logic_input("trim_mode"),
+        "",
+        "* Controls that hold one level for a whole run come through 1 kOhm alone: a buffer on each",
+        "* would add four transistors to those that every time step evaluates, and nothing of its own.",
     ]
-    for name in ("force", "trim_mode", "pump_en", "preset", "tap0", "tap1",
-                 *(f"trim{bit}" for bit in range(tm.CODE_BITS))):
-        lines += logic_input(name)
+    for name in STATIC_CONTROLS:
+        lines += static_input(name)
     lines += [
         "",
         "* bias block, the divider's and output buffer's currents into their consumers' diodes (estimated)",
@@ -157,22 +173,22 @@ def testbench(header, netlist, vdd):
         "xcomparator vctrl tcap vmid vlow vhigh tap0 tap1 clk ib_cmp cmp_out vdd 0 comparator",
         "xbuf_cmp cmp cmp_out vdd 0 sg13g2_buf_1",
         "",
-        "* loop filter, preset to the lock point through its vmid input until PRESET_RELEASE",
-        "vlevel level 0 pwl(0 0 1 0)",
-        "xfilter vctrl preset level vdd 0 filter",
+        "* loop filter, its preset off as in a settled lock",
+        "xfilter vctrl preset vmid vdd 0 filter",
         "",
-        "* While the static error is read, vctrl is held at the lock point by a source used as an",
-        "* ammeter. The net charge is a fraction of a femtocoulomb a cycle, and the filter's capacitor",
-        "* currents carry errors of that size from one time step to the next.",
-        f"rhold vctrl vctrl_held {OPEN:.0e}",
+        "* vctrl is held at the lock point by a source used as an ammeter, through the operating point",
+        "* and while the static error is read. The preset stays off: its release would put about 100 fC",
+        "* on C1, which R1 returns to vctrl with 1.16 us. With vctrl held, the operating point puts C1",
+        "* at vctrl, as a lock does after its first microseconds.",
+        "vlevel level 0 pwl(0 0 1 0)",
+        f"rhold vctrl vctrl_held {HELD:.0e}",
         "vhold vctrl_held level 0",
         "",
         "* the oscillator's control input, the vco block held off with its varactor bias from vmid",
         "xvco tankp tankn vctrl logic0 logic0 logic0 logic0 vmid logic0 ib_vco vdd 0 vco",
         "xcoil tankp tankn vdd coil",
         "vlogic0 logic0_src 0 0",
-        "rlogic0 logic0_src logic0_in 1k",
-        "xbuf_logic0 logic0 logic0_in vdd 0 sg13g2_buf_1",
+        "rlogic0 logic0_src logic0 1k",
         "",
         "* routes between the blocks, estimated",
         "xw_up up 0 cparasitic c=3f",
@@ -241,12 +257,18 @@ class Session:
             raise MeasureError(f"{output[match.start():].strip().splitlines()[0]}; see {self.log.name}")
         return output
 
-    def run(self, name, points, stop, held=False):
-        """One transient from its own operating point with the sources' waves, written to NAME.txt."""
-        alters = [f"alter @v{source}[pwl] = {pwl_vector(points[source])}" for source in SOURCES]
-        alters.append(f"alter rhold = {HELD if held else OPEN:.0e}")
-        self.command("\n".join(alters))
-        run = "\n".join([f"tran {STEP:.3e} {stop:.6e}", f"wrdata {name}.txt " + " ".join(PROBES), "destroy all"])
+    def run(self, name, points, stop, release=None):
+        """One transient from its own operating point with the sources' waves, written to NAME.txt.
+        vctrl is held from the operating point on, until release where one is given."""
+        self.command("\n".join(f"alter @v{source}[pwl] = {pwl_vector(points[source])}" for source in SOURCES))
+        if release is None:
+            transient = [f"tran {STEP:.3e} {stop:.6e}"]
+        else:
+            # the run pauses at release, and vctrl goes on from there on the filter alone
+            transient = [f"stop when time > {release:.6e}", f"tran {STEP:.3e} {stop:.6e}",
+                         f"alter rhold = {OPEN:.0e}", "delete all", "resume"]
+        run = "\n".join([f"alter rhold = {HELD:.0e}", *transient, f"wrdata {name}.txt " + " ".join(PROBES),
+                         "destroy all"])
         try:
             self.command(run)
         except MeasureError as error:
@@ -255,11 +277,13 @@ class Session:
             # Trapezoidal steps at a fast edge of the detector sometimes fail to converge, so that
             # run is made again with Gear steps.
             self.log.write(f"# {name}: solved again with Gear steps\n")
-            self.command("destroy all\noption method=gear")
+            self.command("delete all\ndestroy all\noption method=gear")
             self.command(run)
             self.command("option method=trap")
         self.log.write(f"# {name}: {self.processor_time():.1f} s of processor time so far\n")
-        return read_table(self.folder / f"{name}.txt")
+        table = read_table(self.folder / f"{name}.txt")
+        check_run(table, stop, release)
+        return table
 
     def processor_time(self):
         fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
@@ -277,6 +301,19 @@ class Session:
             if self.process.poll() is None:
                 self.process.kill()
             self.log.close()
+
+
+def check_run(table, stop, release=None):
+    """A run must reach its end, and after a release the ammeter must carry nothing."""
+    time, current = table.get("time"), table.get("i(vhold)")
+    if time is None or current is None or len(time) != len(current) or not len(time):
+        raise MeasureError("the run's table lacks its time or the ammeter's current")
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run ended at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    if release is not None:
+        after = time > release + STEP
+        if not after.any() or np.max(np.abs(current[after])) > RELEASED_CURRENT:
+            raise MeasureError("vctrl was still held after its release")
 
 
 def check_netlist(netlist):
@@ -300,7 +337,7 @@ def trim(session, vdd, level):
         if failed is not None:
             return code, failed, steps, sm.comparator_offset(differences, decisions)
         points, clock, stop = integration(vdd, level, code)
-        table = session.run(f"integration_code{code:02d}", points, stop)
+        table = session.run(f"integration_code{code:02d}", points, stop, release=HOLD_RELEASE)
         # the decision of each clock, from the held output just before the next one
         made = clock[HOLD_CYCLES + SKIP_DECISIONS:-1]
         differences += [difference_at(table, when) for when in made]
@@ -314,7 +351,7 @@ def trim(session, vdd, level):
 
 def lock_point_error(session, vdd, level, code, name):
     points, refs, offsets, stop = lock_point(vdd, level, code)
-    table = session.run(name, points, stop, held=True)
+    table = session.run(name, points, stop)
     phases = tm.edge_phases(table["time"], table["v(ref)"], table["v(fb)"], vdd / 2, refs)
     if np.any(np.abs(phases - offsets) > 10e-12):
         raise MeasureError(f"{name}: fb edges at {phases * 1e12} ps against {offsets * 1e12} ps planned")

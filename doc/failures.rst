@@ -787,6 +787,29 @@ Gain across zero
   slope of a line through -60, -20, +20 and +60 ps. The phase where that line
   crosses zero is printed beside the error.
 
+Preset release read as static error
+  The lock point runs released the filter's preset 10 ns into each run. The
+  preset switch left about 100 fC on C1 as it opened, and R1 returned it to
+  the held vctrl with 1.16 us, so the ammeter read a steady 70 to 90 nA all
+  through the counted cycles. At tt, 0.35 V and code 15 the net charge a cycle
+  was -1.27 fC at cycles 35 to 40, of which -0.46 fC fell between the pulses,
+  and it was still creeping by 0.006 fC a cycle. This is also the current
+  drawn all cycle long in the section above. The integrations saw the same
+  kick on vctrl while the filter alone held it. The preset now stays off in
+  every run, and vctrl is held by the ammeter from the operating point on,
+  which puts C1 at vctrl as a settled lock does; an integration releases the
+  hold 3 ns into its run, before the first edge. The same lock point then read
+  -0.633 fC from the third cycle and -0.624 fC at cycles 35 to 40, so the
+  counted cycles moved to 5 to 8.
+
+Largest time step of 500 ps, second attempt
+  With the preset kept off, a largest step of 500 ps (KLU) read the charges of
+  the zero-error cycles alternating between -0.23 and +0.34 fC against a steady
+  -0.63 fC at 100 ps, and the drift of tcap over an integration at code 16
+  -0.58 mV against -1.18 mV, so the step stays at 100 ps. A charge tolerance
+  of 0.01 fC (chgtol) with a largest step of 1 ns ran slower than the 100 ps
+  runs, and both runs were stopped.
+
 Pump
 ----
 

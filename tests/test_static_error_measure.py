@@ -244,3 +244,47 @@ def test_integration_decides_after_trim_cycles_on_tcap():
     assert clock[-2] - clock[se.HOLD_CYCLES] == pytest.approx(se.TRIM_CYCLES * PERIOD)
     levels = [points[f"trim{bit}"][0][1] > 0.6 for bit in range(5)]
     assert sum(level << bit for bit, level in enumerate(levels)) == 21
+
+
+def test_preset_stays_off_and_the_hold_ends_before_the_first_edge():
+    points, clock, _ = se.integration(1.2, 0.35, 16)
+    lock, refs, _, _ = se.lock_point(1.2, 0.85, 16)
+    for source in (points, lock):
+        assert all(level == 0.0 for _, level in source["preset"])
+    assert all(level == 0.85 for _, level in lock["level"])
+    assert 0 < se.HOLD_RELEASE < clock[0] and se.HOLD_RELEASE < refs[0]
+
+
+# the run's own checks
+
+def run_table(stop=100e-9, current_after=0.0, release=10e-9):
+    time = np.linspace(0.0, stop, 201)
+    current = np.where(time > release, current_after, 5e-6)
+    return {"time": time, "i(vhold)": current}
+
+
+def test_run_check_passes_a_whole_released_run():
+    se.check_run(run_table(current_after=2e-12), 100e-9, 10e-9)
+    # a held run carries current to its end
+    se.check_run(run_table(current_after=5e-6), 100e-9)
+
+
+def test_run_check_refuses_a_run_that_ended_early():
+    with pytest.raises(MeasureError):
+        se.check_run(run_table(stop=60e-9), 100e-9)
+
+
+def test_run_check_refuses_a_hold_that_was_not_released():
+    with pytest.raises(MeasureError):
+        se.check_run(run_table(current_after=5e-9), 100e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        se.check_run(run_table(current_after=-5e-9), 100e-9, 10e-9)
+
+
+def test_run_check_refuses_missing_or_garbled_tables():
+    with pytest.raises(MeasureError):
+        se.check_run({"time": np.linspace(0, 1e-7, 5)}, 100e-9)
+    with pytest.raises(MeasureError):
+        se.check_run({"time": np.array([]), "i(vhold)": np.array([])}, 100e-9)
+    with pytest.raises(MeasureError):
+        se.check_run({"time": np.linspace(0, 1e-7, 5), "i(vhold)": np.zeros(4)}, 100e-9)
