@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop loop-full trim static-error temperature-walk test pytest rtl signoff plots clean
+.PHONY: all setup loop loop-full trim temperature-walk test pytest rtl signoff plots clean
 
 all: test
 
@@ -39,12 +39,6 @@ trim: setup
 # lock at -40 C with the controller around the typical plant, then walk to 125 C with the band frozen
 temperature-walk: setup
 	$(PYTHON) tests/cocotb/temperature_walk.py
-
-# the static error bench at one corner, outside CI (about 14 minutes of processor time a run),
-# e.g. make static-error CORNER=slow SAMPLES=10
-SAMPLES ?= 0
-static-error: setup
-	signoff sim benches/full/static_error.toml trim --corner $(CORNER) --samples $(SAMPLES)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
