@@ -32,16 +32,17 @@ POINT_NAMES = ("low", "mid", "high")
 # trim, as in rtl/trim.sv
 HOLD_CYCLES = 3
 TRIM_CYCLES = 32
-DRIFT_PER_CODE_GUESS = 5.5e-3
+# the first step's guess; a code moved the drift of tcap by 3.54 mV at tt and 3.01 mV at slow
+DRIFT_PER_CODE_GUESS = 3.3e-3
 # comparator decisions before this many clocks into an integration are left out of the offset
 SKIP_DECISIONS = 2
 
-# Lock points: cycles 5 to 8 at zero phase error, then each gain offset held for two cycles,
+# Lock points: cycles 4 to 6 at zero phase error, then each gain offset held for two cycles,
 # since the first cycle after a step of the phase does not show its whole charge. The detector's
 # charge bends at zero, so the gain is taken over +-60 ps. From an operating point with vctrl
 # held and the preset off, the net charge a cycle settled within three cycles and then moved by
 # 1.5 % over the next 36 (tt, 0.35 V, code 15, a run of 48 cycles, schematic).
-ZERO_CYCLES = range(4, 8)
+ZERO_CYCLES = range(3, 6)
 GAIN_OFFSETS = (-60e-12, -20e-12, 20e-12, 60e-12)
 GAIN_HOLD = 2
 
@@ -264,7 +265,8 @@ class Session:
         if release is None:
             transient = [f"tran {STEP:.3e} {stop:.6e}"]
         else:
-            # the run pauses at release, and vctrl goes on from there on the filter alone
+            # The run pauses at release, and vctrl goes on from there on the filter alone. ngspice
+            # reports the pause as a step without convergence, and resume goes on from it.
             transient = [f"stop when time > {release:.6e}", f"tran {STEP:.3e} {stop:.6e}",
                          f"alter rhold = {OPEN:.0e}", "delete all", "resume"]
         run = "\n".join([f"alter rhold = {HELD:.0e}", *transient, f"wrdata {name}.txt " + " ".join(PROBES),
