@@ -382,8 +382,11 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figure("static_error_ps", abs(sm.worst_magnitude([error for error, _, _, _ in trimmed])) * 1e12)
-    # signed, so that a statistic over samples is taken about the mean
-    figure("untrimmed_error_ps", untrimmed[0] * 1e12)
+    # The row bounds the untrimmed error from above, so its statistic is taken over the magnitude:
+    # with the signed figure a sample far below zero would pass by its sign. The signed one is
+    # printed beside it.
+    figure("untrimmed_error_ps", abs(untrimmed[0]) * 1e12)
+    figure("untrimmed_error_signed_ps", untrimmed[0] * 1e12)
     figure("code", code)
     figure("trim_failed", int(failed))
     figure("integrations", len(steps))
