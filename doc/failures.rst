@@ -806,9 +806,11 @@ Largest time step of 500 ps, second attempt
   With the preset kept off, a largest step of 500 ps (KLU) read the charges of
   the zero-error cycles alternating between -0.23 and +0.34 fC against a steady
   -0.63 fC at 100 ps, and the drift of tcap over an integration at code 16
-  -0.58 mV against -1.18 mV, so the step stays at 100 ps. A charge tolerance
-  of 0.01 fC (chgtol) with a largest step of 1 ns ran slower than the 100 ps
-  runs, and both runs were stopped.
+  -0.58 mV against -1.18 mV. At 200 ps the drift read -1.53 mV and the
+  zero-error charges at 0.35 V jumped by 0.6 fC from cycle to cycle, for no
+  saving of processor time in the lock point, so the step stays at 100 ps. A
+  charge tolerance of 0.01 fC (chgtol) with a largest step of 1 ns ran slower
+  than the 100 ps runs, and both runs were stopped.
 
 Pump
 ----
