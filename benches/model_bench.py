@@ -44,7 +44,7 @@ TARGETS = (2.73e9, 2.80e9, 2.87e9)
 # words near an integer for the fractional spur, whose patterns put lines at 195 kHz and 24 kHz
 SPUR_WORDS = (28 + 2 ** -9, 28 + 2 ** -12)
 # ngspice runs at once, one thread each
-PARALLEL = max(1, int(os.environ.get("MODEL_PARALLEL", "4")))
+PARALLEL = max(1, int(os.environ.get("MODEL_PARALLEL", "6")))
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Control input run
@@ -78,6 +78,11 @@ LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 
 # at 14 % covers the row, so no rung at 10 % is run unless 14 % fails.
 LADDER_FIRST = (14.0, 18.0)
 LADDER_RESOLUTION = 4.0
+# Every rung of a round but the lowest runs its first three words (28, 16 and 31, both ends of the
+# range) before the whole ladder. A chain that counts one of them wrong has failed there, so such a
+# rung costs about a quarter of a whole one. The short run is the whole run cut early, on the same
+# ring, time step and sources. The lowest rung, the one most likely to pass, runs whole at once.
+LADDER_SCREEN = 3
 # controller cases that give the lock time (worst of the three words) and the spread
 LOGIC_CASES = ("lock_at_27_3", "lock_at_28_0", "lock_at_28_7", "spread_on_deviation_and_rate")
 ALL_WORDS = set(range(16, 32))
@@ -329,10 +334,20 @@ def filter_run(header, netlist, folder, vdd):
 
 # divider ladder
 
-def divider_run(header, netlist, folder, vdd, fin):
+def divider_run(header, netlist, folder, vdd, fin, screen):
     """Whether the divider counts every word right at one input frequency, and why not."""
-    name = f"divider_{round(fin / 1e6)}mhz"
-    stop = divider.SYNC_RELEASE + (sum(LADDER_WORDS) + 40) / fin
+    if screen:
+        passed, why = divider_words(header, netlist, folder, vdd, fin, LADDER_SCREEN)
+        if not passed:
+            return False, f"in the first {LADDER_SCREEN} words, {why}"
+    return divider_words(header, netlist, folder, vdd, fin, len(LADDER_WORDS))
+
+
+def divider_words(header, netlist, folder, vdd, fin, words):
+    """Whether the divider counts the first WORDS words of the ladder right, and why not."""
+    whole = words == len(LADDER_WORDS)
+    name = f"divider_{round(fin / 1e6)}mhz" + ("" if whole else "_first")
+    stop = divider.SYNC_RELEASE + (sum(LADDER_WORDS[:words]) + 40) / fin
     table = f"{name}.txt"
     run_ngspice(divider.deck(header, netlist, LADDER_WORDS, fin, stop, vdd, table), folder, name)
     data = read_table(Path(folder) / table)
@@ -346,7 +361,7 @@ def divider_run(header, netlist, folder, vdd, fin):
     if errors:
         return False, f"{errors} periods wrong, first {wrong[0][1]} cycles for word {wrong[0][2]}"
     seen = set(commands.tolist())
-    if not ALL_WORDS <= seen:
+    if whole and not ALL_WORDS <= seen:
         raise MeasureError(f"{name}: the run reached only the words {sorted(seen)}")
     return True, f"{len(counts)} periods right"
 
@@ -388,7 +403,8 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         ladder = []
         while rounds := mm.next_ladder(ladder, top, first=LADDER_FIRST, resolution=LADDER_RESOLUTION):
             frequencies = [top * (1 + headroom / 100) for headroom in rounds]
-            runs = [submit(0, divider_run, header, netlist, folder, vdd, fin) for fin in frequencies]
+            runs = [submit(0, divider_run, header, netlist, folder, vdd, fin, fin > min(frequencies))
+                    for fin in frequencies]
             for fin, run in zip(frequencies, runs):
                 passed, why = run.result()
                 print(f"# divider at {fin / 1e9:.4f} GHz ({100 * (fin / top - 1):.2f} % over the top): "

@@ -311,7 +311,10 @@ def isf_run(header, netlist, folder, vdd, band, name, charge, count, period):
 
 
 def tank_run(header, netlist, folder, vdd, band, points):
-    decks = [tank_noise_deck(header, netlist, vdd, band, points, plain) for plain in (False, True)]
+    # Gmin stepping goes first here, against the oscillator runs' order: at tt source stepping failed at one
+    # held point and fell back to a transient operating point, 92 s of processor time against 39 s, with
+    # the same spectra to 2e-6.
+    decks = [tank_noise_deck(header, netlist, vdd, band, points, plain) for plain in (True, False)]
     run_solving_op(decks, folder, "tank_noise")
     return [read_table(Path(folder) / f"tank_noise{index}.txt", ("frequency", "inoise_spectrum")) for index in range(len(points))]
 
