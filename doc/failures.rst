@@ -684,6 +684,23 @@ Divider ladder ran a second round
   14 %. The bracket is now compared with a relative tolerance of 1e-9, and
   the first round is 14 and 18 %, since a pass at 14 % covers the row's 10 %.
 
+Model bench cuts that moved a figure
+  The model bench took 3349 s of processor time at tt with three runs at
+  once on a loaded machine: about 1060 s in the band tuning runs, 660 s in the
+  divider ladder, 600 s in the three control runs, 425 s in the two
+  detector-and-pump sweeps and about 450 s in the noise runs. Four cuts were
+  tried on copies of its decks at tt (scratch runs on the schematic) and
+  dropped. The sweep at reltol 1e-3 took 115 against 216 s, but moved the
+  charges by up to 1.4 fC and the slope within 1 ns by 1.2 %. A 400 ps
+  largest step in the sweep saved only 8 % and moved the charges by up to
+  0.07 fC. The oscillator's kicked and unkicked runs at 50 steps a period
+  took 169 against about 260 s, but the fitted sensitivity fell by 5.2 % and
+  its first harmonic turned. Ramp segments of 45 ns in the control run in
+  place of 60 ns moved the control capacitance from 1.289 to 1.277 pF and
+  the settling time from 32 to 27 ns. KLU in the sweep changed no charge and
+  saved nothing (212 against 216 s), since loading the devices takes most of
+  the time.
+
 Controller
 ----------
 
