@@ -343,13 +343,18 @@ def divider_run(header, netlist, folder, vdd, fin, screen):
     return divider_words(header, netlist, folder, vdd, fin, len(LADDER_WORDS))
 
 
+def ladder_deck(header, netlist, vdd, fin, words, table):
+    """The ladder's deck at one input frequency, run until the first WORDS words have passed."""
+    stop = divider.SYNC_RELEASE + (sum(LADDER_WORDS[:words]) + 40) / fin
+    return divider.deck(header, netlist, LADDER_WORDS, fin, stop, vdd, table)
+
+
 def divider_words(header, netlist, folder, vdd, fin, words):
     """Whether the divider counts the first WORDS words of the ladder right, and why not."""
     whole = words == len(LADDER_WORDS)
     name = f"divider_{round(fin / 1e6)}mhz" + ("" if whole else "_first")
-    stop = divider.SYNC_RELEASE + (sum(LADDER_WORDS[:words]) + 40) / fin
     table = f"{name}.txt"
-    run_ngspice(divider.deck(header, netlist, LADDER_WORDS, fin, stop, vdd, table), folder, name)
+    run_ngspice(ladder_deck(header, netlist, vdd, fin, words, table), folder, name)
     data = read_table(Path(folder) / table)
     # A chain past its speed leaves fb edges that the judging cannot read as periods, and that
     # is a failure of the chain at this frequency.

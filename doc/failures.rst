@@ -692,7 +692,7 @@ Model bench cuts that moved a figure
   tried on copies of its decks at tt (scratch runs on the schematic) and
   dropped. The sweep at reltol 1e-3 took 115 against 216 s, but moved the
   charges by up to 1.4 fC and the slope within 1 ns by 1.2 %. A 400 ps
-  largest step in the sweep saved only 8 % and moved the charges by up to
+  largest step in the sweep saved only 10 % and moved the charges by up to
   0.07 fC. The oscillator's kicked and unkicked runs at 50 steps a period
   took 169 against about 260 s, but the fitted sensitivity fell by 5.2 % and
   its first harmonic turned. Ramp segments of 45 ns in the control run in
