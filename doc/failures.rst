@@ -686,7 +686,8 @@ Divider ladder ran a second round
 
 Model bench cuts that moved a figure
   The model bench took 3349 s of processor time at tt with three runs at
-  once on a loaded machine: about 1060 s in the band tuning runs, 660 s in the
+  once on a loaded machine (signoff sim, schematic): about 1060 s in the band
+  tuning runs, 660 s in the
   divider ladder, 600 s in the three control runs, 425 s in the two
   detector-and-pump sweeps and about 450 s in the noise runs. Four cuts were
   tried on copies of its decks at tt (scratch runs on the schematic) and
