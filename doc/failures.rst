@@ -687,9 +687,9 @@ Divider ladder ran a second round
 Model bench cuts that moved a figure
   The model bench took 3349 s of processor time at tt with three runs at
   once on a loaded machine (signoff sim, schematic): about 1060 s in the band
-  tuning runs, 660 s in the
-  divider ladder, 600 s in the three control runs, 425 s in the two
-  detector-and-pump sweeps and about 450 s in the noise runs. Four cuts were
+  tuning runs, 660 s in the divider ladder, 600 s in the three control runs,
+  425 s in the two detector-and-pump sweeps and about 450 s in the noise
+  runs. Four cuts were
   tried on copies of its decks at tt (scratch runs on the schematic) and
   dropped. The sweep at reltol 1e-3 took 115 against 216 s, but moved the
   charges by up to 1.4 fC and the slope within 1 ns by 1.2 %. A 400 ps
