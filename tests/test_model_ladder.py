@@ -54,4 +54,4 @@ def test_first_words_deck_is_the_whole_deck_cut_early():
     assert differ[0][0].split()[1] == differ[0][1].split()[1]
     assert mb.LADDER_WORDS[:3] == [28, 16, 31]
     assert stop == pytest.approx(mb.divider.SYNC_RELEASE + (28 + 16 + 31 + 40) / fin, rel=1e-3)
-    assert step == pytest.approx(1 / fin / 50, rel=1e-3)
+    assert step == pytest.approx(mb.divider.MAX_STEP, rel=1e-3)
