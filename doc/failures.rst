@@ -646,6 +646,26 @@ CI past its time limit
   chain of runs, about 80 minutes, sets the CI time, and the other benches
   finish inside it.
 
+Hold run 280 ppm off with the revised pump
+  With the revised pump and comparator the tt hold run read 280 ppm in the
+  clean-clone CI run at 862325e (lock_typical, against 50). The step run of
+  that CI run shows why. The whole core's start was the settling run's end
+  state moved by an estimate of the integration lag of the core's shorter
+  time steps (804 against 1187 ppm in the tuning runs, 5.17 mV lower). In the
+  pre-roll the pump comes on at 22 ns and the forced detector keeps it
+  pulsing. The start pulled vctrl 25 mV down for some 50 ns and took 1 mV off
+  C1, and the forced pulses then held vctrl about 1.4 mV under C1, where the
+  settling deck with the behavioural tank reads 0.1 mV. So the core ran
+  -292 ppm from the target just before the loop closed. Scratch runs of the
+  same deck with vctrl and C1 raised by 3.8 and 5.2 mV read the four windows
+  at -26.8, -22.6, -17.9 and -12.3 ppm and at +66.4, +25.8, -11.7 and
+  -29.1 ppm. A reference held quiet through the pre-roll left the detector
+  in its operating point's state, and the pump drove vctrl up by 280 mV. The
+  bench now runs the whole core through the same pre-roll from the preset
+  beside the settling run, reads its frequency in the 20 ns before the
+  pause, and starts the hold and step runs at the control that this reading
+  carries to the target along the tuning curve's gain.
+
 Model beside the whole loop ran out of divider periods
   ``benches/loop/full_agreement.py`` fed the model the run's divider periods
   read from its fb edges, one for each reference cycle compared, but the
