@@ -661,11 +661,11 @@ Hold run 280 ppm off with the revised pump
   at -26.8, -22.6, -17.9 and -12.3 ppm and at +66.4, +25.8, -11.7 and
   -29.1 ppm. A reference held quiet through the pre-roll left the detector
   in its operating point's state, and the pump drove vctrl up by some 300 mV
-  within 140 ns. The
-  bench now runs the whole core through the same pre-roll from the preset
-  beside the settling run, reads its frequency in the 20 ns before the
-  pause, and starts the hold and step runs at the control that this reading
-  carries to the target along the tuning curve's gain.
+  within 140 ns. The bench now runs the whole core through the same
+  pre-roll from the preset beside the settling run, reads its frequency in
+  the 20 ns before the pause, and starts the hold and step runs at the
+  control that this reading carries to the target along the tuning curve's
+  gain.
 
 Model beside the whole loop ran out of divider periods
   ``benches/loop/full_agreement.py`` fed the model the run's divider periods
