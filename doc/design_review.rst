@@ -482,12 +482,13 @@ N rows come from a reading of that change.
      - serious
      - A static error bench at every corner with ten samples, each run under 5
        minutes.
-     - The static error bench (benches/static_error.py,
+     - The trim bench (benches/static_error.py,
        tests/test_static_error_measure.py) runs the trim and the static error
-       in one ngspice process a corner or sample. A run costs about 14
-       minutes of processor time, not 5 (open item trim_bench_time), so its
-       13 runs are not in CI yet and it runs as make static-error; no sample
-       run has been made. static_error, static_error_mismatch and
+       in one ngspice process a corner or sample, at every corner and with
+       the ten samples in CI. A run costs 267 to 366 s of processor time
+       without mismatch and up to 558 s with it, over 5 minutes (open item
+       trim_bench_time). static_error misses at slow (51.4 ps), and
+       static_error_mismatch (64.4 ps worst sample at tt) and the stretch row
        static_error_untrimmed stay open.
    * - M12
      - The plant's window taps are wider than the silicon's.

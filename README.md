@@ -177,8 +177,8 @@ periods.
 The `logic` bench runs the controller's reset test, which now goes through every step
 of the sequence, and 85 closed-loop cases around the committed plant cases of all three
 corners (`tests/cases/model_*.json`, written by `tests/cases/make_model_case.py` from
-the model bench's fits of the clean-clone CI run at 920bbe0, with the window taps of
-the bias bench and the comparator's kickback). Among them are a reference stopped for
+the model bench's fits of the clean-clone CI run at 862325e, with the window taps of
+the bias bench and the comparator's kickback of the same run). Among them are a reference stopped for
 2 us in lock, 1 ms of lock at an integer word with fb at 0, +-0.2 ns and 5 ns from ref,
 override band 0 (FAILED with lock_fail), a lock point beyond a window tap, override
 cleared in lock and written during the trim, trims near each window edge and the spread
@@ -187,9 +187,10 @@ switched on in lock. In the logic bench run at the controller's last change
 passed with no unknown output after reset. Power-up took 35.18, 36.62 and 34.10 us at
 tt, slow and fast and 36.98 us on the worst path. A drift of the band while the search
 counts its chosen code takes a third long count and 42.26 us at tt and slow, over
-40 us, so it stays open. The plant cases hold the pump before its revision, whose net
-charge at zero error was 10.7 to 14.7 codes from code 16; the revised pump balances
-within two codes of it, but the cases have not been written again from its runs.
+40 us, so it stays open. With the cases of the revised pump, the logic bench run at
+1dcc0ac (`signoff sim signoff/oro_spread.toml logic`, model) passed every case,
+and a trim near the low and the high tap ended at codes 14 and 15 at tt, 10 and 11 at
+slow and 17 and 18 at fast.
 `make temperature-walk` locks at -40 C around the typical plant and walks to 125 C at
 10 K a millisecond with the band frozen: the lock held, with the high tap 104 mV away at
 the nearest, for a drift of -31.5 ppm/K that is smaller than the vco bench's figures
@@ -227,29 +228,33 @@ largest change of vctrl. At slow the PMOS stage needs a third clock after a 4 mV
 around the low tap, so the decision rows miss there; the watch reads the third decision
 after a tap change.
 
-The static error bench (`benches/static_error.py`) trims once at the lowest lock point
+The `trim` bench (`benches/static_error.py`) trims once at the lowest lock point
 (0.35 V, vctrl on the filter and the oscillator's control input), taking the code where
 the drift of the trim capacitor over 32 cycles of equal inputs, less the comparator's
 offset read in the same run, changes sign, and then reads the static error at that code
-at 0.35 V, vmid and vdd - 0.35 V from the net charge at zero error over cycles 35 to
-40, through the gain it measures. A run costs 14 to 15 minutes of processor time
-against the 5 aimed at, so its 13 runs are not in CI yet; `make static-error` runs it
-at one corner (`CORNER=`, `SAMPLES=`). Its runs with the revised pump and the comparator before its revision (`signoff sim`
-of the bench at each corner, schematic, no mismatch) read:
+at 0.35 V, vmid and vdd - 0.35 V from the net charge at zero error, through the gain it
+measures. The filter's preset stays off and vctrl is held from the operating point until
+3 ns into each run; an earlier version released the preset inside the run and read the
+charge that C1 gave back through R1 as static error. The bench runs in CI at every corner
+and with the ten samples of the mismatch row. Its runs on the schematic (`signoff sim` of
+the bench, no mismatch, and `--samples 10` at tt) read:
 
 | Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | 14 | 45.9 / 39.2 / 34.5 | **45.9 (unmet)** | +28.9 | 844 |
-| slow | 15 | 21.3 / 31.5 / 38.1 | 38.1 | +27.1 | 824 |
-| fast | 18 | 10.8 / -8.2 / 17.2 | 17.2 | +0.3 | 899 |
+| tt | 17 | 9.3 / -0.9 / -6.1 | 9.3 | 4.4 | 267 |
+| slow | 11 | 30.1 / 39.1 / 51.4 | **51.4 (unmet)** | 16.2 | 284 |
+| fast | 19 | -13.9 / -33.4 / -4.7 | 33.4 | 21.0 | 366 |
 
-No mismatch sample has run, so static_error_mismatch and the untrimmed error of the
-samples have no figure. `make trim`, the whole trim sequence on transistors with
-`rtl/trim.sv` in d_cosim, ran at tt with the revised pump: it chose code 18 and read
--10.8, -10.8 and -8.7 ps at the three lock points (919 s). That is four codes from the
-bench's 14 against one allowed; the cause is not found, and both stay open. slow and
-fast were not run with `make trim`. The flow rows are not built yet and stay open too,
-each with its reason.
+Over the ten samples at tt the worst static error reads 7.1, 49.0, 34.5, 51.0, 41.5,
+29.9, 64.4, 28.0, 16.9 and 50.3 ps (samples 1 to 10), so static_error_mismatch misses
+its 40 ps, and the untrimmed error at vmid has magnitudes of mean 18.2 ps and deviation
+16.7 ps, 68.4 ps at three deviations against the stretch row's 40 ps. In each case the
+trim's balance with the detector's inputs forced equal differs from the balance in lock
+by about 1 to 1.3 fC a cycle. A run takes 267 to 366 s of processor time without
+mismatch and up to 558 s with it, against the 5 minutes aimed at. `make trim`, the whole
+trim sequence on transistors with `rtl/trim.sv` in d_cosim, chose code 18 at tt in a run
+before the bench's preset repair; the two have not been compared on one design since.
+The flow rows are not built yet and stay open, each with its reason.
 
 A detector that clears its arm in the three gates after sr falls and while its side
 waits alone, with the pump enable on its arm clears and output latches, had no
