@@ -327,16 +327,16 @@ curve, the control input's capacitance and leakage, and the divider's delay). A
 settling run then closes the loop from the preset with a 0.25 ns phase error, with
 the bias, detector, pump, filter and comparator on transistors and a behavioural
 oscillator and divider fitted to that measurement. The whole transistor core then
-starts from the settling run's end state, is restarted by sync, and is closed on the
-second fb edge after the restart with the modulator at the same point of its pattern.
-Each run pauses past the first edge, places the second from it and the tank's period,
-and moves the reference, the release of force and the modulator's gate there before it
-resumes. A 30 ns run of the core, made beside the settling run, gives the lag that
-trapezoidal integration puts on its tank with the core's own time steps, and the start
-control moves by the difference from the tuning runs' lag (-5.34 mV at tt in the schematic
-CI run at 0d5915a). At tt
-one such run holds lock for
-four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
+starts with the settling run's phase and modulator state, is restarted by sync, and is
+closed on the second fb edge after the restart with the modulator at the same point of
+its pattern. Each run pauses past the first edge, places the second from it and the
+tank's period, and moves the reference, the release of force and the modulator's gate
+there before it resumes. Beside the settling run a calibration run takes the core from
+the preset through the same pre-roll and reads its frequency in the 20 ns before the
+pause. vctrl and C1 then start at the control that this reading carries to the target
+along the tuning curve's gain, which takes in the integration lag of the core's own time
+steps and what the pump's start and the forced detector do to vctrl in the pre-roll.
+At tt one such run holds lock for four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
 step of the reference, which gives the count, the sign of the correction and the
 power. The whole
 loop from a phase error is ``make loop-full``, outside CI. Its run on the present
