@@ -378,5 +378,6 @@ Results
 The figures are in the results table of the README. Each names the bench and corner
 that made it and comes from the schematic, with junction areas and estimated wire
 loads. No block is drawn yet, so nothing here comes from an extracted layout, and
-the area and the static error before trim are not reported yet (the spread profile and
-spectrum are in the Controller section).
+the area is not reported yet. The static error before trim over ten mismatch samples at
+tt reads 68.4 ps at three deviations (trim bench, clean-clone CI run at 4b6b452,
+schematic). The spread profile and spectrum are in the Controller section.

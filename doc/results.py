@@ -166,7 +166,9 @@ def limit_text(bound):
         return f"{low:g}" if low == high else f"{low:g} to {high:g}"
     if high is not None:
         return f"at most {high:g}"
-    return f"at least {low:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    return "none (printed)"
 
 
 def table(values):

@@ -41,3 +41,10 @@ def test_garbled_values_fail(tmp_path):
     path.write_text("name,corner\nstatic_error,tt\n")
     with pytest.raises(ValueError):
         results.read_values(path)
+
+
+def test_limit_text_of_each_kind_of_bound():
+    assert results.limit_text((None, 40)) == "at most 40"
+    assert results.limit_text((20, None)) == "at least 20"
+    assert results.limit_text((0.8, 1.25)) == "0.8 to 1.25"
+    assert results.limit_text((None, None)) == "none (printed)"

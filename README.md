@@ -33,25 +33,30 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-920bbe0, with an empty HOME. The pump, the comparator and its window taps, the benches'
-own runs and the controller changed after it, so the table is of the earlier design; the
-figures of the later runs are given below, each with its run. The table is written by
-`doc/results.py` from that run's `values.csv`.
+4b6b452, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
+list. Later commits change documents and the results script alone. The table is
+written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | lowest covered frequency (GHz) | at most 2.73 | 2.5632 | 2.4757 | 2.6577 | vco |
 | highest covered frequency (GHz) | at least 2.87 | 3.0398 | 2.9321 | 3.1445 | vco |
-| smallest band overlap, share of step (%) | at least 20 | 247.6 | 173.3 | 323.2 | vco |
-| largest band step (MHz) | at most 33 | 29.68 | 30.00 | 28.56 | vco |
+| smallest band overlap, share of step (%) | at least 20 | 247.6 | 173.3 | 323.3 | vco |
+| largest band step (MHz) | at most 33 | 29.69 | 30.00 | 28.61 | vco |
 | oscillator start-up, lowest band (ns) | at most 25 | 11.48 | 15.12 | 9.00 | vco |
-| detector and pump linearity over +-1 ns (%) | at most 5 | 0.46 | 0.48 | 0.51 | pfdcp |
-| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 0.979 | 1.014 | 1.012 | pfdcp |
+| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -56.6 | -35.3 | -73.4 | vco |
+| detector and pump linearity over +-1 ns (%) | at most 5 | 2.49 | 2.59 | 2.30 | pfdcp |
+| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.036 | 1.045 | 1.001 | pfdcp |
 | inversion steps over +-2 pi | at most 0 | 0 | **1 (unmet)** | 0 | pfdcp |
-| frequency detection at +-10 % | at least 0.25 | 0.498 | 0.497 | 0.500 | pfdcp |
-| reference spur, untrimmed (dBc) | at most -40 | -80.2 | -79.4 | -81.2 | pfdcp |
-| bias start after a 1 us supply ramp (us) | at most 2 | 1.17 | 1.27 | 1.09 | bias |
+| frequency detection at +-10 % | at least 0.25 | 0.484 | 0.484 | 0.485 | pfdcp |
+| reference spur, untrimmed (dBc) | at most -40 | -96.3 | -93.2 | -96.5 | pfdcp |
+| change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | 0.190 | 0.211 | 0.259 | pfdcp |
+| worst dump less pump output over the control window, code 16 (mV) | at most 10 | 6.37 | 8.32 | 5.82 | pfdcp |
+| static phase error after trim, worst over the window (ps) | at most 40 | 9.3 | **51.4 (unmet)** | 33.4 | trim |
+| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **64.4 (unmet)** (worst of 10) | - | - | trim |
+| static phase error before trim, mismatch samples (ps) | at most 40 | **68.4 (unmet)** (worst of 2) | - | - | trim |
+| bias start after a 1 us supply ramp (us) | at most 2 | 1.17 | 1.26 | 1.09 | bias |
 | bias start, ss, 1.14 V, -40 C (us) | at most 2 | - | 1.68 | - | bias |
 | bias start, ff, 1.14 V, 125 C (us) | at most 2 | - | - | 1.09 | bias |
 | bias compliance over 0.3 to 0.9 V (%) | at most 10 | 2.80 | 4.55 | 2.83 | bias |
@@ -61,8 +66,14 @@ figures of the later runs are given below, each with its run. The table is writt
 | divider bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
 | comparator bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
 | output buffer bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
-| bias block power (mW) | 0.1 to 0.35 | 0.200 | 0.188 | 0.226 | bias |
-| filter preset settling (us) | at most 2 | 1.46 | 1.73 | 1.21 | filter |
+| bias block power (mW) | 0.1 to 0.35 | 0.269 | 0.247 | 0.308 | bias |
+| low window tap inside 0.35 V (mV) | 30 to 50 | 38.9 | 39.6 | 40.9 | bias |
+| low window tap inside 0.35 V, ss, 1.14 V, -40 C (mV) | 30 to 50 | - | 35.5 | - | bias |
+| low window tap inside 0.35 V, ff, 1.14 V, 125 C (mV) | 30 to 50 | - | - | 49.2 | bias |
+| high window tap inside vdd - 0.35 V (mV) | 30 to 50 | 38.2 | 32.9 | 46.9 | bias |
+| high window tap inside vdd - 0.35 V, ss, 1.14 V, -40 C (mV) | 30 to 50 | - | 33.6 | - | bias |
+| high window tap inside vdd - 0.35 V, ff, 1.14 V, 125 C (mV) | 30 to 50 | - | - | 43.2 | bias |
+| filter preset settling (us) | at most 2 | 1.45 | 1.72 | 1.21 | filter |
 | filter leakage into C1 (nA) | at most 1 | 0.050 | 0.275 | 0.126 | filter |
 | output duty at 2.87 GHz into 100 fF (%) | 45 to 55 | 50.2 | 50.9 | 49.5 | buffer |
 | output duty at 3.03 GHz, 0.2 V a side, ss, 1.14 V, -40 C (%) | 45 to 55 | - | 50.4 | - | buffer |
@@ -73,34 +84,37 @@ figures of the later runs are given below, each with its run. The table is writt
 | output buffer current when disabled (uA) | 2 to 30 | 6.7 | 7.2 | 7.4 | buffer |
 | output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.0 | 15.6 | buffer |
 | divider periods counted wrong, ratio changed every period, at 1.1 times the top and 0.9 times the bottom frequency | 0 | 0 | 0 | 0 | divider |
-| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 81.4 | **-10.9 (unmet)** | 120.5 | divider |
-| shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.20 | divider |
+| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 81.5 | **-11.2 (unmet)** | 120.7 | divider |
+| shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.19 | divider |
 | modulator ratio errors in ngspice (d_cosim) | 0 | 0 | 0 | 0 | cosim |
 | modulator word delay in ngspice (ns) | at most 1.5 | 0.71 | 0.75 | 0.68 | cosim |
-| comparator wrong decisions at 2 mV | 0 | 0 | 0 | 0 | comparator |
-| comparator decision time (ns) | at most 2 | 0.50 | 0.91 | 0.34 | comparator |
-| comparator kickback into vctrl (fC) | at most 1 | 0.53 | 0.52 | 0.71 | comparator |
-| comparator kickback into tcap (fC) | at most 1 | 0.43 | 0.35 | 0.59 | comparator |
-| comparator power (uW) | 40 to 200 | 87 | 81 | 97 | comparator |
-| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 14 | 14 | 14 | model |
-| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.984 | 0.924 | 1.029 | model |
-| model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.111 | 1.023 | 1.152 | model |
-| model: worst closed-loop peaking (dB) | at most 2 | 1.36 | 1.23 | 1.58 | model |
-| model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.73 | 0.83 | 0.63 | model |
-| model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 30.38 | 30.73 | 30.38 | model |
-| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.41 | 14.38 | 14.43 | model |
-| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.41 | 14.38 | 14.43 | model |
-| model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.51 | 31.53 | 31.51 | model |
+| comparator wrong decisions at 2 mV | 0 | 0 | **2 (unmet)** | 0 | comparator |
+| comparator decision time (ns) | at most 2 | 0.58 | **10.00 (unmet)** | 0.37 | comparator |
+| comparator kickback into vctrl (fC) | at most 1 | 0.35 | 0.41 | 0.45 | comparator |
+| comparator kickback into tcap (fC) | at most 1 | 0.31 | 0.33 | 0.38 | comparator |
+| comparator power (uW) | 40 to 200 | 161 | 148 | 182 | comparator |
+| comparator: charge into vctrl over a window check, tap change included (fC) | at most 1 | 0.027 | 0.013 | 0.050 | comparator |
+| comparator: largest change of vctrl during a window check (mV) | at most 0.3 | 0.22 | 0.11 | 0.28 | comparator |
+| comparator: wrong decisions over a window check | 0 | 0 | 0 | 0 | comparator |
+| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 14 | 14 | 12 | model |
+| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.936 | 0.883 | 0.979 | model |
+| model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.057 | 0.977 | 1.095 | model |
+| model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.64 | model |
+| model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.80 | 0.92 | 0.68 | model |
+| model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 36.98 | 36.98 | 36.98 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.45 | 14.41 | 14.46 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.45 | 14.41 | 14.46 | model |
+| model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.48 | 31.52 | 31.48 | model |
 | model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution bandwidth (dB, stretch) | at least 10 | 11.1 | 11.1 | 11.1 | model |
-| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | -45.0 | **-37.2 (unmet)** | **-40.4 (unmet)** | model |
+| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.6 (unmet)** | **-29.9 (unmet)** | **-30.5 (unmet)** | model |
 | controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
 | controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 28.9 | 31.1 | 31.3 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 48.8 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 38.8 | 30.3 | 36.0 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 21.4 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | at least 1 | 1 | 1 | 1 | loop |
-| loop, transistor step: supply power (mW) | at most 22 | 7.66 | - | - | loop |
-| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 6.7 | 10.6 | 7.6 | loop |
+| loop, transistor step: supply power (mW) | at most 22 | 7.81 | - | - | loop |
+| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.2 | 15.0 | 17.9 | loop |
 <!-- end of results table -->
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
@@ -108,16 +122,19 @@ The settling run closes the loop from the preset with a 0.25 ns phase error, wit
 bias, detector, pump, filter and comparator on transistors and an oscillator and
 divider fitted to the bench's own oscillator runs at that corner. Its figure is the
 worst of the last four 16-cycle windows after 2 us. The transistor runs start the whole
-transistor deck from the settling run's end state. At tt one of them holds lock for
+transistor deck with the settling run's phase and modulator state, and with vctrl and C1
+at the control that a calibration run of the core through the same pre-roll, made
+beside the settling run, carries to the target. At tt one of them holds lock for
 four 16-cycle windows, whose worst is the typical lock row, and at every corner another
 counts ten cycles after a 0.25 ns step of the reference, which gives the count, the
 sign of the correction and the power. The model agreement row compares the sampled
 model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical lock row is met with little room: 48.8 ppm (windows -34.9, -48.8, -35.5
-and -18.1 ppm), against 40.0 ppm in the run before the oscillator measurement went from
-five coarse tuning points to three (the two local points about the lock point are
-unchanged). The windows show the same start transient as before, a little larger.
+The typical hold run's windows read -18.9, -21.4, -19.4 and -14.3 ppm. Before the
+calibration run, the start was moved by an estimate of the core's integration lag, and
+with the revised pump the hold run read 280 ppm in the clean-clone CI run at 862325e
+(see `doc/failures.rst`). In the run at 4b6b452 the calibration run read the core
+68 ppm fast at the preset at tt, 82 ppm slow at slow and 346 ppm fast at fast.
 
 The loop bench's oscillator measurement reads three coarse points, at vmid and the
 window's edges, and two local points either side of the lock point, all from 150 ns on
@@ -127,15 +144,27 @@ their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
 sets, the typical loop bench's first, then the other loop benches' and then the rest
 (`benches/run_slots.py`); the slots order the runs and share no result.
-In the clean-clone CI run at 862325e the loop bench's oscillator measurement took
-3570 s of processor time at tt and 2724 s at slow, and its settling run 1805 and 1528 s;
-the divider bench's two runs a corner held six run slots for about 47 minutes, so the
-typical loop's hold run started 46 minutes in. That run's settling figures were
-28.4 ppm at fast and 39.9 ppm at slow, with right counts and signs and model agreement
-of 15.0 and 15.2 %; its model benches read peaking 1.41, 1.26 and 1.64 dB and
-power-up to lock 36.98 us at tt, slow and fast (schematic fits, model). It had not
-ended when these figures were taken, so its wall time and the other benches' processor
-times are not given.
+In the clean-clone CI run at 4b6b452 the benches took these amounts of processor
+time, each bench's ngspice runs included (the loop, model, vco, divider and trim
+benches' own printed figures; the rest summed from the processes' times sampled every
+5 s, so runs shorter than that, the bias and filter benches' among them, are missed):
+
+| Bench | tt (s) | slow (s) | fast (s) | Other runs (s) |
+|---|---|---|---|---|
+| loop | 7247 | 3883 | 4654 | |
+| model | 2289 | 2204 | 3407 | |
+| vco | 883 | 837 | 1197 | |
+| trim | 285 | 274 | 332 | ten samples at tt: 270 to 515, 3758 in all |
+| divider | 418 | 409 | 427 | |
+| pfdcp | 2101 over the three corners | | | |
+| comparator | 1148 over the three corners | | | |
+| buffer | 757 over its five runs | | | |
+| logic | 585 (Icarus, run once) | | | |
+
+The typical loop bench's chain set the run's time: its oscillator measurement took
+983 s of wall time, its settling run 776 s and its transistor runs, the hold run the
+longest, about 3000 s, 4771 s in all. The specification stage took 5208 s and the
+fault stage 243 s, some 636 processor-minutes in all on 8 processors.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It now places and reads the phase
@@ -269,7 +298,7 @@ The fractional spur row is the highest line of the sampled model's output phase 
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
 (`model/spur.py`). It reads -31.6 dBc at tt, -29.9 dBc at slow and -30.5 dBc at fast
-in the CI run at 862325e, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+in the CI runs at 862325e and 4b6b452, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
 before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
@@ -290,11 +319,10 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit 920bbe0 on this 8-core machine,
-with an empty HOME, it took 4666 s (78 minutes) and ended SIGNOFF OPEN, with 408 tests passed
-beside the spec check. A clean-clone run at 862325e, whose benches make their own runs,
-had not ended its specification stage after 100 minutes. Both are above the 30 minutes
-CI aims at.
+`.ci/run` calls `make test`. On a fresh clone at commit 4b6b452 on this 8-core machine,
+with an empty HOME, `make test` took 5467 s (91 minutes) and ended SIGNOFF OPEN, with 510
+tests passed and one expected failure beside the spec check. That is above the 30
+minutes CI aims at and the 90 minutes planned for it.
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
