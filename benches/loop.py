@@ -146,7 +146,6 @@ def measure_oscillator(folder, header, netlist, vdd):
         "capacitance": at_preset([point["capacitance"] for point in local_points]),
         "leakage": at_preset([point["leakage"] for point in local_points]),
         "divider_delay": at_preset([point["divider_delay"] for point in local_points]),
-        "lag": at_preset([point["lag"] for point in local_points]),
         "gate_names": oscillator.GATES,
         "snapshot": {
             "vctrl_ripple": at_preset([point["snapshot"]["vctrl_ripple"] for point in local_points]),
@@ -169,7 +168,6 @@ def measure_oscillator(folder, header, netlist, vdd):
     figure("control_capacitance_pf", tank["capacitance"] * 1e12)
     figure("control_leakage_na", tank["leakage"] * 1e9)
     figure("divider_delay_ps", tank["divider_delay"] * 1e12)
-    figure("tuning_integration_lag_ppm", tank["lag"] * 1e6)
     figure("tuning_drift_ppm", loop_measure.worst([point["drift_ppm"] for point in points]))
     figure("tuning_extrapolation_ppm", loop_measure.worst([point["extrapolation_ppm"] for point in points]))
     return tank
@@ -498,7 +496,8 @@ def main():
         parts = blocks.result()
     end["model_share"] = settling_agreement(tank, parts, end["response"], vdd)
     mark("settling")
-    log_line("transistor run: the whole core from the settling run's end state")
+    log_line("transistor run: the whole core from the calibrated control, with the settling run's phase and "
+             "modulator state")
     transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration, parts)
     mark("transistor")
     figure("cpu_total_s", cpu_seconds(), 4)

@@ -184,20 +184,6 @@ def calibrated_control(curve, preset, frequency, target):
     return preset - (frequency - target) / gain
 
 
-def integration_lag(time, start, stop, frequency, least=100):
-    """Fraction by which trapezoidal integration slows an LC oscillator over a run's own time steps.
-
-    A trapezoidal step h turns a lossless LC's phase by 2 atan(w h / 2) instead of w h, so a run
-    reads the frequency low by about (w h)^2 / 12 of its steps. The time column of a run written
-    at every accepted step gives the steps between start and stop."""
-    time = np.asarray(time, float)
-    steps = np.diff(time[(time >= start) & (time <= stop)])
-    if len(steps) < least or np.any(steps <= 0):
-        raise MeasureError(f"{len(steps)} time steps from {start:.4g} to {stop:.4g} s, {least} needed")
-    turn = 2 * np.pi * frequency * steps
-    return float(1 - np.sum(2 * np.arctan(turn / 2)) / np.sum(turn))
-
-
 def period_mean(time, value, start, stop):
     """Time average of a waveform from start to stop, which should span whole ripple periods."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -27,7 +27,7 @@ def curve(f0=2.825e9, gain=210e6, centre=0.62):
     return loop_measure.TuningCurve(controls, f0 + gain * (controls - centre))
 
 
-TANK = {"capacitance": 1.3e-12, "leakage": 2e-9, "divider_delay": 0.3e-9, "vctrl": 0.62, "lag": 0.0}
+TANK = {"capacitance": 1.3e-12, "leakage": 2e-9, "divider_delay": 0.3e-9, "vctrl": 0.62}
 
 
 def parts(icp=30e-6):

@@ -196,39 +196,6 @@ def test_control_for_a_known_curve():
         loop_measure.control_for(controls[:2], freqs[:2], target, 0.6)
 
 
-def test_integration_lag_of_known_steps():
-    frequency = 1e9
-    # steps with w h = 2 turn the phase by 2 atan(1) = pi / 2 instead of 2
-    step = 2 / (2 * np.pi * frequency)
-    time = np.arange(200) * step
-    assert loop_measure.integration_lag(time, 0, time[-1], frequency) == pytest.approx(1 - np.pi / 4, rel=1e-9)
-    # small steps: about (w h)^2 / 12, so halving the step quarters the lag
-    fine = np.arange(2000) * 1e-12
-    coarse = np.arange(1000) * 2e-12
-    small = loop_measure.integration_lag(fine, 0, 1e-9, 2.8e9)
-    large = loop_measure.integration_lag(coarse, 0, 1e-9, 2.8e9)
-    assert small == pytest.approx((2 * np.pi * 2.8e9 * 1e-12) ** 2 / 12, rel=1e-3)
-    assert large / small == pytest.approx(4, rel=1e-3)
-
-
-def test_integration_lag_weights_steps_by_their_length():
-    # one half of the run in 1 ps steps, the other in 4 ps steps, in both orders: the long steps
-    # carry four fifths of the time and 64 times the lag a step
-    w = 2 * np.pi * 2.8e9
-    first = np.concatenate([np.arange(500) * 1e-12, 0.5e-9 + np.arange(1, 501) * 4e-12])
-    second = np.concatenate([np.arange(500) * 4e-12, 2e-9 + np.arange(1, 501) * 1e-12])
-    expected = (500 * (w * 1e-12) ** 3 + 500 * (w * 4e-12) ** 3) / 12 / (w * 2.5e-9)
-    for time in (first, second):
-        assert loop_measure.integration_lag(time, 0, time[-1], 2.8e9) == pytest.approx(expected, rel=2e-3)
-
-
-def test_integration_lag_needs_steps():
-    with pytest.raises(MeasureError):
-        loop_measure.integration_lag(np.arange(10) * 1e-12, 0, 1e-9, 2.8e9)
-    with pytest.raises(MeasureError):
-        loop_measure.integration_lag(np.arange(1000) * 1e-12, 2e-9, 3e-9, 2.8e9)
-
-
 def test_restart_edges_skip_edges_before_the_restart():
     fb = np.array([100e-9, 149.6e-9, 159.5e-9, 169.5e-9])
     assert loop_measure.restart_edges(fb, 142e-9) == (149.6e-9, 159.5e-9)

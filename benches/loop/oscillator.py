@@ -230,8 +230,6 @@ def tuning_point(data, vdd):
 
     point = {
         "frequency": frequency,
-        # the share of frequency that this run's time steps take off the tank (integration_lag)
-        "lag": loop_measure.integration_lag(time, READ[0], READ[-1], frequency),
         "drift_ppm": drift_ppm,
         "extrapolation_ppm": extrapolation_ppm,
         "vctrl": mean("v(vctrl)"),

@@ -262,7 +262,10 @@ The `trim` bench (`benches/static_error.py`) trims once at the lowest lock point
 the drift of the trim capacitor over 32 cycles of equal inputs, less the comparator's
 offset read in the same run, changes sign, and then reads the static error at that code
 at 0.35 V, vmid and vdd - 0.35 V from the net charge at zero error, through the gain it
-measures. The filter's preset stays off and vctrl is held from the operating point until
+measures. The charge is read over cycles 4 to 6 of each lock point and not 35 to 40:
+from an operating point with vctrl held and the preset off it settled within three
+cycles and then moved by 1.5 % over the next 36 (tt, 0.35 V, code 15, a run of 48
+cycles, schematic), and the shorter runs keep the bench's time down. The filter's preset stays off and vctrl is held from the operating point until
 3 ns into each run; an earlier version released the preset inside the run and read the
 charge that C1 gave back through R1 as static error. The bench runs in CI at every corner
 and with the ten samples of the mismatch row. Its runs on the schematic (`signoff sim` of
