@@ -2,8 +2,10 @@
 // centre. For each trial code we count fb over a window of reference cycles, and a count above the
 // window means the oscillator runs fast, so the trial bit stays set to add bank capacitance. A
 // binary search over windows of 128, 128, 128 and 512 cycles can end one code off, so we then count
-// the chosen code and its neighbour on the target side over 512 cycles and keep the nearer. A code
-// already counted over 512 cycles, the last trial, is not counted again.
+// the chosen code and its neighbour on the target side over 512 cycles and keep the nearer, taking
+// the last trial's count where that trial is the neighbour. When both long counts fall on one side
+// of the target, we count the next code on that side over 256 cycles and keep the nearer of the two
+// codes counted last. No code is counted over 512 cycles twice.
 
 `timescale 1ps / 1ps
 
@@ -22,12 +24,13 @@ module band_search #(
 
     localparam logic [3:0]  FIRST_TRIAL = 4'b1000;
     localparam logic [9:0]  SHORT_WINDOW = 10'd128;
+    localparam logic [9:0]  HALF_WINDOW = 10'd256;
     localparam logic [9:0]  LONG_WINDOW = 10'd512;
     localparam logic [11:0] TARGET = 12'd512;
     localparam logic [11:0] TOLERANCE = 12'd4;
 
     typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
-    typedef enum logic [1:0] {SEARCH, CHOSEN, NEIGHBOUR} phase_t;
+    typedef enum logic [1:0] {SEARCH, CHOSEN, NEIGHBOUR, FURTHER} phase_t;
 
     state_t      state;
     phase_t      phase;
@@ -40,6 +43,7 @@ module band_search #(
 
     logic [9:0]  window;
     logic [11:0] count;
+    logic [11:0] scaled;
     logic        fast;
     logic [3:0]  cleared;
     logic [11:0] distance;
@@ -48,13 +52,20 @@ module band_search #(
 
     // window just ended
     // We take the difference modulo 4096, far beyond any count of a 512-cycle window.
-    assign window = phase == SEARCH && trial_bit != 2'd0 ? SHORT_WINDOW : LONG_WINDOW;
+    always_comb
+        if (phase == SEARCH && trial_bit != 2'd0)
+            window = SHORT_WINDOW;
+        else if (phase == FURTHER)
+            window = HALF_WINDOW;
+        else
+            window = LONG_WINDOW;
     assign count = fb_count - window_start;
+    assign scaled = phase == FURTHER ? count << 1 : count;
     assign fast = count > 12'(window);
     assign cleared = band & ~(4'd1 << trial_bit);
 
     // distances from the long window's target
-    assign distance = count > TARGET ? count - TARGET : TARGET - count;
+    assign distance = scaled > TARGET ? scaled - TARGET : TARGET - scaled;
     assign chosen_distance = chosen_count > TARGET ? chosen_count - TARGET : TARGET - chosen_count;
     assign trial_distance = trial_count > TARGET ? trial_count - TARGET : TARGET - trial_count;
 
@@ -125,19 +136,29 @@ module band_search #(
                                 fail <= distance > TOLERANCE;
                         end
 
-                        // neighbour on the target side
-                        // Here band is the chosen code and count its long count, whether the
-                        // last search window or a window of its own gave it.
-                        else if (phase != NEIGHBOUR && count > TARGET && band != 4'd15) begin
+                        // neighbour above a last trial that read fast
+                        else if (phase == SEARCH && band != 4'd15) begin
                             chosen       <= band;
                             chosen_count <= count;
                             band         <= band + 4'd1;
                             phase        <= NEIGHBOUR;
-                        end else if (phase != NEIGHBOUR && count < TARGET && band != 4'd0) begin
+                        end
+
+                        // next code beyond two long counts on one side
+                        // A neighbour reads fast when a short trial read it slow, which it may do
+                        // up to 0.71 steps fast, and a chosen code reads slow only after a drift.
+                        // The code beyond is then counted over the half window, which keeps the
+                        // worst search within the lock time, and its count is doubled.
+                        else if (phase == NEIGHBOUR && count > TARGET && band != 4'd15) begin
+                            chosen       <= band;
+                            chosen_count <= count;
+                            band         <= band + 4'd1;
+                            phase        <= FURTHER;
+                        end else if (phase == CHOSEN && count < TARGET && band != 4'd0) begin
                             chosen       <= band;
                             chosen_count <= count;
                             band         <= band - 4'd1;
-                            phase        <= NEIGHBOUR;
+                            phase        <= FURTHER;
                         end
 
                         // nearer code, chosen on a tie
@@ -145,7 +166,7 @@ module band_search #(
                             state <= IDLE;
                             busy  <= 1'b0;
                             done  <= 1'b1;
-                            if (phase == NEIGHBOUR && distance >= chosen_distance) begin
+                            if ((phase == NEIGHBOUR || phase == FURTHER) && distance >= chosen_distance) begin
                                 band <= chosen;
                                 fail <= chosen_distance > TOLERANCE;
                             end else

@@ -13,7 +13,10 @@ module band_search_tb;
     localparam real BAND_STEP = 1.011;
     localparam int  SETTLE_CYCLES = 16;
     localparam int  SHORT_WINDOW = 128;
+    localparam int  HALF_WINDOW = 256;
     localparam int  LONG_WINDOW = 512;
+    localparam int  TWO_LONG_CYCLES = 3 * (SETTLE_CYCLES + SHORT_WINDOW) + 2 * (SETTLE_CYCLES + LONG_WINDOW) + 1;
+    localparam int  WITH_HALF_CYCLES = TWO_LONG_CYCLES + SETTLE_CYCLES + HALF_WINDOW;
     localparam real TARGET = 512.0;
     localparam real ONE = 16777216.0;
 
@@ -30,6 +33,7 @@ module band_search_tb;
     int     unknown_outputs = 0;
     longint cycles = 0;
     int     search_cycles = 0;
+    int     last_took = 0;
     int     sweep_off_nearest = 0;
     real    sweep_worst_excess = 0.0;
     int     seed = SEED;
@@ -217,22 +221,24 @@ module band_search_tb;
         search_cycles = took > search_cycles ? took : search_cycles;
 
         // trial windows from the band's changes
+        // Three short trials and one or two long counts come first, and only a sixth code takes the
+        // half window.
         if (segment_count < 4 || segment_count > 6)
             fail_check($sformatf("%s: %0d trial codes, expected 4 to 6", name, segment_count));
         for (int i = 0; i < segment_count && i < 8; i++) begin
             int want;
-            want = SETTLE_CYCLES + (i < 3 ? SHORT_WINDOW : LONG_WINDOW);
+            want = SETTLE_CYCLES + (i < 3 ? SHORT_WINDOW : i == 5 ? HALF_WINDOW : LONG_WINDOW);
             if (segment_lengths[i] != want)
                 fail_check($sformatf("%s: trial %0d held %0d cycles, expected %0d", name, i,
                                      segment_lengths[i], want));
         end
 
-        // no code counted over the long window twice
+        // no code counted twice after the short trials
         for (int i = 3; i < segment_count && i < 8; i++)
             for (int j = 3; j < i; j++)
                 if (segment_bands[i] == segment_bands[j])
-                    fail_check($sformatf("%s: band %0d counted over %0d cycles twice", name, segment_bands[i],
-                                         LONG_WINDOW));
+                    fail_check($sformatf("%s: band %0d counted twice after the short trials", name,
+                                         segment_bands[i]));
 
         // result held
         repeat (5) @(negedge clk);
@@ -240,8 +246,8 @@ module band_search_tb;
             fail_check($sformatf("%s: result not held", name));
     endtask
 
-    task automatic run_case(input string name, input real word, input real target_position,
-                            input bit half_phase, input logic table_fail);
+    task automatic run_case_at(input string name, input real word, input real target_position,
+                               input real phase, input logic table_fail);
         int   kept, took, nearest;
         logic want_fail;
         bit   clear;
@@ -249,27 +255,37 @@ module band_search_tb;
         real  centre;
 
         position = target_position;
-        phase_offset = half_phase ? HALF_PERIOD : 0.0;
+        phase_offset = phase;
         word_lsb = longint'(word * ONE);
         centre_lsb = word_lsb - ((word_lsb * 10486) >>> 22);
         centre = real'(centre_lsb) / ONE;
 
         search(name, kept, took);
+        last_took = took;
         expect_band(nearest, want_fail, clear);
         if (!clear || want_fail != table_fail)
             fail_check($sformatf("%s: the case itself is unclear or its fail flag is wrong", name));
-        $display("%s: word %.1f centre %.5f target %.2f, phase %s kept %0d (%.4f GHz) fail %b in %0d cycles",
-                 name, word, centre, target_position, half_phase ? "half" : "zero", kept,
-                 0.1 * centre * ratio_of(kept), fail, took);
+        $display("%s: word %.1f centre %.5f target %.2f, phase %.0f ps kept %0d (%.4f GHz) fail %b in %0d cycles",
+                 name, word, centre, target_position, phase, kept, 0.1 * centre * ratio_of(kept), fail, took);
         if (kept != nearest)
             fail_check($sformatf("%s: kept band %0d, nearest %0d", name, kept, nearest));
         if (fail !== want_fail)
             fail_check($sformatf("%s: fail %b, expected %b", name, fail, want_fail));
     endtask
 
-    // Sweep over the bank at random fb phases. A 128-cycle window may read a code up to 0.71 steps
-    // fast as slow, and the search then keeps that code where the next one is nearer, so we print
-    // how often and by how many counts at worst.
+    task automatic run_case(input string name, input real word, input real target_position,
+                            input bit half_phase, input logic table_fail);
+        run_case_at(name, word, target_position, half_phase ? HALF_PERIOD : 0.0, table_fail);
+    endtask
+
+    task automatic expect_cycles(input string name, input int want);
+        if (last_took != want)
+            fail_check($sformatf("%s: search took %0d cycles, expected %0d", name, last_took, want));
+    endtask
+
+    // Sweep over the bank at random fb phases. Each long count lies within one of its true value, so
+    // where two codes' distances differ by less than 2 counts the search may keep the farther one;
+    // we print how often and by how many counts at worst.
     task automatic run_sweep();
         int kept, took, nearest;
         logic want_fail;
@@ -330,11 +346,32 @@ module band_search_tb;
         run_case("neighbour above", 28.0, 3.7, 1'b0, 1'b0);
         run_case("neighbour above half", 28.0, 9.75, 1'b1, 1'b0);
 
+        // The trial of code 10 reads slow over its short window while 0.68 steps fast, so the
+        // neighbour above the last trial reads fast too and the half window finds code 11 nearer.
+        run_case_at("beyond a short trial read slow", 28.0, 10.68, 4500.0, 1'b0);
+        expect_cycles("beyond a short trial read slow", WITH_HALF_CYCLES);
+
         // The oscillator slows by 1.5 steps after the binary search, so the chosen code now runs
         // slow and its lower neighbour is the nearer.
         drift_position = 5.3;
         drifting = 1'b1;
         run_case("drift to lower neighbour", 28.0, 6.8, 1'b0, 1'b0);
+        expect_cycles("drift to lower neighbour", WITH_HALF_CYCLES);
+        if (position != drift_position)
+            fail_check("drift case ended before its drift");
+
+        // a slowing of 1.1 steps, after which the chosen code reads slow but is still the nearer
+        drift_position = 5.7;
+        run_case("drift, chosen kept", 28.0, 6.8, 1'b1, 1'b0);
+        expect_cycles("drift, chosen kept", WITH_HALF_CYCLES);
+        if (position != drift_position)
+            fail_check("drift case ended before its drift");
+
+        // The oscillator speeds up by half a step instead, so the chosen code reads fast and the
+        // last trial's code, counted before the drift, is kept as the nearer.
+        drift_position = 7.3;
+        run_case("drift the other way", 28.0, 6.8, 1'b0, 1'b0);
+        expect_cycles("drift the other way", TWO_LONG_CYCLES);
         drifting = 1'b0;
         if (position != drift_position)
             fail_check("drift case ended before its drift");

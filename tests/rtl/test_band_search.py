@@ -23,19 +23,30 @@ def test_band_search_passes(tmp_path, seed):
     assert result["failures"] == 0
     assert result["unknown_outputs"] == 0
     assert result["cycles"] > 200_000
-    # three short trials and three long ones, each after its settling time, in the drift case only,
-    # whose chosen code reads slow after the last trial; every other case takes two long ones
-    assert result["search_cycles"] == 3 * (16 + 128) + 3 * (16 + 512) + 1
+    # three short trials, two long counts and a half window, each after its settling time, where the
+    # two long counts fall on one side of the target
+    assert result["search_cycles"] == 3 * (16 + 128) + 2 * (16 + 512) + (16 + 256) + 1
+    # the sweep's misses lie within the two long counts' resolution
+    assert result["sweep_worst_excess"] < 2.0
 
 
 @pytest.mark.parametrize("original, replacement", [
     ("assign fast = count > 12'(window);", "assign fast = count < 12'(window);"),  # fast and slow swapped
     ("if (timer == window - 10'd1) begin", "if (timer == window) begin"),          # windows a cycle long
-    ("band         <= band + 4'd1;", "band         <= band - 4'd1;"),              # neighbour on the far side
+    # neighbour on the far side
+    ("band         <= band + 4'd1;\n                            phase        <= NEIGHBOUR;",
+     "band         <= band - 4'd1;\n                            phase        <= NEIGHBOUR;"),
     ("distance >= chosen_distance", "distance <= chosen_distance"),                # keeps the farther code
     ("phase == SEARCH && !fast", "phase == CHOSEN && !fast"),                      # last bit never cleared
-    ("phase == CHOSEN && count > TARGET", "1'b0"),                                 # last trial counted again
+    ("phase == CHOSEN && count > TARGET", "1'b0"),                                 # last trial's count unused
     ("trial_distance < distance", "trial_distance > distance"),                    # keeps the farther code
+    ("phase == FURTHER ? count << 1 : count", "count"),                            # half count not doubled
+    ("window = HALF_WINDOW;", "window = LONG_WINDOW;"),                            # code beyond on the long window
+    # long counts on past a neighbour that reads fast
+    ("phase        <= FURTHER;\n                        end else",
+     "phase        <= NEIGHBOUR;\n                        end else"),
+    ("phase == CHOSEN && count < TARGET && band != 4'd0", "1'b0"),                 # no count after a drift
+    ("band         <= band - 4'd1;", "band         <= band + 4'd1;"),              # code beyond on the far side
 ])
 def test_wrong_design_fails(tmp_path, original, replacement):
     result = run_bench(tmp_path, rtl_bench.mutant(tmp_path, RTL, original, replacement), {"SWEEP_POINTS": 0})
