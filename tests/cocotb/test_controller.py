@@ -39,6 +39,7 @@ LOCK_PPM = 50
 DEVIATION_MHZ = (13.3, 14.7)
 RATE_KHZ = (29.925, 33.075)
 LOCK_LIMIT_US = 120
+LOCK_TIME_US = 40
 MEASURE_CYCLES = 1000
 
 OUTPUTS = ("en", "pump_en", "force_pfd", "preset", "trim", "trim_mode", "band", "sync", "tap", "p", "out_en",
@@ -316,14 +317,16 @@ async def power_up(dut, case_index, writes=(), fb_skew=0, **knobs):
     return harness
 
 
-async def lock(harness, label=None):
-    """Wait for locked and return the lock time from the release of reset in us."""
+async def lock(harness, label=None, within=None):
+    """Wait for locked and return the lock time from the release of reset in us, a failure if over WITHIN."""
     if not await harness.until(lambda h: h.outputs.get("locked") == 1, LOCK_LIMIT_US):
         harness.fail(f"not locked {LOCK_LIMIT_US} us after reset, states {harness.states}")
         return None
     lock_time = harness.now_us - harness.released_at
     if label:
         figure(f"lock_time_{label}_us", lock_time)
+    if within is not None and lock_time > within:
+        harness.fail(f"locked {lock_time:.2f} us after reset, over {within} us, states {harness.states}")
     return lock_time
 
 
@@ -356,7 +359,7 @@ async def lock_at(dut, word, label, index):
     harness = await power_up(dut, index, writes=[(STEP, step), (WORD, word)])
     if await harness.read(WORD) != word or harness.status & REFUSED_BIT:
         harness.fail(f"word {ratio(word):.4f} with step {step} refused")
-    if await lock(harness, label) is not None:
+    if await lock(harness, label, LOCK_TIME_US) is not None:
         check_locked_outputs(harness, f"word {ratio(word):.4f}")
         start = harness.now_us
         await check_frequency(harness, word, f"word {ratio(word):.4f}")
@@ -400,7 +403,7 @@ async def lock_at_band_edge(dut, index, extra_delay):
     step = min(STEP_RESET, word // (200 * HALF_RESET))
     harness = await power_up(dut, index, writes=[(STEP, step), (WORD, word)], extra_delay=extra_delay)
     what = f"word {ratio(word):.5f} at the edge of bands {bands[0]} and {bands[1]}, fb {extra_delay * 1e9:.0f} ns late"
-    if await lock(harness) is not None:
+    if await lock(harness, within=LOCK_TIME_US) is not None:
         check_locked_outputs(harness, what)
         band = (await harness.read(CALIBRATION) >> 8) & 15
         harness.dut._log.info(f"{what}: band {band}")
@@ -446,26 +449,43 @@ def even_pair_word(case):
     return round(middle / FREF / (1 - 1 / 400) * 2 ** 24), code, (at_vmid[code] - at_vmid[code + 1]) / middle
 
 
-async def slow_down_after_last_trial(harness, code, share):
-    """Once the search has settled on CODE after its last trial, every band slows by SHARE of its frequency."""
+async def drift_after_last_trial(harness, code, share, counted):
+    """Once the search has moved to CODE after its last trial, every band's frequency moves by SHARE of it
+    (a slowing where positive). The codes that the search counts, from its first trial on, go into COUNTED;
+    the band that it keeps at the end is not one of them."""
     if not await harness.until(lambda h: h.state() == SEARCH, 10):
         return
-    changes, band = 0, harness.outputs.get("band")
-    while changes < 4:
+    band = harness.outputs.get("band")
+    held = [(band, harness.cycle)]
+    while harness.state() == SEARCH:
         await harness.cycles(1)
         if harness.outputs.get("band") != band:
-            changes, band = changes + 1, harness.outputs.get("band")
-    if band == code:
-        harness.plant.rescale(1 - share)
-    else:
-        harness.fail(f"the search tried band {band} after its last trial, not {code}")
+            band = harness.outputs.get("band")
+            held.append((band, harness.cycle))
+            if len(held) == 5:
+                if band != code:
+                    harness.fail(f"the search tried band {band} after its last trial, not {code}")
+                    return
+                harness.plant.rescale(1 - share)
+    # a count holds its code for a settling time and at least a short window
+    for (band, since), (_, until) in zip(held, held[1:] + [(None, harness.cycle)]):
+        if until - since > 128:
+            counted.append(band)
 
 
-async def lock_worst_path(dut, index, extra_delay, drift=False):
+async def lock_worst_path(dut, index, extra_delay, drift=0.0):
     """Power-up to lock with the balance near the end of the trim's range and a target half-way between two
-    bands, so the search takes its neighbour's long count. With drift the bands slow by 0.7 of a step while
-    the chosen code is counted, so it reads slow and the search counts a third code. The search and trim times
-    are printed beside."""
+    bands, so the search takes its neighbour's long count. With a drift the target lies half-way between an
+    even code and the next, and every band moves by that share of a step while the search counts the even
+    code after its last trial. The search and trim times are printed beside.
+
+    Where the last trial was the code above and read slow, a slowing of 0.7 steps makes the even code read
+    slow, so the search counts the code below over the half window and keeps the even code; a speeding up
+    of 0.7 steps leaves it fast, and the search keeps the last trial's code, 0.2 steps fast after the drift,
+    with no further count. Where the last trial was the code below and read fast, as the fast corner's
+    short trial of the even code reads it slow, the even code is its neighbour: slowed it reads within a
+    count and is kept, and sped up it reads fast, so the search counts the code above over the half window
+    and keeps that one."""
     case = Case.load(CASE_FILE)
     if drift:
         word, code, band_step = even_pair_word(case)
@@ -474,17 +494,33 @@ async def lock_worst_path(dut, index, extra_delay, drift=False):
     step = min(STEP_RESET, word // (200 * HALF_RESET))
     harness = await power_up(dut, index, writes=[(STEP, step), (WORD, word)], extra_delay=extra_delay,
                              mismatch=edge_of_trim_range(case))
+    counted = []
     if drift:
-        cocotb.start_soon(slow_down_after_last_trial(harness, code, 0.7 * band_step))
-    tag = f"worst_{'drift' if drift else round(extra_delay * 1e9)}{'' if drift else 'ns'}"
-    if await lock(harness, tag) is not None:
+        cocotb.start_soon(drift_after_last_trial(harness, code, drift * band_step, counted))
+    if not drift:
+        tag = f"worst_{round(extra_delay * 1e9)}ns"
+    else:
+        tag = "worst_drift" if drift > 0 else "worst_speed_up"
+    if await lock(harness, tag, LOCK_TIME_US) is not None:
         check_locked_outputs(harness, tag)
         spans = {}
         for (start, state), (end, _) in zip(harness.states, harness.states[1:]):
             spans[state] = spans.get(state, 0.0) + end - start
         figure(f"search_{tag}_us", spans.get(SEARCH, 0.0))
         figure(f"trim_{tag}_us", spans.get(TRIM, 0.0))
-        figure(f"trim_code_{tag}", (await harness.read(CALIBRATION)) & 31)
+        calibration = await harness.read(CALIBRATION)
+        figure(f"trim_code_{tag}", calibration & 31)
+        if drift:
+            kept = (calibration >> 8) & 15
+            last_trial, after = counted[3:4], counted[5:]
+            if last_trial == [code + 1]:
+                want = (code, [code - 1]) if drift > 0 else (code + 1, [])
+            else:
+                want = (code, []) if drift > 0 else (code + 1, [code + 1])
+            harness.dut._log.info(f"{tag}: codes {counted} counted, band {kept} kept")
+            if last_trial not in ([code - 1], [code + 1]) or (kept, after) != want:
+                harness.fail(f"{tag}: codes {counted} counted and band {kept} kept; after a last trial of "
+                             f"{last_trial} and band {code}, expected band {want[0]} after {want[1]}")
         start = harness.now_us
         await check_frequency(harness, word, tag)
         if not harness.locked_since(start):
@@ -504,7 +540,12 @@ async def lock_worst_path_half_period_late(dut):
 
 @cocotb.test()
 async def lock_worst_path_drift_in_search(dut):
-    await lock_worst_path(dut, 34, 0.0, drift=True)
+    await lock_worst_path(dut, 34, 0.0, drift=0.7)
+
+
+@cocotb.test()
+async def lock_worst_path_speed_up_in_search(dut):
+    await lock_worst_path(dut, 35, 0.0, drift=-0.7)
 
 
 # failures of the analog side
