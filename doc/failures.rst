@@ -769,12 +769,28 @@ Depth rule with spread off
 Third long count after a drift in the search
   A chosen code is one that read fast as a trial, so without a drift it never
   reads slow over its own 512 cycles and no band is counted twice. When the
-  bands slow by 0.7 of a step while the chosen code is counted (case
-  lock_worst_path_drift_in_search), it reads slow and the search counts its
+  bands slowed by 0.7 of a step while the chosen code was counted (case
+  lock_worst_path_drift_in_search), it read slow and the search counted its
   faster neighbour as a third long code, 20.18 us of search against 14.9 us.
-  With the balance at the end of the trim's range that path locks in 42.26 us
-  at tt and slow around the plant, over the 40 us row. Not fixed: the third
-  count is the only way to tell the nearer code after such a drift.
+  With the balance at the end of the trim's range that path locked in
+  42.26 us at tt and slow around the plant, over the 40 us row. The code
+  beyond two long counts that fall on one side of the target is now counted
+  over 256 cycles and its count doubled. The worst search takes 17.62 us,
+  and the worst power-up path that the logic bench tries locks in 39.70 us
+  at every corner (signoff sim logic, model). A doubled count lies within
+  two counts of the truth, against one for a long count.
+
+Neighbour read fast after a short trial
+  A 128-cycle trial can read a code as slow while it runs up to 0.71 steps
+  fast. The search then ended one code below it, and with the target 0.5 to
+  0.71 steps above that code it kept the code although the next one was
+  nearer. In the band search bench's random-phase sweep 11 of 123 targets
+  kept a farther band, the worst by 1.5 counts in 512 after such a trial.
+  That code reads fast over its own 512 cycles as the neighbour, so the half
+  window of the drift's repair now counts the code above it as well. The
+  sweep still keeps a farther band at 10 of 123 targets, by at most 1.05
+  counts, where the two long counts cannot tell the codes apart, and at 8 of
+  123 by at most 0.55 counts with the bench's second seed, as before.
 
 Trim
 ----
