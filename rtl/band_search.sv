@@ -2,10 +2,10 @@
 // centre. For each trial code we count fb over a window of reference cycles, and a count above the
 // window means the oscillator runs fast, so the trial bit stays set to add bank capacitance. A
 // binary search over windows of 128, 128, 128 and 512 cycles can end one code off, so we then count
-// the chosen code and its neighbour on the target side over 512 cycles and keep the nearer, taking
-// the last trial's count where that trial is the neighbour. When both long counts fall on one side
-// of the target, we count the next code on that side over 256 cycles and keep the nearer of the two
-// codes counted last. No code is counted over 512 cycles twice.
+// the chosen code and its neighbour on the target side over 512 cycles, taking the last trial's count
+// where that trial is the neighbour, and keep the nearer. When both long counts fall on one side of
+// the target, we count the next code on that side over 256 cycles, not a third long count, and keep
+// the nearer of the last two.
 
 `timescale 1ps / 1ps
 
