@@ -560,7 +560,8 @@ def controller_rows(folder, inputs):
     """Lock time and spread from the controller's RTL in Icarus, closed around the plant fitted here.
 
     The lock time is the worst of the three words and of the worst path: the pump's balance near the end
-    of the trim's range with a target half-way between two bands, fb in phase and half a period late."""
+    of the trim's range with a target half-way between two bands, fb in phase, half a period late, and with the
+    bands slowed or sped up by 0.7 of a step while the search counts its chosen code."""
     # The window taps and the comparator's kickback are the bias and comparator benches' figures, which the
     # committed plant case of this corner carries.
     committed = ROOT / "tests" / "cases" / f"model_{inputs['corner']}.json"
@@ -574,7 +575,9 @@ def controller_rows(folder, inputs):
     case_file = folder / "plant_case.json"
     case_file.write_text(json.dumps(case, indent=1) + "\n")
     lock_cases = {"lock_at_27_3": "27_3", "lock_at_28_0": "28_0", "lock_at_28_7": "28_7",
-                  "lock_worst_path_in_phase": "worst_0ns", "lock_worst_path_half_period_late": "worst_5ns"}
+                  "lock_worst_path_in_phase": "worst_0ns", "lock_worst_path_half_period_late": "worst_5ns",
+                  "lock_worst_path_drift_in_search": "worst_drift",
+                  "lock_worst_path_speed_up_in_search": "worst_speed_up"}
     cases = list(lock_cases) + ["spread_on_deviation_and_rate"]
     passed, found = logic.model_cases(folder, case_file, cases=cases)
     for name in cases:
