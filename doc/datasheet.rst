@@ -37,8 +37,10 @@ at vmid with the pump off and the modulator at the centre of a reserved 0.5 %
 down-spread, and compares the fb count with the reference count over windows of 128,
 128, 128 and 512 cycles for the four bits, MSB first. It then counts the neighbouring
 band on the target side over 512 cycles, reusing the last trial's count when that trial
-was the neighbour, keeps the nearer one, and fails when that one is more than 4 counts
-off. The sequencer then holds the divider in sync for 4 cycles, releases it on a
+was the neighbour. When both long counts fall on one side of the target, as after a
+drift, the next code on that side is counted over 256 cycles and its count doubled, so
+no code is counted twice. The search keeps the nearer code and fails when that one is
+more than 4 counts off. The sequencer then holds the divider in sync for 4 cycles, releases it on a
 reference edge, lets the preset go and starts the pump. Four 128-cycle windows in a row
 within one count set the lock flag.
 
@@ -128,8 +130,9 @@ detector-and-pump sweep at vmid with the sources' change over vctrl and trim cod
    * - worst path: the balance half a code inside the trim's range, a target between two
        bands, fb in phase and half a period late
      - locked within 50 ppm, the search and trim times printed
-   * - a drift of 0.7 of a band step while the search counts its chosen code
-     - locked within 50 ppm; the search takes a third long count
+   * - the bands slowed or sped up by 0.7 of a step while the search counts its chosen code
+     - locked within 50 ppm and 40 us; the search counts the next code over 256 cycles
+       and keeps the nearer one
    * - a trim that cannot change sign, no band in reach
      - FAILED with trim_fail or band_fail, never locked
    * - a new word outside the band, vctrl pinned 50 mV off in lock
@@ -157,8 +160,11 @@ detector-and-pump sweep at vmid with the sources' change over vctrl and trim cod
    * - trim 20 mV inside the low and the high tap
      - a good trim and lock within 50 ppm
 
-All 85 cases pass (31 at tt, 27 at slow and fast; logic.failures 0, logic.unknown_outputs 0
-in ``signoff sim signoff/oro_spread.toml logic``, 693 s of processor time).
+All 85 cases passed (31 at tt, 27 at slow and fast; logic.failures 0, logic.unknown_outputs 0
+in ``signoff sim signoff/oro_spread.toml logic``, 693 s of processor time). After the
+search's half-window count, with the three slowing and speeding-up cases added, all 88
+passed in that bench's runs, whose power-up figures the first four rows below give; the
+other rows are from the earlier run.
 
 .. list-table:: Controller in Icarus around the plant (model, that logic bench run)
    :header-rows: 1
@@ -168,21 +174,21 @@ in ``signoff sim signoff/oro_spread.toml logic``, 693 s of processor time).
      - slow
      - fast
    * - locked after power-up at 27.3, 28.0 and 28.7 (us)
-     - 35.18
-     - 36.62
-     - 34.10
-   * - locked after power-up on the worst path (us)
+     - 34.30
+     - 33.02
+     - 34.66
+   * - locked after power-up on the worst path, fb in phase (us)
      - 36.98
      - 36.98
+     - 39.70
+   * - locked after power-up with the bands slowed in the search (us)
+     - 39.70
+     - 39.70
      - 36.98
-   * - search and trim on the worst path (us)
-     - 14.9, 6.14
-     - 14.9, 6.14
-     - 14.9, 6.14
-   * - locked after power-up with a drift in the search (us)
-     - 42.26
-     - 42.26
+   * - locked after power-up with the bands sped up in the search (us)
      - 36.98
+     - 36.98
+     - 39.70
    * - locked again after a new word outside the band (us)
      - 32.19
      - 33.63
@@ -203,8 +209,8 @@ in ``signoff sim signoff/oro_spread.toml logic``, 693 s of processor time).
 The worst path trims 16 codes, all the trim's range, because the plant's net charge at
 zero error at code 16 is 10.7 codes of up current at tt, 14.7 at slow and 7.7 at fast
 (the sweep's 1.0, 1.17 and 0.85 fC against 0.2 ns of overlap), and the worst path adds
-a mismatch to reach 15.5. The drift case needs 42.26 us at tt and slow, over 40 us, an
-open item.
+a mismatch to reach 15.5. The slowest paths take the half-window count of the search,
+17.62 us of search against 14.9 us, and lock in 39.70 us, 0.30 us inside 40 us.
 
 ``make temperature-walk`` locks at -40 C around the typical plant and walks to 125 C at
 10 K a millisecond with the band frozen, every band drifting -31.5 ppm/K (one scratch

@@ -55,9 +55,12 @@ First review
      - ``rtl/band_search.sv`` and its Icarus bench (targets at band middles
        and edges at 27.3, 28.0 and 28.7, both count phases, beyond either
        end), and the ``logic`` bench's cases around the model (lock at 27.3,
-       28.0 and 28.7, an oscillator that can't reach the word). A 128-cycle
-       window can still keep a band up to 0.71 steps fast although the next is
-       nearer (open item band_search_nearest).
+       28.0 and 28.7, an oscillator that can't reach the word). A trial that
+       read a code slow on a 128-cycle window is now caught by the half-window
+       count of the next code; the random-phase sweep of the band search bench
+       keeps a farther band at 10 of 123 targets, by at most 1.05 counts in 512,
+       where two counts each within a count of the truth cannot tell the codes
+       apart.
    * - R4
      - The lock detector reads 255, 256 or 257 at random because fb edges sit
        next to the sampling ref edge, and it never reports an error under
@@ -463,10 +466,13 @@ N rows come from a reading of that change.
      - Built. A chosen code was a trial that read fast, so no band is counted
        twice. The lock time row takes the three words and the worst path (the
        balance half a code inside the trim's 16 steps, a target half-way
-       between two bands, fb in phase and half a period late). A drift during
-       the search that makes the chosen code read slow adds a third long count
-       (case lock_worst_path_drift_in_search), which the row does not hold
-       (open item lock_time_drift_in_search).
+       between two bands, fb in phase and half a period late, and the bands
+       slowed or sped up by 0.7 of a step while the search counts its chosen
+       code). When both long counts fall on one side of the target the search
+       counts the next code over 256 cycles and doubles the count in place of
+       a third long count, so the slowest path locks in 39.70 us (logic bench
+       at each corner, model, cases lock_worst_path_drift_in_search and
+       lock_worst_path_speed_up_in_search).
    * - M10
      - The divider's CML tails run out of headroom at slow and have no
        operating point at ss, 1.14 V, -40 C.
@@ -568,10 +574,9 @@ N rows come from a reading of that change.
      - minor
      - Count it.
      - Counted. Around the present plant, whose trim now balances the
-       measured net charge at zero error, the logic bench locks in 34.10 to
-       36.62 us at the three words and 36.98 us on the worst path, under
-       40 us; a drift during the search that takes a third long count gives
-       42.26 us at tt and slow (open item lock_time_drift_in_search).
+       measured net charge at zero error, the logic bench locks in at most
+       34.66 us at the three words and 39.70 us on the slowest worst path,
+       under 40 us (logic bench at each corner, model).
 
 Departures from the plan
 ------------------------

@@ -213,10 +213,12 @@ override band 0 (FAILED with lock_fail), a lock point beyond a window tap, overr
 cleared in lock and written during the trim, trims near each window edge and the spread
 switched on in lock. In the logic bench run at the controller's last change
 (`signoff sim signoff/oro_spread.toml logic`, model, controller in Icarus) every case
-passed with no unknown output after reset. Power-up took 35.18, 36.62 and 34.10 us at
-tt, slow and fast and 36.98 us on the worst path. A drift of the band while the search
-counts its chosen code takes a third long count and 42.26 us at tt and slow, over
-40 us, so it stays open. With the cases of the revised pump, the logic bench run at
+passed with no unknown output after reset. In the logic bench runs after the search's
+half-window count (`signoff sim signoff/oro_spread.toml logic` at each corner, model,
+88 cases, none failed) power-up took at most 34.30, 33.02 and 34.66 us at tt, slow and
+fast on the three words, and 39.70 us on the slowest worst path: the bands slowed by
+0.7 of a step during the search at tt and slow, sped up at fast, where the search
+counts the next code over 256 cycles in place of a third long count. With the cases of the revised pump, the logic bench run at
 1dcc0ac (`signoff sim signoff/oro_spread.toml logic`, model) passed every case,
 and a trim near the low and the high tap ended at codes 14 and 15 at tt, 10 and 11 at
 slow and 17 and 18 at fast.
