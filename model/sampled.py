@@ -1,6 +1,7 @@
 """Time-domain loop model, one reference cycle a step."""
 
 import math
+from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -183,7 +184,8 @@ class SampledLoop:
 
     The state is read and set through time (the next reference edge), vctrl, vc1, remaining
     (oscillator cycles left in the divide cycle) and phase. The bench may change band, pump,
-    preset, leakage (A drawn from vctrl) and ratios between steps."""
+    preset, leakage (A drawn from vctrl) and ratios between steps, and may add to injections,
+    packets (time, charge) that another block puts onto vctrl, in time order."""
 
     def __init__(self, tuning, ratios, fref=100e6, icp=30e-6, r1=20.7e3, c1=56e-12, c2=2.4e-12,
                  transfer=None, leakage=0.0, delay=0.0, vmid=0.6):
@@ -200,6 +202,7 @@ class SampledLoop:
         self.ratios = ratios
         self.leakage, self.delay, self.vmid = leakage, delay, vmid
         self.pump, self.preset = True, False
+        self.injections = deque()
 
         # locked start, a divider edge on the first reference edge
         self.time = 0.0
@@ -275,9 +278,16 @@ class SampledLoop:
         while True:
             oscillator = now + self.time_to_count(self.remaining)
             fb = self.fb_due[0] if self.fb_due else math.inf
-            if min(oscillator, fb) >= end:
+            injection = self.injections[0][0] if self.injections else math.inf
+            if injection < now:
+                raise ValueError(f"an injection at {injection:.6g} s comes before the loop's time {now:.6g} s")
+            if min(oscillator, fb, injection) >= end:
                 break
-            if fb <= oscillator:
+            if injection < min(oscillator, fb):
+                self.advance(injection - now)
+                now, charge = self.injections.popleft()
+                self.vctrl += charge / self.loop_filter.c2
+            elif fb <= oscillator:
                 self.advance(fb - now)
                 now = self.fb_due.pop(0)
                 cycle.fb_edges.append(now)

@@ -82,3 +82,74 @@ def fitted_spur(tuning, transfer, fref, r1, c1, c2, leakage, delay, vctrl, word,
         return SampledLoop(tuning, ratios, fref=fref, r1=r1, c1=c1, c2=c2, transfer=transfer,
                            leakage=leakage, delay=delay, vmid=vctrl)
     return fractional_spur(make_loop, word, **options)
+
+
+def check_lines(phase, rate, period, low=10e3, high=50e6):
+    """Highest line (dBc) at a multiple of 1 / (PERIOD cycles) between LOW and HIGH, its offset, and
+    the level of the first line.
+
+    The phase must hold a whole number of periods, so that every line of the periodic disturbance
+    falls on a bin."""
+    phase = np.asarray(phase, dtype=float)
+    if period < 2 or phase.size % period or phase.size // period < 8:
+        raise ValueError(f"{phase.size} phase samples are not eight or more whole periods of {period}")
+    if not np.all(np.isfinite(phase)):
+        raise ValueError("the phase holds a value that is not finite")
+    window = np.hanning(phase.size)
+    spectrum = np.abs(np.fft.rfft((phase - phase.mean()) * window)) * 2 / window.sum()
+    offsets = np.fft.rfftfreq(phase.size, 1 / rate)
+    lines = np.arange(phase.size // period, offsets.size, phase.size // period)
+    lines = lines[(offsets[lines] >= low) & (offsets[lines] <= high)]
+    if not lines.size:
+        raise ValueError(f"no line of the disturbance lies between {low:g} and {high:g} Hz")
+    peak = lines[np.argmax(spectrum[lines])]
+    first = lines[0]
+    if first != phase.size // period:
+        raise ValueError("the first line of the disturbance lies outside the span")
+    return (20 * math.log10(max(spectrum[peak], 1e-30) / 2), float(offsets[peak]),
+            20 * math.log10(max(spectrum[first], 1e-30) / 2))
+
+
+def disturbance_spur(make_loop, word, times, charges, cycles, settle=8, repeats=64):
+    """Lines of the locked loop's output phase at WORD, dither off, while another block draws charge
+    packets from vctrl once every CYCLES reference cycles.
+
+    A packet of CHARGES (C) is drawn at each of TIMES (s) after the reference edge that starts a
+    period. The loop runs SETTLE periods, so that the start has passed, and then REPEATS periods
+    whose divider edges give the phase. Returns check_lines of that phase."""
+    times, charges = np.asarray(times, dtype=float), np.asarray(charges, dtype=float)
+    if times.ndim != 1 or times.shape != charges.shape or not times.size:
+        raise ValueError("the disturbance needs a time for each charge packet")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(charges))):
+        raise ValueError("a packet of the disturbance is not finite")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("the packets of the disturbance must come in time order")
+    ratios = Recorded(Mash11(word, dither=False))
+    loop = make_loop(ratios)
+    span = cycles * loop.period
+    if times[0] < 0 or times[-1] >= span:
+        raise ValueError(f"the packets must lie within the {cycles} cycles of a period")
+
+    def period():
+        start = loop.time
+        loop.injections.extend(zip(start + times, -charges))
+        return [edge for _ in range(cycles) for edge in loop.step().fb_edges]
+
+    for _ in range(settle):
+        period()
+    first = len(ratios.ratios) - 1 - len(loop.fb_due)
+    edges = []
+    while len(edges) < repeats * cycles:
+        edges.extend(period())
+    count = repeats * cycles
+    phase = output_phase(edges[:count], ratios.ratios[first:], word / loop.period, loop.delay)
+    return check_lines(phase, 1 / loop.period, cycles)
+
+
+def fitted_disturbance_spur(tuning, transfer, fref, r1, c1, c2, leakage, delay, vctrl, word, times, charges, cycles,
+                            **options):
+    """disturbance_spur of the sampled loop built from a corner's fitted parts, started at VCTRL."""
+    def make_loop(ratios):
+        return SampledLoop(tuning, ratios, fref=fref, r1=r1, c1=c1, c2=c2, transfer=transfer,
+                           leakage=leakage, delay=delay, vmid=vctrl)
+    return disturbance_spur(make_loop, word, times, charges, cycles, **options)
