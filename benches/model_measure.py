@@ -297,3 +297,63 @@ def next_ladder(results, top, first=(10.0, 14.0, 18.0), step=6.0, resolution=1.5
     if high - low <= resolution * (1 + 1e-9):
         return []
     return [low + (high - low) * k / 4 for k in (1, 2, 3)]
+
+
+def round_order(results, rungs, top):
+    """A round's headrooms in the order to run them one at a time, and the result that ends the round.
+
+    A round below a failure runs from the top and ends at its first pass, since every rung under a
+    pass would pass as well. Any other round runs from the bottom and ends at its first failure. A
+    chain that divides right at every frequency under its limit gives the figure of the whole round."""
+    failing = _ladder(results)[1] if results else None
+    if failing is not None and all(top * (1 + rung / 100) < failing for rung in rungs):
+        return sorted(rungs, reverse=True), True
+    return sorted(rungs), False
+
+
+# window watch
+
+def watch_packets(time, current, clock, level, period, baseline, slice_s=0.25e-9, settled=0.02):
+    """The current drawn in a watch run as charge packets, one for each SLICE_S at its middle, less the
+    mean current over the BASELINE window (start, stop) before the first rising clock edge; and the
+    net charge.
+
+    The packets' times count from one period before the first edge, so that a kick that starts on
+    the edge's way up is kept, to the end of the run. The clock's rising edges must fall on whole
+    periods from the first. The last reference cycle must carry under SETTLED of the largest
+    cycle's charge, so that the disturbance has ended inside the run."""
+    time, current, clock = (np.asarray(values, dtype=float) for values in (time, current, clock))
+    if not (time.shape == current.shape == clock.shape) or time.ndim != 1 or time.size < 4:
+        raise MeasureError("the watch run needs equal columns of time, current and clock")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(clock))):
+        raise MeasureError("the watch run holds a value that is not finite")
+    edges = crossings(time, clock, level, "rise")
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising clock edges in the watch run, too few")
+    slots = (edges - edges[0]) / period
+    if np.any(np.abs(slots - np.round(slots)) > 0.01):
+        raise MeasureError("the watch run's clock edges do not fall on whole reference periods")
+    start, stop = baseline
+    if not time[0] <= start < stop <= edges[0]:
+        raise MeasureError("the baseline window must lie inside the run and before the first clock edge")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the baseline window holds too few points")
+    steady = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1] - 2 * steady) / 2)))
+    origin = edges[0] - period
+    if origin < time[0]:
+        raise MeasureError("the watch run's first clock edge comes within a period of its start")
+    cycles = int((time[-1] - origin) // period)
+    if cycles < 3:
+        raise MeasureError("the watch run ends within two reference periods of its first clock")
+    per_cycle = np.diff(np.interp(origin + period * np.arange(cycles + 1), time, charge))
+    if abs(per_cycle[-1]) > settled * np.max(np.abs(per_cycle)):
+        raise MeasureError(f"the watch's disturbance has not ended in the run: the last cycle holds "
+                           f"{per_cycle[-1] * 1e15:.4f} fC of a largest {np.max(np.abs(per_cycle)) * 1e15:.4f} fC")
+    slices = int(round(period / slice_s))
+    if slices < 1 or abs(slices * slice_s - period) > 1e-6 * period:
+        raise MeasureError(f"a slice of {slice_s:g} s does not divide the period")
+    bounds = origin + slice_s * np.arange(cycles * slices + 1)
+    packets = np.diff(np.interp(bounds, time, charge))
+    return bounds[:-1] + slice_s / 2 - origin, packets, float(np.sum(packets))

@@ -281,3 +281,120 @@ def test_ladder_stops_at_a_bracket_of_the_resolution():
     for top in (2.9317e9, 3.0398e9, 3.1445e9, 3.0e9):
         assert mm.next_ladder([(top * 1.14, True), (top * 1.18, False)], top, resolution=4.0) == []
         assert mm.next_ladder([(top * 1.14, True), (top * 1.185, False)], top, resolution=4.0) != []
+
+
+# window watch
+
+PERIOD = 10e-9
+
+
+def watch_run(pulses, steady=2e-12, stop=200e-9, first_edge=25e-9):
+    """A clock of six edges from FIRST_EDGE and a current of STEADY plus square pulses (start, width, current)."""
+    time = np.arange(0.0, stop + 1e-13, 5e-12)
+    current = np.full(time.size, steady)
+    for start, width, amount in pulses:
+        current[(time >= start) & (time < start + width)] += amount
+    clock = np.zeros(time.size)
+    for index in (0, 1, 2, 4, 5, 6):
+        edge = first_edge + index * PERIOD
+        clock[(time >= edge) & (time < edge + PERIOD / 2)] = 1.2
+    return time, current, clock
+
+
+def packets(pulses, slice_s=0.5e-9, **options):
+    time, current, clock = watch_run(pulses, **options)
+    baseline = (10e-9, options.get("first_edge", 25e-9) - 1e-9)
+    return mm.watch_packets(time, current, clock, 0.6, PERIOD, baseline, slice_s)
+
+
+def test_watch_packets_known_pulses():
+    # 2 uA for 1 ns from 1 ns after the first clock, -1 uA for 2 ns four cycles later
+    times, charges, net = packets([(26e-9, 1e-9, 2e-6), (66e-9, 2e-9, -1e-6)])
+    # the packets count from one period before the first clock edge
+    assert charges[(times > 11e-9) & (times < 12e-9)] == pytest.approx([1e-15, 1e-15], rel=1e-3)
+    assert np.sum(charges[(times > 51e-9) & (times < 53e-9)]) == pytest.approx(-2e-15, rel=1e-3)
+    assert np.sum(np.abs(charges)) == pytest.approx(4e-15, rel=1e-3)
+    assert net == pytest.approx(0.0, abs=1e-19)
+    assert times.size == 18 * 20
+    assert times[0] == pytest.approx(0.25e-9)
+
+
+def test_watch_packets_twice_the_pulse():
+    _, single, _ = packets([(26e-9, 1e-9, 2e-6)])
+    _, double, net = packets([(26e-9, 1e-9, 4e-6)])
+    assert double == pytest.approx(2 * single, abs=1e-21)
+    assert net == pytest.approx(4e-15, rel=1e-3)
+
+
+def test_watch_packets_follow_the_clock():
+    # the same pulse, with the clock a cycle later, comes a cycle earlier after it
+    early, charges, _ = packets([(46e-9, 1e-9, 2e-6)])
+    late, later, _ = packets([(46e-9, 1e-9, 2e-6)], first_edge=35e-9)
+    assert np.sum(early * charges) / np.sum(charges) == pytest.approx(31.5e-9, rel=1e-3)
+    assert np.sum(late * later) / np.sum(later) == pytest.approx(21.5e-9, rel=1e-3)
+
+
+def test_watch_packets_refuse_a_disturbance_that_runs_on():
+    with pytest.raises(MeasureError):
+        packets([(26e-9, 1e-9, 2e-6), (150e-9, 50e-9, 0.1e-6)])
+
+
+@pytest.mark.parametrize("garble", ["nan", "no clock", "short", "clock off the period", "baseline late", "slice"])
+def test_watch_packets_garbled_raise(garble):
+    time, current, clock = watch_run([(26e-9, 1e-9, 2e-6)])
+    baseline, slice_s = (10e-9, 24e-9), 0.5e-9
+    if garble == "nan":
+        current[300] = np.nan
+    elif garble == "no clock":
+        clock[:] = 0.0
+    elif garble == "short":
+        time, current, clock = time[:2], current[:2], clock[:2]
+    elif garble == "clock off the period":
+        clock[(time >= 65e-9) & (time < 68e-9)] = 0.0
+    elif garble == "baseline late":
+        baseline = (20e-9, 30e-9)
+    elif garble == "slice":
+        slice_s = 0.3e-9
+    with pytest.raises(MeasureError):
+        mm.watch_packets(time, current, clock, 0.6, PERIOD, baseline, slice_s)
+
+
+def ladder_in_rounds(limit, top=TOP, one_at_a_time=False):
+    """Headroom and the rungs run for a chain that divides right up to LIMIT (Hz)."""
+    ladder = []
+    while rounds := mm.next_ladder(ladder, top, first=(14.0, 18.0), resolution=4.0):
+        order, ends_on = mm.round_order(ladder, rounds, top) if one_at_a_time else (rounds, None)
+        for rung in order:
+            fin = top * (1 + rung / 100)
+            ladder.append((fin, fin <= limit))
+            if ladder[-1][1] == ends_on:
+                break
+    return mm.headroom_pct(ladder, top), len(ladder)
+
+
+@pytest.mark.parametrize("limit_pct", [30.0, 16.0, 13.0, 12.6, 11.2, 9.0, 3.0, -3.0])
+def test_rungs_one_at_a_time_give_the_rounds_figure(limit_pct):
+    limit = TOP * (1 + limit_pct / 100)
+    whole, rungs = ladder_in_rounds(limit)
+    single, fewer = ladder_in_rounds(limit, one_at_a_time=True)
+    assert single == pytest.approx(whole)
+    assert fewer <= rungs
+
+
+def test_rungs_one_at_a_time_at_a_chain_of_13_percent():
+    # 14 % fails, 8 % passes and 12.5 % passes: four rungs fewer than the rounds
+    assert ladder_in_rounds(TOP * 1.13) == (pytest.approx(12.5), 8)
+    assert ladder_in_rounds(TOP * 1.13, one_at_a_time=True) == (pytest.approx(12.5), 3)
+
+
+def test_round_order():
+    # the first round and a round above every pass go up and end on a failure
+    assert mm.round_order([], [18.0, 14.0], TOP) == ([14.0, 18.0], False)
+    assert mm.round_order([(TOP * 1.18, True)], [24.0, 30.0, 36.0], TOP) == ([24.0, 30.0, 36.0], False)
+    # a round below a failure goes down and ends on a pass, in either order given
+    for rungs in ([8.0, 2.0, -4.0], [-4.0, 8.0, 2.0]):
+        assert mm.round_order([(TOP * 1.14, False)], rungs, TOP) == ([8.0, 2.0, -4.0], True)
+    bracket = [(TOP * 1.08, True), (TOP * 1.14, False)]
+    assert mm.round_order(bracket, [9.5, 11.0, 12.5], TOP) == ([12.5, 11.0, 9.5], True)
+    with pytest.raises(MeasureError):
+        mm.round_order([(TOP * 1.1, True), (TOP * 1.1, False)], [12.0], TOP)
