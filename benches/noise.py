@@ -62,10 +62,12 @@ KICK_FROM = 5e-9        # the start kick's swing is near its final value by then
 KICK_CYCLES = 6         # whole periods between kicks, plus 1 / KICKS so the kicks walk once around the cycle
 KICK_WIDTH = 10e-12
 KICK_SETTLE = 3         # periods for the amplitude to recover, about Q / pi
-KICKS = 25
+# 13 kicks read the sensitivity at 13 phases of the cycle, enough for its first four harmonics, and
+# the 5 fC run checks the first 6 of them; 25 and 12 cost 90 s more a corner at fast.
+KICKS = 13
 KICK_CHARGE = 10e-15    # about 1 % of the tank's peak charge
 SMALL_CHARGE = 5e-15
-SMALL_KICKS = 12
+SMALL_KICKS = 6
 LINEARITY = 0.15        # largest rms difference of the two sizes' sensitivities, relative to the rms
 HARMONICS = 4
 CYCLE_POINTS = 8
