@@ -33,7 +33,7 @@ from loop_full import check_log, cpu_seconds  # noqa: E402
 from measure import MeasureError, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.sampled import Transfer, Tuning  # noqa: E402
-from model.spur import fitted_spur  # noqa: E402
+from model.spur import fitted_disturbance_spur, fitted_spur  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import make_model_case  # noqa: E402
@@ -55,7 +55,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 # mean while held is the leakage, and the fit in model_measure.control_input separates the ramp's
 # share from the slices' approach to their full capacitance (their gate resistors settle in about
 # 32 ns) and from a slow drift. A step read over a few time constants would need several hundred ns.
-RAMP_AT, RAMP_SEGMENT, RAMP_SPAN = 30e-9, 60e-9, 20e-3
+RAMP_AT, RAMP_SEGMENT, RAMP_SPAN = 30e-9, 45e-9, 20e-3
 CONTROL_STOP = RAMP_AT + 2 * RAMP_SEGMENT
 FIT_FROM = 15e-9
 # names of the control path in vco.testbench, copied without the oscillator for the bare current
@@ -72,17 +72,35 @@ FILTER_SWEEP = "dec 20 10k 300meg"
 
 # Divider ladder: every word 16 to 31 once, in a ring that jumps across the range
 LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 28]
-# Each rung costs about 5 minutes of processor time. The row asks for 10 %, and the headroom is
+# Each rung costs 1 to 5 minutes of processor time. The row asks for 10 %, and the headroom is
 # resolved to 4 %, which the first round (14 and 18 %) gives wherever it brackets the answer, so the
 # figure is the highest rung that divides right and reads up to 4 % under the chain's own limit. A pass
 # at 14 % covers the row, so no rung at 10 % is run unless 14 % fails.
 LADDER_FIRST = (14.0, 18.0)
 LADDER_RESOLUTION = 4.0
+# A round's rungs run one at a time, and a rung that settles the round ends it (round_order): at fast,
+# where 14 % fails, the rungs at 18, 2, -4, 9.5 and 11 % then go unrun, and the figure is the same.
 # Every rung of a round but the lowest runs its first three words (28, 16 and 31, both ends of the
 # range) before the whole ladder. A chain that counts one of them wrong has failed there, so such a
 # rung costs about a quarter of a whole one. The short run is the whole run cut early, on the same
 # ring, time step and sources. The lowest rung, the one most likely to pass, runs whole at once.
 LADDER_SCREEN = 3
+# Window watch in lock: three comparator clocks on the low tap, the tap change, three on the high
+# tap and the change back, as the lock detector runs one check every WATCH_CYCLES reference cycles.
+# The clock and taps come from kit buffers, and vctrl carries the filter and the oscillator's
+# control input at the 2.80 GHz lock point, held there through 1 MOhm.
+WATCH_CYCLES = 256
+WATCH_CLOCKS = (25e-9, 35e-9, 45e-9, 65e-9, 75e-9, 85e-9)
+WATCH_TAP_CHANGES = (55e-9, 95e-9)
+WATCH_STOP = 220e-9
+# the current drawn before the first clock is the comparator's steady input current, taken off
+WATCH_BASELINE = (10e-9, 24e-9)
+WATCH_EDGE = 50e-12
+# The watch's charge goes into the model as a packet every 0.5 ns: whole-cycle means of the same run read
+# its highest line 8 dB high at fast, since a kick and its return in one cycle then cancel, while 1, 0.5
+# and 0.1 ns agree within 0.2 dB.
+WATCH_SLICE = 0.5e-9
+
 # controller cases that give the lock time (worst of the three words) and the spread
 LOGIC_CASES = ("lock_at_27_3", "lock_at_28_0", "lock_at_28_7", "spread_on_deviation_and_rate")
 ALL_WORDS = set(range(16, 32))
@@ -332,6 +350,74 @@ def filter_run(header, netlist, folder, vdd):
     return mm.filter_parts(table["hertz"], table["conductance"] + 1j * table["susceptance"])
 
 
+# window watch
+
+def watch_deck(header, netlist, vdd, band, vctrl, data):
+    def pulses(times, high):
+        points = ["0 0"]
+        for start in times:
+            points += [f"{start:.4e} 0", f"{start + WATCH_EDGE:.4e} {vdd:.4f}",
+                       f"{start + high:.4e} {vdd:.4f}", f"{start + high + WATCH_EDGE:.4e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    def steps(start_high):
+        level, points = start_high, [f"0 {vdd if start_high else 0:.4f}"]
+        for change in WATCH_TAP_CHANGES:
+            points += [f"{change:.4e} {vdd if level else 0:.4f}"]
+            level = not level
+            points += [f"{change + WATCH_EDGE:.4e} {vdd if level else 0:.4f}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    bits = ["logic1" if band >> bit & 1 else "logic0" for bit in range(4)]
+    lines = [f"window watch on vctrl at {vctrl:.4f} V, band {band}",
+             f".include \"{header}\"", f".include \"{netlist}\"", f".include \"{os.path.expandvars(STDCELLS)}\"",
+             "", f"vsupply vdd 0 {vdd:.4f}",
+             "", "* static levels, the preset and the oscillator's enable off",
+             f"vhigh high_src 0 {vdd:.4f}", "rhigh high_src high_in 1k", "xhigh logic1 high_in vdd 0 sg13g2_buf_1",
+             "vlow low_src 0 0", "rlow low_src low_in 1k", "xlow logic0 low_in vdd 0 sg13g2_buf_1",
+             "", "* clock and taps through 100 Ohm into kit buffers, taps changed where a clock is skipped",
+             f"vclock clock_src 0 {pulses(WATCH_CLOCKS, 5e-9)}", "rclock clock_src clock_in 100",
+             "xbuf_clock clk clock_in vdd 0 sg13g2_buf_1", "xw_clk clk 0 cparasitic c=5f",
+             f"vtap0 tap0_src 0 {steps(True)}", "rtap0 tap0_src tap0_in 100",
+             "xbuf_tap0 tap0 tap0_in vdd 0 sg13g2_buf_1", "xw_tap0 tap0 0 cparasitic c=5f",
+             f"vtap1 tap1_src 0 {steps(False)}", "rtap1 tap1_src tap1_in 100",
+             "xbuf_tap1 tap1 tap1_in vdd 0 sg13g2_buf_1", "xw_tap1 tap1 0 cparasitic c=5f",
+             "", "* bias block, its other outputs into their consumers' diodes (estimated)",
+             "xbias logic1 ib_pfd ib_pump ib_vco ib_div ib_cmp ib_buf vmid vlow vhigh vdd 0 bias",
+             *[f"xload_{name} ib_{name} ib_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in ("pfd", "pump", "div", "buf")],
+             "xw_cmp ib_cmp 0 cparasitic c=10f", "xw_vmid vmid 0 cparasitic c=40f",
+             "xw_vlow vlow 0 cparasitic c=15f", "xw_vhigh vhigh 0 cparasitic c=15f",
+             "", "* vctrl: the filter with its preset off and the oscillator's control input, idle on its coil",
+             f"vset set 0 {vctrl:.4f}", "rset set vctrl 1meg",
+             "xfilter vctrl logic0 vmid vdd 0 filter",
+             f"xvco tankp tankn vctrl {' '.join(bits)} vmid logic0 ib_vco vdd 0 vco",
+             "xcoil tankp tankn vdd coil",
+             "* pump output and route, estimated", "xw_vctrl vctrl 0 cparasitic c=30f",
+             "", "* the ammeter takes the comparator's charge and that of tcap, held at vctrl by the pump's hold switch",
+             "vkick vctrl vctrl_pin 0", "rtcap vctrl_pin tcap 2k", "xc_tcap tcap 0 cparasitic c=0.5p",
+             "xcmp vctrl_pin tcap vmid vlow vhigh tap0 tap1 clk ib_cmp out vdd 0 comparator",
+             "* a controller flip-flop input and its route, estimated", "xw_out out 0 cparasitic c=10f",
+             "", "* Gear, as the comparator bench runs this load: trapezoidal steps stopped on a falling clock edge",
+             "* once the varactors sat on vctrl.",
+             ".options method=gear",
+             "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran 5p {WATCH_STOP:g} 0 10p",
+             f"wrdata {data} v(clk) i(vkick) v(vctrl) v(out)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def watch_run(header, netlist, folder, vdd, band, vctrl):
+    deck = watch_deck(header, netlist, vdd, band, vctrl, "window_watch.txt")
+    (Path(folder) / "window_watch.txt").unlink(missing_ok=True)
+    run_ngspice(deck, folder, "window_watch")
+    table = read_table(Path(folder) / "window_watch.txt")
+    for name in ("time", "v(clk)", "i(vkick)", "v(vctrl)", "v(out)"):
+        if name not in table:
+            raise MeasureError(f"window_watch.txt has no column {name}")
+    return table
+
+
 # divider ladder
 
 def divider_run(header, netlist, folder, vdd, fin, screen):
@@ -407,14 +493,16 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         top = float(top_curve[-1])
         ladder = []
         while rounds := mm.next_ladder(ladder, top, first=LADDER_FIRST, resolution=LADDER_RESOLUTION):
-            frequencies = [top * (1 + headroom / 100) for headroom in rounds]
-            runs = [submit(0, divider_run, header, netlist, folder, vdd, fin, fin > min(frequencies))
-                    for fin in frequencies]
-            for fin, run in zip(frequencies, runs):
-                passed, why = run.result()
+            lowest = top * (1 + min(rounds) / 100)
+            order, ends_on = mm.round_order(ladder, rounds, top)
+            for headroom in order:
+                fin = top * (1 + headroom / 100)
+                passed, why = submit(0, divider_run, header, netlist, folder, vdd, fin, fin > lowest).result()
                 print(f"# divider at {fin / 1e9:.4f} GHz ({100 * (fin / top - 1):.2f} % over the top): "
                       f"{'right' if passed else 'wrong'}, {why}", flush=True)
                 ladder.append((fin, passed))
+                if passed == ends_on:
+                    break
         return top, ladder
 
     headroom_runs = pool.submit(divider_ladder)
@@ -430,6 +518,7 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         vctrl, kvco = mm.lock_point(*curves[band], target)
         locks.append({"target": target, "band": band, "vctrl": vctrl, "kvco": kvco, "vmid_frequency": at_mid[band]})
     controls = [submit(1, control_run, header, netlist, folder, vdd, lock["band"], lock["vctrl"]) for lock in locks]
+    watch = submit(3, watch_run, header, netlist, folder, vdd, locks[1]["band"], locks[1]["vctrl"])
     # The noise sources run their own two processes beside the bench's, in the band of the 2.80 GHz lock point.
     noise_sources = pool.submit(noise.sources, header, netlist, folder / "noise", vdd, locks[1]["band"], 2)
     for lock, run in zip(locks, controls):
@@ -534,6 +623,7 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
     }
     (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
     fractional_spur_rows(inputs)
+    watch_spur_rows(inputs, watch.result(), vdd)
     controller_rows(folder, inputs)
     figure("cpu_s", cpu_seconds() - start[0], 4)
     figure("wall_s", clock.monotonic() - start[1], 4)
@@ -554,6 +644,35 @@ def fractional_spur_rows(inputs):
         print(f"# fractional spur at word {word:.6f}: {level:.1f} dBc at {offset / 1e3:.1f} kHz", flush=True)
         levels.append(level)
     figure("frac_spur_dbc", max(levels))
+
+
+def watch_spur_rows(inputs, table, vdd):
+    """Lines of the model's output phase at the 2.80 GHz lock point, word 28 and dither off, while the
+    window watch draws from vctrl the charge that the watch run measured, once every WATCH_CYCLES cycles."""
+    period = 1 / inputs["fref_hz"]
+    times, charges, net = mm.watch_packets(table["time"], table["i(vkick)"], table["v(clk)"], vdd / 2, period,
+                                           WATCH_BASELINE, WATCH_SLICE)
+    if times[-1] >= WATCH_CYCLES * period:
+        raise MeasureError(f"the watch run covers more than the {WATCH_CYCLES} cycles between checks")
+    inside = (table["time"] >= WATCH_BASELINE[0]) & (table["time"] <= WATCH_BASELINE[1])
+    held = float(np.mean(table["v(vctrl)"][inside]))
+    peak = float(np.max(np.abs(table["v(vctrl)"][table["time"] > WATCH_BASELINE[1]] - held)))
+    lock = min(inputs["lock_points"], key=lambda point: abs(point["target"] - 2.8e9))
+    curve = inputs["tuning"][str(lock["band"])]
+    tuning = Tuning(np.array(curve["vctrl_v"]), np.array(curve["frequency_hz"]))
+    charge_table = inputs["charge_table"]
+    transfer = Transfer(np.array(charge_table["phase_s"]), np.array(charge_table["charge_c"]))
+    word = lock["target"] / inputs["fref_hz"]
+    level, offset, first = fitted_disturbance_spur(
+        tuning, transfer, inputs["fref_hz"], inputs["r1_ohm"], inputs["c1_f"], lock["c2"], lock["leakage"],
+        inputs["divider_delay_s"], lock["vctrl"], word, times, charges, WATCH_CYCLES)
+    print(f"# window watch at {lock['vctrl']:.4f} V: net {net * 1e15:.4f} fC, largest change of vctrl "
+          f"{peak * 1e3:.3f} mV; lines of the output phase at word {word:g}: first {first:.1f} dBc at "
+          f"{inputs['fref_hz'] / WATCH_CYCLES / 1e3:.1f} kHz, highest {level:.1f} dBc at {offset / 1e3:.1f} kHz",
+          flush=True)
+    figure("watch_charge_fc", net * 1e15)
+    figure("watch_peak_mv", peak * 1e3)
+    figure("watch_spur_dbc", level)
 
 
 def controller_rows(folder, inputs):
