@@ -55,6 +55,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 # mean while held is the leakage, and the fit in model_measure.control_input separates the ramp's
 # share from the slices' approach to their full capacitance (their gate resistors settle in about
 # 32 ns) and from a slow drift. A step read over a few time constants would need several hundred ns.
+# Segments of 60 ns read the control capacitance up to 0.65 % higher at fast and cost 80 s more.
 RAMP_AT, RAMP_SEGMENT, RAMP_SPAN = 30e-9, 45e-9, 20e-3
 CONTROL_STOP = RAMP_AT + 2 * RAMP_SEGMENT
 FIT_FROM = 15e-9

@@ -735,6 +735,41 @@ Model bench cuts that moved a figure
   saved nothing (212 against 216 s), since loading the devices takes most of
   the time.
 
+Model bench over 40 minutes at fast
+  The clean-clone CI run at 4b6b452 gave the fast model bench 3407 s of
+  processor time, against 2289 s at tt and 2204 s at slow. A run at fast on
+  the same design (signoff sim, two ngspice runs at once, schematic) took
+  2576 s: about 840 s in the sixteen band tuning runs, 581 s in the divider
+  ladder, 486 s in the three control runs, 313 s in the two detector-and-pump
+  sweeps, 267 s in the noise runs and some 110 s in Python and the
+  controller's cases in Icarus. The chain fails at 14 % over the top at fast,
+  so the ladder ran eight rungs where tt and slow run two. A round's three
+  rungs went at once, so 2 and -4 % ran beside a pass at 8 %, and 9.5 and
+  11 % beside a pass at 12.5 %. A round's rungs now run one at a time, and a
+  result that settles the round ends it, which gives the same figure for a
+  chain that divides right below its limit. The control ramps are 45 ns
+  instead of 60 ns, and the oscillator's sensitivity comes from 13 kicks
+  instead of 25 (6 instead of 12 for the linearity check). The next run at
+  fast took 2199 s, 53 s of it for the new window watch run, with the ladder
+  at 253 s, the control runs at 404 s and the noise runs at 193 s. The
+  control capacitance moved by 0.65 % at 2.73 GHz and the oscillator's
+  sensitivity by 1.7 %, and no row moved by more than 0.08 % (peaking, 1.636
+  to 1.635 dB). A loaded CI machine has taken about a third more processor
+  time for the same runs, so the fast bench may still read over 2400 s
+  there. The tuning runs are the next place to cut, since their operating
+  points take about 30 % of their time (2.2 of 7.5 s a point at fast).
+
+Window watch read as whole-cycle means
+  The first model of the window watch put the mean current of each reference
+  cycle of the watch run into the sampled loop as leakage, and read the
+  highest line at -87.6 dBc (fast, 1.17 MHz). A clock's kick and its return
+  fall within one cycle and cancel in a mean, while the output phase follows
+  where in the cycle the charge moves. In a scratch calculation on the same
+  run, the linear loop fed the run's whole current read the lines 9 to 18 dB
+  below the means. The run's charge now
+  goes into the sampled loop as a packet every 0.5 ns, which reads -95.7 dBc
+  there, and packets of 1, 0.5 and 0.1 ns agree within 0.2 dB.
+
 Controller
 ----------
 
