@@ -754,9 +754,10 @@ Model bench over 40 minutes at fast
   at 253 s, the control runs at 404 s and the noise runs at 193 s. The
   control capacitance moved by 0.65 % at 2.73 GHz and the oscillator's
   sensitivity by 1.7 %, and no row moved by more than 0.08 % (peaking, 1.636
-  to 1.635 dB). A loaded CI machine has taken about a third more processor
-  time for the same runs, so the fast bench may still read over 2400 s
-  there. The tuning runs are the next place to cut, since their operating
+  to 1.635 dB). Runs at tt and slow, whose ladders are unchanged, took
+  1706 and 1548 s, with rows within 0.1 % of the CI run's. A loaded CI
+  machine has taken a quarter to a third more processor time for the same
+  runs, so the fast bench may still read over 2400 s there. The tuning runs are the next place to cut, since their operating
   points take about 30 % of their time (2.2 of 7.5 s a point at fast).
 
 Window watch read as whole-cycle means
