@@ -36,9 +36,11 @@ CORNER ?= tt
 trim: setup
 	signoff sim benches/full/trim.toml trim --corner $(CORNER)
 
-# lock at -40 C with the controller around the typical plant, then walk to 125 C with the band frozen
+# lock at -40 C with the controller around each corner's plant, then walk to 125 C with the band frozen, outside CI
+# (about an hour of processor time for the three corners), e.g. make temperature-walk WALK_CORNERS=slow
+WALK_CORNERS ?= tt slow fast
 temperature-walk: setup
-	$(PYTHON) tests/cocotb/temperature_walk.py
+	$(PYTHON) tests/cocotb/temperature_walk.py $(WALK_CORNERS)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
