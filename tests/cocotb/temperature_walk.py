@@ -151,7 +151,7 @@ LOCK_POINTS = []
 
 
 async def lock_cold(dut, word):
-    """Power-up at -40 C with WORD; the harness in lock after the settling, or None."""
+    """Power-up at -40 C with WORD; the harness and whether it is still in lock after the settling."""
     plant = DriftingPlant(CASE, DRIFT_FREQUENCIES, DRIFT_SHARES, seed=cocotb.RANDOM_SEED + SEED_INDEX)
     plant.set_temperature(COLD - REFERENCE_C)
     harness = Harness(dut, plant)
@@ -185,8 +185,7 @@ async def search_point(dut, candidate):
 
 @cocotb.test()
 async def walk_cold_to_hot(dut):
-    if not LOCK_POINTS:
-        assert False, "no search point locked, so the walk has no start"
+    assert LOCK_POINTS, "no search point locked, so the walk has no start"
     word, band, scanned = highest_point(LOCK_POINTS)
     harness, locked = await lock_cold(dut, word)
     plant = harness.plant
@@ -215,18 +214,21 @@ async def walk_cold_to_hot(dut):
     figure("walk_drift_ppm_per_k", drift * 1e6)
 
     steps = round((HOT - COLD) / RATE_K_PER_MS * 1e-3 * CASE.fref / STEP_CYCLES)
-    margin, lost_at, temperature = math.inf, None, COLD
+    margin, peak, lost_at = tap_margin(start_voltage, plant.vlow, plant.vhigh), start_voltage, None
     for step in range(1, steps + 1):
         temperature = COLD + (HOT - COLD) * step / steps
         plant.set_temperature(temperature - REFERENCE_C)
         await harness.cycles(STEP_CYCLES)
-        voltage = plant.control_voltage()
-        margin = min(margin, tap_margin(voltage, plant.vlow, plant.vhigh))
+        # After a loss the sequencer presets vctrl to vmid, so that sample is left out.
         if harness.outputs.get("locked") != 1 or harness.state() != LOCKED:
             lost_at = temperature
             break
+        voltage = plant.control_voltage()
+        margin = min(margin, tap_margin(voltage, plant.vlow, plant.vhigh))
+        peak = max(peak, voltage)
     figure("walk_held", int(lost_at is None))
     figure("walk_margin_mv", margin * 1e3)
+    figure("walk_peak_vctrl_v", peak)
     if lost_at is None:
         figure("walk_end_vctrl_v", plant.control_voltage())
         harness.dut._log.info(f"{CORNER}: lock held from {COLD:.0f} to {HOT:.0f} C in band {band} at word "
@@ -234,10 +236,9 @@ async def walk_cold_to_hot(dut):
                               f"nearest tap {margin * 1e3:.1f} mV away")
     else:
         figure("walk_lost_at_c", lost_at)
-        figure("walk_lost_vctrl_v", plant.control_voltage())
-        harness.fail(f"{CORNER}: lock lost at {lost_at:.1f} C in band {band} at word {ratio(word):.5f}, from vctrl "
-                     f"{start_voltage:.4f} V, vctrl {plant.control_voltage():.4f} V and the high tap "
-                     f"{plant.vhigh:.4f} V at the loss; the band would lock at {hot_point:.4f} V at {HOT:.0f} C")
+        harness.fail(f"{CORNER}: lock lost at {lost_at:.1f} C in band {band} at word {ratio(word):.5f}, vctrl from "
+                     f"{start_voltage:.4f} V up to {peak:.4f} V against the high tap at {plant.vhigh:.4f} V; the band "
+                     f"would lock at {hot_point:.4f} V at {HOT:.0f} C")
     finish(harness)
 
 
