@@ -776,6 +776,19 @@ Third long count after a drift in the search
   at tt and slow around the plant, over the 40 us row. Not fixed: the third
   count is the only way to tell the nearer code after such a drift.
 
+Frozen band leaves the window while the die warms
+  In ``make temperature-walk`` the controller locks at -40 C at the highest
+  lock point that the search leaves near a band edge, and the die then warms
+  at 10 K a millisecond with the band frozen (model plant of each corner, each
+  band moving by the vco bench's frozen-band drift at its frequency). vctrl
+  climbed past the high tap and the window watch dropped lock at 109.1 C at
+  tt (band 8 from 0.698 V, -51.5 ppm/K), 116.6 C at slow (band 4 from
+  0.682 V, -30.8 ppm/K) and 116.7 C at fast (band 12 from 0.718 V,
+  -67.0 ppm/K). At 125 C the frozen band would have to lock 11.5, 4.1 and
+  6.5 mV beyond the tap. Not fixed: the tank's drift must be compensated in
+  the oscillator or the band's reach widened, since the controller can only
+  search again after the loss.
+
 Trim
 ----
 
