@@ -212,11 +212,14 @@ zero error at code 16 is 10.7 codes of up current at tt, 14.7 at slow and 7.7 at
 a mismatch to reach 15.5. The slowest paths take the half-window count of the search,
 17.62 us of search against 14.9 us, and lock in 39.70 us, 0.30 us inside 40 us.
 
-``make temperature-walk`` locks at -40 C around the typical plant and walks to 125 C at
-10 K a millisecond with the band frozen, every band drifting -31.5 ppm/K (one scratch
-run of band 7 at tt). The lock held in band 7 while vctrl rose from 0.632 to 0.703 V,
-104 mV below the high tap at the nearest. The walk started 32 mV above vmid, not at
-the worst point the search can leave.
+``make temperature-walk`` locks at -40 C around each corner's plant at the highest lock
+point that the search leaves near a band edge and warms the die to 125 C at 10 K a
+millisecond with the band frozen, each band drifting by the vco bench's frozen-band
+figure at its frequency (clean-clone CI run at 4b6b452, schematic). Lock is lost at
+every corner as vctrl passes the high tap, at 109.1 C at tt, 116.6 C at slow and
+116.7 C at fast (model, controller in Icarus). At 125 C the frozen band would lock
+11.5, 4.1 and 6.5 mV beyond the tap, so the tank's drift is not yet held within the
+window over the whole temperature range.
 
 The table below is from the earlier sequence, which trimmed before the search.
 

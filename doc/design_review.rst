@@ -155,12 +155,12 @@ Second review
        reach, with the varactor bias compensated if it is needed, and add a
        run that locks at one temperature extreme and moves to the other
        without a new search.
-     - Still open. A scratch run of band 7 at tt and vctrl 0.6 V drifts
-       -31.5 ppm/K (2.7918 GHz at -40 C, 2.7773 GHz at 125 C). From a lock at
-       vmid the reach covers it with 26 MHz to spare, but from the worst
-       band-search point it leaves 0.3 MHz at tt and, extrapolated, runs out
-       by about 2 MHz at slow. The run across temperature needs the model and
-       the logic; both stay pending.
+     - Still open. The vco bench reads a frozen-band drift of -42.7 to
+       -73.4 ppm/K at tt and fast and -27.5 to -35.3 ppm/K at slow. The
+       temperature walk (model, controller in Icarus, each corner's plant with
+       that drift) loses lock from the highest search point at 109.1 C at tt,
+       116.6 C at slow and 116.7 C at fast (open items temperature_walk and
+       frozen_band_drift).
    * - S2
      - No transistor run changes p1 to p3 between periods, so a divider that
        takes a bit one period late (commands 28, 27, 28 divided as 28, 31,
@@ -289,9 +289,10 @@ few cases run at one corner outside the sign-off to confirm them.
      - serious
      - Compensate the tank's drift in the oscillator, shown by a frozen-band
        drift figure and the temperature walk run.
-     - Not built yet. The controller now exists, but the oscillator is not
-       compensated and the temperature walk is not run; the open items
-       frozen_band_drift and temperature_walk say so.
+     - Not built yet. The vco bench prints the frozen-band drift at every
+       corner and the temperature walk runs at every corner with it, but the
+       oscillator is not compensated and the walk loses lock between 109 and
+       117 C; the open items frozen_band_drift and temperature_walk say so.
    * - L9
      - The detector inverts its gain at slow (two steps over -2 pi to +2 pi)
        and its zero-gain ratio there is 1.215 against 1.25.

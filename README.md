@@ -222,10 +222,16 @@ counts the next code over 256 cycles in place of a third long count. With the ca
 1dcc0ac (`signoff sim signoff/oro_spread.toml logic`, model) passed every case,
 and a trim near the low and the high tap ended at codes 14 and 15 at tt, 10 and 11 at
 slow and 17 and 18 at fast.
-`make temperature-walk` locks at -40 C around the typical plant and walks to 125 C at
-10 K a millisecond with the band frozen: the lock held, with the high tap 104 mV away at
-the nearest, for a drift of -31.5 ppm/K that is smaller than the vco bench's figures
-(`signoff/pending`).
+`make temperature-walk` locks the controller at -40 C around each corner's plant at the
+highest lock point that the search leaves near a band edge, then warms the die to 125 C
+at 10 K a millisecond with the band frozen. Each band moves by the vco bench's
+frozen-band drift at its frequency (`tests/cases/frozen_band_drift.json`, from the vco
+bench of the clean-clone CI run at 4b6b452, schematic). Lock was lost at every corner
+as vctrl passed the high tap: at 109.1 C at tt (band 8 from 0.698 V, -51.5 ppm/K),
+116.6 C at slow (band 4 from 0.682 V, -30.8 ppm/K) and 116.7 C at fast (band 12 from
+0.718 V, -67.0 ppm/K). At 125 C the band would need a lock point 11.5, 4.1 and 6.5 mV
+beyond the tap. The three corners took 3391 s of processor time (model, controller in
+Icarus). The tank needs a temperature compensation or a wider reach, an open item.
 `doc/spread_profile.png` shows the spread at tt
 (made by `doc/plots/spread_profile.py` from the logic bench's `spread_profile.csv`), and
 `doc/spread_spectrum.png` the output spectrum in 1 MHz with the spread on and off (made
