@@ -428,8 +428,10 @@ N rows come from a reading of that change.
        and vctrl, each with its own second stage, and the mux after them.
        Covered by comparator_window_charge. At slow its PMOS stage needs a
        third clock, so comparator_decisions and comparator_decision_time
-       miss there (open items). The spur figure with the watch running is
-       not built.
+       miss there (open items). The model bench runs one window check of its
+       own and prints the spur it makes in the sampled loop
+       (window_watch_spur, -96.7 dBc at tt); lock points near a tap are not
+       taken through the model yet (open item window_watch_spur).
    * - M6
      - A stopped reference leaves locked and out_en high.
      - serious

@@ -263,7 +263,12 @@ Delta Vbe into rppd. The comparator bench runs a whole window check on vctrl loa
 the filter and the oscillator's control input and prints the charge into vctrl and the
 largest change of vctrl. At slow the PMOS stage needs a third clock after a 4 mV step
 around the low tap, so the decision rows miss there; the watch reads the third decision
-after a tap change.
+after a tap change. The model bench makes its own run of one window check at the
+2.80 GHz lock point, takes the comparator pin's current into the sampled loop as charge
+packets every 0.5 ns and prints the highest line it makes at the check rate
+(`window_watch_spur`, stretch, no limit): -96.7 dBc at tt and -101.2 dBc at slow in
+`signoff sim` runs of the model bench (model, with the watch's charge from its
+schematic run).
 
 The `trim` bench (`benches/static_error.py`) trims once at the lowest lock point
 (0.35 V, vctrl on the filter and the oscillator's control input), taking the code where
