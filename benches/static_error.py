@@ -376,7 +376,11 @@ def main():
             code, failed, steps, (offset, offset_low, offset_high) = trim(session, vdd, levels[0])
             trimmed = [lock_point_error(session, vdd, level, code, f"trimmed_{name}")
                        for level, name in zip(levels, POINT_NAMES)]
-            untrimmed = lock_point_error(session, vdd, levels[1], sm.NOMINAL_CODE, "untrimmed_mid")
+            # A trim that keeps the nominal code has already made the untrimmed run at vmid.
+            if code == sm.NOMINAL_CODE:
+                untrimmed = trimmed[POINT_NAMES.index("mid")]
+            else:
+                untrimmed = lock_point_error(session, vdd, levels[1], sm.NOMINAL_CODE, "untrimmed_mid")
         finally:
             session.close()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
