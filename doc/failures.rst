@@ -863,6 +863,71 @@ Largest time step of 500 ps, second attempt
   charge tolerance of 0.01 fC (chgtol) with a largest step of 1 ns ran slower
   than the 100 ps runs, and both runs were stopped.
 
+Comparator clocked during the pump's pulses
+  At slow (ss, 1.14 V, 125 C) the trim bench trimmed at 0.35 V to code 11,
+  where its integrations read -2.54 mV at code 11 and +0.94 mV at code 12,
+  yet in lock the net charge at code 11 was -0.87 fC a cycle and at code 16
+  -0.05 fC, so the lock balances near code 16. Scratch runs on the schematic,
+  one change at a time, separated the causes at code 11. The integration read
+  -17.82 mV with the comparator not clocked, against -2.54 mV clocked at every
+  reference edge as the controller does. The pump's pulses come 1.3 to 2.5 ns
+  after that edge, while the latch is evaluating. With the lock's inputs and
+  vctrl held, clocking the comparator left the net charge at -0.87 fC in
+  normal mode but moved it from -0.57 to -0.02 fC a cycle with the detector's
+  force input high, as in the trim. With the comparator's own bias from a
+  separate current source, the clock moved it only to -0.42 fC. Feeding the
+  detector or the pump from a separate source instead left the shift at 0.6
+  fC, so the coupling runs from the comparator's bias into the bias block but
+  not through the detector's or the pump's bias line. In charge, the clock
+  adds about 0.5 fC a cycle to the trim's integration, three to five codes at
+  slow. The switches' release at the start of an integration reads -1.5 to
+  -1.9 mV, and the kickback and leakage without pulses about +0.02 mV a
+  cycle, both small against this. It is not fixed in the pump, the detector
+  or the trim capacitor, and static_error stays open.
+
+Bias filters on the detector and the pump
+  A 100 kOhm rppd and a 0.45 pF MOS capacitor between each bias diode and the
+  gates it feeds, in the detector's delay bias and the pump's reference
+  mirrors, were tried against the kick of the comparator's clock (scratch
+  runs, slow, code 11). The integration read -3.24 mV clocked and -15.75 mV
+  unclocked, against -2.54 and -17.82 mV without the filters. The filtered
+  mirror gates also take the pump's own switching kicks, and the bias path
+  is not the coupling, so the filters were not kept.
+
+Offset from a null integration
+  An integration of the same length with the pump on tcap, the comparator
+  clocked every cycle and no reference or feedback edges, so no net pump
+  charge, read -0.85 mV after 32 cycles (slow, code 11, scratch run, 34 s of
+  processor time). That is the switch release of -1.5 mV and a kickback
+  drift of +0.02 mV a cycle. It would correct the trim by about a quarter of a
+  code, while the clock moves the integration by about 15 mV only when the
+  pulses are there, so the null integration was not taken.
+
+Comparator clocked at mid-cycle
+  With the comparator clocked 5 ns after each reference edge, away from the
+  pulses, the integration read -16.52 mV at code 11 and 0.00 mV at code 16,
+  against -17.82 and +4.02 mV unclocked (slow, scratch runs with the clock
+  from the bench). The trim's balance then falls at about code 16, within
+  one code of the lock's. The remaining difference between trim and lock
+  comes from the force input, which gives -0.57 against -0.87 fC at code 11
+  and +0.05 against -0.05 fC at code 16 in lock, small at the balance. The
+  comparator's clock comes from the controller, which gates the reference
+  itself, so this is not in the trim bench, and the static error rows stay
+  open until the controller clocks the comparator on the falling reference
+  edge.
+
+Processor time of the trim bench
+  A lock point of 15 cycles at slow took 2285 time points with 4.5 Newton
+  iterations each, and 21 of its 23 s went into device evaluation of 3012
+  equations. A voltage tolerance of 10 uV and a current tolerance of 10 pA
+  left the iterations within 2 % and the charges unchanged, so the cost
+  follows the number of cycles at the 100 ps largest step. An integration of
+  37 cycles took 53 to 58 s, and 34 s with the detector idle, so the pulses'
+  edges take about two fifths of it. A run costs 55 s an integration and
+  24 s a lock point, 259 s at slow with three integrations. Nothing was cut,
+  since the cycles left are the trim's own 35 and the lock points' settling
+  and gain cycles.
+
 Pump
 ----
 
