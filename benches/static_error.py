@@ -46,8 +46,9 @@ ZERO_CYCLES = range(3, 6)
 GAIN_OFFSETS = (-60e-12, -20e-12, 20e-12, 60e-12)
 GAIN_HOLD = 2
 
-STATIC_CONTROLS = ("pump_en", "preset", "tap0", "tap1", *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
-SOURCES = ("ref", "fb", "clk", "force", "trim_mode", "pump_en", "preset", "tap0", "tap1", "level",
+STATIC_CONTROLS = ("pump_en", "preset", "tap0", "tap1", "clock_enable",
+                   *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
+SOURCES = ("ref", "fb", "clock_enable", "force", "trim_mode", "pump_en", "preset", "tap0", "tap1", "level",
            *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
 PROBES = ["v(ref)", "v(fb)", "v(clk)", "i(vhold)", "v(tcap)", "v(vctrl)", "v(cmp)"]
 # the hold resistor while the filter alone holds vctrl, and while vctrl is held at the lock point
@@ -75,12 +76,12 @@ def step_points(before, after, at):
     return [(0.0, before), (at, before), (at + EDGE, after)]
 
 
-def stimulus(vdd, level, ref, fb=None, clock=None, code=sm.NOMINAL_CODE, force=0, trim_mode_at=None, tap=0):
+def stimulus(vdd, level, ref, fb=None, clocked=False, code=sm.NOMINAL_CODE, force=0, trim_mode_at=None, tap=0):
     """PWL points of every source for one run."""
     points = {
         "ref": clock_points(ref, vdd),
         "fb": clock_points(ref if fb is None else fb, vdd, FB_HIGH),
-        "clk": steady(0.0) if clock is None else clock_points(clock, vdd),
+        "clock_enable": steady(vdd if clocked else 0.0),
         "force": steady(force * vdd),
         "trim_mode": steady(0.0) if trim_mode_at is None else step_points(0.0, vdd, trim_mode_at),
         "pump_en": steady(vdd),
@@ -99,7 +100,7 @@ def integration(vdd, level, code):
     comparator clocked every cycle. Returns the waves, the clock edges and the run's end."""
     clock = edge_times(HOLD_CYCLES + TRIM_CYCLES + 2)
     rise = clock[HOLD_CYCLES] + LOGIC_DELAY
-    return stimulus(vdd, level, clock, clock=clock, code=code, force=1, trim_mode_at=rise), clock, clock[-1] + GUARD
+    return stimulus(vdd, level, clock, clocked=True, code=code, force=1, trim_mode_at=rise), clock, clock[-1] + GUARD
 
 
 def lock_point(vdd, level, code):
@@ -156,7 +157,7 @@ def testbench(header, netlist, vdd):
         "xload_div ib_div ib_div 0 0 sg13_lv_nmos w=2u l=1u",
         "xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u",
         "",
-        "* reference, divider output and comparator clock through 100 Ohm into kit buffers",
+        "* reference and divider output through 100 Ohm into kit buffers, each also into a controller buffer",
         "vref ref_src 0 pwl(0 0 1 0)",
         "rref ref_src ref_in 100",
         "xbuf_ref ref ref_in vdd 0 sg13g2_buf_1",
@@ -165,9 +166,12 @@ def testbench(header, netlist, vdd):
         "rfb fb_src fb_in 100",
         "xbuf_fb fb fb_in vdd 0 sg13g2_buf_1",
         "xlogic_fb fb_logic fb vdd 0 sg13g2_buf_1",
-        "vclk clk_src 0 pwl(0 0 1 0)",
-        "rclk clk_src clk_in 100",
-        "xbuf_clk clk clk_in vdd 0 sg13g2_buf_1",
+        "",
+        "* The comparator's clock is the reference gated as in the controller and buffered as in the core.",
+        "* A clock from a source of its own, its edges at the reference's, drifted tcap by 12.7 mV over an",
+        "* integration at slow and code 16, against 0.8 mV with a tolerance ten times tighter.",
+        "xgate_clk clk_gated ref_logic clock_enable vdd 0 sg13g2_and2_1",
+        "xbuf_clk clk clk_gated vdd 0 sg13g2_buf_1",
         "",
         "xpfd ref fb force ib_pfd up upb dn dnb vdd 0 pfd",
         "xpump up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim_mode pump_en ib_pump vmid vctrl tcap vdd 0 pump",

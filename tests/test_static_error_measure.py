@@ -288,3 +288,14 @@ def test_run_check_refuses_missing_or_garbled_tables():
         se.check_run({"time": np.array([]), "i(vhold)": np.array([])}, 100e-9)
     with pytest.raises(MeasureError):
         se.check_run({"time": np.linspace(0, 1e-7, 5), "i(vhold)": np.zeros(4)}, 100e-9)
+
+
+def test_comparator_is_clocked_from_the_reference_in_integrations_only(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    deck = se.testbench("header.spice", "cells.spice", 1.2)
+    assert "xgate_clk clk_gated ref_logic clock_enable vdd 0 sg13g2_and2_1" in deck
+    assert not any(line.startswith("vclk ") for line in deck.splitlines())
+    points, _, _ = se.integration(1.2, 0.35, 16)
+    lock, _, _, _ = se.lock_point(1.2, 0.35, 16)
+    assert all(level == 1.2 for _, level in points["clock_enable"])
+    assert all(level == 0.0 for _, level in lock["clock_enable"])
