@@ -51,6 +51,8 @@ STATIC_CONTROLS = ("pump_en", "preset", "tap0", "tap1", "clock_enable",
 SOURCES = ("ref", "fb", "clock_enable", "force", "trim_mode", "pump_en", "preset", "tap0", "tap1", "level",
            *(f"trim{bit}" for bit in range(tm.CODE_BITS)))
 PROBES = ["v(ref)", "v(fb)", "v(clk)", "i(vhold)", "v(tcap)", "v(vctrl)", "v(cmp)"]
+# solver tolerance of the lock points; the integrations run at the deck's 1e-3
+LOCK_RELTOL = 1e-4
 # the hold resistor while the filter alone holds vctrl, and while vctrl is held at the lock point
 OPEN, HELD = 1e12, 1.0
 # the most that the ammeter may carry once vctrl is released
@@ -378,6 +380,10 @@ def main():
         session = Session(testbench(header, netlist, vdd), folder, "static_error")
         try:
             code, failed, steps, (offset, offset_low, offset_high) = trim(session, vdd, levels[0])
+            # The lock points are read at the detector bench's tolerance: at slow, 0.35 V and code 16
+            # the net charge at zero error read -0.05 fC a cycle at reltol 1e-3 but +0.26 fC at 1e-4,
+            # where the detector bench reads +0.25 fC.
+            session.command(f"option reltol={LOCK_RELTOL:.0e}")
             trimmed = [lock_point_error(session, vdd, level, code, f"trimmed_{name}")
                        for level, name in zip(levels, POINT_NAMES)]
             # A trim that keeps the nominal code has already made the untrimmed run at vmid.
