@@ -863,70 +863,96 @@ Largest time step of 500 ps, second attempt
   charge tolerance of 0.01 fC (chgtol) with a largest step of 1 ns ran slower
   than the 100 ps runs, and both runs were stopped.
 
-Comparator clocked during the pump's pulses
+Comparator clock from a source of its own
   At slow (ss, 1.14 V, 125 C) the trim bench trimmed at 0.35 V to code 11,
   where its integrations read -2.54 mV at code 11 and +0.94 mV at code 12,
   yet in lock the net charge at code 11 was -0.87 fC a cycle and at code 16
-  -0.05 fC, so the lock balances near code 16. Scratch runs on the schematic,
-  one change at a time, separated the causes at code 11. The integration read
-  -17.82 mV with the comparator not clocked, against -2.54 mV clocked at every
-  reference edge as the controller does. The pump's pulses come 1.3 to 2.5 ns
-  after that edge, while the latch is evaluating. With the lock's inputs and
-  vctrl held, clocking the comparator left the net charge at -0.87 fC in
-  normal mode but moved it from -0.57 to -0.02 fC a cycle with the detector's
-  force input high, as in the trim. With the comparator's own bias from a
-  separate current source, the clock moved it only to -0.42 fC. Feeding the
-  detector or the pump from a separate source instead left the shift at 0.6
-  fC, so the coupling runs from the comparator's bias into the bias block but
-  not through the detector's or the pump's bias line. In charge, the clock
-  adds about 0.5 fC a cycle to the trim's integration, three to five codes at
-  slow. The switches' release at the start of an integration reads -1.5 to
-  -1.9 mV, and the kickback and leakage without pulses about +0.02 mV a
-  cycle, both small against this. It is not fixed in the pump, the detector
-  or the trim capacitor, and static_error stays open.
+  -0.05 fC, so the lock balances near code 16. The bench clocked the
+  comparator from a source of its own whose edges fell at the reference's.
+  Scratch runs at slow, one change at a time, read the drift of tcap against
+  vctrl at code 16 as follows.
+
+  ======================================================  =========
+  comparator clock, tolerance                              drift
+  ======================================================  =========
+  own source, edges at the reference's, reltol 1e-3        +12.66 mV
+  own source, 30 ps after the reference's, reltol 1e-3     -3.31 mV
+  own source, 5 ns after the reference's, reltol 1e-3      0.00 mV
+  not clocked, reltol 1e-3                                 +4.02 mV
+  the reference through a kit buffer, reltol 1e-3          -0.06 mV
+  own source, edges at the reference's, reltol 1e-4        +0.76 mV
+  not clocked, reltol 1e-4                                 +0.71 mV
+  the reference through a kit buffer, reltol 1e-4          +0.84 mV
+  ======================================================  =========
+
+  With the tolerance ten times tighter the clock makes no difference, so
+  the drift came from the solver's error at the two sources' coincident
+  edges, and 30 ps moved it by 16 mV. At code 11 the same runs read -2.54,
+  -16.52, -17.82 and -18.57 mV for the own clock, the clock 5 ns late, no
+  clock and the buffered clock. The lock points at the same tolerance showed
+  the same kind of shift when clocked that way with the force input high
+  (-0.57 against -0.02 fC a cycle at code 11), and feeding the comparator,
+  the detector or the pump from a separate current source moved it again,
+  which the solver's error also explains. The comparator's clock now comes
+  from the reference through a kit and gate and buffer, as the controller
+  gates it and the core buffers it. Without coincident edges the error at
+  reltol 1e-3 is still about 1 mV over an integration at code 16, a quarter
+  of a code.
+
+Lock points at reltol 1e-3
+  At slow, 0.35 V and code 16 a lock point read a net charge at zero error of
+  -0.05 fC a cycle at reltol 1e-3 and +0.26 fC at 1e-4 (scratch runs), where
+  the detector and pump bench, which runs at 1e-4, reads +0.25 fC. The
+  difference is 10 ps of static error at 30 uA. The lock points now run at
+  1e-4, at 42 to 54 s of processor time in place of 24 s each. The trim
+  bench at slow then read a change of the net charge over the window of
+  0.19 fC a cycle against 0.66 fC at 1e-3, where the detector and pump bench
+  reads 0.22 fC. The integrations stay at 1e-3, since their error of about
+  1 mV at code 16 is a quarter of a code.
 
 Bias filters on the detector and the pump
-  A 100 kOhm rppd and a 0.45 pF MOS capacitor between each bias diode and the
+  While the drift was taken for a coupling through the bias block, a 100 kOhm
+  rppd and a 0.45 pF MOS capacitor were put between each bias diode and the
   gates it feeds, in the detector's delay bias and the pump's reference
-  mirrors, were tried against the kick of the comparator's clock (scratch
-  runs, slow, code 11). The integration read -3.24 mV clocked and -15.75 mV
-  unclocked, against -2.54 and -17.82 mV without the filters. The filtered
-  mirror gates also take the pump's own switching kicks, and the bias path
-  is not the coupling, so the filters were not kept.
+  mirrors (scratch runs, slow, code 11, the own clock). The integration read
+  -3.24 mV clocked and -15.75 mV unclocked, against -2.54 and -17.82 mV
+  without them. The filtered mirror gates also take the pump's own switching
+  kicks, and the filters were not kept.
 
 Offset from a null integration
   An integration of the same length with the pump on tcap, the comparator
   clocked every cycle and no reference or feedback edges, so no net pump
   charge, read -0.85 mV after 32 cycles (slow, code 11, scratch run, 34 s of
-  processor time). That is the switch release of -1.5 mV and a kickback
-  drift of +0.02 mV a cycle. It would correct the trim by about a quarter of a
-  code, while the clock moves the integration by about 15 mV only when the
-  pulses are there, so the null integration was not taken.
+  processor time). That is the switches' release of -1.5 mV and a drift of
+  +0.02 mV a cycle. It would correct the trim by about a quarter of a code,
+  while the error above was about 15 mV and arose only with the pulses, so
+  the null integration was not taken.
 
 Comparator clocked at mid-cycle
-  With the comparator clocked 5 ns after each reference edge, away from the
-  pulses, the integration read -16.52 mV at code 11 and 0.00 mV at code 16,
-  against -17.82 and +4.02 mV unclocked (slow, scratch runs with the clock
-  from the bench). The trim's balance then falls at about code 16, within
-  one code of the lock's. The remaining difference between trim and lock
-  comes from the force input, which gives -0.57 against -0.87 fC at code 11
-  and +0.05 against -0.05 fC at code 16 in lock, small at the balance. The
-  comparator's clock comes from the controller, which gates the reference
-  itself, so this is not in the trim bench, and the static error rows stay
-  open until the controller clocks the comparator on the falling reference
-  edge.
+  A scratch copy of the trim bench clocked the comparator on the falling
+  reference edge, the trim reading the decision made half a cycle before the
+  edge that ends its integration. At slow it trimmed to code 17 after -0.02
+  and +3.21 mV at codes 16 and 17, and the static error read -3.7, +11.9 and
+  +15.8 ps at the three lock points (214 s of processor time). At tt it
+  trimmed to code 15 and read +18.7, +12.3 and +7.7 ps, against 9.3 ps worst
+  at code 17 with the own clock. The controller clocks the comparator on the
+  rising edge, so this was not kept, and the clock through the and gate above
+  models that edge.
 
 Processor time of the trim bench
-  A lock point of 15 cycles at slow took 2285 time points with 4.5 Newton
-  iterations each, and 21 of its 23 s went into device evaluation of 3012
-  equations. A voltage tolerance of 10 uV and a current tolerance of 10 pA
-  left the iterations within 2 % and the charges unchanged, so the cost
-  follows the number of cycles at the 100 ps largest step. An integration of
-  37 cycles took 53 to 58 s, and 34 s with the detector idle, so the pulses'
-  edges take about two fifths of it. A run costs 55 s an integration and
-  24 s a lock point, 259 s at slow with three integrations. Nothing was cut,
-  since the cycles left are the trim's own 35 and the lock points' settling
-  and gain cycles.
+  A lock point of 15 cycles at slow and reltol 1e-3 took 2285 time points
+  with 4.5 Newton iterations each, and 21 of its 23 s went into device
+  evaluation of 3012 equations. A voltage tolerance of 10 uV and a current
+  tolerance of 10 pA left the iterations within 2 % and the charges
+  unchanged, so the cost follows the number of cycles at the 100 ps largest
+  step. An integration of 37 cycles took 53 to 69 s as the machine's load
+  varied, and 34 s with the detector idle, so the pulses' edges take about
+  two fifths of it. With the comparator clocked from the reference every
+  corner trimmed in two integrations, and with the lock points at 1e-4 a run
+  took 309 s at slow and 342 s at fast. The cycles left are the trim's own
+  35 and the lock points' settling and gain cycles, so only one run was cut.
+  A trim that keeps code 16 now takes its vmid lock point as the untrimmed
+  one, which is the same run.
 
 Pump
 ----
