@@ -897,7 +897,13 @@ Comparator clock from a source of its own
   from the reference through a kit and gate and buffer, as the controller
   gates it and the core buffers it. Without coincident edges the error at
   reltol 1e-3 is still about 1 mV over an integration at code 16, a quarter
-  of a code.
+  of a code. With this clock and the lock points at reltol 1e-4 (next note)
+  the bench trimmed to code 17 at every corner in two integrations and read
+  a static error of 9.0 ps at tt, 19.2 ps at slow and 6.1 ps at fast. Over
+  the ten samples at tt it read 4.1 to 62.1 ps, and only sample 8 exceeds
+  40 ps. There the integration at code 16 read -13.72 mV and the trim walked
+  to code 24, while the untrimmed error at vmid is -4.7 ps, so that sample's
+  integration and lock still differ by about 1.3 fC a cycle.
 
 Lock points at reltol 1e-3
   At slow, 0.35 V and code 16 a lock point read a net charge at zero error of
