@@ -13,6 +13,11 @@ WORD = 28.25
 EDGE = 60e-12
 # Largest time step of the settling run. No tank runs there, and the detector's edges set their own steps.
 SETTLING_STEP = 250e-12
+# The modulator and the bridges are XSPICE devices, and with any of them in a deck ngspice lowers trtol
+# from 7 to 1 for the whole circuit. The whole core keeps 7, as the oscillator runs have it: its largest
+# step of 7 ps then sets most steps, and the hold run takes about a quarter fewer. The settling run keeps
+# 1, since its largest step is 250 ps and at 7 its last windows at tt read -70.7 against -38.8 ppm.
+CORE_TOLERANCE = "set xtrtol=7\n"
 # filter capacitors as drawn
 C1, C2_DRAWN = 56e-12, 2.0e-12
 # estimated wires on vctrl outside the oscillator: the pump output and the comparator input
@@ -144,7 +149,7 @@ CONTROL = """
 .options method=trap klu
 .control
 set num_threads=1
-set wr_vecnames
+{tolerance}set wr_vecnames
 set wr_singlescale
 save {saves}
 {run}
@@ -254,7 +259,7 @@ def settling_deck(header, netlist, vdd, band, rises, stop, data, tank, primes=1,
     columns = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "v(fb_div)": "v(fb_div)", "v(vctrl)": "v(vctrl)",
                "c1top": "v(xloop.xfilter.c1top)", "v(cal_out)": "v(cal_out)"}
     body += CONTROL.format(
-        saves=" ".join(columns.values()), run=f"tran 1e-12 {stop} 0 {SETTLING_STEP}",
+        tolerance="", saves=" ".join(columns.values()), run=f"tran 1e-12 {stop} 0 {SETTLING_STEP}",
         lets="\n".join(f"let {name} = {value}" for name, value in columns.items() if not name.startswith("v(")),
         data=data, columns=" ".join(columns))
     return deck_start(f"loop settling run, divide word {WORD}, band {band}", header, netlist) + body
@@ -312,7 +317,7 @@ def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, prime
     else:
         run = f"tran 1e-12 {stop} 0 7e-12"
     body += CONTROL.format(
-        saves=saves, run=run,
+        tolerance=CORE_TOLERANCE, saves=saves, run=run,
         lets="\n".join(f"let {name} = {value}" for name, value in columns.items() if not name.startswith("v(")),
         data=data, columns=" ".join(columns))
     return deck_start(f"loop transistor run, divide word {WORD}, band {band}", header, netlist) + body

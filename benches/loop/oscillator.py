@@ -27,12 +27,11 @@ SEARCH_STOP, SEARCH_FROM = 45e-9, 30e-9
 # (about 100 ns together), then a 10 mV step of the control for its capacitance. The readings are
 # carried to their final values from the three windows, and the last two windows are the drift check.
 # Windows read from 125 ns on left up to 90 ppm to extrapolate, and a noisy extrapolation put one
-# tuning point 216 ppm off and the fit 168 ppm off at tt. The typical corner's hold run needs the lock
-# point to a few ppm, so its local points read from 300 ns. Elsewhere only the ten counted cycles of
-# the step run follow, over which a start error of 100 ppm moves the phase by 10 ps, so they read
-# from 150 ns.
-READ = ((300e-9, 333e-9, 366e-9, 400e-9) if os.environ.get("SIGNOFF_CORNER") == "tt"
-        else (150e-9, 183e-9, 216e-9, 250e-9))
+# tuning point 216 ppm off and the fit 168 ppm off at tt, so they read from 150 ns. The transistor
+# runs start where the core's own calibration run reaches the target, so they take only the curve's
+# gain from these points. Read from 150 ns, the local points of a tt run that read them from 300 ns
+# moved by 2.3 and 8.8 ppm and the gain between them by 0.3 %.
+READ = (150e-9, 183e-9, 216e-9, 250e-9)
 CONTROL_STEP_AT, CONTROL_STEP = READ[-1] + 1e-9, 10e-3
 CHARGE_TO = CONTROL_STEP_AT + 30e-9
 TUNING_STOP = CHARGE_TO + 1e-9
