@@ -646,6 +646,35 @@ CI past its time limit
   chain of runs, about 80 minutes, sets the CI time, and the other benches
   finish inside it.
 
+  In the clean-clone run at 4b6b452 the typical chain took 4771 s of wall,
+  of which 3012 s for the hold and step runs. The whole core's decks hold
+  the modulator and its bridges, which are XSPICE devices, so ngspice ran
+  them at trtol 1 while the oscillator runs keep 7. The whole core now
+  keeps 7 too. A scratch run of that CI run's calibration deck took 22991
+  time points against 31528 and 344 s of processor time, its vctrl followed
+  the first run's to 0.01 mV through the pre-roll, and its tank ran some
+  381 ppm slower all through, which the calibration run carries into the
+  start of the hold and step runs. The typical local tuning points now read
+  from 150 ns like the others and stop at 282 ns, since the transistor runs
+  take only the curve's gain from them; read so, the local points of that
+  CI run moved by 2.3 and 8.8 ppm and the gain between them by 0.3 %.
+  A tt loop bench on these changes (signoff sim, schematic, two ngspice
+  runs at once on a machine shared with other work) took 3498 s of wall
+  and 5170 s of processor time, with 1799 s of wall for the hold and step
+  runs. Its hold run read -27.1, -27.9, -22.0 and -14.9 ppm, its settling
+  run 39.8 ppm, and the calibration run -309 ppm at the preset, so the
+  start moved 3.5 mV up. A slow loop bench took 2360 s of wall and 3126 s
+  of processor time. The fast corner has not been run on these changes.
+
+Settling run at trtol 7
+  The settling run was tried at trtol 7 like the whole core, in a scratch
+  run of the tt deck of the clean-clone CI run at 4b6b452. It took 21042
+  time points against 45878, but its last four windows read -70.7, -10.0,
+  -0.1 and -0.1 ppm against -38.8, -15.7, -20.8 and -5.1 ppm, and its
+  phase settled some 12 ps lower. Its largest step is 250 ps, so the
+  tolerance sets the steps through the detector's pulses, and lock_corners
+  would have failed. The settling run keeps trtol at 1.
+
 Hold run 280 ppm off with the revised pump
   With the revised pump and comparator the tt hold run read 280 ppm in the
   clean-clone CI run at 862325e (lock_typical, against 50). The step run of
