@@ -138,7 +138,7 @@ with the revised pump the hold run read 280 ppm in the clean-clone CI run at 862
 
 The loop bench's oscillator measurement reads three coarse points, at vmid and the
 window's edges, and two local points either side of the lock point, all from 150 ns on
-(the local points at tt from 300 ns). Every bench makes its own runs in its own folder:
+(the local points at tt from 150 ns). Every bench makes its own runs in its own folder:
 the vco and model benches their own band tuning runs, and the model and loop benches
 their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
