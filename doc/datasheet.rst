@@ -387,6 +387,7 @@ Results
 The figures are in the results table of the README. Each names the bench and corner
 that made it and comes from the schematic, with junction areas and estimated wire
 loads. No block is drawn yet, so nothing here comes from an extracted layout, and
-the area is not reported yet. The static error before trim over ten mismatch samples at
-tt reads 68.4 ps at three deviations (trim bench, clean-clone CI run at 4b6b452,
-schematic). The spread profile and spectrum are in the Controller section.
+the area is not reported yet. The static error after trim reads 9.0, 19.2 and 6.1 ps
+at tt, slow and fast, and 62.1 ps in the worst of ten mismatch samples at tt; before
+trim the samples read 33.7 ps at the mean plus three deviations (trim bench,
+clean-clone CI run at 1ec1d7b, schematic). The spread profile and spectrum are in the Controller section.

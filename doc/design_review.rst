@@ -494,11 +494,13 @@ N rows come from a reading of that change.
      - The trim bench (benches/static_error.py,
        tests/test_static_error_measure.py) runs the trim and the static error
        in one ngspice process a corner or sample, at every corner and with
-       the ten samples in CI. A run costs 267 to 366 s of processor time
-       without mismatch and up to 558 s with it, over 5 minutes (open item
-       trim_bench_time). static_error misses at slow (51.4 ps), and
-       static_error_mismatch (64.4 ps worst sample at tt) and the stretch row
-       static_error_untrimmed stay open.
+       the ten samples in CI, with the comparator clocked from the reference
+       through a buffer and the lock points at reltol 1e-4. In the clean-clone
+       CI run at 1ec1d7b static_error reads 9.0, 19.2 and 6.1 ps and the
+       stretch row static_error_untrimmed 33.7 ps, both met;
+       static_error_mismatch misses in sample 8 (62.1 ps) after three recorded
+       attempts (design failures, Trim), and a run costs 335 to 557 s of
+       processor time, over 5 minutes (open item trim_bench_time).
    * - M12
      - The plant's window taps are wider than the silicon's.
      - minor
@@ -558,7 +560,8 @@ N rows come from a reading of that change.
      - serious
      - One trim at the lowest lock point, the error read at three points.
      - The static error bench trims once at 0.35 V and reads the error at 0.35 V,
-       vmid and vdd - 0.35 V (45.9, 39.2 and 34.5 ps at tt). The row on the
+       vmid and vdd - 0.35 V (-5.5, -9.0 and -3.1 ps at tt, clean-clone CI run
+       at 1ec1d7b). The row on the
        change of the untrimmed net charge over the window is
        pump_window_charge of the detector-and-pump bench.
    * - N4

@@ -53,9 +53,9 @@ written by `doc/results.py` from that run's `values.csv`.
 | reference spur, untrimmed (dBc) | at most -40 | -96.3 | -93.2 | -96.5 | pfdcp |
 | change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | 0.190 | 0.211 | 0.259 | pfdcp |
 | worst dump less pump output over the control window, code 16 (mV) | at most 10 | 6.37 | 8.32 | 5.82 | pfdcp |
-| static phase error after trim, worst over the window (ps) | at most 40 | 9.3 | **51.4 (unmet)** | 33.4 | trim |
-| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **64.4 (unmet)** (worst of 10) | - | - | trim |
-| static phase error before trim, mismatch samples (ps) | at most 40 | **68.4 (unmet)** (worst of 2) | - | - | trim |
+| static phase error after trim, worst over the window (ps) | at most 40 | 9.0 | 19.2 | 6.1 | trim |
+| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **62.1 (unmet)** (worst of 10) | - | - | trim |
+| static phase error before trim, mismatch samples (ps) | at most 40 | 33.7 (worst of 2) | - | - | trim |
 | bias start after a 1 us supply ramp (us) | at most 2 | 1.17 | 1.26 | 1.09 | bias |
 | bias start, ss, 1.14 V, -40 C (us) | at most 2 | - | 1.68 | - | bias |
 | bias start, ff, 1.14 V, 125 C (us) | at most 2 | - | - | 1.09 | bias |
@@ -97,11 +97,11 @@ written by `doc/results.py` from that run's `values.csv`.
 | comparator: largest change of vctrl during a window check (mV) | at most 0.3 | 0.22 | 0.11 | 0.28 | comparator |
 | comparator: wrong decisions over a window check | 0 | 0 | 0 | 0 | comparator |
 | model: divider headroom over the highest oscillator frequency (%) | at least 10 | 14 | 14 | 12 | model |
-| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.936 | 0.883 | 0.979 | model |
-| model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.057 | 0.977 | 1.095 | model |
+| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.936 | 0.883 | 0.978 | model |
+| model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.056 | 0.977 | 1.095 | model |
 | model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.64 | model |
-| model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.80 | 0.92 | 0.68 | model |
-| model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 36.98 | 36.98 | 36.98 | model |
+| model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.80 | 0.91 | 0.68 | model |
+| model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 39.70 | 39.70 | 39.70 | model |
 | model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.45 | 14.41 | 14.46 | model |
 | model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.45 | 14.41 | 14.46 | model |
 | model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.48 | 31.52 | 31.48 | model |
@@ -109,12 +109,12 @@ written by `doc/results.py` from that run's `values.csv`.
 | model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.6 (unmet)** | **-29.9 (unmet)** | **-30.5 (unmet)** | model |
 | controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
 | controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 38.8 | 30.3 | 36.0 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 21.4 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 39.8 | 30.3 | 36.0 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 27.9 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | at least 1 | 1 | 1 | 1 | loop |
 | loop, transistor step: supply power (mW) | at most 22 | 7.81 | - | - | loop |
-| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.2 | 15.0 | 17.9 | loop |
+| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.0 | 15.0 | 17.9 | loop |
 <!-- end of results table -->
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
@@ -130,11 +130,14 @@ counts ten cycles after a 0.25 ns step of the reference, which gives the count, 
 sign of the correction and the power. The model agreement row compares the sampled
 model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical hold run's windows read -18.9, -21.4, -19.4 and -14.3 ppm. Before the
-calibration run, the start was moved by an estimate of the core's integration lag, and
-with the revised pump the hold run read 280 ppm in the clean-clone CI run at 862325e
-(see `doc/failures.rst`). In the run at 4b6b452 the calibration run read the core
-68 ppm fast at the preset at tt, 82 ppm slow at slow and 346 ppm fast at fast.
+The typical hold run's windows read -27.1, -27.9, -22.0 and -14.9 ppm in the
+clean-clone CI run at 1ec1d7b. Before the calibration run, the start was moved by an
+estimate of the core's integration lag, and with the revised pump the hold run read
+280 ppm in the clean-clone CI run at 862325e (see `doc/failures.rst`). The whole core's
+runs keep ngspice's trtol at 7 with the XSPICE devices in them, as the oscillator runs
+do, and in the run at 1ec1d7b the calibration run read the core 309 ppm slow at the
+preset at tt, 473 ppm slow at slow and 91 ppm slow at fast; the settling run, whose
+worst window reached -70.7 ppm at trtol 7 in a scratch run, keeps ngspice's default.
 
 The loop bench's oscillator measurement reads three coarse points, at vmid and the
 window's edges, and two local points either side of the lock point, all from 150 ns on
@@ -144,27 +147,29 @@ their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
 sets, the typical loop bench's first, then the other loop benches' and then the rest
 (`benches/run_slots.py`); the slots order the runs and share no result.
-In the clean-clone CI run at 4b6b452 the benches took these amounts of processor
+In the clean-clone CI run at 1ec1d7b the benches took these amounts of processor
 time, each bench's ngspice runs included (the loop, model, vco, divider and trim
 benches' own printed figures; the rest summed from the processes' times sampled every
 5 s, so runs shorter than that, the bias and filter benches' among them, are missed):
 
 | Bench | tt (s) | slow (s) | fast (s) | Other runs (s) |
 |---|---|---|---|---|
-| loop | 7247 | 3883 | 4654 | |
-| model | 2289 | 2204 | 3407 | |
-| vco | 883 | 837 | 1197 | |
-| trim | 285 | 274 | 332 | ten samples at tt: 270 to 515, 3758 in all |
-| divider | 418 | 409 | 427 | |
-| pfdcp | 2101 over the three corners | | | |
-| comparator | 1148 over the three corners | | | |
-| buffer | 757 over its five runs | | | |
-| logic | 585 (Icarus, run once) | | | |
+| loop | 5971 | 3685 | 4440 | |
+| model | 2085 | 1803 | 2669 | |
+| vco | 811 | 773 | 1106 | |
+| trim | 363 | 371 | 371 | ten samples at tt: 335 to 557, 4288 in all |
+| divider | 346 | 338 | 355 | |
+| pfdcp | 741 | 677 | 727 | |
+| comparator | 334 | 339 | 345 | |
+| buffer | 692 over its five runs | | | |
+| logic | 817 (Icarus, run once) | | | |
 
 The typical loop bench's chain set the run's time: its oscillator measurement took
-983 s of wall time, its settling run 776 s and its transistor runs, the hold run the
-longest, about 3000 s, 4771 s in all. The specification stage took 5208 s and the
-fault stage 243 s, some 636 processor-minutes in all on 8 processors.
+968 s of wall time, its settling run with the calibration run beside it 1000 s and its
+transistor runs 2214 s, 4183 s in all (4771 s in the run at 4b6b452). The
+specification stage took 5046 s and the fault stage 247 s, some 590 processor-minutes
+in all on 8 processors, with a run of `make loop-full` at the lowest priority on the
+same machine.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It now places and reads the phase
@@ -275,30 +280,43 @@ The `trim` bench (`benches/static_error.py`) trims once at the lowest lock point
 the drift of the trim capacitor over 32 cycles of equal inputs, less the comparator's
 offset read in the same run, changes sign, and then reads the static error at that code
 at 0.35 V, vmid and vdd - 0.35 V from the net charge at zero error, through the gain it
-measures. The charge is read over cycles 4 to 6 of each lock point and not 35 to 40:
-from an operating point with vctrl held and the preset off it settled within three
-cycles and then moved by 1.5 % over the next 36 (tt, 0.35 V, code 15, a run of 48
-cycles, schematic), and the shorter runs keep the bench's time down. The filter's preset stays off and vctrl is held from the operating point until
+measures. The comparator is clocked from the reference through a kit and gate and
+buffer, as the controller gates it. An earlier version clocked it from a source of its
+own whose edges fell on the reference's, and the solver's error at those coincident
+edges moved the trim capacitor by up to 15 mV over an integration, about four codes, so
+that version trimmed to code 11 at slow and read 51.4 ps there. The lock points run at
+reltol 1e-4, where their net charge at zero error agrees with the detector-and-pump
+bench's, and the integrations at 1e-3. The charge is read over cycles 4 to 6 of each
+lock point and not 35 to 40: from an operating point with vctrl held and the preset off
+it settled within three cycles and then moved by 1.5 % over the next 36 (tt, 0.35 V,
+code 15, a run of 48 cycles, schematic), and the shorter runs keep the bench's time
+down. The filter's preset stays off and vctrl is held from the operating point until
 3 ns into each run; an earlier version released the preset inside the run and read the
-charge that C1 gave back through R1 as static error. The bench runs in CI at every corner
-and with the ten samples of the mismatch row. Its runs on the schematic (`signoff sim` of
-the bench, no mismatch, and `--samples 10` at tt) read:
+charge that C1 gave back through R1 as static error. The bench runs in CI at every
+corner and with the ten samples of the mismatch row. In the clean-clone CI run at
+1ec1d7b (schematic) it read:
 
 | Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | 17 | 9.3 / -0.9 / -6.1 | 9.3 | 4.4 | 267 |
-| slow | 11 | 30.1 / 39.1 / 51.4 | **51.4 (unmet)** | 16.2 | 284 |
-| fast | 19 | -13.9 / -33.4 / -4.7 | 33.4 | 21.0 | 366 |
+| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 363 |
+| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 371 |
+| fast | 17 | -2.4 / -2.0 / +6.1 | 6.1 | +3.2 | 371 |
 
-Over the ten samples at tt the worst static error reads 7.1, 49.0, 34.5, 51.0, 41.5,
-29.9, 64.4, 28.0, 16.9 and 50.3 ps (samples 1 to 10), so static_error_mismatch misses
-its 40 ps, and the untrimmed error at vmid has magnitudes of mean 18.2 ps and deviation
-16.7 ps, 68.4 ps at three deviations against the stretch row's 40 ps. In each case the
-trim's balance with the detector's inputs forced equal differs from the balance in lock
-by about 1 to 1.3 fC a cycle. A run takes 267 to 366 s of processor time without
-mismatch and up to 558 s with it, against the 5 minutes aimed at. `make trim`, the whole
-trim sequence on transistors with `rtl/trim.sv` in d_cosim, chose code 18 at tt in a run
-before the bench's preset repair; the two have not been compared on one design since.
+Every corner trimmed in two integrations. At tt and slow the error at vmid at code 16
+was smaller than after the trim, which balances the charge at 0.35 V. Over the ten
+samples at tt the worst static error reads 4.1, 23.7, 7.2, 12.9, 27.6, 16.9, 9.2, 62.1,
+11.8 and 27.3 ps (samples 1 to 10, at codes 19, 17, 15, 13, 14, 19, 19, 24, 19 and 15),
+so static_error_mismatch misses its 40 ps in sample 8 alone. There the integration at
+code 16 read -13.7 mV and the trim walked to code 24, while the untrimmed error at vmid
+is -4.7 ps, so that sample's integration and its lock differ by about 1.3 fC a cycle,
+a cause not yet found. The untrimmed error at vmid (code 16) over the samples reads
++17.2, -14.9, -10.9, -12.3, +4.2, +27.4, +15.7, -4.7, +4.9 and +7.6 ps, and the mean of
+their magnitudes plus three deviations is 33.7 ps, inside the stretch row's 40 ps. A run took 363 to 371 s
+of processor time without mismatch and 335 to 557 s with it, against the 5 minutes
+aimed at. `make trim`, the whole trim sequence on transistors with `rtl/trim.sv` in
+d_cosim, chose code 18 at tt, 17 at slow and 19 at fast on this design, against the
+bench's 17 at each corner, so the two agree within one code at tt and slow and not at
+fast (`signoff/pending`).
 The flow rows are not built yet and stay open, each with its reason.
 
 A detector that clears its arm in the three gates after sr falls and while its side
@@ -335,10 +353,10 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit 4b6b452 on this 8-core machine,
-with an empty HOME, `make test` took 5467 s (91 minutes) and ended SIGNOFF OPEN, with 510
-tests passed and one expected failure beside the spec check. That is above the 30
-minutes CI aims at and the 90 minutes planned for it.
+`.ci/run` calls `make test`. On a fresh clone at commit 1ec1d7b on this 8-core machine,
+with an empty HOME, `.ci/run` took 5307 s (88 minutes) and ended SIGNOFF OPEN, with 564
+tests passed and one expected failure beside the spec check. That is within the 90
+minutes planned for it and above the 30 minutes CI aims at.
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
