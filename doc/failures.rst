@@ -760,7 +760,9 @@ Model bench cuts that moved a figure
   took 169 against about 260 s, but the fitted sensitivity fell by 5.2 % and
   its first harmonic turned. Ramp segments of 45 ns in the control run in
   place of 60 ns moved the control capacitance from 1.289 to 1.277 pF and
-  the settling time from 32 to 27 ns. KLU in the sweep changed no charge and
+  the settling time from 32 to 27 ns; the ramps were later taken into the
+  bench when its rows were shown to move by under 0.1 % (next note). KLU in
+  the sweep changed no charge and
   saved nothing (212 against 216 s), since loading the devices takes most of
   the time.
 
@@ -786,8 +788,10 @@ Model bench over 40 minutes at fast
   to 1.635 dB). Runs at tt and slow, whose ladders are unchanged, took
   1706 and 1548 s, with rows within 0.1 % of the CI run's. A loaded CI
   machine has taken a quarter to a third more processor time for the same
-  runs, so the fast bench may still read over 2400 s there. The tuning runs are the next place to cut, since their operating
-  points take about 30 % of their time (2.2 of 7.5 s a point at fast).
+  runs, and the clean-clone CI run at 1ec1d7b read 2085, 1803 and 2669 s at
+  tt, slow and fast, so the fast bench is still over 2400 s there. The
+  tuning runs are the next place to cut, since their operating points take
+  about 30 % of their time (2.2 of 7.5 s a point at fast).
 
 Window watch read as whole-cycle means
   The first model of the window watch put the mean current of each reference
