@@ -349,11 +349,12 @@ At tt one such run holds lock for four 16-cycle windows, and at every corner ano
 step of the reference, which gives the count, the sign of the correction and the
 power. The whole
 loop from a phase error is ``make loop-full``, outside CI. Its run on the present
-schematics (10250 s of processor time) locked from a 0.25 ns error at tt in band 6:
-the last four 16-cycle windows of 2.4 us read -6.1 to -2.5 ppm, the first ten cycles
-counted right with the right sign, and the core drew 7.66 mW. ``doc/lock_transient.png``
-shows its vctrl and phase beside the loop bench's settling run (band 5) of the CI run
-at 0d5915a.
+schematics (10250 s of processor time, a clone at 05c5274) locked from a 0.25 ns error
+at tt in band 6: the last four 16-cycle windows of 2.4 us read -0.79 to +0.08 ppm, the
+first ten cycles counted right with the right sign, and the core drew 7.80 mW. The
+sampled model fitted at that run's band and locked control followed it within 12.8 %
+of the step. ``doc/lock_transient.png`` shows the vctrl and phase of an earlier run of
+it beside the loop bench's settling run (band 5) of the CI run at 0d5915a.
 
 Loop model
 ----------

@@ -417,8 +417,10 @@ N rows come from a reading of that change.
      - serious
      - Place and read at fb_div, and fit the model at the run's own band and
        control.
-     - Built in make loop-full, which has not run since; model_full_loop
-       stays open with the earlier figure.
+     - Built. Its run on a clone at 05c5274 locked at tt within 0.79 ppm,
+       and the model fitted at the run's band and locked control followed
+       it within 12.8 % of the step, against 39 % for the fit at the model
+       bench's lock point.
    * - M5
      - Each tap change of the window watch draws 19 to 38 fC from vctrl.
      - serious

@@ -172,18 +172,18 @@ in all on 8 processors, with a run of `make loop-full` at the lowest priority on
 same machine.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
-Its configuration has its own corner and no rows. It now places and reads the phase
-error at fb_div, where the detector sees it, and fits the model at the run's own band
-and locked control; it has not run since that change. Its last run, on the schematics
-of a clone at d7cae8d and reading the phase after the logic's buffer, searched band 6
-at a preset 0.661 V (the loop bench's longer oscillator runs chose band 5) and ran
-2.4 us of the whole transistor deck from a 0.25 ns phase error. It locked: the last four
-16-cycle windows read -6.1, -4.2, -2.9 and -2.5 ppm (worst 6.1 ppm), the ten cycles
-after the start counted right with the right sign (58 fC), and the core drew 7.66 mW.
-It took 10250 s of processor time. The sampled model beside it, fitted at the model
-bench's lock point, differed from it by up to 39 % of the step (cycle 96 of 240),
-against the 6.7 % of the model agreement row; whether the fit at the run's own lock
-point removes that is not known until it runs again (`signoff/pending`).
+Its configuration has its own corner and no rows. It places and reads the phase error
+at fb_div, where the detector sees it, and fits the model beside it at the run's own
+band and locked control. Its run on a clone at 05c5274 (schematic, whose circuits are
+those of the CI run at 1ec1d7b) searched band 6 at a preset of 0.661 V and ran 2.4 us
+of the whole transistor deck from a 0.25 ns phase error. It locked: the last four
+16-cycle windows read -0.79, +0.08, -0.19 and -0.45 ppm (worst 0.79 ppm), the ten cycles
+after the start counted right with the right sign (65.7 fC), and the core drew 7.80 mW.
+The sampled model fitted at the run's band and its locked control of 0.665 V differed
+from the whole loop by at most 12.8 % of the step over the 240 cycles (cycle 25; 12.6 %
+as a mean over eight cycles), within the model agreement row's 20 % and against 39 % for
+the earlier fit at the model bench's lock point. The run took 10250 s of processor time,
+9193 s of it in the whole deck at 3.8 s a nanosecond.
 
 The model rows come from the `model` bench, which measures the blocks of its corner
 and fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). The
