@@ -353,8 +353,8 @@ schematics (10250 s of processor time, a clone at 05c5274) locked from a 0.25 ns
 at tt in band 6: the last four 16-cycle windows of 2.4 us read -0.79 to +0.08 ppm, the
 first ten cycles counted right with the right sign, and the core drew 7.80 mW. The
 sampled model fitted at that run's band and locked control followed it within 12.8 %
-of the step. ``doc/lock_transient.png`` shows the vctrl and phase of an earlier run of
-it beside the loop bench's settling run (band 5) of the CI run at 0d5915a.
+of the step. ``doc/lock_transient.png`` shows its vctrl and phase beside the loop
+bench's settling run (band 5) of the clean-clone CI run at 1ec1d7b.
 
 Loop model
 ----------

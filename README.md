@@ -337,8 +337,9 @@ before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
 the tank (`doc/tuning_curves.png`, made by `doc/plots/tuning_curves.py` from the `vco`
-bench's table), the lock transient of the whole transistor loop from `make loop-full`
-beside the loop bench's settling run at tt (`doc/lock_transient.png`, made by
+bench's table), the lock transient of the whole transistor loop from `make loop-full` (its run
+on a clone at 05c5274) beside the loop bench's settling run at tt of the clean-clone CI
+run at 1ec1d7b (`doc/lock_transient.png`, made by
 `doc/plots/lock_transient.py` from the two runs' data; the two lock in different bands),
 the spread profile (`doc/spread_profile.png`), the
 output spectrum with the spread on and off (`doc/spread_spectrum.png`) and the phase
