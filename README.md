@@ -33,8 +33,8 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-4b6b452, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
-list. Later commits change documents and the results script alone. The table is
+1ec1d7b, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
+list. Later commits change documents, the open items and a plot alone. The table is
 written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
@@ -332,7 +332,7 @@ The fractional spur row is the highest line of the sampled model's output phase 
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
 (`model/spur.py`). It reads -31.6 dBc at tt, -29.9 dBc at slow and -30.5 dBc at fast
-in the CI runs at 862325e and 4b6b452, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+in the CI runs at 862325e, 4b6b452 and 1ec1d7b, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
 before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
