@@ -39,6 +39,13 @@ def output_phase(edges, ratios, frequency, delay):
     return phase - phase.mean()
 
 
+def phase_spectrum(phase, rate):
+    """Peak deviation of each bin of a Hann-windowed phase sequence sampled at RATE, and the bins' offsets."""
+    window = np.hanning(phase.size)
+    spectrum = np.abs(np.fft.rfft((phase - phase.mean()) * window)) * 2 / window.sum()
+    return spectrum, np.fft.rfftfreq(phase.size, 1 / rate)
+
+
 def highest_line(phase, rate, low, high):
     """Highest line (dBc) of a phase sequence sampled at RATE between LOW and HIGH, and its offset.
 
@@ -47,9 +54,7 @@ def highest_line(phase, rate, low, high):
     phase = np.asarray(phase, dtype=float)
     if phase.size < 64 or not np.all(np.isfinite(phase)):
         raise ValueError("the spectrum needs at least 64 finite phase samples")
-    window = np.hanning(phase.size)
-    spectrum = np.abs(np.fft.rfft((phase - phase.mean()) * window)) * 2 / window.sum()
-    offsets = np.fft.rfftfreq(phase.size, 1 / rate)
+    spectrum, offsets = phase_spectrum(phase, rate)
     inside = (offsets >= low) & (offsets <= high)
     if not np.any(inside):
         raise ValueError(f"no bin lies between {low:g} and {high:g} Hz")
@@ -95,9 +100,7 @@ def check_lines(phase, rate, period, low=10e3, high=50e6):
         raise ValueError(f"{phase.size} phase samples are not eight or more whole periods of {period}")
     if not np.all(np.isfinite(phase)):
         raise ValueError("the phase holds a value that is not finite")
-    window = np.hanning(phase.size)
-    spectrum = np.abs(np.fft.rfft((phase - phase.mean()) * window)) * 2 / window.sum()
-    offsets = np.fft.rfftfreq(phase.size, 1 / rate)
+    spectrum, offsets = phase_spectrum(phase, rate)
     lines = np.arange(phase.size // period, offsets.size, phase.size // period)
     lines = lines[(offsets[lines] >= low) & (offsets[lines] <= high)]
     if not lines.size:
