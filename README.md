@@ -34,7 +34,8 @@ uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
 1ec1d7b, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
-list. Later commits change documents, the open items and a plot alone. The table is
+list. Later commits change documents, the open items, a plot, and the spur measurement's
+shared spectrum function (no figure moves; its tests pass). The table is
 written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
