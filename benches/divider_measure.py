@@ -89,3 +89,24 @@ def tail_margin(time, tails, edges):
         if means.min() < worst:
             worst, name = float(means.min()), tail
     return worst, name
+
+
+def tank_periods(time, fb, tank_rises, vdd, word, after):
+    """Wrong fb periods on a free-running tank at a fixed word, and the tank cycles of each whole period.
+
+    Each whole period from the first fb rising edge after a time is counted in tank cycles. A period
+    whose count is not the word is wrong, and so is each period that is missing against the tank's
+    cycles after that time (every whole period but the first and last that fit)."""
+    time, tank_rises = np.asarray(time, float), np.asarray(tank_rises, float)
+    if word < 2:
+        raise MeasureError(f"word {word} is not a divider ratio")
+    if len(time) < 2 or not (time[0] <= after < time[-1]):
+        raise MeasureError("the counting start lies outside the run")
+    cycles = np.count_nonzero(tank_rises > after)
+    expected = cycles // word - 1
+    if expected < 2:
+        raise MeasureError(f"{cycles} tank cycles after {after:.3g} s, too few for two periods of {word}")
+    rises = crossings(time, fb, 0.5 * vdd, "rise")
+    rises = rises[rises > after]
+    counts = period_counts(tank_rises, rises) if len(rises) >= 2 else np.array([], int)
+    return int(np.count_nonzero(counts != word)) + max(0, expected - len(counts)), counts

@@ -12,10 +12,12 @@ modulator's phase steps of up to a nanosecond are converted without a dead zone.
 Operation
 ---------
 
-The bias block starts first. Its beta multiplier feeds the oscillator, divider,
-comparator and output buffer, and a V/R converter against an rppd resistor matched to
-R1 feeds the pump and the detector's delay, so the loop gain Icp R1 follows only the
-supply. The filter's preset switch ties C1 to vmid while the band is chosen. The
+The bias block starts first. Its beta multiplier feeds the oscillator, comparator and
+output buffer, and a V/R converter against an rppd resistor matched to R1 feeds the
+pump and the detector's delay, so the loop gain Icp R1 follows only the supply. The
+divider takes half its reference from each. The beta multiplier's current falls by a
+third from 27 C to -40 C, and on it alone the divider's first cell stopped dividing at
+-40 C and 1.14 V, while the V/R current alone left it too slow at 125 C. The filter's preset switch ties C1 to vmid while the band is chosen. The
 oscillator's 4-bit bank sets the band and the varactor slices, biased from a ladder
 about vdd/2, tune within it. The MASH 1-1 modulator runs on the divider output and
 sets the chain's ratio for each period. The word present at an fb rising edge sets the

@@ -248,16 +248,17 @@ few cases run at one corner outside the sign-off to confirm them.
      - Rows of the ``vco`` and ``divider`` benches, which run on the bias
        block at every corner.
    * - L5
-     - The divider's CML tails sit in triode at 1.14 V, the chain has no DC
-       operating point at ss, 1.14 V, -40 C, and it was tested at only 1.067
-       times fast's top frequency.
+     - The divider's CML tails sit in triode at 1.14 V, the chain does not
+       divide at ss, 1.14 V, -40 C, and it was tested at only 1.067 times
+       fast's top frequency.
      - serious
-     - Tails of 2 um fingers at the diode's current density, a 100 uA
+     - Tails of 2 um fingers at the diode's current density, a 120 uA
        converter, and the bench at 1.1 times each corner's top frequency.
      - Rows divider_ratio, divider_fb_high and divider_tail_margin at tt,
-       slow and fast. The first latch's tail is still 12 mV into triode at
-       slow (open item divider_tail_margin), and the cold crossing still has
-       no operating point (open item divider_slow_cold).
+       slow and fast, and rows divider_tank_tt_cold, divider_tank_slow_cold
+       and divider_tank_slow_cold_high_supply on the tank at the cold
+       crossings. The first latch's tail is still 15 mV into triode at slow
+       (open item divider_tail_margin).
    * - L6
      - The loop's preset was read inside the varactor bias's 32 ns time
        constant (350 ppm of drift by 100 to 125 ns, mean vctrl 3.4 mV above
@@ -479,15 +480,15 @@ N rows come from a reading of that change.
        at each corner, model, cases lock_worst_path_drift_in_search and
        lock_worst_path_speed_up_in_search).
    * - M10
-     - The divider's CML tails run out of headroom at slow and have no
-       operating point at ss, 1.14 V, -40 C.
+     - The divider's CML tails run out of headroom at slow, and the chain
+       does not divide at ss, 1.14 V, -40 C.
      - serious
      - A constant-swing bias from a V/R converter on an rppd copy of the load.
      - Two attempts recorded (design failures, Divider). The second gave 55
-       to 80 mV at slow and an operating point at the cold crossing in
-       scratch runs but counted words with p0 set one cycle long, so neither
-       is in the design; divider_tail_margin and divider_slow_cold stay
-       pending.
+       to 80 mV at slow in scratch runs but counted words with p0 set one
+       cycle long, so neither is in the design, and divider_tail_margin stays
+       pending. Half of the divider's bias now comes from the V/R converter,
+       and the rows divider_tank_* hold the cold crossings.
    * - M11
      - No bench reads the static error with mismatch in this configuration.
      - serious
@@ -607,3 +608,8 @@ Departures from the plan
    * - Tap ladder
      - 16 kOhm in all (4 kOhm seen at vmid), not a few hundred kOhm, so that
        vmid can charge C1 within the preset time. It costs about 75 uA.
+   * - Divider bias
+     - Half from the beta multiplier and half from the V/R converter, with
+       latch tails at 24 times the reference, not a constant-swing replica.
+       On the beta multiplier alone the first cell stopped dividing at -40 C
+       and 1.14 V.

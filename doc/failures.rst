@@ -223,6 +223,45 @@ Constant-swing tails with wider pairs
   The divider is unchanged, and divider_tail_margin and divider_slow_cold
   stay open.
 
+No division at -40 C and 1.14 V
+  On the tank's own swing, with the bias block, the first cell did not
+  divide at tt, 1.14 V, -40 C, at ss, 1.14 V, -40 C or at ss, 1.26 V,
+  -40 C. The ``divider_tank`` bench, in scratch runs at those crossings,
+  counted no fb edge in bands 4 and 8 with the cell kicked into a state,
+  and the cell's differential output swung 0.003 to 0.09 V against about
+  0.3 V at 27 C. The divider bench had run only at tt, slow and fast.
+
+  The cause is the divider's bias. The beta multiplier gives 6.2 uA at ss,
+  1.14 V, -40 C against 12.0 uA at slow, so the latches carried 124 uA and
+  the converter 62 uA. Driven from a sine at ss, 1.14 V, -40 C the cell did
+  not toggle even at 0.3 V a side, while at 8.8 uA it divided from 0.1 V a
+  side, so the tank's small swing there is not the cause. With a forced
+  current it needed between 8.0 and 8.8 uA on the tank at ss, 1.14 V,
+  -40 C, and between 10 and 11 uA at 3.23 GHz at slow. A higher clock
+  common mode, wider clock pairs, larger couplings or larger loads did not
+  make it divide cold.
+
+  The V/R converter alone (8.6 uA at slow) made it divide at every cold
+  crossing, but at 3.23 GHz at slow the converter's output no longer
+  switched. With the latch tails at 26 times the reference and the
+  converter at 11 to 13 times it divided at 3.23 GHz, but not at 14 % over
+  the slow corner's top, and the tail margin at tt fell to 46.6 mV. The fix
+  takes half a unit from each reference (10.0 uA at tt, 10.3 uA at slow,
+  7.5 uA at ss, 1.14 V, -40 C), with the latch tails at 24 times, the
+  converter at 12 times and a 0.6 um clock replica, which adds about 12 mV
+  of tail margin at tt. The ``divider_tank`` rows at the three crossings
+  now count every period, and the divider bench's deck counts right at 2.45
+  to 3.2 GHz at fast and 2.6 to 3.0 GHz at tt and slow, and at 3.34 GHz in
+  the model bench's ladder at slow (scratch runs). The open tail margin at
+  slow reads -14.8 mV, against -11.2 mV before (signoff sim divider).
+
+  Those decks found no operating point at -40 C with the output buffer
+  enabled, on either solver. The bench enables it at 2 ns and runs at a
+  gmin of 1e-15 with higher iteration limits. The divider bench's deck, a
+  sine of 0.25 V a side, gave no fb at ff, 1.14 V, 125 C before and after
+  the fix, while on the tank, which swings 0.84 to 0.89 V there, the chain
+  counts right (scratch runs, bands 4 and 8).
+
 Detector
 --------
 

@@ -29,7 +29,6 @@ xmp_off_pg pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * beta-multiplier outputs, one unit each
 xmp_vco ib_vco pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
-xmp_div ib_div pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 xmp_cmp ib_cmp pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 xmp_buf ib_buf pb vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 
@@ -58,6 +57,12 @@ xr_vr9 vr9 vss vss rppd w=2u l=53.12u
 * V/R outputs
 xmp_pump ib_pump pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2
 xmp_pfd ib_pfd pg vdd vdd sg13_lv_pmos w=12u l=2u ng=2
+
+* divider output, half a unit from each reference
+* The beta multiplier's current falls by half from slow and hot to slow and cold, and the V/R
+* current is nearly flat, so the sum keeps the divider's CML swing at -40 C and its speed at 125 C.
+xmp_div_beta ib_div pb vdd vdd sg13_lv_pmos w=6u l=2u
+xmp_div_vr ib_div pg vdd vdd sg13_lv_pmos w=6u l=2u
 
 * ladder, 40 units of 400 Ohm, taps at 20 (vmid) and 23 (vref)
 * The ladder is kept at 16 kOhm, rather than a few hundred, because vmid also charges the

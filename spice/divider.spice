@@ -2,7 +2,7 @@
 
 * CML latch, transparent while ck is high
 .subckt divider_latch dp dn qp qn ck ckb nb vdd vss
-* 2.7 kOhm loads, 0.54 V swing at 200 uA
+* 2.7 kOhm loads, 0.65 V swing at 240 uA
 xrp vdd qp vss rppd w=0.5u l=5u
 xrn vdd qn vss rppd w=0.5u l=5u
 * sample pair switches the whole tail on 0.2 V of input
@@ -14,9 +14,9 @@ xh2 qp qn h vss sg13_lv_nmos w=2u l=0.13u
 * clock pair wide for a low gate-source drop, so the clock common mode sits near 0.7 V
 xc1 s ck t vss sg13_lv_nmos w=6u l=0.13u
 xc2 h ckb t vss sg13_lv_nmos w=6u l=0.13u
-* tail: 40 fingers of the diode's 2 um, 20 times its current at a low density, so its
-* saturation voltage stays near the weak-inversion floor (0.13 V at tt, 0.16 V at slow)
-xt t nb vss vss sg13_lv_nmos w=80u l=0.25u ng=40
+* tail: 48 fingers of the diode's 2 um, 24 times its current at a low density, so its
+* saturation voltage stays near the weak-inversion floor (0.13 V at tt)
+xt t nb vss vss sg13_lv_nmos w=96u l=0.25u ng=48
 xwp qp vss cparasitic c=5f
 xwn qn vss cparasitic c=5f
 .ends
@@ -41,15 +41,15 @@ xh1 qn qp h vss sg13_lv_nmos w=2u l=0.13u
 xh2 qp qn h vss sg13_lv_nmos w=2u l=0.13u
 xc1 s ck t vss sg13_lv_nmos w=6u l=0.13u
 xc2 h ckb t vss sg13_lv_nmos w=6u l=0.13u
-xt t nb vss vss sg13_lv_nmos w=80u l=0.25u ng=40
+xt t nb vss vss sg13_lv_nmos w=96u l=0.25u ng=48
 xwp qp vss cparasitic c=5f
 xwn qn vss cparasitic c=5f
 .ends
 
 * CML-to-CMOS converter, out = not (ap - an)
 .subckt divider_tocmos ap an out nb vdd vss
-* 100 uA tail, 20 diode fingers, so the tail keeps its headroom under the pair at slow
-xt t nb vss vss sg13_lv_nmos w=40u l=0.25u ng=20
+* 120 uA tail, 24 diode fingers, for the output's speed at the top of the slow corner's range
+xt t nb vss vss sg13_lv_nmos w=48u l=0.25u ng=24
 * Wide pair, so the first cell's swing steers nearly all of the tail at every corner. The an side is 30 % wider: a balanced input, as at the
 * operating point, then reads as ap low and out high, so the chain's operating point
 * starts with its clocks low and solves.
@@ -192,10 +192,10 @@ xpd pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpm vcm pb vdd vdd sg13_lv_pmos w=2u l=0.5u
 
 * Clock common mode from a replica of a clock transistor near its current density
-* (10 uA in 0.8 um against 100 uA in 6 um), over 14.4 kOhm for the tail's headroom.
+* (10 uA in 0.6 um against 120 uA in 6 um), over 14.4 kOhm for the tail's headroom.
 * A larger drop starves the clock pair at slow and the latches stop toggling.
 * It tracks the threshold over the corners.
-xnc vcm vcm r vss sg13_lv_nmos w=0.8u l=0.13u
+xnc vcm vcm r vss sg13_lv_nmos w=0.6u l=0.13u
 xrc r vss vss rppd w=0.5u l=27u
 xcc vcm vss cap_cmim w=10u l=10u
 

@@ -162,3 +162,72 @@ def test_tail_margin_garbled_inputs_raise():
         dm.tail_margin(time, {"xma": (good[0][:-1], good[1][:-1])}, edges)
     with pytest.raises(MeasureError):
         dm.tail_margin(time, {"xma": (good[0] * np.nan, good[1])}, edges)
+
+
+def fb_wave(time, rises, high=4e-9, vdd=1.2):
+    """fb as a square wave, high for HIGH from each rising edge."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + high)] = vdd
+    return wave
+
+
+def tank_run(ratios, stop_cycles=None, step=5e-12):
+    """A free-running tank's rising edges, and fb rising edges after the given input-cycle counts."""
+    total = stop_cycles or sum(ratios) + 30
+    time = np.arange(0, total / FIN, step)
+    tank = 0.3 * np.sin(2 * np.pi * FIN * time)
+    rises = (np.cumsum([10] + list(ratios)) + 0.3) / FIN
+    return time, dm.input_edges(time, tank, np.zeros_like(tank)), rises
+
+
+def test_tank_periods_known_answer():
+    time, tank, rises = tank_run([27, 27, 27, 27])
+    wrong, counts = dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 27, 1e-9)
+    assert wrong == 0
+    assert counts.tolist() == [27, 27, 27, 27]
+
+
+def test_tank_periods_counts_a_wrong_ratio():
+    time, tank, rises = tank_run([27, 28, 27, 27])
+    wrong, counts = dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 27, 1e-9)
+    assert wrong == 1
+    assert counts.tolist() == [27, 28, 27, 27]
+
+
+def test_tank_periods_half_rate_fb_is_wrong():
+    # a chain that divides by twice the word gives half the periods, each counted wrong
+    time, tank, rises = tank_run([54, 54], stop_cycles=4 * 27 + 40)
+    wrong, counts = dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 27, 1e-9)
+    assert counts.tolist() == [54, 54]
+    assert wrong == 2 + 2
+
+
+def test_tank_periods_no_fb_counts_every_period_missing():
+    time, tank, _ = tank_run([27] * 4)
+    for level in (0.0, 1.2):
+        wrong, counts = dm.tank_periods(time, np.full_like(time, level), tank, 1.2, 27, 1e-9)
+        assert len(counts) == 0
+        assert wrong == (np.count_nonzero(tank > 1e-9) // 27) - 1
+
+
+def test_tank_periods_reads_rising_edges():
+    # high times of 1 and 10 input cycles in turn put the falling edges 18 and 36 cycles apart
+    time, tank, rises = tank_run([27, 27, 27, 27])
+    wave = np.zeros_like(time)
+    for index, rise in enumerate(rises):
+        wave[(time >= rise) & (time < rise + (1 if index % 2 else 10) / FIN)] = 1.2
+    wrong, counts = dm.tank_periods(time, wave, tank, 1.2, 27, 1e-9)
+    assert wrong == 0
+    assert counts.tolist() == [27, 27, 27, 27]
+
+
+def test_tank_periods_refuses_a_short_run_or_bad_start():
+    time, tank, rises = tank_run([27], stop_cycles=40)
+    with pytest.raises(MeasureError):
+        dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 27, 1e-9)
+    time, tank, rises = tank_run([27, 27, 27])
+    with pytest.raises(MeasureError):
+        dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 27, time[-1] + 1e-9)
+    with pytest.raises(MeasureError):
+        dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 1, 1e-9)
