@@ -367,11 +367,14 @@ between packets, and the oscillator integrates its tuning curve over the cycle. 
 ``model`` bench fits it at each corner from block runs made in the same run: the
 tuning curves of all 16 bands (with the divider, output buffer and bias on the tank),
 the lock point, Kvco and the control input's capacitance and leakage at 2.73, 2.80 and
-2.87 GHz, the detector-and-pump charge over -9.5 to +9.5 ns, the pump currents over the
-window and the trim step, R1, C1 and the drawn C2 from an ac run of the filter block,
-the divider's delay, and the divider's highest input frequency over ratios 16 to 31.
-The loop's C2 is the drawn part plus the control input at the lock point and the
-wires, 3.27 to 3.55 pF with the drawn 2.0 pF in the model bench runs at the three corners.
+2.87 GHz, the detector-and-pump charge over -9.5 to +9.5 ns, the pump currents over
+the window and the trim step, R1, C1 and the drawn C2 from an ac run of the filter
+block, the divider's delay, and the divider's highest input frequency over ratios 16
+to 31. The loop's C2 is the drawn part plus the control input at the lock point and
+the wires, 3.27 to 3.55 pF with the drawn 2.0 pF in the model bench runs at the three
+corners. It leaves out the trim capacitor, which the pump's hold switch keeps on vctrl
+in lock, and the comparator's inputs on vctrl, so the model's bandwidth and peaking
+are those of a smaller C2 than the circuit has.
 
 Random jitter is an estimate, since ngspice has no periodic noise analysis. The pump's
 output noise comes from ``.noise`` in its two steering states weighted by their time

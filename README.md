@@ -186,18 +186,20 @@ as a mean over eight cycles), within the model agreement row's 20 % and against 
 the earlier fit at the model bench's lock point. The run took 10250 s of processor time,
 9193 s of it in the whole deck at 3.8 s a nanosecond.
 
-The model rows come from the `model` bench, which measures the blocks of its corner
-and fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). The
-bandwidth and peaking use each lock point's Kvco and control input capacitance, with
-the drawn C2 of 2.0 pF, so the total C2 is 3.27 to 3.55 pF rather than the planned
-2.4 pF; a 1.0 pF drawn C2 made the tt hold run miss its row (see `doc/failures.rst`).
-The random jitter is an estimate from `.noise` of the pump, R1, detector and divider
-and from the oscillator's impulse sensitivity, each through its own loop transfer,
-since ngspice has no periodic noise analysis; no noiseless transient is read as
-jitter. The modulator's quantisation jitter through the loop is printed beside it
-(0.74 ps at tt, 0.60 ps at slow and 0.90 ps at fast for word 28.25) and is not part of
-it. `doc/phase_noise.png` shows the estimate by source at tt (made by
-`doc/plots/phase_noise.py` from the model bench's `phase_noise_2.80.csv` of the
+The model rows come from the `model` bench, which measures the blocks of its corner and
+fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). The
+bandwidth and peaking use each lock point's Kvco and control input capacitance, with the
+drawn C2 of 2.0 pF, so the total C2 is 3.27 to 3.55 pF rather than the planned 2.4 pF; a
+1.0 pF drawn C2 made the tt hold run miss its row (see `doc/failures.rst`). It leaves
+out the trim capacitor, which the pump's hold switch keeps on vctrl in lock, and the
+comparator's inputs on vctrl, so the model's bandwidth and peaking are those of a
+smaller C2 than the circuit has. The random jitter is an estimate from `.noise` of the
+pump, R1, detector and divider and from the oscillator's impulse sensitivity, each
+through its own loop transfer, since ngspice has no periodic noise analysis; no
+noiseless transient is read as jitter. The modulator's quantisation jitter through the
+loop is printed beside it (0.74 ps at tt, 0.60 ps at slow and 0.90 ps at fast for word
+28.25) and is not part of it. `doc/phase_noise.png` shows the estimate by source at tt
+(made by `doc/plots/phase_noise.py` from the model bench's `phase_noise_2.80.csv` of the
 clean-clone CI run at 0d5915a).
 
 The lock time and spread rows come from the controller's RTL in Icarus, closed around
