@@ -394,6 +394,6 @@ The figures are in the results table of the README. Each names the bench and cor
 that made it and comes from the schematic, with junction areas and estimated wire
 loads. No block is drawn yet, so nothing here comes from an extracted layout, and
 the area is not reported yet. The static error after trim reads 9.0, 19.2 and 6.1 ps
-at tt, slow and fast, and 62.1 ps in the worst of ten mismatch samples at tt; before
-trim the samples read 33.7 ps at the mean plus three deviations (trim bench,
-clean-clone CI run at 1ec1d7b, schematic). The spread profile and spectrum are in the Controller section.
+at tt, slow and fast, and 51.0 ps in the worst of ten mismatch samples at tt; before
+trim the samples read 49.0 ps at the mean plus three deviations (trim bench,
+clean-clone CI run at 7c7083f, schematic). The spread profile and spectrum are in the Controller section.

@@ -499,11 +499,12 @@ N rows come from a reading of that change.
        in one ngspice process a corner or sample, at every corner and with
        the ten samples in CI, with the comparator clocked from the reference
        through a buffer and the lock points at reltol 1e-4. In the clean-clone
-       CI run at 1ec1d7b static_error reads 9.0, 19.2 and 6.1 ps and the
-       stretch row static_error_untrimmed 33.7 ps, both met;
-       static_error_mismatch misses in sample 8 (62.1 ps) after three recorded
-       attempts (design failures, Trim), and a run costs 335 to 557 s of
-       processor time, over 5 minutes (open item trim_bench_time).
+       CI run at 7c7083f static_error reads 9.0, 19.2 and 6.1 ps, met, and
+       the stretch row static_error_untrimmed 49.0 ps, missed;
+       static_error_mismatch misses in samples 3 and 8 (43.5 and 51.0 ps)
+       after three recorded attempts (design failures, Trim), and a run costs
+       362 to 506 s of processor time, over 5 minutes (open item
+       trim_bench_time).
    * - M12
      - The plant's window taps are wider than the silicon's.
      - minor
@@ -563,8 +564,8 @@ N rows come from a reading of that change.
      - serious
      - One trim at the lowest lock point, the error read at three points.
      - The static error bench trims once at 0.35 V and reads the error at 0.35 V,
-       vmid and vdd - 0.35 V (-5.5, -9.0 and -3.1 ps at tt, clean-clone CI run
-       at 1ec1d7b). The row on the
+       vmid and vdd - 0.35 V (-5.4, -9.0 and -3.1 ps at tt, clean-clone CI run
+       at 7c7083f). The row on the
        change of the untrimmed net charge over the window is
        pump_window_charge of the detector-and-pump bench.
    * - N4

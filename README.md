@@ -33,41 +33,40 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-1ec1d7b, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
-list. Later commits change documents, the open items, a plot, and the spur measurement's
-shared spectrum function (no figure moves; its tests pass). The table is
-written by `doc/results.py` from that run's `values.csv`.
+7c7083f, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
+list. Later commits change documents and the open items alone. The table is written by
+`doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lowest covered frequency (GHz) | at most 2.73 | 2.5632 | 2.4757 | 2.6577 | vco |
-| highest covered frequency (GHz) | at least 2.87 | 3.0398 | 2.9321 | 3.1445 | vco |
+| lowest covered frequency (GHz) | at most 2.73 | 2.5631 | 2.4757 | 2.6572 | vco |
+| highest covered frequency (GHz) | at least 2.87 | 3.0395 | 2.9321 | 3.1437 | vco |
 | smallest band overlap, share of step (%) | at least 20 | 247.6 | 173.3 | 323.3 | vco |
-| largest band step (MHz) | at most 33 | 29.69 | 30.00 | 28.61 | vco |
+| largest band step (MHz) | at most 33 | 29.69 | 29.99 | 28.62 | vco |
 | oscillator start-up, lowest band (ns) | at most 25 | 11.48 | 15.12 | 9.00 | vco |
-| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -56.6 | -35.3 | -73.4 | vco |
-| detector and pump linearity over +-1 ns (%) | at most 5 | 2.49 | 2.59 | 2.30 | pfdcp |
-| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.036 | 1.045 | 1.001 | pfdcp |
+| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -55.9 | -34.8 | -72.4 | vco |
+| detector and pump linearity over +-1 ns (%) | at most 5 | 2.51 | 2.60 | 2.26 | pfdcp |
+| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.036 | 1.045 | 1.014 | pfdcp |
 | inversion steps over +-2 pi | at most 0 | 0 | **1 (unmet)** | 0 | pfdcp |
 | frequency detection at +-10 % | at least 0.25 | 0.484 | 0.484 | 0.485 | pfdcp |
-| reference spur, untrimmed (dBc) | at most -40 | -96.3 | -93.2 | -96.5 | pfdcp |
+| reference spur, untrimmed (dBc) | at most -40 | -96.3 | -93.2 | -96.4 | pfdcp |
 | change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | 0.190 | 0.211 | 0.259 | pfdcp |
 | worst dump less pump output over the control window, code 16 (mV) | at most 10 | 6.37 | 8.32 | 5.82 | pfdcp |
 | static phase error after trim, worst over the window (ps) | at most 40 | 9.0 | 19.2 | 6.1 | trim |
-| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **62.1 (unmet)** (worst of 10) | - | - | trim |
-| static phase error before trim, mismatch samples (ps) | at most 40 | 33.7 (worst of 2) | - | - | trim |
+| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **51.0 (unmet)** (worst of 10) | - | - | trim |
+| static phase error before trim, mismatch samples (ps) | at most 40 | **49.0 (unmet)** (worst of 2) | - | - | trim |
 | bias start after a 1 us supply ramp (us) | at most 2 | 1.17 | 1.26 | 1.09 | bias |
-| bias start, ss, 1.14 V, -40 C (us) | at most 2 | - | 1.68 | - | bias |
+| bias start, ss, 1.14 V, -40 C (us) | at most 2 | - | 1.70 | - | bias |
 | bias start, ff, 1.14 V, 125 C (us) | at most 2 | - | - | 1.09 | bias |
 | bias compliance over 0.3 to 0.9 V (%) | at most 10 | 2.80 | 4.55 | 2.83 | bias |
 | detector bias current (uA) | 6 to 15 | 10.10 | 8.57 | 11.92 | bias |
 | pump bias current (uA) | 6 to 15 | 10.10 | 8.57 | 11.92 | bias |
 | oscillator bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
-| divider bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
+| divider bias current (uA) | 4 to 24 | 9.96 | 10.30 | 10.47 | bias |
 | comparator bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
 | output buffer bias current (uA) | 4 to 24 | 9.81 | 12.02 | 9.03 | bias |
-| bias block power (mW) | 0.1 to 0.35 | 0.269 | 0.247 | 0.308 | bias |
+| bias block power (mW) | 0.1 to 0.35 | 0.269 | 0.245 | 0.310 | bias |
 | low window tap inside 0.35 V (mV) | 30 to 50 | 38.9 | 39.6 | 40.9 | bias |
 | low window tap inside 0.35 V, ss, 1.14 V, -40 C (mV) | 30 to 50 | - | 35.5 | - | bias |
 | low window tap inside 0.35 V, ff, 1.14 V, 125 C (mV) | 30 to 50 | - | - | 49.2 | bias |
@@ -85,8 +84,11 @@ written by `doc/results.py` from that run's `values.csv`.
 | output buffer current when disabled (uA) | 2 to 30 | 6.7 | 7.2 | 7.4 | buffer |
 | output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.0 | 15.6 | buffer |
 | divider periods counted wrong, ratio changed every period, at 1.1 times the top and 0.9 times the bottom frequency | 0 | 0 | 0 | 0 | divider |
-| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 81.5 | **-11.2 (unmet)** | 120.7 | divider |
-| shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.19 | divider |
+| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 70.6 | **-14.8 (unmet)** | 116.3 | divider |
+| shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.20 | divider |
+| divider periods wrong or missing on the tank, bands 4 and 8, tt, 1.14 V, -40 C | 0 | 0 | - | - | divider_tank |
+| divider periods wrong or missing on the tank, ss, 1.14 V, -40 C | 0 | - | 0 | - | divider_tank |
+| divider periods wrong or missing on the tank, ss, 1.26 V, -40 C | 0 | - | 0 | - | divider_tank |
 | modulator ratio errors in ngspice (d_cosim) | 0 | 0 | 0 | 0 | cosim |
 | modulator word delay in ngspice (ns) | at most 1.5 | 0.71 | 0.75 | 0.68 | cosim |
 | comparator wrong decisions at 2 mV | 0 | 0 | **2 (unmet)** | 0 | comparator |
@@ -97,25 +99,25 @@ written by `doc/results.py` from that run's `values.csv`.
 | comparator: charge into vctrl over a window check, tap change included (fC) | at most 1 | 0.027 | 0.013 | 0.050 | comparator |
 | comparator: largest change of vctrl during a window check (mV) | at most 0.3 | 0.22 | 0.11 | 0.28 | comparator |
 | comparator: wrong decisions over a window check | 0 | 0 | 0 | 0 | comparator |
-| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 14 | 14 | 12 | model |
-| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.936 | 0.883 | 0.978 | model |
-| model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.056 | 0.977 | 1.095 | model |
-| model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.64 | model |
+| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 28 | 14 | 14 | model |
+| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.935 | 0.883 | 0.978 | model |
+| model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.056 | 0.977 | 1.096 | model |
+| model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.63 | model |
 | model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.80 | 0.91 | 0.68 | model |
 | model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 39.70 | 39.70 | 39.70 | model |
-| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.45 | 14.41 | 14.46 | model |
-| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.45 | 14.41 | 14.46 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.45 | 14.41 | 14.47 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.45 | 14.41 | 14.47 | model |
 | model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.48 | 31.52 | 31.48 | model |
 | model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution bandwidth (dB, stretch) | at least 10 | 11.1 | 11.1 | 11.1 | model |
-| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.6 (unmet)** | **-29.9 (unmet)** | **-30.5 (unmet)** | model |
+| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.7 (unmet)** | **-29.8 (unmet)** | **-30.3 (unmet)** | model |
 | controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
 | controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 39.8 | 30.3 | 36.0 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 27.9 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 38.1 | 39.7 | 33.9 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 29.8 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | at least 1 | 1 | 1 | 1 | loop |
-| loop, transistor step: supply power (mW) | at most 22 | 7.81 | - | - | loop |
-| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.0 | 15.0 | 17.9 | loop |
+| loop, transistor step: supply power (mW) | at most 22 | 7.99 | - | - | loop |
+| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.4 | 14.9 | 17.9 | loop |
 <!-- end of results table -->
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
@@ -131,13 +133,13 @@ counts ten cycles after a 0.25 ns step of the reference, which gives the count, 
 sign of the correction and the power. The model agreement row compares the sampled
 model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical hold run's windows read -27.1, -27.9, -22.0 and -14.9 ppm in the
-clean-clone CI run at 1ec1d7b. Before the calibration run, the start was moved by an
+The typical hold run's windows read -29.7, -29.8, -22.6 and -13.2 ppm in the
+clean-clone CI run at 7c7083f. Before the calibration run, the start was moved by an
 estimate of the core's integration lag, and with the revised pump the hold run read
 280 ppm in the clean-clone CI run at 862325e (see `doc/failures.rst`). The whole core's
 runs keep ngspice's trtol at 7 with the XSPICE devices in them, as the oscillator runs
-do, and in the run at 1ec1d7b the calibration run read the core 309 ppm slow at the
-preset at tt, 473 ppm slow at slow and 91 ppm slow at fast; the settling run, whose
+do, and in the run at 7c7083f the calibration run read the core 316 ppm slow at the
+preset at tt, 469 ppm slow at slow and 72 ppm slow at fast; the settling run, whose
 worst window reached -70.7 ppm at trtol 7 in a scratch run, keeps ngspice's default.
 
 The loop bench's oscillator measurement reads three coarse points, at vmid and the
@@ -148,35 +150,35 @@ their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
 sets, the typical loop bench's first, then the other loop benches' and then the rest
 (`benches/run_slots.py`); the slots order the runs and share no result.
-In the clean-clone CI run at 1ec1d7b the benches took these amounts of processor
-time, each bench's ngspice runs included (the loop, model, vco, divider and trim
-benches' own printed figures; the rest summed from the processes' times sampled every
-5 s, so runs shorter than that, the bias and filter benches' among them, are missed):
+In the clean-clone CI run at 7c7083f the benches that print their own processor time
+took these amounts, each bench's ngspice runs included. The pfdcp, comparator, buffer
+and logic benches print none, and their figures come from the clean-clone CI run at
+1ec1d7b, summed from the processes' times sampled every 5 s (runs shorter than that, the
+bias and filter benches' among them, are missed there):
 
 | Bench | tt (s) | slow (s) | fast (s) | Other runs (s) |
 |---|---|---|---|---|
-| loop | 5971 | 3685 | 4440 | |
-| model | 2085 | 1803 | 2669 | |
-| vco | 811 | 773 | 1106 | |
-| trim | 363 | 371 | 371 | ten samples at tt: 335 to 557, 4288 in all |
-| divider | 346 | 338 | 355 | |
-| pfdcp | 741 | 677 | 727 | |
-| comparator | 334 | 339 | 345 | |
-| buffer | 692 over its five runs | | | |
-| logic | 817 (Icarus, run once) | | | |
+| loop | 6274 | 3534 | 4381 | |
+| model | 2141 | 1717 | 2318 | |
+| vco | 739 | 670 | 1013 | |
+| trim | 389 | 435 | 364 | ten samples at tt: 362 to 506, 4559 in all |
+| divider | 464 | 465 | 474 | |
+| divider_tank | | | | 204 at tt, 1.14 V, -40 C; 181 at ss, 1.14 V, -40 C; 181 at ss, 1.26 V, -40 C |
+| pfdcp (run at 1ec1d7b) | 741 | 677 | 727 | |
+| comparator (run at 1ec1d7b) | 334 | 339 | 345 | |
+| buffer (run at 1ec1d7b) | 692 over its five runs | | | |
+| logic (run at 1ec1d7b) | 817 (Icarus, run once) | | | |
 
 The typical loop bench's chain set the run's time: its oscillator measurement took
-968 s of wall time, its settling run with the calibration run beside it 1000 s and its
-transistor runs 2214 s, 4183 s in all (4771 s in the run at 4b6b452). The
-specification stage took 5046 s and the fault stage 247 s, some 590 processor-minutes
-in all on 8 processors, with a run of `make loop-full` at the lowest priority on the
-same machine.
+787 s of wall time, its settling run with the calibration run beside it 712 s and its
+transistor runs 2474 s, 3972 s in all (4183 s in the run at 1ec1d7b). The
+specification stage took 5026 s and the fault stage 212 s.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It places and reads the phase error
 at fb_div, where the detector sees it, and fits the model beside it at the run's own
-band and locked control. Its run on a clone at 05c5274 (schematic, whose circuits are
-those of the CI run at 1ec1d7b) searched band 6 at a preset of 0.661 V and ran 2.4 us
+band and locked control. Its run on a clone at 05c5274 (schematic, before the divider took
+half its bias from the V/R converter) searched band 6 at a preset of 0.661 V and ran 2.4 us
 of the whole transistor deck from a 0.25 ns phase error. It locked: the last four
 16-cycle windows read -0.79, +0.08, -0.19 and -0.45 ppm (worst 0.79 ppm), the ten cycles
 after the start counted right with the right sign (65.7 fC), and the core drew 7.80 mW.
@@ -297,27 +299,29 @@ down. The filter's preset stays off and vctrl is held from the operating point u
 3 ns into each run; an earlier version released the preset inside the run and read the
 charge that C1 gave back through R1 as static error. The bench runs in CI at every
 corner and with the ten samples of the mismatch row. In the clean-clone CI run at
-1ec1d7b (schematic) it read:
+7c7083f (schematic) it read:
 
 | Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 363 |
-| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 371 |
-| fast | 17 | -2.4 / -2.0 / +6.1 | 6.1 | +3.2 | 371 |
+| tt | 17 | -5.4 / -9.0 / -3.1 | 9.0 | -3.5 | 389 |
+| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 435 |
+| fast | 17 | -2.4 / -1.8 / +6.1 | 6.1 | +3.2 | 364 |
 
 Every corner trimmed in two integrations. At tt and slow the error at vmid at code 16
 was smaller than after the trim, which balances the charge at 0.35 V. Over the ten
-samples at tt the worst static error reads 4.1, 23.7, 7.2, 12.9, 27.6, 16.9, 9.2, 62.1,
-11.8 and 27.3 ps (samples 1 to 10, at codes 19, 17, 15, 13, 14, 19, 19, 24, 19 and 15),
-so static_error_mismatch misses its 40 ps in sample 8 alone. There the integration at
-code 16 read -13.7 mV and the trim walked to code 24, while the untrimmed error at vmid
-is -4.7 ps, so that sample's integration and its lock differ by about 1.3 fC a cycle,
-a cause not yet found. The untrimmed error at vmid (code 16) over the samples reads
-+17.2, -14.9, -10.9, -12.3, +4.2, +27.4, +15.7, -4.7, +4.9 and +7.6 ps, and the mean of
-their magnitudes plus three deviations is 33.7 ps, inside the stretch row's 40 ps. A run took 363 to 371 s
-of processor time without mismatch and 335 to 557 s with it, against the 5 minutes
+samples at tt the worst static error reads 36.1, 38.2, 43.5, 5.5, 17.1, 10.5, 34.6, 51.0,
+14.6 and 3.3 ps (samples 1 to 10, at codes 18, 23, 11, 18, 15, 17, 6, 8, 20 and 20), so
+static_error_mismatch misses its 40 ps in samples 3 and 8. The untrimmed error at vmid
+(code 16) over the samples reads -20.7, +2.8, -10.9, +9.0, -12.7, -4.4, -42.8, -13.1,
++8.1 and +19.5 ps, and the mean of their magnitudes plus three deviations is 49.0 ps,
+over the stretch row's 40 ps. These ten samples are another draw than those of the run
+at 1ec1d7b (worst 62.1 ps after trim and 33.7 ps before), because the bias block's
+netlist, and with it the fixed-seed draw, changed with the divider's bias; the corners
+without mismatch read within 0.2 ps of that run. A run took 364 to 435 s of processor time without
+mismatch and 362 to 506 s with it, against the 5 minutes
 aimed at. `make trim`, the whole trim sequence on transistors with `rtl/trim.sv` in
-d_cosim, chose code 18 at tt, 17 at slow and 19 at fast on this design, against the
+d_cosim, chose code 18 at tt, 17 at slow and 19 at fast in runs made before the
+divider's bias changed, against the
 bench's 17 at each corner, so the two agree within one code at tt and slow and not at
 fast (`signoff/pending`).
 The flow rows are not built yet and stay open, each with its reason.
@@ -334,8 +338,8 @@ runs but counted words with p0 set one cycle long. Each is a note in
 The fractional spur row is the highest line of the sampled model's output phase at
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
-(`model/spur.py`). It reads -31.6 dBc at tt, -29.9 dBc at slow and -30.5 dBc at fast
-in the CI runs at 862325e, 4b6b452 and 1ec1d7b, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+(`model/spur.py`). It reads -31.7 dBc at tt, -29.8 dBc at slow and -30.3 dBc at fast
+in the clean-clone CI run at 7c7083f, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
 before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
@@ -357,8 +361,8 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit 1ec1d7b on this 8-core machine,
-with an empty HOME, `.ci/run` took 5307 s (88 minutes) and ended SIGNOFF OPEN, with 564
+`.ci/run` calls `make test`. On a fresh clone at commit 7c7083f on this 8-core machine,
+with an empty HOME, `.ci/run` took 5253 s (88 minutes) and ended SIGNOFF OPEN, with 570
 tests passed and one expected failure beside the spec check. That is within the 90
 minutes planned for it and above the 30 minutes CI aims at.
 A single bench at one corner runs with
