@@ -15,14 +15,16 @@ Operation
 The bias block starts first. Its beta multiplier feeds the oscillator, comparator and
 output buffer, and a V/R converter against an rppd resistor matched to R1 feeds the
 pump and the detector's delay, so the loop gain Icp R1 follows only the supply. The
-divider takes half its reference from each. The beta multiplier's current falls by a
-third from 27 C to -40 C, and on it alone the divider's first cell stopped dividing at
--40 C and 1.14 V, while the V/R current alone left it too slow at 125 C. The filter's preset switch ties C1 to vmid while the band is chosen. The
-oscillator's 4-bit bank sets the band and the varactor slices, biased from a ladder
-about vdd/2, tune within it. The MASH 1-1 modulator runs on the divider output and
-sets the chain's ratio for each period. The word present at an fb rising edge sets the
-length of the period that the edge starts, so the ratio lags the modulator's register
-by one reference cycle, which is a pure delay of the modulator's sequence.
+divider takes half its reference from each. With slow devices the beta multiplier's
+current falls from 12.0 uA at 125 C to 6.2 uA at -40 C, and on it alone the divider's
+first cell stopped dividing at -40 C and 1.14 V, while the V/R current alone left it
+too slow at 125 C. The filter's preset switch ties C1 to vmid while the band is
+chosen. The oscillator's 4-bit bank sets the band and the varactor slices, biased from
+a ladder about vdd/2, tune within it. The MASH 1-1 modulator runs on the divider
+output and sets the chain's ratio for each period. The word present at an fb rising
+edge sets the length of the period that the edge starts, so the ratio lags the
+modulator's register by one reference cycle, which is a pure delay of the modulator's
+sequence.
 
 Controller
 ----------
