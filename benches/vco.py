@@ -51,7 +51,8 @@ FALLBACK_OFF = ("optran 1 0 1 0 0 0", "optran 1 0 1 0 0 0", "optran 1 1 1 0 0 0"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Frozen band: the lock points of the band search's targets, run again at another temperature with band
 # and control held. That is the hot end of the range, or 27 C at a hot corner, since at ss, 1.14 V, -40 C
-# these decks find no operating point with the output buffer enabled, on any of the solver settings.
+# the tuning deck of band 4 at vmid found no operating point with the output buffer enabled on any of the
+# solver settings, and one with it disabled on the last.
 LOCK_TARGETS = (2.73e9, 2.80e9, 2.87e9)
 HOT, ROOM = 125.0, 27.0
 
