@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from divider_measure import fb_edges, input_edges, period_counts, ratio_errors, tail_margin, word_at  # noqa: E402
+from divider_measure import (counted_edges, fb_edges, input_edges, period_counts, ratio_errors,  # noqa: E402
+                              tail_margin, word_at)
 from loop_full import cpu_seconds  # noqa: E402
 from measure import MeasureError, crossings, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
 
@@ -147,7 +148,10 @@ def judge(data, vdd):
     time = data["time"]
     # the period that sync cuts short ends at the first rising edge after release
     rises, highs = fb_edges(time, data["v(fb)"], vdd, SYNC_RELEASE + 1e-9)
-    counts = period_counts(input_edges(time, data["v(inp)"], data["v(inn)"]), rises)
+    inputs = input_edges(time, data["v(inp)"], data["v(inn)"])
+    rises = counted_edges(inputs, rises)
+    highs = highs[:max(len(rises) - 1, 0)]
+    counts = period_counts(inputs, rises)
     commands = word_at(time, [data[f"v(p{bit})"] for bit in range(4)], vdd, rises[:-1])
     return counts, commands, highs, rises
 

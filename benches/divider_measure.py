@@ -37,6 +37,16 @@ def period_counts(input_rises, fb_rises):
     return np.diff(right)
 
 
+def counted_edges(input_rises, fb_rises):
+    """The fb rising edges up to the input's last rising edge.
+
+    A later edge ends a period whose last input cycle the run does not show, so it is left out."""
+    input_rises, fb_rises = np.asarray(input_rises, float), np.asarray(fb_rises, float)
+    if len(input_rises) == 0:
+        raise MeasureError("no input edges")
+    return fb_rises[fb_rises <= input_rises[-1]]
+
+
 def word_at(time, bits, vdd, instants):
     """Ratio 16 + p0 + 2 p1 + 4 p2 + 8 p3 read from the p waveforms at each instant.
 
@@ -107,6 +117,6 @@ def tank_periods(time, fb, tank_rises, vdd, word, after):
     if expected < 2:
         raise MeasureError(f"{cycles} tank cycles after {after:.3g} s, too few for two periods of {word}")
     rises = crossings(time, fb, 0.5 * vdd, "rise")
-    rises = rises[rises > after]
+    rises = counted_edges(tank_rises, rises[rises > after])
     counts = period_counts(tank_rises, rises) if len(rises) >= 2 else np.array([], int)
     return int(np.count_nonzero(counts != word)) + max(0, expected - len(counts)), counts

@@ -9,14 +9,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from divider_measure import tank_periods  # noqa: E402
 from loop_full import bits, check_log, cpu_seconds, deck_start  # noqa: E402
 from measure import MeasureError, crossings, figure, frequency, read_table, run_solving_op, signoff_inputs  # noqa: E402
 
-# ratio 27: the first cell divides by 3 once a period, so its forcing path is in every count
-WORD = 27
-# near 2.87 and 2.76 GHz at tt; the lower band swings less
-BANDS = (4, 8)
+# Runs of each mode, as (band, ratio) at vmid. In "bands", ratio 27 has the first cell divide by 3
+# once a period, so its forcing path is in every count, and bands 4 and 8 lie near 2.87 and 2.76 GHz
+# at tt (the lower band swings less). In "top", band 1 lies near 2.86 GHz with slow devices at 1.14 V
+# and -40 to -20 C, where the chain's CMOS stages are slowest, and ratios 28 and 29 are those of
+# word 28.7.
+MODES = {"bands": ((4, 27), (8, 27)), "top": ((1, 28), (1, 29))}
+# the top mode must run at the top of the range, or its rows judge a lower frequency
+TOP_LOWEST_GHZ = 2.855
 SYNC_OFF, SYNC_EDGE = 0.3e-9, 60e-12
 # The output buffer is off at the operating point, as it is until lock, and on well before the count.
 # Enabled there, it left ngspice with no operating point at ss, -40 C on both solvers at their defaults.
@@ -83,56 +88,66 @@ wrdata {data} tank v(fb_div) cml tail
 """
 
 
-def deck(header, netlist, vdd, band, data):
-    levels = bits(band, ["band0", "band1", "band2", "band3"]) | bits(WORD - 16, ["p0", "p1", "p2", "p3"])
+def deck(header, netlist, vdd, band, ratio, data):
+    levels = bits(band, ["band0", "band1", "band2", "band3"]) | bits(ratio - 16, ["p0", "p1", "p2", "p3"])
     levels |= {"en": 1, "preset": 1}
     buffers = "\n".join(f"xbuf_{name} {name}_b {'logic_high' if level else '0'} vdd 0 sg13g2_buf_1"
                         for name, level in levels.items())
-    return deck_start(f"divider on the tank, band {band}, ratio {WORD}", header, netlist) + DECK.format(
+    return deck_start(f"divider on the tank, band {band}, ratio {ratio}", header, netlist) + DECK.format(
         vdd=vdd, vmid=f"{vdd / 2:.4f}", buffers=buffers, sync_off=SYNC_OFF, sync_end=SYNC_OFF + SYNC_EDGE,
         out_on=OUT_ON, out_end=OUT_ON + SYNC_EDGE,
         kick=KICK_CURRENT, kick_at=KICK_AT, kick_width=KICK_WIDTH, tank_p=vdd + COIL_START,
         tank_n=vdd - COIL_START, first=FIRST, stop=STOP, step=STEP, data=data)
 
 
-def run_band(folder, header, netlist, vdd, band):
-    name = f"tank_band{band}"
+def run_band(folder, header, netlist, vdd, band, ratio):
+    name = f"tank_band{band}_ratio{ratio}"
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
-    text = deck(header, netlist, vdd, band, data.name)
+    text = deck(header, netlist, vdd, band, ratio, data.name)
     log = run_solving_op([text, text.replace("method=trap klu", "method=trap")], folder, name)
     check_log(log, name)
     return read_table(data)
 
 
-def main():
+def main(mode):
+    if mode not in MODES:
+        raise MeasureError(f"mode {mode!r} is not one of {', '.join(MODES)}")
+    runs = MODES[mode]
+    measure.NICENESS = measure.SHORT_NICENESS
     header, netlist, folder = signoff_inputs()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD unset")
-    with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
-        tables = list(pool.map(lambda band: run_band(folder, header, netlist, vdd, band), BANDS))
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        tables = list(pool.map(lambda run: run_band(folder, header, netlist, vdd, *run), runs))
 
     wrong_total = 0
-    for band, data in zip(BANDS, tables):
+    lowest_ghz = np.inf
+    for (band, ratio), data in zip(runs, tables):
         time, tank = data["time"], data["tank"]
         counted = time >= COUNT_FROM
         tank_rises = crossings(time, tank, 0.0, "rise")
-        wrong, counts = tank_periods(time, data["v(fb_div)"], tank_rises, vdd, WORD, COUNT_FROM)
-        print(f"# band {band}: fb periods of {counts.tolist()} tank cycles from {COUNT_FROM * 1e9:g} ns")
-        figure(f"tank_ghz_band{band}", frequency(time, tank, 0.0, COUNT_FROM) / 1e9)
-        figure(f"tank_swing_v_band{band}", 0.5 * (tank[counted].max() - tank[counted].min()))
-        figure(f"cml_swing_v_band{band}", 0.5 * (data["cml"][counted].max() - data["cml"][counted].min()))
-        figure(f"tail_v_band{band}", np.trapezoid(data["tail"][counted], time[counted]) / (time[-1] - time[counted][0]))
-        figure(f"wrong_periods_band{band}", wrong)
+        wrong, counts = tank_periods(time, data["v(fb_div)"], tank_rises, vdd, ratio, COUNT_FROM)
+        print(f"# band {band}, ratio {ratio}: fb periods of {counts.tolist()} tank cycles "
+              f"from {COUNT_FROM * 1e9:g} ns")
+        run = f"band{band}" if mode == "bands" else f"band{band}_ratio{ratio}"
+        tank_ghz = figure(f"tank_ghz_{run}", frequency(time, tank, 0.0, COUNT_FROM) / 1e9)
+        figure(f"tank_swing_v_{run}", 0.5 * (tank[counted].max() - tank[counted].min()))
+        figure(f"cml_swing_v_{run}", 0.5 * (data["cml"][counted].max() - data["cml"][counted].min()))
+        figure(f"tail_v_{run}", np.trapezoid(data["tail"][counted], time[counted]) / (time[-1] - time[counted][0]))
+        figure(f"wrong_periods_{run}", wrong)
         wrong_total += wrong
+        lowest_ghz = min(lowest_ghz, tank_ghz)
     figure("wrong_periods", wrong_total)
     figure("cpu_s", cpu_seconds(), 4)
+    if mode == "top" and lowest_ghz < TOP_LOWEST_GHZ:
+        raise MeasureError(f"the tank ran at {lowest_ghz:.4f} GHz, below the top of the range")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "bands")
     except MeasureError as error:
         print(f"divider tank bench: {error}", file=sys.stderr)
         sys.exit(1)

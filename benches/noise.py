@@ -233,11 +233,12 @@ def isf_deck(header, netlist, vdd, band, name, charge, count, period, solver):
     return "\n".join(lines)
 
 
-def tank_noise_deck(header, netlist, vdd, band, points, plain):
+def tank_noise_deck(header, netlist, vdd, band, points, plain, latched=False):
     """The tank's devices with both tank nodes held at each bias point of one cycle, coil removed.
 
     The coil would carry the held differential voltage as a DC current, so its loss is added from its Q.
-    The control source resistance is made noiseless, because the loop filter is a source of its own."""
+    The control source resistance is made noiseless, because the loop filter is a source of its own.
+    With latched set, the operating point search starts from the divider's first cell in one of its states."""
     solver = 1
     lines = [f"noise: oscillator devices at {len(points)} bias points of one cycle, band {band}"]
     for line in vco.testbench(header, netlist, vdd, band, vco.KICK, vdd / 2, solver):
@@ -248,6 +249,9 @@ def tank_noise_deck(header, netlist, vdd, band, points, plain):
         if plain and line.startswith(".options"):
             line = ".options method=trap"
         lines.append(line)
+    if latched:
+        lines.append(f".nodeset v(xdivider.ap)={vdd:.4f} v(xdivider.an)={vdd - 0.45:.4f} "
+                     f"v(xdivider.map)={vdd:.4f} v(xdivider.man)={vdd - 0.45:.4f}")
     first = points[0]
     lines += [f"vholdp holdp 0 dc {first[0]:.6f}", f"rholdp holdp tankp {HOLD:g} noisy=0",
               f"vholdn holdn 0 dc {first[1]:.6f}", f"rholdn holdn tankn {HOLD:g} noisy=0",
@@ -316,7 +320,11 @@ def tank_run(header, netlist, folder, vdd, band, points):
     # Gmin stepping goes first here, against the oscillator runs' order: at tt source stepping failed at one
     # held point and fell back to a transient operating point, 92 s of processor time against 39 s, with
     # the same spectra to 2e-6.
+    # At ff, 1.26 V, -40 C neither deck found an operating point at one held point in band 11, so the
+    # last one starts the search from the divider's first cell in one of its states, as the divider
+    # bench starts it and as the cell always is behind a running tank.
     decks = [tank_noise_deck(header, netlist, vdd, band, points, plain) for plain in (True, False)]
+    decks.append(tank_noise_deck(header, netlist, vdd, band, points, True, latched=True))
     run_solving_op(decks, folder, "tank_noise")
     return [read_table(Path(folder) / f"tank_noise{index}.txt", ("frequency", "inoise_spectrum")) for index in range(len(points))]
 

@@ -46,20 +46,19 @@ xwp qp vss cparasitic c=5f
 xwn qn vss cparasitic c=5f
 .ends
 
-* CML-to-CMOS converter, out = not (ap - an)
+* CML-to-CMOS converter's amplifier: out rises with ap - an, over most of the supply, and the
+* second cell's clock gate squares it up
 .subckt divider_tocmos ap an out nb vdd vss
 * 120 uA tail, 24 diode fingers, for the output's speed at the top of the slow corner's range
 xt t nb vss vss sg13_lv_nmos w=48u l=0.25u ng=24
 * Wide pair, so the first cell's swing steers nearly all of the tail at every corner. The an side is 30 % wider: a balanced input, as at the
-* operating point, then reads as ap low and out high, so the chain's operating point
+* operating point, then reads as ap low and out low, so the chain's operating point
 * starts with its clocks low and solves.
+* out rises through the mirror turning on, its fast edge, and that edge starts the clock's rise.
 xm1 d1 ap t vss sg13_lv_nmos w=6u l=0.13u
-xm2 d2 an t vss sg13_lv_nmos w=7.8u l=0.13u
+xm2 out an t vss sg13_lv_nmos w=7.8u l=0.13u
 xp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xp2 d2 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-* drives the sync gate of the second cell's clock
-xn out d2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp out d2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xp2 out d1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends
 
 * static gates, minimum length, PMOS twice the NMOS
@@ -98,22 +97,31 @@ xpb m2 b m1 vdd sg13_lv_pmos w=4u l=0.13u
 xpa y a m2 vdd sg13_lv_pmos w=4u l=0.13u
 .ends
 
-* clock driver of the second cell (twelve clock gates), the toggling input a next to the output
-.subckt divider_nor2x a b y vdd vss
-xna y a vss vss sg13_lv_nmos w=2u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=2u l=0.13u
-xpa m b vdd vdd sg13_lv_pmos w=10u l=0.13u
-xpb y a m vdd sg13_lv_pmos w=10u l=0.13u
+* Sync gate of the second cell's clock, the toggling input a next to the output. Its falling
+* edge, through the NMOS stack, starts the clock's rise. 3 um on a squares up the converter's
+* swing, which stops 0.2 to 0.3 V short of either rail with slow devices at -40 C.
+.subckt divider_nand2x a b y vdd vss
+xna y a m vss sg13_lv_nmos w=3u l=0.13u
+xnb m b vss vss sg13_lv_nmos w=3u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+
+* clock driver of the second cell (twelve clock gates)
+.subckt divider_invc a y vdd vss
+xn y a vss vss sg13_lv_nmos w=2u l=0.13u
+xp y a vdd vdd sg13_lv_pmos w=5u l=0.13u
 .ends
 
 * y = not (a or (b and c))
+* c acts only while b is high, so its devices are small: they load the converter's amplifier.
 .subckt divider_aoi21 a b c y vdd vss
 xna y a vss vss sg13_lv_nmos w=1u l=0.13u
 xnb y b m vss sg13_lv_nmos w=1u l=0.13u
-xnc m c vss vss sg13_lv_nmos w=1u l=0.13u
+xnc m c vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpa n a vdd vdd sg13_lv_pmos w=3u l=0.13u
 xpb y b n vdd sg13_lv_pmos w=3u l=0.13u
-xpc y c n vdd sg13_lv_pmos w=3u l=0.13u
+xpc y c n vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 
 * TSPC flip-flop, qb = not d, taken on the ck rising edge
@@ -154,21 +162,20 @@ xn6 k n2 vss vss sg13_lv_nmos w=1u l=0.13u
 xs ab syncb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends
 
-* TSPC flip-flop with qb' = not (a and b), holding qb high while syncb is low
-* twice the usual widths, since this one sits on the first cell's critical path
-.subckt divider_tspcn a b ck qb syncb vdd vss
+* TSPC flip-flop driving the first cell's enable switch, holding qb low while sync is high
+* Twice the usual widths, since it sits on the first cell's critical path. qb drives the switch
+* itself, so its falling edge takes one stage after ck and its rising edge two.
+.subckt divider_tspce d ck qb sync vdd vss
 xp1 u ck vdd vdd sg13_lv_pmos w=3u l=0.13u
-xp2 n1 a u vdd sg13_lv_pmos w=3u l=0.13u
-xp3 n1 b u vdd sg13_lv_pmos w=3u l=0.13u
-xn1 n1 a j vss sg13_lv_nmos w=1.5u l=0.13u
-xn2 j b vss vss sg13_lv_nmos w=1.5u l=0.13u
-xp4 n2 ck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn3 n2 n1 m vss sg13_lv_nmos w=2u l=0.13u
-xn4 m ck vss vss sg13_lv_nmos w=2u l=0.13u
-xp5 qb n2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xn5 qb ck k vss sg13_lv_nmos w=2u l=0.13u
-xn6 k n2 vss vss sg13_lv_nmos w=2u l=0.13u
-xs qb syncb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp2 n1 d u vdd sg13_lv_pmos w=3u l=0.13u
+xn1 n1 d vss vss sg13_lv_nmos w=1.2u l=0.13u
+xp3 n2 ck vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn2 n2 n1 m vss sg13_lv_nmos w=2u l=0.13u
+xn3 m ck vss vss sg13_lv_nmos w=2u l=0.13u
+xp4 qb n2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xn4 qb ck k vss sg13_lv_nmos w=2u l=0.13u
+xn5 k n2 vss vss sg13_lv_nmos w=2u l=0.13u
+xr qb sync vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
 * TSPC 2/3 cell: a' = not a and x, b' = a, with x = not (b and mc) from outside
@@ -214,15 +221,16 @@ xmb ap an mbp mbn ckn ckp ibias vdd vss divider_latch
 xsb mbp mbn bp bn ckp ckn ibias vdd vss divider_latch
 
 * to CMOS
-xtc ap an c0n ibias vdd vss divider_tocmos
-xg0 c0n sync c1 vdd vss divider_nor2x
+xtc ap an c0 ibias vdd vss divider_tocmos
+xg0 c0 syncb c1b vdd vss divider_nand2x
+xg1 c1b c1 vdd vss divider_invc
 xwc c1 vss cparasitic c=3f
 
 * Restart: sync holds the second cell's clock low, so every TSPC cell sits in its
 * precharge phase, and sets a = 0, b = 1 in every cell. That is the chain's state seven
 * input cycles after an fb rising edge, with fb high. After sync falls the chain runs on
 * from there, so the first fb rising edge comes about N - 7 input cycles later. The chain's
-* delay and the phase of the free-running first cell add -1 to +3 (20 to 24 at N = 28).
+* delay and the phase of the free-running first cell add -3 to +4 (18 to 25 at N = 28).
 xis sync syncb vdd vss divider_inv
 
 * TSPC cells
@@ -237,12 +245,12 @@ xl1a b2 b3 q1 mc1b vdd vss divider_nand3
 xl1b mc1b mc1 vdd vss divider_inv
 xl1 b1 mc1 x1 vdd vss divider_nand2
 * The first cell's enable comes from a flip-flop of its own in the second cell's clock,
-* one gate after that clock, because it has to settle within one and a half input cycles
-* of the first cell's output edge. The window gate works on the flip-flops' own outputs,
+* driving the enable switch directly, because it has to settle within one and a half input
+* cycles of the first cell's output edge. The window gate works on the flip-flops' own outputs,
 * since it has to settle within two input cycles of that edge through two cells.
 xl0a bb2 bb3 qb0 g0 vdd vss divider_nor3
-xl0c a1 g0 c1 mc0b syncb vdd vss divider_tspcn
-xl0 mc0b mc0 vdd vss divider_invx4
+xl0n a1 g0 e0 vdd vss divider_nand2
+xl0c e0 c1 mc0 sync vdd vss divider_tspce
 
 * Word register. p may change from just after one fb rising edge until 3 ns before the
 * next, and the word present at an fb rising edge sets the length of the period that this
@@ -250,7 +258,7 @@ xl0 mc0b mc0 vdd vss divider_invx4
 * 8 before the next, too early for a word that settles 1.5 ns after the edge, so they
 * never see the pins directly. While sync is high the register runs on the first cell's
 * output, so it holds the word present when sync falls.
-xck a3 sync c0n ckr vdd vss divider_aoi21
+xck a3 sync c0 ckr vdd vss divider_aoi21
 xwr ckr vss cparasitic c=3f
 xr0 p0 ckr qb0 vdd vss divider_tspc
 xr1 p1 ckr qb1 vdd vss divider_tspc

@@ -43,6 +43,19 @@ def test_counts_known_answer():
     assert counts.tolist() == [28, 27, 28, 26, 30, 16, 31]
 
 
+def test_counted_edges_leave_out_an_edge_after_the_last_input_edge():
+    time, inp, inn, fb = chain([28, 27, 28])
+    rises = dm.input_edges(time, inp, inn)
+    assert np.array_equal(dm.counted_edges(rises, fb), fb)
+    late = np.append(fb, rises[-1] + 0.1 / FIN)
+    assert np.array_equal(dm.counted_edges(rises, late), fb)
+    assert dm.period_counts(rises, dm.counted_edges(rises, late)).tolist() == [28, 27, 28]
+    with pytest.raises(MeasureError):
+        dm.period_counts(rises, late)
+    with pytest.raises(MeasureError):
+        dm.counted_edges([], fb)
+
+
 def test_half_rate_input_is_not_the_same_count():
     time, inp, inn, fb = chain([28, 28, 28])
     slow = 1.2 + 0.25 * np.sin(np.pi * FIN * time)
@@ -186,6 +199,20 @@ def test_tank_periods_known_answer():
     wrong, counts = dm.tank_periods(time, fb_wave(time, rises), tank, 1.2, 27, 1e-9)
     assert wrong == 0
     assert counts.tolist() == [27, 27, 27, 27]
+
+
+def test_tank_periods_leaves_out_an_fb_edge_after_the_last_tank_edge():
+    # the run stops 0.5 cycle after the fourth period's end, 0.2 cycle after that fb edge
+    time, tank, rises = tank_run([27, 27, 27, 27], stop_cycles=10 + 4 * 27 + 0.5)
+    assert rises[-1] > tank[-1]
+    wrong, counts = dm.tank_periods(time, fb_wave(time, rises, high=1e-9), tank, 1.2, 27, 1e-9)
+    assert counts.tolist() == [27, 27, 27]
+    assert wrong == 0
+    # a period counted wrong before it is still counted
+    time, tank, rises = tank_run([27, 28, 27, 27], stop_cycles=10 + 109 + 0.5)
+    wrong, counts = dm.tank_periods(time, fb_wave(time, rises, high=1e-9), tank, 1.2, 27, 1e-9)
+    assert counts.tolist() == [27, 28, 27]
+    assert wrong == 1
 
 
 def test_tank_periods_counts_a_wrong_ratio():
