@@ -23,20 +23,23 @@ xinvert enb en vdd vss vco_inverter
 xcfix1 tankp tankn cap_cmim w=20.8u l=20.8u
 xcfix2 tankn tankp cap_cmim w=20.8u l=20.8u
 
-* varactor gate bias ladder, twelve 20 kOhm units from vdd to vss
+* varactor gate bias ladder, twelve 5 kOhm units from vdd to vss (20 uA)
 * The middle is tied to vbvar, so the ladder draws no current from vmid when both sit at vdd/2.
-xl1 vdd tap11 vss rppd w=1u l=77u
-xl2 tap11 tap10 vss rppd w=1u l=77u
-xl3 tap10 tap9 vss rppd w=1u l=77u
-xl4 tap9 tap8 vss rppd w=1u l=77u
-xl5 tap8 tap7 vss rppd w=1u l=77u
-xl6 tap7 vbvar vss rppd w=1u l=77u
-xl7 vbvar tap5 vss rppd w=1u l=77u
-xl8 tap5 tap4 vss rppd w=1u l=77u
-xl9 tap4 tap3 vss rppd w=1u l=77u
-xl10 tap3 tap2 vss rppd w=1u l=77u
-xl11 tap2 tap1 vss rppd w=1u l=77u
-xl12 tap1 vss vss rppd w=1u l=77u
+* While the tank swings, the varactors' gate current lifts the taps above the ladder's division.
+* 5 kOhm units keep that lift small and quick: in an open run of the whole core at tt, from the
+* loop bench's start, the taps rose 0.26 mV from 150 to 420 ns.
+xl1 vdd tap11 vss rppd w=1u l=19.25u
+xl2 tap11 tap10 vss rppd w=1u l=19.25u
+xl3 tap10 tap9 vss rppd w=1u l=19.25u
+xl4 tap9 tap8 vss rppd w=1u l=19.25u
+xl5 tap8 tap7 vss rppd w=1u l=19.25u
+xl6 tap7 vbvar vss rppd w=1u l=19.25u
+xl7 vbvar tap5 vss rppd w=1u l=19.25u
+xl8 tap5 tap4 vss rppd w=1u l=19.25u
+xl9 tap4 tap3 vss rppd w=1u l=19.25u
+xl10 tap3 tap2 vss rppd w=1u l=19.25u
+xl11 tap2 tap1 vss rppd w=1u l=19.25u
+xl12 tap1 vss vss rppd w=1u l=19.25u
 xctap8 tap8 vss cap_cmim w=18u l=18u
 xctap9 tap9 vss cap_cmim w=18u l=18u
 xctap11 tap11 vss cap_cmim w=18u l=18u
