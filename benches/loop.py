@@ -471,6 +471,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     measure.NICENESS = measure.loop_niceness(corner)
     folder.mkdir(parents=True, exist_ok=True)
+    if corner == "tt":
+        measure.claim_reserved_processor()
     marks = [(cpu_seconds(), clock.monotonic())]
 
     def mark(name):

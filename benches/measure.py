@@ -69,6 +69,22 @@ def signoff_inputs():
 # the other corners' set it to 5.
 NICENESS = 10
 
+# A bench whose runs are each a few minutes of one processor (the divider_tank benches, about two
+# minutes a run) takes 8, so that its runs do not queue behind every longer run ticketed before them.
+SHORT_NICENESS = 8
+
+# A bench whose runs wait for each other in a long chain (the model bench: its divider ladder one rung
+# at a time after its top band's tuning curve, and its control, noise and controller runs after the
+# lock points) takes 8 as well: each run of a chain is ticketed only when the one before it ends, and
+# at 10 it queues behind every run ticketed before it.
+CHAIN_NICENESS = 8
+
+# A bench of one long run (the trim bench, about ten minutes of one processor a run) takes 9, so that
+# its runs start before the short ones (the vco bench's bands, the detector-and-pump and divider runs)
+# that fill the end of a sign-off run. At 10, in the clean-clone CI run at 7d0d6bb, seven of the
+# thirteen trim runs still waited 88 minutes in, behind 45 band runs.
+LONG_NICENESS = 9
+
 
 def loop_niceness(corner):
     """The loop bench's niceness, and its runs' slot priority, at a corner."""
@@ -85,10 +101,41 @@ def _reserved_processor():
 # even at a higher priority: the hold run took 4.9 s of processor time a nanosecond beside a running CI
 # against 2.9 s alone. So on a machine of four or more processors the lowest one is kept for those two
 # runs (on_reserved_processor), and every other ngspice run keeps off it while KEEP_OFF_RESERVED is
-# set, which the typical loop bench clears for its oscillator runs, since they come before either.
+# set and that bench still runs (reservation_ended); the typical loop bench clears it for its
+# oscillator runs, since they come before either.
 RESERVED = _reserved_processor()
 KEEP_OFF_RESERVED = True
 _thread = threading.local()
+
+# The typical loop bench writes its process number into this file of the sign-off run's slot folder
+# (claim_reserved_processor). Once that process has ended, runs no longer keep off the reserved
+# processor, which would otherwise stand idle for the rest of the sign-off run.
+RESERVATION = "reserved_by"
+
+
+def _reservation_file():
+    root = run_slots_module.signoff_run_folder()
+    return root / "run_slots" / RESERVATION if root else None
+
+
+def claim_reserved_processor():
+    """Name this process as the one that the reserved processor is kept for, inside a sign-off run."""
+    path = _reservation_file()
+    if path is not None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"{os.getpid()}\n")
+
+
+def reservation_ended(path=None):
+    """Whether the process that the reserved processor is kept for has ended. Without a claim (outside
+    a sign-off run, or before the typical loop bench has made it) the processor stays kept."""
+    path = _reservation_file() if path is None else Path(path)
+    if path is None or not path.is_file():
+        return False
+    text = path.read_text().strip()
+    if not re.fullmatch(r"[0-9]+", text):
+        raise MeasureError(f"{path} holds {text!r}, not a process number")
+    return not run_slots_module._alive(int(text))
 
 
 @contextmanager
@@ -108,7 +155,7 @@ def placement(reserved=RESERVED):
         return None
     if getattr(_thread, "reserved", False):
         return {reserved}
-    if KEEP_OFF_RESERVED:
+    if KEEP_OFF_RESERVED and not reservation_ended():
         return allowed - {reserved}
     return None
 

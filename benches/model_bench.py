@@ -27,6 +27,7 @@ import model_measure as mm  # noqa: E402
 import pfdcp  # noqa: E402
 import pfdcp_measure as pm  # noqa: E402
 import logic  # noqa: E402
+import measure  # noqa: E402
 import vco  # noqa: E402
 from decks import VCTRL_WIRES  # noqa: E402
 from loop_full import check_log, cpu_seconds  # noqa: E402
@@ -76,9 +77,12 @@ LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 
 # Each rung costs 1 to 5 minutes of processor time. The row asks for 10 %, and the headroom is
 # resolved to 4 %, which the first round (14 and 18 %) gives wherever it brackets the answer, so the
 # figure is the highest rung that divides right and reads up to 4 % under the chain's own limit. A pass
-# at 14 % covers the row, so no rung at 10 % is run unless 14 % fails.
+# at 14 % covers the row, so no rung at 10 % is run unless 14 % fails. The ladder climbs no higher
+# than LADDER_MOST, four times the row: a chain that divides right there reads LADDER_MOST, a floor
+# of its headroom, and the rungs above, up to eleven more at fast, go unrun.
 LADDER_FIRST = (14.0, 18.0)
 LADDER_RESOLUTION = 4.0
+LADDER_MOST = 40.0
 # A round's rungs run one at a time, and a rung that settles the round ends it (round_order): at fast,
 # where 14 % fails, the rungs at 18, 2, -4, 9.5 and 11 % then go unrun, and the figure is the same.
 # Every rung of a round but the lowest runs its first three words (28, 16 and 31, both ends of the
@@ -460,6 +464,7 @@ def divider_words(header, netlist, folder, vdd, fin, words):
 
 def main():
     header, netlist, folder = signoff_inputs()
+    measure.NICENESS = measure.CHAIN_NICENESS
     vco.check_cells(netlist)
     pfdcp.check_netlist(netlist)
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -493,7 +498,8 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
         _, top_curve = bands[0].result()
         top = float(top_curve[-1])
         ladder = []
-        while rounds := mm.next_ladder(ladder, top, first=LADDER_FIRST, resolution=LADDER_RESOLUTION):
+        while rounds := mm.next_ladder(ladder, top, first=LADDER_FIRST, resolution=LADDER_RESOLUTION,
+                                        most=LADDER_MOST):
             lowest = top * (1 + min(rounds) / 100)
             order, ends_on = mm.round_order(ladder, rounds, top)
             for headroom in order:
@@ -562,6 +568,8 @@ def measure_and_fit(header, netlist, folder, vdd, slots, pool, start):
     figure("bandwidth_max_mhz", max(lock["bandwidth"] for lock in locks) / 1e6)
     figure("peaking_db", max(lock["peaking_db"] for lock in locks))
     figure("divider_headroom_pct", headroom)
+    # 1 where the chain divided right at the ladder's ceiling, so that the headroom is a floor
+    figure("divider_headroom_at_ceiling", int(headroom >= LADDER_MOST - mm.LADDER_CLOSE))
     figure("divider_top_ghz", mm.highest_dividing(ladder) / 1e9)
     figure("oscillator_top_ghz", top / 1e9)
     for lock in locks:

@@ -272,26 +272,32 @@ def headroom_pct(results, top):
     return 100 * (highest_dividing(results) / top - 1)
 
 
+# a rung read back through its frequency within this many percent of a ladder's end counts as that end
+LADDER_CLOSE = 1e-6
+
+
 def next_ladder(results, top, first=(10.0, 14.0, 18.0), step=6.0, resolution=1.5, most=100.0, least=-50.0):
     """Headrooms (%) to try next, three at a time, or none once the answer is resolved.
 
     The first round is fixed. Without a failure the ladder goes up in steps until `most`, and without
-    a pass it goes down until `least`. Between a pass and the failure above it the bracket is cut in
+    a pass it goes down until `least`; a rung read back from its frequency within `close` (%) of
+    either end counts as that end. Between a pass and the failure above it the bracket is cut in
     four, until it is `resolution` wide."""
+    close = LADDER_CLOSE
     if not results:
         return list(first)
     passing, failing = _ladder(results)
     tried = sorted(100 * (freq / top - 1) for freq, _ in results)
     if failing is None:
         high = max(tried)
-        if high >= most:
+        if high >= most - close:
             return []
-        return [min(high + step * k, most) for k in (1, 2, 3) if high + step * (k - 1) < most]
+        return [min(high + step * k, most) for k in (1, 2, 3) if high + step * (k - 1) < most - close]
     high = 100 * (failing / top - 1)
     if passing is None:
-        if min(tried) <= least:
+        if min(tried) <= least + close:
             return []
-        return [max(high - step * k, least) for k in (1, 2, 3) if high - step * (k - 1) > least]
+        return [max(high - step * k, least) for k in (1, 2, 3) if high - step * (k - 1) > least + close]
     low = 100 * (passing / top - 1)
     # rungs placed a resolution apart read a hair wider once carried through frequency
     if high - low <= resolution * (1 + 1e-9):

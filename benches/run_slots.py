@@ -18,6 +18,16 @@ from contextlib import contextmanager
 from pathlib import Path
 
 POLL_S = 0.2
+# A ticket with at least as many tickets ahead of it as there are slots cannot be granted before
+# one of those is, so it looks again less often: in the clean-clone CI run at 7d0d6bb some hundred
+# waiting tickets, each looking five times a second, kept the benches' Python processes at about a
+# quarter of a processor.
+FAR_POLL_S = 2.0
+
+
+def poll_interval(ahead, limit):
+    """Seconds until a waiting ticket with AHEAD tickets in front of it looks again."""
+    return FAR_POLL_S if ahead >= limit else POLL_S
 
 
 def processors():
@@ -82,7 +92,10 @@ class Slots:
                 if ticket in waiting[:max(self.limit - len(running), 0)]:
                     (self.waiting / ticket).rename(self.running / ticket)
                     return ticket
-            time.sleep(POLL_S)
+                if ticket not in waiting:
+                    raise RuntimeError(f"ticket {ticket} left {self.waiting} while it waited")
+                ahead = waiting.index(ticket)
+            time.sleep(poll_interval(ahead, self.limit))
 
     def release(self, ticket):
         with self._locked():

@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import static_error_measure as sm  # noqa: E402
 import trim_measure as tm  # noqa: E402
-from measure import (_ERROR, NICENESS, MeasureError, _start_in, figure, placement, read_table,  # noqa: E402
+import measure  # noqa: E402
+from measure import (_ERROR, MeasureError, _start_in, figure, placement, read_table,  # noqa: E402
                      run_slots, signoff_inputs)
 from pfdcp import STDCELLS  # noqa: E402
 from trim import CELLS, EDGE, FB_HIGH, GUARD, PERIOD, STEP  # noqa: E402
@@ -375,8 +376,9 @@ def main():
     levels = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
 
     # one process for the whole sequence, so that every run keeps the sample's mismatch
+    measure.NICENESS = measure.LONG_NICENESS
     slots = run_slots()
-    with slots.slot(NICENESS) if slots else nullcontext():
+    with slots.slot(measure.NICENESS) if slots else nullcontext():
         session = Session(testbench(header, netlist, vdd), folder, "static_error")
         try:
             code, failed, steps, (offset, offset_low, offset_high) = trim(session, vdd, levels[0])

@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -234,12 +235,15 @@ def frozen_band_drift(header, netlist, folder, vdd, curves):
         band, _ = pick_band(curves, vdd / 2, target)
         locks.setdefault(band, []).append((target, lock_point(*curves[band], target)[0]))
     drifts = {}
+    temperatures = (("_frozen", temperature), ("_frozen_other", other))
+    with ThreadPoolExecutor(max_workers=2 * len(locks)) as pool:
+        solving = {(band, temp): pool.submit(solve_band, header, netlist, folder, vdd, band,
+                                             [vctrl for _, vctrl in points], tag, temp)
+                   for band, points in locks.items() for tag, temp in temperatures}
     for band, points in sorted(locks.items()):
         controls = [vctrl for _, vctrl in points]
-        runs = {}
-        for tag, temp in (("_frozen", temperature), ("_frozen_other", other)):
-            files = solve_band(header, netlist, folder, vdd, band, controls, tag, temp)
-            runs[temp] = [measure_run(Path(folder) / name, vctrl)["frequency"] for vctrl, name in zip(controls, files)]
+        runs = {temp: [measure_run(Path(folder) / name, vctrl)["frequency"]
+                       for vctrl, name in zip(controls, solving[band, temp].result())] for _, temp in temperatures}
         for index, (target, vctrl) in enumerate(points):
             drift = drift_ppm_per_k(runs[temperature][index], temperature, runs[other][index], other)
             print(f"# frozen band {band} at {vctrl:.4f} V (lock point of {target / 1e9:.2f} GHz): "
@@ -260,10 +264,11 @@ def main():
     points = sorted({WINDOW_EDGE, vmid - GAIN_REACH, vmid - GAIN_HALF, vmid + GAIN_HALF,
                      vmid + GAIN_REACH, vdd - WINDOW_EDGE})
 
-    # tuning curves
+    # tuning curves, every band's run at once; the sign-off run's slots set how many go together
+    with ThreadPoolExecutor(max_workers=BANDS) as pool:
+        solved = list(pool.map(lambda band: solve_band(header, netlist, folder, vdd, band, points), range(BANDS)))
     rows = []
-    for band in range(BANDS):
-        files = solve_band(header, netlist, folder, vdd, band, points)
+    for band, files in enumerate(solved):
         for vctrl, name in zip(points, files):
             rows.append((band, vctrl, measure_run(Path(folder) / name, vctrl)))
     rows.sort(key=lambda row: (row[0], row[1]))

@@ -132,6 +132,7 @@ def test_missing_log_raises(tmp_path, monkeypatch):
 # processor placement of ngspice runs
 
 def test_runs_keep_off_the_reserved_processor_unless_asked_onto_it(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     allowed = {0, 1, 2, 3, 4}
     monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: set(allowed))
     monkeypatch.setattr(measure, "KEEP_OFF_RESERVED", True)
@@ -141,6 +142,45 @@ def test_runs_keep_off_the_reserved_processor_unless_asked_onto_it(monkeypatch):
     assert measure.placement(reserved=0) == {1, 2, 3, 4}
     monkeypatch.setattr(measure, "KEEP_OFF_RESERVED", False)
     assert measure.placement(reserved=0) is None
+    with measure.on_reserved_processor():
+        assert measure.placement(reserved=0) == {0}
+
+
+def ended_process():
+    import subprocess
+    done = subprocess.Popen([sys.executable, "-c", "pass"])
+    done.wait()
+    return done.pid
+
+
+def test_the_reservation_ends_with_its_process(tmp_path, monkeypatch):
+    path = tmp_path / "reserved_by"
+    assert not measure.reservation_ended(path)
+    path.write_text(f"{os.getpid()}\n")
+    assert not measure.reservation_ended(path)
+    path.write_text(f"{ended_process()}\n")
+    assert measure.reservation_ended(path)
+    for garbled in ("", "twelve", "12 13", "-4"):
+        path.write_text(garbled)
+        with pytest.raises(measure.MeasureError):
+            measure.reservation_ended(path)
+
+
+def test_runs_take_the_reserved_processor_once_its_bench_has_ended(tmp_path, monkeypatch):
+    run = tmp_path / "spec" / "loop" / "tt"
+    run.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setattr(measure.os, "sched_getaffinity", lambda pid: {0, 1, 2, 3, 4})
+    monkeypatch.setattr(measure, "KEEP_OFF_RESERVED", True)
+    # no claim yet: the processor is kept
+    assert measure.placement(reserved=0) == {1, 2, 3, 4}
+    measure.claim_reserved_processor()
+    claim = tmp_path / "spec" / "run_slots" / measure.RESERVATION
+    assert claim.read_text() == f"{os.getpid()}\n"
+    assert measure.placement(reserved=0) == {1, 2, 3, 4}
+    claim.write_text(f"{ended_process()}\n")
+    assert measure.placement(reserved=0) is None
+    # the bench that holds it still runs on it alone
     with measure.on_reserved_processor():
         assert measure.placement(reserved=0) == {0}
 
@@ -198,3 +238,7 @@ def test_a_run_waits_for_its_slot_at_the_bench_priority(tmp_path, monkeypatch):
 def test_the_typical_loop_bench_goes_before_the_other_loop_benches_and_they_before_the_rest():
     assert measure.loop_niceness("tt") < measure.loop_niceness("slow") == measure.loop_niceness("fast")
     assert measure.loop_niceness("fast") < 10
+
+
+def test_the_short_benches_go_after_the_loop_benches_and_before_the_rest():
+    assert measure.loop_niceness("slow") < measure.SHORT_NICENESS < 10

@@ -359,10 +359,10 @@ def test_watch_packets_garbled_raise(garble):
         mm.watch_packets(time, current, clock, 0.6, PERIOD, baseline, slice_s)
 
 
-def ladder_in_rounds(limit, top=TOP, one_at_a_time=False):
+def ladder_in_rounds(limit, top=TOP, one_at_a_time=False, most=100.0):
     """Headroom and the rungs run for a chain that divides right up to LIMIT (Hz)."""
     ladder = []
-    while rounds := mm.next_ladder(ladder, top, first=(14.0, 18.0), resolution=4.0):
+    while rounds := mm.next_ladder(ladder, top, first=(14.0, 18.0), resolution=4.0, most=most):
         order, ends_on = mm.round_order(ladder, rounds, top) if one_at_a_time else (rounds, None)
         for rung in order:
             fin = top * (1 + rung / 100)
@@ -398,3 +398,29 @@ def test_round_order():
     assert mm.round_order(bracket, [9.5, 11.0, 12.5], TOP) == ([12.5, 11.0, 9.5], True)
     with pytest.raises(MeasureError):
         mm.round_order([(TOP * 1.1, True), (TOP * 1.1, False)], [12.0], TOP)
+
+
+@pytest.mark.parametrize("top", [2.9317e9, 3.0398e9, 3.1445e9, 3.0e9])
+def test_ladder_stops_at_its_ceiling(top):
+    # a chain that divides right far over the ceiling: every rung passes up to 40 %, which is the
+    # figure, and no rung above it is asked for
+    asked = []
+    ladder = []
+    while rounds := mm.next_ladder(ladder, top, first=(14.0, 18.0), resolution=4.0, most=40.0):
+        asked += rounds
+        ladder += [(top * (1 + rung / 100), True) for rung in rounds]
+    assert asked == pytest.approx([14, 18, 24, 30, 36, 40])
+    assert mm.headroom_pct(ladder, top) == pytest.approx(40.0)
+    # a chain that fails between the ceiling's last two rungs reads the rung under it, one at a
+    # time as in rounds
+    for one_at_a_time in (False, True):
+        assert ladder_in_rounds(top * 1.38, top, one_at_a_time, most=40.0)[0] == pytest.approx(36.0)
+        assert ladder_in_rounds(top * 1.60, top, one_at_a_time, most=40.0)[0] == pytest.approx(40.0)
+    # the same ladder without a ceiling climbs on
+    assert mm.next_ladder([(top * 1.40, True)], top, resolution=4.0) == pytest.approx([46, 52, 58])
+
+
+def test_ladder_stops_at_its_floor():
+    ladder = [(TOP * 0.5, False)]
+    assert mm.next_ladder(ladder, TOP, least=-50.0) == []
+    assert mm.next_ladder([(TOP * 0.56, False)], TOP, least=-50.0) == pytest.approx([-50.0])

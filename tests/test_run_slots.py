@@ -102,3 +102,54 @@ def test_ngspice_runs_sets_the_number_of_slots(tmp_path, monkeypatch):
         monkeypatch.setenv("NGSPICE_RUNS", garbled)
         with pytest.raises(ValueError):
             run_slots.for_signoff_run()
+
+
+def test_a_ticket_far_back_looks_again_less_often():
+    assert run_slots.poll_interval(0, 8) == run_slots.POLL_S
+    assert run_slots.poll_interval(7, 8) == run_slots.POLL_S
+    assert run_slots.poll_interval(8, 8) == run_slots.FAR_POLL_S
+    assert run_slots.poll_interval(40, 1) == run_slots.FAR_POLL_S
+    assert run_slots.POLL_S < run_slots.FAR_POLL_S
+
+
+def test_a_far_ticket_still_gets_its_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_slots, "POLL_S", 0.01)
+    monkeypatch.setattr(run_slots, "FAR_POLL_S", 0.05)
+    slots = Slots(tmp_path, limit=1)
+    held = slots.acquire(0)
+    order = []
+
+    def run(name):
+        with slots.slot(10):
+            order.append(name)
+
+    workers = [threading.Thread(target=run, args=(f"run {index}",)) for index in range(4)]
+    for worker in workers:
+        worker.start()
+        time.sleep(0.02)
+    slots.release(held)
+    for worker in workers:
+        worker.join(timeout=10)
+    assert order == [f"run {index}" for index in range(4)]
+
+
+def test_a_ticket_taken_from_the_queue_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_slots, "POLL_S", 0.01)
+    slots = Slots(tmp_path, limit=1)
+    held = slots.acquire(0)
+    errors = []
+
+    def wait():
+        try:
+            slots.acquire(10)
+        except RuntimeError as error:
+            errors.append(str(error))
+
+    worker = threading.Thread(target=wait)
+    worker.start()
+    time.sleep(0.1)
+    for ticket in os.listdir(tmp_path / "waiting"):
+        (tmp_path / "waiting" / ticket).unlink()
+    worker.join(timeout=5)
+    slots.release(held)
+    assert errors and "left" in errors[0]
