@@ -20,11 +20,21 @@ current falls from 12.0 uA at 125 C to 6.2 uA at -40 C, and on it alone the divi
 first cell stopped dividing at -40 C and 1.14 V, while the V/R current alone left it
 too slow at 125 C. The filter's preset switch ties C1 to vmid while the band is
 chosen. The oscillator's 4-bit bank sets the band and the varactor slices, biased from
-a ladder about vdd/2, tune within it. The MASH 1-1 modulator runs on the divider
+a ladder about vdd/2, tune within it. The ladder's units are 5 kOhm (20 uA), so the
+varactors' gate current moves its taps by 0.26 mV from 150 to 420 ns after a start at tt
+(open run of the whole core, schematic). The MASH 1-1 modulator runs on the divider
 output and sets the chain's ratio for each period. The word present at an fb rising
 edge sets the length of the period that the edge starts, so the ratio lags the
 modulator's register by one reference cycle, which is a pure delay of the modulator's
 sequence.
+
+The divider's first cell is a CML 2/3 cell clocked by the tank through coupling
+capacitors. A mirror-loaded pair on its output and a NAND sync gate make the clock of
+the three TSPC cells, and the first cell's divide-by-3 enable comes from a flip-flop on
+that clock which drives the enable switch itself, because it has to settle within one
+and a half input cycles of the cell's output edge. On the divider bench's deck (a sine
+of 0.25 V a side, four words, scratch runs, schematic) the chain counts right up to
+3.40 GHz with slow devices at 1.14 V and -40 C, and miscounts at 3.6 GHz.
 
 Controller
 ----------
@@ -396,6 +406,6 @@ The figures are in the results table of the README. Each names the bench and cor
 that made it and comes from the schematic, with junction areas and estimated wire
 loads. No block is drawn yet, so nothing here comes from an extracted layout, and
 the area is not reported yet. The static error after trim reads 9.0, 19.2 and 6.1 ps
-at tt, slow and fast, and 51.0 ps in the worst of ten mismatch samples at tt; before
-trim the samples read 49.0 ps at the mean plus three deviations (trim bench,
-clean-clone CI run at 7c7083f, schematic). The spread profile and spectrum are in the Controller section.
+at tt, slow and fast, and 51.2 ps in the worst of nine mismatch samples at tt, where the
+tenth gave no value (its trim search stopped; see the open items); before trim the
+samples read up to 42.8 ps (trim bench, clean-clone CI run at 446ed3e, schematic). The spread profile and spectrum are in the Controller section.

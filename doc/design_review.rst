@@ -255,9 +255,11 @@ few cases run at one corner outside the sign-off to confirm them.
      - Tails of 2 um fingers at the diode's current density, a 120 uA
        converter, and the bench at 1.1 times each corner's top frequency.
      - Rows divider_ratio, divider_fb_high and divider_tail_margin at tt,
-       slow and fast, and rows divider_tank_tt_cold, divider_tank_slow_cold
+       slow and fast, rows divider_tank_tt_cold, divider_tank_slow_cold
        and divider_tank_slow_cold_high_supply on the tank at the cold
-       crossings. The first latch's tail is still 15 mV into triode at slow
+       crossings, and rows divider_tank_top_slow_cold and
+       divider_tank_top_slow_cool near 2.86 GHz at ss, 1.14 V, -40 and
+       -20 C. The first latch's tail is still 10 mV into triode at slow
        (open item divider_tail_margin).
    * - L6
      - The loop's preset was read inside the varactor bias's 32 ns time

@@ -262,6 +262,78 @@ No division at -40 C and 1.14 V
   the fix, while on the tank, which swings 0.84 to 0.89 V there, the chain
   counts right (scratch runs, bands 4 and 8).
 
+Miscount near the top of the range with slow devices when cold
+  With the first cell dividing cold, the chain still counted wrong near
+  2.86 GHz at ss, 1.14 V, -40 C and -20 C, so the loop could not lock near
+  2.87 GHz there. The ``divider_tank_top`` bench, band 1 at vmid, counted
+  36 cycles for 28 and 31 for 29 at both temperatures (2.861 and 2.863 GHz
+  on the tank). On the divider bench's deck with four words, 0.25 V a side,
+  the chain counted right to 2.6 GHz at -40 C and 2.8 GHz at -20 C.
+
+  The first cell divided right. Its swing is 0.27 V peak to peak there, and
+  the converter's mirror-loaded pair turned it into a slow triangle from
+  0.29 to 1.06 V, so its inverter reached only 0.92 V and the NOR with
+  10 um series PMOS left the second cell's clock a low phase of 150 to
+  200 ps that got down to only 0.27 V at 2.8 GHz. The first TSPC cell's b
+  flip-flop then failed to precharge and the cell divided by 3 where it
+  should divide by 2. With the clock mended, at 3.0 GHz the first cell's
+  enable fell 1.47 to 1.55 input cycles after the cell's output edge, 160
+  ps of it in the enable flip-flop's two stages and inverter, and the
+  master was forced twice (29 counted 31).
+
+  The converter's amplifier now drives a NAND sync gate with a 3 um NMOS
+  stack and an inverter to the clock, in place of an inverter and the NOR.
+  The aoi gate of the word register takes the amplifier on 0.5 and 1 um
+  devices, which act only while sync is high. The enable flip-flop takes
+  a NAND of a1 and g0 and drives the enable switch itself, so its slower
+  edge comes 105 ps after the clock. On the same deck the chain counts
+  right to 3.40 GHz at ss, 1.14 V, -40 C (3.6 GHz fails), at 3.23 GHz at
+  -20 C and at 125 C, at 3.34 and 2.31 GHz at tt, and at 2.39 and 3.45 GHz
+  at ff, 1.26 V, -40 C (scratch runs), and both ``divider_tank_top`` rows
+  count every period. The sync gate now takes syncb, one inverter later,
+  and at some phases of the free-running cell it lets the first clock
+  through one cell period later: at 3.23 GHz at slow the restart at word
+  28 takes 25 cycles against 22 before, and over the runs above it takes
+  18 to 25.
+
+  Four tries did not work. A converter tail of 18 or 24 times the reference
+  with pairs and mirror scaled loaded the first cell, which counted words
+  with p0 set two cycles long or stopped dividing. A 6 um mirror stopped the
+  chain. With the pair's inputs swapped, so that the clock rises on the
+  amplifier's falling edge, the mirror turning off was slower and the clock
+  rose 374 ps after the cell's edge against 309 ps. A NAND of 2 um NMOS and
+  1 um PMOS reached only 0.59 V and the chain gave no fb.
+
+Trailing fb edge read as a miscount
+  A run that stops within an input cycle of an fb rising edge can end with
+  that edge after the input's last rising edge, and the period count then
+  raised. The ``divider_tank_top`` bench raised so at ss, 1.14 V, -20 C,
+  and the model bench's headroom ladder at fast took it as a chain past its
+  speed at 3.71 GHz, 18 % over the top (scratch run). Such an edge ends a
+  period that the run does not show, so the count now leaves it out.
+
+No operating point in the tank noise run at fast
+  With the divider above, the model bench's ``.noise`` run of the tank
+  found no operating point at ff, 1.26 V, -40 C at one of its eight held
+  points in band 11, and its second deck (no gmin stepping) at four, so
+  the clean-clone CI run at 030267e lost every model row at fast. At that
+  point the earlier divider also found none with KLU, and each half of the
+  change alone found one, so the search there is fragile rather than the
+  circuit without a solution. A third deck now starts the search from the
+  first cell in one of its states, as the divider bench does, and found
+  all eight points. Its spectra lie within 1.2 % of the first deck's at six
+  points and 9 % at one (scratch run).
+
+Divider tank runs past their time-out in the queue
+  In the clean-clone CI run at 030267e two of the three ``divider_tank``
+  rows gave no value, and in the landing CI at 128b51f one: the bench had
+  not finished in its 60 minutes. Each of its runs takes about two minutes
+  of one processor, but at niceness 10 its tickets queued behind every run
+  of the other benches ticketed before them, and in a clean-clone run here
+  at 128b51f they waited 54 minutes for a slot. The ``divider_tank`` benches now take their slots at
+  8, after the loop benches and before the rest, and have 120 minutes like
+  the other ngspice benches.
+
 Detector
 --------
 
@@ -705,6 +777,35 @@ CI past its time limit
   start moved 3.5 mV up. A slow loop bench took 2360 s of wall and 3126 s
   of processor time. The fast corner has not been run on these changes.
 
+Sign-off run past 120 minutes after the divider's repair
+  The landing CI on afeb319 did not finish in its 120 minutes, and the
+  clean-clone run at 446ed3e took 7540 s. The typical loop bench ended 82
+  minutes in, and the vco and model benches ran 36 minutes more: the
+  repaired divider divides right to 63 % over the top at tt and 86 % at
+  fast, so the model bench's headroom ladder climbed one rung at a time
+  through 15 and 17 rungs; the vco bench ran its sixteen bands one after
+  another, each ticketed behind every run queued before it; and the
+  processor kept for the typical settling and hold runs stood idle after
+  that bench ended. The ladder now stops at 40 %, four times the row, the
+  vco bench's bands go at once, the model bench's runs take slot priority 8
+  and the reserved processor is freed once the typical loop bench has
+  ended. A clean-clone run on these changes (7d0d6bb) was stopped 88
+  minutes in, with the typical hold run still running and 72 runs at
+  priority 10 waiting: 45 band runs, 14 detector-and-pump runs, 6 divider
+  runs and 7 of the 13 trim runs, each about ten minutes of one processor,
+  so the trim runs would have come last. The trim bench's runs now take
+  priority 9, before the short runs at 10 that fill the end, and a ticket
+  with as many tickets ahead of it as there are slots looks again every
+  2 s instead of every 0.2 s, since the waiting band runs kept each vco
+  bench process at about 5 % of a processor. The clean-clone run at
+  2a77b1a took 7096 s, 104 s inside the limit, with the same figures in
+  every row but the headroom (40, 34.5 and 40 % at tt, slow and fast).
+  Its slots were full at every look, each ten minutes apart, until the
+  last band runs, and the benches took about 49700 s of processor time
+  against 53792 s of eight processors over the stage, so the order of the
+  runs has little left to give: the next cut has to be in the benches' own
+  runs.
+
 Settling run at trtol 7
   The settling run was tried at trtol 7 like the whole core, in a scratch
   run of the tt deck of the clean-clone CI run at 4b6b452. It took 21042
@@ -734,6 +835,32 @@ Hold run 280 ppm off with the revised pump
   the 20 ns before the pause, and starts the hold and step runs at the
   control that this reading carries to the target along the tuning curve's
   gain.
+
+Hold run 87.5 ppm off after the divider's repair
+  With the divider's sync gate and enable flip-flop (see Divider, Miscount
+  near the top of the range with slow devices when cold) the tt hold run
+  read 87.5 ppm in the clean-clone CI runs at 030267e and 128b51f
+  (lock_typical, against 50), with windows of -77.3, -87.5, -51.3 and
+  -14.2 ppm, against 29.8 ppm at 7c7083f. The divider's delay from the tank
+  to fb_div held at 697.1 to 697.2 ps over every period of that run. The
+  core's frequency was on the target just before the loop closed, but its
+  fb_div then settled some 35 ps later against the reference than where the
+  run placed it, while the oscillator at a fixed control fell some 55 ppm
+  from 150 to 500 ns. Open runs of the same deck with the pump off showed
+  the varactor ladder's taps rising 1.1 mV from 150 to 420 ns, behind the
+  varactors' gate current, with either divider.
+
+  Scratch runs of that CI run's hold deck: the anchor placed on fb_div,
+  where the detector sees it, rather than on the logic's fb (21 ps earlier)
+  read 147.5 ppm; the taps started at their late values read 111.6 ppm;
+  both together 153.2 ppm. With the reference moved 21 and 34 ps earlier,
+  the windows read -36.4, -27.4, -10.5 and +2.7 ppm and -11.3, +9.8, +14.1
+  and +14.1 ppm, so the run starts off the phase that the core holds. The
+  ladder's units are now 5 kOhm, and the same open run showed its taps
+  rising 0.26 mV from 150 to 420 ns. In the clean-clone CI run at 446ed3e
+  the hold run read -45.3, -47.1, -26.5 and -8.4 ppm, 47.1 ppm against 50.
+  The start's phase was not moved: the bench has no reading of the phase
+  that the whole core holds, and the 2.9 ppm left is thin.
 
 Model beside the whole loop ran out of divider periods
   ``benches/loop/full_agreement.py`` fed the model the run's divider periods
@@ -1096,6 +1223,18 @@ Processor time of the trim bench
   35 and the lock points' settling and gain cycles, so only one run was cut.
   A trim that keeps code 16 now takes its vmid lock point as the untrimmed
   one, which is the same run.
+
+Sample search stopped after the varactor ladder's change
+  With the oscillator's varactor ladder at 5 kOhm units (see Closed loop,
+  Hold run 87.5 ppm off after the divider's repair), mismatch sample 6 of
+  the clean-clone CI run at 446ed3e gave no value: its search at 0.35 V
+  read the drift of tcap as -0.88 mV at code 16 and -3.38 mV at code 17,
+  where a code should add about 3.5 mV, so the bench's line through the
+  drifts fell and the bench stopped. In the run at 7c7083f that sample
+  trimmed to code 17 at 10.5 ps. Sample 1 moved from code 18 and 36.1 ps to
+  code 15 and 14.6 ps, and the other eight read within 0.2 ps of that run.
+  The cause was not traced; static_error_mismatch was open before and
+  stays open with it.
 
 Pump
 ----

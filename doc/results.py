@@ -75,10 +75,14 @@ ROWS = [
     ("divider_fb_high", "shortest fb high time (ns)", 2, "divider"),
     ("divider_tank_tt_cold", "divider periods wrong or missing on the tank, bands 4 and 8, tt, 1.14 V, -40 C", 0,
      "divider_tank"),
-    ("divider_tank_slow_cold", "divider periods wrong or missing on the tank, ss, 1.14 V, -40 C", 0,
+    ("divider_tank_slow_cold", "divider periods wrong or missing on the tank, bands 4 and 8, ss, 1.14 V, -40 C", 0,
      "divider_tank"),
-    ("divider_tank_slow_cold_high_supply", "divider periods wrong or missing on the tank, ss, 1.26 V, -40 C", 0,
-     "divider_tank"),
+    ("divider_tank_slow_cold_high_supply", "divider periods wrong or missing on the tank, bands 4 and 8, ss, 1.26 V, "
+                                           "-40 C", 0, "divider_tank"),
+    ("divider_tank_top_slow_cold", "divider periods wrong or missing on the tank near 2.86 GHz, ratios 28 and 29, "
+                                   "ss, 1.14 V, -40 C", 0, "divider_tank_top"),
+    ("divider_tank_top_slow_cool", "divider periods wrong or missing on the tank near 2.86 GHz, ratios 28 and 29, "
+                                   "ss, 1.14 V, -20 C", 0, "divider_tank_top"),
     ("cosim_pattern", "modulator ratio errors in ngspice (d_cosim)", 0, "cosim"),
     ("cosim_delay", "modulator word delay in ngspice (ns)", 2, "cosim"),
     ("comparator_decisions", "comparator wrong decisions at 2 mV", 0, "comparator"),
@@ -90,7 +94,7 @@ ROWS = [
      "comparator"),
     ("comparator_window_peak", "comparator: largest change of vctrl during a window check (mV)", 2, "comparator"),
     ("comparator_window_decisions", "comparator: wrong decisions over a window check", 0, "comparator"),
-    ("divider_headroom", "model: divider headroom over the highest oscillator frequency (%)", 0, "model"),
+    ("divider_headroom", "model: divider headroom over the highest oscillator frequency, read up to 40 (%)", 0, "model"),
     ("bandwidth_low", "model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz)", 3, "model"),
     ("bandwidth_high", "model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz)", 3, "model"),
     ("peaking", "model: worst closed-loop peaking (dB)", 2, "model"),
@@ -116,13 +120,25 @@ ROWS = [
 ]
 
 
-def limits():
-    """Row name to (min, max), from the locked limits and the project's own rows."""
-    bounds = {}
+def specs():
+    """Row name to its [[spec]] entry, from the locked limits and the project's own rows."""
+    rows = {}
     for path in (LIMITS, CONFIG):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
-            bounds[spec["name"]] = (spec.get("min"), spec.get("max"))
-    return bounds
+            rows[spec["name"]] = spec
+    return rows
+
+
+def limits():
+    """Row name to (min, max)."""
+    return {name: (spec.get("min"), spec.get("max")) for name, spec in specs().items()}
+
+
+def row_corners():
+    """Row name to the corners it runs at: those it names, tt for a row of mismatch samples, which run
+    there, and else every corner."""
+    return {name: tuple(spec.get("corners", ("tt",) if "samples" in spec else CORNERS))
+            for name, spec in specs().items()}
 
 
 def read_values(path):
@@ -179,11 +195,14 @@ def limit_text(bound):
 
 def table(values):
     bounds = limits()
+    runs_at = row_corners()
     lines = ["| Row | Limit | tt | slow | fast | Bench |", "|---|---|---|---|---|---|"]
     for row, words, digits, bench in ROWS:
         if row not in values:
-            continue
-        cells = [cell(values[row].get(corner, []), bounds[row], digits) for corner in CORNERS]
+            # the run gave the row no value, since one of its runs failed: the row stays, marked so
+            cells = ["**no value**" if corner in runs_at[row] else "-" for corner in CORNERS]
+        else:
+            cells = [cell(values[row].get(corner, []), bounds[row], digits) for corner in CORNERS]
         lines.append(f"| {words} | {limit_text(bounds[row])} | " + " | ".join(cells) + f" | {bench} |")
     return "\n".join(lines)
 

@@ -48,3 +48,9 @@ def test_limit_text_of_each_kind_of_bound():
     assert results.limit_text((20, None)) == "at least 20"
     assert results.limit_text((0.8, 1.25)) == "0.8 to 1.25"
     assert results.limit_text((None, None)) == "none (printed)"
+
+
+def test_a_row_with_no_value_stays_in_the_table():
+    text = results.table({"static_error": {"tt": [12.5]}})
+    assert "| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **no value** | - | - |" in text
+    assert "| static phase error after trim, worst over the window (ps) | at most 40 | 12.5 | - | - |" in text

@@ -33,19 +33,21 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-7c7083f, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
-list. Later commits change documents and the open items alone. The table is written by
-`doc/results.py` from that run's `values.csv`.
+2a77b1a, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
+list. In that run one of the ten mismatch samples of the trim bench gave no value (see
+the open items), so the two sample rows read "no value". Later commits change
+documents, comments, the open items and the table's writer alone. The table is written
+by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lowest covered frequency (GHz) | at most 2.73 | 2.5631 | 2.4757 | 2.6572 | vco |
-| highest covered frequency (GHz) | at least 2.87 | 3.0395 | 2.9321 | 3.1437 | vco |
-| smallest band overlap, share of step (%) | at least 20 | 247.6 | 173.3 | 323.3 | vco |
-| largest band step (MHz) | at most 33 | 29.69 | 29.99 | 28.62 | vco |
+| lowest covered frequency (GHz) | at most 2.73 | 2.5630 | 2.4757 | 2.6572 | vco |
+| highest covered frequency (GHz) | at least 2.87 | 3.0395 | 2.9321 | 3.1438 | vco |
+| smallest band overlap, share of step (%) | at least 20 | 247.7 | 173.3 | 323.1 | vco |
+| largest band step (MHz) | at most 33 | 29.70 | 29.99 | 28.59 | vco |
 | oscillator start-up, lowest band (ns) | at most 25 | 11.48 | 15.12 | 9.00 | vco |
-| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -55.9 | -34.8 | -72.4 | vco |
+| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -55.9 | -34.9 | -72.3 | vco |
 | detector and pump linearity over +-1 ns (%) | at most 5 | 2.51 | 2.60 | 2.26 | pfdcp |
 | slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.036 | 1.045 | 1.014 | pfdcp |
 | inversion steps over +-2 pi | at most 0 | 0 | **1 (unmet)** | 0 | pfdcp |
@@ -54,8 +56,8 @@ list. Later commits change documents and the open items alone. The table is writ
 | change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | 0.190 | 0.211 | 0.259 | pfdcp |
 | worst dump less pump output over the control window, code 16 (mV) | at most 10 | 6.37 | 8.32 | 5.82 | pfdcp |
 | static phase error after trim, worst over the window (ps) | at most 40 | 9.0 | 19.2 | 6.1 | trim |
-| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **51.0 (unmet)** (worst of 10) | - | - | trim |
-| static phase error before trim, mismatch samples (ps) | at most 40 | **49.0 (unmet)** (worst of 2) | - | - | trim |
+| static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **no value** | - | - | trim |
+| static phase error before trim, mismatch samples (ps) | at most 40 | **no value** | - | - | trim |
 | bias start after a 1 us supply ramp (us) | at most 2 | 1.17 | 1.26 | 1.09 | bias |
 | bias start, ss, 1.14 V, -40 C (us) | at most 2 | - | 1.70 | - | bias |
 | bias start, ff, 1.14 V, 125 C (us) | at most 2 | - | - | 1.09 | bias |
@@ -73,7 +75,7 @@ list. Later commits change documents and the open items alone. The table is writ
 | high window tap inside vdd - 0.35 V (mV) | 30 to 50 | 38.2 | 32.9 | 46.9 | bias |
 | high window tap inside vdd - 0.35 V, ss, 1.14 V, -40 C (mV) | 30 to 50 | - | 33.6 | - | bias |
 | high window tap inside vdd - 0.35 V, ff, 1.14 V, 125 C (mV) | 30 to 50 | - | - | 43.2 | bias |
-| filter preset settling (us) | at most 2 | 1.45 | 1.72 | 1.21 | filter |
+| filter preset settling (us) | at most 2 | 1.24 | 1.48 | 1.03 | filter |
 | filter leakage into C1 (nA) | at most 1 | 0.050 | 0.275 | 0.126 | filter |
 | output duty at 2.87 GHz into 100 fF (%) | 45 to 55 | 50.2 | 50.9 | 49.5 | buffer |
 | output duty at 3.03 GHz, 0.2 V a side, ss, 1.14 V, -40 C (%) | 45 to 55 | - | 50.4 | - | buffer |
@@ -84,11 +86,13 @@ list. Later commits change documents and the open items alone. The table is writ
 | output buffer current when disabled (uA) | 2 to 30 | 6.7 | 7.2 | 7.4 | buffer |
 | output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.0 | 15.6 | buffer |
 | divider periods counted wrong, ratio changed every period, at 1.1 times the top and 0.9 times the bottom frequency | 0 | 0 | 0 | 0 | divider |
-| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 70.6 | **-14.8 (unmet)** | 116.3 | divider |
+| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 70.3 | **-10.4 (unmet)** | 120.5 | divider |
 | shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.20 | divider |
 | divider periods wrong or missing on the tank, bands 4 and 8, tt, 1.14 V, -40 C | 0 | 0 | - | - | divider_tank |
-| divider periods wrong or missing on the tank, ss, 1.14 V, -40 C | 0 | - | 0 | - | divider_tank |
-| divider periods wrong or missing on the tank, ss, 1.26 V, -40 C | 0 | - | 0 | - | divider_tank |
+| divider periods wrong or missing on the tank, bands 4 and 8, ss, 1.14 V, -40 C | 0 | - | 0 | - | divider_tank |
+| divider periods wrong or missing on the tank, bands 4 and 8, ss, 1.26 V, -40 C | 0 | - | 0 | - | divider_tank |
+| divider periods wrong or missing on the tank near 2.86 GHz, ratios 28 and 29, ss, 1.14 V, -40 C | 0 | - | 0 | - | divider_tank_top |
+| divider periods wrong or missing on the tank near 2.86 GHz, ratios 28 and 29, ss, 1.14 V, -20 C | 0 | - | 0 | - | divider_tank_top |
 | modulator ratio errors in ngspice (d_cosim) | 0 | 0 | 0 | 0 | cosim |
 | modulator word delay in ngspice (ns) | at most 1.5 | 0.71 | 0.75 | 0.68 | cosim |
 | comparator wrong decisions at 2 mV | 0 | 0 | **2 (unmet)** | 0 | comparator |
@@ -99,25 +103,25 @@ list. Later commits change documents and the open items alone. The table is writ
 | comparator: charge into vctrl over a window check, tap change included (fC) | at most 1 | 0.027 | 0.013 | 0.050 | comparator |
 | comparator: largest change of vctrl during a window check (mV) | at most 0.3 | 0.22 | 0.11 | 0.28 | comparator |
 | comparator: wrong decisions over a window check | 0 | 0 | 0 | 0 | comparator |
-| model: divider headroom over the highest oscillator frequency (%) | at least 10 | 28 | 14 | 14 | model |
-| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.935 | 0.883 | 0.978 | model |
+| model: divider headroom over the highest oscillator frequency, read up to 40 (%) | at least 10 | 40 | 34 | 40 | model |
+| model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.936 | 0.883 | 0.978 | model |
 | model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.056 | 0.977 | 1.096 | model |
-| model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.63 | model |
+| model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.64 | model |
 | model: random jitter, 10 kHz to 50 MHz, an estimate (ps rms) | at most 3 | 0.80 | 0.91 | 0.68 | model |
 | model, controller in Icarus: power-up to lock, worst of words 27.3, 28.0 and 28.7 (us) | at most 40 | 39.70 | 39.70 | 39.70 | model |
-| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.45 | 14.41 | 14.47 | model |
-| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.45 | 14.41 | 14.47 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at least 13.3 | 14.45 | 14.42 | 14.47 | model |
+| model, controller in Icarus: spread deviation, peak to peak (MHz) | at most 14.7 | 14.45 | 14.42 | 14.47 | model |
 | model, controller in Icarus: spread rate (kHz) | 29.925 to 33.075 | 31.48 | 31.52 | 31.48 | model |
 | model, controller in Icarus: spectral peak lowered by the spread, 1 MHz resolution bandwidth (dB, stretch) | at least 10 | 11.1 | 11.1 | 11.1 | model |
-| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.7 (unmet)** | **-29.8 (unmet)** | **-30.3 (unmet)** | model |
+| model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.7 (unmet)** | **-29.9 (unmet)** | **-30.4 (unmet)** | model |
 | controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
 | controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 38.1 | 39.7 | 33.9 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 29.8 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 40.1 | 34.3 | 40.4 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 47.1 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | at least 1 | 1 | 1 | 1 | loop |
-| loop, transistor step: supply power (mW) | at most 22 | 7.99 | - | - | loop |
-| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.4 | 14.9 | 17.9 | loop |
+| loop, transistor step: supply power (mW) | at most 22 | 7.92 | - | - | loop |
+| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.3 | 15.0 | 17.7 | loop |
 <!-- end of results table -->
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
@@ -133,13 +137,16 @@ counts ten cycles after a 0.25 ns step of the reference, which gives the count, 
 sign of the correction and the power. The model agreement row compares the sampled
 model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical hold run's windows read -29.7, -29.8, -22.6 and -13.2 ppm in the
-clean-clone CI run at 7c7083f. Before the calibration run, the start was moved by an
+The typical hold run's windows read -45.3, -47.1, -26.5 and -8.4 ppm in the
+clean-clone CI run at 446ed3e, 47.1 ppm against 50, so the row holds by 2.9 ppm. They
+read 87.5 ppm with the divider's sync gate and enable flip-flop and the varactor ladder's
+20 kOhm units; scratch runs of that deck show the run starting some 30 ps off the phase
+that the core then holds (see `doc/failures.rst`). Before the calibration run, the start was moved by an
 estimate of the core's integration lag, and with the revised pump the hold run read
 280 ppm in the clean-clone CI run at 862325e (see `doc/failures.rst`). The whole core's
 runs keep ngspice's trtol at 7 with the XSPICE devices in them, as the oscillator runs
-do, and in the run at 7c7083f the calibration run read the core 316 ppm slow at the
-preset at tt, 469 ppm slow at slow and 72 ppm slow at fast; the settling run, whose
+do, and in the run at 446ed3e the calibration run read the core 251 ppm slow at the
+preset at tt, 561 ppm slow at slow and 105 ppm slow at fast; the settling run, whose
 worst window reached -70.7 ppm at trtol 7 in a scratch run, keeps ngspice's default.
 
 The loop bench's oscillator measurement reads three coarse points, at vmid and the
@@ -148,9 +155,13 @@ window's edges, and two local points either side of the lock point, all from 150
 the vco and model benches their own band tuning runs, and the model and loop benches
 their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
-sets, the typical loop bench's first, then the other loop benches' and then the rest
-(`benches/run_slots.py`); the slots order the runs and share no result.
-In the clean-clone CI run at 7c7083f the benches that print their own processor time
+sets, the typical loop bench's first, then the other loop benches', then the
+`divider_tank` benches', whose runs take about two minutes each, and the model bench's,
+whose runs wait for each other in chains, then the trim bench's, one run of about ten
+minutes each, and then the rest (`benches/run_slots.py`); the slots order the runs and
+share no result. The typical loop bench's settling and hold runs have a processor of
+their own, which every other run keeps off until that bench has ended.
+In the clean-clone CI run at 2a77b1a the benches that print their own processor time
 took these amounts, each bench's ngspice runs included. The pfdcp, comparator, buffer
 and logic benches print none, and their figures come from the clean-clone CI run at
 1ec1d7b, summed from the processes' times sampled every 5 s (runs shorter than that, the
@@ -158,21 +169,27 @@ bias and filter benches' among them, are missed there):
 
 | Bench | tt (s) | slow (s) | fast (s) | Other runs (s) |
 |---|---|---|---|---|
-| loop | 6274 | 3534 | 4381 | |
-| model | 2141 | 1717 | 2318 | |
-| vco | 739 | 670 | 1013 | |
-| trim | 389 | 435 | 364 | ten samples at tt: 362 to 506, 4559 in all |
-| divider | 464 | 465 | 474 | |
-| divider_tank | | | | 204 at tt, 1.14 V, -40 C; 181 at ss, 1.14 V, -40 C; 181 at ss, 1.26 V, -40 C |
+| loop | 8705 | 5254 | 5902 | |
+| model | 3074 | 2805 | 4517 | |
+| vco | 1494 | 1189 | 1700 | |
+| trim | 507 | 478 | 658 | nine samples at tt that gave a value: 587 to 731, 5845 in all |
+| divider | 645 | 639 | 644 | |
+| divider_tank | | | | 203 at tt, 1.14 V, -40 C; 191 at ss, 1.14 V, -40 C; 220 at ss, 1.26 V, -40 C |
+| divider_tank_top | | | | 188 at ss, 1.14 V, -40 C; 201 at ss, 1.14 V, -20 C |
 | pfdcp (run at 1ec1d7b) | 741 | 677 | 727 | |
 | comparator (run at 1ec1d7b) | 334 | 339 | 345 | |
 | buffer (run at 1ec1d7b) | 692 over its five runs | | | |
 | logic (run at 1ec1d7b) | 817 (Icarus, run once) | | | |
 
-The typical loop bench's chain set the run's time: its oscillator measurement took
-787 s of wall time, its settling run with the calibration run beside it 712 s and its
-transistor runs 2474 s, 3972 s in all (4183 s in the run at 1ec1d7b). The
-specification stage took 5026 s and the fault stage 212 s.
+The typical loop bench's chain took 5427 s of wall time: its oscillator measurement
+1208 s, its settling run with the calibration run beside it 1202 s and its transistor
+runs 3017 s. The loop benches at slow and fast ended after 3817 and 4300 s, the model
+benches after 4489 to 5569 s, and the vco benches, whose band runs queue at the worst
+priority, last, after 6640 to 6723 s. The specification stage took 6724 s and the fault
+stage 348 s. The benches that print their processor time took 45059 s, and with the
+pfdcp, comparator, buffer and logic benches at their figures of the run at 1ec1d7b about
+49700 s, against 53792 s of eight processors over the specification stage, so the run
+is bound by the benches' processor time more than by the order of their runs.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It places and reads the phase error
@@ -189,7 +206,11 @@ the earlier fit at the model bench's lock point. The run took 10250 s of process
 9193 s of it in the whole deck at 3.8 s a nanosecond.
 
 The model rows come from the `model` bench, which measures the blocks of its corner and
-fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). The
+fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). Its divider
+headroom is the highest rung of a ladder over the oscillator's top (14 and 18 %, then
+steps of 6 %, then a bracket cut to 4 %) at which the chain counts every word from 16
+to 31 right. The ladder climbs no higher than 40 %, four times the row's 10 %, so a
+chain that counts right there reads 40, a floor of its headroom. The
 bandwidth and peaking use each lock point's Kvco and control input capacitance, with the
 drawn C2 of 2.0 pF, so the total C2 is 3.27 to 3.55 pF rather than the planned 2.4 pF; a
 1.0 pF drawn C2 made the tt hold run miss its row (see `doc/failures.rst`). It leaves
@@ -299,26 +320,30 @@ down. The filter's preset stays off and vctrl is held from the operating point u
 3 ns into each run; an earlier version released the preset inside the run and read the
 charge that C1 gave back through R1 as static error. The bench runs in CI at every
 corner and with the ten samples of the mismatch row. In the clean-clone CI run at
-7c7083f (schematic) it read:
+446ed3e (schematic) it read:
 
 | Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | 17 | -5.4 / -9.0 / -3.1 | 9.0 | -3.5 | 389 |
-| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 435 |
-| fast | 17 | -2.4 / -1.8 / +6.1 | 6.1 | +3.2 | 364 |
+| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 460 |
+| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 423 |
+| fast | 17 | -2.4 / -1.7 / +6.1 | 6.1 | +3.2 | 496 |
 
 Every corner trimmed in two integrations. At tt and slow the error at vmid at code 16
 was smaller than after the trim, which balances the charge at 0.35 V. Over the ten
-samples at tt the worst static error reads 36.1, 38.2, 43.5, 5.5, 17.1, 10.5, 34.6, 51.0,
-14.6 and 3.3 ps (samples 1 to 10, at codes 18, 23, 11, 18, 15, 17, 6, 8, 20 and 20), so
-static_error_mismatch misses its 40 ps in samples 3 and 8. The untrimmed error at vmid
-(code 16) over the samples reads -20.7, +2.8, -10.9, +9.0, -12.7, -4.4, -42.8, -13.1,
-+8.1 and +19.5 ps, and the mean of their magnitudes plus three deviations is 49.0 ps,
-over the stretch row's 40 ps. These ten samples are another draw than those of the run
+samples at tt the worst static error reads 14.6, 38.3, 43.5, 5.4, 17.1, no value, 34.8,
+51.2, 14.6 and 3.3 ps (samples 1 to 10, at codes 15, 23, 11, 18, 15, none, 6, 8, 20 and
+20), so static_error_mismatch misses its 40 ps in samples 3 and 8 and has no value. In
+sample 6 the search at 0.35 V read the drift of tcap falling from code 16 to 17 (-0.88
+and -3.38 mV), and the bench stopped it; in the run at 7c7083f, before the varactor
+ladder's units went from 20 to 5 kOhm, it trimmed to code 17 and 10.5 ps, and sample 1
+read 36.1 ps at code 18. The untrimmed error at vmid (code 16) over the other samples
+reads -20.7, +2.8, -10.9, +9.2, -12.6, -42.8, -13.1, +8.1 and +19.5 ps, so the stretch
+row has no value either; over the ten samples of the run at 7c7083f the mean of the
+magnitudes plus three deviations was 49.0 ps, over its 40 ps. These samples are another draw than those of the run
 at 1ec1d7b (worst 62.1 ps after trim and 33.7 ps before), because the bias block's
 netlist, and with it the fixed-seed draw, changed with the divider's bias; the corners
-without mismatch read within 0.2 ps of that run. A run took 364 to 435 s of processor time without
-mismatch and 362 to 506 s with it, against the 5 minutes
+without mismatch read within 0.2 ps of that run. A run took 423 to 496 s of processor time without
+mismatch and 547 to 675 s with it, against the 5 minutes
 aimed at. `make trim`, the whole trim sequence on transistors with `rtl/trim.sv` in
 d_cosim, chose code 18 at tt, 17 at slow and 19 at fast in runs made before the
 divider's bias changed, against the
@@ -338,8 +363,8 @@ runs but counted words with p0 set one cycle long. Each is a note in
 The fractional spur row is the highest line of the sampled model's output phase at
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
-(`model/spur.py`). It reads -31.7 dBc at tt, -29.8 dBc at slow and -30.3 dBc at fast
-in the clean-clone CI run at 7c7083f, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+(`model/spur.py`). It reads -31.7 dBc at tt, -29.9 dBc at slow and -30.4 dBc at fast
+in the clean-clone CI run at 446ed3e, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
 before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
@@ -361,10 +386,11 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit 7c7083f on this 8-core machine,
-with an empty HOME, `.ci/run` took 5253 s (88 minutes) and ended SIGNOFF OPEN, with 570
-tests passed and one expected failure beside the spec check. That is within the 90
-minutes planned for it and above the 30 minutes CI aims at.
+`.ci/run` calls `make test`. On a fresh clone at commit 2a77b1a on this 8-core machine,
+with an empty HOME, `.ci/run` took 7096 s (118 minutes) and ended SIGNOFF OPEN, with 584
+tests passed and one expected failure beside the spec check. That is over the 90
+minutes planned for it and the 30 minutes CI aims at, and 104 s inside the landing CI's
+120 minutes (see the open items).
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
