@@ -25,11 +25,10 @@ from measure import MeasureError, figure, run_solving_op, signoff_inputs  # noqa
 TARGET_HZ = decks.WORD * decks.REF_HZ
 PERIOD = decks.PERIOD
 PHASE_ERROR = 0.25e-9
-# Three coarse tuning points, at vmid and at the control window's edges (0.35 V to vdd - 0.35 V) and a
-# little beyond; with the two local points about the lock point the curve has five, all read from 150 ns.
-# The settling run keeps vctrl near the lock point, where the local points anchor the fit; two more coarse
-# points between, some 0.4 us of the oscillator deck a corner, are left out to keep CI within its time.
-CONTROL_OFFSETS = [-0.25, 0.0, 0.25]
+# The tuning curve is the straight line through two local points either side of the lock point, read
+# from 150 ns. The settling run keeps vctrl within a few millivolts of the lock point, and the
+# transistor runs take only the line's gain, so the three coarse points that once shaped a cubic
+# across the window, some 1800 s of processor time a corner, are not run.
 LOCAL_REACH = 0.015
 # gain at the lock point, to place the local points (209 to 215 MHz/V at tt, slow and fast)
 GAIN_GUESS = 212e6
@@ -57,8 +56,12 @@ STEP_AFTER = 2
 COUNTED = 10
 # pattern periods compared between the behavioural and the transistor divider
 PATTERN = 8
-# The model's detector and pump come from this bench's own run of the model bench's sweep of the phase
-# over -2 pi to +2 pi, and the filter from its own run of the model bench's ac deck.
+# The model's detector and pump come from this bench's own run of the model bench's sweep of the phase,
+# and the filter from its own run of the model bench's ac deck. The sweep runs out from zero to
+# MODEL_REACH on either side, the phases that the 0.25 ns error and step keep the model within, and
+# leaves out the model bench's coarse phases to 9.5 ns, some 40 % of its cycles. Each branch starts
+# at zero, so the phases it reaches are made on the same cycles as in the whole sweep.
+MODEL_REACH = 1.2e-9
 # vctrl and C1 for the model's start in the step run: the mean over whole tank periods in the
 # nanosecond that ends 0.25 ns before the reference edge, clear of the pump's packets
 START_SPAN, START_BEFORE = 1e-9, 0.75e-9
@@ -92,49 +95,45 @@ def run_chain_deck(*args):
 
 # Oscillator
 
-def anchored_curve(coarse_points, local_points):
-    """The tuning curve through every point, tilted through the two local ones."""
-    points = sorted(coarse_points + local_points, key=lambda point: point["vctrl"])
-    means = np.array([point["vctrl"] for point in points])
-    freqs = np.array([point["frequency"] for point in points])
-    anchors = [next(index for index, point in enumerate(points) if point is local_point) for local_point in local_points]
-    return points, loop_measure.TuningCurve(means, freqs, anchors)
+def local_curve(local_points):
+    """The local points in the order of their mean control, and the straight line through them."""
+    points = sorted(local_points, key=lambda point: point["vctrl"])
+    return points, loop_measure.TuningCurve([point["vctrl"] for point in points],
+                                            [point["frequency"] for point in points], degree=1)
+
+
+def target_crossing(points):
+    """Control at which the line through the local points reaches the target."""
+    return loop_measure.line_crossing([point["vctrl"] for point in points], [point["frequency"] for point in points],
+                                      TARGET_HZ)
 
 
 def measure_oscillator(folder, header, netlist, vdd):
     vmid = vdd / 2
     band, searched = oscillator.find_band(folder, header, netlist, vdd, TARGET_HZ, log_line)
-    controls = [vmid + offset for offset in CONTROL_OFFSETS]
 
-    # Two more points either side of the lock point, through which the curve is tilted. A cubic alone
-    # missed the tuning point next to the preset by 54 ppm at tt, which the transistor run then has to
-    # pull in. They run beside the coarse points, placed from the band search's reading at vmid and a
+    # Two points either side of the lock point, placed from the band search's reading at vmid and a
     # typical gain. That reading is taken from 30 to 45 ns and runs high, so the guess lands some
     # 2 to 6 mV below the lock point, well inside the points' reach.
     guess = vmid + (TARGET_HZ - searched[band]) / GAIN_GUESS
     local = [guess - LOCAL_REACH, guess + LOCAL_REACH]
-    coarse_points, local_points = oscillator.coarse_and_local(folder, header, netlist, vdd, band, controls, local,
-                                                              log_line)
-    # the coarse points' lock point, by straight lines between them
-    coarse_freqs = [point["frequency"] for point in coarse_points]
-    if not all(later > earlier for earlier, later in zip(coarse_freqs, coarse_freqs[1:])):
-        raise MeasureError(f"the frequency does not rise with the control at the coarse points: {coarse_freqs}")
-    near = float(np.interp(TARGET_HZ, coarse_freqs, [point["vctrl"] for point in coarse_points]))
-    points, curve = anchored_curve(coarse_points, local_points)
-    preset = curve.control_for(TARGET_HZ, near)
-    if not min(point["vctrl"] for point in local_points) < preset < max(point["vctrl"] for point in local_points):
-        # the guess missed, so two local points about the coarse curve's lock point follow
-        log_line(f"oscillator measurement: the lock point {preset:.5f} V lies outside the local points, which run "
-                 f"again about {near:.5f} V")
+    local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
+    points, curve = local_curve(local_points)
+    near = target_crossing(points)
+    if not points[0]["vctrl"] < near < points[-1]["vctrl"]:
+        # the guess missed, so two local points about the line's crossing follow
+        log_line(f"oscillator measurement: the lock point {near:.5f} V lies outside the local points, which run "
+                 f"again about it")
         local = [near - LOCAL_REACH, near + LOCAL_REACH]
         local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
-        points, curve = anchored_curve(coarse_points, local_points)
-        preset = curve.control_for(TARGET_HZ, near)
+        points, curve = local_curve(local_points)
+        near = target_crossing(points)
+    preset = curve.control_for(TARGET_HZ, near)
     if not 0.35 <= preset <= vdd - 0.35:
         raise MeasureError(f"band {band} needs {preset:.4f} V, outside the control window")
 
-    # the control input, divider delay, lag and start state come from the two local points alone
-    local_points = sorted(local_points, key=lambda point: point["vctrl"])
+    # the control input, divider delay, lag and start state come from the two local points
+    local_points = points
     local_means = [point["vctrl"] for point in local_points]
 
     def at_preset(values):
@@ -157,14 +156,10 @@ def measure_oscillator(folder, header, netlist, vdd):
         },
         "curve": curve,
     }
-    log_line(f"oscillator measurement: band {band}, preset {preset:.5f} V, gain {curve.gain(preset) / 1e6:.1f} MHz/V, "
-             f"fit residual {curve.residual_ppm():.1f} ppm")
+    log_line(f"oscillator measurement: band {band}, preset {preset:.5f} V, gain {curve.gain(preset) / 1e6:.1f} MHz/V")
     figure("band", band)
     figure("preset_vctrl_v", preset)
     figure("kvco_mhz_per_v", curve.gain(preset) / 1e6)
-    figure("fit_residual_ppm", curve.residual_ppm())
-    coarse_at_preset = np.interp(preset, [point["vctrl"] for point in coarse_points], coarse_freqs)
-    figure("coarse_line_miss_ppm", (coarse_at_preset / curve.frequency(preset) - 1) * 1e6)
     figure("control_capacitance_pf", tank["capacitance"] * 1e12)
     figure("control_leakage_na", tank["leakage"] * 1e9)
     figure("divider_delay_ps", tank["divider_delay"] * 1e12)
@@ -177,7 +172,7 @@ def measure_oscillator(folder, header, netlist, vdd):
 
 def model_parts(folder, header, netlist, vdd):
     with ThreadPoolExecutor(max_workers=3) as pool:
-        sweeps = [pool.submit(model_bench.sweep_run, header, netlist, folder, vdd, branch)
+        sweeps = [pool.submit(model_bench.sweep_run, header, netlist, folder, vdd, branch, MODEL_REACH)
                   for branch in ("ref", "fb")]
         filter_parts = pool.submit(model_bench.filter_run, header, netlist, folder, vdd)
         phases, charges = model_bench.charge_table([sweep.result() for sweep in sweeps])
@@ -188,7 +183,7 @@ def model_parts(folder, header, netlist, vdd):
     figure("model_c1_pf", c1 * 1e12)
     figure("model_c2_drawn_pf", c2_drawn * 1e12)
     return {"r1": r1, "c1": c1, "c2_drawn": c2_drawn, "wires": decks.VCTRL_WIRES,
-            "transfer": agreement.transfer(phases, charges)}
+            "transfer": agreement.transfer(phases, charges), "reach": MODEL_REACH}
 
 
 # Settling run
@@ -293,6 +288,7 @@ def settling_agreement(tank, parts, response, vdd):
                            agreement.aligned_modulator(decks.WORD, response["ratios"]), vdd, PERIOD)
     errors = response["errors"]
     modelled = agreement.run_from(loop, response["vctrl"], response["vctrl"], errors[0], len(errors))
+    agreement.within_reach(modelled, parts["reach"])
     share = agreement.error_share_pct(modelled, errors, PHASE_ERROR)
     worst = int(np.argmax(np.abs(modelled - errors)))
     log_line(f"model beside the settling run: {len(errors)} cycles, largest difference {share:.1f} % of the step "
@@ -392,6 +388,7 @@ def step_agreement(table, ref, anchor, vdd, tank, scale, parts):
                            agreement.aligned_modulator(decks.WORD, ratios), vdd, PERIOD)
     modelled = agreement.run_from(loop, vctrl, vc1, errors[0], STEP_AFTER + COUNTED, step_at=STEP_AFTER,
                                   step=PHASE_ERROR)[STEP_AFTER:]
+    agreement.within_reach(modelled, parts["reach"])
     counted = errors[STEP_AFTER:STEP_AFTER + COUNTED]
     share = agreement.error_share_pct(modelled, counted, PHASE_ERROR)
     log_line("model beside the step run, ten cycles from the step (ps): model "

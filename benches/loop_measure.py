@@ -336,22 +336,40 @@ def pattern_position(clocks, word, longest=16):
     raise MeasureError("no state match")
 
 
+def line_crossing(controls, freqs, target):
+    """Control at which the straight line through two points of a rising curve reaches the target,
+    between them or beyond."""
+    controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
+    if controls.shape != (2,) or freqs.shape != (2,) or not np.all(np.isfinite(controls + freqs)):
+        raise MeasureError("a line needs two finite points")
+    if not (controls[1] > controls[0] and freqs[1] > freqs[0]):
+        raise MeasureError(f"the frequency does not rise with the control: {controls}, {freqs}")
+    return float(controls[0] + (target - freqs[0]) * (controls[1] - controls[0]) / (freqs[1] - freqs[0]))
+
+
 class TuningCurve:
-    """Cubic fit of oscillator frequency against the measured mean control voltage.
+    """Fit of oscillator frequency against the measured mean control voltage: a cubic, or with degree 1
+    the straight line through two points.
 
     The staggered varactor slices put ripples of some 50 to 80 ppm on the curve, more than a cubic
     follows. Two anchor points, given as indices into the controls, tilt the fit by a straight line so
     that it passes through both of them exactly."""
 
-    def __init__(self, controls, freqs, anchors=None):
+    def __init__(self, controls, freqs, anchors=None, degree=3):
         controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
-        if len(controls) < 5 or not np.all(np.diff(controls) > 0):
-            raise MeasureError("five or more rising control values are needed")
+        if degree not in (1, 3):
+            raise MeasureError(f"a tuning curve is a cubic or a line, not of degree {degree}")
+        # a cubic is fitted through five or more points; a line is the one through its two
+        least = 5 if degree == 3 else 2
+        if controls.ndim != 1 or controls.shape != freqs.shape:
+            raise MeasureError("the controls and frequencies must be equal one-dimensional arrays")
+        if len(controls) < least or not np.all(np.diff(controls) > 0):
+            raise MeasureError(f"{least} or more rising control values are needed")
         if not np.all(np.diff(freqs) > 0):
             raise MeasureError(f"the frequency does not rise with the control: {freqs}")
         self.controls, self.freqs = controls, freqs
         self.centre = float(np.mean(controls))
-        self.fit = np.polyfit(controls - self.centre, freqs, 3)
+        self.fit = np.polyfit(controls - self.centre, freqs, degree)
         if anchors is not None:
             first, second = (int(index) for index in anchors)
             if first == second:

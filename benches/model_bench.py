@@ -78,11 +78,13 @@ LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 
 # resolved to 4 %, which the first round (14 and 18 %) gives wherever it brackets the answer, so the
 # figure is the highest rung that divides right and reads up to 4 % under the chain's own limit. A pass
 # at 14 % covers the row, so no rung at 10 % is run unless 14 % fails. The ladder climbs no higher
-# than LADDER_MOST, four times the row: a chain that divides right there reads LADDER_MOST, a floor
-# of its headroom, and the rungs above, up to eleven more at fast, go unrun.
+# than LADDER_MOST, twice the row: a chain that divides right there reads LADDER_MOST, a floor of its
+# headroom, and the rungs above go unrun. With a ceiling of 40 % the chain divided right there at tt
+# and fast and up to 34.5 % at slow, over six rungs, some 1000 s of processor time a corner, where
+# three rungs now give 20 %.
 LADDER_FIRST = (14.0, 18.0)
 LADDER_RESOLUTION = 4.0
-LADDER_MOST = 40.0
+LADDER_MOST = 20.0
 # A round's rungs run one at a time, and a rung that settles the round ends it (round_order): at fast,
 # where 14 % fails, the rungs at 18, 2, -4, 9.5 and 11 % then go unrun, and the figure is the same.
 # Every rung of a round but the lowest runs its first three words (28, 16 and 31, both ends of the

@@ -320,11 +320,13 @@ def tank_run(header, netlist, folder, vdd, band, points):
     # Gmin stepping goes first here, against the oscillator runs' order: at tt source stepping failed at one
     # held point and fell back to a transient operating point, 92 s of processor time against 39 s, with
     # the same spectra to 2e-6.
-    # At ff, 1.26 V, -40 C neither deck found an operating point at one held point in band 11, so the
-    # last one starts the search from the divider's first cell in one of its states, as the divider
-    # bench starts it and as the cell always is behind a running tank.
-    decks = [tank_noise_deck(header, netlist, vdd, band, points, plain) for plain in (True, False)]
-    decks.append(tank_noise_deck(header, netlist, vdd, band, points, True, latched=True))
+    # The first deck starts the search from the divider's first cell in one of its states, as the divider
+    # bench starts it and as the cell always is behind a running tank. At ff, 1.26 V, -40 C the decks
+    # without that start found no operating point at one held point in band 11, the first of them after
+    # some 500 s of processor time; at tt the started deck took 102 s against 110 s, with spectra within
+    # 0.43 % at every held point.
+    decks = [tank_noise_deck(header, netlist, vdd, band, points, True, latched=True)]
+    decks += [tank_noise_deck(header, netlist, vdd, band, points, plain) for plain in (True, False)]
     run_solving_op(decks, folder, "tank_noise")
     return [read_table(Path(folder) / f"tank_noise{index}.txt", ("frequency", "inoise_spectrum")) for index in range(len(points))]
 

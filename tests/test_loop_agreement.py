@@ -106,3 +106,17 @@ def test_a_model_with_half_the_pump_differs_from_the_run():
 def test_transfer_table_must_rise():
     with pytest.raises(MeasureError):
         agreement.transfer([0.0, 0.0, 1e-9], [0.0, 1e-15, 2e-15])
+
+
+def test_model_phase_within_the_table_reach():
+    # a 0.25 ns error decaying through zero stays inside a 1.2 ns table; the worst is its magnitude
+    errors = np.array([0.25e-9, 0.1e-9, -0.05e-9, 0.01e-9])
+    assert agreement.within_reach(errors, 1.2e-9) == pytest.approx(0.25e-9)
+    assert agreement.within_reach(-errors, 1.2e-9) == pytest.approx(0.25e-9)
+    # one cycle out at 1.3 ns, on either side, or at the reach itself, is outside
+    for worst in (1.3e-9, -1.3e-9, 1.2e-9):
+        with pytest.raises(MeasureError):
+            agreement.within_reach(np.append(errors, worst), 1.2e-9)
+    for bad in ([], [0.1e-9, np.nan]):
+        with pytest.raises(MeasureError):
+            agreement.within_reach(bad, 1.2e-9)

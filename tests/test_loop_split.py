@@ -193,3 +193,44 @@ def test_anchored_curve_passes_through_its_anchors():
         assert abs(plain.control_for(float(truth(0.545)), 0.6) - 0.545) > 4e-4
     with pytest.raises(MeasureError):
         loop_measure.TuningCurve(controls, freqs, [3, 3])
+
+
+def test_line_through_two_local_points():
+    # 2.80 GHz at 0.585 V and 2.8064 GHz at 0.615 V: 213.3 MHz/V
+    controls, freqs = [0.585, 0.615], [2.8e9, 2.8064e9]
+    line = loop_measure.TuningCurve(controls, freqs, degree=1)
+    assert line.frequency(controls) == pytest.approx(freqs, rel=1e-12)
+    assert line.gain(0.6) == pytest.approx(6.4e6 / 0.03, rel=1e-9)
+    # 2.803 GHz lies 3/6.4 of the way from the first point
+    assert line.control_for(2.803e9, 0.6) == pytest.approx(0.585 + 0.03 * 3 / 6.4, abs=1e-9)
+    assert eval(line.expression("control"), {"control": 0.6}) == pytest.approx(line.frequency(0.6), rel=1e-12)
+    # the span is the two points': a target beyond them is not met
+    with pytest.raises(MeasureError):
+        line.control_for(2.81e9, 0.6)
+
+
+def test_line_needs_two_rising_points_and_a_known_degree():
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve([0.6], [2.8e9], degree=1)
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve([0.585, 0.615], [2.8064e9, 2.8e9], degree=1)
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve([0.615, 0.585], [2.8e9, 2.8064e9], degree=1)
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve([0.585, 0.615], [2.8e9, 2.8064e9], degree=2)
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve([0.585, 0.615], [2.8e9, 2.8032e9, 2.8064e9], degree=1)
+    # a cubic still takes five points
+    with pytest.raises(MeasureError):
+        loop_measure.TuningCurve([0.4, 0.5, 0.6, 0.7], [2.77e9, 2.79e9, 2.8e9, 2.82e9])
+
+
+def test_line_crossing_between_and_beyond_the_points():
+    controls, freqs = [0.585, 0.615], [2.8e9, 2.8064e9]
+    assert loop_measure.line_crossing(controls, freqs, 2.803e9) == pytest.approx(0.585 + 0.03 * 3 / 6.4, abs=1e-12)
+    # 6.4 MHz above the second point is another 30 mV on
+    assert loop_measure.line_crossing(controls, freqs, 2.8128e9) == pytest.approx(0.645, abs=1e-12)
+    assert loop_measure.line_crossing(controls, freqs, 2.7936e9) == pytest.approx(0.555, abs=1e-12)
+    for bad in (([0.615, 0.585], freqs), (controls, freqs[::-1]), ([0.585], [2.8e9]), (controls, [2.8e9, np.nan])):
+        with pytest.raises(MeasureError):
+            loop_measure.line_crossing(*bad, 2.803e9)

@@ -424,3 +424,19 @@ def test_ladder_stops_at_its_floor():
     ladder = [(TOP * 0.5, False)]
     assert mm.next_ladder(ladder, TOP, least=-50.0) == []
     assert mm.next_ladder([(TOP * 0.56, False)], TOP, least=-50.0) == pytest.approx([-50.0])
+
+
+@pytest.mark.parametrize("top", [2.9317e9, 3.0398e9, 3.1445e9])
+def test_ladder_with_a_ceiling_of_twice_the_row(top):
+    # the bench's ladder: 14 and 18 %, then the ceiling at 20 %, three rungs for a chain that
+    # divides right over it
+    asked, ladder = [], []
+    while rounds := mm.next_ladder(ladder, top, first=(14.0, 18.0), resolution=4.0, most=20.0):
+        asked += rounds
+        ladder += [(top * (1 + rung / 100), True) for rung in rounds]
+    assert asked == pytest.approx([14, 18, 20])
+    assert mm.headroom_pct(ladder, top) == pytest.approx(20.0)
+    # a chain that fails between 18 and 20 % reads 18 %, and one that fails at 16 % reads 14 %
+    for one_at_a_time in (False, True):
+        assert ladder_in_rounds(top * 1.19, top, one_at_a_time, most=20.0)[0] == pytest.approx(18.0)
+        assert ladder_in_rounds(top * 1.16, top, one_at_a_time, most=20.0)[0] == pytest.approx(14.0)

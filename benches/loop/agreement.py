@@ -77,6 +77,19 @@ def run_from(loop, vctrl, vc1, phase, cycles, step_at=None, step=0.0):
     return errors
 
 
+def within_reach(model_errors, reach):
+    """The model's phase errors must stay inside the phases its detector-and-pump table was measured
+    over, or the model would run on the table's straight ends."""
+    model_errors = np.asarray(model_errors, float)
+    if model_errors.size == 0 or not np.all(np.isfinite(model_errors)):
+        raise MeasureError("the model gave no finite phase errors")
+    worst = float(np.max(np.abs(model_errors)))
+    if not worst < reach:
+        raise MeasureError(f"the model's phase error reached {worst * 1e9:.3f} ns, outside the table's "
+                           f"{reach * 1e9:.3f} ns")
+    return worst
+
+
 def error_share_pct(model_errors, run_errors, step):
     """Largest difference of the model's phase errors from the run's, as a share of the step (%)."""
     model_errors, run_errors = np.asarray(model_errors, float), np.asarray(run_errors, float)

@@ -35,13 +35,6 @@ READ = (150e-9, 183e-9, 216e-9, 250e-9)
 CONTROL_STEP_AT, CONTROL_STEP = READ[-1] + 1e-9, 10e-3
 CHARGE_TO = CONTROL_STEP_AT + 30e-9
 TUNING_STOP = CHARGE_TO + 1e-9
-# The coarse points only shape the curve away from the lock point, where the two local points anchor
-# it, so they stop early, read three 17 ns windows from 150 ns and take no control step. Over 17 ns a
-# decay of 100 ns keeps a share of 0.84 from one window to the next, which an extrapolation would
-# multiply noise by five for, so a coarse point is its last window's frequency and mean control, and
-# the drift check covers what is still to come.
-COARSE_READ = (150e-9, 167e-9, 184e-9, 201e-9)
-COARSE_STOP = 202e-9
 # From 33 ns windows a decay of about 100 ns keeps a share near 0.72 from one window to the next, so
 # a larger share is read noise and not a decay.
 SETTLED_SHARE = 0.85
@@ -165,7 +158,7 @@ def run_point(folder, header, netlist, vdd, band, vctrl, tuning, kind=None):
     name = f"oscillator_{kind}_b{band}_v{round(vctrl * 1000)}"
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
-    stop = TUNING_STOP if tuning else COARSE_STOP if kind == "coarse" else SEARCH_STOP
+    stop = TUNING_STOP if tuning else SEARCH_STOP
     deck = oscillator_deck(header, netlist, vdd, band, vctrl, stop, data.name, tuning)
     log = run_solving_op([deck, without_klu(deck)], folder, name, timeout_s=4 * 3600)
     check_log(log, name)
@@ -177,9 +170,8 @@ def band_frequency(data):
     return loop_measure.window_frequency(table["time"], table["tank"], SEARCH_FROM, SEARCH_STOP)
 
 
-def read_frequency(time, tank, reads, extrapolate=True):
-    """Frequency carried to its final value from three read windows (or the last window's, without
-    extrapolation), with the drift between the last two."""
+def read_frequency(time, tank, reads):
+    """Frequency carried to its final value from three read windows, with the drift between the last two."""
     rises = loop_measure.rising_edges(time, tank, 0.0)
     windows = [loop_measure.whole_periods(rises, start, stop) for start, stop in zip(reads[:-1], reads[1:])]
     freqs = [loop_measure.window_frequency(time, tank, start, stop) for start, stop in zip(reads[:-1], reads[1:])]
@@ -187,26 +179,8 @@ def read_frequency(time, tank, reads, extrapolate=True):
     if abs(drift_ppm) > DRIFT_LIMIT_PPM:
         raise MeasureError(f"the frequency moves {drift_ppm:.1f} ppm between the last read windows, "
                            f"over {DRIFT_LIMIT_PPM} ppm")
-    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE) if extrapolate else freqs[2]
+    frequency = loop_measure.settled_value(freqs, most_ratio=SETTLED_SHARE)
     return frequency, drift_ppm, (frequency / freqs[2] - 1) * 1e6, rises, windows
-
-
-def coarse_point(data):
-    """Frequency, mean control and drift of a coarse point."""
-    table = loop_measure.read_run(data, ["time", "tank", "v(vctrl)"])
-    time = table["time"]
-    try:
-        frequency, drift_ppm, extrapolation_ppm, _, windows = read_frequency(time, table["tank"], COARSE_READ,
-                                                                               extrapolate=False)
-    except MeasureError as error:
-        raise MeasureError(f"{data.name}: {error}") from None
-    means = [loop_measure.period_mean(time, table["v(vctrl)"], start, stop) for start, stop in windows]
-    return {
-        "frequency": frequency,
-        "drift_ppm": drift_ppm,
-        "extrapolation_ppm": extrapolation_ppm,
-        "vctrl": means[-1],
-    }
 
 
 def tuning_point(data, vdd):
@@ -318,27 +292,12 @@ def find_band(folder, header, netlist, vdd, target, log_line):
     return min(measured, key=lambda code: abs(measured[code] - target)), measured
 
 
-def coarse_and_local(folder, header, netlist, vdd, band, coarse, local, log_line):
-    """Coarse and local points in one batch, the long local runs first."""
-    jobs = [(run_point, folder, header, netlist, vdd, band, vctrl, True, "local") for vctrl in local]
-    jobs += [(run_point, folder, header, netlist, vdd, band, vctrl, False, "coarse") for vctrl in coarse]
-    datas = run_all(jobs)
-    coarse_points = [coarse_point(data) for data in datas[len(local):]]
-    local_points = [tuning_point(data, vdd) for data in datas[:len(local)]]
-    log_points(band, coarse, coarse_points, log_line, coarse=True)
-    log_points(band, local, local_points, log_line)
-    return coarse_points, local_points
-
-
-def log_points(band, controls, points, log_line, coarse=False):
+def log_points(band, controls, points, log_line):
     for vctrl, point in zip(controls, points):
-        text = (f"oscillator band {band} vctrl {vctrl:.4f} V (mean {point['vctrl']:.5f} V)"
-                f"{', coarse' if coarse else ''}: {point['frequency'] / 1e9:.6f} GHz "
-                f"({point['extrapolation_ppm']:.1f} ppm beyond the last window), drift {point['drift_ppm']:.1f} ppm")
-        if not coarse:
-            text += (f", control input {point['capacitance'] * 1e12:.3f} pF and {point['leakage'] * 1e9:.2f} nA, "
-                     f"divider delay {point['divider_delay'] * 1e12:.1f} ps")
-        log_line(text)
+        log_line(f"oscillator band {band} vctrl {vctrl:.4f} V (mean {point['vctrl']:.5f} V): "
+                 f"{point['frequency'] / 1e9:.6f} GHz ({point['extrapolation_ppm']:.1f} ppm beyond the last window), "
+                 f"drift {point['drift_ppm']:.1f} ppm, control input {point['capacitance'] * 1e12:.3f} pF and "
+                 f"{point['leakage'] * 1e9:.2f} nA, divider delay {point['divider_delay'] * 1e12:.1f} ps")
 
 
 def tuning_curve(folder, header, netlist, vdd, band, controls, log_line, kind="tuning"):
