@@ -25,6 +25,15 @@ POLL_S = 0.2
 FAR_POLL_S = 2.0
 
 
+# A ticket of this priority, the typical loop bench's, is granted at once, even past the limit, and
+# counts against the limit for every other. The slots are taken by whichever benches ask first, and
+# the sign-off's own ngspice benches (bias, buffer, filter, comparator, cosim) run beside them without
+# slots: in a clean-clone CI run at 4adcbcc the detector-and-pump benches took all eight slots at the
+# start and, at niceness 10 among those benches, held them for over ten minutes, while the typical
+# loop bench's four band runs waited and then went one at a time, 685 s after the start.
+AT_ONCE = 0
+
+
 def poll_interval(ahead, limit):
     """Seconds until a waiting ticket with AHEAD tickets in front of it looks again."""
     return FAR_POLL_S if ahead >= limit else POLL_S
@@ -79,7 +88,8 @@ class Slots:
         return kept
 
     def acquire(self, priority):
-        """Wait for a slot and return its ticket. A lower priority number goes first."""
+        """Wait for a slot and return its ticket. A lower priority number goes first, and AT_ONCE does
+        not wait."""
         if not 0 <= int(priority) <= 99:
             raise ValueError(f"priority {priority} outside 0 to 99")
         ticket = f"{int(priority):02d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
@@ -89,7 +99,7 @@ class Slots:
             with self._locked():
                 running = self._tickets(self.running)
                 waiting = self._tickets(self.waiting)
-                if ticket in waiting[:max(self.limit - len(running), 0)]:
+                if int(priority) == AT_ONCE or ticket in waiting[:max(self.limit - len(running), 0)]:
                     (self.waiting / ticket).rename(self.running / ticket)
                     return ticket
                 if ticket not in waiting:

@@ -153,3 +153,34 @@ def test_a_ticket_taken_from_the_queue_raises(tmp_path, monkeypatch):
     worker.join(timeout=5)
     slots.release(held)
     assert errors and "left" in errors[0]
+
+
+def test_the_typical_loop_bench_never_waits_and_counts_for_the_others(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_slots, "POLL_S", 0.01)
+    slots = Slots(tmp_path, limit=1)
+    held = slots.acquire(8)
+    # granted at once though the only slot is taken, twice over
+    first, second = slots.acquire(run_slots.AT_ONCE), slots.acquire(run_slots.AT_ONCE)
+    assert sorted(os.listdir(tmp_path / "running")) == sorted([held, first, second])
+    done = []
+    worker = threading.Thread(target=lambda: done.append(slots.acquire(5)))
+    worker.start()
+    # the held slot's release leaves two typical runs over the limit, so the priority 5 run still waits
+    slots.release(held)
+    time.sleep(0.2)
+    assert not done
+    slots.release(first)
+    time.sleep(0.2)
+    assert not done
+    slots.release(second)
+    worker.join(timeout=5)
+    assert len(done) == 1 and os.listdir(tmp_path / "running") == done
+    # a priority of 1 waits like any other
+    late = []
+    other = threading.Thread(target=lambda: late.append(slots.acquire(1)))
+    other.start()
+    time.sleep(0.2)
+    assert not late
+    slots.release(done[0])
+    other.join(timeout=5)
+    assert len(late) == 1
