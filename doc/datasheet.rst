@@ -345,8 +345,9 @@ Loop verification
 
 The whole transistor loop costs about 3 s of processor time a nanosecond, so a lock
 from a phase error takes about two hours a corner. The loop bench therefore uses two
-runs at every corner. It first measures the oscillator of its own corner (band, tuning
-curve, the control input's capacitance and leakage, and the divider's delay). A
+runs at every corner. It first measures the oscillator of its own corner (band, the
+tuning line through two points either side of the lock point, the control input's
+capacitance and leakage, and the divider's delay). A
 settling run then closes the loop from the preset with a 0.25 ns phase error, with
 the bias, detector, pump, filter and comparator on transistors and a behavioural
 oscillator and divider fitted to that measurement. The whole transistor core then
@@ -408,4 +409,4 @@ loads. No block is drawn yet, so nothing here comes from an extracted layout, an
 the area is not reported yet. The static error after trim reads 9.0, 19.2 and 6.1 ps
 at tt, slow and fast, and 51.2 ps in the worst of nine mismatch samples at tt, where the
 tenth gave no value (its trim search stopped; see the open items); before trim the
-samples read up to 42.8 ps (trim bench, clean-clone CI run at 446ed3e, schematic). The spread profile and spectrum are in the Controller section.
+samples read up to 42.8 ps (trim bench, clean-clone CI run at b868310, schematic). The spread profile and spectrum are in the Controller section.

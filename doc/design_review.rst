@@ -268,11 +268,10 @@ few cases run at one corner outside the sign-off to confirm them.
      - serious
      - The loop bench reads each point after 150 ns or more, checks the drift
        between two windows, and fits against the measured mean vctrl.
-     - The six coarse tuning points are read over three windows from 150 to
-       250 ns and the two local points either side of the lock point over
-       three 33 ns windows from 300 to 400 ns, each with a drift check between
-       its last two windows (figure tuning_drift_ppm), and the fit is made
-       against the measured mean vctrl. The settling run prints its
+     - The two local points either side of the lock point are read over
+       three 33 ns windows from 150 to 250 ns, with a drift check between
+       the last two (figure tuning_drift_ppm), and the tuning line goes
+       through their measured mean vctrl. The settling run prints its
        start error against the preset (start_vctrl_offset_ppm).
    * - L7
      - A tap change of the window watch draws 19 to 38 fC from vctrl, about

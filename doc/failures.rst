@@ -806,6 +806,52 @@ Sign-off run past 120 minutes after the divider's repair
   runs has little left to give: the next cut has to be in the benches' own
   runs.
 
+Landing CI past 120 minutes on the run order's changes
+  The landing CI on the run order's changes (2a77b1a) stopped at its 120
+  minutes as well, in the specification stage. The commits named 030267e,
+  128b51f, 446ed3e, 7d0d6bb, 2a77b1a and afeb319 in these notes did not land
+  and are not in the history; their changes are in 8849184 to 11248b1. The
+  machines differ: a scratch divider bench at tt, with other scratch runs
+  beside it, took 765 s of processor time here against 645 s in the run at
+  2a77b1a.
+
+  The benches' own runs are cut where the rows' figures stay or move by
+  little. In a scratch loop bench at fast the band search took 789 s of
+  processor time, the three coarse tuning points 508 to 639 s each and the
+  two local points 786 and 790 s: the coarse points are no longer run, and
+  the tuning curve is the straight line through the local points, which
+  anchored the cubic there already. The model bench's headroom ladder stops
+  at 20 %, twice the row, after three rungs; its rungs at 24 to 40 % took
+  some 580 s at tt (scratch model bench). The loop bench's own
+  detector-and-pump sweep runs to 1.2 ns, 16 of 27 phases a branch, and at
+  fast its charges agree with the whole sweep's to 6e-6 fC. The tank noise
+  search starts from the divider's first cell in one of its states: at tt it
+  took 102 s against 110 s, with spectra within 0.43 %.
+
+  A clean-clone run on these changes (4adcbcc) showed the typical loop bench
+  waiting at the start. The detector-and-pump benches had taken all eight
+  run slots and, at niceness 10 beside the sign-off's own ngspice benches,
+  which take no slots, held them for over ten minutes, so the typical band
+  runs went one at a time, the last 685 s after the start. That run was
+  stopped, and the typical loop bench's runs are now granted at once and
+  count against the limit for the others. The clean-clone run on these
+  changes (b868310) ran for about 8100 s and ended SIGNOFF FAIL: its
+  specification stage took 7571 s, and the vco bench at every corner and
+  the pfdcp bench at tt and slow, whose runs wait at priority 10, had not
+  finished at their 120 minutes. Its ngspice runs took about 56900 s of
+  processor time, some 7.5 of the eight processors over the stage. The
+  typical loop bench's chain ended 6218 s after the stage began, its hold
+  run at 4.96 s of processor time a nanosecond. Every row that was run
+  read as before or on the open list; the settling windows read 39.5, 27.7
+  and 36.0 ppm (40.1, 34.3 and 40.4 before), the model agreement 10.0, 14.7
+  and 17.6 %, the typical hold 47.4 ppm (47.1 before) and the headroom 20 %
+  at each corner, its ceiling. The divider bench took 629 to 665 s of
+  processor time a corner, as at 2a77b1a, but the divider_tank runs about
+  1.7 times and the trim samples about 1.25 times as long; that was not
+  traced. On this machine the sign-off work no longer fits 120 minutes of
+  eight processors, and the next cut has to come from the loop, model and
+  trim benches' own runs (21824, 11890 and 9006 s of processor time here).
+
 Settling run at trtol 7
   The settling run was tried at trtol 7 like the whole core, in a scratch
   run of the tt deck of the clean-clone CI run at 4b6b452. It took 21042

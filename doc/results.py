@@ -94,7 +94,7 @@ ROWS = [
      "comparator"),
     ("comparator_window_peak", "comparator: largest change of vctrl during a window check (mV)", 2, "comparator"),
     ("comparator_window_decisions", "comparator: wrong decisions over a window check", 0, "comparator"),
-    ("divider_headroom", "model: divider headroom over the highest oscillator frequency, read up to 40 (%)", 0, "model"),
+    ("divider_headroom", "model: divider headroom over the highest oscillator frequency, read up to 20 (%)", 0, "model"),
     ("bandwidth_low", "model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz)", 3, "model"),
     ("bandwidth_high", "model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz)", 3, "model"),
     ("peaking", "model: worst closed-loop peaking (dB)", 2, "model"),

@@ -33,28 +33,40 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-2a77b1a, with an empty HOME, which ended SIGNOFF OPEN with every failure on the open
-list. In that run one of the ten mismatch samples of the trim bench gave no value (see
-the open items), so the two sample rows read "no value". Later commits change
-documents, comments, the open items and the table's writer alone. The table is written
-by `doc/results.py` from that run's `values.csv`.
+b868310, with an empty HOME, which ended SIGNOFF FAIL. In that run the vco bench at all
+three corners and the pfdcp bench at tt and slow had not finished after their 120
+minutes, so the vco and pfdcp rows read "no value" (the pfdcp bench at fast finished,
+but signoff writes no values for a row with a corner that gave none); see the CI time
+below. Run afterwards on the same commit and machine with nothing else beside them
+(`signoff sim signoff/oro_spread.toml vco pfdcp --corner tt,slow,fast`, schematic), the
+two benches read, at tt, slow and fast: lowest covered frequency 2.5630, 2.4757 and
+2.6572 GHz; highest 3.0395, 2.9321 and 3.1438 GHz; band overlap 247.7, 173.3 and
+323.1 %; largest band step 29.70, 29.99 and 28.59 MHz; start-up 11.48, 15.12 and 9.00 ns;
+frozen-band drift -55.9, -34.9 and -72.3 ppm/K; detector and pump linearity 2.51, 2.60
+and 2.26 %; slope at zero 1.036, 1.045 and 1.014; inversion steps 0, 1 (unmet, open
+item) and 0; frequency detection 0.484, 0.484 and 0.485; untrimmed reference spur -96.3,
+-93.2 and -96.4 dBc; net-charge change over the window 0.190, 0.211 and 0.259 fC; dump
+offset 6.37, 8.32 and 5.82 mV. One of the ten mismatch samples of the trim bench gave no
+value as well (see the open items), so the two sample rows read "no value". Later commits change documents,
+comments, the open items and the table's writer alone. The table is written by
+`doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lowest covered frequency (GHz) | at most 2.73 | 2.5630 | 2.4757 | 2.6572 | vco |
-| highest covered frequency (GHz) | at least 2.87 | 3.0395 | 2.9321 | 3.1438 | vco |
-| smallest band overlap, share of step (%) | at least 20 | 247.7 | 173.3 | 323.1 | vco |
-| largest band step (MHz) | at most 33 | 29.70 | 29.99 | 28.59 | vco |
-| oscillator start-up, lowest band (ns) | at most 25 | 11.48 | 15.12 | 9.00 | vco |
-| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -55.9 | -34.9 | -72.3 | vco |
-| detector and pump linearity over +-1 ns (%) | at most 5 | 2.51 | 2.60 | 2.26 | pfdcp |
-| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.036 | 1.045 | 1.014 | pfdcp |
-| inversion steps over +-2 pi | at most 0 | 0 | **1 (unmet)** | 0 | pfdcp |
-| frequency detection at +-10 % | at least 0.25 | 0.484 | 0.484 | 0.485 | pfdcp |
-| reference spur, untrimmed (dBc) | at most -40 | -96.3 | -93.2 | -96.4 | pfdcp |
-| change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | 0.190 | 0.211 | 0.259 | pfdcp |
-| worst dump less pump output over the control window, code 16 (mV) | at most 10 | 6.37 | 8.32 | 5.82 | pfdcp |
+| lowest covered frequency (GHz) | at most 2.73 | **no value** | **no value** | **no value** | vco |
+| highest covered frequency (GHz) | at least 2.87 | **no value** | **no value** | **no value** | vco |
+| smallest band overlap, share of step (%) | at least 20 | **no value** | **no value** | **no value** | vco |
+| largest band step (MHz) | at most 33 | **no value** | **no value** | **no value** | vco |
+| oscillator start-up, lowest band (ns) | at most 25 | **no value** | **no value** | **no value** | vco |
+| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | **no value** | **no value** | **no value** | vco |
+| detector and pump linearity over +-1 ns (%) | at most 5 | **no value** | **no value** | **no value** | pfdcp |
+| slope at zero over slope over +-1 ns | 0.8 to 1.25 | **no value** | **no value** | **no value** | pfdcp |
+| inversion steps over +-2 pi | at most 0 | **no value** | **no value** | **no value** | pfdcp |
+| frequency detection at +-10 % | at least 0.25 | **no value** | **no value** | **no value** | pfdcp |
+| reference spur, untrimmed (dBc) | at most -40 | **no value** | **no value** | **no value** | pfdcp |
+| change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | **no value** | **no value** | **no value** | pfdcp |
+| worst dump less pump output over the control window, code 16 (mV) | at most 10 | **no value** | **no value** | **no value** | pfdcp |
 | static phase error after trim, worst over the window (ps) | at most 40 | 9.0 | 19.2 | 6.1 | trim |
 | static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **no value** | - | - | trim |
 | static phase error before trim, mismatch samples (ps) | at most 40 | **no value** | - | - | trim |
@@ -103,7 +115,7 @@ by `doc/results.py` from that run's `values.csv`.
 | comparator: charge into vctrl over a window check, tap change included (fC) | at most 1 | 0.027 | 0.013 | 0.050 | comparator |
 | comparator: largest change of vctrl during a window check (mV) | at most 0.3 | 0.22 | 0.11 | 0.28 | comparator |
 | comparator: wrong decisions over a window check | 0 | 0 | 0 | 0 | comparator |
-| model: divider headroom over the highest oscillator frequency, read up to 40 (%) | at least 10 | 40 | 34 | 40 | model |
+| model: divider headroom over the highest oscillator frequency, read up to 20 (%) | at least 10 | 20 | 20 | 20 | model |
 | model: lowest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at least 0.7 | 0.936 | 0.883 | 0.978 | model |
 | model: highest closed-loop bandwidth over 2.73 to 2.87 GHz (MHz) | at most 1.4 | 1.056 | 0.977 | 1.096 | model |
 | model: worst closed-loop peaking (dB) | at most 2 | 1.41 | 1.26 | 1.64 | model |
@@ -116,12 +128,12 @@ by `doc/results.py` from that run's `values.csv`.
 | model: highest line of the output phase at words 28 + 2^-9 and 28 + 2^-12, dither on, fref/16384 bins (dBc, stretch) | at most -45 | **-31.7 (unmet)** | **-29.9 (unmet)** | **-30.4 (unmet)** | model |
 | controller cases failed around the plants of tt, slow and fast (run once) | at most 0 | 0 | - | - | logic |
 | controller outputs unknown after reset (run once) | at most 0 | 0 | - | - | logic |
-| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 40.1 | 34.3 | 40.4 | loop |
-| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 47.1 | - | - | loop |
+| loop, settling run: worst of the last four 16-cycle windows (ppm) | at most 50 | 39.5 | 27.7 | 36.0 | loop |
+| loop, transistor hold: worst of four 16-cycle windows (ppm) | at most 50 | 47.4 | - | - | loop |
 | loop, transistor step: count error over ten cycles | 0 | 0 | 0 | 0 | loop |
 | loop, transistor step: sign of the correction | at least 1 | 1 | 1 | 1 | loop |
 | loop, transistor step: supply power (mW) | at most 22 | 7.92 | - | - | loop |
-| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.3 | 15.0 | 17.7 | loop |
+| loop: model against the settling run and the step run, largest difference, share of the step (%) | at most 20 | 10.0 | 14.7 | 17.6 | loop |
 <!-- end of results table -->
 
 The loop rows come from the loop bench's two runs at each corner (see the datasheet).
@@ -137,59 +149,61 @@ counts ten cycles after a 0.25 ns step of the reference, which gives the count, 
 sign of the correction and the power. The model agreement row compares the sampled
 model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical hold run's windows read -45.3, -47.1, -26.5 and -8.4 ppm in the
-clean-clone CI run at 446ed3e, 47.1 ppm against 50, so the row holds by 2.9 ppm. They
+The typical hold run's windows read -45.5, -47.4, -26.9 and -8.3 ppm in the
+clean-clone CI run at b868310, 47.4 ppm against 50, so the row holds by 2.6 ppm. They
 read 87.5 ppm with the divider's sync gate and enable flip-flop and the varactor ladder's
 20 kOhm units; scratch runs of that deck show the run starting some 30 ps off the phase
 that the core then holds (see `doc/failures.rst`). Before the calibration run, the start was moved by an
 estimate of the core's integration lag, and with the revised pump the hold run read
 280 ppm in the clean-clone CI run at 862325e (see `doc/failures.rst`). The whole core's
 runs keep ngspice's trtol at 7 with the XSPICE devices in them, as the oscillator runs
-do, and in the run at 446ed3e the calibration run read the core 251 ppm slow at the
-preset at tt, 561 ppm slow at slow and 105 ppm slow at fast; the settling run, whose
+do, and in the run at b868310 the calibration run read the core 254 ppm slow at the
+preset at tt, 563 ppm slow at slow and 109 ppm slow at fast; the settling run, whose
 worst window reached -70.7 ppm at trtol 7 in a scratch run, keeps ngspice's default.
 
-The loop bench's oscillator measurement reads three coarse points, at vmid and the
-window's edges, and two local points either side of the lock point, all from 150 ns on
-(the local points at tt from 150 ns). Every bench makes its own runs in its own folder:
+The loop bench's oscillator measurement reads two local points either side of the lock
+point from 150 ns on, and its tuning curve is the straight line through them: the settling
+run keeps vctrl within a few millivolts of the lock point, and the transistor runs take
+only the line's gain. The loop bench's own detector-and-pump sweep runs out to 1.2 ns
+either side of zero, where the model beside the settling and step runs stays (the model
+bench sweeps to 9.5 ns). Every bench makes its own runs in its own folder:
 the vco and model benches their own band tuning runs, and the model and loop benches
 their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
-sets, the typical loop bench's first, then the other loop benches', then the
+sets. The typical loop bench's runs are granted at once, past the limit if need be,
+and count against it for the others; then come the other loop benches', then the
 `divider_tank` benches', whose runs take about two minutes each, and the model bench's,
 whose runs wait for each other in chains, then the trim bench's, one run of about ten
 minutes each, and then the rest (`benches/run_slots.py`); the slots order the runs and
 share no result. The typical loop bench's settling and hold runs have a processor of
 their own, which every other run keeps off until that bench has ended.
-In the clean-clone CI run at 2a77b1a the benches that print their own processor time
-took these amounts, each bench's ngspice runs included. The pfdcp, comparator, buffer
-and logic benches print none, and their figures come from the clean-clone CI run at
-1ec1d7b, summed from the processes' times sampled every 5 s (runs shorter than that, the
-bias and filter benches' among them, are missed there):
+In the clean-clone CI run at b868310 the benches that print their own processor time
+took these amounts, each bench's ngspice runs included. The pfdcp, comparator and buffer
+benches print none, and their figures are the sums of their ngspice processes' times,
+sampled every 3 s beside that run; the logic bench runs Icarus and was not sampled:
 
 | Bench | tt (s) | slow (s) | fast (s) | Other runs (s) |
 |---|---|---|---|---|
-| loop | 8705 | 5254 | 5902 | |
-| model | 3074 | 2805 | 4517 | |
-| vco | 1494 | 1189 | 1700 | |
-| trim | 507 | 478 | 658 | nine samples at tt that gave a value: 587 to 731, 5845 in all |
-| divider | 645 | 639 | 644 | |
-| divider_tank | | | | 203 at tt, 1.14 V, -40 C; 191 at ss, 1.14 V, -40 C; 220 at ss, 1.26 V, -40 C |
-| divider_tank_top | | | | 188 at ss, 1.14 V, -40 C; 201 at ss, 1.14 V, -20 C |
-| pfdcp (run at 1ec1d7b) | 741 | 677 | 727 | |
-| comparator (run at 1ec1d7b) | 334 | 339 | 345 | |
-| buffer (run at 1ec1d7b) | 692 over its five runs | | | |
-| logic (run at 1ec1d7b) | 817 (Icarus, run once) | | | |
+| loop | 9641 | 5507 | 6676 | |
+| model | 4039 | 3421 | 4430 | |
+| vco | stopped at 120 minutes | stopped | stopped | 3683 over the three corners until then; 1577, 1276 and 1938 at tt, slow and fast in the signoff sim run afterwards |
+| trim | 594 | 540 | 584 | nine samples at tt that gave a value: 724 to 942, 7288 in all |
+| divider | 629 | 665 | 656 | |
+| divider_tank | | | | 348 at tt, 1.14 V, -40 C; 310 at ss, 1.14 V, -40 C; 338 at ss, 1.26 V, -40 C |
+| divider_tank_top | | | | 369 at ss, 1.14 V, -40 C; 368 at ss, 1.14 V, -20 C |
+| pfdcp (sampled) | stopped at 120 minutes | stopped | 1507 | 1514, 1438 and 1688 at tt, slow and fast in the signoff sim run afterwards |
+| comparator (sampled) | 776 | 791 | 779 | |
+| buffer (sampled) | 1249 over its five runs | | | |
 
-The typical loop bench's chain took 5427 s of wall time: its oscillator measurement
-1208 s, its settling run with the calibration run beside it 1202 s and its transistor
-runs 3017 s. The loop benches at slow and fast ended after 3817 and 4300 s, the model
-benches after 4489 to 5569 s, and the vco benches, whose band runs queue at the worst
-priority, last, after 6640 to 6723 s. The specification stage took 6724 s and the fault
-stage 348 s. The benches that print their processor time took 45059 s, and with the
-pfdcp, comparator, buffer and logic benches at their figures of the run at 1ec1d7b about
-49700 s, against 53792 s of eight processors over the specification stage, so the run
-is bound by the benches' processor time more than by the order of their runs.
+The typical loop bench's runs now start with the sign-off run, and its chain took 6218 s
+of wall time: its oscillator measurement 1001 s, its settling run with the calibration
+run beside it 1214 s and its transistor runs 4003 s, where the hold run took 3996 s of
+processor time, 4.96 s a nanosecond. The specification stage took 7571 s and the fault
+stage 431 s. The ngspice processes of the specification stage took about 56900 s of
+processor time, some 7.5 of the eight processors over the stage, so the run is bound by
+the benches' processor time. The benches that wait at priority 10 ran last, and the vco
+bench at every corner and the pfdcp bench at tt and slow had not finished at their 120
+minutes (see the open items).
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It places and reads the phase error
@@ -209,8 +223,8 @@ The model rows come from the `model` bench, which measures the blocks of its cor
 fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). Its divider
 headroom is the highest rung of a ladder over the oscillator's top (14 and 18 %, then
 steps of 6 %, then a bracket cut to 4 %) at which the chain counts every word from 16
-to 31 right. The ladder climbs no higher than 40 %, four times the row's 10 %, so a
-chain that counts right there reads 40, a floor of its headroom. The
+to 31 right. The ladder climbs no higher than 20 %, twice the row's 10 %, so a
+chain that counts right there reads 20, a floor of its headroom. The
 bandwidth and peaking use each lock point's Kvco and control input capacitance, with the
 drawn C2 of 2.0 pF, so the total C2 is 3.27 to 3.55 pF rather than the planned 2.4 pF; a
 1.0 pF drawn C2 made the tt hold run miss its row (see `doc/failures.rst`). It leaves
@@ -320,13 +334,13 @@ down. The filter's preset stays off and vctrl is held from the operating point u
 3 ns into each run; an earlier version released the preset inside the run and read the
 charge that C1 gave back through R1 as static error. The bench runs in CI at every
 corner and with the ten samples of the mismatch row. In the clean-clone CI run at
-446ed3e (schematic) it read:
+b868310 (schematic) it read:
 
 | Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 460 |
-| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 423 |
-| fast | 17 | -2.4 / -1.7 / +6.1 | 6.1 | +3.2 | 496 |
+| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 594 |
+| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 540 |
+| fast | 17 | -2.4 / -1.7 / +6.1 | 6.1 | +3.2 | 584 |
 
 Every corner trimmed in two integrations. At tt and slow the error at vmid at code 16
 was smaller than after the trim, which balances the charge at 0.35 V. Over the ten
@@ -342,8 +356,8 @@ row has no value either; over the ten samples of the run at 7c7083f the mean of 
 magnitudes plus three deviations was 49.0 ps, over its 40 ps. These samples are another draw than those of the run
 at 1ec1d7b (worst 62.1 ps after trim and 33.7 ps before), because the bias block's
 netlist, and with it the fixed-seed draw, changed with the divider's bias; the corners
-without mismatch read within 0.2 ps of that run. A run took 423 to 496 s of processor time without
-mismatch and 547 to 675 s with it, against the 5 minutes
+without mismatch read within 0.2 ps of that run. In the run at b868310 a run took 540 to
+594 s of processor time without mismatch and 724 to 942 s with it, against the 5 minutes
 aimed at. `make trim`, the whole trim sequence on transistors with `rtl/trim.sv` in
 d_cosim, chose code 18 at tt, 17 at slow and 19 at fast in runs made before the
 divider's bias changed, against the
@@ -364,7 +378,7 @@ The fractional spur row is the highest line of the sampled model's output phase 
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
 (`model/spur.py`). It reads -31.7 dBc at tt, -29.9 dBc at slow and -30.4 dBc at fast
-in the clean-clone CI run at 446ed3e, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+in the clean-clone CI run at b868310, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
 before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
@@ -386,11 +400,15 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit 2a77b1a on this 8-core machine,
-with an empty HOME, `.ci/run` took 7096 s (118 minutes) and ended SIGNOFF OPEN, with 584
-tests passed and one expected failure beside the spec check. That is over the 90
-minutes planned for it and the 30 minutes CI aims at, and 104 s inside the landing CI's
-120 minutes (see the open items).
+`.ci/run` calls `make test`. On a fresh clone at commit b868310 on this 8-core machine,
+with an empty HOME, `.ci/run` ran for about 8100 s and ended SIGNOFF FAIL: 592 tests
+passed with one expected failure, but the vco bench at every corner and the pfdcp bench
+at tt and slow had not finished after their 120 minutes, since the benches' processor
+time, about 56900 s until then and some 59300 s with those two benches' figures from the
+signoff sim run afterwards, is more than eight processors of this machine give in that
+time.
+That is over the 90 minutes planned for CI, the 30 it aims at and the landing CI's 120
+(see the open items).
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
