@@ -102,12 +102,6 @@ def local_curve(local_points):
                                             [point["frequency"] for point in points], degree=1)
 
 
-def target_crossing(points):
-    """Control at which the line through the local points reaches the target."""
-    return loop_measure.line_crossing([point["vctrl"] for point in points], [point["frequency"] for point in points],
-                                      TARGET_HZ)
-
-
 def measure_oscillator(folder, header, netlist, vdd):
     vmid = vdd / 2
     band, searched = oscillator.find_band(folder, header, netlist, vdd, TARGET_HZ, log_line)
@@ -119,7 +113,7 @@ def measure_oscillator(folder, header, netlist, vdd):
     local = [guess - LOCAL_REACH, guess + LOCAL_REACH]
     local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
     points, curve = local_curve(local_points)
-    near = target_crossing(points)
+    near = curve.control_for(TARGET_HZ, guess, within=False)
     if not points[0]["vctrl"] < near < points[-1]["vctrl"]:
         # the guess missed, so two local points about the line's crossing follow
         log_line(f"oscillator measurement: the lock point {near:.5f} V lies outside the local points, which run "
@@ -127,7 +121,6 @@ def measure_oscillator(folder, header, netlist, vdd):
         local = [near - LOCAL_REACH, near + LOCAL_REACH]
         local_points = oscillator.tuning_curve(folder, header, netlist, vdd, band, local, log_line, kind="local")
         points, curve = local_curve(local_points)
-        near = target_crossing(points)
     preset = curve.control_for(TARGET_HZ, near)
     if not 0.35 <= preset <= vdd - 0.35:
         raise MeasureError(f"band {band} needs {preset:.4f} V, outside the control window")

@@ -336,17 +336,6 @@ def pattern_position(clocks, word, longest=16):
     raise MeasureError("no state match")
 
 
-def line_crossing(controls, freqs, target):
-    """Control at which the straight line through two points of a rising curve reaches the target,
-    between them or beyond."""
-    controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
-    if controls.shape != (2,) or freqs.shape != (2,) or not np.all(np.isfinite(controls + freqs)):
-        raise MeasureError("a line needs two finite points")
-    if not (controls[1] > controls[0] and freqs[1] > freqs[0]):
-        raise MeasureError(f"the frequency does not rise with the control: {controls}, {freqs}")
-    return float(controls[0] + (target - freqs[0]) * (controls[1] - controls[0]) / (freqs[1] - freqs[0]))
-
-
 class TuningCurve:
     """Fit of oscillator frequency against the measured mean control voltage: a cubic, or with degree 1
     the straight line through two points.
@@ -398,12 +387,14 @@ class TuningCurve:
     def residual_ppm(self):
         return float(np.max(np.abs(self.frequency(self.controls) / self.freqs - 1)) * 1e6)
 
-    def control_for(self, target, near):
-        """The control nearest `near` within the measured span at which the fit meets the target."""
+    def control_for(self, target, near, within=True):
+        """The control nearest `near` at which the fit meets the target, within the measured span, or
+        with within unset anywhere on the fit (a line's crossing beyond its two points)."""
         shifted = self.fit.copy()
         shifted[-1] -= target
         roots = [root.real + self.centre for root in np.roots(shifted) if abs(root.imag) < 1e-9]
-        roots = [root for root in roots if self.controls[0] <= root <= self.controls[-1]]
+        if within:
+            roots = [root for root in roots if self.controls[0] <= root <= self.controls[-1]]
         if not roots:
             raise MeasureError(f"the tuning curve does not reach {target:.6g} Hz within "
                                f"{self.controls[0]:.3f} to {self.controls[-1]:.3f} V")

@@ -204,9 +204,12 @@ def test_line_through_two_local_points():
     # 2.803 GHz lies 3/6.4 of the way from the first point
     assert line.control_for(2.803e9, 0.6) == pytest.approx(0.585 + 0.03 * 3 / 6.4, abs=1e-9)
     assert eval(line.expression("control"), {"control": 0.6}) == pytest.approx(line.frequency(0.6), rel=1e-12)
-    # the span is the two points': a target beyond them is not met
+    # the span is the two points': a target beyond them is not met there, but the line reaches it
     with pytest.raises(MeasureError):
         line.control_for(2.81e9, 0.6)
+    # 6.4 MHz above the second point is another 30 mV on, and as far below the first 30 mV back
+    assert line.control_for(2.8128e9, 0.6, within=False) == pytest.approx(0.645, abs=1e-9)
+    assert line.control_for(2.7936e9, 0.6, within=False) == pytest.approx(0.555, abs=1e-9)
 
 
 def test_line_needs_two_rising_points_and_a_known_degree():
@@ -223,14 +226,3 @@ def test_line_needs_two_rising_points_and_a_known_degree():
     # a cubic still takes five points
     with pytest.raises(MeasureError):
         loop_measure.TuningCurve([0.4, 0.5, 0.6, 0.7], [2.77e9, 2.79e9, 2.8e9, 2.82e9])
-
-
-def test_line_crossing_between_and_beyond_the_points():
-    controls, freqs = [0.585, 0.615], [2.8e9, 2.8064e9]
-    assert loop_measure.line_crossing(controls, freqs, 2.803e9) == pytest.approx(0.585 + 0.03 * 3 / 6.4, abs=1e-12)
-    # 6.4 MHz above the second point is another 30 mV on
-    assert loop_measure.line_crossing(controls, freqs, 2.8128e9) == pytest.approx(0.645, abs=1e-12)
-    assert loop_measure.line_crossing(controls, freqs, 2.7936e9) == pytest.approx(0.555, abs=1e-12)
-    for bad in (([0.615, 0.585], freqs), (controls, freqs[::-1]), ([0.585], [2.8e9]), (controls, [2.8e9, np.nan])):
-        with pytest.raises(MeasureError):
-            loop_measure.line_crossing(*bad, 2.803e9)
