@@ -48,7 +48,9 @@ item) and 0; frequency detection 0.484, 0.484 and 0.485; untrimmed reference spu
 -93.2 and -96.4 dBc; net-charge change over the window 0.190, 0.211 and 0.259 fC; dump
 offset 6.37, 8.32 and 5.82 mV. One of the ten mismatch samples of the trim bench gave no
 value as well (see the open items), so the two sample rows read "no value". Later commits change documents,
-comments, the open items and the table's writer alone. The table is written by
+comments, the open items and the table's writer, and 4b6d043 takes the loop bench's
+lock point from its tuning line alone, which gives the same preset and gain on that
+run's local points at tt. The table is written by
 `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
