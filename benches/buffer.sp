@@ -39,8 +39,9 @@ cload out 0 100f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* 100 steps a cycle; the loop settles within 250 ns of the enable
-tran 3.5p 300n 0 3.5p
+* 50 steps a cycle (duty, power and input capacitance within 0.1 % of those at 100); the loop
+* settles within 250 ns of the enable
+tran 7p 300n 0 7p
 
 * duty, periods, power and input capacitance, measured by buffer_measure.py
 wrdata buffer.txt v(vdd) i(vsupply) v(out) v(tankp) v(inp) i(vsenseinp)

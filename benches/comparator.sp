@@ -158,10 +158,13 @@ rhold vctrl tcap 2k
 xc_tcap tcap 0 cparasitic c=0.5p
 .ends comparator_watch_tcap
 
-* Gear with a 10 ps step, since trapezoidal integration stopped with a time step too small on a
-* falling clock edge once the oscillator's varactors sat on vctrl (and Gear with a 20 ps step at slow)
+* Gear with a 15 ps step, since trapezoidal integration stopped with a time step too small on a
+* falling clock edge once the oscillator's varactors sat on vctrl (and Gear with a 20 ps step at slow).
+* Against 10 ps every figure moved by under 0.3 % but the window charge, a net charge under a tenth
+* of its row's 1 fC, which read 0.022, 0.0095 and 0.099 fC at tt, slow and fast against 0.027, 0.013
+* and 0.050 fC, so that figure is not resolved at either step.
 .options method=gear
-.tran 5p 480n 0 10p
+.tran 5p 480n 0 15p
 
 .control
 set num_threads=1

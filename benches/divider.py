@@ -31,10 +31,10 @@ SEQUENCE = [28, 27, 28, 27, 26, 30, 26, 29, 27, 30, 28, 26, 29, 28, 30, 27, 29, 
 
 SYNC_RELEASE = 2e-9
 
-# Largest time step of both runs. Against steps of 1/50 of the input period, 20 ps left every count
-# and restart as it was at tt, slow and fast, and moved the tail margins by at most 0.3 mV, the power
-# by 0.25 % and the fb high time by 0.05 %.
-MAX_STEP = 20e-12
+# Largest time step of both runs. Against 20 ps, 30 ps left every count and restart as it was at tt,
+# slow and fast, and moved the tail margins by at most 0.8 mV, the power by 0.1 % and the fb high
+# time by 0.1 % (20 ps had done as well against steps of 1/50 of the input period).
+MAX_STEP = 30e-12
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

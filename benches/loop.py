@@ -3,6 +3,7 @@
 
 import contextlib
 import os
+import re
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -49,6 +50,13 @@ PLACEMENT_LIMIT = 5e-12
 # The whole core's frequency is read over the last 20 ns before the pause of a run of the same
 # pre-roll, which stops there. The forced detector still moves vctrl then, by some 7 ppm in 10 ns at tt.
 CALIBRATION_READ = (PAUSE - 21e-9, PAUSE - 1e-9)
+# At slow and fast the step run starts at the preset and reads its own tank over 50 periods from the
+# start of that window, and its reference is stretched to that frequency from the anchor on
+# (decks.SCALING); only the typical hold run, whose row is a frequency error against the reference,
+# starts from a calibration run.
+SCALE_PERIODS = 50
+# largest difference of that read from the bench's own read of the whole window
+STRETCH_AGREEMENT = 30e-6
 # the detector and the modulator take fb from this long before the anchor
 RELEASE_AHEAD = 2.5e-9
 HOLD_CYCLES = 64
@@ -58,10 +66,11 @@ COUNTED = 10
 PATTERN = 8
 # The model's detector and pump come from this bench's own run of the model bench's sweep of the phase,
 # and the filter from its own run of the model bench's ac deck. The sweep runs out from zero to
-# MODEL_REACH on either side, the phases that the 0.25 ns error and step keep the model within, and
-# leaves out the model bench's coarse phases to 9.5 ns, some 40 % of its cycles. Each branch starts
-# at zero, so the phases it reaches are made on the same cycles as in the whole sweep.
-MODEL_REACH = 1.2e-9
+# MODEL_REACH on either side, the phases that the 0.25 ns error and step keep the model within (at
+# most 0.42 ns, in the step run at fast of the clean-clone CI run at b868310), and leaves out the model
+# bench's phases beyond it, some half of its cycles. Each branch starts at zero, so the phases it
+# reaches are made on the same cycles as in the whole sweep.
+MODEL_REACH = 0.8e-9
 # vctrl and C1 for the model's start in the step run: the mean over whole tank periods in the
 # nanosecond that ends 0.25 ns before the reference edge, clear of the pump's packets
 START_SPAN, START_BEFORE = 1e-9, 0.75e-9
@@ -71,13 +80,14 @@ def log_line(text):
     print(f"# {text}", flush=True)
 
 
-def run_deck(deck, folder, name, columns):
+def run_deck(deck, folder, name, columns, with_log=False):
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
     text = deck(data.name)
     log = run_solving_op([text, oscillator.without_klu(text)], folder, name, timeout_s=6 * 3600)
     check_log(log, name)
-    return loop_measure.read_run(data, columns)
+    table = loop_measure.read_run(data, columns)
+    return (table, log) if with_log else table
 
 
 def chain_placement():
@@ -88,9 +98,9 @@ def chain_placement():
     return contextlib.nullcontext()
 
 
-def run_chain_deck(*args):
+def run_chain_deck(*args, **options):
     with chain_placement():
-        return run_deck(*args)
+        return run_deck(*args, **options)
 
 
 # Oscillator
@@ -292,9 +302,10 @@ def settling_agreement(tank, parts, response, vdd):
 
 # Transistor run
 
-def placement(end, after, step_at=None):
+def placement(end, after, step_at=None, scaled=False):
     """Times of the transistor run: the reference's edges from the anchor, the second fb edge after the
-    restart, and what the run needs to find the anchor when it pauses."""
+    restart, what the run needs to find the anchor when it pauses and, if scaled, the tank periods it
+    reads there to stretch the reference."""
     lead = end["offset"] + end["buffer_delay"]
     before = int((PRE_ROLL - lead - 1e-9) / PERIOD)
     rises = -lead + PERIOD * np.arange(-before, after)
@@ -303,7 +314,8 @@ def placement(end, after, step_at=None):
     window = SYNC_OFF + 0.5e-9
     return {"pump_on": PUMP_ON, "sync_off": SYNC_OFF, "anchor": PRE_ROLL, "release_ahead": RELEASE_AHEAD,
             "rises": rises, "lead": lead, "pause": PAUSE, "window": window,
-            "cycles": int((PAUSE - 0.3e-9 - window) * TARGET_HZ), "ratio": int(end["pattern"][0])}
+            "cycles": int((PAUSE - 0.3e-9 - window) * TARGET_HZ), "ratio": int(end["pattern"][0]),
+            "scale_read": (CALIBRATION_READ[0], SCALE_PERIODS) if scaled else None}
 
 
 def transistor_deck_for(header, netlist, vdd, tank, start, timing, primes, stop):
@@ -330,55 +342,99 @@ def core_calibration(folder, header, netlist, vdd, tank):
             "scale": frequency / float(curve.frequency(control))}
 
 
+def stretched_reference(table, log, tank):
+    """What a run started at the preset read before its pause: the core's frequency over the read
+    window, the tuning curve's scale there, and the reference period that it stretched to (ref_scale
+    in its log, the target's frequency over the tank's)."""
+    found = re.findall(r"^ref_scale = (\S+)$", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the step run's log holds {len(found)} readings of ref_scale, not one")
+    try:
+        ratio = float(found[0])
+    except ValueError:
+        raise MeasureError(f"the step run's log reads ref_scale {found[0]!r}") from None
+    if not abs(ratio - 1) < 0.02:
+        raise MeasureError(f"the step run stretched its reference by {ratio:.6g}, over 2 %")
+    frequency = loop_measure.window_frequency(table["time"], table["tank"], *CALIBRATION_READ)
+    # ngspice's read of the first periods of the window and this one of the whole window must agree
+    if abs(TARGET_HZ / ratio / frequency - 1) > STRETCH_AGREEMENT:
+        raise MeasureError(f"the step run stretched its reference to {TARGET_HZ / ratio:.9g} Hz against "
+                           f"{frequency:.9g} Hz read over its window")
+    control = loop_measure.period_mean(table["time"], table["v(vctrl)"], *CALIBRATION_READ)
+    return {"frequency": frequency, "scale": frequency / float(tank["curve"].frequency(control)),
+            "period": PERIOD * ratio}
+
+
 def transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration, parts):
-    # vctrl and C1 start at the calibrated control, where the core's pre-roll ends at the target
-    control = calibration["calibrated"]
-    start = dict(tank, vctrl=control, c1top=control)
+    """The step run, and at tt the hold run. With a calibration vctrl and C1 start at the calibrated
+    control, where the core's pre-roll ends at the target; without one the step run starts at the
+    preset and stretches its reference to the core's frequency at the end of its pre-roll."""
     primes = loop_measure.pattern_position(end["clocks"], decks.WORD)
     columns = ["time", "v(ref)", "v(fb)", "fb_div", "v(vctrl)", "c1top", "supply", "tank"]
-    error_ppm = (calibration["frequency"] / TARGET_HZ - 1) * 1e6
+    control = tank["vctrl"] if calibration is None else calibration["calibrated"]
+    start = dict(tank, vctrl=control, c1top=control)
     shift = control - end["c1top"]
-    log_line(f"transistor run: the calibration run ended {error_ppm:.0f} ppm from the target at the preset, so "
-             f"vctrl and C1 start at {control:.5f} V, {shift * 1e3:.2f} mV from the settling run's C1, "
-             f"{primes} priming clocks")
-    figure("core_preset_error_ppm", error_ppm)
-    figure("core_curve_scale_ppm", (calibration["scale"] - 1) * 1e6)
+    if calibration is None:
+        log_line(f"transistor run: vctrl and C1 start at the preset, {control:.5f} V, {shift * 1e3:.2f} mV from the "
+                 f"settling run's C1, {primes} priming clocks, and the step run's reference is stretched to the "
+                 f"core's frequency at the end of its pre-roll")
+    else:
+        error_ppm = (calibration["frequency"] / TARGET_HZ - 1) * 1e6
+        log_line(f"transistor run: the calibration run ended {error_ppm:.0f} ppm from the target at the preset, so "
+                 f"vctrl and C1 start at {control:.5f} V, {shift * 1e3:.2f} mV from the settling run's C1, "
+                 f"{primes} priming clocks")
+        figure("core_preset_error_ppm", error_ppm)
+        figure("core_curve_scale_ppm", (calibration["scale"] - 1) * 1e6)
     figure("start_shift_mv", shift * 1e3)
 
     # the step run goes first, and each run's figures are printed as soon as it ends
     jobs = []
     if corner == "tt":
+        if calibration is None:
+            raise MeasureError("the hold run starts from a calibration run")
         timing = placement(end, HOLD_CYCLES + 2)
         stop = PRE_ROLL + (HOLD_CYCLES + 0.6) * PERIOD
         jobs.append(("hold", timing, run_chain_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing,
                                                                          primes, stop), folder, "transistor_hold",
                      columns))
-    timing = placement(end, STEP_AFTER + COUNTED + 2, step_at=STEP_AFTER)
+    timing = placement(end, STEP_AFTER + COUNTED + 2, step_at=STEP_AFTER, scaled=calibration is None)
     stop = PRE_ROLL + (STEP_AFTER + COUNTED + 0.8) * PERIOD
     jobs.append(("step", timing, run_deck, transistor_deck_for(header, netlist, vdd, tank, start, timing, primes,
                                                                stop), folder, "transistor_step", columns))
     with ThreadPoolExecutor(max_workers=oscillator.PARALLEL) as pool:
-        futures = {pool.submit(*job[2:]): job[:2] for job in reversed(jobs)}
+        futures = {pool.submit(*job[2:], with_log=True): job[:2] for job in reversed(jobs)}
         for future in as_completed(futures):
             name, timing = futures[future]
-            measure_transistor(name, future.result(), timing, vdd, tank, end, calibration["scale"], parts)
+            table, log = future.result()
+            if timing["scale_read"]:
+                core = stretched_reference(table, log, tank)
+                scale, period = core["scale"], core["period"]
+                log_line(f"transistor {name} run: the core ran {(core['frequency'] / TARGET_HZ - 1) * 1e6:.0f} ppm "
+                         f"from the target at the end of its pre-roll, so its reference period is "
+                         f"{period * 1e9:.6f} ns from the anchor on")
+                figure("core_preset_error_ppm", (core["frequency"] / TARGET_HZ - 1) * 1e6)
+                figure("core_curve_scale_ppm", (scale - 1) * 1e6)
+                figure("reference_stretch_ppm", (period / PERIOD - 1) * 1e6)
+            else:
+                scale, period = calibration["scale"], PERIOD
+            measure_transistor(name, table, timing, vdd, tank, end, scale, parts, period)
 
 
-def step_agreement(table, ref, anchor, vdd, tank, scale, parts):
+def step_agreement(table, ref, anchor, vdd, tank, scale, parts, period):
     """The model from the step run's state at the anchor's reference edge, with the core's oscillator
     (the tuning curve scaled to the frequency of the core's calibration run) and its divider, beside
     the detector's phase errors (ref against fb_div, which the anchor on the logic's fb follows)."""
     time = table["time"]
     fb = loop_measure.rising_edges(time, table["fb_div"], vdd / 2)
-    fb = fb[fb > anchor - PERIOD / 2]
-    errors = loop_measure.phase_errors(ref, fb, PERIOD)
+    fb = fb[fb > anchor - period / 2]
+    errors = loop_measure.phase_errors(ref, fb, period)
     tank_rises = loop_measure.rising_edges(time, table["tank"], 0.0)
     at = ref[0] - START_BEFORE
     vctrl = loop_measure.ends_mean(time, table["v(vctrl)"], tank_rises, at, START_SPAN)
     vc1 = loop_measure.ends_mean(time, table["c1top"], tank_rises, at, START_SPAN)
     ratios = loop_measure.period_cycles(fb[:STEP_AFTER + COUNTED + 2], TARGET_HZ)
     loop = agreement.model(parts, tank, agreement.tuning_table(tank["curve"], tank["vctrl"], scale),
-                           agreement.aligned_modulator(decks.WORD, ratios), vdd, PERIOD)
+                           agreement.aligned_modulator(decks.WORD, ratios), vdd, period)
     modelled = agreement.run_from(loop, vctrl, vc1, errors[0], STEP_AFTER + COUNTED, step_at=STEP_AFTER,
                                   step=PHASE_ERROR)[STEP_AFTER:]
     agreement.within_reach(modelled, parts["reach"])
@@ -391,7 +447,7 @@ def step_agreement(table, ref, anchor, vdd, tank, scale, parts):
     return share
 
 
-def measure_transistor(name, table, timing, vdd, tank, end, scale, parts):
+def measure_transistor(name, table, timing, vdd, tank, end, scale, parts, period=PERIOD):
     time = table["time"]
     ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)
@@ -410,7 +466,7 @@ def measure_transistor(name, table, timing, vdd, tank, end, scale, parts):
         raise MeasureError(f"transistor {name} run: fb falls at {lows} s and rises at {anchor:.4g} s, so it is "
                            f"not low from the release at {release:.4g} s")
     # the reference is read behind its buffer, so the anchor should land the settling run's offset after it
-    error = loop_measure.placement_error(ref, anchor, end["offset"], PERIOD)
+    error = loop_measure.placement_error(ref, anchor, end["offset"], period)
     log_line(f"transistor {name} run: anchor fb edge at {anchor * 1e9:.4f} ns, {error * 1e12:.2f} ps from its "
              f"placement")
     figure(f"{name}_placement_error_ps", error * 1e12)
@@ -419,23 +475,23 @@ def measure_transistor(name, table, timing, vdd, tank, end, scale, parts):
                            f"over {PLACEMENT_LIMIT * 1e12:.0f} ps")
 
     fb = fb[fb >= anchor - 1e-12]
-    ref = ref[ref > anchor - PERIOD / 2]
+    ref = ref[ref > anchor - period / 2]
     pattern = loop_measure.period_cycles(fb[:PATTERN + 1], TARGET_HZ)
     if not np.array_equal(pattern, end["pattern"]):
         raise MeasureError(f"transistor {name} run: periods {pattern} against {end['pattern']} in the settling run, "
                            "so the behavioural divider or the restart is out of step")
     if name == "hold":
-        windows = loop_measure.window_errors_ppm(fb[:HOLD_CYCLES + 1], PERIOD)
+        windows = loop_measure.window_errors_ppm(fb[:HOLD_CYCLES + 1], period)
         for index, error in enumerate(windows):
             figure(f"transistor_window{index}_error_ppm", error)
         log_line("transistor hold run: transistor_freq_error_ppm over four 16-cycle windows from the anchor")
         figure("transistor_freq_error_ppm", abs(loop_measure.worst(windows)))
         return
-    errors = loop_measure.phase_errors(ref, fb, PERIOD)
+    errors = loop_measure.phase_errors(ref, fb, period)
     log_line(f"transistor step run: lock phase before the step {errors[0] * 1e12:.1f} and "
              f"{errors[1] * 1e12:.1f} ps (settling run {end['offset'] * 1e12:.1f} ps)")
-    t_from = ref[STEP_AFTER] - PERIOD / 2
-    t_to = t_from + COUNTED * PERIOD
+    t_from = ref[STEP_AFTER] - period / 2
+    t_to = t_from + COUNTED * period
     tank_rises = loop_measure.rising_edges(time, table["tank"], 0.0)
     charge = loop_measure.pump_charge(time, table["v(vctrl)"], table["c1top"], tank_rises, t_from, t_to,
                                       decks.C1, decks.C2_DRAWN + decks.VCTRL_WIRES + tank["capacitance"],
@@ -448,7 +504,7 @@ def measure_transistor(name, table, timing, vdd, tank, end, scale, parts):
     figure("count_error", loop_measure.count_in_window(fb, t_from, t_to, COUNTED))
     figure("correction_sign", loop_measure.correction_sign(counted, charge))
     figure("power_mw", loop_measure.mean_power(time, table["supply"], vdd, t_from, t_to) * 1e3)
-    step_share = step_agreement(table, ref, anchor, vdd, tank, scale, parts)
+    step_share = step_agreement(table, ref, anchor, vdd, tank, scale, parts, period)
     run, share = agreement.larger({"settling run": end["model_share"], "step run": step_share})
     log_line(f"model_error_pct: the larger difference of the model from the settling run and from the step run's "
              f"ten cycles, as a share of the 0.25 ns step, here the {run}'s")
@@ -460,6 +516,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
     measure.NICENESS = measure.loop_niceness(corner)
+    if corner == "tt":
+        measure.BOOST = measure.CHAIN_BOOST
     folder.mkdir(parents=True, exist_ok=True)
     if corner == "tt":
         measure.claim_reserved_processor()
@@ -478,18 +536,17 @@ def main():
     measure.KEEP_OFF_RESERVED = True
     mark("oscillator")
     log_line("settling run: bias, detector, pump, filter and comparator on transistors, behavioural tank; "
-             "beside it the whole core's calibration run through the pre-roll, and the detector-and-pump sweep "
-             "and the filter for the model")
+             "beside it the detector-and-pump sweep and the filter for the model"
+             + (", and the whole core's calibration run through the pre-roll" if corner == "tt" else ""))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        calibrating = pool.submit(core_calibration, folder, header, netlist, vdd, tank)
+        calibrating = pool.submit(core_calibration, folder, header, netlist, vdd, tank) if corner == "tt" else None
         blocks = pool.submit(model_parts, folder / "model", header, netlist, vdd)
         end = settling_run(folder, header, netlist, vdd, tank)
-        calibration = calibrating.result()
+        calibration = calibrating.result() if calibrating is not None else None
         parts = blocks.result()
     end["model_share"] = settling_agreement(tank, parts, end["response"], vdd)
     mark("settling")
-    log_line("transistor run: the whole core from the calibrated control, with the settling run's phase and "
-             "modulator state")
+    log_line("transistor run: the whole core with the settling run's phase and modulator state")
     transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration, parts)
     mark("transistor")
     figure("cpu_total_s", cpu_seconds(), 4)

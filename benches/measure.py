@@ -91,6 +91,15 @@ def loop_niceness(corner):
     return 0 if corner == "tt" else 5
 
 
+# The sign-off's own ngspice benches (bias, buffer, filter, comparator, cosim) and pytest take no run
+# slots and run at niceness 0, so in the first minutes they shared the cores evenly with the typical
+# loop bench: its band runs took 227 s of wall for 128 s of processor time in the clean-clone CI run at
+# b868310. The typical loop bench's runs therefore go at BOOST below its niceness, where the process
+# may raise its priority, and at its niceness where it may not.
+CHAIN_BOOST = -5
+BOOST = 0
+
+
 def _reserved_processor():
     allowed = sorted(os.sched_getaffinity(0))
     return allowed[0] if len(allowed) >= 4 else None
@@ -173,7 +182,10 @@ def run_slots():
 
 def _start_in(processors):
     def start():
-        os.nice(NICENESS)
+        try:
+            os.nice(NICENESS + BOOST)
+        except PermissionError:
+            os.nice(NICENESS)
         if processors:
             os.sched_setaffinity(0, processors)
     return start

@@ -74,19 +74,16 @@ FILTER_SWEEP = "dec 20 10k 300meg"
 
 # Divider ladder: every word 16 to 31 once, in a ring that jumps across the range
 LADDER_WORDS = [28, 16, 31, 17, 30, 18, 29, 19, 27, 20, 26, 21, 25, 22, 24, 23, 28]
-# Each rung costs 1 to 5 minutes of processor time. The row asks for 10 %, and the headroom is
-# resolved to 4 %, which the first round (14 and 18 %) gives wherever it brackets the answer, so the
-# figure is the highest rung that divides right and reads up to 4 % under the chain's own limit. A pass
-# at 14 % covers the row, so no rung at 10 % is run unless 14 % fails. The ladder climbs no higher
-# than LADDER_MOST, twice the row: a chain that divides right there reads LADDER_MOST, a floor of its
-# headroom, and the rungs above go unrun. With a ceiling of 40 % the chain divided right there at tt
-# and fast and up to 34.5 % at slow, over six rungs, some 1000 s of processor time a corner, where
-# three rungs now give 20 %.
-LADDER_FIRST = (14.0, 18.0)
-LADDER_RESOLUTION = 4.0
+# Each rung costs 1 to 5 minutes of processor time. The ladder climbs no higher than LADDER_MOST,
+# twice the row's 10 %, and starts there: a chain that divides right there reads LADDER_MOST, a floor
+# of its headroom, after one rung. One that fails there goes down in 6 % steps to its first pass, and
+# the bracket is then cut to 4 %. Starting at 14 and 18 % cost three rungs a corner where every corner
+# divided right at 20 % (clean-clone CI run at b868310), and with a ceiling of 40 % the chain divided
+# right there at tt and fast and up to 34.5 % at slow.
 LADDER_MOST = 20.0
-# A round's rungs run one at a time, and a rung that settles the round ends it (round_order): at fast,
-# where 14 % fails, the rungs at 18, 2, -4, 9.5 and 11 % then go unrun, and the figure is the same.
+LADDER_FIRST = (LADDER_MOST,)
+LADDER_RESOLUTION = 4.0
+# A round's rungs run one at a time, and a rung that settles the round ends it (round_order).
 # Every rung of a round but the lowest runs its first three words (28, 16 and 31, both ends of the
 # range) before the whole ladder. A chain that counts one of them wrong has failed there, so such a
 # rung costs about a quarter of a whole one. The short run is the whole run cut early, on the same

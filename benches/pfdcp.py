@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import pfdcp_measure as pm  # noqa: E402
-from measure import MeasureError, figure, read_table, run_ngspice, signoff_inputs  # noqa: E402
+from measure import MeasureError, figure, read_table, run_solving_op, signoff_inputs  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELLS = ("pfd", "pump", "bias", "filter", "vco")
@@ -26,6 +26,13 @@ STEP = 100e-12          # largest time step, 100 a reference period
 CYCLES_PER_PHASE = 2    # one to settle, one measured
 RESTART_CYCLES = 3      # at zero phase between the two branches
 GUARD = 0.5e-9          # charge windows open this long before a cycle's first edge
+# KLU took a fifth off a window run at tt; the sparse solver stays as the fallback where KLU finds
+# no operating point
+SOLVER = ".options method=trap reltol={reltol:g} klu"
+# The charges of a cycle and the spur's ripple of some 20 uV need reltol 1e-4: at 1e-3 the ripple
+# read up to 2.7 times larger. The frequency-detection runs, whose row holds by a factor of two, run
+# at ngspice's 1e-3, where their figure moved by under 0.4 %.
+CHARGE_RELTOL = 1e-4
 TRIM_NOMINAL = 16
 FREQUENCY_OFFSET = 0.10
 FREQUENCY_SETTLE, FREQUENCY_CYCLES = 5, 20    # 20 reference cycles hold two whole beat periods
@@ -63,7 +70,7 @@ def fb_wave(rises, vdd):
 
 
 def testbench(header, netlist, vdd, fb_source, load, stop, probes, trim=TRIM_NOMINAL, force=0, trim_mode=0,
-              idle=("vco", "div", "cmp", "buf")):
+              idle=("vco", "div", "cmp", "buf"), reltol=CHARGE_RELTOL):
     """Detector, pump and bias with their sources. A control is 0, 1 or a source of its own.
     The bias outputs named in idle go into their consumers' diodes, estimated."""
     stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
@@ -74,7 +81,7 @@ def testbench(header, netlist, vdd, fb_source, load, stop, probes, trim=TRIM_NOM
         f".include \"{header}\"",
         f".include \"{netlist}\"",
         f".include \"{stdcells}\"",
-        ".options method=trap reltol=1e-4",
+        SOLVER.format(reltol=reltol),
         "",
         "vsupply vdd 0 {vdd}",
         "",
@@ -168,7 +175,10 @@ def check_netlist(netlist):
 def run(name, deck, folder):
     """Run a deck of testbench() as NAME.sp, writing its table to NAME.txt, so runs can share a folder."""
     deck = deck.replace("wrdata table.txt", f"wrdata {name}.txt")
-    run_ngspice(deck, folder, name)
+    solver = re.search(r"^\.options method=trap reltol=\S+ klu$", deck, flags=re.MULTILINE)
+    if solver is None:
+        raise MeasureError(f"{name}: the deck has no solver line of testbench()")
+    run_solving_op([deck, deck.replace(solver.group(0), solver.group(0)[:-len(" klu")])], folder, name)
     return read_table(Path(folder) / f"{name}.txt")
 
 
@@ -197,7 +207,7 @@ def main():
         fb_rises = FIRST_EDGE + PERIOD / ratio * np.arange(int(cycles * ratio) + 2)
         decks["fbfast" if ratio > 1 else "fbslow"] = testbench(
             header, netlist, vdd, fb_wave(fb_rises, vdd), hold, FIRST_EDGE + cycles * PERIOD + PERIOD / 2,
-            ["i(vhold)"])
+            ["i(vhold)"], reltol=1e-3)
 
     # reference spur at zero phase error, pump into the loop filter
     spur_rises = FIRST_EDGE + PERIOD * np.arange(SPUR_CYCLES + 1)

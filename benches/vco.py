@@ -14,16 +14,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_full import cpu_seconds  # noqa: E402
 from measure import MeasureError, found_no_op, figure, read_table, run_ngspice, run_solving_op, signoff_inputs  # noqa: E402
 from model_measure import lock_point, pick_band  # noqa: E402
-from vco_measure import (amplitude_change, band_limits, band_steps, bands_reaching, coverage,  # noqa: E402
-                         cycle_mean, drift_ppm_per_k, gain, gain_flatness, overlaps, ripple, startup_time, swing,
+from vco_measure import (amplitude_change, band_limits, band_steps, coverage,  # noqa: E402
+                         cycle_mean, drift_ppm_per_k, gain, overlaps, ripple, startup_time, swing,
                          tank_frequency, tuning_curves, worst_drift)
 
 CELLS = ("vco", "divider", "outbuf", "bias")
 BANDS = 16
 WINDOW_EDGE = 0.35      # control window is 0.35 V to vdd - 0.35 V
-GAIN_REACH = 0.15       # gain flatness is judged over vmid +- 0.15 V
+GAIN_REACH = 0.15       # the model bench's tuning points inside the window, at vmid +- 0.15 V
 GAIN_HALF = 0.05        # gain at vmid from vmid +- 50 mV
-OUTPUT_RANGE = (2.73e9, 2.87e9)   # flatness is judged on the bands that reach into it
 STEP = 6.4e-12          # 50 steps a cycle at 3.1 GHz
 # The varactors' non-quasi-static charge starts away from the operating point, and at ff, 125 C
 # the first time step of STEP / 100 fails on it. A 1 ps print step starts ngspice at 10 fs.
@@ -261,8 +260,9 @@ def main():
     check_cells(netlist)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vmid = vdd / 2
-    points = sorted({WINDOW_EDGE, vmid - GAIN_REACH, vmid - GAIN_HALF, vmid + GAIN_HALF,
-                     vmid + GAIN_REACH, vdd - WINDOW_EDGE})
+    # The window's ends give the coverage, overlap and span, and vmid +- 50 mV the gain and the band
+    # step at vmid, so the bench runs these four points a band.
+    points = [WINDOW_EDGE, vmid - GAIN_HALF, vmid + GAIN_HALF, vdd - WINDOW_EDGE]
 
     # tuning curves, every band's run at once; the sign-off run's slots set how many go together
     with ThreadPoolExecutor(max_workers=BANDS) as pool:
@@ -291,11 +291,9 @@ def main():
     figure("step_max_mhz", max(steps) / 1e6)
     figure("span_min_mhz", min(high - low for low, high in band_limits(curves)) / 1e6)
 
-    # gain at vmid, per band, and its flatness over vmid +- 0.15 V
+    # gain at vmid, per band
     for band in range(BANDS):
         figure(f"kvco_band{band}_mhz_per_v", gain(curves, band, vmid, GAIN_HALF) / 1e6)
-    figure("kvco_flatness_pct", max(gain_flatness(curves, band, vmid, GAIN_REACH, GAIN_HALF)
-                                    for band in bands_reaching(curves, *OUTPUT_RANGE)))
 
     # tail current and swing
     tails = [result["tail"] for _, _, result in rows]

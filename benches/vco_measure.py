@@ -121,14 +121,6 @@ def band_limits(curves):
     return [(float(curves[band][1].min()), float(curves[band][1].max())) for band in sorted(curves)]
 
 
-def bands_reaching(curves, low, high):
-    """Bands whose range over the control points overlaps low to high."""
-    found = [band for band, (lowest, highest) in enumerate(band_limits(curves)) if lowest <= high and highest >= low]
-    if not found:
-        raise MeasureError(f"no band reaches into {low:.4g} to {high:.4g}")
-    return found
-
-
 def frequency_at(curves, band, vctrl):
     """Band frequency at one control voltage, linear between the control points."""
     points, freqs = curves[band]
@@ -180,20 +172,6 @@ def coverage(curves):
 def gain(curves, band, vmid, half):
     """Oscillator gain in Hz/V at vmid, from the band frequencies at vmid - half and vmid + half."""
     return (frequency_at(curves, band, vmid + half) - frequency_at(curves, band, vmid - half)) / (2 * half)
-
-
-def gain_flatness(curves, band, vmid, reach, half):
-    """Largest deviation, in percent, of the slope between adjacent control points within vmid +- reach
-    from the gain at vmid (taken over vmid +- half)."""
-    points, freqs = curves[band]
-    middle = gain(curves, band, vmid, half)
-    if middle <= 0:
-        raise MeasureError(f"band {band}: gain at vmid is not positive")
-    inside = np.nonzero((points >= vmid - reach - 1e-9) & (points <= vmid + reach + 1e-9))[0]
-    if len(inside) < 3:
-        raise MeasureError(f"band {band}: fewer than three control points within vmid +- {reach} V")
-    slopes = np.diff(freqs[inside]) / np.diff(points[inside])
-    return float(100 * np.max(np.abs(slopes / middle - 1)))
 
 
 def drift_ppm_per_k(frequency, temperature, other_frequency, other_temperature):

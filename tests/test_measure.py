@@ -242,3 +242,18 @@ def test_the_typical_loop_bench_goes_before_the_other_loop_benches_and_they_befo
 
 def test_the_short_benches_go_after_the_loop_benches_and_before_the_rest():
     assert measure.loop_niceness("slow") < measure.SHORT_NICENESS < 10
+
+
+def test_a_boosted_run_goes_below_the_niceness_or_at_it_where_it_may_not(monkeypatch):
+    import subprocess
+    monkeypatch.setattr(measure, "NICENESS", 0)
+    monkeypatch.setattr(measure, "BOOST", measure.CHAIN_BOOST)
+    own = os.nice(0)
+    done = subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True, text=True,
+                          preexec_fn=measure._start_in(None), check=True)
+    permitted = subprocess.run([sys.executable, "-c", "import os; os.nice(-1)"], capture_output=True).returncode == 0
+    assert int(done.stdout) == (own + measure.CHAIN_BOOST if permitted else own)
+    monkeypatch.setattr(measure, "BOOST", 0)
+    done = subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True, text=True,
+                          preexec_fn=measure._start_in(None), check=True)
+    assert int(done.stdout) == own

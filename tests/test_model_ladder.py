@@ -55,3 +55,35 @@ def test_first_words_deck_is_the_whole_deck_cut_early():
     assert mb.LADDER_WORDS[:3] == [28, 16, 31]
     assert stop == pytest.approx(mb.divider.SYNC_RELEASE + (28 + 16 + 31 + 40) / fin, rel=1e-3)
     assert step == pytest.approx(mb.divider.MAX_STEP, rel=1e-3)
+
+
+def climb(limit_pct, top=3.0e9):
+    """The bench's ladder against a chain that divides right up to LIMIT_PCT over the top: the rungs run,
+    in order, and the headroom read."""
+    mm = mb.mm
+    ladder, rungs = [], []
+    while rounds := mm.next_ladder(ladder, top, first=mb.LADDER_FIRST, resolution=mb.LADDER_RESOLUTION,
+                                    most=mb.LADDER_MOST):
+        order, ends_on = mm.round_order(ladder, rounds, top)
+        for headroom in order:
+            passed = headroom <= limit_pct
+            rungs.append(round(headroom, 2))
+            ladder.append((top * (1 + headroom / 100), passed))
+            if passed == ends_on:
+                break
+    return rungs, 100 * (mm.highest_dividing(ladder) / top - 1)
+
+
+def test_ladder_starts_at_its_ceiling():
+    rungs, headroom = climb(34.5)
+    assert rungs == [mb.LADDER_MOST]
+    assert headroom == pytest.approx(mb.LADDER_MOST)
+
+
+def test_ladder_below_its_ceiling_resolves_to_four_percent():
+    for limit in (16.5, 11.0, 3.0):
+        rungs, headroom = climb(limit)
+        assert rungs[0] == mb.LADDER_MOST
+        assert limit - mb.LADDER_RESOLUTION <= headroom <= limit
+    # the row's 10 % is passed or failed on the rungs themselves, not read between them
+    assert climb(9.0)[1] < 10 < climb(11.0)[1] + mb.LADDER_RESOLUTION

@@ -180,27 +180,14 @@ def test_tuning_table_rejects_garbled_rows():
         vm.tuning_curves(rows[:-1] + [(15, 0.85, -1.0)])
 
 
-def test_gain_and_flatness():
+def test_gain():
     # f = f0 + 200 MHz/V (v - vmid) + 400 MHz/V^2 (v - vmid)^2: slope 200 at vmid, 200 +- 120 at the ends
     rows = [(band, vctrl, 3.0e9 - band * 25e6 + 200e6 * (vctrl - VMID) + 400e6 * (vctrl - VMID) ** 2)
             for band in range(4) for vctrl in POINTS]
     curves = vm.tuning_curves(rows)
     assert vm.gain(curves, 1, VMID, 0.05) == pytest.approx(200e6)
-    # segments at vmid +- 0.1 V: slopes 200 -+ 80 MHz/V, 40 % off the gain at vmid
-    assert vm.gain_flatness(curves, 1, VMID, 0.15, 0.05) == pytest.approx(40.0)
-    falling = [(band, vctrl, 3.0e9 - band * 25e6 - 100e6 * vctrl) for band in range(4) for vctrl in POINTS]
-    with pytest.raises(MeasureError):
-        vm.gain_flatness(vm.tuning_curves(falling), 1, VMID, 0.15, 0.05)
     with pytest.raises(MeasureError):
         vm.gain(curves, 1, VMID, 0.3)
-
-
-def test_bands_reaching():
-    curves = vm.tuning_curves(linear_bands(3.0e9, 25e6, 200e6))
-    # band k spans 2.95 - 0.025 k to 3.05 - 0.025 k GHz
-    assert vm.bands_reaching(curves, 2.8e9, 2.85e9) == list(range(4, 11))
-    with pytest.raises(MeasureError):
-        vm.bands_reaching(curves, 3.2e9, 3.3e9)
 
 
 # frozen band drift

@@ -178,13 +178,15 @@ def edge_pwl(times_levels, vdd, start_level=0):
     return " ".join(f"{time:.6e} {value:.4g}" for time, value in edge_points(times_levels, vdd, start_level))
 
 
-def shifted_pwl(times_levels, vdd, start_level=0):
-    """The same level as a B-source expression, its times counted in ns from the voltage of node shift."""
+def shifted_pwl(times_levels, vdd, start_level=0, scaled=False):
+    """The same level as a B-source expression, its times counted in ns from the voltage of node shift,
+    and with scaled, stretched by the voltage of node scale about that time."""
     begin = min(time for time, _ in times_levels) - 1e-9
     points = edge_points(times_levels, vdd, start_level, begin)
     # pwl() in a B-source carries its last slope on past its last point, so the level is held flat there
     points.append((points[-1][0] + 1e-6, points[-1][1]))
-    return "v = pwl(time*1e9-v(shift), " + ", ".join(f"{time * 1e9:.6f}, {value:.4g}" for time, value in points) + ")"
+    since = "(time*1e9-v(shift))/v(scale)" if scaled else "time*1e9-v(shift)"
+    return f"v = pwl({since}, " + ", ".join(f"{time * 1e9:.6f}, {value:.4g}" for time, value in points) + ")"
 
 
 def reference_changes(rises):
@@ -276,8 +278,18 @@ meas tran tank_to when v(xcore.xtank.tankp)=v(xcore.xtank.tankn) rise={rises} fr
 let anchor_ns = (restart_fb + {ratio} * (tank_to - tank_from) / {cycles}) * 1e9
 echo "anchor_ns = $&anchor_ns"
 alter vshift dc = $&anchor_ns
-delete all
+{scaling}delete all
 resume"""
+
+# A run started at the preset rather than at a calibrated control stretches the reference from the
+# anchor on to the tank's own frequency over the read window before the pause, so that the loop starts
+# in lock at that frequency. The word stays, and with it the ratio.
+SCALING = """meas tran scale_from when v(xcore.xtank.tankp)=v(xcore.xtank.tankn) rise=1 from={read_from}
+meas tran scale_to when v(xcore.xtank.tankp)=v(xcore.xtank.tankn) rise={read_rises} from={read_from}
+let ref_scale = {target} * (scale_to - scale_from) / {read_periods}
+echo "ref_scale = $&ref_scale"
+alter vscale dc = $&ref_scale
+"""
 
 
 def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, primes):
@@ -292,9 +304,10 @@ def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, prime
         "force": shifted_pwl([(release, 0)], vdd, start_level=1),
         "sync": edge_pwl([(timing["sync_off"], 0)], vdd, start_level=1),
     }
-    ref_line = f"bref ref_source 0 {shifted_pwl(reference_changes(timing['rises']), vdd)}"
+    ref_line = f"bref ref_source 0 {shifted_pwl(reference_changes(timing['rises']), vdd, scaled=True)}"
     body = SUPPLIES.format(vdd=vdd, ref_line=ref_line, controls=controls(vdd, band, dynamic))
     body += f"vshift shift 0 {anchor * 1e9:.6f}\n"
+    body += "vscale scale 0 1\n"
     body += modulator(vdd, primes, f"bpass pass_source 0 {shifted_pwl([(release + EDGE / 2, 1)], vdd)}")
     body += WHOLE_CORE
     # the oscillator's nodes as at a peak of the coil's current in the oscillator measurement
@@ -311,9 +324,16 @@ def transistor_deck(header, netlist, vdd, band, stop, data, start, timing, prime
     saves = ("v(ref) v(fb) v(xcore.fb_div) v(vctrl) v(xcore.xloop.xfilter.c1top) i(vcore) v(xcore.xtank.tankp) "
              "v(xcore.xtank.tankn)")
     if stop > timing["pause"]:
+        scaling = ""
+        if timing.get("scale_read"):
+            read_from, periods = timing["scale_read"]
+            if not read_from + periods / (WORD * REF_HZ) * 1.1 < timing["pause"]:
+                raise MeasureError(f"{periods} tank periods from {read_from:.4g} s do not end before the pause")
+            scaling = SCALING.format(read_from=read_from, read_rises=periods + 1, read_periods=periods,
+                                     target=WORD * REF_HZ)
         run = PLACEMENT.format(pause=timing["pause"], first=1e-12, stop=stop, step=7e-12, half=vdd / 2,
                                sync_off=timing["sync_off"], window=timing["window"], rises=timing["cycles"] + 1,
-                               cycles=timing["cycles"], ratio=timing["ratio"])
+                               cycles=timing["cycles"], ratio=timing["ratio"], scaling=scaling)
     else:
         run = f"tran 1e-12 {stop} 0 7e-12"
     body += CONTROL.format(

@@ -265,8 +265,44 @@ def run_all(jobs):
         return [future.result() for future in futures]
 
 
+def bracketed(measured, target):
+    """Whether the measured codes settle the band: two adjacent codes either side of the target, or an end
+    code beyond it. A set bit adds bank capacitance, so the frequency falls as the code rises."""
+    if measured.get(0, target) < target or measured.get(15, 0.0) >= target:
+        return True
+    return any(code + 1 in measured and measured[code] >= target > measured[code + 1] for code in measured)
+
+
+def next_codes(measured, target):
+    """The next codes of the band search: the two about the code where the target falls, found from 1/f^2,
+    which runs nearly straight with the bank's capacitance, through the nearest codes either side (or the
+    two nearest on one side); none once the search is settled."""
+    if bracketed(measured, target):
+        return []
+    above = [code for code in measured if measured[code] >= target]
+    below = [code for code in measured if measured[code] < target]
+    if above and below:
+        pair = (max(above), min(below))
+    elif above:
+        pair = tuple(sorted(above)[-2:])
+    else:
+        pair = tuple(sorted(below)[:2])
+    if len(pair) < 2:
+        return [code for code in (pair[0] - 1, pair[0] + 1) if 0 <= code <= 15 and code not in measured]
+    (first, second), inverse = pair, [measured[code] ** -2 for code in pair]
+    crossing = first + (target ** -2 - inverse[0]) / (inverse[1] - inverse[0]) * (second - first)
+    low = int(np.clip(np.floor(crossing), 0, 14))
+    if above and below:
+        low = int(np.clip(low, max(above), min(below) - 1))
+    codes = [code for code in (low, low + 1) if code not in measured]
+    if not codes:
+        # the line's pair is known but does not settle the search, so every code between the sides goes
+        codes = [code for code in range(max(above, default=0), min(below, default=15) + 1) if code not in measured]
+    return codes
+
+
 def find_band(folder, header, netlist, vdd, target, log_line):
-    """The band nearest the target at vmid: a first round of codes, then those inside their bracket."""
+    """The band nearest the target at vmid: a first round of codes, then the two about the target."""
     vmid = vdd / 2
     measured = {}
 
@@ -277,14 +313,17 @@ def find_band(folder, header, netlist, vdd, target, log_line):
             measured[code] = band_frequency(data)
             log_line(f"oscillator band {code} at vmid: {measured[code] / 1e9:.5f} GHz")
 
-    # With eight runs at once four middle bands go first, which bracket the target at the typical
-    # corner (bands 5 and 6 at 2.84 and 2.81 GHz at vmid, from the vco bench's runs), and elsewhere three
-    # codes across the bank.
-    measure(range(4, 8) if PARALLEL >= 8 else [4, 8, 12])
-    # a set bit adds bank capacitance, so the frequency falls as the code rises
-    low = max([code for code in measured if measured[code] >= target], default=0)
-    high = min([code for code in measured if measured[code] < target], default=15)
-    measure(range(low, high + 1))
+    # At the typical corner bands 5 and 6 go first, which bracket the target there (2.84 and 2.81 GHz at
+    # vmid in the vco bench's runs), and elsewhere two codes across the bank, from which the next two are
+    # placed.
+    measure([5, 6] if os.environ.get("SIGNOFF_CORNER") == "tt" else [4, 12])
+    for _ in range(16):
+        codes = next_codes(measured, target)
+        if not codes:
+            break
+        measure(codes)
+    else:
+        raise MeasureError(f"the band search did not settle: {measured}")
     codes = sorted(measured)
     freqs = [measured[code] for code in codes]
     if not all(later < earlier for earlier, later in zip(freqs, freqs[1:])):
