@@ -355,14 +355,17 @@ starts with the settling run's phase and modulator state, is restarted by sync, 
 closed on the second fb edge after the restart with the modulator at the same point of
 its pattern. Each run pauses past the first edge, places the second from it and the
 tank's period, and moves the reference, the release of force and the modulator's gate
-there before it resumes. Beside the settling run a calibration run takes the core from
-the preset through the same pre-roll and reads its frequency in the 20 ns before the
-pause. vctrl and C1 then start at the control that this reading carries to the target
-along the tuning curve's gain, which takes in the integration lag of the core's own time
-steps and what the pump's start and the forced detector do to vctrl in the pre-roll.
-At tt one such run holds lock for four 16-cycle windows, and at every corner another counts ten cycles after a 0.25 ns
-step of the reference, which gives the count, the sign of the correction and the
-power. The whole
+there before it resumes. The core runs off the tuning line by the integration lag of
+its own time steps and by what the pump's start and the forced detector do to vctrl in
+the pre-roll, so its frequency is read in the 20 ns before the pause. At tt a
+calibration run beside the settling run takes the core from the preset through the
+same pre-roll, and vctrl and C1 then start at the control that its reading carries to
+the target along the line's gain. From there one run holds lock for four 16-cycle
+windows, and another counts ten cycles after a 0.25 ns step of the reference, which
+gives the count, the sign of the correction and the power. At slow and fast the step
+run starts at the preset instead and reads its own frequency before the pause, and its
+reference period is stretched from the anchor on to that frequency over the word, so
+it starts in lock with no calibration run. The whole
 loop from a phase error is ``make loop-full``, outside CI. Its run on the present
 schematics (10250 s of processor time, a clone at 05c5274) locked from a 0.25 ns error
 at tt in band 6: the last four 16-cycle windows of 2.4 us read -0.79 to +0.08 ppm, the
@@ -409,4 +412,4 @@ loads. No block is drawn yet, so nothing here comes from an extracted layout, an
 the area is not reported yet. The static error after trim reads 9.0, 19.2 and 6.1 ps
 at tt, slow and fast, and 51.2 ps in the worst of nine mismatch samples at tt, where the
 tenth gave no value (its trim search stopped; see the open items); before trim the
-samples read up to 42.8 ps (trim bench, clean-clone CI run at b868310, schematic). The spread profile and spectrum are in the Controller section.
+samples read up to 42.8 ps (trim bench, clean-clone CI runs at b868310 and 8f17e33, schematic). The spread profile and spectrum are in the Controller section.

@@ -384,10 +384,8 @@ N rows come from a reading of that change.
      - serious
      - Every bench makes its own runs in its own folder.
      - Built: the vco, model and loop benches make their own runs, and
-       shared_runs is gone. With them the fast loop bench and the tt model
-       bench gave the CI run's figures in 4500 s and 2533 s of processor time
-       (signoff sim, schematic); CI has not run since (open items ci_time and
-       loop_bench_time).
+       shared_runs is gone. Their processor time and the CI time are in the
+       README and the open items ci_time and loop_bench_time.
    * - M2
      - After trim the static error is a few ps at vmid but 46 to 128 ps at vdd
        - 0.35 V, because the dump follower leaves po and the up cascode enters

@@ -852,6 +852,59 @@ Landing CI past 120 minutes on the run order's changes
   eight processors, and the next cut has to come from the loop, model and
   trim benches' own runs (21824, 11890 and 9006 s of processor time here).
 
+Landing CI past 120 minutes on the processor time
+  The landing CI on d5d6542 stopped at its 7200 s in the specification stage
+  as well. Scratch runs here showed what a loaded machine costs: the typical
+  calibration deck took 606 s of processor time alone against 689 s in the
+  clean-clone run at b868310, and a band run 101 s alone, 100 to 125 s beside
+  seven copies of itself and 128 s in that run. The runs do not get cheaper
+  by their order, so the benches' own runs were cut, each checked against the
+  figures of the run at b868310 (signoff sim at tt, slow and fast, schematic,
+  unless named otherwise). The vco bench runs four control points a band,
+  the window's ends and vmid +- 50 mV, and every row and gain figure read as
+  before; the gain flatness figure, which needed the points at vmid +- 0.15 V,
+  is gone. The divider bench's largest step of 30 ps left every count and
+  restart as it was and moved the tail margins by at most 0.8 mV. The model
+  bench's ladder starts at its 20 % ceiling, which every corner passes, and
+  its rows read as before. The detector-and-pump runs use KLU, with the
+  sparse solver as the fallback, and their window charges read as before and
+  the linearity within 0.6 %; the frequency-detection runs go at reltol 1e-3,
+  where their figure moved by under 0.4 %. The comparator bench's largest
+  step is 15 ps, where every figure moved by under 0.3 % but the window
+  charge, which is not resolved at either step (0.050 fC at fast at 10 ps,
+  0.099 fC at 15 ps, against its row's 1 fC). The buffer bench's largest step
+  is 7 ps, with every figure within 0.1 %. The loop bench's band search runs
+  two codes and then the two about the target placed from 1/f^2, four runs
+  where six and seven ran at fast and slow, and on that run's readings it
+  picks the same bands; its own detector-and-pump sweep runs to 0.8 ns, and
+  its typical runs go at niceness -5 where the process may raise its
+  priority. At slow and fast the step run now starts at the preset and
+  stretches its reference, from the anchor on, to the core's own frequency
+  over the 50 tank periods that start 21 ns before the pause, so those
+  corners run no calibration run (769 and 972 s in the run at b868310).
+  Rerun on that run's settling data at slow and fast, it read the core 563
+  and 108 ppm slow, as the calibration runs had, with the count and sign
+  right, the step agreement 8.44 and 5.84 % against 8.44 and 5.80 %, the
+  charge 28.04 and 58.68 fC against 27.76 and 58.68 fC and the power as
+  before.
+
+  Tried and not taken: the trim bench's lock points at reltol 3e-4 took some
+  30 % less time but moved the static errors at tt and slow by up to 7.3 ps
+  and the gain at slow by 13 %, so they stay at 1e-4; the detector-and-pump
+  spur run at reltol 1e-3 read its ripple up to 2.7 times larger (the spur
+  8.5 dB higher at fast), so it stays at 1e-4; KLU made the buffer deck no
+  faster and the comparator deck over twice as slow.
+
+  The clean-clone CI run on these changes (8f17e33) took 4887 s and ended
+  SIGNOFF OPEN: the specification stage 4667 s and the fault stage 199 s,
+  with about 34500 s of ngspice processor time. The typical loop bench's
+  chain took 4184 s, its hold run 3.2 s of processor time a nanosecond, and
+  lock_typical read 47.4 ppm as before; every other row read as before or by
+  the amounts above. Part of the gain is the machine's: the runs that are the
+  same in both clean-clone runs took 1.25 to 1.8 times as long at b868310
+  (the trim samples 724 to 942 s against 478 to 602 s), so at that run's
+  speed this one would take some 6100 to 8800 s.
+
 Settling run at trtol 7
   The settling run was tried at trtol 7 like the whole core, in a scratch
   run of the tt deck of the clean-clone CI run at 4b6b452. It took 21042

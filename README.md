@@ -33,42 +33,27 @@ supply and temperature stands on a line of its own, under the corner whose proce
 uses.
 
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
-b868310, with an empty HOME, which ended SIGNOFF FAIL. In that run the vco bench at all
-three corners and the pfdcp bench at tt and slow had not finished after their 120
-minutes, so the vco and pfdcp rows read "no value" (the pfdcp bench at fast finished,
-but signoff writes no values for a row with a corner that gave none); see the CI time
-below. Run afterwards on the same commit and machine with nothing else beside them
-(`signoff sim signoff/oro_spread.toml vco pfdcp --corner tt,slow,fast`, schematic), the
-two benches read, at tt, slow and fast: lowest covered frequency 2.5630, 2.4757 and
-2.6572 GHz; highest 3.0395, 2.9321 and 3.1438 GHz; band overlap 247.7, 173.3 and
-323.1 %; largest band step 29.70, 29.99 and 28.59 MHz; start-up 11.48, 15.12 and 9.00 ns;
-frozen-band drift -55.9, -34.9 and -72.3 ppm/K; detector and pump linearity 2.51, 2.60
-and 2.26 %; slope at zero 1.036, 1.045 and 1.014; inversion steps 0, 1 (unmet, open
-item) and 0; frequency detection 0.484, 0.484 and 0.485; untrimmed reference spur -96.3,
--93.2 and -96.4 dBc; net-charge change over the window 0.190, 0.211 and 0.259 fC; dump
-offset 6.37, 8.32 and 5.82 mV. One of the ten mismatch samples of the trim bench gave no
-value as well (see the open items), so the two sample rows read "no value". Later commits change documents,
-comments, the open items and the table's writer, and 4b6d043 takes the loop bench's
-lock point from its tuning line alone, which gives the same preset and gain on that
-run's local points at tt. The table is written by
-`doc/results.py` from that run's `values.csv`.
+8f17e33, with an empty HOME, which ended SIGNOFF OPEN, every row it missed being on the
+open list. One of the ten mismatch samples of the trim bench gave no value (see the open
+items), so the two sample rows read "no value". Later commits change documents only.
+The table is written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lowest covered frequency (GHz) | at most 2.73 | **no value** | **no value** | **no value** | vco |
-| highest covered frequency (GHz) | at least 2.87 | **no value** | **no value** | **no value** | vco |
-| smallest band overlap, share of step (%) | at least 20 | **no value** | **no value** | **no value** | vco |
-| largest band step (MHz) | at most 33 | **no value** | **no value** | **no value** | vco |
-| oscillator start-up, lowest band (ns) | at most 25 | **no value** | **no value** | **no value** | vco |
-| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | **no value** | **no value** | **no value** | vco |
-| detector and pump linearity over +-1 ns (%) | at most 5 | **no value** | **no value** | **no value** | pfdcp |
-| slope at zero over slope over +-1 ns | 0.8 to 1.25 | **no value** | **no value** | **no value** | pfdcp |
-| inversion steps over +-2 pi | at most 0 | **no value** | **no value** | **no value** | pfdcp |
-| frequency detection at +-10 % | at least 0.25 | **no value** | **no value** | **no value** | pfdcp |
-| reference spur, untrimmed (dBc) | at most -40 | **no value** | **no value** | **no value** | pfdcp |
-| change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | **no value** | **no value** | **no value** | pfdcp |
-| worst dump less pump output over the control window, code 16 (mV) | at most 10 | **no value** | **no value** | **no value** | pfdcp |
+| lowest covered frequency (GHz) | at most 2.73 | 2.5630 | 2.4757 | 2.6572 | vco |
+| highest covered frequency (GHz) | at least 2.87 | 3.0395 | 2.9321 | 3.1438 | vco |
+| smallest band overlap, share of step (%) | at least 20 | 247.7 | 173.3 | 323.1 | vco |
+| largest band step (MHz) | at most 33 | 29.70 | 29.99 | 28.59 | vco |
+| oscillator start-up, lowest band (ns) | at most 25 | 11.48 | 15.12 | 9.00 | vco |
+| drift of a band frozen at its lock point, worst of three (ppm/K, stretch, no limit) | none (printed) | -55.8 | -34.9 | -72.4 | vco |
+| detector and pump linearity over +-1 ns (%) | at most 5 | 2.49 | 2.60 | 2.26 | pfdcp |
+| slope at zero over slope over +-1 ns | 0.8 to 1.25 | 1.036 | 1.045 | 1.014 | pfdcp |
+| inversion steps over +-2 pi | at most 0 | 0 | **1 (unmet)** | 0 | pfdcp |
+| frequency detection at +-10 % | at least 0.25 | 0.486 | 0.483 | 0.485 | pfdcp |
+| reference spur, untrimmed (dBc) | at most -40 | -96.3 | -93.2 | -96.4 | pfdcp |
+| change of the net charge at zero error over the control window, code 16 (fC) | at most 0.3 | 0.190 | 0.211 | 0.259 | pfdcp |
+| worst dump less pump output over the control window, code 16 (mV) | at most 10 | 6.37 | 8.32 | 5.82 | pfdcp |
 | static phase error after trim, worst over the window (ps) | at most 40 | 9.0 | 19.2 | 6.1 | trim |
 | static phase error after trim, worst of the mismatch samples (ps) | at most 40 | **no value** | - | - | trim |
 | static phase error before trim, mismatch samples (ps) | at most 40 | **no value** | - | - | trim |
@@ -91,16 +76,16 @@ run's local points at tt. The table is written by
 | high window tap inside vdd - 0.35 V, ff, 1.14 V, 125 C (mV) | 30 to 50 | - | - | 43.2 | bias |
 | filter preset settling (us) | at most 2 | 1.24 | 1.48 | 1.03 | filter |
 | filter leakage into C1 (nA) | at most 1 | 0.050 | 0.275 | 0.126 | filter |
-| output duty at 2.87 GHz into 100 fF (%) | 45 to 55 | 50.2 | 50.9 | 49.5 | buffer |
+| output duty at 2.87 GHz into 100 fF (%) | 45 to 55 | 50.1 | 50.9 | 49.5 | buffer |
 | output duty at 3.03 GHz, 0.2 V a side, ss, 1.14 V, -40 C (%) | 45 to 55 | - | 50.4 | - | buffer |
 | output duty, ff, 1.14 V, 125 C (%) | 45 to 55 | - | - | 49.4 | buffer |
 | output periods missing or extra | 0 | 0 | 0 | 0 | buffer |
 | output periods missing or extra at 3.03 GHz, ss, 1.14 V, -40 C | 0 | - | 0 | - | buffer |
 | output buffer power (mW) | 1 to 3.2 | 2.18 | 2.02 | 2.31 | buffer |
 | output buffer current when disabled (uA) | 2 to 30 | 6.7 | 7.2 | 7.4 | buffer |
-| output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.0 | 15.6 | buffer |
+| output buffer input capacitance (fF) | 8 to 30 | 16.4 | 17.1 | 15.6 | buffer |
 | divider periods counted wrong, ratio changed every period, at 1.1 times the top and 0.9 times the bottom frequency | 0 | 0 | 0 | 0 | divider |
-| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 70.3 | **-10.4 (unmet)** | 120.5 | divider |
+| divider tail margin, Vds less Vdsat, worst of both runs (mV) | at least 50 | 70.5 | **-10.7 (unmet)** | 120.2 | divider |
 | shortest fb high time (ns) | at least 3 | 5.36 | 5.54 | 5.20 | divider |
 | divider periods wrong or missing on the tank, bands 4 and 8, tt, 1.14 V, -40 C | 0 | 0 | - | - | divider_tank |
 | divider periods wrong or missing on the tank, bands 4 and 8, ss, 1.14 V, -40 C | 0 | - | 0 | - | divider_tank |
@@ -114,7 +99,7 @@ run's local points at tt. The table is written by
 | comparator kickback into vctrl (fC) | at most 1 | 0.35 | 0.41 | 0.45 | comparator |
 | comparator kickback into tcap (fC) | at most 1 | 0.31 | 0.33 | 0.38 | comparator |
 | comparator power (uW) | 40 to 200 | 161 | 148 | 182 | comparator |
-| comparator: charge into vctrl over a window check, tap change included (fC) | at most 1 | 0.027 | 0.013 | 0.050 | comparator |
+| comparator: charge into vctrl over a window check, tap change included (fC) | at most 1 | 0.022 | 0.009 | 0.099 | comparator |
 | comparator: largest change of vctrl during a window check (mV) | at most 0.3 | 0.22 | 0.11 | 0.28 | comparator |
 | comparator: wrong decisions over a window check | 0 | 0 | 0 | 0 | comparator |
 | model: divider headroom over the highest oscillator frequency, read up to 20 (%) | at least 10 | 20 | 20 | 20 | model |
@@ -143,34 +128,37 @@ The settling run closes the loop from the preset with a 0.25 ns phase error, wit
 bias, detector, pump, filter and comparator on transistors and an oscillator and
 divider fitted to the bench's own oscillator runs at that corner. Its figure is the
 worst of the last four 16-cycle windows after 2 us. The transistor runs start the whole
-transistor deck with the settling run's phase and modulator state, and with vctrl and C1
-at the control that a calibration run of the core through the same pre-roll, made
-beside the settling run, carries to the target. At tt one of them holds lock for
-four 16-cycle windows, whose worst is the typical lock row, and at every corner another
+transistor deck with the settling run's phase and modulator state. At tt vctrl and C1
+start at the control that a calibration run of the core through the same pre-roll,
+made beside the settling run, carries to the target; one run then holds lock for four
+16-cycle windows, whose worst is the typical lock row. At every corner another run
 counts ten cycles after a 0.25 ns step of the reference, which gives the count, the
-sign of the correction and the power. The model agreement row compares the sampled
+sign of the correction and the power; at slow and fast it starts at the preset and
+stretches its reference period, from the anchor on, to the core's own frequency at the
+end of the pre-roll, so that it starts in lock with no calibration run. The model agreement row compares the sampled
 model, built from the same bench's block runs, with both runs at the detector's inputs.
 
-The typical hold run's windows read -45.5, -47.4, -26.9 and -8.3 ppm in the
-clean-clone CI run at b868310, 47.4 ppm against 50, so the row holds by 2.6 ppm. They
+The typical hold run's windows read -45.3, -47.4, -26.9 and -8.6 ppm in the
+clean-clone CI run at 8f17e33, 47.4 ppm against 50, so the row holds by 2.6 ppm. They
 read 87.5 ppm with the divider's sync gate and enable flip-flop and the varactor ladder's
 20 kOhm units; scratch runs of that deck show the run starting some 30 ps off the phase
 that the core then holds (see `doc/failures.rst`). Before the calibration run, the start was moved by an
 estimate of the core's integration lag, and with the revised pump the hold run read
 280 ppm in the clean-clone CI run at 862325e (see `doc/failures.rst`). The whole core's
 runs keep ngspice's trtol at 7 with the XSPICE devices in them, as the oscillator runs
-do, and in the run at b868310 the calibration run read the core 254 ppm slow at the
-preset at tt, 563 ppm slow at slow and 109 ppm slow at fast; the settling run, whose
+do, and in the run at 8f17e33 the core read 255 ppm slow at the preset at tt (calibration
+run), 563 ppm slow at slow and 108 ppm slow at fast (step runs); the settling run, whose
 worst window reached -70.7 ppm at trtol 7 in a scratch run, keeps ngspice's default.
 
 The loop bench's oscillator measurement reads two local points either side of the lock
 point from 150 ns on, and its tuning curve is the straight line through them: the settling
 run keeps vctrl within a few millivolts of the lock point, and the transistor runs take
-only the line's gain. The loop bench's own detector-and-pump sweep runs out to 1.2 ns
-either side of zero, where the model beside the settling and step runs stays (the model
-bench sweeps to 9.5 ns). Every bench makes its own runs in its own folder:
-the vco and model benches their own band tuning runs, and the model and loop benches
-their own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
+only the line's gain. The loop bench's own detector-and-pump sweep runs out to 0.8 ns
+either side of zero, where the model beside the settling and step runs stays (0.42 ns
+at most in the run at b868310; the model bench sweeps to 9.5 ns). Every bench makes its own runs in its own folder:
+the vco and model benches their own band tuning runs (four control points a band for
+the vco bench's rows, six for the model's fits), and the model and loop benches their
+own detector-and-pump sweep and filter run. The ngspice runs of a sign-off run
 take run slots, as many at once as the machine has processors or as `NGSPICE_RUNS`
 sets. The typical loop bench's runs are granted at once, past the limit if need be,
 and count against it for the others; then come the other loop benches', then the
@@ -179,33 +167,34 @@ whose runs wait for each other in chains, then the trim bench's, one run of abou
 minutes each, and then the rest (`benches/run_slots.py`); the slots order the runs and
 share no result. The typical loop bench's settling and hold runs have a processor of
 their own, which every other run keeps off until that bench has ended.
-In the clean-clone CI run at b868310 the benches that print their own processor time
+In the clean-clone CI run at 8f17e33 the benches that print their own processor time
 took these amounts, each bench's ngspice runs included. The pfdcp, comparator and buffer
 benches print none, and their figures are the sums of their ngspice processes' times,
 sampled every 3 s beside that run; the logic bench runs Icarus and was not sampled:
 
 | Bench | tt (s) | slow (s) | fast (s) | Other runs (s) |
 |---|---|---|---|---|
-| loop | 9641 | 5507 | 6676 | |
-| model | 4039 | 3421 | 4430 | |
-| vco | stopped at 120 minutes | stopped | stopped | 3683 over the three corners until then; 1577, 1276 and 1938 at tt, slow and fast in the signoff sim run afterwards |
-| trim | 594 | 540 | 584 | nine samples at tt that gave a value: 724 to 942, 7288 in all |
-| divider | 629 | 665 | 656 | |
-| divider_tank | | | | 348 at tt, 1.14 V, -40 C; 310 at ss, 1.14 V, -40 C; 338 at ss, 1.26 V, -40 C |
-| divider_tank_top | | | | 369 at ss, 1.14 V, -40 C; 368 at ss, 1.14 V, -20 C |
-| pfdcp (sampled) | stopped at 120 minutes | stopped | 1507 | 1514, 1438 and 1688 at tt, slow and fast in the signoff sim run afterwards |
-| comparator (sampled) | 776 | 791 | 779 | |
-| buffer (sampled) | 1249 over its five runs | | | |
+| loop | 6568 | 3055 | 3695 | |
+| model | 2534 | 2188 | 2879 | |
+| vco | 725 | 647 | 882 | |
+| trim | 409 | 401 | 424 | nine samples at tt that gave a value: 478 to 602, 4635 in all |
+| divider | 356 | 365 | 367 | |
+| divider_tank | | | | 210 at tt, 1.14 V, -40 C; 196 at ss, 1.14 V, -40 C; 201 at ss, 1.26 V, -40 C |
+| divider_tank_top | | | | 193 at ss, 1.14 V, -40 C; 215 at ss, 1.14 V, -20 C |
+| pfdcp (sampled) | 652 | 591 | 730 | |
+| comparator (sampled) | 430 | 413 | 417 | |
+| buffer (sampled) | 616 over its five runs | | | |
 
-The typical loop bench's runs now start with the sign-off run, and its chain took 6218 s
-of wall time: its oscillator measurement 1001 s, its settling run with the calibration
-run beside it 1214 s and its transistor runs 4003 s, where the hold run took 3996 s of
-processor time, 4.96 s a nanosecond. The specification stage took 7571 s and the fault
-stage 431 s. The ngspice processes of the specification stage took about 56900 s of
-processor time, some 7.5 of the eight processors over the stage, so the run is bound by
-the benches' processor time. The benches that wait at priority 10 ran last, and the vco
-bench at every corner and the pfdcp bench at tt and slow had not finished at their 120
-minutes (see the open items).
+The typical loop bench's chain took 4184 s of wall time: its oscillator measurement
+636 s, its settling run with the calibration run beside it 959 s and its transistor
+runs 2589 s, where the hold run took 2586 s of processor time, 3.2 s a nanosecond. The
+specification stage took 4667 s and the fault stage 199 s. The ngspice processes of the
+specification stage took about 34500 s of processor time, some 7.4 of the eight
+processors over the stage, so the run is bound by the benches' processor time. The
+machine's speed moves from one run to the next: the runs that are the same in both
+took 0.55 to 0.8 times the processor time of the clean-clone run at b868310 (the trim
+samples 478 to 602 s against 724 to 942 s), so at that run's speed this run would take
+about half as long again.
 
 `make loop-full` runs the whole transistor loop from a phase error at tt, outside CI.
 Its configuration has its own corner and no rows. It places and reads the phase error
@@ -223,10 +212,10 @@ the earlier fit at the model bench's lock point. The run took 10250 s of process
 
 The model rows come from the `model` bench, which measures the blocks of its corner and
 fits the sampled loop model at 2.73, 2.80 and 2.87 GHz (see the datasheet). Its divider
-headroom is the highest rung of a ladder over the oscillator's top (14 and 18 %, then
-steps of 6 %, then a bracket cut to 4 %) at which the chain counts every word from 16
-to 31 right. The ladder climbs no higher than 20 %, twice the row's 10 %, so a
-chain that counts right there reads 20, a floor of its headroom. The
+headroom is the highest rung of a ladder over the oscillator's top at which the chain
+counts every word from 16 to 31 right. The ladder starts at its ceiling of 20 %, twice
+the row's 10 %, so a chain that counts right there reads 20, a floor of its headroom,
+after one rung; below a failure it steps down by 6 % and then cuts the bracket to 4 %. The
 bandwidth and peaking use each lock point's Kvco and control input capacitance, with the
 drawn C2 of 2.0 pF, so the total C2 is 3.27 to 3.55 pF rather than the planned 2.4 pF; a
 1.0 pF drawn C2 made the tt hold run miss its row (see `doc/failures.rst`). It leaves
@@ -336,13 +325,13 @@ down. The filter's preset stays off and vctrl is held from the operating point u
 3 ns into each run; an earlier version released the preset inside the run and read the
 charge that C1 gave back through R1 as static error. The bench runs in CI at every
 corner and with the ten samples of the mismatch row. In the clean-clone CI run at
-b868310 (schematic) it read:
+8f17e33 (schematic) it read, as in the run at b868310:
 
 | Corner | Code | Error at 0.35 V / vmid / vdd - 0.35 V (ps) | Worst (ps) | Untrimmed, code 16, vmid (ps) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 594 |
-| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 540 |
-| fast | 17 | -2.4 / -1.7 / +6.1 | 6.1 | +3.2 | 584 |
+| tt | 17 | -5.5 / -9.0 / -3.1 | 9.0 | -3.5 | 409 |
+| slow | 17 | -16.6 / -19.2 / -12.7 | 19.2 | -13.1 | 401 |
+| fast | 17 | -2.4 / -1.7 / +6.1 | 6.1 | +3.2 | 424 |
 
 Every corner trimmed in two integrations. At tt and slow the error at vmid at code 16
 was smaller than after the trim, which balances the charge at 0.35 V. Over the ten
@@ -358,8 +347,8 @@ row has no value either; over the ten samples of the run at 7c7083f the mean of 
 magnitudes plus three deviations was 49.0 ps, over its 40 ps. These samples are another draw than those of the run
 at 1ec1d7b (worst 62.1 ps after trim and 33.7 ps before), because the bias block's
 netlist, and with it the fixed-seed draw, changed with the divider's bias; the corners
-without mismatch read within 0.2 ps of that run. In the run at b868310 a run took 540 to
-594 s of processor time without mismatch and 724 to 942 s with it, against the 5 minutes
+without mismatch read within 0.2 ps of that run. In the run at 8f17e33 a run took 401 to
+424 s of processor time without mismatch and 478 to 602 s with it, against the 5 minutes
 aimed at. `make trim`, the whole trim sequence on transistors with `rtl/trim.sv` in
 d_cosim, chose code 18 at tt, 17 at slow and 19 at fast in runs made before the
 divider's bias changed, against the
@@ -380,7 +369,7 @@ The fractional spur row is the highest line of the sampled model's output phase 
 words 28 + 2^-9 and 28 + 2^-12 with the modulator's dither on, in the band and lock
 point of 2.80 GHz with the measured detector-and-pump table, from 16384 divider edges
 (`model/spur.py`). It reads -31.7 dBc at tt, -29.9 dBc at slow and -30.4 dBc at fast
-in the clean-clone CI run at b868310, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
+in the clean-clone CI runs at b868310 and 8f17e33, against the stretch row's -45 and -45.0, -37.2 and -40.4 dBc
 before the pump's revision, so it is open.
 
 Plots: the tuning curves of the 16 bands at tt with the divider and output buffer on
@@ -402,15 +391,13 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
 | `make loop` | makes a virtual environment under `build/venv` (first on the path of every recipe and bench, so a system Python that refuses pip serves), installs the Python packages into it, builds the Icarus images of the modulator and the trim, and runs the main job: the closed transistor loop at the typical corner (`signoff sim signoff/oro_spread.toml loop --corner tt`) |
 | `make test` | the same set-up, then the project's tests (pytest, the Icarus benches of the modulator and the trim) and `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-`.ci/run` calls `make test`. On a fresh clone at commit b868310 on this 8-core machine,
-with an empty HOME, `.ci/run` ran for about 8100 s and ended SIGNOFF FAIL: 592 tests
-passed with one expected failure, but the vco bench at every corner and the pfdcp bench
-at tt and slow had not finished after their 120 minutes, since the benches' processor
-time, about 56900 s until then and some 59300 s with those two benches' figures from the
-signoff sim run afterwards, is more than eight processors of this machine give in that
-time.
-That is over the 90 minutes planned for CI, the 30 it aims at and the landing CI's 120
-(see the open items).
+`.ci/run` calls `make test`. On a fresh clone at commit 8f17e33 on this 8-core machine,
+with an empty HOME, `.ci/run` ran for 4887 s and ended SIGNOFF OPEN, with 603 tests
+passed and one expected failure and every missed row on the open list. That is within
+the landing CI's 120 minutes but over the 90 minutes planned for CI and the 30 it aims
+at. The runs that are the same in both took 1.25 to 1.8 times as long in the clean-clone
+run at b868310, so at that run's speed of the machine this one would take some 6100 to
+8800 s (see the open items).
 A single bench at one corner runs with
 `signoff sim signoff/oro_spread.toml BENCH --corner tt`.
 
