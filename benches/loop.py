@@ -334,12 +334,21 @@ def core_calibration(folder, header, netlist, vdd, tank):
     timing = placement({"offset": 0.0, "buffer_delay": 0.0, "pattern": [round(decks.WORD)]}, 2)
     table = run_deck(transistor_deck_for(header, netlist, vdd, tank, start, timing, 1, PAUSE - 0.5e-9), folder,
                      "transistor_calibration", ["time", "tank", "v(vctrl)"])
+    core = core_read(table, tank["curve"])
+    return dict(core, calibrated=loop_measure.calibrated_control(tank["curve"], tank["vctrl"], core["frequency"],
+                                                                 TARGET_HZ))
+
+
+def core_read(table, curve):
+    """The core's frequency over the read window before the pause, and the tuning curve's scale there."""
     frequency = loop_measure.window_frequency(table["time"], table["tank"], *CALIBRATION_READ)
     control = loop_measure.period_mean(table["time"], table["v(vctrl)"], *CALIBRATION_READ)
-    curve = tank["curve"]
-    return {"frequency": frequency, "calibrated": loop_measure.calibrated_control(curve, tank["vctrl"], frequency,
-                                                                                  TARGET_HZ),
-            "scale": frequency / float(curve.frequency(control))}
+    return {"frequency": frequency, "scale": frequency / float(curve.frequency(control))}
+
+
+def core_figures(core):
+    figure("core_preset_error_ppm", (core["frequency"] / TARGET_HZ - 1) * 1e6)
+    figure("core_curve_scale_ppm", (core["scale"] - 1) * 1e6)
 
 
 def stretched_reference(table, log, tank):
@@ -355,14 +364,12 @@ def stretched_reference(table, log, tank):
         raise MeasureError(f"the step run's log reads ref_scale {found[0]!r}") from None
     if not abs(ratio - 1) < 0.02:
         raise MeasureError(f"the step run stretched its reference by {ratio:.6g}, over 2 %")
-    frequency = loop_measure.window_frequency(table["time"], table["tank"], *CALIBRATION_READ)
+    core = core_read(table, tank["curve"])
     # ngspice's read of the first periods of the window and this one of the whole window must agree
-    if abs(TARGET_HZ / ratio / frequency - 1) > STRETCH_AGREEMENT:
+    if abs(TARGET_HZ / ratio / core["frequency"] - 1) > STRETCH_AGREEMENT:
         raise MeasureError(f"the step run stretched its reference to {TARGET_HZ / ratio:.9g} Hz against "
-                           f"{frequency:.9g} Hz read over its window")
-    control = loop_measure.period_mean(table["time"], table["v(vctrl)"], *CALIBRATION_READ)
-    return {"frequency": frequency, "scale": frequency / float(tank["curve"].frequency(control)),
-            "period": PERIOD * ratio}
+                           f"{core['frequency']:.9g} Hz read over its window")
+    return dict(core, period=PERIOD * ratio)
 
 
 def transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration, parts):
@@ -383,8 +390,7 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration,
         log_line(f"transistor run: the calibration run ended {error_ppm:.0f} ppm from the target at the preset, so "
                  f"vctrl and C1 start at {control:.5f} V, {shift * 1e3:.2f} mV from the settling run's C1, "
                  f"{primes} priming clocks")
-        figure("core_preset_error_ppm", error_ppm)
-        figure("core_curve_scale_ppm", (calibration["scale"] - 1) * 1e6)
+        core_figures(calibration)
     figure("start_shift_mv", shift * 1e3)
 
     # the step run goes first, and each run's figures are printed as soon as it ends
@@ -412,8 +418,7 @@ def transistor_run(folder, header, netlist, vdd, tank, end, corner, calibration,
                 log_line(f"transistor {name} run: the core ran {(core['frequency'] / TARGET_HZ - 1) * 1e6:.0f} ppm "
                          f"from the target at the end of its pre-roll, so its reference period is "
                          f"{period * 1e9:.6f} ns from the anchor on")
-                figure("core_preset_error_ppm", (core["frequency"] / TARGET_HZ - 1) * 1e6)
-                figure("core_curve_scale_ppm", (scale - 1) * 1e6)
+                core_figures(core)
                 figure("reference_stretch_ppm", (period / PERIOD - 1) * 1e6)
             else:
                 scale, period = calibration["scale"], PERIOD
@@ -447,7 +452,7 @@ def step_agreement(table, ref, anchor, vdd, tank, scale, parts, period):
     return share
 
 
-def measure_transistor(name, table, timing, vdd, tank, end, scale, parts, period=PERIOD):
+def measure_transistor(name, table, timing, vdd, tank, end, scale, parts, period):
     time = table["time"]
     ref = loop_measure.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = loop_measure.rising_edges(time, table["v(fb)"], vdd / 2)

@@ -147,10 +147,15 @@ class Slots:
                 self.condition.notify_all()
 
 
+TUNING_REACH = 0.15
+
+
 def control_points(vdd):
+    """The model's tuning points: the vco bench's four and vmid +- 0.15 V, for the local fits about the
+    lock points."""
     vmid = vdd / 2
-    return sorted({vco.WINDOW_EDGE, vmid - vco.GAIN_REACH, vmid - vco.GAIN_HALF, vmid + vco.GAIN_HALF,
-                   vmid + vco.GAIN_REACH, vdd - vco.WINDOW_EDGE})
+    return sorted({vco.WINDOW_EDGE, vmid - TUNING_REACH, vmid - vco.GAIN_HALF, vmid + vco.GAIN_HALF,
+                   vmid + TUNING_REACH, vdd - vco.WINDOW_EDGE})
 
 
 # tuning curves

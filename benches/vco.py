@@ -21,7 +21,6 @@ from vco_measure import (amplitude_change, band_limits, band_steps, coverage,  #
 CELLS = ("vco", "divider", "outbuf", "bias")
 BANDS = 16
 WINDOW_EDGE = 0.35      # control window is 0.35 V to vdd - 0.35 V
-GAIN_REACH = 0.15       # the model bench's tuning points inside the window, at vmid +- 0.15 V
 GAIN_HALF = 0.05        # gain at vmid from vmid +- 50 mV
 STEP = 6.4e-12          # 50 steps a cycle at 3.1 GHz
 # The varactors' non-quasi-static charge starts away from the operating point, and at ff, 125 C
