@@ -35,7 +35,10 @@ uses.
 Every figure in the table comes from one run: `.ci/run` on a fresh clone at commit
 8f17e33, with an empty HOME, which ended SIGNOFF OPEN, every row it missed being on the
 open list. One of the ten mismatch samples of the trim bench gave no value (see the open
-items), so the two sample rows read "no value". Later commits change documents only.
+items), so the two sample rows read "no value". Later commits change documents, and
+4199378 gives the loop bench's calibration and step runs one shared read of the core and
+moves a constant from the vco bench to the model bench, with no figure changed (pytest,
+no CI run).
 The table is written by `doc/results.py` from that run's `values.csv`.
 
 <!-- results table: written by doc/results.py from a values.csv -->
